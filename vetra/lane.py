@@ -1,0 +1,291 @@
+"""The VETRA lane deck: TX slice, forwarded clock, coupled channel, RX slice, and its measurement."""
+
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from vetra import measure, spice
+
+UI = 1.0 / 12e9
+ROOT = spice.ROOT
+CHANNEL = ROOT / "channel" / "stripline_25mm.sp"
+LEVELS = ROOT / "cells" / "levels"
+
+# code buses of rx_slice: name, width, signed
+BUSES = [("st", 6, True), ("eh", 6, False), ("ea", 6, False), ("eb", 6, False), ("eo", 6, True),
+         ("oh", 6, False), ("oa", 6, False), ("ob", 6, False), ("oo", 6, True),
+         ("et", 6, True), ("xt", 6, True), ("ot", 6, True), ("xl", 7, True),
+         ("fc", 4, False), ("sc", 4, False), ("ph", 6, False)]
+
+PREAMBLE = 40
+COMPARED = 127
+
+
+def code_bits(value, width, signed):
+    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
+    if not low <= int(value) <= high:
+        raise ValueError(f"code {value} outside {low}..{high}")
+    word = int(value) & ((1 << width) - 1)
+    return [(word >> bit) & 1 for bit in range(width)]
+
+
+def code_nets(codes):
+    nets = []
+    for name, width, signed in BUSES:
+        nets += ["vdd" if bit else "vss" for bit in code_bits(codes.get(name, 0), width, signed)]
+    return nets
+
+
+@dataclass
+class Stimulus:
+    bits: np.ndarray
+    aggressor_a: np.ndarray
+    aggressor_b: np.ndarray
+    start: float = 1.0e-9
+    edge: float = 20e-12
+    clock_edge: float = 15e-12
+    leg_skew: float = 0.0
+
+    @property
+    def stop(self):
+        return self.start + (len(self.bits) + 24) * UI
+
+
+def serial_pwl(name, node, bits, start, edge, level, source_ohms=100, invert=False):
+    values = (1 - bits) if invert else bits
+    points = [(0.0, values[0] * level)]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            time = start + index * UI
+            points.append((time - edge / 2, values[index - 1] * level))
+            points.append((time + edge / 2, values[index] * level))
+    text = " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+    return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} {source_ohms}"]
+
+
+def clock_pwl(name, node, period, start, edge, level, stop, delay=0.0, invert=False):
+    state = level if invert else 0.0
+    points = [(0.0, state)]
+    time = start + delay
+    while time < stop:
+        points += [(time - edge / 2, state), (time + edge / 2, level - state)]
+        state = level - state
+        time += period / 2
+    text = " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+    return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} 50"]
+
+
+@dataclass
+class LaneDeck:
+    codes: dict
+    stimulus: Stimulus
+    vdd: float
+    tx_mode: str = "serial"
+    probes: list = field(default_factory=list)
+    shunt: bool = False
+
+    def text(self):
+        stim = self.stimulus
+        level = self.vdd
+        lines = ["* VETRA lane: PRBS7 through pads and the 25 mm channel, both aggressors switching",
+                 ".include header.spice", ".include cells.spice",
+                 ".include tx_slice.sp", ".include rx_slice.sp", ".include stripline_25mm.sp", ""]
+
+        lines += ["* supplies, split for the energy figure",
+                  "Vgnd vss 0 0", "Vtx vdd_tx vss {vdd}", "Vtxc vdd_txc vss {vdd}", "Vagg vdd_agg vss {vdd}",
+                  "Vrx vdd_rx vss {vdd}", "Vck vdd_ck vss {vdd}", "Vcode vdd vss {vdd}", ""]
+
+        lines += ["* references from outside the IP",
+                  "Iref_tx iref_tx vss 20u", "Iref_rx iref_rx vss 20u", "Iref_ck iref_ck vss 20u", ""]
+        lines += ["xbtx iref_tx ib_txd ib_txc ib_aga ib_agb ib_t4 ib_t5 ib_t6 ib_t7 ib_t8 ib_t9 "
+                  "ib_t10 ib_t11 ib_t12 ib_t13 ib_t14 ib_t15 vdd_tx vdd_tx vss bias",
+                  "xbck iref_ck ib_ck ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_c7 ib_c8 ib_c9 "
+                  "ib_c10 ib_c11 ib_c12 ib_c13 ib_c14 ib_c15 vdd_ck vdd_ck vss bias", ""]
+
+        lines += ["* TX clock (PLL output, outside the IP)"]
+        period = 2 * UI
+        lines += clock_pwl("ck6", "ck6", period, stim.start, stim.clock_edge, level, stim.stop)
+        lines += clock_pwl("ck6b", "ck6b", period, stim.start, stim.clock_edge, level, stim.stop,
+                           delay=stim.leg_skew, invert=True)
+        lines += ["Cw_ck6 ck6 vss {wire_cap}", "Cw_ck6b ck6b vss {wire_cap}", ""]
+
+        lines += ["* data TX"]
+        if self.tx_mode == "serial":
+            lines += serial_pwl("txd", "txd", stim.bits, stim.start, stim.edge, level)
+            lines += serial_pwl("txdb", "txdb", stim.bits, stim.start, stim.edge, level, invert=True)
+            lines += ["xtxd txd txdb tx_pad tx_padn ib_txd vdd_tx vdd_tx vss tx_driver"]
+        else:
+            raise ValueError(self.tx_mode)
+        lines += ["", "* forwarded clock driver"]
+        lines += ["xtxc ck6 ck6b txc_p txc_n ib_txc vdd_txc vdd_txc vss tx_driver", ""]
+
+        lines += ["* aggressors, their own seeds"]
+        lines += serial_pwl("aga", "aga", stim.aggressor_a, stim.start, stim.edge, level)
+        lines += serial_pwl("agab", "agab", stim.aggressor_a, stim.start, stim.edge, level, invert=True)
+        lines += serial_pwl("agb", "agb", stim.aggressor_b, stim.start, stim.edge, level)
+        lines += serial_pwl("agbb", "agbb", stim.aggressor_b, stim.start, stim.edge, level, invert=True)
+        lines += ["xtxa aga agab aga_pad aga_padn ib_aga vdd_agg vdd_agg vss tx_driver",
+                  "xtxb agb agbb agb_pad agb_padn ib_agb vdd_agg vdd_agg vss tx_driver", ""]
+
+        lines += ["* package", "xch aga_pad tx_pad agb_pad aga_rx rx_pad agb_rx vss stripline3",
+                  "xchc txc_p txc_n rxc_p rxc_n vss stripline2",
+                  "xterma aga_rx aga_in vdd_agg vss rx_term", "xtermb agb_rx agb_in vdd_agg vss rx_term", ""]
+
+        lines += ["* forwarded clock receiver, shared by 16 slices; 15 other clock buffers load it",
+                  "xckr rxc_p rxc_n rck rckb vref ib_ck vdd_ck vdd_ck vss rx_ckrcv",
+                  "Cload_ck rck vss 14f", "Cload_ckb rckb vss 14f", ""]
+
+        lines += ["* divider reset and controls",
+                  "Vrst rst_src vss pwl(0 {vdd} 0.6n {vdd} 0.62n 0)", "Rrst rst_src rst 1k",
+                  "Vcal cal vss 0", "Vclken clken vss {vdd}", ""]
+
+        ports = (["rx_pad", "rck", "rckb", "vref", "iref_rx", "vdd_rx", "cal", "clken", "rst"]
+                 + [f"{p}{i}" for p in "exo" for i in range(4)]
+                 + ["clk3g", "clk1g5", "wclk"] + code_nets(self.codes) + ["vdd_rx", "vss"])
+        lines += ["* receive slice", "xrx " + " ".join(ports) + " rx_slice", ""]
+        lines += [f"Cw_{n} {n} vss {{wire_cap}}" for n in
+                  ["txd", "txdb", "aga", "agab", "agb", "agbb", "rst", "vref", "rck", "rckb"]]
+
+        stop = stim.stop
+        vectors = ["v(xrx.sume_p)", "v(xrx.sume_n)", "v(xrx.sumo_p)", "v(xrx.sumo_n)",
+                   "v(xrx.clk0)", "v(xrx.clk180)", "v(clk1g5)"]
+        vectors += [f"v({p}{i})" for p in "eox" for i in range(4)]
+        vectors += ["i(Vtx)", "i(Vrx)", "i(Vtxc)", "i(Vck)", "v(tx_pad)", "v(rx_pad)", "v(vref)"]
+        vectors += self.probes
+        lines += [".option method=gear maxord=2" + (" rshunt=1e9" if self.shunt else ""),
+                  f".tran 1p {stop:.4e} 0 1p",
+                  ".control", "run",
+                  "wrdata lane.txt " + " ".join(vectors),
+                  "echo run_done", ".endc", ".end"]
+        self.vectors = vectors
+        return "\n".join(lines) + "\n"
+
+
+VECTOR_NAMES = (["sume_p", "sume_n", "sumo_p", "sumo_n", "clk0", "clk180", "clk1g5"]
+                + [f"{p}{i}" for p in "eox" for i in range(4)]
+                + ["i_tx", "i_rx", "i_txc", "i_ck", "tx_pad", "rx_pad", "vref"])
+
+
+def write(run_dir, deck, behavioural=()):
+    """Write the lane deck and the netlists it includes into a prepared run folder."""
+    run_dir = Path(run_dir)
+    (run_dir / "lane.sp").write_text(deck.text())
+    for name in ("tx_slice.sp", "rx_slice.sp"):
+        source = LEVELS / name
+        if source.exists():
+            shutil.copy(source, run_dir / name)
+        else:
+            (run_dir / name).write_text("* not used\n")
+    shutil.copy(CHANNEL, run_dir / "stripline_25mm.sp")
+    if behavioural:
+        cells = (run_dir / "cells.spice").read_text()
+        cells = "\n".join(_drop_subckts(cells, behavioural))
+        for name in behavioural:
+            cells += "\n" + (ROOT / "cells" / "behavioural" / f"{name}.sp").read_text()
+        (run_dir / "cells.spice").write_text(cells)
+    return run_dir / "lane.sp"
+
+
+def _drop_subckts(text, names):
+    keep, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] in names:
+            skipping = True
+        if not skipping:
+            keep.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return keep
+
+
+@dataclass
+class LaneResult:
+    prbs_errors: int
+    bits_compared: int
+    eye_height_mv: float
+    eye_width_ui: float
+    residual_isi_pct: float
+    energy_pj_per_bit: float
+    slicer_errors: int
+    samples: np.ndarray
+    sample_bits: np.ndarray
+    sample_times: np.ndarray
+
+
+def word_bits(data, edges, half):
+    """Received bits from the demux outputs, one word of eight per 1.5 GHz period.
+
+    Each output is read half a period after the rising edge of clk1g5 that updates it.
+    """
+    words = []
+    for name in DEMUX_ORDER:
+        t, v = data[name]
+        words.append(measure.sample(t, v, edges + half))
+    table = np.array(words) > 0.5 * np.max([np.max(data[name][1]) for name in DEMUX_ORDER])
+    return table.T.reshape(-1).astype(np.int8)
+
+
+# q1 of a demux stage is taken half a clock before q0 and shown with it, so each word runs
+# from the highest output index down; the odd bit of a pair leaves the TX first
+DEMUX_ORDER = ["o3", "e3", "o2", "e2", "o1", "e1", "o0", "e0"]
+
+
+def analyse(run_dir, stim, vdd):
+    data = measure.read_wrdata(Path(run_dir) / "lane.txt", VECTOR_NAMES)
+    t = data["clk0"][0]
+    half = vdd / 2
+
+    # sampling instants and summer samples
+    first = stim.start + PREAMBLE * UI
+    even = measure.crossings(t, data["clk0"][1], half)
+    odd = measure.crossings(t, data["clk180"][1], half)
+    sume = data["sume_p"][1] - data["sume_n"][1]
+    sumo = data["sumo_p"][1] - data["sumo_n"][1]
+    last = t[-1] - UI
+    even = even[(even > first) & (even < last)]
+    odd = odd[(odd > first) & (odd < last)]
+    times = np.concatenate([even, odd])
+    values = np.concatenate([measure.sample(t, sume, even), measure.sample(t, sumo, odd)])
+    phase = np.concatenate([np.zeros(even.size, int), np.ones(odd.size, int)])
+    order = np.argsort(times)
+    times, values, phase = times[order], values[order], phase[order]
+
+    # which sent bit each instant sees
+    decided = (values > 0).astype(np.int8)
+    slicer = measure.align(stim.bits, decided, min_overlap=min(COMPARED, decided.size))
+    bits = stim.bits[slicer.offset:slicer.offset + decided.size]
+    if bits.size < decided.size:
+        times, values, phase, decided = (x[:bits.size] for x in (times, values, phase, decided))
+
+    # eye at the sampling instant, worst of the two summers
+    offsets = np.arange(-UI / 2, UI / 2 + 0.25e-12, 0.5e-12)
+    heights, widths = [], []
+    for which, wave in ((0, sume), (1, sumo)):
+        pick = phase == which
+        result = measure.eye(t, wave, times[pick], bits[pick], UI, offsets)
+        heights.append(result.height)
+        widths.append(result.width_ui)
+
+    residual = measure.residual_isi(values, bits, taps=16)
+
+    # bits through the demux against those sent
+    words = measure.crossings(t, data["clk1g5"][1], half)
+    words = words[(words > first) & (words + 2 * UI * 4 < t[-1])]
+    received = word_bits(data, words, 2 * UI * 2)
+    lane = measure.align(stim.bits, received, min_overlap=min(COMPARED, received.size))
+
+    # energy over the compared window
+    supplies = [(vdd, -data["i_tx"][1], 1.0), (vdd, -data["i_rx"][1], 1.0),
+                (vdd, -data["i_txc"][1], 1.0 / 16), (vdd, -data["i_ck"][1], 1.0 / 16)]
+    window = int(round((times[-1] - times[0]) / UI))
+    energy = measure.energy_pj_per_bit(t, supplies, times[0], times[0] + window * UI, window)
+
+    return LaneResult(prbs_errors=lane.errors if lane.locked else max(lane.errors, lane.compared),
+                      bits_compared=lane.compared,
+                      eye_height_mv=1e3 * min(heights), eye_width_ui=min(widths),
+                      residual_isi_pct=residual.residual_pct, energy_pj_per_bit=energy,
+                      slicer_errors=slicer.errors, samples=values, sample_bits=bits,
+                      sample_times=times)

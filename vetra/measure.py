@@ -1,0 +1,317 @@
+"""Lane measurements on ngspice waveforms: PRBS7, alignment, eye, residual ISI and energy."""
+
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class Alignment(NamedTuple):
+    offset: int
+    errors: int
+    compared: int
+    locked: bool
+
+
+class Eye(NamedTuple):
+    height: float
+    width_ui: float
+    left: float
+    right: float
+    clipped: bool
+
+
+class Residual(NamedTuple):
+    cursor: float
+    post: np.ndarray
+    offset: float
+    residual_pct: float
+    rms_error: float
+
+
+def _bits(values, name):
+    array = np.asarray(values)
+    if array.ndim != 1:
+        raise MeasurementError(f"{name}: expected a 1-D bit array")
+    if array.dtype == bool:
+        return array.astype(np.int8)
+    if not np.all((array == 0) | (array == 1)):
+        raise MeasurementError(f"{name}: bits must be 0 or 1")
+    return array.astype(np.int8)
+
+
+def _record(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError(f"time and value differ in shape: {t.shape} against {v.shape}")
+    if t.size < 2:
+        raise MeasurementError("a record needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("record holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("record time is not strictly increasing")
+    return t, v
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) as 0/1 bits, so that b[n] = b[n-6] ^ b[n-7]; period 127.
+
+    The register shifts left and each output bit is the new feedback bit. The seed
+    0x7F starts the sequence with six zeros.
+    """
+    if int(count) != count or count < 0:
+        raise MeasurementError(f"prbs7: bad count {count}")
+    if int(seed) != seed or not 0 < seed < 128:
+        raise MeasurementError(f"prbs7: seed must be 1 to 127, got {seed}")
+    state = int(seed)
+    out = np.empty(int(count), dtype=np.int8)
+    for n in range(int(count)):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        out[n] = bit
+    return out
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file written without `wr_singlescale` and without `wr_vecnames`.
+
+    Each vector takes two columns (its scale, then its value), so a file of N vectors has
+    2N columns and every scale column equals the first. Returns {name: (t, v)}. The
+    single-scale form (N + 1 columns) is rejected, except for one vector, where both forms
+    are the same file.
+    """
+    path = Path(path)
+    names = list(names)
+    if not names:
+        raise MeasurementError("read_wrdata: no vector names given")
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+
+    rows = []
+    columns = 2 * len(names)
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        cells = line.split()
+        if not cells:
+            continue
+        if len(cells) != columns:
+            hint = " (written with wr_singlescale?)" if len(cells) == len(names) + 1 else ""
+            raise MeasurementError(f"{path}:{number}: {len(cells)} columns, expected {columns} "
+                                   f"for {len(names)} vectors{hint}")
+        try:
+            rows.append([float(cell) for cell in cells])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: not a number ({error})") from None
+    if not rows:
+        raise MeasurementError(f"{path}: empty")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: holds a non-finite value")
+    time = table[:, 0]
+    for k in range(1, len(names)):
+        if not np.array_equal(table[:, 2 * k], time):
+            raise MeasurementError(f"{path}: column {2 * k + 1} is not the time scale "
+                                   f"(single-scale file or wrong vector count?)")
+    t, _ = _record(time, table[:, 1])
+    return {name: (t, table[:, 2 * k + 1].copy()) for k, name in enumerate(names)}
+
+
+def sample(t, v, times):
+    """Values of v at the given times by linear interpolation; a time outside the record raises."""
+    t, v = _record(t, v)
+    times = np.asarray(times, dtype=float)
+    if not np.all(np.isfinite(times)):
+        raise MeasurementError("sample: non-finite time")
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasurementError(f"sample: times {times.min():.4g} to {times.max():.4g} s fall "
+                               f"outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    return np.interp(times, t, v)
+
+
+def align(sent, received, min_overlap, max_error_fraction=0.25):
+    """Find where the received stream starts inside the sent one.
+
+    received[i] is compared with sent[offset + i], for every offset that leaves at least
+    min_overlap bits to compare. The offset is chosen on the first min_overlap received
+    bits, so that every candidate is judged on the same number of bits; a tie (a PRBS7
+    repeats every 127 bits) goes to the smallest offset, which also compares the most
+    bits. Errors and bits compared are then counted over the whole overlap at that offset.
+    A stream whose best offset disagrees on more than max_error_fraction of the chosen
+    window is returned with locked False; its error count is then never zero.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    window = int(min_overlap)
+    if window != min_overlap or window < 1:
+        raise MeasurementError(f"align: bad min_overlap {min_overlap}")
+    if received.size < window or sent.size < window:
+        raise MeasurementError(f"align: {received.size} received and {sent.size} sent bits "
+                               f"cannot overlap by {window}")
+
+    if not 0 <= max_error_fraction < 0.5:
+        raise MeasurementError(f"align: bad error fraction {max_error_fraction}")
+
+    head = received[:window]
+    best, best_errors = 0, window + 1
+    for offset in range(sent.size - window + 1):
+        errors = int(np.count_nonzero(sent[offset:offset + window] != head))
+        if errors < best_errors:
+            best, best_errors = offset, errors
+
+    compared = min(received.size, sent.size - best)
+    errors = int(np.count_nonzero(sent[best:best + compared] != received[:compared]))
+    locked = best_errors <= max_error_fraction * window
+    return Alignment(best, errors, compared, locked)
+
+
+def eye(t, v, edges, bits, ui, offsets):
+    """Eye of the differential waveform v at the sampling instants `edges`.
+
+    Height (volts) is the lowest v over bits 1 minus the highest v over bits 0 at the
+    instants themselves, negative when the eye is closed. The height is then scanned over
+    `offsets` (seconds, added to every instant); the width is the span around offset zero
+    over which it stays positive, with each end placed by linear interpolation between the
+    last open and the first closed offset, in UI. An eye still open at the end of the scan
+    is cut there and flagged as clipped. left and right are the ends in seconds.
+    """
+    t, v = _record(t, v)
+    edges = np.asarray(edges, dtype=float)
+    bits = _bits(bits, "bits")
+    if edges.ndim != 1 or edges.shape != bits.shape:
+        raise MeasurementError(f"eye: {edges.size} instants against {bits.size} bits")
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasurementError("eye: needs both ones and zeros")
+    if not ui > 0:
+        raise MeasurementError(f"eye: bad UI {ui}")
+    ones = bits == 1
+
+    def height(offset):
+        values = sample(t, v, edges + offset)
+        return values[ones].min() - values[~ones].max()
+
+    centre = height(0.0)
+    if centre <= 0:
+        return Eye(float(centre), 0.0, 0.0, 0.0, False)
+
+    scan = np.unique(np.append(np.asarray(offsets, dtype=float), 0.0))
+    heights = np.array([height(offset) for offset in scan])
+    zero = int(np.searchsorted(scan, 0.0))
+    clipped = False
+
+    ends = []
+    for step in (-1, 1):
+        k = zero
+        while 0 <= k + step < scan.size and heights[k + step] > 0:
+            k += step
+        if not 0 <= k + step < scan.size:
+            ends.append(scan[k])
+            clipped = True
+            continue
+        inside, outside = heights[k], heights[k + step]
+        fraction = inside / (inside - outside)
+        ends.append(scan[k] + fraction * (scan[k + step] - scan[k]))
+
+    left, right = ends
+    return Eye(float(centre), float((right - left) / ui), float(left), float(right), clipped)
+
+
+def residual_isi(samples, bits, taps=16):
+    """Least-squares pulse response of the sampled summer output on past bits.
+
+    Fits v[n] = c + sum_{k=0..taps} h_k s[n-k], s = 2 bits - 1, over n = taps .. N-1, where
+    samples[n] is the output at the sampling instant of bits[n]. Returns the cursor h_0,
+    the post-cursors h_1..h_taps (post[k-1] is h_k), c, the residual
+    100 sum_{k=2..taps} |h_k| / |h_0| in percent and the rms fit error. The fit needs at
+    least three rows per unknown.
+    """
+    samples = np.asarray(samples, dtype=float)
+    bits = _bits(bits, "bits")
+    if samples.ndim != 1 or samples.shape != bits.shape:
+        raise MeasurementError(f"residual_isi: {samples.size} samples against {bits.size} bits")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("residual_isi: non-finite sample")
+    if int(taps) != taps or taps < 2:
+        raise MeasurementError(f"residual_isi: bad tap count {taps}")
+    taps = int(taps)
+    unknowns = taps + 2
+    rows = samples.size - taps
+    if rows < 3 * unknowns:
+        raise MeasurementError(f"residual_isi: {rows} rows for {unknowns} unknowns, "
+                               f"need at least {3 * unknowns}")
+
+    symbols = 2.0 * bits - 1.0
+    matrix = np.ones((rows, unknowns))
+    for k in range(taps + 1):
+        matrix[:, k + 1] = symbols[taps - k:samples.size - k]
+    target = samples[taps:]
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < unknowns:
+        raise MeasurementError("residual_isi: bit pattern too poor for the fit (rank deficient)")
+
+    cursor = float(solution[1])
+    if cursor == 0:
+        raise MeasurementError("residual_isi: zero cursor")
+    post = solution[2:]
+    residual = 100.0 * np.abs(post[1:]).sum() / abs(cursor)
+    rms = float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
+    return Residual(cursor, post, float(solution[0]), float(residual), rms)
+
+
+def energy_pj_per_bit(t, supplies, t_start, t_stop, bits):
+    """Supply energy per bit in pJ over the window t_start to t_stop (seconds).
+
+    supplies holds (voltage, current, weight) per supply: voltage in volts (a number or an
+    array on t), current in amperes drawn from the supply as a positive number, weight the
+    share charged to the lane (1/16 for the forwarded-clock lane). ngspice reports a voltage
+    source's branch current flowing from its + node through the source, so a source with its
+    + node on the supply net gives current = -i(Vsource). The window's ends are interpolated.
+    A supply whose energy in the window comes out negative raises, because that is a sign slip.
+    """
+    t = np.asarray(t, dtype=float)
+    if not t_start < t_stop:
+        raise MeasurementError(f"energy: empty window {t_start} to {t_stop} s")
+    if int(bits) != bits or bits < 1:
+        raise MeasurementError(f"energy: bad bit count {bits}")
+    if not supplies:
+        raise MeasurementError("energy: no supplies")
+
+    inner = t[(t > t_start) & (t < t_stop)]
+    window = np.concatenate(([t_start], inner, [t_stop]))
+    total = 0.0
+    for index, (voltage, current, weight) in enumerate(supplies):
+        if not 0 < weight <= 1:
+            raise MeasurementError(f"energy: supply {index} has weight {weight}")
+        current = sample(t, current, window)
+        if np.ndim(voltage) == 0:
+            voltage = np.full_like(window, float(voltage))
+        else:
+            voltage = sample(t, voltage, window)
+        power = voltage * current
+        energy = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(window)))
+        if energy < 0:
+            raise MeasurementError(f"energy: supply {index} delivers {energy:.3g} J "
+                                   f"(current sign reversed?)")
+        total += float(weight) * energy
+    return total / bits * 1e12
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in the given direction, by linear interpolation.
+
+    A record that never crosses raises, because a clock that never toggles is a dead lane.
+    """
+    t, v = _record(t, v)
+    above = v > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    if index.size == 0:
+        raise MeasurementError(f"crossings: no {'rising' if rising else 'falling'} crossing of {level}")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])

@@ -1,0 +1,130 @@
+"""ngspice runs on the ASAP7 kit: corner headers, the cell netlist and checked batch runs."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vetra.limits.toml"
+CELLS = ROOT / "cells"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name, seed=1):
+    corner = corners()[name]
+    models = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [f"* {name}", f".include {models}", f".option seed={seed}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(names=None):
+    files = sorted(CELLS.glob("*.sp")) if names is None else [CELLS / f"{n}.sp" for n in names]
+    return "".join(path.read_text() + "\n" for path in files)
+
+
+def prepare(run_dir, corner="tt", header=None, netlist=None, params=None, cells=None):
+    """Lay out a run folder: header.spice, cells.spice and a .spiceinit that loads BSIM-CMG.
+
+    Inside a signoff command bench the header and netlist that signoff wrote are copied;
+    elsewhere they are made from the locked corner table and cells/.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    text = Path(header).read_text() if header else corner_header(corner)
+    for key, value in (params or {}).items():
+        text += f".param {key}={value}\n"
+    (run_dir / "header.spice").write_text(text)
+    text = Path(netlist).read_text() if netlist else cell_netlist(cells)
+    (run_dir / "cells.spice").write_text(text)
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    return run_dir
+
+
+def run(deck, run_dir, timeout=3600):
+    """Run one deck in batch mode and return the figures it printed as name = value.
+
+    A run fails on a non-zero exit, an ngspice error, a time-out or a log without the
+    end of its analysis, because the OSDI models can abort with exit code 0.
+    """
+    run_dir = Path(run_dir)
+    deck = Path(deck)
+    if deck.parent.resolve() != run_dir.resolve():
+        shutil.copy(deck, run_dir / deck.name)
+    log = run_dir / (deck.stem + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck.name}: time-out after {timeout} s") from error
+    log.write_text(result.stdout + "\n" + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small|simulation interrupted", line, re.I)
+           and "no error" not in line.lower() and not line.lower().startswith("warning")]
+    if bad:
+        raise SimulationError(f"{deck.name}: {bad[0].strip()} (see {log})")
+    if re.search(r"No\. of Data Rows\s*:\s*0\b", text):
+        raise SimulationError(f"{deck.name}: the analysis wrote no data (see {log})")
+    if "run_done" not in text:
+        raise SimulationError(f"{deck.name}: the analysis did not reach its end (see {log})")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run one ngspice deck at a corner of the lock.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=None, help="run folder (default build/runs/DECK/CORNER)")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--cells", default=None, help="comma-separated cells (default every cells/*.sp)")
+    args = parser.parse_args(argv)
+    deck = Path(args.deck)
+    run_dir = Path(args.out) if args.out else ROOT / "build" / "runs" / deck.stem / args.corner
+    params = dict(item.split("=", 1) for item in args.param)
+    cells = args.cells.split(",") if args.cells else None
+    prepare(run_dir, args.corner, params=params, cells=cells)
+    try:
+        figures = run(deck, run_dir)
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
