@@ -34,7 +34,7 @@ def code_bits(value, width, signed):
 def code_nets(codes):
     nets = []
     for name, width, signed in BUSES:
-        nets += ["vdd" if bit else "vss" for bit in code_bits(codes.get(name, 0), width, signed)]
+        nets += ["tiehi" if bit else "vss" for bit in code_bits(codes.get(name, 0), width, signed)]
     return nets
 
 
@@ -77,6 +77,16 @@ def clock_pwl(name, node, period, start, edge, level, stop, delay=0.0, invert=Fa
     return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} 50"]
 
 
+def tx_lines(stim, level, mode, ib, supply):
+    """The data transmitter: the whole slice, or only its driver fed with the serial stream."""
+    if mode == "serial":
+        lines = serial_pwl("txd", "txd", stim.bits, stim.start, stim.edge, level)
+        lines += serial_pwl("txdb", "txdb", stim.bits, stim.start, stim.edge, level, invert=True)
+        return lines + [f"xtxd txd txdb tx_pad tx_padn {ib} {supply} {supply} vss tx_driver",
+                        "Cw_txd txd vss {wire_cap}", "Cw_txdb txdb vss {wire_cap}"]
+    raise ValueError(f"unknown TX mode {mode}")
+
+
 @dataclass
 class LaneDeck:
     codes: dict
@@ -84,7 +94,6 @@ class LaneDeck:
     vdd: float
     tx_mode: str = "serial"
     probes: list = field(default_factory=list)
-    shunt: bool = False
 
     def text(self):
         stim = self.stimulus
@@ -95,7 +104,7 @@ class LaneDeck:
 
         lines += ["* supplies, split for the energy figure",
                   "Vgnd vss 0 0", "Vtx vdd_tx vss {vdd}", "Vtxc vdd_txc vss {vdd}", "Vagg vdd_agg vss {vdd}",
-                  "Vrx vdd_rx vss {vdd}", "Vck vdd_ck vss {vdd}", "Vcode vdd vss {vdd}", ""]
+                  "Vrx vdd_rx vss {vdd}", "Vck vdd_ck vss {vdd}", "Vtie tiehi vss {vdd}", ""]
 
         lines += ["* references from outside the IP",
                   "Iref_tx iref_tx vss 20u", "Iref_rx iref_rx vss 20u", "Iref_ck iref_ck vss 20u", ""]
@@ -111,13 +120,7 @@ class LaneDeck:
                            delay=stim.leg_skew, invert=True)
         lines += ["Cw_ck6 ck6 vss {wire_cap}", "Cw_ck6b ck6b vss {wire_cap}", ""]
 
-        lines += ["* data TX"]
-        if self.tx_mode == "serial":
-            lines += serial_pwl("txd", "txd", stim.bits, stim.start, stim.edge, level)
-            lines += serial_pwl("txdb", "txdb", stim.bits, stim.start, stim.edge, level, invert=True)
-            lines += ["xtxd txd txdb tx_pad tx_padn ib_txd vdd_tx vdd_tx vss tx_driver"]
-        else:
-            raise ValueError(self.tx_mode)
+        lines += ["* data TX"] + tx_lines(stim, level, self.tx_mode, "ib_txd", "vdd_tx")
         lines += ["", "* forwarded clock driver"]
         lines += ["xtxc ck6 ck6b txc_p txc_n ib_txc vdd_txc vdd_txc vss tx_driver", ""]
 
@@ -146,7 +149,7 @@ class LaneDeck:
                  + ["clk3g", "clk1g5", "wclk"] + code_nets(self.codes) + ["vdd_rx", "vss"])
         lines += ["* receive slice", "xrx " + " ".join(ports) + " rx_slice", ""]
         lines += [f"Cw_{n} {n} vss {{wire_cap}}" for n in
-                  ["txd", "txdb", "aga", "agab", "agb", "agbb", "rst", "vref", "rck", "rckb"]]
+                  ["aga", "agab", "agb", "agbb", "rst", "vref", "rck", "rckb"]]
 
         stop = stim.stop
         vectors = ["v(xrx.sume_p)", "v(xrx.sume_n)", "v(xrx.sumo_p)", "v(xrx.sumo_n)",
@@ -154,7 +157,7 @@ class LaneDeck:
         vectors += [f"v({p}{i})" for p in "eox" for i in range(4)]
         vectors += ["i(Vtx)", "i(Vrx)", "i(Vtxc)", "i(Vck)", "v(tx_pad)", "v(rx_pad)", "v(vref)"]
         vectors += self.probes
-        lines += [".option method=gear maxord=2" + (" rshunt=1e9" if self.shunt else ""),
+        lines += [".option method=gear maxord=2",
                   f".tran 1p {stop:.4e} 0 1p",
                   ".control", "run",
                   "wrdata lane.txt " + " ".join(vectors),
@@ -180,12 +183,19 @@ def write(run_dir, deck, behavioural=()):
             (run_dir / name).write_text("* not used\n")
     shutil.copy(CHANNEL, run_dir / "stripline_25mm.sp")
     if behavioural:
-        cells = (run_dir / "cells.spice").read_text()
-        cells = "\n".join(_drop_subckts(cells, behavioural))
-        for name in behavioural:
-            cells += "\n" + (ROOT / "cells" / "behavioural" / f"{name}.sp").read_text()
-        (run_dir / "cells.spice").write_text(cells)
+        swap_behavioural(run_dir, behavioural)
     return run_dir / "lane.sp"
+
+
+def swap_behavioural(run_dir, names):
+    """Replace the named cells of a run folder's netlist by their behavioural stand-ins."""
+    path = Path(run_dir) / "cells.spice"
+    cells = "\n".join(_drop_subckts(path.read_text(), names))
+    # the stand-ins hold state on otherwise floating nodes
+    cells += "\n.option rshunt=1e9\n"
+    for name in names:
+        cells += "\n" + (ROOT / "cells" / "behavioural" / f"{name}.sp").read_text()
+    path.write_text(cells)
 
 
 def _drop_subckts(text, names):

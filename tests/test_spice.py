@@ -1,0 +1,90 @@
+"""The ngspice runner: corner headers from the lock, and runs that fail must fail."""
+
+import os
+
+import pytest
+
+from vetra import spice
+
+EXPECTED = {"tt": ("tt", 0.70, 25, 1.0), "ss_hot": ("ss", 0.665, 125, 1.15),
+            "ss_cold": ("ss", 0.665, -40, 1.15), "ff_hot": ("ff", 0.735, 125, 0.85),
+            "ff_cold": ("ff", 0.735, -40, 0.85)}
+
+
+def test_the_five_corners_are_locked():
+    table = spice.corners()
+    assert set(table) == set(EXPECTED)
+    for name, (process, vdd, temp, scale) in EXPECTED.items():
+        corner = table[name]
+        assert (corner["process"], corner["vdd"], corner["temp"]) == (process, vdd, temp)
+        assert corner["params"]["res_scale"] == scale == corner["params"]["cap_scale"]
+        assert corner["params"]["wire_cap"] == pytest.approx(0.15e-15)
+
+
+@pytest.mark.parametrize("name,model", [("tt", "7nm_TT.pm"), ("ss_cold", "7nm_SS.pm"),
+                                        ("ff_hot", "7nm_FF.pm")])
+def test_header_picks_the_corner_models(name, model):
+    header = spice.corner_header(name)
+    assert model in header
+    assert f".temp {EXPECTED[name][2]}" in header
+    assert f".param vdd={EXPECTED[name][1]}" in header
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KeyError):
+        spice.corner_header("nokit_typical")
+
+
+DIVIDER = """* divider check
+.include header.spice
+vdd top 0 {vdd}
+r1 top mid 1k
+r2 mid 0 1k
+.op
+.control
+run
+echo "mid_v = $&v(mid)"
+echo run_done
+.endc
+.end
+"""
+
+
+def test_a_known_divider_prints_half_the_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    spice.prepare(tmp_path, "ss_cold", cells=[])
+    (tmp_path / "divider.sp").write_text(DIVIDER)
+    figures = spice.run(tmp_path / "divider.sp", tmp_path)
+    assert figures["mid_v"] == pytest.approx(0.3325, abs=1e-4)
+
+
+def test_a_deck_error_fails(tmp_path):
+    spice.prepare(tmp_path, "tt", cells=[])
+    (tmp_path / "bad.sp").write_text(DIVIDER.replace("r2 mid 0 1k", "r2 mid 0 nokit_value"))
+    with pytest.raises(spice.SimulationError):
+        spice.run(tmp_path / "bad.sp", tmp_path)
+
+
+def test_a_run_without_its_end_marker_fails(tmp_path):
+    spice.prepare(tmp_path, "tt", cells=[])
+    (tmp_path / "short.sp").write_text(DIVIDER.replace("echo run_done\n", ""))
+    with pytest.raises(spice.SimulationError):
+        spice.run(tmp_path / "short.sp", tmp_path)
+
+
+def test_an_aborted_transient_fails(tmp_path):
+    spice.prepare(tmp_path, "tt", cells=[])
+    # two sources fight, so the operating point fails; ngspice still exits 0 and echoes the marker
+    deck = DIVIDER.replace(".op", ".tran 1p 1n").replace("r2 mid 0 1k", "r2 mid 0 1k\nv1 a 0 1\nv2 a 0 2")
+    (tmp_path / "abort.sp").write_text(deck)
+    with pytest.raises(spice.SimulationError):
+        spice.run(tmp_path / "abort.sp", tmp_path)
+
+
+def test_a_missing_simulator_fails(tmp_path, monkeypatch):
+    spice.prepare(tmp_path, "tt", cells=[])
+    (tmp_path / "divider.sp").write_text(DIVIDER)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises((spice.SimulationError, FileNotFoundError)):
+        spice.run(tmp_path / "divider.sp", tmp_path)

@@ -1,0 +1,64 @@
+"""Figures of a lane run: the summer-output eye of the transistor lane."""
+
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from vetra import lane, measure  # noqa: E402
+
+UI = lane.UI
+
+
+def eye_traces(t, v, instants):
+    """Slices of v from one UI before to one UI after each sampling instant, on a common grid."""
+    grid = np.linspace(-UI, UI, 161)
+    traces = [np.interp(instant + grid, t, v) for instant in instants
+              if instant - UI >= t[0] and instant + UI <= t[-1]]
+    return grid, np.array(traces)
+
+
+def plot_eye(run_dir, out_dir, corner="tt"):
+    run_dir = Path(run_dir)
+    summary = json.loads((run_dir / "summary.json").read_text())
+    data = measure.read_wrdata(run_dir / "lane" / "lane.txt", lane.VECTOR_NAMES)
+    vdd = float(np.max(data["clk0"][1]))
+    first = summary["lane_start"] + lane.PREAMBLE * UI
+    figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for phase, clock, color in (("e", "clk0", "tab:blue"), ("o", "clk180", "tab:orange")):
+        t = data[clock][0]
+        instants = measure.crossings(t, data[clock][1], vdd / 2)
+        instants = instants[instants > first]
+        diff = data[f"sum{phase}_p"][1] - data[f"sum{phase}_n"][1]
+        grid, traces = eye_traces(t, diff, instants)
+        for trace in traces:
+            axis.plot(grid / UI, 1e3 * trace, color=color, linewidth=0.4, alpha=0.5)
+    lane_figures = summary["lane"]
+    axis.axvline(0, color="black", linewidth=0.8)
+    axis.set_xlabel("time from the sampling instant (UI)")
+    axis.set_ylabel("summer output, differential (mV)")
+    axis.set_title(f"Transistor lane at {corner}: eye {lane_figures['eye_height_mv']:.0f} mV, "
+                   f"{lane_figures['eye_width_ui']:.2f} UI", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    out = Path(out_dir) / f"lane_eye_{corner}.png"
+    figure.savefig(out)
+    plt.close(figure)
+    return out
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run_dir, out_dir = argv[0], argv[1]
+    corner = Path(run_dir).name
+    print(plot_eye(run_dir, out_dir, corner))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+# VETRA
+
+VETRA is a 12 Gb/s single-ended die-to-die data slice for chiplets on an organic package, designed
+on the ASAP7 predictive 7 nm FinFET kit (LVT devices, 0.70 V ±5 %, −40 to 125 °C). It is one bit of a
+16-bit interface with a forwarded 6 GHz half-rate clock. The receiver compares the pad against a
+reference taken from the clock legs and equalises the 25 mm package trace with a half-rate IIR
+decision-feedback equaliser: a direct h1 tap cancels the first post-cursor, and two clocked RC taps,
+whose poles are register codes and whose gains are adapted, cancel the long exponential tail that the
+thin resistive trace leaves. Every block of the lane is a hand-written transistor netlist in
+`cells/`, simulated in ngspice with the kit's BSIM-CMG models.
+
+## Block diagram
+
+```
+ TX slice (cells/levels/tx_slice.sp)                       package                RX slice (cells/levels/rx_slice.sp)
+ d[7:0] 1.5 GHz                                                                      vref (average of the clock legs)
+  -> tx_mux2 x4 -> tx_mux2 x2 -> tx_mux2hr -> tx_driver ==== stripline 25 mm ==== rx_term -> rx_s2d -+-> rx_summer E -> rx_slicer E -+-> cml_latch -> rx_c2c -> rx_demux 1:4
+      1.5 GHz        3 GHz         6 GHz      6 mA, pad     + 2 aggressors       pad       trim    |     ^  ^  ^      rx_slicer X -|-> cml_latch -> rx_c2c -> rx_demux 1:4
+  clkdiv2 <- clkdiv2 <- 6 GHz TX clock                                                              +-> rx_summer O -> rx_slicer O -+-> cml_latch -> rx_c2c -> rx_demux 1:4
+  6 GHz -> tx_driver ==== clock pair ==== rx_ckrcv -> rx_clkbuf (phase trim) -> clk0, clk180 ; cku -> clkdiv2 x3 -> 3, 1.5 GHz, 750 MHz
+  h1: slicer E -> summer O, slicer O -> summer E.  rx_rctap fast and slow: clocked 2:1 of the even and odd decisions, into both summers.
+```
+
+## Results
+
+RESULTS_TABLE
+
+## How to run
+
+Two commands do all of the set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make lane` | the typical-corner lane: block runs, model codes, the transistor lane, its figures and the eye plot (`build/runs/lane/tt`, `doc/figures/lane_eye_tt.png`) |
+| `make check` | the project's tests (pytest) |
+
+Other targets: `make model` (block runs and the model at `CORNER`), `make blocks` (the block benches
+named by the design review at every corner), `make channel` (regenerates the channel netlist),
+`make figures` (channel plots) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
+
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with the pinned
+packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci/run` installs the
+Python packages, runs `make check`, then `signoff run signoff/vetra.toml` and prints
+`signoff/pending`. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, which CI prints.
+
+## Where things are
+
+| folder | contents |
+|---|---|
+| `cells/` | one leaf block a file, as a SPICE subcircuit; `cells/levels/` holds the TX and RX slices |
+| `cells/behavioural/` | the behavioural stand-ins that the lane first closed on (not used by any signed-off bench) |
+| `channel/` | the RLGC ladder generator and the netlist it wrote |
+| `benches/` | block benches (plain ngspice decks) and the channel benches |
+| `vetra/` | the bench script, block runs, the model, measurements and plots |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design failures and figures |
+| `tests/` | pytest tests; inputs written by the project are in `tests/cases/` |
+
+Until the training logic exists, the codes that the transistor lane uses (phase, h1, the RC gains and
+poles, the error-slicer level) come from the first cut of the model, by least squares on the block
+runs made at the same corner. The logic will replace this.
