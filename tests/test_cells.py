@@ -70,7 +70,8 @@ def test_cell_is_one_transistor_subcircuit(cell):
     kinds = {line[0].upper() for line in body}
     assert kinds <= {"N", "R", "C"}, f"only transistors, resistors and capacitors, found {kinds}"
     devices = [line for line in body if line[0].upper() == "N"]
-    assert devices, "a transistor netlist"
+    # the termination is a resistor and the pad's capacitance, nothing else
+    assert devices or cell == "rx_term", "a transistor netlist"
     for device in devices:
         assert re.search(r"\b[np]mos_lvt\b", device), device
         assert re.search(r"\bnfin\s*=", device), device

@@ -11,7 +11,8 @@ import numpy as np
 
 from vetra import blockruns, channel, lane, measure, model, spice
 
-LANE_BITS = lane.PREAMBLE + lane.COMPARED + 30
+# preamble, compared bits and the pipeline's latency, in whole words of the serialiser
+LANE_BITS = 192
 SEEDS = {"data": 0x7F, "aggressor_a": 0x15, "aggressor_b": 0x4A}
 
 
@@ -53,8 +54,9 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
 
 def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary):
     bits = measure.prbs7(LANE_BITS, SEEDS["data"])
+    start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
     stim = lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(LANE_BITS, SEEDS["aggressor_a"]),
-                         aggressor_b=measure.prbs7(LANE_BITS, SEEDS["aggressor_b"]))
+                         aggressor_b=measure.prbs7(LANE_BITS, SEEDS["aggressor_b"]), start=start)
     folder = run_dir / "lane"
     spice.prepare(folder)
     deck = lane.LaneDeck(codes=codes.lane_codes(), stimulus=stim, vdd=vdd, tx_mode=tx_mode)

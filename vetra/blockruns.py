@@ -11,8 +11,10 @@ from vetra import lane, measure, spice
 UI = lane.UI
 CML_HIGH = "{vdd}"
 CML_LOW = "{vdd-0.3}"
-PULSE_BITS = (60, 101)
-PATTERN_LENGTH = 150
+# one even and one odd bit, far enough apart for the tail to die
+PULSE_BITS = (16, 45)
+PATTERN_LENGTH = 80
+PULSE_SPAN = 24
 CLOCK_CODES = (0, 32, 63)
 POLE_CODES = (0, 5, 10, 15)
 RC_GAIN = 32
@@ -34,8 +36,10 @@ def _summer(name, inp, inn, out, h=0, a=0, b=0, r1=("rz_p", "rz_n"), r2=("rz_p",
 def _common(title, vdd):
     return [f"* {title}", ".include header.spice", ".include cells.spice",
             ".include tx_slice.sp", ".include stripline_25mm.sp", "",
-            "Vgnd vss 0 0", "Vdd vdd vss {vdd}", "Vtie tiehi vss {vdd}", "Iref iref vss 20u",
-            "xbias iref " + " ".join(f"ib{k}" for k in range(16)) + " tiehi vdd vss bias", ""]
+            "Vgnd vss 0 0", "Vdd vdd vss {vdd}", "Vtie tiehi vss {vdd}",
+            *lane.reference_lines(("1", "2")),
+            "xbias iref_1 " + " ".join(f"ib{k}" for k in range(16)) + " tiehi vdd vss bias",
+            "xbias2 iref_2 " + " ".join(f"ib{k}" for k in range(16, 32)) + " tiehi vdd vss bias", ""]
 
 
 def _static_inputs():
@@ -54,11 +58,10 @@ def front_end_deck(vdd, tx_mode="serial"):
     bits = np.zeros(PATTERN_LENGTH, dtype=np.int8)
     bits[list(PULSE_BITS)] = 1
     quiet = np.zeros(PATTERN_LENGTH, dtype=np.int8)
-    stim = lane.Stimulus(bits=bits, aggressor_a=quiet, aggressor_b=quiet)
+    start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
+    stim = lane.Stimulus(bits=bits, aggressor_a=quiet, aggressor_b=quiet, start=start)
     lines = _common("VETRA block run: front-end pulse and clock arrival", vdd)
-    lines += lane.clock_pwl("ck6", "ck6", 2 * UI, stim.start, stim.clock_edge, vdd, stim.stop)
-    lines += lane.clock_pwl("ck6b", "ck6b", 2 * UI, stim.start, stim.clock_edge, vdd, stim.stop,
-                            invert=True)
+    lines += lane.clock_lines(stim, vdd, tx_mode)
     lines += lane.tx_lines(stim, vdd, tx_mode, "ib0", "vdd")
     lines += ["xtxa vss tiehi aga_pad aga_padn ib2 tiehi vdd vss tx_driver",
               "xtxb vss tiehi agb_pad agb_padn ib3 tiehi vdd vss tx_driver",
@@ -83,7 +86,7 @@ def front_end_deck(vdd, tx_mode="serial"):
               "Cw_s2d_p s2d_p vss {wire_cap}", "Cw_s2d_n s2d_n vss {wire_cap}", ""]
     vectors = ["v(sum_p)", "v(sum_n)", "v(ck6)"] + [f"v(clk0_{c})" for c in CLOCK_CODES]
     vectors += ["v(tx_pad)", "v(rx_pad)", "v(s2d_p)", "v(s2d_n)"]
-    lines += [".option method=gear maxord=2", f".tran 1p {stim.stop:.4e} 0 1p", ".control", "run",
+    lines += [".option method=gear maxord=2 rshunt=1e9 klu", f".tran 1p {stim.stop:.4e} 0 1p", ".control", "run",
               "wrdata front.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", stim
 
@@ -94,13 +97,13 @@ FRONT_NAMES = ["sum_p", "sum_n", "ck6"] + [f"clk0_{c}" for c in CLOCK_CODES] + [
 def tap_deck(vdd):
     """The h1 pair at full code and each RC tap at four pole codes, every one on its own summer,
     all driven by one decision pattern: a single even decision of 1 among zeros."""
-    start = 1.0e-9
-    length = 60
+    start = 0.5e-9
+    length = 32
     lines = _common("VETRA block run: h1 and RC taps against their codes", vdd)
     lines += lane.clock_pwl("c0", "clk0", 2 * UI, start, 15e-12, vdd, start + length * UI)
     lines += lane.clock_pwl("c180", "clk180", 2 * UI, start, 15e-12, vdd, start + length * UI, invert=True)
-    # even decision: 1 for the two UI after the even edge at bit 20, else 0 (CML levels)
-    rise = start + 20 * UI + DECISION_DELAY
+    # even decision: 1 for the two UI after the even edge at bit 8, else 0 (CML levels)
+    rise = start + 8 * UI + DECISION_DELAY
     fall = rise + 2 * UI
     lines += [f"Vdp dp_src vss pwl(0 {{vdd-0.3}} {rise:.4e} {{vdd-0.3}} {rise + 15e-12:.4e} {{vdd}} "
               f"{fall:.4e} {{vdd}} {fall + 15e-12:.4e} {{vdd-0.3}})", "Rdp dp_src dp 200",
@@ -131,7 +134,7 @@ def tap_deck(vdd):
             lines += [f"xsum{tag} " + " ".join(nets) + " rx_summer"]
             vectors += [f"v(s{tag}_p)", f"v(s{tag}_n)"]
             bias += 2
-    lines += [".option method=gear maxord=2", f".tran 1p {start + length * UI:.4e} 0 1p", ".control",
+    lines += [".option method=gear maxord=2 rshunt=1e9 klu", f".tran 1p {start + length * UI:.4e} 0 1p", ".control",
               "run", "wrdata taps.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", rise
 
@@ -165,14 +168,14 @@ def run_all(run_dir, vdd, tx_mode="serial", behavioural=()):
     data = measure.read_wrdata(front / "front.txt", FRONT_NAMES)
     t = data["sum_p"][0]
     diff = data["sum_p"][1] - data["sum_n"][1]
-    before = (t > stim.start + 20 * UI) & (t < stim.start + PULSE_BITS[0] * UI)
+    before = (t > stim.start + 6 * UI) & (t < stim.start + PULSE_BITS[0] * UI)
     zero = float(np.median(diff[before]))
     pulses = []
     for bit in PULSE_BITS:
         launch = stim.start + bit * UI
-        window = (t >= launch - 2 * UI) & (t <= launch + 30 * UI)
+        window = (t >= launch - 2 * UI) & (t <= launch + PULSE_SPAN * UI)
         pulses.append((t[window] - launch, diff[window] - zero))
-    grid = np.arange(-2 * UI, 30 * UI, 0.5e-12)
+    grid = np.arange(-2 * UI, PULSE_SPAN * UI, 0.5e-12)
     pulse = np.mean([np.interp(grid, pt, pv) for pt, pv in pulses], axis=0)
     edges = {code: measure.crossings(t, data[f"clk0_{code}"][1], vdd / 2) for code in CLOCK_CODES}
 

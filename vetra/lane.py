@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vetra import measure, spice
+from vetra import measure, spice, txstim
 
 UI = 1.0 / 12e9
 ROOT = spice.ROOT
@@ -77,8 +77,48 @@ def clock_pwl(name, node, period, start, edge, level, stop, delay=0.0, invert=Fa
     return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} 50"]
 
 
+TX_START = txstim.TxStart()
+
+
+def reference_lines(names):
+    """The 20 uA references, each a current source with 100 kOhm of output resistance.
+
+    The bias pin sits near 0.35 V, so 23 uA less what the resistance takes leaves about 19.5 uA
+    for the pin. An ideal source here let the operating point run into NaN in the weak-inversion
+    mirrors.
+    """
+    lines = []
+    for name in names:
+        lines += [f"Iref_{name} iref_{name} vss 23u", f"Rref_{name} iref_{name} vss 100k"]
+    return lines
+
+
+def slice_start():
+    """Time at which the transmit slice opens serial bit 0, the reference of every bit time."""
+    return float(TX_START.slot_start(0))
+
+
+def clock_lines(stim, level, mode):
+    """The 6 GHz TX clock legs (a PLL outside the IP), through 50 ohm with real edges."""
+    if mode == "slice":
+        return txstim.clock_sources(TX_START, edge=stim.clock_edge, skew=stim.leg_skew,
+                                    nodes=("ck6", "ck6b"))
+    lines = clock_pwl("ck6", "ck6", 2 * UI, stim.start, stim.clock_edge, level, stim.stop)
+    return lines + clock_pwl("ck6b", "ck6b", 2 * UI, stim.start, stim.clock_edge, level, stim.stop,
+                             delay=stim.leg_skew, invert=True)
+
+
 def tx_lines(stim, level, mode, ib, supply):
     """The data transmitter: the whole slice, or only its driver fed with the serial stream."""
+    if mode == "slice":
+        if abs(stim.start - slice_start()) > 1e-15:
+            raise ValueError("a slice-mode stimulus must start at the slice's first bit slot")
+        nodes = tuple(f"txd{index}" for index in range(8))
+        data, _ = txstim.data_sources(stim.bits, TX_START, nodes=nodes)
+        lines = data + txstim.reset_source(TX_START, node="txrst")
+        lines += [f"xtx {' '.join(nodes)} ck6 ck6b txrst sclk wclk_tx tx_pad tx_padn {ib} {supply} "
+                  f"{supply} vss tx_slice"]
+        return lines + [f"Cw_{node} {node} vss {{wire_cap}}" for node in nodes + ("txrst",)]
     if mode == "serial":
         lines = serial_pwl("txd", "txd", stim.bits, stim.start, stim.edge, level)
         lines += serial_pwl("txdb", "txdb", stim.bits, stim.start, stim.edge, level, invert=True)
@@ -106,18 +146,13 @@ class LaneDeck:
                   "Vgnd vss 0 0", "Vtx vdd_tx vss {vdd}", "Vtxc vdd_txc vss {vdd}", "Vagg vdd_agg vss {vdd}",
                   "Vrx vdd_rx vss {vdd}", "Vck vdd_ck vss {vdd}", "Vtie tiehi vss {vdd}", ""]
 
-        lines += ["* references from outside the IP",
-                  "Iref_tx iref_tx vss 20u", "Iref_rx iref_rx vss 20u", "Iref_ck iref_ck vss 20u", ""]
+        lines += ["* references from outside the IP"] + reference_lines(("tx", "rx", "ck")) + [""]
         lines += ["xbtx iref_tx ib_txd ib_txc ib_aga ib_agb ib_t4 ib_t5 ib_t6 ib_t7 ib_t8 ib_t9 "
                   "ib_t10 ib_t11 ib_t12 ib_t13 ib_t14 ib_t15 vdd_tx vdd_tx vss bias",
                   "xbck iref_ck ib_ck ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_c7 ib_c8 ib_c9 "
                   "ib_c10 ib_c11 ib_c12 ib_c13 ib_c14 ib_c15 vdd_ck vdd_ck vss bias", ""]
 
-        lines += ["* TX clock (PLL output, outside the IP)"]
-        period = 2 * UI
-        lines += clock_pwl("ck6", "ck6", period, stim.start, stim.clock_edge, level, stim.stop)
-        lines += clock_pwl("ck6b", "ck6b", period, stim.start, stim.clock_edge, level, stim.stop,
-                           delay=stim.leg_skew, invert=True)
+        lines += ["* TX clock (PLL output, outside the IP)"] + clock_lines(stim, level, self.tx_mode)
         lines += ["Cw_ck6 ck6 vss {wire_cap}", "Cw_ck6b ck6b vss {wire_cap}", ""]
 
         lines += ["* data TX"] + tx_lines(stim, level, self.tx_mode, "ib_txd", "vdd_tx")
@@ -157,7 +192,9 @@ class LaneDeck:
         vectors += [f"v({p}{i})" for p in "eox" for i in range(4)]
         vectors += ["i(Vtx)", "i(Vrx)", "i(Vtxc)", "i(Vck)", "v(tx_pad)", "v(rx_pad)", "v(vref)"]
         vectors += self.probes
-        lines += [".option method=gear maxord=2",
+        # 1 Gohm on every node: the bias mirrors' operating point needs it at the cold corners.
+        # KLU solves the channel's ladder several times faster than the default solver.
+        lines += [".option method=gear maxord=2 rshunt=1e9 klu",
                   f".tran 1p {stop:.4e} 0 1p",
                   ".control", "run",
                   "wrdata lane.txt " + " ".join(vectors),
@@ -191,8 +228,6 @@ def swap_behavioural(run_dir, names):
     """Replace the named cells of a run folder's netlist by their behavioural stand-ins."""
     path = Path(run_dir) / "cells.spice"
     cells = "\n".join(_drop_subckts(path.read_text(), names))
-    # the stand-ins hold state on otherwise floating nodes
-    cells += "\n.option rshunt=1e9\n"
     for name in names:
         cells += "\n" + (ROOT / "cells" / "behavioural" / f"{name}.sp").read_text()
     path.write_text(cells)
