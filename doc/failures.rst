@@ -121,3 +121,75 @@ Uniform 1 mm sections read the cursor low
 Incomplete coupling set
    ngspice warned of incomplete K sets in the three-line ladder. The coupling between the two outer
    lines (k squared) was added, which is also the physically consistent value.
+
+Summer and RC taps
+------------------
+
+RC tap tail starved
+   A 2-fin enable switch between ``ib`` and the mirror diode lifted the ``ib`` pin to 0.56 V and
+   gave 39 uA instead of 50. The switch is now 16 fins and the pin sits at 0.31 V.
+
+RC tap pulse looked short
+   Capacitor switches with about 40 ps of on-resistance times capacitance gave a 3 mV step at every
+   turn of the drive, so the 1-UI pulse measured 47 ps wide. The switches are sized per range for
+   about 10 ps, and the pulse measures 78 ps.
+
+Open capacitors pulled back in at the hot corners
+   An open bottom plate followed its output below ground and the off switch conducted in reverse.
+   At ff_hot the slow tap at code 0 was no longer exponential (shape 0.76, τ 234 ps against 186).
+   Pull-up resistors on the open plates, scaled to the switch leakage, hold them.
+
+Operating point of the RC tap at ss_cold
+   The floating plates had no DC path. The same pull-ups fixed it.
+
+Summer common mode too low
+   Plain resistor loads put the common mode 0.2 to 0.27 V below vdd. A PMOS bleed of about 42 uA a
+   side holds it 129 mV below vdd at mid codes.
+
+h1 full scale short
+   On the bled load, the h1 tap reached only about 74 mV at full code. A bias line of its own at
+   2.13 uA a fin gives 80 to 87 mV.
+
+Summer bench artefacts
+   The quasi-static DAC sweep sampled before the 2 kOhm source settled, so two identical RC pairs
+   read 8 % apart; edges now sit at slot boundaries with 50 ps slots. A mid-level rest state
+   recharged open tap tails and showed 1.7 mV of h1 at code 0; the rest state is now the upper
+   level. The offset sweep now waits 300 ps a code.
+
+Slicers, latches and demux
+--------------------------
+
+Trim injected through the clock switches
+   The offset DAC injected into the outputs through switches that turned off about 1 ps before the
+   track switches, so trim +16 read 39 mV static but the slicer still decided 1 at 30 mV. The DAC
+   now steers current between split tails and flows through the same track switches.
+
+Level DAC out of headroom
+   In that first DAC the level reached only 130 mV at code 63, because the sources lost saturation
+   under two switches in series. The structure went with the previous fix.
+
+Offset that remembered the last code
+   Tail DACs with their gates driven from the bias line showed 10 to 20 mV of history-dependent
+   offset at code 0, because the gate nodes were kicked through the gate-drain capacitance and
+   recovered slowly. Every source gate now sits on the decoupled bias line, and bits are steered by
+   switches at the drains.
+
+Split-tail threshold sampled low
+   The split-tail DAC sampled 35 to 50 % below its static threshold, because the current left in
+   the degeneration resistor kept flowing while the input pair died out. 16 fF across the resistor
+   brings the sampled threshold within 4 to 9 % of the static one. Switching the tails at their foot
+   instead gave memory and 15 to 20 % compression and was reverted.
+
+Slicer stuck on the previous decision
+   Inputs up to ±5 mV were read as the previous decision, because the slave latch's input pair fed
+   the held bit back into the slicer through its gate-drain capacitance as it opened. 0.18 fF
+   neutralisation capacitors take it out (memory now at most ±1.24 mV).
+
+Latch swing and slicer speed at ss_hot
+   The latch swing was 0.232 V and the slicer's clock-to-output 32 ps at ss_hot, because the
+   cross-coupled pairs were too weak for their loads. 48-fin and 64-fin pairs give 0.33 V and
+   21.7 ps.
+
+Threshold sweeps at ss_cold
+   Static threshold sweeps did not converge at ss_cold because the steering nodes floated. The DAC
+   bench alone uses ``rshunt`` of 100 GOhm.
