@@ -88,3 +88,36 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises((spice.SimulationError, FileNotFoundError)):
         spice.run(tmp_path / "divider.sp", tmp_path)
+
+
+def test_a_failed_start_is_flagged(tmp_path):
+    spice.prepare(tmp_path, "tt", cells=[])
+    deck = DIVIDER.replace(".op", ".option rshunt=1e9\n.tran 1p 1n").replace(
+        "r2 mid 0 1k", "r2 mid 0 1k\nv1 a 0 1\nv2 a 0 2")
+    (tmp_path / "flagged.sp").write_text(deck)
+    with pytest.raises(spice.SimulationError) as failed:
+        spice.run(tmp_path / "flagged.sp", tmp_path)
+    assert failed.value.start_failed
+
+
+def test_a_deck_that_starts_runs_once(tmp_path):
+    spice.prepare(tmp_path, "tt", cells=[])
+    (tmp_path / "starts.sp").write_text(DIVIDER.replace(".op", ".option rshunt=1e9\n.op"))
+    figures = spice.run_starting(tmp_path / "starts.sp", tmp_path)
+    assert figures["mid_v"] == pytest.approx(0.35, abs=1e-4)
+
+
+def test_a_start_that_never_converges_fails(tmp_path):
+    spice.prepare(tmp_path, "tt", cells=[])
+    deck = DIVIDER.replace(".op", ".option rshunt=1e9\n.tran 1p 1n").replace(
+        "r2 mid 0 1k", "r2 mid 0 1k\nv1 a 0 1\nv2 a 0 2")
+    (tmp_path / "never.sp").write_text(deck)
+    with pytest.raises(spice.SimulationError):
+        spice.run_starting(tmp_path / "never.sp", tmp_path, shunts=(1e9, 1e8))
+
+
+def test_a_deck_without_a_shunt_option_fails(tmp_path):
+    spice.prepare(tmp_path, "tt", cells=[])
+    (tmp_path / "plain.sp").write_text(DIVIDER)
+    with pytest.raises(spice.SimulationError):
+        spice.run_starting(tmp_path / "plain.sp", tmp_path)

@@ -62,7 +62,7 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary):
     deck = lane.LaneDeck(codes=codes.lane_codes(), stimulus=stim, vdd=vdd, tx_mode=tx_mode)
     path = lane.write(folder, deck, behavioural)
     started = time.time()
-    spice.run(path, folder, timeout=3 * 3600)
+    spice.run_starting(path, folder, timeout=3 * 3600)
     wall = time.time() - started
     result = lane.analyse(folder, stim, vdd)
     figure("prbs_errors", result.prbs_errors)

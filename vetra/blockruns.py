@@ -213,5 +213,5 @@ def _run(folder, text, name, behavioural):
     shutil.copy(lane.CHANNEL, folder / "stripline_25mm.sp")
     if behavioural:
         lane.swap_behavioural(folder, behavioural)
-    spice.run(folder / name, folder)
+    spice.run_starting(folder / name, folder)
     return folder

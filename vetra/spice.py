@@ -17,7 +17,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b")
 
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, start_failed=False):
+        super().__init__(message)
+        self.start_failed = start_failed
+
+
+START_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
 
 
 def pdk_root():
@@ -84,13 +89,14 @@ def run(deck, run_dir, timeout=3600):
         raise SimulationError(f"{deck.name}: time-out after {timeout} s") from error
     log.write_text(result.stdout + "\n" + result.stderr)
     text = result.stdout + result.stderr
+    start_failed = bool(START_FAILED.search(text))
     if result.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
+        raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}, see {log}", start_failed)
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|simulation interrupted", line, re.I)
            and "no error" not in line.lower() and not line.lower().startswith("warning")]
     if bad:
-        raise SimulationError(f"{deck.name}: {bad[0].strip()} (see {log})")
+        raise SimulationError(f"{deck.name}: {bad[0].strip()} (see {log})", start_failed)
     if re.search(r"No\. of Data Rows\s*:\s*0\b", text):
         raise SimulationError(f"{deck.name}: the analysis wrote no data (see {log})")
     if "run_done" not in text:
@@ -101,6 +107,33 @@ def run(deck, run_dir, timeout=3600):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+SHUNTS = (1e9, 1e8, 3e9, 3e8, 1e10)
+
+
+def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
+    """Run a deck whose operating point may not converge at the first try.
+
+    The weak-inversion bias mirrors and the latches leave the operating point on a knife edge,
+    so a failed start is tried again with another shunt conductance on every node (1 GOhm and its
+    neighbours; at most 7 nA at the supply). Any other failure, or a failed start at every shunt,
+    raises.
+    """
+    deck = Path(deck)
+    text = deck.read_text()
+    if not re.search(r"rshunt=\S+", text):
+        raise SimulationError(f"{deck.name}: no rshunt option to vary")
+    for shunt in shunts:
+        deck.write_text(re.sub(r"rshunt=\S+", f"rshunt={shunt:g}", text))
+        try:
+            return run(deck, run_dir, timeout)
+        except SimulationError as error:
+            if not error.start_failed:
+                raise
+            last = error
+            print(f"note: {deck.name} did not start with rshunt={shunt:g}", file=sys.stderr)
+    raise last
 
 
 def main(argv=None):
