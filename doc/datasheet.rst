@@ -2,8 +2,8 @@ VETRA datasheet
 ===============
 
 VETRA carries one bit of a 16-bit die-to-die interface at 12 Gb/s over a 25 mm organic-package
-trace, with a forwarded 6 GHz clock. This first version gives the typical-corner results of the
-first transistor lane and the block figures that its blocks were designed to. Every figure names the
+trace, with a forwarded 6 GHz clock. This first version gives the block figures that the blocks were
+designed to and the model's first cut; the transistor lane does not yet run to its end. Every figure names the
 run that made it and whether it comes from the model or the schematic (transistors, pre-layout, with
 estimated wire loads of 0.15 fF a net). No layout exists, so nothing here is extracted.
 
@@ -37,7 +37,37 @@ Operating conditions
 Lane results at the typical corner
 ----------------------------------
 
-LANE_TABLE
+The transistor lane does not run to its end yet. In the ``lane`` bench of ``signoff run`` at tt,
+its operating point needed 100 MOhm of shunt on every node, and the transient then stopped at
+1.04 ns of simulated time ("timestep too small" on the RX bias reference node), before the first
+bit reached the receiver. No lane row is met, and every one stands in the pending list.
+
+The model's figures below come from the ``model`` bench of the same run (transistor block runs at
+each corner, then the first cut of the model). They assume no noise and no jitter, and model neither
+the slicer's timing nor the h1 loop's delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model eye height, taps fitted
+     - Model eye height, RC taps off
+     - Sampling point after a bit's launch
+   * - tt
+     - 208 mV
+     - 199 mV
+     - 263 ps
+   * - ss_hot
+     - 187 mV
+     - 165 mV
+     - 271 ps
+   * - ss_cold
+     - 237 mV
+     - 234 mV
+     - 270 ps
+
+At ff_hot and ff_cold the model found no phase code from 4 to 59 that reaches its sampling point,
+because the clock buffer's trim shrinks to about 0.6 of its typical span there.
 
 The lane runs PRBS7 from the transmit slice's eight 1.5 GHz inputs through the serialiser, the
 driver, 150 fF pads, the three-line coupled channel with both neighbours switching on their own
@@ -49,7 +79,55 @@ The codes the lane used (phase, h1, RC gains and poles, error-slicer level) came
 of the model, fitted by least squares on block runs made at the same corner. The logic that will
 train them is not built yet.
 
-CODES_TABLE
+The codes the model chose, by corner (``ph`` phase, ``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc`` their poles, ``xl`` the error-slicer level):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ss_cold
+   * - ``ph``
+     - 40
+     - 48
+     - 21
+   * - ``eh``
+     - 3
+     - 6
+     - 1
+   * - ``oh``
+     - 3
+     - 6
+     - 1
+   * - ``ea``
+     - 2
+     - 9
+     - 1
+   * - ``oa``
+     - 2
+     - 9
+     - 1
+   * - ``eb``
+     - 19
+     - 14
+     - 10
+   * - ``ob``
+     - 19
+     - 14
+     - 10
+   * - ``fc``
+     - 5
+     - 5
+     - 0
+   * - ``sc``
+     - 10
+     - 5
+     - 5
+   * - ``xl``
+     - 44
+     - 40
+     - 50
 
 Channel
 -------
@@ -155,11 +233,14 @@ yet, and both are kept on the pending list.
 Run time
 --------
 
-RUNTIME_TEXT
+In the ``signoff run`` of this version the model stage (channel benches and block runs at one
+corner) took 15 to 16 minutes of wall time per corner while eight bench runs shared eight cores. The
+lane's CPU seconds a bit and the CI wall time are not measured yet, because the lane does not run to
+its end (the design review's DR10 stays open).
 
 What was not run
 ----------------
 
-No mismatch run, no wire-load study (doubled ``wire_cap``) and no lane at a corner other than tt
-was run for this version. The offset, skew and idle benches, the logic and its flow, the model's
+No mismatch run and no wire-load study (doubled ``wire_cap``) was run for this version, and no
+transistor lane ran to its end at any corner. The offset, skew and idle benches, the logic and its flow, the model's
 bathtub and wake figures are not built. Every such row stands in the pending list that CI prints.

@@ -193,3 +193,64 @@ Latch swing and slicer speed at ss_hot
 Threshold sweeps at ss_cold
    Static threshold sweeps did not converge at ss_cold because the steering nodes floated. The DAC
    bench alone uses ``rshunt`` of 100 GOhm.
+
+Clock buffer and phase trim
+---------------------------
+
+Transmission-gate trim switches engaged late
+   At 0.7 V a transmission gate at mid-rail has about 0.1 V of overdrive, so the trim capacitors
+   engaged only on slow edges and the trim was not linear. NMOS switches between each capacitor's
+   bottom plate and ground replaced them.
+
+Code-dependent steps
+   With one fin a switch for 1 to 4 fF (on-resistance times capacitance about 7 ps), a capacitor's
+   weight depended on the edge speed. The switches now have 10 fins a femtofarad.
+
+Concave trim on four stages
+   Four heavily loaded stages did not settle within half a period at 6 GHz, which made the trim
+   15 % concave. Six stages of about 15 ps each keep it linear.
+
+Carry steps of 1.27 to 1.70 ps
+   A capacitor's weight changed with the stage it sat on, and the low and high bits sat on different
+   stages. Each bit now has one capacitor on every stage of both legs (steps 1.395 to 1.490 ps at tt).
+
+Duty error from the gate
+   The stacked devices of the gate's NAND and NOR were as wide as the single ones, which gave 4 ps of
+   duty error. The stacks are now 1.6 times wider.
+
+Leg skew leaking into phase skew
+   P and N imbalance in the first cross-coupled merge turned 6 ps of leg skew into about 1 ps of
+   phase skew. The input stage and its cross pair are now P:N 4:3.
+
+No operating point at -40 °C
+   Clocked-inverter latches and the stacks left nodes between two off devices. Transmission-gate
+   latches, keepers on the stack nodes and a 1 GOhm pull-down fixed it, with ``rshunt`` in the
+   benches.
+
+Output stage sized for the wrong load
+   The output stage was sized for an estimated 56 fins a phase, but the real slicers, latches and
+   taps present about 500 fins (about 25 fF). That gave 2.8 ps of crossing skew and 51.4 % duty.
+   The output inverters are now 26 and 28 fins with a 12-fin cross pair.
+
+Delay paired with the wrong clock edge
+   The gate starts closed, so counting ``clk0`` edges from time zero paired the wrong input edge at
+   the slow corners. The bench pairs edges through the ungated ``cku``.
+
+Trim range at the fast corners
+   The trim shrinks to 0.57 of its typical span at ff_cold, where it reaches only 22.2 ps above
+   code 32 against the 24 ps the design review asks for. This is not fixed yet. In the lane at ff
+   the model found no code from 4 to 59 that reaches its sampling point, so the ff lanes do not run.
+
+Open: the transistor lane does not run to its end
+-------------------------------------------------
+
+The first complete transistor lane at tt, run by the ``lane`` bench of ``signoff run``, found no
+operating point with 1 GOhm of shunt on every node, started with 100 MOhm, and then stopped at
+1.04 ns of simulated time with "timestep too small" on the RX bias reference node ``iref_rx``, just
+as the transmit slice began to send. Earlier trials of the same lane had failed the same way on the
+reference nodes of the TX and clock-lane bias cells and on a divider's reset node. The cause is not
+found yet. The bias cell biases stacks of 32-fin devices in weak inversion at 0.6 uA a fin, fed from
+a current source, which leaves its reference node with very little conductance, and the OSDI models
+have no voltage limiting. A power-up start (supplies ramped from zero, no operating point) ran
+cleanly but left the clock receiver's ``ck`` output stuck high. This stays open, so the lane rows are
+on the pending list.

@@ -23,7 +23,18 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 ## Results
 
-RESULTS_TABLE
+| figure | value | limit | from | run |
+|---|---|---|---|---|
+| PRBS7 errors through the transistor lane | not measured: the lane stops at 1.04 ns of simulated time | 0 of at least 127 bits | schematic | `lane` bench of `signoff run`, tt |
+| Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `model` bench, tt |
+| Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `model` bench, tt |
+| Summer-output eye height, model, codes fitted on the block runs | 208 mV tt, 187 mV ss_hot, 237 mV ss_cold | 40 mV at the slow corners (transistor row) | model on transistor block runs | `model` bench |
+| Same with the RC taps off | 199 mV tt, 165 mV ss_hot, 234 mV ss_cold | reported | model on transistor block runs | `model` bench |
+
+The transistor lane does not yet run to its end, so no row of the lane is met; the cause is open
+and described in the design failures. The model's eye is a first cut fitted on block runs, with
+no noise, jitter or slicer timing, and is not a transistor result. Every row that is not met or not
+built stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## How to run
 
