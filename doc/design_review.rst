@@ -33,7 +33,7 @@ they were raised.
      - Every clocked CML stage draws its tail from ``ib``; clock-to-output at most 30 ps at ss_cold
        for a 10 mV input.
      - The slicer block bench (clock-to-output and swing at all five corners, loaded by its next
-       stages). The lane at ss_cold runs in CI; its rows are listed as open until they pass.
+       stages). The lane at ss_cold runs in CI but does not run to its end yet; its rows are open.
    * - DR3
      - Idle stopped the RX divider chain and the clock lane, so the logic lost its clock and wake
        could never be taken.
@@ -86,8 +86,8 @@ they were raised.
      - medium
      - One ramp a seed in the offset bench, faults only on short benches, and the lane's CPU time a
        bit measured on the first lane.
-     - The datasheet records the lane's CPU seconds a bit and the CI wall time, with the runs that
-       made them.
+     - Not covered yet. The transistor lane does not run to its end, so its CPU seconds a bit and
+       the CI wall time are not measured; the datasheet says so and records the model stage's time.
    * - S1
      - The TX and RX dividers start independently, so the RX word can start at any of 16 bit
        positions, and PRBS7 (period 127) reads error-free at every one of them. Mission words would
