@@ -50,16 +50,18 @@ Order of the swaps
    #. ``rx_s2d``, ``rx_summer``, ``rx_rctap``, ``rx_slicer`` and ``cml_latch``: the operating point
       failed (next entry).
    #. The transmit slice (``tx_mux2``, ``tx_mux2hr`` and the dividers) and ``rx_clkbuf``, which
-      completed the transistor lane.
+      completed the transistor netlist of the lane. That lane does not run to its end yet (see the
+      last entry).
 
 Operating point of the mixed lane
    With the summers, slicers and RC taps as transistors but some stand-ins left, the operating point
    failed, and later the first time step failed on the bias reference nodes and on the dividers'
    reset nodes. The behavioural expressions switch hard at their thresholds, and the weak-inversion
    bias mirrors leave nodes with almost no conductance. Every lane and block deck now sets
-   ``rshunt`` of 1 GOhm, as the transmit benches already did, and the lane was closed on
-   transistors alone, which started cleanly. A 100 fF capacitor on the reference pins did not help
-   and was taken out again.
+   ``rshunt`` of 1 GOhm, as the transmit benches already did, and a start that fails is tried
+   again with neighbouring shunt values. A 100 fF capacitor on the reference pins did not help and
+   was taken out again, and a current reference with 100 kOhm of output resistance replaced the
+   ideal one. The complete transistor lane still does not run to its end (last entry).
 
 Lane run time
    The first complete transistor lane advanced about 0.5 ns of simulated time a minute with the
