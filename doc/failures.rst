@@ -256,3 +256,33 @@ a current source, which leaves its reference node with very little conductance, 
 have no voltage limiting. A power-up start (supplies ramped from zero, no operating point) ran
 cleanly but left the clock receiver's ``ck`` output stuck high. This stays open, so the lane rows are
 on the pending list.
+
+Receiver front end
+------------------
+
+S2D gain collapse and spread
+   With the trim DAC steering current into the loads, the gain fell to 1.25 to 1.8, because the
+   PMOS bleed the DAC needed loaded the outputs, and gm/ID falling when hot spread it over the
+   corners. The trim now steers current between the degenerated tails, and source degeneration
+   holds the gain at 1.63 to 2.24.
+
+S2D bandwidth halved
+   The reference gate followed the source node through the vref switch's resistance, which halved
+   the bandwidth to 16 to 18 GHz. 20 fF on the reference gate restores 30 GHz and more.
+
+Leakage onto the shared vref
+   The off cal switch leaked 20 nA a slice at ff_hot. A smaller switch leaks 10 nA; stacked
+   switches cut it further but failed the operating point at ss_hot.
+
+S2D trim steps under mismatch, open
+   A binary DAC gave steps of +8.5 and -4.7 LSB with 10 mV a device. A 3-bit segmented top cut that
+   but gave NaN operating points at -40 °C for about a third of the trim codes, and that revision is
+   the one in the repository. A 2-bit segmented top with 70 mV of degeneration (steps -3.0 to
+   +2.6 LSB) converges at every corner but was finished after the last CI run and is not in yet.
+
+Bench artefacts
+   The bias bench rang point to point with trapezoidal integration (gear fixed it), ``>`` and ``<``
+   in the control language wrote stray files (``gt`` and ``lt`` compare), the S2D's off state did
+   not converge as an operating point (it is measured by a transient after ``en`` falls), the
+   clock receiver's duty was read before its 5 ns self-bias settled, and a bench titled with the
+   word "error" was flagged by the runner.
