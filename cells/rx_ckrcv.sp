@@ -2,15 +2,15 @@
 .subckt rx_ckrcv padp padn ck ckb vref ib en vdd vss
 
 * terminations and pads
-R1 vdd padp {50*res_scale}
-R2 vdd padn {50*res_scale}
-C1 padp vss {150f*cap_scale}
-C2 padn vss {150f*cap_scale}
+R1 vdd padp {50*res_scale}  $ 50 ohm leg termination
+R2 vdd padn {50*res_scale}  $ 50 ohm leg termination
+C1 padp vss {150f*cap_scale}  $ pad and ESD
+C2 padn vss {150f*cap_scale}  $ pad and ESD
 
 * vref, the average of the two legs
-R3 padp vref {10k*res_scale}
-R4 padn vref {10k*res_scale}
-C3 vref vss {2p*cap_scale}
+R3 padp vref {10k*res_scale}  $ vref averaging
+R4 padn vref {10k*res_scale}  $ vref averaging
+C3 vref vss {2p*cap_scale}  $ vref filter, 10 ns with the averaging resistors
 
 * enable
 N1 enb en vdd vdd pmos_lvt l=20n nfin=1  $ static control inverter, minimum size
@@ -26,24 +26,24 @@ N6 gbias enb vss vss nmos_lvt l=20n nfin=1  $ turns both tails off while en is l
 N7 a1n padp tail1 vss nmos_lvt l=20n nfin=66  $ 3 uA per fin for gm/Id near 18, gain 2.4 at 6 GHz
 N8 a1p padn tail1 vss nmos_lvt l=20n nfin=66  $ 3 uA per fin for gm/Id near 18, gain 2.4 at 6 GHz
 N9 tail1 gbias vss vss nmos_lvt l=20n nfin=80  $ tail: 400 uA, 20x ib
-R5 vdd a1p {750*res_scale}
-R6 vdd a1n {750*res_scale}
+R5 vdd a1p {750*res_scale}  $ load: 0.15 V at 200 uA
+R6 vdd a1n {750*res_scale}  $ load: 0.15 V at 200 uA
 
 * second CML stage, inputs at vdd - 0.15 V
 N10 a2n a1p tail2 vss nmos_lvt l=20n nfin=66  $ same density as the first stage
 N11 a2p a1n tail2 vss nmos_lvt l=20n nfin=66  $ same density as the first stage
 N12 tail2 gbias vss vss nmos_lvt l=20n nfin=80  $ tail: 400 uA, 20x ib
-R7 vdd a2p {750*res_scale}
-R8 vdd a2n {750*res_scale}
+R7 vdd a2p {750*res_scale}  $ load: 0.15 V at 200 uA
+R8 vdd a2n {750*res_scale}  $ load: 0.15 V at 200 uA
 
 * CML to CMOS
 * Each side is AC coupled into an inverter biased at its own threshold through its
 * feedback resistor, so the clock crosses that threshold at the middle of its swing and
 * the duty cycle does not depend on the CML common mode.
-C4 a2p in1p {50f*cap_scale}
-C5 a2n in1n {50f*cap_scale}
-R9 inv1n in1p {100k*res_scale}
-R10 inv1p in1n {100k*res_scale}
+C4 a2p in1p {50f*cap_scale}  $ coupling, ten times the inverter input
+C5 a2n in1n {50f*cap_scale}  $ coupling, ten times the inverter input
+R9 inv1n in1p {100k*res_scale}  $ self-bias, 5 ns with the coupling capacitor
+R10 inv1p in1n {100k*res_scale}  $ self-bias, 5 ns with the coupling capacitor
 N13 inv1n in1p vdd vdd pmos_lvt l=20n nfin=3  $ self-biased inverter, small for low class-A current
 N14 inv1n in1p vss vss nmos_lvt l=20n nfin=2  $ self-biased inverter, small for low class-A current
 N15 inv1p in1n vdd vdd pmos_lvt l=20n nfin=3  $ self-biased inverter, small for low class-A current
