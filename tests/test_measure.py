@@ -349,3 +349,38 @@ def test_crossings_without_a_crossing_fails():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasurementError):
         measure.crossings(t, np.full(11, 0.7), 0.35)
+
+
+# clock start
+
+def square_clock(start, period, stop=20e-9, step=1e-12, glitch=None):
+    t = np.arange(0, stop, step)
+    v = np.where((t >= start) & (((t - start) % period) < period / 2), 0.7, 0.0)
+    if glitch is not None:
+        v[(t >= glitch) & (t < glitch + 10e-12)] = 0.7
+    return t, v
+
+
+def test_clock_start_known_answer_after_a_glitch():
+    t, v = square_clock(3.1e-9, 166.7e-12, glitch=1.0e-9)
+    assert measure.clock_start(t, v, 0.35, 166.7e-12) == pytest.approx(3.1e-9, abs=1.5e-12)
+
+
+def test_clock_start_tells_two_clocks_apart():
+    early = square_clock(3.1e-9, 166.7e-12)
+    late = square_clock(3.6e-9, 166.7e-12)
+    starts = [measure.clock_start(*clock, 0.35, 166.7e-12) for clock in (early, late)]
+    assert starts == pytest.approx([3.1e-9, 3.6e-9], abs=1.5e-12)
+    # a clock at twice the period is not running at this period
+    with pytest.raises(MeasurementError):
+        measure.clock_start(*square_clock(3.1e-9, 333.4e-12), 0.35, 166.7e-12)
+
+
+def test_clock_start_of_a_dead_or_garbled_clock_fails():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        measure.clock_start(t, np.zeros_like(t), 0.35, 166.7e-12)
+    with pytest.raises(MeasurementError):
+        measure.clock_start(t, np.full_like(t, np.nan), 0.35, 166.7e-12)
+    with pytest.raises(MeasurementError):
+        measure.clock_start(*square_clock(1e-9, 166.7e-12), 0.35, -1.0)

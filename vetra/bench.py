@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -62,8 +63,12 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary):
     deck = lane.LaneDeck(codes=codes.lane_codes(), stimulus=stim, vdd=vdd, tx_mode=tx_mode)
     path = lane.write(folder, deck, behavioural)
     started = time.time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run_starting(path, folder, timeout=3 * 3600)
     wall = time.time() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)
+    simulated_bits = stim.stop / lane.UI
     result = lane.analyse(folder, stim, vdd)
     figure("prbs_errors", result.prbs_errors)
     figure("bits_compared", result.bits_compared)
@@ -74,9 +79,12 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary):
     agreement = 100 * abs(1e3 * model_eye - result.eye_height_mv) / max(abs(result.eye_height_mv), 1e-3)
     figure("eye_agreement_pct", agreement)
     figure("slicer_errors", result.slicer_errors)
+    figure("rx_clock_start_ns", 1e9 * result.clocks_running)
+    figure("lane_cpu_s_per_bit", cpu / simulated_bits)
     summary.update({"lane": {key: value for key, value in result.__dict__.items()
                              if not isinstance(value, np.ndarray)},
-                    "lane_wall_s": wall, "lane_bits": int(len(bits)), "lane_start": stim.start,
+                    "lane_wall_s": wall, "lane_cpu_s": cpu, "lane_simulated_bits": simulated_bits,
+                    "lane_bits": int(len(bits)), "lane_start": stim.start,
                     "eye_agreement_pct": agreement})
     return result
 

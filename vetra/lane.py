@@ -1,5 +1,6 @@
 """The VETRA lane deck: TX slice, forwarded clock, coupled channel, RX slice, and its measurement."""
 
+import re
 import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,6 +22,9 @@ BUSES = [("st", 6, True), ("eh", 6, False), ("ea", 6, False), ("eb", 6, False), 
 
 PREAMBLE = 40
 COMPARED = 127
+# The RC taps' capacitors and the channel's memory flush within about 32 UI, so the compare
+# starts that long after both slicer clocks run, and never inside the preamble.
+FLUSH = 32
 
 
 def code_bits(value, width, signed):
@@ -53,15 +57,25 @@ class Stimulus:
         return self.start + (len(self.bits) + 24) * UI
 
 
+def _pwl_text(points):
+    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
+
+
 def serial_pwl(name, node, bits, start, edge, level, source_ohms=100, invert=False):
+    """Serial NRZ bits with a 10-90 % edge, so each straight ramp lasts edge / 0.8.
+
+    The ramp's corners then sit 12.5 ps either side of the bit grid, 3.1 ps from the TX clock
+    source's corners (which are 9.4 ps either side of the same grid).
+    """
     values = (1 - bits) if invert else bits
+    ramp = edge / 0.8
     points = [(0.0, values[0] * level)]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
             time = start + index * UI
-            points.append((time - edge / 2, values[index - 1] * level))
-            points.append((time + edge / 2, values[index] * level))
-    text = " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+            points.append((time - ramp / 2, values[index - 1] * level))
+            points.append((time + ramp / 2, values[index] * level))
+    text = _pwl_text(points)
     return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} {source_ohms}"]
 
 
@@ -73,8 +87,86 @@ def clock_pwl(name, node, period, start, edge, level, stop, delay=0.0, invert=Fa
         points += [(time - edge / 2, state), (time + edge / 2, level - state)]
         state = level - state
         time += period / 2
-    text = " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+    text = _pwl_text(points)
     return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} 50"]
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.I)
+SOURCE = re.compile(r"\b(pwl|pulse)\s*\(([^)]*)\)", re.I)
+# sharper than this, two corners are one breakpoint to ngspice
+SAME_CORNER = 1e-15
+
+
+def spice_number(word):
+    match = NUMBER.match(word.strip())
+    if not match:
+        raise ValueError(f"not a number: {word!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def source_corners(text):
+    """Every corner time of the PWL and PULSE sources in a deck, sorted, up to the .tran stop.
+
+    A PULSE repeats until the stop time or its count of cycles.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    stop = None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".tran":
+            stop = spice_number(words[2])
+    if stop is None:
+        raise ValueError("the deck has no .tran line")
+    corners = []
+    for line in lines:
+        if not line[:1].lower() in ("v", "i"):
+            continue
+        for kind, body in SOURCE.findall(line):
+            words = body.replace(",", " ").split()
+            if kind.lower() == "pwl":
+                if len(words) % 2:
+                    raise ValueError(f"odd PWL list: {line[:60]}")
+                corners += [spice_number(word) for word in words[0::2]]
+                continue
+            if len(words) < 7:
+                raise ValueError(f"PULSE needs a period: {line[:60]}")
+            delay, rise, fall, width, period = (spice_number(w) for w in words[2:7])
+            cycles = int(spice_number(words[7])) if len(words) > 7 else None
+            cycle = 0
+            while delay + cycle * period <= stop and (cycles is None or cycle < cycles):
+                base = delay + cycle * period
+                corners += [base, base + rise, base + rise + width, base + rise + width + fall]
+                cycle += 1
+    return np.array(sorted(t for t in corners if 0 < t <= stop))
+
+
+def closest_corners(text):
+    """The smallest gap between two distinct source corners of a deck, in seconds."""
+    corners = source_corners(text)
+    gaps = np.diff(corners)
+    gaps = gaps[gaps > SAME_CORNER]
+    if gaps.size == 0:
+        raise ValueError("the deck has fewer than two distinct source corners")
+    return float(gaps.min())
+
+
+def check_corners(text, least=2e-12):
+    """Raise when two source corners of a deck lie closer than `least` without coinciding.
+
+    Corners a fraction of a picosecond apart force femtosecond steps, after which the lane's
+    transient can stop with "timestep too small".
+    """
+    gap = closest_corners(text)
+    if gap < least:
+        raise ValueError(f"two source corners lie {gap * 1e12:.3f} ps apart (at least "
+                         f"{least * 1e12:g} ps needed)")
+    return gap
 
 
 TX_START = txstim.TxStart()
@@ -193,8 +285,9 @@ class LaneDeck:
         vectors += ["i(Vtx)", "i(Vrx)", "i(Vtxc)", "i(Vck)", "v(tx_pad)", "v(rx_pad)", "v(vref)"]
         vectors += self.probes
         # 1 Gohm on every node: the bias mirrors' operating point needs it at the cold corners.
-        # KLU solves the channel's ladder several times faster than the default solver.
-        lines += [".option method=gear maxord=2 rshunt=1e9 klu",
+        # Keep the sparse solver. KLU fails this transient's operating point and stops it at a
+        # clock corner with "timestep too small".
+        lines += [".option method=gear maxord=2 rshunt=1e9 sparse",
                   f".tran 1p {stop:.4e} 0 1p",
                   ".control", "run",
                   "wrdata lane.txt " + " ".join(vectors),
@@ -211,7 +304,9 @@ VECTOR_NAMES = (["sume_p", "sume_n", "sumo_p", "sumo_n", "clk0", "clk180", "clk1
 def write(run_dir, deck, behavioural=()):
     """Write the lane deck and the netlists it includes into a prepared run folder."""
     run_dir = Path(run_dir)
-    (run_dir / "lane.sp").write_text(deck.text())
+    text = deck.text()
+    check_corners(text)
+    (run_dir / "lane.sp").write_text(text)
     for name in ("tx_slice.sp", "rx_slice.sp"):
         source = LEVELS / name
         if source.exists():
@@ -258,6 +353,8 @@ class LaneResult:
     samples: np.ndarray
     sample_bits: np.ndarray
     sample_times: np.ndarray
+    clocks_running: float
+    compare_start: float
 
 
 def word_bits(data, edges, half):
@@ -283,8 +380,12 @@ def analyse(run_dir, stim, vdd):
     t = data["clk0"][0]
     half = vdd / 2
 
+    # compare start: after the preamble, and a flush after both slicer clocks run
+    clocks_running = max(measure.clock_start(t, data[name][1], half, 2 * UI)
+                         for name in ("clk0", "clk180"))
+    first = max(stim.start + PREAMBLE * UI, clocks_running + FLUSH * UI)
+
     # sampling instants and summer samples
-    first = stim.start + PREAMBLE * UI
     even = measure.crossings(t, data["clk0"][1], half)
     odd = measure.crossings(t, data["clk180"][1], half)
     sume = data["sume_p"][1] - data["sume_n"][1]
@@ -333,4 +434,4 @@ def analyse(run_dir, stim, vdd):
                       eye_height_mv=1e3 * min(heights), eye_width_ui=min(widths),
                       residual_isi_pct=residual.residual_pct, energy_pj_per_bit=energy,
                       slicer_errors=slicer.errors, samples=values, sample_bits=bits,
-                      sample_times=times)
+                      sample_times=times, clocks_running=clocks_running, compare_start=first)

@@ -315,3 +315,22 @@ def crossings(t, v, level, rising=True):
         raise MeasurementError(f"crossings: no {'rising' if rising else 'falling'} crossing of {level}")
     v0, v1 = v[index], v[index + 1]
     return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def clock_start(t, v, level, period, run=4, tolerance=0.25):
+    """Time of the first rising edge from which a clock keeps toggling at its period.
+
+    The edge counts when it and the next `run` rising edges are each one period apart within
+    `tolerance` of a period, so a lone glitch or a slow first swing before the clock runs is
+    passed over. A clock that never settles into its period raises.
+    """
+    if not period > 0 or run < 1:
+        raise MeasurementError(f"clock_start: bad period {period} or run {run}")
+    edges = crossings(t, v, level)
+    gaps = np.diff(edges)
+    steady = np.abs(gaps - period) <= tolerance * period
+    for index in range(edges.size - run):
+        if steady[index:index + run].all():
+            return float(edges[index])
+    raise MeasurementError(f"clock_start: no {run + 1} rising edges one period ({period:.4g} s) "
+                           f"apart")

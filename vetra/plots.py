@@ -28,7 +28,7 @@ def plot_eye(run_dir, out_dir, corner="tt"):
     summary = json.loads((run_dir / "summary.json").read_text())
     data = measure.read_wrdata(run_dir / "lane" / "lane.txt", lane.VECTOR_NAMES)
     vdd = float(np.max(data["clk0"][1]))
-    first = summary["lane_start"] + lane.PREAMBLE * UI
+    first = summary["lane"]["compare_start"]
     figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     for phase, clock, color in (("e", "clk0", "tab:blue"), ("o", "clk180", "tab:orange")):
         t = data[clock][0]

@@ -1,0 +1,118 @@
+"""The lane's analysis on synthetic records: compare start, errors, eye and energy."""
+
+import numpy as np
+import pytest
+
+from vetra import lane, measure
+
+UI = lane.UI
+VDD = 0.7
+CURSOR = 0.1
+STEP = 2e-12
+LATENCY = 3 * UI
+# supply currents, unequal so that a swapped weight shows
+CURRENTS = {"i_tx": 1.0e-3, "i_rx": 2.0e-3, "i_txc": 1.6e-3, "i_ck": 3.2e-3}
+
+
+def stimulus():
+    bits = measure.prbs7(192, 0x7F)
+    return lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(192, 0x15),
+                         aggressor_b=measure.prbs7(192, 0x4A), start=lane.slice_start())
+
+
+def square(t, first_rise, period):
+    running = t >= first_rise
+    return np.where(running & (((t - first_rise) % period) < period / 2), VDD, 0.0)
+
+
+def write_record(folder, stim, clock_start, flipped_until, garbage_until):
+    """A lane record whose bit n is sampled at start + LATENCY + n UI.
+
+    The slicer clocks run from the even instant nearest clock_start. The summers hold each bit
+    for one UI around its instant, with the sign turned for bits sampled before flipped_until;
+    the demux shows word k from each clk1g5 rise, all zeros for words read before garbage_until.
+    """
+    t = np.arange(0, stim.stop, STEP)
+    instant = stim.start + LATENCY
+    pairs = max(0, int(np.ceil((clock_start - instant) / (2 * UI))))
+    clk0_first = instant + pairs * 2 * UI
+    record = {"clk0": square(t, clk0_first, 2 * UI), "clk180": square(t, clk0_first + UI, 2 * UI)}
+
+    index = np.clip(np.floor((t - instant) / UI + 0.5).astype(int), 0, stim.bits.size - 1)
+    summer = np.where(stim.bits[index] == 1, CURSOR, -CURSOR)
+    summer[instant + index * UI < flipped_until] *= -1
+    for name in ("sume", "sumo"):
+        record[f"{name}_p"] = VDD - 0.2 + summer / 2
+        record[f"{name}_n"] = VDD - 0.2 - summer / 2
+
+    word_first = clk0_first + 0.1e-9
+    record["clk1g5"] = square(t, word_first, 8 * UI)
+    outputs = {name: np.zeros_like(t) for name in lane.DEMUX_ORDER}
+    for word in range(int((stim.stop - word_first) / (8 * UI)) + 1):
+        edge = word_first + word * 8 * UI
+        shown = (t >= edge) & (t < edge + 8 * UI)
+        # the last bit of the word shown was sampled at least one UI before its edge
+        first_bit = int(np.floor((edge - instant) / UI)) - 8
+        for slot, name in enumerate(lane.DEMUX_ORDER):
+            bit = first_bit + slot
+            if 0 <= bit < stim.bits.size and edge + 4 * UI >= garbage_until:
+                outputs[name][shown] = VDD * stim.bits[bit]
+    record.update(outputs)
+    record.update({f"x{i}": np.zeros_like(t) for i in range(4)})
+    record.update({name: np.full_like(t, -value) for name, value in CURRENTS.items()})
+    record.update({"tx_pad": np.zeros_like(t), "rx_pad": np.zeros_like(t), "vref": np.zeros_like(t)})
+
+    columns = []
+    for name in lane.VECTOR_NAMES:
+        columns += [t, record[name]]
+    np.savetxt(folder / "lane.txt", np.column_stack(columns), fmt="%.9e")
+
+
+def analyse(folder, stim, **record):
+    write_record(folder, stim, **record)
+    return lane.analyse(folder, stim, VDD)
+
+
+def test_late_clocks_move_the_compare_start_past_their_startup(tmp_path):
+    stim = stimulus()
+    clocks = 3.6e-9
+    result = analyse(tmp_path, stim, clock_start=clocks, flipped_until=clocks + 10 * UI,
+                     garbage_until=clocks + 20 * UI)
+    # clk0 from the next even instant, clk180 one UI after it; the later one counts
+    instant = stim.start + LATENCY
+    clk0_first = instant + np.ceil((clocks - instant) / (2 * UI)) * 2 * UI
+    assert result.clocks_running == pytest.approx(clk0_first + UI, abs=STEP)
+    assert result.compare_start == pytest.approx(result.clocks_running + lane.FLUSH * UI)
+    assert result.prbs_errors == 0 and result.slicer_errors == 0
+    assert result.bits_compared >= 127
+    assert result.eye_height_mv == pytest.approx(2e3 * CURSOR, rel=1e-6)
+    expected = VDD * (CURRENTS["i_tx"] + CURRENTS["i_rx"]
+                      + (CURRENTS["i_txc"] + CURRENTS["i_ck"]) / 16) * UI * 1e12
+    assert result.energy_pj_per_bit == pytest.approx(expected, rel=1e-3)
+
+
+def test_early_clocks_keep_the_preamble_and_errors_after_it_count(tmp_path):
+    stim = stimulus()
+    preamble_end = stim.start + lane.PREAMBLE * UI
+    result = analyse(tmp_path, stim, clock_start=0.7e-9, flipped_until=0.0, garbage_until=0.0)
+    assert result.compare_start == pytest.approx(preamble_end)
+    assert result.prbs_errors == 0 and result.slicer_errors == 0
+
+    # a word read wrong after the compare start is an error, and so is a wrong summer sign
+    late = preamble_end + 30 * UI
+    result = analyse(tmp_path, stim, clock_start=0.7e-9, flipped_until=late, garbage_until=late)
+    assert result.compare_start == pytest.approx(preamble_end)
+    assert result.prbs_errors > 0
+    assert result.slicer_errors > 0
+
+
+def test_a_clock_that_never_runs_fails(tmp_path):
+    stim = stimulus()
+    write_record(tmp_path, stim, clock_start=stim.stop + 1e-9, flipped_until=0.0, garbage_until=0.0)
+    with pytest.raises(measure.MeasurementError):
+        lane.analyse(tmp_path, stim, VDD)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        lane.analyse(tmp_path, stimulus(), VDD)
