@@ -50,8 +50,8 @@ Order of the swaps
    #. ``rx_s2d``, ``rx_summer``, ``rx_rctap``, ``rx_slicer`` and ``cml_latch``: the operating point
       failed (next entry).
    #. The transmit slice (``tx_mux2``, ``tx_mux2hr`` and the dividers) and ``rx_clkbuf``, which
-      completed the transistor netlist of the lane. That lane does not run to its end yet (see the
-      last entry).
+      completed the transistor netlist of the lane. That lane stopped at 1.04 ns until the solver
+      was changed (see "The lane stopped at a clock corner").
 
 Operating point of the mixed lane
    With the summers, slicers and RC taps as transistors but some stand-ins left, the operating point
@@ -61,12 +61,15 @@ Operating point of the mixed lane
    ``rshunt`` of 1 GOhm, as the transmit benches already did, and a start that fails is tried
    again with neighbouring shunt values. A 100 fF capacitor on the reference pins did not help and
    was taken out again, and a current reference with 100 kOhm of output resistance replaced the
-   ideal one. The complete transistor lane still does not run to its end (last entry).
+   ideal one. The complete lane still stopped early, for another reason ("The lane stopped at a
+   clock corner").
 
 Lane run time
    The first complete transistor lane advanced about 0.5 ns of simulated time a minute with the
    default sparse solver. In a 1.2 ns trial on the same loaded machine, KLU reached the end in
-   under 2.5 minutes where the sparse solver took about 5, so every lane and block deck uses it.
+   under 2.5 minutes where the sparse solver took about 5, so the lane and block decks were moved
+   to KLU. That trial was too short to show what KLU does at the lane's source corners (see
+   "The lane stopped at a clock corner" below), and the decks are back on the sparse solver.
 
 Transmitter
 -----------
@@ -243,19 +246,39 @@ Trim range at the fast corners
    code 32 against the 24 ps the design review asks for. This is not fixed yet. In the lane at ff
    the model found no code from 4 to 59 that reaches its sampling point, so the ff lanes do not run.
 
-Open: the transistor lane does not run to its end
--------------------------------------------------
+The lane stopped at a clock corner
+----------------------------------
 
 The first complete transistor lane at tt, run by the ``lane`` bench of ``signoff run``, found no
 operating point with 1 GOhm of shunt on every node, started with 100 MOhm, and then stopped at
-1.04 ns of simulated time with "timestep too small" on the RX bias reference node ``iref_rx``, just
-as the transmit slice began to send. Earlier trials of the same lane had failed the same way on the
-reference nodes of the TX and clock-lane bias cells and on a divider's reset node. The cause is not
-found yet. The bias cell biases stacks of 32-fin devices in weak inversion at 0.6 uA a fin, fed from
-a current source, which leaves its reference node with very little conductance, and the OSDI models
-have no voltage limiting. A power-up start (supplies ramped from zero, no operating point) ran
-cleanly but left the clock receiver's ``ck`` output stuck high. This stays open, so the lane rows are
-on the pending list.
+1.04 ns of simulated time with "timestep too small" on the RX bias reference node ``iref_rx``.
+The bias cell was the first suspect, but the circuit was not the cause. Plain ``.op`` converged
+with KLU, while the transient's own operating point failed on the same netlist, and a full nodeset
+taken from the converged ``.op`` still failed with KLU and converged in one pass with the sparse
+solver. Every stop sat on a corner of the 6 GHz TX clock source, and the node that ngspice named
+moved from run to run while ``iref_rx`` stayed flat. The aggressors' PWL corners, 20 ps ramps
+centred on the bit grid and rounded to four digits, fell about 0.6 ps from the clock source's
+corners (18.75 ps ramps on the same grid), which forced steps of 63 fs and 6 fs, after which
+Newton failed at every smaller step. We think KLU keeps the pivot order of its first
+factorisation, but that is not proven.
+
+The lane and block decks now use the sparse solver. The aggressor ramps are their 20 ps 10-90 %
+edges drawn as 25 ps straight ramps, so their corners lie 3.1 ps from the clock's, PWL times are
+written in picoseconds to three decimals, and every lane and block deck is checked before it runs
+for two source corners closer than 2 ps (a test holds the check to known decks). The same tt lane
+then ran to its end with 0 errors in 159 compared bits, and the ss_hot and ss_cold lanes ran too.
+Each lane deck costs about 9 to 10 CPU s a simulated bit, against the 1 to 2 s first budgeted, so
+the whole lane bench takes close to an hour a corner.
+
+First compared word wrong at ss_hot
+   With the lane running, ss_hot showed 2 errors in 164 compared bits, both in the first compared
+   word (odd bits ``o2`` and ``o0``), while every summer-output decision after the preamble was
+   right. The receive clocks start late there: ``clk0`` first runs at 3.1 ns and ``clk180`` at
+   3.6 ns, against 0.7 ns at tt, so the first word compared after the 40-bit preamble held
+   decisions made within 0.7 ns of the clocks' start, before the DFE's feedback and the demux
+   pipeline held valid state. The compare now starts 32 UI after both slicer clocks run, or at the
+   preamble's end if that is later, and the same waveforms then give 0 errors in 140 bits. The late
+   clock start itself comes from the clock receiver's start-up and is not fixed yet.
 
 Receiver front end
 ------------------

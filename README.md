@@ -25,16 +25,23 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| PRBS7 errors through the transistor lane | not measured: the lane stops at 1.04 ns of simulated time | 0 of at least 127 bits | schematic | `lane` bench of `signoff run`, tt |
-| Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `model` bench, tt |
-| Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `model` bench, tt |
-| Summer-output eye height, model, codes fitted on the block runs | 208 mV tt, 187 mV ss_hot, 237 mV ss_cold | 40 mV at the slow corners (transistor row) | model on transistor block runs | `model` bench |
-| Same with the RC taps off | 199 mV tt, 165 mV ss_hot, 234 mV ss_cold | reported | model on transistor block runs | `model` bench |
+| PRBS7 errors through the transistor lane | 0 of 159 bits tt, 0 of 140 ss_hot, 0 of 163 ss_cold; ff lanes do not run | 0 of at least 127 bits at every corner | schematic | `lane` bench, `signoff sim` at each corner |
+| Summer-output eye height and width | 232 mV and 0.75 UI tt, 170 mV and 0.61 UI ss_hot, 267 mV and 0.69 UI ss_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 10.1 % tt, 9.6 % ss_hot, 13.0 % ss_cold | at most 10 % at the slow corners | schematic | `lane` bench |
+| Energy per bit | 0.90 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
+| Model against transistors, summer eye height | 10.0 % tt, 10.0 % ss_hot, 10.9 % ss_cold | within 20 % | model and schematic | `lane` bench |
+| Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
+| Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
+| Summer-output eye height, model, codes fitted on the block runs | 208 mV tt, 187 mV ss_hot, 237 mV ss_cold | reported | model on transistor block runs | `lane` bench |
+| Same with the RC taps off | 199 mV tt, 165 mV ss_hot, 234 mV ss_cold | reported | model on transistor block runs | `lane` bench |
 
-The transistor lane does not yet run to its end, so no row of the lane is met; the cause is open
-and described in the design failures. The model's eye is a first cut fitted on block runs, with
-no noise, jitter or slicer timing, and is not a transistor result. Every row that is not met or not
-built stands in `signoff/pending` with its reason, and CI prints that list.
+The lane figures are from `signoff sim signoff/vetra.toml lane --corner C` with this version's
+code; the datasheet gives them with their caveats. The summer's main pair still limits, so the eye
+heights are those of a partly limiting stage, and the residual figure, fitted on so few bits, is
+mostly the fit's own noise and stays pending. At ff_hot and ff_cold no phase code reaches the
+sampling point, so those lanes do not run. The model's eye is a first cut fitted on block runs,
+with no noise, jitter or slicer timing, and is not a transistor result. Every row that is not met
+or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## How to run
 
