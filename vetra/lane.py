@@ -285,8 +285,8 @@ class LaneDeck:
         vectors += ["i(Vtx)", "i(Vrx)", "i(Vtxc)", "i(Vck)", "v(tx_pad)", "v(rx_pad)", "v(vref)"]
         vectors += self.probes
         # 1 Gohm on every node: the bias mirrors' operating point needs it at the cold corners.
-        # Keep the sparse solver. KLU fails this transient's operating point and stops it at a
-        # clock corner with "timestep too small".
+        # Keep the sparse solver. The other one ngspice offers fails this transient's operating
+        # point and stops the run at a clock corner with "timestep too small".
         lines += [".option method=gear maxord=2 rshunt=1e9 sparse",
                   f".tran 1p {stop:.4e} 0 1p",
                   ".control", "run",
