@@ -39,9 +39,9 @@ Lane results
 ------------
 
 The transistor lane carries PRBS7 at tt, ss_hot and ss_cold with no error. The figures below come
-from the ``lane`` bench, run as ``signoff sim signoff/vetra.toml lane --corner C`` with the code of
-this version (schematic, pre-layout). The ss_hot run was made before the compare start below was
-added, and its waveforms were analysed again with it; the simulation itself is unchanged.
+from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a clean clone of this
+version (schematic, pre-layout). Earlier runs of the same bench with ``signoff sim`` at each corner
+gave the same figures, at ss_hot once its waveforms were analysed with the compare start below.
 
 .. list-table::
    :header-rows: 1
@@ -295,12 +295,12 @@ yet, and both are kept on the pending list.
 Run time
 --------
 
-The lane deck runs single-threaded with the sparse solver and a 1 ps step. In the runs above it took
-2342 s at tt, 1975 s at ss_hot and 2278 s at ss_cold for 228 simulated bit times, about 8.7 to
-10.3 s a bit (wall time of the ngspice run on a machine with free cores, so close to its CPU
-time). The whole ``lane`` bench at tt, with its channel benches and block runs, took 3308 CPU s.
-The bench now also prints ``lane_cpu_s_per_bit`` from ngspice's own CPU time. The CI wall time is
-recorded in the README with the run that made it.
+The lane deck runs single-threaded with the sparse solver and a 1 ps step over 228 bit times. In
+the CI run above the bench printed 10.9, 9.9 and 10.8 CPU s a simulated bit (``lane_cpu_s_per_bit``,
+ngspice's own CPU time) at tt, ss_hot and ss_cold, while eight bench runs shared eight cores. Alone
+on a machine with free cores, the same decks took 8.7 to 10.3 s a bit of wall time. A whole lane
+bench, with its channel benches and block runs, takes close to an hour a corner, so the lane decides
+the CI wall time (57 min 37 s on eight cores, 280 CPU minutes, for the whole ``.ci/run``).
 
 What was not run
 ----------------

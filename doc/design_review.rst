@@ -86,8 +86,8 @@ they were raised.
      - medium
      - One ramp a seed in the offset bench, faults only on short benches, and the lane's CPU time a
        bit measured on the first lane.
-     - Partly. The lane's CPU time is measured: about 9 to 10 CPU s a simulated bit at tt, ss_hot
-       and ss_cold (datasheet, run time), and the lane bench prints it. The CI wall time is in the
+     - Partly. The lane's CPU time is measured: about 10 to 11 CPU s a simulated bit at tt, ss_hot
+       and ss_cold in CI (datasheet, run time), and the lane bench prints it. The CI wall time is in the
        README. The offset bench and the faults are not built yet.
    * - S1
      - The TX and RX dividers start independently, so the RX word can start at any of 16 bit

@@ -267,7 +267,7 @@ edges drawn as 25 ps straight ramps, so their corners lie 3.1 ps from the clock'
 written in picoseconds to three decimals, and every lane and block deck is checked before it runs
 for two source corners closer than 2 ps (a test holds the check to known decks). The same tt lane
 then ran to its end with 0 errors in 159 compared bits, and the ss_hot and ss_cold lanes ran too.
-Each lane deck costs about 9 to 10 CPU s a simulated bit, against the 1 to 2 s first budgeted, so
+Each lane deck costs about 9 to 11 CPU s a simulated bit, against the 1 to 2 s first budgeted, so
 the whole lane bench takes close to an hour a corner.
 
 First compared word wrong at ss_hot

@@ -25,7 +25,7 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| PRBS7 errors through the transistor lane | 0 of 159 bits tt, 0 of 140 ss_hot, 0 of 163 ss_cold; ff lanes do not run | 0 of at least 127 bits at every corner | schematic | `lane` bench, `signoff sim` at each corner |
+| PRBS7 errors through the transistor lane | 0 of 159 bits tt, 0 of 140 ss_hot, 0 of 163 ss_cold; ff lanes do not run | 0 of at least 127 bits at every corner | schematic | `lane` bench |
 | Summer-output eye height and width | 232 mV and 0.75 UI tt, 170 mV and 0.61 UI ss_hot, 267 mV and 0.69 UI ss_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
 | Residual post-cursors 2 to 16, per cursor | 10.1 % tt, 9.6 % ss_hot, 13.0 % ss_cold | at most 10 % at the slow corners | schematic | `lane` bench |
 | Energy per bit | 0.90 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
@@ -35,8 +35,8 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | Summer-output eye height, model, codes fitted on the block runs | 208 mV tt, 187 mV ss_hot, 237 mV ss_cold | reported | model on transistor block runs | `lane` bench |
 | Same with the RC taps off | 199 mV tt, 165 mV ss_hot, 234 mV ss_cold | reported | model on transistor block runs | `lane` bench |
 
-The lane figures are from `signoff sim signoff/vetra.toml lane --corner C` with this version's
-code; the datasheet gives them with their caveats. The summer's main pair still limits, so the eye
+The lane figures are from the `lane` bench of CI's `signoff run` on a clean clone of this version;
+the datasheet gives them with their caveats. The summer's main pair still limits, so the eye
 heights are those of a partly limiting stage, and the residual figure, fitted on so few bits, is
 mostly the fit's own noise and stays pending. At ff_hot and ff_cold no phase code reaches the
 sampling point, so those lanes do not run. The model's eye is a first cut fitted on block runs,
@@ -60,7 +60,9 @@ The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 
 packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci/run` installs the
 Python packages, runs `make check`, then `signoff run signoff/vetra.toml` and prints
 `signoff/pending`. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which CI prints.
+everything that failed is on the pending list, which CI prints. On a clean clone of this version
+`.ci/run` took 57 min 37 s on eight cores (280 CPU minutes), most of it the three transistor lanes
+at about 10 CPU s a simulated bit each.
 
 ## Where things are
 
