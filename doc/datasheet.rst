@@ -87,7 +87,11 @@ gave the same figures, at ss_hot once its waveforms were analysed with the compa
      - 1.06 ns
      -
 
-.. image:: figures/lane_eye_tt.png
+.. figure:: figures/lane_eye_tt.png
+
+   Summer-output eye of the transistor lane at tt (schematic), both phases, from the compare start
+   on. It was drawn by ``python3 -m vetra.plots`` from the CI run's tt lane folder, and the same plot
+   comes from the ``signoff sim`` run at tt.
 
 The summer is not yet linear. Its main pair limits on the S2D's output, so the eye heights above are
 those of a partly limiting stage, and the residual post-cursor figure is that of a compressed tail.
