@@ -8,6 +8,13 @@ N3 iref en gate vss nmos_lvt l=20n nfin=2  $ diode gate switch, carries no DC cu
 N4 iref enb gate vdd pmos_lvt l=20n nfin=2  $ diode gate switch, PMOS half
 N5 gate en vdd vdd pmos_lvt l=20n nfin=2  $ holds every mirror off while en is low
 
+* start-up
+* The mirror gates couple the gate node to vdd, and the reference alone took over a nanosecond
+* to pull it back down after a supply ramp. A capacitor to vss keeps the node near vdd minus
+* its final source-gate voltage while the supply rises. It slows the settling after en by up to
+* 1.4 ns, well inside the budget, and lets supply noise reach the mirror currents at high frequency.
+Cstart gate vss {60f*cap_scale}  $ the node ends a 1 ns ramp at its final value at tt
+
 * reference stack, the diode
 * Five devices in series act as one long device, because ASAP7 fixes L. At 0.6 uA per fin
 * the stack stays saturated down to 0.22 V across it, so an output at 0.45 V still holds at ss.

@@ -3,7 +3,7 @@
 
 * Reset acts through single devices on x, s and sb and through the nand on d, never through a
 * series stack that could leave a node between two off devices; at -40 C such a node stalled
-* the operating point.
+* the operating point. The nand's own stack node dn is pulled to vdd in reset for that reason.
 
 * reset inverter
 N1 rstb rst vss vss nmos_lvt l=20n nfin=1  $ static net, minimum size
@@ -14,6 +14,7 @@ N3 d qb dn vss nmos_lvt l=20n nfin=2  $ master input, half a period to settle
 N4 dn rstb vss vss nmos_lvt l=20n nfin=2  $ as N3
 N5 d qb vdd vdd pmos_lvt l=20n nfin=2  $ as N3
 N6 d rstb vdd vdd pmos_lvt l=20n nfin=2  $ as N3
+N34 dn rstb vdd vdd pmos_lvt l=20n nfin=1  $ holds dn at vdd in reset, minimum size
 
 * master, transparent while ck is low: x takes d, y = not x, z = x
 N7 d ckb x vss nmos_lvt l=20n nfin=2  $ as N3

@@ -40,10 +40,17 @@ R8 vdd a2n {750*res_scale}  $ load: 0.15 V at 200 uA
 * Each side is AC coupled into an inverter biased at its own threshold through its
 * feedback resistor, so the clock crosses that threshold at the middle of its swing and
 * the duty cycle does not depend on the CML common mode.
-C4 a2p in1p {50f*cap_scale}  $ coupling, ten times the inverter input
-C5 a2n in1n {50f*cap_scale}  $ coupling, ten times the inverter input
-R9 inv1n in1p {100k*res_scale}  $ self-bias, 5 ns with the coupling capacitor
-R10 inv1p in1n {100k*res_scale}  $ self-bias, 5 ns with the coupling capacitor
+* The self-bias time constant is 0.6 ns, not longer: at power-up the coupling capacitors lift
+* both inputs with the supply, and a slow restore kept ck and ckb high together for over a
+* nanosecond. The feedback opens while en is low, so the parking devices carry no current.
+C4 a2p in1p {30f*cap_scale}  $ coupling, six times the inverter input
+C5 a2n in1n {30f*cap_scale}  $ coupling, six times the inverter input
+R9 inv1n fb1p {20k*res_scale}  $ self-bias, 0.6 ns with the coupling capacitor
+R10 inv1p fb1n {20k*res_scale}  $ self-bias, 0.6 ns with the coupling capacitor
+N35 fb1p en in1p vss nmos_lvt l=20n nfin=1  $ feedback switch, minimum size beside the 20 kOhm
+N36 fb1p enb in1p vdd pmos_lvt l=20n nfin=1  $ feedback switch, PMOS half
+N37 fb1n en in1n vss nmos_lvt l=20n nfin=1  $ feedback switch, minimum size beside the 20 kOhm
+N38 fb1n enb in1n vdd pmos_lvt l=20n nfin=1  $ feedback switch, PMOS half
 N13 inv1n in1p vdd vdd pmos_lvt l=20n nfin=3  $ self-biased inverter, small for low class-A current
 N14 inv1n in1p vss vss nmos_lvt l=20n nfin=2  $ self-biased inverter, small for low class-A current
 N15 inv1p in1n vdd vdd pmos_lvt l=20n nfin=3  $ self-biased inverter, small for low class-A current
@@ -84,6 +91,8 @@ Cw_a2p a2p vss {wire_cap}
 Cw_a2n a2n vss {wire_cap}
 Cw_in1p in1p vss {wire_cap}
 Cw_in1n in1n vss {wire_cap}
+Cw_fb1p fb1p vss {wire_cap}
+Cw_fb1n fb1n vss {wire_cap}
 Cw_inv1p inv1p vss {wire_cap}
 Cw_inv1n inv1n vss {wire_cap}
 Cw_inv2p inv2p vss {wire_cap}

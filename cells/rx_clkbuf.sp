@@ -47,150 +47,226 @@ Ntrim6_c_n c6 c5 vss vss nmos_lvt l=20n nfin=8  $ as Ntrim1_t_n
 * tt calibration of 1.45 ps per LSB; the small ones are larger than their share because the
 * wire load on each foot node steals part of them. The switches carry 10 fins per fF, so
 * each foot settles in under 1 ps. An open switch leaves the capacitor in series with its foot.
+* A 10 MOhm resistor across each capacitor gives the foot a DC level, its stage's mean, at every
+* code and with the clock stopped. It is 90 times the smallest capacitor's impedance at 6 GHz,
+* so an open bit still adds almost nothing to its stage. With 1 MOhm the operating point of the
+* trim bench ran into NaN at ff_cold for some codes.
 Cbank_t1_b0 t1 t1_b0 {0.2302f*cap_scale}  $ bit 0: 1/6 of 1 LSB, calibrated
 Nsw_t1_b0 t1_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ 10 fins per fF of its capacitor
+Rbank_t1_b0 t1 t1_b0 {10meg*res_scale}  $ foot DC level, 10 MOhm
 Cbank_t1_b1 t1 t1_b1 {0.3896f*cap_scale}  $ bit 1: 1/6 of 2 LSB, calibrated
 Nsw_t1_b1 t1_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ 10 fins per fF of its capacitor
+Rbank_t1_b1 t1 t1_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t1_b2 t1 t1_b2 {0.6891f*cap_scale}  $ bit 2: 1/6 of 4 LSB, calibrated
 Nsw_t1_b2 t1_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ 10 fins per fF of its capacitor
+Rbank_t1_b2 t1 t1_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t1_b3 t1 t1_b3 {1.273f*cap_scale}  $ bit 3: 1/6 of 8 LSB, calibrated
 Nsw_t1_b3 t1_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ 10 fins per fF of its capacitor
+Rbank_t1_b3 t1 t1_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t1_b4 t1 t1_b4 {2.4208f*cap_scale}  $ bit 4: 1/6 of 16 LSB, calibrated
 Nsw_t1_b4 t1_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ 10 fins per fF of its capacitor
+Rbank_t1_b4 t1 t1_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t1_b5 t1 t1_b5 {4.7176f*cap_scale}  $ bit 5: 1/6 of 32 LSB, calibrated
 Nsw_t1_b5 t1_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ 10 fins per fF of its capacitor
+Rbank_t1_b5 t1 t1_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t2_b0 t2 t2_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_t2_b0 t2_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_t2_b0 t2 t2_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t2_b1 t2 t2_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_t2_b1 t2_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_t2_b1 t2 t2_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t2_b2 t2 t2_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_t2_b2 t2_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_t2_b2 t2 t2_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t2_b3 t2 t2_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_t2_b3 t2_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_t2_b3 t2 t2_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t2_b4 t2 t2_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_t2_b4 t2_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_t2_b4 t2 t2_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t2_b5 t2 t2_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_t2_b5 t2_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_t2_b5 t2 t2_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t3_b0 t3 t3_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_t3_b0 t3_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_t3_b0 t3 t3_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t3_b1 t3 t3_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_t3_b1 t3_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_t3_b1 t3 t3_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t3_b2 t3 t3_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_t3_b2 t3_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_t3_b2 t3 t3_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t3_b3 t3 t3_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_t3_b3 t3_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_t3_b3 t3 t3_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t3_b4 t3 t3_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_t3_b4 t3_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_t3_b4 t3 t3_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t3_b5 t3 t3_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_t3_b5 t3_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_t3_b5 t3 t3_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t4_b0 t4 t4_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_t4_b0 t4_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_t4_b0 t4 t4_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t4_b1 t4 t4_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_t4_b1 t4_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_t4_b1 t4 t4_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t4_b2 t4 t4_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_t4_b2 t4_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_t4_b2 t4 t4_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t4_b3 t4 t4_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_t4_b3 t4_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_t4_b3 t4 t4_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t4_b4 t4 t4_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_t4_b4 t4_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_t4_b4 t4 t4_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t4_b5 t4 t4_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_t4_b5 t4_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_t4_b5 t4 t4_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t5_b0 t5 t5_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_t5_b0 t5_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_t5_b0 t5 t5_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t5_b1 t5 t5_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_t5_b1 t5_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_t5_b1 t5 t5_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t5_b2 t5 t5_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_t5_b2 t5_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_t5_b2 t5 t5_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t5_b3 t5 t5_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_t5_b3 t5_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_t5_b3 t5 t5_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t5_b4 t5 t5_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_t5_b4 t5_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_t5_b4 t5 t5_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t5_b5 t5 t5_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_t5_b5 t5_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_t5_b5 t5 t5_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t6_b0 t6 t6_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_t6_b0 t6_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_t6_b0 t6 t6_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t6_b1 t6 t6_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_t6_b1 t6_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_t6_b1 t6 t6_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t6_b2 t6 t6_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_t6_b2 t6_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_t6_b2 t6 t6_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t6_b3 t6 t6_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_t6_b3 t6_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_t6_b3 t6 t6_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t6_b4 t6 t6_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_t6_b4 t6_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_t6_b4 t6 t6_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_t6_b5 t6 t6_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_t6_b5 t6_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_t6_b5 t6 t6_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c1_b0 c1 c1_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_c1_b0 c1_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_c1_b0 c1 c1_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c1_b1 c1 c1_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_c1_b1 c1_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_c1_b1 c1 c1_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c1_b2 c1 c1_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_c1_b2 c1_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_c1_b2 c1 c1_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c1_b3 c1 c1_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_c1_b3 c1_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_c1_b3 c1 c1_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c1_b4 c1 c1_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_c1_b4 c1_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_c1_b4 c1 c1_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c1_b5 c1 c1_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_c1_b5 c1_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_c1_b5 c1 c1_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c2_b0 c2 c2_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_c2_b0 c2_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_c2_b0 c2 c2_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c2_b1 c2 c2_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_c2_b1 c2_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_c2_b1 c2 c2_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c2_b2 c2 c2_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_c2_b2 c2_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_c2_b2 c2 c2_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c2_b3 c2 c2_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_c2_b3 c2_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_c2_b3 c2 c2_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c2_b4 c2 c2_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_c2_b4 c2_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_c2_b4 c2 c2_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c2_b5 c2 c2_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_c2_b5 c2_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_c2_b5 c2 c2_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c3_b0 c3 c3_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_c3_b0 c3_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_c3_b0 c3 c3_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c3_b1 c3 c3_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_c3_b1 c3_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_c3_b1 c3 c3_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c3_b2 c3 c3_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_c3_b2 c3_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_c3_b2 c3 c3_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c3_b3 c3 c3_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_c3_b3 c3_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_c3_b3 c3 c3_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c3_b4 c3 c3_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_c3_b4 c3_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_c3_b4 c3 c3_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c3_b5 c3 c3_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_c3_b5 c3_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_c3_b5 c3 c3_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c4_b0 c4 c4_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_c4_b0 c4_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_c4_b0 c4 c4_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c4_b1 c4 c4_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_c4_b1 c4_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_c4_b1 c4 c4_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c4_b2 c4 c4_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_c4_b2 c4_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_c4_b2 c4 c4_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c4_b3 c4 c4_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_c4_b3 c4_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_c4_b3 c4 c4_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c4_b4 c4 c4_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_c4_b4 c4_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_c4_b4 c4 c4_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c4_b5 c4 c4_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_c4_b5 c4_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_c4_b5 c4 c4_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c5_b0 c5 c5_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_c5_b0 c5_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_c5_b0 c5 c5_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c5_b1 c5 c5_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_c5_b1 c5_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_c5_b1 c5 c5_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c5_b2 c5 c5_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_c5_b2 c5_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_c5_b2 c5 c5_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c5_b3 c5 c5_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_c5_b3 c5_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_c5_b3 c5 c5_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c5_b4 c5 c5_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_c5_b4 c5_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_c5_b4 c5 c5_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c5_b5 c5 c5_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_c5_b5 c5_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_c5_b5 c5 c5_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c6_b0 c6 c6_b0 {0.2302f*cap_scale}  $ as Cbank_t1_b0
 Nsw_c6_b0 c6_b0 p0 vss vss nmos_lvt l=20n nfin=2  $ as Nsw_t1_b0
+Rbank_c6_b0 c6 c6_b0 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c6_b1 c6 c6_b1 {0.3896f*cap_scale}  $ as Cbank_t1_b1
 Nsw_c6_b1 c6_b1 p1 vss vss nmos_lvt l=20n nfin=4  $ as Nsw_t1_b1
+Rbank_c6_b1 c6 c6_b1 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c6_b2 c6 c6_b2 {0.6891f*cap_scale}  $ as Cbank_t1_b2
 Nsw_c6_b2 c6_b2 p2 vss vss nmos_lvt l=20n nfin=7  $ as Nsw_t1_b2
+Rbank_c6_b2 c6 c6_b2 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c6_b3 c6 c6_b3 {1.273f*cap_scale}  $ as Cbank_t1_b3
 Nsw_c6_b3 c6_b3 p3 vss vss nmos_lvt l=20n nfin=13  $ as Nsw_t1_b3
+Rbank_c6_b3 c6 c6_b3 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c6_b4 c6 c6_b4 {2.4208f*cap_scale}  $ as Cbank_t1_b4
 Nsw_c6_b4 c6_b4 p4 vss vss nmos_lvt l=20n nfin=24  $ as Nsw_t1_b4
+Rbank_c6_b4 c6 c6_b4 {10meg*res_scale}  $ as Rbank_t1_b0
 Cbank_c6_b5 c6 c6_b5 {4.7176f*cap_scale}  $ as Cbank_t1_b5
 Nsw_c6_b5 c6_b5 p5 vss vss nmos_lvt l=20n nfin=47  $ as Nsw_t1_b5
+Rbank_c6_b5 c6 c6_b5 {10meg*res_scale}  $ as Rbank_t1_b0
 
 * restoring buffers and second leg merge
 Nbuf_t_p tx t6 vdd vdd pmos_lvt l=20n nfin=6  $ buffer: sharpens the slow trim edge

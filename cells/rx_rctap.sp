@@ -11,29 +11,29 @@ Nbpd nb enb vss vss nmos_lvt l=20n nfin=1  $ holds the tail gate at vss when en 
 * tail and clock steering
 * Exactly one data pair conducts at a time, so the tail and the common-mode resistor
 * carry a constant current and only the decision moves the outputs.
-Ntail tc nb vss vss nmos_lvt l=20n nfin=20  $ 50 uA, 2.5x ib
+Ntail tc nb vss vss nmos_lvt l=20n nfin=6  $ 15 uA: +-30 mV out keeps the summer's RC pairs linear at low codes
 Nclke se clkb tc vss nmos_lvt l=20n nfin=8  $ even pair conducts while clkb is high, triode when on
 Nclko so clk tc vss nmos_lvt l=20n nfin=8  $ odd pair conducts while clk is high, triode when on
 
 * data pairs
-Nevp outn ep se vss nmos_lvt l=20n nfin=6  $ fully switched by 0.3 V CML, 8 uA/fin
-Nevn outp enn se vss nmos_lvt l=20n nfin=6  $ fully switched by 0.3 V CML, 8 uA/fin
-Nodp outn op so vss nmos_lvt l=20n nfin=6  $ fully switched by 0.3 V CML, 8 uA/fin
-Nodn outp onn so vss nmos_lvt l=20n nfin=6  $ fully switched by 0.3 V CML, 8 uA/fin
+Nevp outn ep se vss nmos_lvt l=20n nfin=6  $ fully switched by 0.3 V CML, 2.5 uA/fin
+Nevn outp enn se vss nmos_lvt l=20n nfin=6  $ fully switched by 0.3 V CML, 2.5 uA/fin
+Nodp outn op so vss nmos_lvt l=20n nfin=6  $ fully switched by 0.3 V CML, 2.5 uA/fin
+Nodn outp onn so vss nmos_lvt l=20n nfin=6  $ fully switched by 0.3 V CML, 2.5 uA/fin
 
 * loads
 * Rcm drops the tail current once, which sets the output common mode near vdd-0.15 V
 * without adding current.
-Rcm vdd top {2k*res_scale}  $ 0.1 V common-mode drop at 50 uA
-Rlp top outp {2k*res_scale}  $ load: +-0.1 V at 50 uA, and R of the pole
-Rln top outn {2k*res_scale}  $ load: +-0.1 V at 50 uA, and R of the pole
+Rcm vdd top {9k*res_scale}  $ 0.135 V common-mode drop at 15 uA
+Rlp top outp {2k*res_scale}  $ load: +-30 mV at 15 uA, and R of the pole
+Rln top outn {2k*res_scale}  $ load: +-30 mV at 15 uA, and R of the pole
 
 * pole capacitors
 * The switches sit at the bottom plate so their gate drive is the full vdd. They scale with
 * the range so that R_on*C stays near 10 ps per bit; a slower switch shows as a step of
 * about I*R_on at every turn of the drive, ahead of the pole.
-Cpfix outp vss {cap_scale*(24.8f+slow*90.2f)}  $ with the wiring and loads: 60 or 250 ps at code 0
-Cnfix outn vss {cap_scale*(24.8f+slow*90.2f)}  $ with the wiring and loads: 60 or 250 ps at code 0
+Cpfix outp vss {cap_scale*(21.8f+slow*89.8f)}  $ with the wiring and loads: 60 or 250 ps at code 0
+Cnfix outn vss {cap_scale*(21.8f+slow*89.8f)}  $ with the wiring and loads: 60 or 250 ps at code 0
 Cp0 outp bp0 {cap_scale*(8f+slow*49.75f)}  $ bit 0: 16 or 117 ps
 Cp1 outp bp1 {cap_scale*(16f+slow*99.5f)}  $ bit 1: 32 or 233 ps
 Cp2 outp bp2 {cap_scale*(32f+slow*199f)}  $ bit 2: 64 or 467 ps

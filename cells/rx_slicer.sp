@@ -128,6 +128,25 @@ Nlsrc6 lbit6 bias vss vss nmos_lvt l=20n nfin=128  $ 64x the 2.5 uA unit
 Nlset6 tail_a l6 lbit6 vss nmos_lvt l=20n nfin=64  $ steering switch: half the source, small drop at 160 uA
 Nlclr6 tail_b lbar6 lbit6 vss nmos_lvt l=20n nfin=64  $ steering switch: half the source, small drop at 160 uA
 
+* parking with en low
+* Each switch ties a steering node to vdd while en is low, where the outputs also sit, so nothing
+* conducts. Held by off devices alone, these nodes left the operating point singular when cold.
+Npark_a tail_a en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Npark_b tail_b en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntpark0 tbit0 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntpark1 tbit1 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntpark2 tbit2 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntpark3 tbit3 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntpark4 tbit4 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntpark5 tbit5 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Nlpark0 lbit0 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Nlpark1 lbit1 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Nlpark2 lbit2 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Nlpark3 lbit3 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Nlpark4 lbit4 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Nlpark5 lbit5 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Nlpark6 lbit6 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+
 * wire loads
 Cw_enb enb vss {wire_cap}
 Cw_bias bias vss {wire_cap}

@@ -17,7 +17,8 @@ vdd vdd 0 {vdd}
 vddck vddck 0 {vdd}
 
 * The -40 C models need a shunt on every node to find the operating point of the whole deck.
-.option rshunt=1e11
+* 1 GOhm, because with 100 GOhm the operating point ran into NaN at ff_cold for some codes.
+.option rshunt=1e9
 
 * forwarded clock legs as rx_ckrcv delivers them: 15 ps edges (10-90), no leg skew,
 * loaded by the other fifteen buffer inputs and their wire

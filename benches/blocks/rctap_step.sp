@@ -261,12 +261,14 @@ echo "even_duty = $&duty"
 
 * tails off with en low, by a transient from the running point; a cold operating point
 * with every tail open converges poorly
+* The outputs settle through Rcm and the pole capacitors, about 0.5 ns at code 0, so the
+* figures are taken 3 ns after en falls.
 let t0 = 100e-12
 let te = 15e-12
-alter @ven[pulse] = [ $&vd 0 $&t0 $&te $&te 1e-9 2e-9 ]
-tran 5p 1n
-meas tran ioff find i(vddf) at=1e-9
-meas tran voff find v(fp) at=1e-9
+alter @ven[pulse] = [ $&vd 0 $&t0 $&te $&te 4e-9 8e-9 ]
+tran 5p 3.2n
+meas tran ioff find i(vddf) at=3.1e-9
+meas tran voff find v(fp) at=3.1e-9
 let x = -1e6*ioff
 echo "current_en_low_ua = $&x"
 let x = 1000*(vd - voff)

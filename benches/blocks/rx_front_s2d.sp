@@ -11,15 +11,24 @@ vs2d vdds2d 0 {vdd}
 .param rterm={50*res_scale}
 .param vmid={vdd-0.068*(rterm+50)/rterm}
 .param vhalf={0.068*(rterm+50)/rterm}
-vsrc src0 0 {vmid} ac 1
+vsrc srcm 0 {vmid} ac 1
+etrimp src0 srcm dtrim 0 {-0.5*(rterm+50)/rterm}
 vstep src src0 pwl(0 0 0.5n 0 0.52n {-vhalf} 1.5n {-vhalf} 1.52n {vhalf} 2.5n {vhalf} 2.52n {-vhalf})
 rsrc src pad 50
 Xterm pad inw vdd 0 rx_term
 vamin inw in 0
 
 * vref: the clock receiver's network seen from one slice (10 k || 10 k into 2 pF)
-vrs vrs 0 {vdd-0.068}
+vrc vrc 0 {vdd-0.068}
+etrimr vrs vrc dtrim 0 0.5
 rref vrs vref {5k*res_scale}
+
+* differential trim drive, half on vref and half on the pad
+* The null is found with the gates moved symmetrically about the data centre, because
+* moving vref alone by up to 100 mV drags the pair's common mode along with the code
+* and bends the steps near the ends of the range.
+vtrim dtrim 0 0
+vhalfsense halfsense 0 {vhalf}
 cref vref 0 {2p*cap_scale}
 
 * controls, CMOS levels
@@ -79,10 +88,12 @@ echo "s2d_ib_v = $&vib"
 echo "s2d_vod_code0_mv = $&vod0"
 set vddv = "$&vddv"
 set vinv = "$&vinv"
-let vlo = vinv - 0.12
-let vhi = vinv + 0.12
-set vlo = "$&vlo"
-set vhi = "$&vhi"
+let vmidv = v(srcm)
+let vhalfv = v(halfsense)
+let swlo = vmidv - vhalfv
+let swhi = vmidv + vhalfv
+set swlo = "$&swlo"
+set swhi = "$&swhi"
 
 * small-signal gain, bandwidth and input capacitance
 ac dec 40 1e8 1e11
@@ -102,6 +113,32 @@ meas ac gain6 find gain at=6e9
 echo "s2d_gain_6g = $&gain6"
 rusage time
 
+* DC transfer over the pad's data swing at code 0
+dc vsrc $swlo $swhi 1m
+let vod = v(outp) - v(outn)
+let vid = v(in) - v(vref)
+let slope = deriv(vod)/deriv(vid)
+let g0 = -99
+meas dc g0 find slope when vid=0
+if g0 eq -99
+  echo "error: no centre crossing in the swing sweep"
+end
+let nlast = length(vod) - 1
+set nlast = "$&nlast"
+let gain_ends = (vod[$nlast] - vod[0])/(vid[$nlast] - vid[0])
+let line = vod[0] + gain_ends*(vid - vid[0])
+let vod_max = vecmax(abs(vod))*1e3
+let line_dev = vecmax(abs(vod - line))*1e3/vod_max*100
+let compression = (1 - gain_ends/g0)*100
+let vid_lo = vid[0]*1e3
+let vid_hi = vid[$nlast]*1e3
+echo "s2d_swing_in_low_mv = $&vid_lo"
+echo "s2d_swing_in_high_mv = $&vid_hi"
+echo "s2d_swing_vod_max_mv = $&vod_max"
+echo "s2d_swing_gain = $&gain_ends"
+echo "s2d_swing_compression_pct = $&compression"
+echo "s2d_swing_line_dev_pct = $&line_dev"
+
 * output resistance, per side, differential drive
 alter vsrc acmag = 0
 alter iop acmag = 1
@@ -113,8 +150,8 @@ alter vsrc acmag = 1
 alter iop acmag = 0
 alter ion acmag = 0
 
-* trim: the vref level that nulls the output, per code
-* trim(code) = vref_null - in, so a positive code acts like a higher input
+* trim: the differential input that nulls the output, per code
+* trim(code) = vref - in at the null, so a positive code acts like a higher input
 
 * code -32
 alter vt0 dc = 0
@@ -123,14 +160,15 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = $vddv
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code -32"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_m32 = "$&trim"
 echo "s2d_trim_m32_mv = $&trim"
 
@@ -141,14 +179,15 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = $vddv
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code -31"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_m31 = "$&trim"
 echo "s2d_trim_m31_mv = $&trim"
 
@@ -159,14 +198,15 @@ alter vt2 dc = $vddv
 alter vt3 dc = $vddv
 alter vt4 dc = 0
 alter vt5 dc = $vddv
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code -17"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_m17 = "$&trim"
 echo "s2d_trim_m17_mv = $&trim"
 
@@ -177,14 +217,15 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = $vddv
 alter vt5 dc = $vddv
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code -16"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_m16 = "$&trim"
 echo "s2d_trim_m16_mv = $&trim"
 
@@ -195,14 +236,15 @@ alter vt2 dc = $vddv
 alter vt3 dc = $vddv
 alter vt4 dc = $vddv
 alter vt5 dc = $vddv
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code -1"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_m1 = "$&trim"
 echo "s2d_trim_m1_mv = $&trim"
 
@@ -213,14 +255,15 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = 0
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code 0"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_p0 = "$&trim"
 echo "s2d_trim_p0_mv = $&trim"
 
@@ -231,14 +274,15 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = 0
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code 1"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_p1 = "$&trim"
 echo "s2d_trim_p1_mv = $&trim"
 
@@ -249,14 +293,15 @@ alter vt2 dc = $vddv
 alter vt3 dc = $vddv
 alter vt4 dc = 0
 alter vt5 dc = 0
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code 15"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_p15 = "$&trim"
 echo "s2d_trim_p15_mv = $&trim"
 
@@ -267,14 +312,15 @@ alter vt2 dc = 0
 alter vt3 dc = 0
 alter vt4 dc = $vddv
 alter vt5 dc = 0
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code 16"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_p16 = "$&trim"
 echo "s2d_trim_p16_mv = $&trim"
 
@@ -285,14 +331,15 @@ alter vt2 dc = $vddv
 alter vt3 dc = $vddv
 alter vt4 dc = $vddv
 alter vt5 dc = 0
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code 30"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_p30 = "$&trim"
 echo "s2d_trim_p30_mv = $&trim"
 
@@ -303,14 +350,15 @@ alter vt2 dc = $vddv
 alter vt3 dc = $vddv
 alter vt4 dc = $vddv
 alter vt5 dc = 0
-dc vrs $vlo $vhi 1m
+dc vtrim -0.24 0.24 2m
 let vod = v(outp) - v(outn)
+let dvin = v(vref) - v(in)
 let vnull = -99
-meas dc vnull when vod=0
+meas dc vnull find dvin when vod=0
 if vnull eq -99
   echo "error: trim null not found for code 31"
 end
-let trim = (vnull - $vinv)*1e3
+let trim = vnull*1e3
 set trim_p31 = "$&trim"
 echo "s2d_trim_p31_mv = $&trim"
 

@@ -2,7 +2,7 @@ rx_summer: gains, tap DACs, offset DAC, output pole, common mode and current
 .include header.spice
 .include cells.spice
 
-.param cml=0.3 vcm={vdd-0.15} hi={vdd} lo={vdd-cml}
+.param cml=0.3 vcm={vdd-0.15} s2dcm={vdd-0.17} hi={vdd} lo={vdd-cml}
 
 * supplies and bias: one PMOS mirror output per ib pin
 vdd vdd 0 {vdd}
@@ -18,9 +18,9 @@ Nps1 ibs1 pref vdd vdd pmos_lvt l=20n nfin=4
 Nps2 ibs2 pref vdd vdd pmos_lvt l=20n nfin=4
 Nps3 ibs3 pref vdd vdd pmos_lvt l=20n nfin=4
 
-* main inputs from the S2D, behind its load resistance
-vip ipin 0 dc {vcm} pulse({vcm} {vcm} 0 10p 10p 1n 2n)
-vin inin 0 dc {vcm} pulse({vcm} {vcm} 0 10p 10p 1n 2n)
+* main inputs at the S2D's output common mode, behind its load resistance
+vip ipin 0 dc {s2dcm} pulse({s2dcm} {s2dcm} 0 10p 10p 1n 2n)
+vin inin 0 dc {s2dcm} pulse({s2dcm} {s2dcm} 0 10p 10p 1n 2n)
 rip ipin ip 700
 rin inin in 700
 
@@ -109,6 +109,7 @@ izon 0 on dc 0 ac 0
 .control
 let vd = @vdd[dc]
 let vc = vd - 0.15
+let vs = vd - 0.17
 let hiv = vd
 let lov = vd - 0.3
 
@@ -120,7 +121,7 @@ let x = 1000*(vd - (v(op) + v(on))/2)
 echo "cm_drop_odd_mv = $&x"
 let x = -1e6*i(vdde)
 echo "current_ua = $&x"
-let x = v(xeven.tm)
+let x = v(xeven.tmp)
 echo "tail_main_v = $&x"
 let x = v(xeven.th)
 echo "tail_h1_v = $&x"
@@ -187,16 +188,16 @@ let mvs[3] = 10
 let mvs[4] = 50
 let mvs[5] = 100
 foreach j 0 1 2 3 4 5
-  let vp = vc + mvs[$j]/2000
-  let vn = vc - mvs[$j]/2000
+  let vp = vs + mvs[$j]/2000
+  let vn = vs - mvs[$j]/2000
   alter vip dc = $&vp
   alter vin dc = $&vn
   op
   let const.mainv[$j] = v(ep) - v(en_)
 end
 setplot const
-alter vip dc = $&vc
-alter vin dc = $&vc
+alter vip dc = $&vs
+alter vin dc = $&vs
 let x = (mainv[3] - mainv[2])/0.02
 echo "main_gain = $&x"
 let x = (mainv[4] - mainv[1])/0.1
@@ -204,15 +205,15 @@ echo "main_gain_50mv = $&x"
 let x = (mainv[5] - mainv[0])/0.2
 echo "main_gain_100mv = $&x"
 
-* RC pair at full code and the largest tap output, 100 mV differential
+* RC pair at full code and the largest tap output, 30 mV differential
 let full = vd
 alter va0 dc = $&full
 alter va1 dc = $&full
 alter va2 dc = $&full
 alter va3 dc = $&full
 alter va4 dc = $&full
-let rp = vc + 0.05
-let rn = vc - 0.05
+let rp = vc + 0.015
+let rn = vc - 0.015
 alter v1pa dc = $&rp
 alter v1pb dc = $&rp
 alter v1na dc = $&rn
@@ -226,7 +227,7 @@ alter v1na dc = $&rp
 alter v1nb dc = $&rp
 op
 let x = 500*(v(ep) - v(en_) - ($rcplus))
-echo "rc1_out_full_100mv_mv = $&x"
+echo "rc1_out_full_30mv_mv = $&x"
 alter v1pa dc = $&vc
 alter v1pb dc = $&vc
 alter v1na dc = $&vc
@@ -325,7 +326,6 @@ let x = rel[31]
 echo "offset_range_pos_mv = $&x"
 let x = ov[0]
 echo "offset_at_zero_mv = $&x"
-* the tap currents are not dumped at low codes, so the common mode follows the codes
 echo "cm_drop_codes0_mv = $&cmzero"
 foreach code 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let x = rel[$code]
@@ -509,8 +509,8 @@ alter @v2pa[pulse] = [ $&vc $&vc 0 $&e15 $&e15 $&pwh $&perh ]
 alter @v2pb[pulse] = [ $&vc $&vc 0 $&e15 $&e15 $&pwh $&perh ]
 alter @v2na[pulse] = [ $&vc $&vc 0 $&e15 $&e15 $&pwh $&perh ]
 alter @v2nb[pulse] = [ $&vc $&vc 0 $&e15 $&e15 $&pwh $&perh ]
-let ipl = vc - 0.0125
-let iph = vc + 0.0125
+let ipl = vs - 0.0125
+let iph = vs + 0.0125
 let tm = 300e-12 - e15/2
 alter @vip[pulse] = [ $&ipl $&iph $&tm $&e15 $&e15 $&pwh $&perh ]
 alter @vin[pulse] = [ $&iph $&ipl $&tm $&e15 $&e15 $&pwh $&perh ]

@@ -2,8 +2,6 @@ slicer_dac: rx_slicer sampled threshold against the trim and level codes
 .include header.spice
 .include cells.spice
 .param per=166.67p rsrc=300 vcm={vdd-0.12}
-* The code sources that sit idle leave floating steering nodes, and the static sweeps need this to converge.
-.option rshunt=1e11
 
 * supplies, with meters on the slicer's own pins
 vdd vdd 0 {vdd}
@@ -205,6 +203,42 @@ echo "level_step_mv = $&level_step_mv"
 echo "level_max_mv = $sampled_2063"
 echo "level_min_mv = $sampled_1936"
 echo "memory_code0_mv = $memory_1000"
+
+* enable low, with every code bit low and then high
+* Each steering node must sit parked near vdd, and the operating point must converge without a
+* shunt. Old plots are dropped first, so a failed op cannot leave stale node voltages behind.
+alter ven dc = 0
+foreach high 0 1
+  destroy all
+  let level = $high * vh
+  let k = 0
+  while k < 6
+    alter vt$&k dc = $&level
+    let k = k + 1
+  end
+  let k = 0
+  while k < 7
+    alter vl$&k dc = $&level
+    let k = k + 1
+  end
+  op
+  let worst = 0
+  foreach node tail_a tail_b tbit0 tbit1 tbit2 tbit3 tbit4 tbit5 lbit0 lbit1 lbit2 lbit3 lbit4 lbit5 lbit6
+    let drop = v(vdd) - v(xslicer.$node)
+    if drop > worst
+      let worst = drop
+    end
+  end
+  let park_drop_mv = 1000 * worst
+  let off_ua = 1e6 * i(vmsupply)
+  if $high = 0
+    echo "off_park_drop_codes_low_mv = $&park_drop_mv"
+    echo "supply_off_codes_low_ua = $&off_ua"
+  else
+    echo "off_park_drop_codes_high_mv = $&park_drop_mv"
+    echo "supply_off_codes_high_ua = $&off_ua"
+  end
+end
 echo run_done
 .endc
 .end

@@ -53,9 +53,9 @@ let r4 = first + 4*period
 meas tran c3_first when v(c3)=$&vhalf rise=1
 meas tran c15_first when v(c15)=$&vhalf rise=1
 meas tran wclk_first when v(wclk)=$&vhalf rise=1
-let div1_first = c3_first - r4
-let chain_first_c15 = c15_first - r4
-let chain_first_wclk = wclk_first - r4
+let div1_first = (c3_first - r4)*1e12
+let chain_first_c15 = (c15_first - r4)*1e12
+let chain_first_wclk = (wclk_first - r4)*1e12
 
 * steady state: ck rising edge 20 toggles all three dividers upward, 21 and 22 only some
 let r20 = first + 20*period
@@ -79,16 +79,16 @@ meas tran wr when v(wclk)=$&vhalf rise=1 td=$&a20
 meas tran wf when v(wclk)=$&vhalf fall=1 td=$&a24
 meas tran c15r24 when v(c15)=$&vhalf rise=1 td=$&a24
 meas tran wr28 when v(wclk)=$&vhalf rise=1 td=$&a28
-let div1_rise = c3r - r20
-let div1_fall = c3f - r21
-let div1_skew = c3bf - c3r
-let div2_rise = c15r - c3r
-let div2_fall = c15f - c3r22
-let div3_rise = wr - c15r
-let div3_fall = wf - c15r24
+let div1_rise = (c3r - r20)*1e12
+let div1_fall = (c3f - r21)*1e12
+let div1_skew = (c3bf - c3r)*1e12
+let div2_rise = (c15r - c3r)*1e12
+let div2_fall = (c15f - c3r22)*1e12
+let div3_rise = (wr - c15r)*1e12
+let div3_fall = (wf - c15r24)*1e12
 let wclk_period = (wr28 - wr) / period
 meas tran c3hi trig v(c3) val=$&vhalf rise=1 td=$&a20 targ v(c3) val=$&vhalf fall=1 td=$&a21
-let c3_high_error = c3hi - period
+let c3_high_error = (c3hi - period)*1e12
 
 * supply current over three word-clock periods
 let t0 = r20 - period/2
