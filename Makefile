@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: check lane model channel figures blocks signoff clean
+.PHONY: check lane lane-rc-off model channel figures blocks signoff clean
 
 check:
 	$(PYTHON) -m pytest -q tests
@@ -11,6 +11,11 @@ check:
 lane:
 	$(PYTHON) -m vetra.bench lane --corner $(CORNER) --out build/runs/lane/$(CORNER)
 	$(PYTHON) -m vetra.plots build/runs/lane/$(CORNER) doc/figures
+
+# the same lane with the RC taps' gains at zero, to show the tail that they cancel
+lane-rc-off:
+	$(PYTHON) -m vetra.bench lane --rc-off --corner $(CORNER) --out build/runs/lane_rc_off/$(CORNER)
+	$(PYTHON) -m vetra.plots tail build/runs/lane/$(CORNER) build/runs/lane_rc_off/$(CORNER) doc/figures
 
 model:
 	$(PYTHON) -m vetra.bench model --corner $(CORNER) --out build/runs/model/$(CORNER)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from vetra import lane, measure
+from vetra import bench, lane, measure
 
 UI = lane.UI
 VDD = 0.7
@@ -16,8 +16,8 @@ CURRENTS = {"i_tx": 1.0e-3, "i_rx": 2.0e-3, "i_txc": 1.6e-3, "i_ck": 3.2e-3}
 
 def stimulus():
     bits = measure.prbs7(192, 0x7F)
-    return lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(192, 0x15),
-                         aggressor_b=measure.prbs7(192, 0x4A), start=lane.slice_start())
+    return lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(192, bench.SEEDS["aggressor_a"]),
+                         aggressor_b=measure.prbs7(192, bench.SEEDS["aggressor_b"]), start=lane.slice_start())
 
 
 def square(t, first_rise, period):
@@ -75,7 +75,7 @@ def analyse(folder, stim, **record):
 
 def test_late_clocks_move_the_compare_start_past_their_startup(tmp_path):
     stim = stimulus()
-    clocks = 3.6e-9
+    clocks = 1.75e-9
     result = analyse(tmp_path, stim, clock_start=clocks, flipped_until=clocks + 10 * UI,
                      garbage_until=clocks + 20 * UI)
     # clk0 from the next even instant, clk180 one UI after it; the later one counts
@@ -89,6 +89,21 @@ def test_late_clocks_move_the_compare_start_past_their_startup(tmp_path):
     expected = VDD * (CURRENTS["i_tx"] + CURRENTS["i_rx"]
                       + (CURRENTS["i_txc"] + CURRENTS["i_ck"]) / 16) * UI * 1e12
     assert result.energy_pj_per_bit == pytest.approx(expected, rel=1e-3)
+
+
+def test_clocks_after_the_divider_reset_fail(tmp_path):
+    stim = stimulus()
+    with pytest.raises(measure.MeasurementError, match="leave reset"):
+        analyse(tmp_path, stim, clock_start=lane.RESET_RELEASE + 0.5e-9, flipped_until=0.0,
+                garbage_until=0.0)
+
+
+def test_late_reset_moves_the_compare_start(tmp_path, monkeypatch):
+    stim = stimulus()
+    monkeypatch.setattr(lane, "RESET_RELEASE", 3.5e-9)
+    result = analyse(tmp_path, stim, clock_start=0.7e-9, flipped_until=0.0, garbage_until=0.0)
+    assert result.compare_start == pytest.approx(3.5e-9 + lane.WORD_FLUSH * UI)
+    assert result.compare_start > stim.start + lane.PREAMBLE * UI
 
 
 def test_early_clocks_keep_the_preamble_and_errors_after_it_count(tmp_path):

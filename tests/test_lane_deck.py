@@ -2,7 +2,7 @@
 
 import pytest
 
-from vetra import blockruns, lane, measure
+from vetra import bench, blockruns, lane, measure
 
 UI = lane.UI
 
@@ -52,8 +52,8 @@ def test_garbled_source_or_deck_fails(text):
 
 def test_lane_and_block_decks_keep_their_corners_apart():
     bits = measure.prbs7(192, 0x7F)
-    stim = lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(192, 0x15),
-                         aggressor_b=measure.prbs7(192, 0x4A), start=lane.slice_start())
+    stim = lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(192, bench.SEEDS["aggressor_a"]),
+                         aggressor_b=measure.prbs7(192, bench.SEEDS["aggressor_b"]), start=lane.slice_start())
     text = lane.LaneDeck(codes={"ph": 30}, stimulus=stim, vdd=0.7, tx_mode="slice").text()
     # clock, TX data, TX reset, RX reset and both aggressors are all there
     assert len(lane.source_corners(text)) > 1000

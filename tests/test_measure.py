@@ -247,7 +247,52 @@ def synthetic_channel(bits, taps, offset):
     return out
 
 
+def delayed(values, k):
+    out = np.zeros(values.size)
+    if k >= 0:
+        out[k:] = values[:values.size - k]
+    else:
+        out[:k] = values[-k:]
+    return out
+
+
 TAPS = np.concatenate([[0.100, 0.030], 0.012 * 0.8 ** np.arange(15)])
+
+# The aggressors' PRBS7 runs 50 and 100 bits behind the victim's, clear of the victim's 32 taps
+# and of each other's crosstalk window. Seed 0x15 runs 8 bits behind, on top of tap 8.
+VICTIM_SEED = 0x7F
+AGGRESSOR_SEEDS = (0x1B, 0x47)
+ALIASED_SEED = 0x15
+HISTORY = 32
+LANE_SAMPLES = 164
+LONG_TAPS = np.zeros(16)
+LONG_TAPS[[0, 3, 7]] = [0.006, -0.004, 0.002]
+CROSSTALK = np.array([[-0.002, 0.004, 0.011, 0.006, -0.003, 0.001, 0.0005],
+                      [0.001, -0.003, 0.005, 0.008, 0.002, -0.001, 0.0]])
+PHASE_OFFSETS = np.array([0.006, -0.003])
+FIGURE = 100 * TAPS[2:].sum() / TAPS[0]
+
+
+def lane_bits(samples=LANE_SAMPLES, seeds=AGGRESSOR_SEEDS):
+    count = HISTORY + samples
+    return prbs7(count, VICTIM_SEED), tuple(prbs7(count, seed) for seed in seeds)
+
+
+def lane_wave(victim, aggressors, taps=TAPS, long_taps=LONG_TAPS, crosstalk=CROSSTALK,
+              offsets=PHASE_OFFSETS):
+    """Summer samples of bits HISTORY onwards, with the even phase on the first sample."""
+    wave = synthetic_channel(victim, np.concatenate([taps, long_taps]), 0.0)
+    for bits, row in zip(aggressors, crosstalk):
+        symbols = 2.0 * bits - 1.0
+        for k, g in zip(measure.AGGRESSOR_OFFSETS, row):
+            wave += g * delayed(symbols, k)
+    phase = np.arange(victim.size - HISTORY) % 2
+    return wave[HISTORY:] + offsets[phase], phase
+
+
+def lane_fit(samples, victim, aggressors, phase, taps=16, **options):
+    return residual_isi(samples, victim, taps=taps, aggressors=aggressors, long_taps=32, phase=phase,
+                        history=HISTORY, **options)
 
 
 def test_residual_isi_known_taps():
@@ -255,10 +300,12 @@ def test_residual_isi_known_taps():
     result = residual_isi(synthetic_channel(bits, TAPS, 0.004), bits)
     assert result.cursor == pytest.approx(0.100, rel=1e-9)
     assert result.post == pytest.approx(TAPS[1:], abs=1e-12)
-    assert result.offset == pytest.approx(0.004, abs=1e-12)
-    assert result.residual_pct == pytest.approx(100 * TAPS[2:].sum() / 0.100, rel=1e-9)
+    assert result.offsets == pytest.approx([0.004], abs=1e-12)
+    assert result.residual_pct == pytest.approx(FIGURE, rel=1e-9)
     assert result.residual_pct == pytest.approx(57.89, abs=0.01)
     assert result.rms_error < 1e-12
+    assert result.floor_pct < 1e-9
+    assert result.long_post.size == 0 and result.crosstalk.shape == (0, 7)
 
 
 def test_residual_isi_one_period_with_noise():
@@ -271,23 +318,195 @@ def test_residual_isi_one_period_with_noise():
 
 
 def test_residual_isi_sample_count():
-    bits = prbs7(70)
+    # 18 unknowns need 36 rows after the first 16 samples
+    bits = prbs7(52)
     samples = synthetic_channel(bits, TAPS, 0.0)
     residual_isi(samples, bits)
     with pytest.raises(MeasurementError):
         residual_isi(samples[:-1], bits[:-1])
 
 
-def test_residual_isi_bad_input():
-    bits = prbs7(200)
-    samples = synthetic_channel(bits, TAPS, 0.0)
+def test_residual_isi_history_gives_the_first_samples_rows():
+    bits = prbs7(200, seed=0x35)
+    samples = synthetic_channel(bits, TAPS, 0.004)
+    whole = residual_isi(samples, bits)
+    later = residual_isi(samples[16:], bits, history=16)
+    assert later.post == pytest.approx(whole.post, abs=1e-12)
+    assert later.cursor == pytest.approx(0.100, rel=1e-9)
+
+    # 36 samples are enough once the 16 bits before them are known
+    residual_isi(samples[16:52], bits[:52], history=16)
     with pytest.raises(MeasurementError):
-        residual_isi(samples, np.ones(200, dtype=int))
+        residual_isi(samples[16:51], bits[:51], history=16)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_residual_isi_separates_crosstalk_long_taps_and_offsets(order):
+    victim, aggressors = lane_bits()
+    crosstalk = CROSSTALK[::1 if order == 0 else -1]
+    offsets = PHASE_OFFSETS[::1 if order == 0 else -1]
+    samples, phase = lane_wave(victim, aggressors, crosstalk=crosstalk, offsets=offsets)
+
+    result = lane_fit(samples, victim, aggressors, phase)
+    assert result.cursor == pytest.approx(TAPS[0], rel=1e-9)
+    assert result.post == pytest.approx(TAPS[1:], abs=1e-12)
+    assert result.long_post == pytest.approx(LONG_TAPS, abs=1e-12)
+    assert result.crosstalk == pytest.approx(crosstalk, abs=1e-12)
+    assert result.offsets == pytest.approx(offsets, abs=1e-12)
+    assert result.residual_pct == pytest.approx(FIGURE, rel=1e-9)
+    assert result.rms_error < 1e-12
+
+    # with no post-cursors past the first, only the fit without the nuisance terms counts them
+    bare = np.concatenate([TAPS[:2], np.zeros(15)])
+    samples, phase = lane_wave(victim, aggressors, taps=bare, crosstalk=crosstalk, offsets=offsets)
+    assert lane_fit(samples, victim, aggressors, phase).residual_pct < 1e-9
+    plain = residual_isi(samples, victim, taps=16, history=HISTORY)
+    assert plain.rms_error > 15e-3
+    assert plain.residual_pct > 5
+
+
+def test_residual_isi_counts_crosstalk_that_repeats_the_victim():
+    # an aggressor 8 bits behind the victim lands on h_8 of a fit without it
+    victim, aggressors = lane_bits(seeds=(ALIASED_SEED,))
+    assert np.array_equal(aggressors[0][8:], victim[:-8])
+    coupling = np.zeros((1, 7))
+    coupling[0, 2] = 0.010
+    samples, phase = lane_wave(victim, aggressors, long_taps=np.zeros(16), crosstalk=coupling,
+                               offsets=np.zeros(2))
+    plain = residual_isi(samples, victim, taps=16, history=HISTORY)
+    assert plain.post[7] == pytest.approx(TAPS[8] + 0.010, abs=1e-12)
+    assert plain.residual_pct == pytest.approx(FIGURE + 100 * 0.010 / TAPS[0], rel=1e-9)
+    with pytest.raises(MeasurementError, match="rank"):
+        lane_fit(samples, victim, aggressors, phase)
+
+
+def test_residual_isi_long_taps_do_not_move_the_figure():
+    victim, aggressors = lane_bits()
+    short, phase = lane_wave(victim, aggressors, long_taps=np.zeros(16))
+    long, _ = lane_wave(victim, aggressors)
+    assert lane_fit(short, victim, aggressors, phase).residual_pct == pytest.approx(FIGURE, rel=1e-9)
+    assert lane_fit(long, victim, aggressors, phase).residual_pct == pytest.approx(FIGURE, rel=1e-9)
+
+    # a tap count of 17 takes the tap at 17 into the figure
+    wider = lane_fit(long, victim, aggressors, phase, taps=17)
+    assert wider.residual_pct == pytest.approx(FIGURE + 100 * 0.006 / TAPS[0], rel=1e-9)
+
+
+def test_residual_isi_inverted_summer_keeps_the_figure():
+    victim, aggressors = lane_bits()
+    samples, phase = lane_wave(victim, aggressors)
+    result = lane_fit(-samples, victim, aggressors, phase)
+    assert result.cursor == pytest.approx(-TAPS[0], rel=1e-9)
+    assert result.post == pytest.approx(-TAPS[1:], abs=1e-12)
+    assert result.residual_pct == pytest.approx(FIGURE, rel=1e-9)
+
+
+def noise_fits(samples, seeds, cursor=0.1126, sigma=9e-3, taps=None, **options):
+    victim, aggressors = lane_bits(samples)
+    wave = np.zeros(samples) if taps is None else lane_wave(victim, aggressors, taps=taps)[0]
+    wave += cursor * (2.0 * victim[HISTORY:] - 1.0)
+    phase = np.arange(samples) % 2
+    return [lane_fit(wave + np.random.default_rng(seed).normal(0, sigma, samples), victim,
+                     aggressors, phase, **options) for seed in seeds]
+
+
+def test_residual_isi_floor_of_pure_noise():
+    # each post-cursor errs by N(0, sigma_k), with sigma_k from the lane pattern's own design
+    cursor, sigma = 0.1126, 9e-3
+    victim, aggressors = lane_bits()
+    rows = np.arange(HISTORY, victim.size - 2)
+    design = np.column_stack(
+        [2.0 * victim[rows - k] - 1.0 for k in range(33)]
+        + [2.0 * bits[rows - k] - 1.0 for bits in aggressors for k in measure.AGGRESSOR_OFFSETS]
+        + [(rows % 2 == which).astype(float) for which in (0, 1)])
+    spread = sigma * np.sqrt(np.diag(np.linalg.inv(design.T @ design)))[2:17]
+    expected = 100 * np.sqrt(2 / np.pi) * spread.sum() / cursor
+    assert expected == pytest.approx(7.70, abs=0.01)
+
+    # the mean of 40 seeds spreads by 1.2 %
+    floors = [result.floor_pct for result in noise_fits(LANE_SAMPLES, range(40))]
+    assert np.mean(floors) == pytest.approx(expected, rel=0.04)
+
+
+def test_residual_isi_floor_ignores_the_isi():
+    quiet = noise_fits(LANE_SAMPLES, [3], cursor=TAPS[0])[0]
+    busy = noise_fits(LANE_SAMPLES, [3], cursor=0.0, taps=TAPS)[0]
+    assert busy.residual_pct > 50 > quiet.residual_pct
+    assert busy.floor_pct == pytest.approx(quiet.floor_pct, rel=1e-9)
+
+
+def test_residual_isi_floor_scales_with_samples():
+    seeds = range(8)
+    few = noise_fits(LANE_SAMPLES, seeds)
+    many = noise_fits(4 * LANE_SAMPLES, seeds)
+    ratio = np.mean([result.floor_pct for result in few]) / np.mean([r.floor_pct for r in many])
+    assert ratio == pytest.approx(2.0, rel=0.1)
+
+    # the count asked for brings the floor to a third of the limit
+    result = few[0]
+    rows = LANE_SAMPLES - 2
+    assert result.samples_needed == int(np.ceil(rows * (3 * result.floor_pct / 10) ** 2)) + 2
+    needed = int(np.mean([result.samples_needed for result in few]))
+    floors = [result.floor_pct for result in noise_fits(needed, seeds)]
+    assert np.mean(floors) == pytest.approx(10 / 3, rel=0.1)
+
+    # twice the limit needs a quarter of the rows
+    loose = noise_fits(LANE_SAMPLES, [0], limit_pct=20)[0]
+    assert loose.floor_pct == result.floor_pct
+    assert loose.samples_needed - 2 == pytest.approx((result.samples_needed - 2) / 4, abs=1)
+
+
+def garble(case):
+    victim, aggressors = lane_bits()
+    samples, phase = lane_wave(victim, aggressors)
+    call = {"samples": samples, "bits": victim, "aggressors": aggressors, "phase": phase,
+            "history": HISTORY, "long_taps": 32, "taps": 16}
+    case(call)
+    return call
+
+
+@pytest.mark.parametrize("case, message", [
+    (lambda call: call.update(samples=call["samples"][:-1]), "earlier bits"),
+    (lambda call: call.update(bits=call["bits"][1:]), "earlier bits"),
+    (lambda call: call["samples"].__setitem__(50, np.nan), "non-finite"),
+    (lambda call: call["samples"].__setitem__(80, np.inf), "non-finite"),
+    (lambda call: call.update(samples=np.vstack([call["samples"]] * 2)), "1-D sample"),
+    (lambda call: call.update(bits=np.where(call["bits"] == 1, 2, 0)), "0 or 1"),
+    (lambda call: call.update(samples=call["samples"][:96], bits=call["bits"][:128],
+                              aggressors=tuple(a[:128] for a in call["aggressors"]),
+                              phase=call["phase"][:96]), "94 rows for 49 unknowns"),
+    (lambda call: call.update(bits=np.ones_like(call["bits"])), "rank"),
+    (lambda call: call.update(aggressors=(call["aggressors"][0],) * 2), "rank"),
+    (lambda call: call.update(aggressors=lane_bits(seeds=(ALIASED_SEED,) * 2)[1]), "rank"),
+    (lambda call: call.update(aggressors=(call["aggressors"][0][:-1], call["aggressors"][1])),
+     "aggressor 0 has"),
+    (lambda call: call.update(aggressors=(call["aggressors"][0], call["aggressors"][1][1:])),
+     "aggressor 1 has"),
+    (lambda call: call.update(aggressors=(call["aggressors"][0], 3 * call["aggressors"][1])),
+     "0 or 1"),
+    (lambda call: call.update(aggressors=call["aggressors"][0]), "1-D bit array"),
+    (lambda call: call.update(aggressors=()), "empty aggressor"),
+    (lambda call: call.update(phase=call["phase"][:-1]), "phases against"),
+    (lambda call: call.update(phase=2 * call["phase"]), "0 or 1"),
+    (lambda call: call.update(phase=np.zeros_like(call["phase"])), "one phase"),
+    (lambda call: call.update(history=-1), "history"),
+    (lambda call: call.update(history=1.5), "history"),
+    (lambda call: call.update(long_taps=16), "long taps"),
+    (lambda call: call.update(taps=1), "tap count"),
+    (lambda call: call.update(samples=np.zeros_like(call["samples"])), "zero cursor"),
+])
+def test_residual_isi_bad_input(case, message):
+    with pytest.raises(MeasurementError, match=message):
+        residual_isi(**garble(case))
+
+
+def test_residual_isi_bad_limit_or_shuffles():
+    call = garble(lambda call: None)
+    residual_isi(**call)
     with pytest.raises(MeasurementError):
-        residual_isi(samples[:-1], bits)
-    samples[50] = np.nan
+        residual_isi(**call, limit_pct=0)
     with pytest.raises(MeasurementError):
-        residual_isi(samples, bits)
+        residual_isi(**call, shuffles=0)
 
 
 # energy

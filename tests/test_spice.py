@@ -1,6 +1,7 @@
 """The ngspice runner: corner headers from the lock, and runs that fail must fail."""
 
 import os
+from pathlib import Path
 
 import pytest
 
@@ -121,3 +122,61 @@ def test_a_deck_without_a_shunt_option_fails(tmp_path):
     (tmp_path / "plain.sp").write_text(DIVIDER)
     with pytest.raises(spice.SimulationError):
         spice.run_starting(tmp_path / "plain.sp", tmp_path)
+
+
+def test_a_bench_corner_reaches_every_run_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    spice.prepare(tmp_path / "named")
+    assert ".temp -40" in (tmp_path / "named" / "header.spice").read_text()
+    spice.prepare(tmp_path / "given", "ff_hot")
+    assert ".temp 125" in (tmp_path / "given" / "header.spice").read_text()
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    spice.prepare(tmp_path / "plain")
+    assert ".temp 25" in (tmp_path / "plain" / "header.spice").read_text()
+
+
+TRAN_DIVIDER = DIVIDER.replace(".op", ".option rshunt=1e9\n.tran 1p 10p").replace(
+    'echo "mid_v = $&v(mid)"', 'let last = v(mid)[length(v(mid)) - 1]\necho "mid_v = $&last"')
+
+
+def test_warm_node_sets_come_from_the_typical_operating_point(tmp_path):
+    spice.prepare(tmp_path, "ss_cold", cells=[])
+    deck = tmp_path / "warm.sp"
+    deck.write_text(TRAN_DIVIDER)
+    assert spice.warm_nodesets(deck, tmp_path) >= 2
+    header = (tmp_path / "header_warm.spice").read_text()
+    assert ".temp 25" in header and "vdd=0.7" in header
+    lines = (tmp_path / spice.NODESETS).read_text().splitlines()
+    mid = next(line for line in lines if line.startswith(".nodeset v(mid)="))
+    assert float(mid.split("=")[1]) == pytest.approx(0.7 / 2, abs=1e-4)
+    assert not any("#" in line for line in lines)
+
+
+def test_a_failed_start_retries_from_warm_node_sets(tmp_path, monkeypatch):
+    spice.prepare(tmp_path, "ss_cold", cells=[])
+    deck = tmp_path / "retry.sp"
+    deck.write_text(TRAN_DIVIDER)
+    real_run = spice.run
+    trials = []
+
+    def first_start_fails(path, folder, timeout=3600):
+        if Path(path).name == deck.name:
+            trials.append(Path(path).read_text())
+            if len(trials) == 1:
+                raise spice.SimulationError("no start", start_failed=True)
+        return real_run(path, folder, timeout)
+
+    monkeypatch.setattr(spice, "run", first_start_fails)
+    figures = spice.run_starting(deck, tmp_path)
+    assert len(trials) == 2
+    assert spice.NODESETS not in trials[0] and f".include {spice.NODESETS}" in trials[1]
+    assert figures["mid_v"] == pytest.approx(0.665 / 2, abs=1e-4)
+
+
+def test_a_deck_without_its_header_cannot_be_warmed(tmp_path):
+    spice.prepare(tmp_path, "tt", cells=[])
+    deck = tmp_path / "garbled.sp"
+    deck.write_text(DIVIDER.replace(".include header.spice", "* no header"))
+    with pytest.raises(spice.SimulationError, match="header"):
+        spice.warm_nodesets(deck, tmp_path)

@@ -14,7 +14,9 @@ from vetra import blockruns, channel, lane, measure, model, spice
 
 # preamble, compared bits and the pipeline's latency, in whole words of the serialiser
 LANE_BITS = 192
-SEEDS = {"data": 0x7F, "aggressor_a": 0x15, "aggressor_b": 0x4A}
+# Every PRBS7 seed gives the same sequence shifted. These put the aggressors 50 and 100 bits
+# behind the victim, clear of its 32 fitted post-cursors and of each other's taps.
+SEEDS = {"data": 0x7F, "aggressor_a": 0x1B, "aggressor_b": 0x47}
 
 
 def corner_settings(corner):
@@ -53,14 +55,21 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     return blocks, codes, eye, summary
 
 
-def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary):
+# the RC taps' gain codes, zeroed for the lane that shows the tail they cancel
+RC_GAINS = ("ea", "oa", "eb", "ob")
+
+
+def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc_off=False):
+    lane_codes = codes.lane_codes()
+    if rc_off:
+        lane_codes.update({name: 0 for name in RC_GAINS})
     bits = measure.prbs7(LANE_BITS, SEEDS["data"])
     start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
     stim = lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(LANE_BITS, SEEDS["aggressor_a"]),
                          aggressor_b=measure.prbs7(LANE_BITS, SEEDS["aggressor_b"]), start=start)
     folder = run_dir / "lane"
     spice.prepare(folder)
-    deck = lane.LaneDeck(codes=codes.lane_codes(), stimulus=stim, vdd=vdd, tx_mode=tx_mode)
+    deck = lane.LaneDeck(codes=lane_codes, stimulus=stim, vdd=vdd, tx_mode=tx_mode)
     path = lane.write(folder, deck, behavioural)
     started = time.time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -75,6 +84,8 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary):
     figure("eye_height_mv", result.eye_height_mv)
     figure("eye_width_ui", result.eye_width_ui)
     figure("residual_isi_pct", result.residual_isi_pct)
+    figure("residual_floor_pct", result.residual_floor_pct)
+    figure("residual_samples_needed", result.residual_samples_needed)
     figure("energy_pj_per_bit", result.energy_pj_per_bit)
     agreement = 100 * abs(1e3 * model_eye - result.eye_height_mv) / max(abs(result.eye_height_mv), 1e-3)
     figure("eye_agreement_pct", agreement)
@@ -82,9 +93,16 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary):
     figure("rx_clock_start_ns", 1e9 * result.clocks_running)
     figure("lane_cpu_s_per_bit", cpu / simulated_bits)
     summary.update({"lane": {key: value for key, value in result.__dict__.items()
-                             if not isinstance(value, np.ndarray)},
+                             if not isinstance(value, (np.ndarray, measure.Residual))},
+                    "residual_fit": {"cursor_mv": 1e3 * result.residual.cursor,
+                                     "post_mv": (1e3 * result.residual.post).tolist(),
+                                     "long_post_mv": (1e3 * result.residual.long_post).tolist(),
+                                     "crosstalk_mv": (1e3 * result.residual.crosstalk).tolist(),
+                                     "offsets_mv": (1e3 * result.residual.offsets).tolist(),
+                                     "rms_error_mv": 1e3 * result.residual.rms_error},
                     "lane_wall_s": wall, "lane_cpu_s": cpu, "lane_simulated_bits": simulated_bits,
                     "lane_bits": int(len(bits)), "lane_start": stim.start,
+                    "lane_codes": lane_codes, "rc_off": rc_off,
                     "eye_agreement_pct": agreement})
     return result
 
@@ -96,15 +114,18 @@ def main(argv=None):
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--tx", default="slice", choices=["slice", "serial"])
     parser.add_argument("--behavioural", default="", help="cells to replace by their stand-ins")
+    parser.add_argument("--rc-off", action="store_true", help="lane with the RC taps' gains at zero")
     args = parser.parse_args(argv)
     vdd = corner_settings(args.corner)
+    # every run folder below takes this corner's models when signoff gives no header
+    os.environ["SIGNOFF_CORNER"] = args.corner
     run_dir = Path(args.out) if args.out else spice.ROOT / "build" / "runs" / args.stage / args.corner
     run_dir.mkdir(parents=True, exist_ok=True)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     try:
         blocks, codes, eye, summary = model_stage(run_dir, vdd, args.tx, behavioural)
         if args.stage == "lane":
-            lane_stage(run_dir, vdd, args.tx, behavioural, codes, eye, summary)
+            lane_stage(run_dir, vdd, args.tx, behavioural, codes, eye, summary, args.rc_off)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -86,7 +86,7 @@ def front_end_deck(vdd, tx_mode="serial"):
               "Cw_s2d_p s2d_p vss {wire_cap}", "Cw_s2d_n s2d_n vss {wire_cap}", ""]
     vectors = ["v(sum_p)", "v(sum_n)", "v(ck6)"] + [f"v(clk0_{c})" for c in CLOCK_CODES]
     vectors += ["v(tx_pad)", "v(rx_pad)", "v(s2d_p)", "v(s2d_n)"]
-    lines += [".option method=gear maxord=2 rshunt=1e9 sparse", f".tran 1p {stim.stop:.4e} 0 1p", ".control", "run",
+    lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0", f".tran 1p {stim.stop:.4e} 0 1p", ".control", "run",
               "wrdata front.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", stim
 
@@ -134,7 +134,7 @@ def tap_deck(vdd):
             lines += [f"xsum{tag} " + " ".join(nets) + " rx_summer"]
             vectors += [f"v(s{tag}_p)", f"v(s{tag}_n)"]
             bias += 2
-    lines += [".option method=gear maxord=2 rshunt=1e9 sparse", f".tran 1p {start + length * UI:.4e} 0 1p", ".control",
+    lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0", f".tran 1p {start + length * UI:.4e} 0 1p", ".control",
               "run", "wrdata taps.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", rise
 

@@ -25,6 +25,11 @@ COMPARED = 127
 # The RC taps' capacitors and the channel's memory flush within about 32 UI, so the compare
 # starts that long after both slicer clocks run, and never inside the preamble.
 FLUSH = 32
+# The RX dividers leave reset once the receive clock runs (from 1.0 to 1.15 ns after a supply
+# ramp in the power-up bench), and the demux words are valid two words after that.
+RESET_RELEASE = 2.0e-9
+WORD_FLUSH = 16
+RESIDUAL_TAPS = 16
 
 
 def code_bits(value, width, signed):
@@ -173,15 +178,17 @@ TX_START = txstim.TxStart()
 
 
 def reference_lines(names):
-    """The 20 uA references, each a current source with 100 kOhm of output resistance.
+    """The 20 uA references from outside the IP, each with 1 MOhm of output resistance.
 
-    The bias pin sits near 0.35 V, so 23 uA less what the resistance takes leaves about 19.5 uA
-    for the pin. An ideal source here let the operating point run into NaN in the weak-inversion
-    mirrors.
+    The shunt returns to 0.35 V, near the bias pin's own voltage (0.29 to 0.46 V over the
+    corners), so the pin draws 20 uA within 0.6 %. A shunt to vss would add its own current to
+    the pin's. The zero-volt source in series reads the pin current.
     """
-    lines = []
+    lines = ["Vref_hold ref_hold vss 0.35"]
     for name in names:
-        lines += [f"Iref_{name} iref_{name} vss 23u", f"Rref_{name} iref_{name} vss 100k"]
+        lines += [f"Vref_{name} iref_{name} iref_{name}_ext 0",
+                  f"Iref_{name} iref_{name}_ext vss 20u",
+                  f"Rref_{name} iref_{name}_ext ref_hold 1meg"]
     return lines
 
 
@@ -268,7 +275,8 @@ class LaneDeck:
                   "Cload_ck rck vss 14f", "Cload_ckb rckb vss 14f", ""]
 
         lines += ["* divider reset and controls",
-                  "Vrst rst_src vss pwl(0 {vdd} 0.6n {vdd} 0.62n 0)", "Rrst rst_src rst 1k",
+                  f"Vrst rst_src vss pwl(0 {{vdd}} {RESET_RELEASE * 1e12:.0f}p {{vdd}} "
+                  f"{RESET_RELEASE * 1e12 + 20:.0f}p 0)", "Rrst rst_src rst 1k",
                   "Vcal cal vss 0", "Vclken clken vss {vdd}", ""]
 
         ports = (["rx_pad", "rck", "rckb", "vref", "iref_rx", "vdd_rx", "cal", "clken", "rst"]
@@ -287,7 +295,9 @@ class LaneDeck:
         # 1 Gohm on every node: the bias mirrors' operating point needs it at the cold corners.
         # Keep the sparse solver. The other one ngspice offers fails this transient's operating
         # point and stops the run at a clock corner with "timestep too small".
-        lines += [".option method=gear maxord=2 rshunt=1e9 sparse",
+        # gmin stepping always fails on this deck before source stepping converges, so it is
+        # skipped; reltol 2e-3 cuts the rejected steps by a factor of ten.
+        lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0 reltol=2e-3",
                   f".tran 1p {stop:.4e} 0 1p",
                   ".control", "run",
                   "wrdata lane.txt " + " ".join(vectors),
@@ -348,6 +358,8 @@ class LaneResult:
     eye_height_mv: float
     eye_width_ui: float
     residual_isi_pct: float
+    residual_floor_pct: float
+    residual_samples_needed: int
     energy_pj_per_bit: float
     slicer_errors: int
     samples: np.ndarray
@@ -355,6 +367,7 @@ class LaneResult:
     sample_times: np.ndarray
     clocks_running: float
     compare_start: float
+    residual: measure.Residual
 
 
 def word_bits(data, edges, half):
@@ -380,10 +393,15 @@ def analyse(run_dir, stim, vdd):
     t = data["clk0"][0]
     half = vdd / 2
 
-    # compare start: after the preamble, and a flush after both slicer clocks run
+    # compare start: after the preamble, a flush after both slicer clocks run, and two words
+    # after the dividers leave reset, which they may do only once the clocks run
     clocks_running = max(measure.clock_start(t, data[name][1], half, 2 * UI)
                          for name in ("clk0", "clk180"))
-    first = max(stim.start + PREAMBLE * UI, clocks_running + FLUSH * UI)
+    if clocks_running > RESET_RELEASE:
+        raise measure.MeasurementError(f"the receive clocks run only from {clocks_running * 1e9:.2f} ns, "
+                                       f"after the dividers leave reset at {RESET_RELEASE * 1e9:.2f} ns")
+    first = max(stim.start + PREAMBLE * UI, clocks_running + FLUSH * UI,
+                RESET_RELEASE + WORD_FLUSH * UI)
 
     # sampling instants and summer samples
     even = measure.crossings(t, data["clk0"][1], half)
@@ -415,7 +433,12 @@ def analyse(run_dir, stim, vdd):
         heights.append(result.height)
         widths.append(result.width_ui)
 
-    residual = measure.residual_isi(values, bits, taps=16)
+    # residual post-cursors beside the long tail, both aggressors and each summer's offset
+    history = min(2 * RESIDUAL_TAPS, slicer.offset)
+    sent = slice(slicer.offset - history, slicer.offset + values.size)
+    residual = measure.residual_isi(values, stim.bits[sent], taps=RESIDUAL_TAPS,
+                                    long_taps=2 * RESIDUAL_TAPS, phase=phase, history=history,
+                                    aggressors=(stim.aggressor_a[sent], stim.aggressor_b[sent]))
 
     # bits through the demux against those sent
     words = measure.crossings(t, data["clk1g5"][1], half)
@@ -432,6 +455,9 @@ def analyse(run_dir, stim, vdd):
     return LaneResult(prbs_errors=lane.errors if lane.locked else max(lane.errors, lane.compared),
                       bits_compared=lane.compared,
                       eye_height_mv=1e3 * min(heights), eye_width_ui=min(widths),
-                      residual_isi_pct=residual.residual_pct, energy_pj_per_bit=energy,
+                      residual_isi_pct=residual.residual_pct,
+                      residual_floor_pct=residual.floor_pct,
+                      residual_samples_needed=residual.samples_needed, energy_pj_per_bit=energy,
                       slicer_errors=slicer.errors, samples=values, sample_bits=bits,
-                      sample_times=times, clocks_running=clocks_running, compare_start=first)
+                      sample_times=times, clocks_running=clocks_running, compare_start=first,
+                      residual=residual)

@@ -28,9 +28,13 @@ class Eye(NamedTuple):
 class Residual(NamedTuple):
     cursor: float
     post: np.ndarray
-    offset: float
+    offsets: np.ndarray
     residual_pct: float
     rms_error: float
+    floor_pct: float
+    samples_needed: int
+    long_post: np.ndarray
+    crosstalk: np.ndarray
 
 
 def _bits(values, name):
@@ -220,46 +224,148 @@ def eye(t, v, edges, bits, ui, offsets):
     return Eye(float(centre), float((right - left) / ui), float(left), float(right), clipped)
 
 
-def residual_isi(samples, bits, taps=16):
-    """Least-squares pulse response of the sampled summer output on past bits.
+# Crosstalk taps of each aggressor, as the offset k of its bit n - k acting on sample n. Two
+# later bits are fitted too, because coupling through the edges of the aggressor's transitions
+# reaches the victim's sampler ahead of the aggressor's own cursor.
+AGGRESSOR_OFFSETS = np.arange(-2, 5)
+FLOOR_SHUFFLES = 50
+FLOOR_SEED = 1
 
-    Fits v[n] = c + sum_{k=0..taps} h_k s[n-k], s = 2 bits - 1, over n = taps .. N-1, where
-    samples[n] is the output at the sampling instant of bits[n]. Returns the cursor h_0,
-    the post-cursors h_1..h_taps (post[k-1] is h_k), c, the residual
-    100 sum_{k=2..taps} |h_k| / |h_0| in percent and the rms fit error. The fit needs at
-    least three rows per unknown.
+
+def residual_isi(samples, bits, taps=16, aggressors=None, long_taps=None, phase=None, history=0,
+                 limit_pct=10.0, shuffles=FLOOR_SHUFFLES):
+    """Least-squares pulse response of the sampled summer output on the bits sent.
+
+    samples[n] is the output at the sampling instant of bits[history + n]; the bits before
+    it are the ones already sent, so the fit can use the first samples too. With s = 2 bits - 1
+    the fit is
+
+        v[n] = sum_{k=0..taps} h_k s[n-k] + sum_{k=taps+1..long_taps} h_k s[n-k]
+               + sum_a sum_{k in AGGRESSOR_OFFSETS} g_ak a_a[n-k] + c_phase[n]
+
+    over every sample whose bits are all known. Each aggressor is given as its own 0/1 bits
+    in the victim's bit slots, with the victim's length, and enters as 2 a - 1. phase (0 or 1
+    per sample) gives each summer its own offset, otherwise one offset is fitted. The figure
+    residual_pct is 100 sum_{k=2..taps} |h_k| / |h_0|. The long post-cursors, the crosstalk
+    and the offsets are fitted beside it and never counted in it. post[k - 1] is h_k,
+    long_post[k - taps - 1] is h_k, crosstalk[a, i] is g_ak at k = AGGRESSOR_OFFSETS[i], and
+    offsets holds c for phase 0 first. An aggressor whose bits repeat the victim's within these
+    taps makes the pattern singular and raises.
+
+    floor_pct is the figure that the same fit reports for the same samples without
+    post-cursors 2..taps: the fit's residuals, rescaled by sqrt(rows / (rows - unknowns)) to
+    undo the fit's shrinking of them, are shuffled in time, added to the fitted model with
+    h_2..h_taps set to zero, and fitted again, and the figure is averaged over the shuffles.
+    samples_needed is the sample count at which the floor, scaled as 1 / sqrt(rows), falls to
+    a third of limit_pct. The fit needs at least two rows per unknown.
     """
     samples = np.asarray(samples, dtype=float)
     bits = _bits(bits, "bits")
-    if samples.ndim != 1 or samples.shape != bits.shape:
-        raise MeasurementError(f"residual_isi: {samples.size} samples against {bits.size} bits")
+    if samples.ndim != 1:
+        raise MeasurementError("residual_isi: expected a 1-D sample array")
+    if int(history) != history or history < 0:
+        raise MeasurementError(f"residual_isi: bad history {history}")
+    history = int(history)
+    if bits.size != history + samples.size:
+        raise MeasurementError(f"residual_isi: {samples.size} samples and {history} earlier bits "
+                               f"against {bits.size} bits")
     if not np.all(np.isfinite(samples)):
         raise MeasurementError("residual_isi: non-finite sample")
     if int(taps) != taps or taps < 2:
         raise MeasurementError(f"residual_isi: bad tap count {taps}")
     taps = int(taps)
-    unknowns = taps + 2
-    rows = samples.size - taps
-    if rows < 3 * unknowns:
+    if long_taps is None:
+        long_taps = taps
+    elif int(long_taps) != long_taps or long_taps <= taps:
+        raise MeasurementError(f"residual_isi: long taps {long_taps} must exceed taps {taps}")
+    long_taps = int(long_taps)
+    if not limit_pct > 0:
+        raise MeasurementError(f"residual_isi: bad limit {limit_pct}")
+    if int(shuffles) != shuffles or shuffles < 1:
+        raise MeasurementError(f"residual_isi: bad shuffle count {shuffles}")
+
+    # aggressor bits in the victim's slots
+    if aggressors is None:
+        aggressors = []
+    else:
+        aggressors = [_bits(bits_a, f"aggressor {index}") for index, bits_a in enumerate(aggressors)]
+        if not aggressors:
+            raise MeasurementError("residual_isi: empty aggressor list")
+    for index, bits_a in enumerate(aggressors):
+        if bits_a.size != bits.size:
+            raise MeasurementError(f"residual_isi: aggressor {index} has {bits_a.size} bits, "
+                                   f"the victim {bits.size}")
+
+    # rows with every bit they use
+    earliest = max(long_taps, AGGRESSOR_OFFSETS.max() if aggressors else 0)
+    lookahead = -AGGRESSOR_OFFSETS.min() if aggressors else 0
+    first = max(history, earliest)
+    last = bits.size - lookahead
+    rows = last - first
+    index = np.arange(first, last)
+    target = samples[index - history]
+
+    phases = 1 if phase is None else 2
+    unknowns = 1 + long_taps + len(aggressors) * AGGRESSOR_OFFSETS.size + phases
+    if rows < 2 * unknowns:
         raise MeasurementError(f"residual_isi: {rows} rows for {unknowns} unknowns, "
-                               f"need at least {3 * unknowns}")
+                               f"need at least {2 * unknowns}")
 
-    symbols = 2.0 * bits - 1.0
-    matrix = np.ones((rows, unknowns))
-    for k in range(taps + 1):
-        matrix[:, k + 1] = symbols[taps - k:samples.size - k]
-    target = samples[taps:]
-    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if phase is None:
+        groups = np.zeros(rows, dtype=np.int8)
+    else:
+        phase = _bits(phase, "phase")
+        if phase.size != samples.size:
+            raise MeasurementError(f"residual_isi: {phase.size} phases against {samples.size} "
+                                   f"samples")
+        groups = phase[index - history]
+        if np.unique(groups).size < 2:
+            raise MeasurementError("residual_isi: the fitted samples hold only one phase")
+
+    # design matrix, victim taps first, then crosstalk, then offsets
+    columns = [2.0 * bits[index - k] - 1.0 for k in range(long_taps + 1)]
+    for bits_a in aggressors:
+        columns += [2.0 * bits_a[index - k] - 1.0 for k in AGGRESSOR_OFFSETS]
+    columns += [(groups == which).astype(float) for which in range(phases)]
+    matrix = np.column_stack(columns)
+
+    # Singular values under 1e-9 of the largest count as zero, so that a pattern singular up to
+    # rounding is refused. An aggressor sending the victim's PRBS7 a few bits later is one.
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=1e-9)
     if rank < unknowns:
-        raise MeasurementError("residual_isi: bit pattern too poor for the fit (rank deficient)")
-
-    cursor = float(solution[1])
-    if cursor == 0:
+        raise MeasurementError(f"residual_isi: bit pattern too poor for the fit (rank {rank} "
+                               f"of {unknowns}; an aggressor may repeat the victim's bits)")
+    if solution[0] == 0:
         raise MeasurementError("residual_isi: zero cursor")
-    post = solution[2:]
-    residual = 100.0 * np.abs(post[1:]).sum() / abs(cursor)
-    rms = float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
-    return Residual(cursor, post, float(solution[0]), float(residual), rms)
+
+    def figure(coefficients):
+        return 100.0 * np.abs(coefficients[2:taps + 1]).sum(axis=0) / np.abs(coefficients[0])
+
+    errors = target - matrix @ solution
+    rms = float(np.sqrt(np.mean(errors ** 2)))
+
+    # noise floor from the shuffled residuals
+    noise = errors * np.sqrt(rows / (rows - unknowns))
+    quiet = solution.copy()
+    quiet[2:taps + 1] = 0.0
+    generator = np.random.default_rng(FLOOR_SEED)
+    trials = (matrix @ quiet)[:, None] + np.column_stack(
+        [noise[generator.permutation(rows)] for _ in range(int(shuffles))])
+    refit = np.linalg.lstsq(matrix, trials, rcond=1e-9)[0]
+    floor = float(np.mean(figure(refit)))
+
+    # samples for a floor of a third of the limit
+    rows_needed = max(int(np.ceil(rows * (3.0 * floor / limit_pct) ** 2)), 2 * unknowns)
+    samples_needed = rows_needed + samples.size - rows
+
+    crosstalk_start = long_taps + 1
+    crosstalk_stop = crosstalk_start + len(aggressors) * AGGRESSOR_OFFSETS.size
+    crosstalk = solution[crosstalk_start:crosstalk_stop].reshape(len(aggressors),
+                                                                  AGGRESSOR_OFFSETS.size)
+    return Residual(cursor=float(solution[0]), post=solution[1:taps + 1],
+                    offsets=solution[crosstalk_stop:], residual_pct=float(figure(solution)),
+                    rms_error=rms, floor_pct=floor, samples_needed=int(samples_needed),
+                    long_post=solution[taps + 1:long_taps + 1], crosstalk=crosstalk)
 
 
 def energy_pj_per_bit(t, supplies, t_start, t_stop, bits):

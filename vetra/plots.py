@@ -52,8 +52,37 @@ def plot_eye(run_dir, out_dir, corner="tt"):
     return out
 
 
+def plot_tail(with_rc, without_rc, out_dir, corner="tt"):
+    """Post-cursors of the summer output fitted on the lane run, with and without the RC taps."""
+    figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for run_dir, label, color, shift in ((without_rc, "RC gains at zero", "tab:red", -0.2),
+                                         (with_rc, "RC taps trained", "tab:blue", 0.2)):
+        summary = json.loads((Path(run_dir) / "summary.json").read_text())
+        fit = summary["residual_fit"]
+        taps = np.array(fit["post_mv"] + fit["long_post_mv"]) / fit["cursor_mv"]
+        lags = np.arange(1, taps.size + 1)
+        axis.bar(lags + shift, 100 * taps, width=0.4, color=color,
+                 label=f"{label}: h2..h16 {summary['lane']['residual_isi_pct']:.1f} %")
+    axis.axhline(0, color="black", linewidth=0.8)
+    axis.axvspan(1.5, 16.5, color="grey", alpha=0.1)
+    axis.set_xlabel("post-cursor (UI after the cursor)")
+    axis.set_ylabel("share of the cursor (%)")
+    axis.set_title(f"Transistor lane at {corner}: summer-output post-cursors", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    out = Path(out_dir) / f"lane_tail_{corner}.png"
+    figure.savefig(out)
+    plt.close(figure)
+    return out
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "tail":
+        with_rc, without_rc, out_dir = argv[1:4]
+        print(plot_tail(with_rc, without_rc, out_dir, Path(with_rc).name))
+        return 0
     run_dir, out_dir = argv[0], argv[1]
     corner = Path(run_dir).name
     print(plot_eye(run_dir, out_dir, corner))

@@ -50,12 +50,14 @@ def cell_netlist(names=None):
     return "".join(path.read_text() + "\n" for path in files)
 
 
-def prepare(run_dir, corner="tt", header=None, netlist=None, params=None, cells=None):
+def prepare(run_dir, corner=None, header=None, netlist=None, params=None, cells=None):
     """Lay out a run folder: header.spice, cells.spice and a .spiceinit that loads BSIM-CMG.
 
     Inside a signoff command bench the header and netlist that signoff wrote are copied;
-    elsewhere they are made from the locked corner table and cells/.
+    elsewhere they are made from the locked corner table and cells/, at the given corner or
+    else at the one that SIGNOFF_CORNER names (tt when neither is set).
     """
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     header = header or os.environ.get("SIGNOFF_HEADER")
@@ -110,29 +112,74 @@ def run(deck, run_dir, timeout=3600):
 
 
 SHUNTS = (1e9, 1e8, 3e9, 3e8, 1e10)
+WARM_CORNER = "tt"
+NODESETS = "nodeset.inc"
+
+
+def warm_nodesets(deck, run_dir, timeout=900):
+    """Node voltages of the deck's operating point at the typical corner, as .nodeset lines.
+
+    At -40 C the front end's operating point fails in gmin stepping, source stepping and
+    ngspice's transient start alike, and the lane's does even at the slow models' 25 C. At the
+    typical corner both converge, and from those node voltages the cold one converges in a few
+    source steps.
+    """
+    deck, run_dir = Path(deck), Path(run_dir)
+    (run_dir / "header_warm.spice").write_text(corner_header(WARM_CORNER))
+    text = deck.read_text()
+    if ".include header.spice" not in text:
+        raise SimulationError(f"{deck.name}: no header include to replace")
+    text = text.replace(".include header.spice", ".include header_warm.spice")
+    body = text[:text.index(".control")] if ".control" in text else text
+    body = "\n".join(line for line in body.splitlines()
+                     if not line.lower().startswith((".tran", ".op", ".end", ".include " + NODESETS)))
+    warm = run_dir / ("warm_" + deck.name)
+    warm.write_text(body + "\n.control\nop\nset width=400\nprint all > warm_op.txt\n"
+                           "echo run_done\n.endc\n.end\n")
+    run(warm, run_dir, timeout)
+    lines = []
+    for line in (run_dir / "warm_op.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        if not value or "#" in name:
+            continue
+        lines.append(f".nodeset v({name.strip()})={float(value):.6e}")
+    if not lines:
+        raise SimulationError(f"{warm.name}: the warm operating point printed no node")
+    (run_dir / NODESETS).write_text("\n".join(lines) + "\n")
+    return len(lines)
 
 
 def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
     """Run a deck whose operating point may not converge at the first try.
 
-    The weak-inversion bias mirrors and the latches leave the operating point on a knife edge,
-    so a failed start is tried again with another shunt conductance on every node (1 GOhm and its
-    neighbours; at most 7 nA at the supply). Any other failure, or a failed start at every shunt,
-    raises.
+    The weak-inversion bias mirrors and the latches leave the operating point on a knife edge.
+    A failed start is tried again from node sets taken at the typical corner (warm_nodesets), then
+    with other
+    shunt conductances on every node (1 GOhm and its neighbours; at most 7 nA at the supply),
+    still from those node sets. Any other failure, or a failed start every way, raises.
     """
     deck = Path(deck)
     text = deck.read_text()
     if not re.search(r"rshunt=\S+", text):
         raise SimulationError(f"{deck.name}: no rshunt option to vary")
-    for shunt in shunts:
-        deck.write_text(re.sub(r"rshunt=\S+", f"rshunt={shunt:g}", text))
+    if ".control" not in text:
+        raise SimulationError(f"{deck.name}: no control section to put node sets before")
+    tries = [(shunt, False) for shunt in shunts[:1]] + [(shunt, True) for shunt in shunts]
+    for shunt, warmed in tries:
+        trial = re.sub(r"rshunt=\S+", f"rshunt={shunt:g}", text)
+        if warmed:
+            if not (Path(run_dir) / NODESETS).exists():
+                warm_nodesets(deck, run_dir)
+            trial = trial.replace(".control", f".include {NODESETS}\n.control", 1)
+        deck.write_text(trial)
         try:
             return run(deck, run_dir, timeout)
         except SimulationError as error:
             if not error.start_failed:
                 raise
             last = error
-            print(f"note: {deck.name} did not start with rshunt={shunt:g}", file=sys.stderr)
+            how = " from the typical corner's node sets" if warmed else ""
+            print(f"note: {deck.name} did not start with rshunt={shunt:g}{how}", file=sys.stderr)
     raise last
 
 
