@@ -224,9 +224,261 @@ corner.
 Block figures
 -------------
 
-These come from the block benches in ``benches/blocks`` (schematic), at the corners named. The
-design review's benches are among them: the slicer's clock-to-output and swing at all five corners,
-the RC tap's step response against its code, and the S2D calibration with the shared vref network.
+These come from the block benches in ``benches/blocks`` (schematic), run by ``make blocks`` on this
+version at all five corners. The benches drive each block through a real source impedance with real
+edges and load it with its next stage.
+
+Front end
+^^^^^^^^^
+
+``summer_dc`` sweeps the pad through a 50 Ω source, ``rx_term`` and a real ``rx_s2d`` into both
+summers, each loaded by its real slicers, and drives the RC pairs from two real ``rx_rctap`` cells.
+Linearity is the largest deviation of the DC transfer from its least-squares straight line, per the
+fitted output at the end of the range. The main path is swept over 1.2 times the S2D's largest
+output, with the tap codes at zero and at mid codes, and the RC pairs over the RC tap's whole output
+range at gain codes 63, 16 and 4. The common-mode spread covers eleven sets of tap and offset codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - Target
+   * - S2D gain, differential per single-ended input
+     - 1.47
+     - 1.27
+     - 1.62
+     - 1.22
+     - 1.56
+     - about 1.2 to 1.6
+   * - S2D bandwidth (GHz)
+     - 14.6
+     - 15.5
+     - 12.9
+     - 18.1
+     - 15.1
+     - at least 7
+   * - S2D largest output over the pad's swing (mV)
+     - 99
+     - 88
+     - 111
+     - 83
+     - 105
+     -
+   * - Summer main gain, small signal, mid codes
+     - 1.35
+     - 1.10
+     - 1.48
+     - 1.14
+     - 1.48
+     - at least 1
+   * - Main path deviation from a line, codes 0 and mid (%)
+     - 1.7, 2.8
+     - 1.7, 2.2
+     - 2.6, 4.3
+     - 1.5, 1.9
+     - 2.2, 3.2
+     - at most 5
+   * - RC pair deviation at codes 63, 16, 4 (%)
+     - 0.4, 1.4, 2.7
+     - 0.4, 1.1, 1.9
+     - 0.7, 2.4, 4.8
+     - 0.2, 0.7, 1.2
+     - 0.4, 1.7, 3.4
+     - at most 5
+   * - RC tap output range (mV)
+     - ±31
+     - ±35
+     - ±35
+     - ±28
+     - ±27
+     -
+   * - Summer output common mode below vdd, min to max over codes (mV)
+     - 166 to 174
+     - 154 to 167
+     - 160 to 165
+     - 162 to 183
+     - 163 to 182
+     - spread within ±20
+   * - Slicer tail drain-source against saturation voltage (mV)
+     - 149 / 83
+     - 124 / 104
+     - 96 / 75
+     - 217 / 99
+     - 186 / 67
+     - above
+   * - Summer output time constant, real loads (ps)
+     - 6.0
+     - 5.8
+     - 6.7
+     - 5.2
+     - 5.5
+     - at most 9
+   * - Summer current (mA)
+     - 1.78
+     - 1.70
+     - 1.58
+     - 2.07
+     - 1.88
+     - 1.8 budget
+
+The summer's own bench (``rx_summer``), which drives its gates through bare resistors, gives output
+time constants of 10.4 to 13.5 ps, because the wider main and RC pairs load the output through
+those resistors. With the real S2D, taps and slicers the figure is the one above. In that bench the
+h1 DAC reaches 60 to 75 mV at full code (target about 80 mV) and the offset DAC steps 2.6 to 2.9 mV
+(target 2.5 mV). The main gain at mid codes is 20 to 35 % below that at code 0, because the bleed's
+conductance grows with its current.
+
+S2D trim and calibration
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+``s2d_trim`` runs every one of the 64 trim codes as an operating point in mission mode and in cal,
+finds each code's input-referred null, and then walks all codes in one transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Codes that failed (operating point or transient)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Step, mean (min to max) (mV)
+     - 2.97 (2.97 to 2.98)
+     - 3.29 (3.24 to 3.32)
+     - 3.19 (3.12 to 3.23)
+     - 2.69 (2.69 to 2.70)
+     - 2.57 (2.57 to 2.57)
+   * - Steps of the wrong sign
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Range (mV)
+     - -95 to +92
+     - -105 to +102
+     - -102 to +99
+     - -86 to +83
+     - -82 to +80
+   * - Cal offset error, worst code (mV)
+     - 2.1
+     - 1.3
+     - 3.4
+     - 0.6
+     - 1.4
+
+At ff_cold the trim reaches +79.6 mV, 0.4 mV short of the ±80 mV that 64 steps of 2.5 mV give,
+because the step follows the resistor spread. The S2D's current with en low is 46 µA at ss_hot,
+the leakage of its mirrors while its source nodes are parked at vdd.
+
+Latch, RC tap and start-up
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``cml_latch`` drives a real ``cml_latch`` from a real ``rx_slicer`` with ±10 mV at its input,
+clocked by complementary 6 GHz CMOS clocks, loaded by a real ``rx_c2c`` and two ``rx_rctap`` data
+pairs. ``power_up`` ramps the supplies and the 20 µA reference over 1 ns from zero (no operating
+point) and runs the bias, the clock receiver, the clock buffer at code 32 and the three dividers,
+whose reset is released at 3.3 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - Target
+   * - Latch tail, transparent and hold (µA)
+     - 397, 397
+     - 347, 350
+     - 355, 356
+     - 450, 451
+     - 427, 428
+     - within 10 %
+   * - Latch swing, transparent and hold (mV)
+     - 308, 307
+     - 303, 298
+     - 319, 318
+     - 287, 282
+     - 284, 283
+     - 300 ±15 %
+   * - Latch clock to output after the slicer (ps)
+     - 13.0
+     - 15.3
+     - 12.5
+     - 13.9
+     - 11.2
+     -
+   * - RC tap output swing (mV)
+     - ±31
+     - ±35
+     - ±33
+     - ±30
+     - ±28
+     -
+   * - RC tap τ, fast range, codes 0 to 15 (ps)
+     - 60 to 300
+     - 74 to 395
+     - 75 to 394
+     - 46 to 220
+     - 47 to 220
+     -
+   * - RC tap τ, slow range, codes 0 to 15 (ps)
+     - 251 to 1983
+     - 328 to 2624
+     - 328 to 2622
+     - 187 to 1435
+     - 187 to 1434
+     -
+   * - Bias at 90 % after the ramp starts (ns)
+     - 0.86
+     - 0.83
+     - 0.90
+     - 0.79
+     - 0.90
+     -
+   * - Receive clock runs from (ns)
+     - 1.11
+     - 1.11
+     - 1.15
+     - 1.00
+     - 1.06
+     - before the divider reset
+   * - Divider edges wrong after reset
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - 0 of 12
+     - 0
+
+The slicer's figures moved little with the wider latch: clock to output for 10 mV is 17.4, 21.9,
+15.1, 22.8 and 15.0 ps at the five corners (at most 22 ps at tt and 30 ps at ss_cold), and its
+memory of the held bit is within -3.5 to +1.5 mV. Its trim reaches +40/-39 mV at ±16 codes at tt
+and +35/-33 mV at ff_cold, and the error-slicer level ±150 mV at tt and ±129 mV at ff_cold. These
+slicer figures are from the slicer benches' runs during the latch revision, not from the
+``make blocks`` run above.
+
+Transmitter and demux
+^^^^^^^^^^^^^^^^^^^^^
+
+These cells did not change in this version, and their benches were not run again; the figures are
+from the previous version's block runs, which used the same 20 µA bench reference. The divider's
+only change, a reset keeper, left ``tx_clkdiv2``'s figures identical at all five corners.
 
 .. list-table::
    :header-rows: 1
@@ -249,52 +501,12 @@ the RC tap's step response against its code, and the S2D calibration with the sh
      - tx_slice
    * - ``clkdiv2``
      - clock to output
-     - 13 to 16 ps (tt to ss_cold); divides 10 GHz at ss_cold
+     - 11 to 16 ps over the corners; divides 10 GHz at ss_cold
      - tx_clkdiv2
-   * - ``rx_summer``
-     - main gain, τ
-     - 1.30, 6.4 ps tt; 1.47, 7.1 ps ss_cold
-     - rx_summer
-   * - ``rx_summer``
-     - h1 at full code
-     - 84.2 mV tt (1.33 mV a code), 81.3 mV ss_cold
-     - rx_summer
-   * - ``rx_rctap``
-     - τ, fast range, codes 0 to 15
-     - 60 to 301 ps tt, 76 to 396 ps ss_cold, 44 to 219 ps ff_hot
-     - rctap_step
-   * - ``rx_rctap``
-     - τ, slow range, codes 0 to 15
-     - 252 to 1986 ps tt, 330 to 2629 ps ss_cold
-     - rctap_step
-   * - ``rx_rctap``
-     - drive window
-     - one UI, starting one UI after the sampling edge (78 ps at tt)
-     - rctap_step
-   * - ``rx_slicer``
-     - clock to output, 10 mV
-     - 16.8 ps tt, 14.9 ps ss_cold, 21.7 ps ss_hot, 21.0 ps ff_hot, 13.9 ps ff_cold
-     - slicer_clk2q
-   * - ``rx_slicer``
-     - swing, single-ended
-     - 288 to 328 mV over the five corners
-     - slicer_clk2q
-   * - ``rx_slicer``
-     - trim step, reach at ±16
-     - 2.45 mV and +40/-38 mV tt; 2.07 mV and ±33 mV ff_cold
-     - slicer_dac
-   * - ``rx_slicer``
-     - level DAC reach
-     - ±147 mV tt; ±127 mV ff_cold
-     - slicer_dac
    * - ``rx_demux``
      - clock to output
      - 9.4 to 19.1 ps over the corners
      - demux_3g
-
-Two block targets of the plan are missed at ff_cold: the slicer trim reaches only ±33 mV of its
-±40 mV, and the error-slicer level ±127 mV of its ±150 mV. Neither is a row of the specification
-yet, and both are kept on the pending list.
 
 Run time
 --------

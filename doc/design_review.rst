@@ -122,3 +122,109 @@ they were raised.
        return to the centre; simulate a code sweep with the dividers running.
      - ``rx_clkbuf`` takes ``cku`` after the trim. The one-step rule belongs to the phase search
        logic, and the sweep with running dividers is not simulated yet (open).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed once it ran, by reading its netlists, benches, decks and
+waveforms and by running variants of its decks. The findings are kept below in the same form. The
+figures that the covering benches give are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 28 31
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The reference lines delivered 26.4 µA instead of 20 µA, because the shunt beside the 23 µA
+       sink returned to vss, so every tail, swing and energy figure was about 32 % high.
+     - high
+     - A 20 µA sink whose 1 MΩ shunt returns to 0.35 V, near the pin's own voltage.
+     - A test runs the bias cell's operating point at tt from the lane's reference lines and holds
+       the pin current at 20 µA within 2 %; a second test shows that the first lane's network fails
+       it. Every block run, code and lane figure in this version was made with the new lines.
+   * - L2
+     - The summer's main pair limited, so it kept a third of the tail that the S2D passes and the RC
+       taps looked useless to the model.
+     - high
+     - A degenerated main pair with split tails, and an S2D gain lowered to 1.2 to 1.6.
+     - ``summer_dc`` (DC transfer from a real S2D over 1.2 times its largest output, within 5 % of
+       a straight line at all five corners) and the tt lane with the RC gains at zero beside the
+       trained one. The model still takes its pulse from an all-zero baseline (not covered yet).
+   * - L3
+     - KLU stopped the lane at a clock corner.
+     - high
+     - The sparse solver in every lane and block deck, source corners at least 2 ps apart, gmin
+       stepping skipped and reltol 2e-3 on the lane deck.
+     - The deck tests check the corners of the lane and block decks; the lane bench prints its CPU
+       seconds a bit.
+   * - L4
+     - At ff no phase code reaches the sampling point.
+     - high
+     - A trim of at least one UI plus 8 codes at ff_cold.
+     - Not covered yet.
+   * - L5
+     - The summer's RC pairs compressed within the RC tap's output range.
+     - medium
+     - The RC tap's swing cut to about ±30 mV, with wider RC pairs and larger DAC steps.
+     - ``summer_dc`` (RC pairs over the tap's whole output range at codes 63, 16 and 4, within 5 %
+       at all five corners).
+   * - L6
+     - The summer's output common mode fell with the tap codes until the slicer's tail was in
+       triode at ss_cold.
+     - medium
+     - Common-mode feedback on the bleed.
+     - ``summer_dc`` (spread over tap and offset codes, and the slicers' tail drain-source voltage
+       against its saturation voltage, at all five corners).
+   * - L7
+     - ``cml_latch``'s tail stepped by a third between transparent and hold at ss_hot.
+     - medium
+     - Equal 32-fin input and regenerative pairs.
+     - ``cml_latch`` (tail current in both phases and swing, at all five corners).
+   * - L8
+     - Idle DAC halves were held only by off devices, and at power-up the clock receiver held both
+       outputs high for a nanosecond while the dividers left reset before the clock ran.
+     - medium
+     - Real DC paths for every idle DAC node, a faster self-bias restore in ``rx_ckrcv``, a start
+       capacitor on the bias cell's mirror gate, and the lane's divider reset released only after
+       the clock runs.
+     - ``power_up`` (supplies ramped, no operating point, at all five corners), ``slicer_dac``
+       with en low, and the lane analysis, which fails when the receive clocks start after the
+       divider reset is released.
+   * - L9
+     - The S2D gave NaN operating points at -40 °C for a third of its trim codes.
+     - medium
+     - A two-bit segmented trim decoder without stacked gates.
+     - ``s2d_trim`` (every code in mission mode and in cal, at all five corners).
+   * - L10
+     - The slicer trim and the error-slicer level fall short at ff_cold.
+     - medium
+     - Wider DACs at ff_cold, or a proof that the calibrated offsets stay inside the reach.
+     - Not covered yet (block targets on the pending list).
+   * - L11
+     - The model stage counted only Python's own CPU time.
+     - low
+     - Count the children's CPU time.
+     - The lane bench counts its ngspice CPU time; the model stage does not yet (not covered yet).
+   * - L12
+     - The residual post-cursor figure was mostly the fit's noise, and crosstalk counted as ISI.
+     - low
+     - Fit both aggressors, the long tail and each phase's offset beside the post-cursors, and give
+       the fit's floor.
+     - The residual estimator's tests (known answers with crosstalk, long taps and offsets, the
+       floor on pure noise); the lane prints the floor and the sample count that would bring it to
+       a third of the limit.
+   * - L13
+     - The channel's R(f) comes from no cross-section.
+     - low
+     - Derive it from a stated cross-section.
+     - Not covered yet.
+   * - L14
+     - The real TX's pulse keeps 25 % of post-cursors against 37.7 % for the ideal source.
+     - low
+     - Report both.
+     - Not covered yet.

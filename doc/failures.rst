@@ -309,3 +309,138 @@ Bench artefacts
    not converge as an operating point (it is measured by a transient after ``en`` falls), the
    clock receiver's duty was read before its 5 ns self-bias settled, and a bench titled with the
    word "error" was flagged by the runner.
+
+Second lane: bias, linearity and start-up
+-----------------------------------------
+
+Reference current 32 % high
+   Every bias of the first lane and of the model's block runs was 26.4 µA instead of 20 µA. The
+   outside reference was a 23 µA sink with 100 kΩ beside it to vss, and the bias cell's diode stack
+   carries the sink's current plus the resistor's (0.34 V across 100 kΩ). The shunt now returns to
+   0.35 V, near the pin's own voltage, with 1 MΩ, so the pin draws 20 µA within 0.6 % over the
+   corners, and a test runs the bias cell's operating point at tt against 20 µA within 2 %. With
+   nothing else changed, the tt lane's energy fell from 0.90 to 0.72 pJ/bit and its eye from 232 to
+   163 mV.
+
+Summer main pair limited
+   The main pair ran 150 µA a side with no degeneration on the same 625 Ω loads that set the output
+   common mode, so ±100 mV from the S2D steered most of the tail, and h1 and the later post-cursors
+   shrank against the cursor (3.9 % and 7.8 % at the summer output against 11.1 % and 23.2 % at the
+   S2D). The pair now has split 300 µA tails with 340 Ω between the sources, and a PMOS bleed carries
+   the DC that the loads cannot. The S2D's gain was lowered at the same time (below).
+
+RC pairs compressed
+   The RC tap's ±100 mV output drove summer pairs near weak inversion, which are linear over only a
+   few thermal voltages, so the decay that the summer subtracts changed shape with amplitude. The
+   tap's tail was cut to 15 µA (±30 mV), with its common-mode resistor raised to keep its output
+   level, and the summer's RC DACs were raised to 5.2 µA a step so the full-code reach holds.
+
+Summer output common mode followed the codes
+   Every DAC current flowed into the loads against a fixed bleed, so the common mode fell to
+   vdd - 0.19 V at full codes and the slicer's tail went into triode at ss_cold. An amplifier now
+   compares the resistor-sensed output level with a reference made from vdd and drives the bleed
+   gates. The sensed level is scaled to 0.8 so the bleed can turn fully off at ff_hot, and the hold
+   capacitor went from 200 to 40 fF because the loop was slew-limited with the larger one.
+
+DAC nodes held only by off devices
+   The idle half of the summer's offset DAC, every cleared unit of the tap DACs, the slicer's trim
+   and level DACs with en low, and the S2D's source and DAC nodes with en low sat on nodes held only
+   by off devices, which made the cold operating point singular. Cleared units are now steered to
+   vdd through matching switches, and minimum PMOS switches park the slicer's and the S2D's
+   steering nodes at vdd while en is low. The summer's DACs therefore draw their full current at
+   every code.
+
+S2D operating point failed at -40 °C
+   The 3-bit segmented trim decoder drove seven segments through stacked NAND, NOR and AOI gates,
+   whose inner nodes float when both devices are off, and a third of the codes gave NaN operating
+   points at -40 °C. It was not proven that the floating nodes were the cause. The decoder is now
+   two-bit segmented (three equal segments), built from transmission-gate multiplexers and
+   inverters with no stacks, and all 64 codes converge at all five corners in mission mode and in
+   cal. From a zero start with gmin stepping off, codes -31 and -3 still fail at tt, so the trim
+   bench keeps gmin stepping.
+
+S2D gain too high for a linear summer
+   The whole 640 µA tail was the trim DAC, which tied the source resistor to the trim step (10 µA
+   across 250 Ω), so the gain sat at 1.5 to 2.5. The tail is now split into fixed 320 µA halves plus
+   a 4 µA-a-unit DAC, which allows a 750 Ω source resistor at about the same step. The gain is 1.22
+   to 1.62 over the corners.
+
+S2D trim measured with a moving common mode
+   The trim bench found each code's null by moving vref alone by up to 100 mV, which moved the
+   pair's common mode with the code and bent the end steps (-89 and +114 mV at ss_hot on an
+   intermediate revision). The null is now found with both gates moved symmetrically about the data
+   centre.
+
+Latch tail stepped within each bit
+   ``cml_latch``'s 16-fin input pair needed far more gate voltage than its 48-fin regenerative pair
+   at 400 µA, so in the transparent phase the common source sat lower and the short-channel tail
+   lost current (289 against 383 µA at ss_hot, the swing stepping from 0.25 to 0.33 V). Both pairs
+   are now 32 fins, so the tail sees the same drain voltage in both phases, with the tail at 84 fins
+   and the loads at 780 Ω.
+
+Latch neutralisation over-corrected
+   The wider input pair's gate-drain capacitance (about 0.6 fF) coupled the latch's held bit back
+   into the slicer while it was still resolving. Full cancellation over-corrects at the slow corners,
+   because the device capacitance rises at the fast corners while cap_scale falls there. The
+   capacitors are 0.4 fF, which keeps the slicer's memory of the held bit within -3.5 to +1.5 mV
+   (it was within ±1.2 mV before the pair was widened).
+
+Latch off state
+   After the pairs were widened, the latch chain bench's final operating point with en low stopped
+   with "timestep too small", because the latch's tail and both common-source nodes floated. Minimum
+   PMOS switches park them at vdd while en is low.
+
+Aggressors were copies of the victim
+   Every PRBS7 seed gives the same sequence shifted. The aggressor seeds of the first lane put them 8
+   and 9 bits behind the victim, so their crosstalk added exactly to the victim's post-cursors 6 to
+   13 and counted as ISI. The aggressors now run 50 and 100 bits behind, and the residual fit models
+   each aggressor's own taps and refuses a pattern that makes them inseparable.
+
+Residual figure mostly the fit's noise
+   A sum of 15 absolute tap values fitted on about 160 samples with 9 mV of fit error reads about 8 %
+   with no ISI at all. The fit now reports beside the figure its floor on the run's own residuals
+   shuffled in time, and the sample count that would bring the floor to a third of the limit. It also
+   takes the bits sent before the first compared sample as history, which the first fit dropped.
+
+Clock receiver held both outputs high after power-up
+   The 50 fF coupling capacitors of ``rx_ckrcv`` lifted both self-biased inverter inputs with the
+   supply, above their trip point, and the 100 kΩ feedback (5 ns) took until about 2 ns to restore
+   them, so the clock ran only from 2.0 to 2.2 ns after a 1 ns supply ramp. The coupling is now
+   30 fF and the feedback 20 kΩ (0.6 ns), with a minimum transmission gate in each feedback path
+   that opens while en is low, so the parking devices draw no current. The clock now runs from 1.0
+   to 1.15 ns at all five corners.
+
+Bias came up late after a supply ramp
+   The bias cell's mirror gate node is coupled to vdd by the gates of all 2720 mirror fins and rose
+   with the supply, and only the 20 µA reference pulled it back, so the bias reached 90 % at 2.2 ns.
+   A 60 fF capacitor to vss keeps the node near its final value during the ramp, and 90 % is now
+   reached by 0.9 ns. Settling after en rose by up to 1.3 ns (4.1 ns worst, against 20 ns).
+
+Divider and trim nodes floated
+   With rst high and qb low, ``clkdiv2``'s node dn sat between two off devices, against the cell's
+   own rule, and each trim capacitor's foot in ``rx_clkbuf`` was held only by its capacitor and an
+   off switch at unused codes. A minimum PMOS gated by the inverted reset holds dn at vdd in reset,
+   and 10 MΩ across each trim capacitor gives its foot a DC level. The trim moves by less than
+   0.1 %. With 1 MΩ the trim bench's operating point ran into NaN at ff_cold, and that bench's
+   shunt had to go from 100 GΩ to 1 GΩ.
+
+Dividers left reset before the clock ran
+   The lane released the receive dividers' reset at 0.6 ns, before the receive clock ran at any
+   corner, so their phases were arbitrary. The reset is now released at 2.0 ns, later than the
+   clock start of the power-up bench at every corner, and the lane analysis fails when the clocks
+   start after the release.
+
+Cold operating point of the new front end
+   With the revised front end, the ss_cold block run's operating point failed in gmin stepping,
+   source stepping and ngspice's transient start alike, at every shunt from 100 MΩ to 10 GΩ, naming
+   ``iref_1``. No single cell caused it: the old clock receiver with the new summer, S2D and clock
+   buffer failed too, and each of several pairs of old cells passed. A transient start with the
+   supplies held settled vref (10 ns) only a quarter of the way in 3 ns. The operating point of the
+   same deck at 25 °C converges in seconds, and from its node voltages as node sets the -40 °C one
+   converges at once, so a failed start is now tried again from those node sets.
+
+Manual corner runs used the typical models
+   Outside signoff, the bench script's ``--corner`` set only the supply, and every run folder took
+   the typical models and temperature. signoff gives each bench its own header, so the signed-off
+   figures were right, but hand runs at the slow corners were not. The bench now passes its corner
+   to every run folder.

@@ -52,8 +52,9 @@ Two commands do all of the set-up on a fresh machine:
 | `make lane` | the typical-corner lane: block runs, model codes, the transistor lane, its figures and the eye plot (`build/runs/lane/tt`, `doc/figures/lane_eye_tt.png`) |
 | `make check` | the project's tests (pytest) |
 
-Other targets: `make model` (block runs and the model at `CORNER`), `make blocks` (the block benches
-named by the design review at every corner), `make channel` (regenerates the channel netlist),
+Other targets: `make model` (block runs and the model at `CORNER`), `make lane-rc-off` (the same
+lane with the RC taps' gains at zero, after `make lane`, and the plot of the post-cursors of both,
+`doc/figures/lane_tail_tt.png`), `make blocks` (every block bench at every corner), `make channel` (regenerates the channel netlist),
 `make figures` (channel plots) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with the pinned
