@@ -2,11 +2,11 @@ VETRA datasheet
 ===============
 
 VETRA carries one bit of a 16-bit die-to-die interface at 12 Gb/s over a 25 mm organic-package
-trace, with a forwarded 6 GHz clock. This first version gives the transistor lane's results at the
-typical and slow corners, the block figures that the blocks were designed to, and the model's first
-cut. Every figure names the
-run that made it and whether it comes from the model or the schematic (transistors, pre-layout, with
-estimated wire loads of 0.15 fF a net). No layout exists, so nothing here is extracted.
+trace, with a forwarded 6 GHz clock. This version gives the transistor lane's results at the typical
+and slow corners with a linear front end, the same lane at tt with the RC taps off, the block
+figures at all five corners, and the model's first cut. Every figure names the run that made it
+and whether it comes from the model or the schematic (transistors, pre-layout, with estimated wire
+loads of 0.15 fF a net). No layout exists, so nothing here is extracted.
 
 Operating conditions
 --------------------
@@ -40,8 +40,8 @@ Lane results
 
 The transistor lane carries PRBS7 at tt, ss_hot and ss_cold with no error. The figures below come
 from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a clean clone of this
-version (schematic, pre-layout). Earlier runs of the same bench with ``signoff sim`` at each corner
-gave the same figures, at ss_hot once its waveforms were analysed with the compare start below.
+version (schematic, pre-layout). Runs of the same bench by ``python3 -m vetra.bench lane`` at tt and
+ss_hot on the same version gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -52,64 +52,105 @@ gave the same figures, at ss_hot once its waveforms were analysed with the compa
      - ss_cold
      - Limit
    * - PRBS7 errors, bits compared
-     - 0 of 159
-     - 0 of 140
-     - 0 of 163
+     - 0 of 165
+     - 0 of 158
+     - 0 of 165
      - 0, at least 127 bits
    * - Summer-output eye height at the sampling instant
-     - 232 mV
-     - 170 mV
-     - 267 mV
+     - 152 mV
+     - 121 mV
+     - 200 mV
      - at least 40 mV at the slow corners
    * - Summer-output eye width
-     - 0.75 UI
-     - 0.61 UI
-     - 0.69 UI
+     - 0.78 UI
+     - 0.76 UI
+     - 0.79 UI
      - at least 0.3 UI at the slow corners
    * - Residual post-cursors 2 to 16, per cursor
-     - 10.1 %
-     - 9.6 %
-     - 13.0 %
+     - 3.4 %
+     - 5.8 %
+     - 5.4 %
      - at most 10 % at the slow corners
+   * - Noise floor of that fit, samples for a floor of 3.3 %
+     - 4.9 %, 334
+     - 3.7 %, 192
+     - 4.0 %, 221
+     -
    * - Energy per bit
-     - 0.90 pJ
+     - 0.89 pJ
+     - 0.82 pJ
      - 0.78 pJ
-     - 0.77 pJ
      - at most 2.4 pJ at tt
    * - Model against transistors, eye height
-     - 10.0 %
-     - 10.0 %
-     - 10.9 %
+     - 13.1 %
+     - 25.0 %
+     - 12.7 %
      - within 20 %
-   * - Slicer clocks running from
-     - 0.72 ns
-     - 3.60 ns
-     - 1.06 ns
-     -
+   * - Receive clocks running from
+     - 0.49 ns
+     - 0.97 ns
+     - 0.67 ns
+     - before the divider reset at 2.0 ns
 
 .. figure:: figures/lane_eye_tt.png
 
    Summer-output eye of the transistor lane at tt (schematic), both phases, from the compare start
-   on. It was drawn by ``python3 -m vetra.plots`` from the CI run's tt lane folder, and the same plot
-   comes from the ``signoff sim`` run at tt.
+   on. It was drawn by ``python3 -m vetra.plots`` from the ``python3 -m vetra.bench lane --corner
+   tt`` run of this version, whose figures equal the CI run's.
 
-The summer is not yet linear. Its main pair limits on the S2D's output, so the eye heights above are
-those of a partly limiting stage, and the residual post-cursor figure is that of a compressed tail.
-The residual is also fitted on only 140 to 163 samples, where the fit's own noise floor was
-estimated at about 8 %, so neither the 9.6 % at ss_hot nor the 13.0 % at ss_cold says much yet.
-The residual row stays on the pending list. At ff_hot and ff_cold the lane does not run, because no
-phase code reaches the sampling point there (see below).
+The front end is linear now. The S2D's gain is 1.2 to 1.6 and the summer's main pair is
+degenerated, so the summer passes the tail that the channel leaves and the taps take it off (block
+figures below). The eye is lower than the first lane's (232 mV at tt), which was the eye of a
+partly limiting summer biased 32 % high. Both summers sit about 15 mV below zero at their sampling
+instants, because no offset code is calibrated yet (the offset calibration is part of the logic,
+which is not built).
 
-The lane's compare starts 40 bits after the first bit is sent, or 32 UI after both slicer clocks
-run, whichever is later. At ss_hot the receive clocks start only at 3.6 ns, so the DFE's first
-decisions and the demux pipeline's first word came before the clocks had run for the 32 UI in which
-the RC taps and the channel's memory flush. Counted from the preamble's end alone, that run showed
-two errors in its first word (bits o2 and o0, against every summer-output decision right). The late
-start itself comes from the clock receiver's start-up and stays open.
+The residual figure is fitted by least squares on the compared samples, with post-cursors 2 to 16
+beside what is not the victim's ISI: both aggressors' bits (offsets -2 to +4 from their own cursor),
+post-cursors 17 to 32 and an offset for each summer. Only post-cursors 2 to 16 are summed. The noise
+floor is the same fit on the run's own residuals shuffled in time, so it is the figure that a lane
+with no post-cursors 2 to 16 and the same fit error would show. It is above a third of the limit at
+both slow corners, so the figure meets the row but is weak evidence; the sample count in the table
+would bring the floor to 3.3 %, and runs that long are not made yet.
 
-The model's figures below come from the block runs of the same lane runs (transistor block runs at
-each corner, then the first cut of the model). They assume no noise and no jitter, and model neither
-the slicer's timing nor the h1 loop's delay.
+RC taps off
+^^^^^^^^^^^
+
+``make lane-rc-off`` runs the same tt lane with the RC taps' gain codes at zero and every other
+code unchanged. The run of ``python3 -m vetra.bench lane --rc-off --corner tt`` on this version gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, schematic)
+     - RC taps trained
+     - RC gains at zero
+   * - PRBS7 errors, bits compared
+     - 0 of 165
+     - 0 of 165
+   * - Eye height, width
+     - 152 mV, 0.78 UI
+     - 144 mV, 0.78 UI
+   * - Residual post-cursors 2 to 16, per cursor
+     - 3.4 % (floor 4.9 %)
+     - 32.4 % (floor 5.1 %)
+   * - Post-cursor 2, per cursor
+     - -1.1 %
+     - 7.9 %
+
+.. figure:: figures/lane_tail_tt.png
+
+   Post-cursors of the summer output fitted on both tt lane runs (schematic), drawn by ``python3 -m
+   vetra.plots tail`` from those runs. The shaded span is post-cursors 2 to 16.
+
+The RC taps take a residual of 32 % down to 3.4 %. The eye gains only 8 mV at tt, because the lane
+runs PRBS7, whose runs are short (at most seven equal bits), so the tail stays small against the
+cursor at the sampling instant. The model gives 172 mV with the taps and 144 mV without them at tt.
+
+The model's figures come from the block runs of the same lane runs (transistor block runs at each
+corner, then the first cut of the model). They assume no noise and no jitter, and model neither the
+slicer's timing nor the h1 loop's delay. The model takes its pulse from an all-zero baseline rather
+than around the operating point, and at ss_hot it overestimates the transistor eye by a quarter.
 
 .. list-table::
    :header-rows: 1
@@ -117,35 +158,32 @@ the slicer's timing nor the h1 loop's delay.
    * - Corner
      - Model eye height, taps fitted
      - Model eye height, RC taps off
-     - Sampling point after a bit's launch
    * - tt
-     - 208 mV
-     - 199 mV
-     - 263 ps
+     - 172 mV
+     - 144 mV
    * - ss_hot
-     - 187 mV
-     - 165 mV
-     - 271 ps
+     - 151 mV
+     - 124 mV
    * - ss_cold
-     - 237 mV
-     - 234 mV
-     - 270 ps
+     - 226 mV
+     - 187 mV
 
 At ff_hot and ff_cold the model found no phase code from 4 to 59 that reaches its sampling point,
 because the clock buffer's trim shrinks to about 0.6 of its typical span there.
 
 The lane runs PRBS7 from the transmit slice's eight 1.5 GHz inputs through the serialiser, the
 driver, 150 fF pads, the three-line coupled channel with both neighbours switching on their own
-seeds, the receive slice and its 1:4 demultiplexers. It simulates 228 bit times, and the bits
-received after the compare start are compared with those sent. A short transistor run proves no low
-error rate: the count of bits compared is given with every error figure. ngspice's devices make no
-noise in a transient run.
+seeds (50 and 100 bits behind the victim's sequence), the receive slice and its 1:4
+demultiplexers. It simulates 228 bit times, and the bits received after the compare start are
+compared with those sent. The compare starts 40 bits after the first bit is sent, 32 UI after both
+slicer clocks run, or two words after the dividers leave reset at 2.0 ns, whichever is latest. A
+short transistor run proves no low error rate: the count of bits compared is given with every error
+figure. ngspice's devices make no noise in a transient run.
 
-The codes the lane used (phase, h1, RC gains and poles, error-slicer level) came from the first cut
-of the model, fitted by least squares on block runs made at the same corner. The logic that will
-train them is not built yet.
-
-The codes the model chose, by corner (``ph`` phase, ``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc`` their poles, ``xl`` the error-slicer level):
+The codes the lane used came from the first cut of the model, fitted by least squares on block runs
+made at the same corner. The logic that will train them is not built yet. By corner (``ph`` phase,
+``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc`` their
+poles, ``xl`` the error-slicer level):
 
 .. list-table::
    :header-rows: 1
@@ -155,45 +193,45 @@ The codes the model chose, by corner (``ph`` phase, ``eh``/``oh`` h1, ``ea``/``o
      - ss_hot
      - ss_cold
    * - ``ph``
-     - 40
-     - 48
-     - 21
+     - 41
+     - 46
+     - 20
    * - ``eh``
-     - 3
-     - 6
-     - 1
+     - 7
+     - 8
+     - 10
    * - ``oh``
-     - 3
-     - 6
-     - 1
+     - 7
+     - 8
+     - 10
    * - ``ea``
-     - 2
+     - 5
      - 9
-     - 1
+     - 9
    * - ``oa``
-     - 2
+     - 5
      - 9
-     - 1
+     - 9
    * - ``eb``
-     - 19
-     - 14
-     - 10
+     - 25
+     - 24
+     - 29
    * - ``ob``
-     - 19
-     - 14
-     - 10
+     - 25
+     - 24
+     - 29
    * - ``fc``
-     - 5
-     - 5
+     - 0
+     - 0
      - 0
    * - ``sc``
-     - 10
+     - 5
      - 5
      - 5
    * - ``xl``
-     - 44
-     - 40
-     - 50
+     - 37
+     - 33
+     - 49
 
 Channel
 -------
@@ -511,12 +549,15 @@ only change, a reset keeper, left ``tx_clkdiv2``'s figures identical at all five
 Run time
 --------
 
-The lane deck runs single-threaded with the sparse solver and a 1 ps step over 228 bit times. In
-the CI run above the bench printed 10.9, 9.9 and 10.8 CPU s a simulated bit (``lane_cpu_s_per_bit``,
-ngspice's own CPU time) at tt, ss_hot and ss_cold, while eight bench runs shared eight cores. Alone
-on a machine with free cores, the same decks took 8.7 to 10.3 s a bit of wall time. A whole lane
-bench, with its channel benches and block runs, takes close to an hour a corner, so the lane decides
-the CI wall time (57 min 37 s on eight cores, 280 CPU minutes, for the whole ``.ci/run``).
+The lane deck runs single-threaded with the sparse solver and a 1 ps step over 228 bit times, with
+gmin stepping skipped and a relative tolerance of 2e-3. In the CI run above the bench printed 6.9,
+6.6 and 9.1 CPU s a simulated bit (``lane_cpu_s_per_bit``, ngspice's CPU time) at tt, ss_hot and
+ss_cold, while eight bench runs shared eight cores. The first lane's CI run, without those two
+options and with the old front end, printed 10.9, 9.9 and 10.8 s. At ss_cold the lane's operating
+point does not converge from zero. It is found from node sets taken at the typical corner's
+operating point, and that corner's figure includes the failed first start and the extra operating
+point. The whole ``.ci/run`` of this version took 50 min 56 s on eight cores (57 min 37 s for the
+first lane).
 
 What was not run
 ----------------

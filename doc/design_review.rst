@@ -33,7 +33,7 @@ they were raised.
      - Every clocked CML stage draws its tail from ``ib``; clock-to-output at most 30 ps at ss_cold
        for a 10 mV input.
      - The slicer block bench (clock-to-output and swing at all five corners, loaded by its next
-       stages). The lane at ss_cold runs in CI but does not run to its end yet; its rows are open.
+       stages), and the lane at ss_cold, which runs error-free in CI.
    * - DR3
      - Idle stopped the RX divider chain and the clock lane, so the logic lost its clock and wake
        could never be taken.
@@ -86,8 +86,8 @@ they were raised.
      - medium
      - One ramp a seed in the offset bench, faults only on short benches, and the lane's CPU time a
        bit measured on the first lane.
-     - Partly. The lane's CPU time is measured: about 10 to 11 CPU s a simulated bit at tt, ss_hot
-       and ss_cold in CI (datasheet, run time), and the lane bench prints it. The CI wall time is in the
+     - Partly. The lane's CPU time is measured: 6.6 to 9.1 CPU s a simulated bit at tt, ss_hot and
+       ss_cold in CI (datasheet, run time), and the lane bench prints it. The CI wall time is in the
        README. The offset bench and the faults are not built yet.
    * - S1
      - The TX and RX dividers start independently, so the RX word can start at any of 16 bit

@@ -25,23 +25,26 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| PRBS7 errors through the transistor lane | 0 of 159 bits tt, 0 of 140 ss_hot, 0 of 163 ss_cold; ff lanes do not run | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 232 mV and 0.75 UI tt, 170 mV and 0.61 UI ss_hot, 267 mV and 0.69 UI ss_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 10.1 % tt, 9.6 % ss_hot, 13.0 % ss_cold | at most 10 % at the slow corners | schematic | `lane` bench |
-| Energy per bit | 0.90 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 10.0 % tt, 10.0 % ss_hot, 10.9 % ss_cold | within 20 % | model and schematic | `lane` bench |
+| PRBS7 errors through the transistor lane | 0 of 165 bits tt, 0 of 158 ss_hot, 0 of 165 ss_cold; ff lanes do not run | 0 of at least 127 bits at every corner | schematic | `lane` bench |
+| Summer-output eye height and width | 152 mV and 0.78 UI tt, 121 mV and 0.76 UI ss_hot, 200 mV and 0.79 UI ss_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 3.4 % tt, 5.8 % ss_hot, 5.4 % ss_cold | at most 10 % at the slow corners | schematic | `lane` bench |
+| Same, RC taps' gains at zero | 32.4 % tt | reported | schematic | `make lane-rc-off` |
+| Energy per bit | 0.89 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
+| Model against transistors, summer eye height | 13.1 % tt, 25.0 % ss_hot, 12.7 % ss_cold | within 20 % | model and schematic | `lane` bench |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
-| Summer-output eye height, model, codes fitted on the block runs | 208 mV tt, 187 mV ss_hot, 237 mV ss_cold | reported | model on transistor block runs | `lane` bench |
-| Same with the RC taps off | 199 mV tt, 165 mV ss_hot, 234 mV ss_cold | reported | model on transistor block runs | `lane` bench |
+| Summer-output eye height, model, codes fitted on the block runs | 172 mV tt, 151 mV ss_hot, 226 mV ss_cold | reported | model on transistor block runs | `lane` bench |
+| Same with the RC taps off | 144 mV tt, 124 mV ss_hot, 187 mV ss_cold | reported | model on transistor block runs | `lane` bench |
 
 The lane figures are from the `lane` bench of CI's `signoff run` on a clean clone of this version;
-the datasheet gives them with their caveats. The summer's main pair still limits, so the eye
-heights are those of a partly limiting stage, and the residual figure, fitted on so few bits, is
-mostly the fit's own noise and stays pending. At ff_hot and ff_cold no phase code reaches the
-sampling point, so those lanes do not run. The model's eye is a first cut fitted on block runs,
-with no noise, jitter or slicer timing, and is not a transistor result. Every row that is not met
-or not built stands in `signoff/pending` with its reason, and CI prints that list.
+the datasheet gives them with their caveats, and the block figures at all five corners. The front
+end is linear, so the RC taps' work shows: with their gains at zero the tt lane's residual is
+32.4 %, against 3.4 % with them. The residual figures meet the row, but the fit's noise floor
+is above a third of the limit at both slow corners, so that row is weak evidence until longer lanes
+are run. At ss_hot the model overestimates the transistor eye by a quarter, because it still takes
+its pulse from an all-zero baseline. At ff_hot and ff_cold no phase code reaches the sampling
+point, so those lanes do not run. Every row that is not met or not built stands in
+`signoff/pending` with its reason, and CI prints that list.
 
 ## How to run
 
@@ -62,8 +65,8 @@ packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci
 Python packages, runs `make check`, then `signoff run signoff/vetra.toml` and prints
 `signoff/pending`. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which CI prints. On a clean clone of this version
-`.ci/run` took 57 min 37 s on eight cores (280 CPU minutes), most of it the three transistor lanes
-at about 10 CPU s a simulated bit each.
+`.ci/run` took 50 min 56 s on eight cores, most of it the three transistor lanes at 6.6 to 9.1 CPU s
+a simulated bit each.
 
 ## Where things are
 
