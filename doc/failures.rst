@@ -318,9 +318,9 @@ Reference current 32 % high
    outside reference was a 23 µA sink with 100 kΩ beside it to vss, and the bias cell's diode stack
    carries the sink's current plus the resistor's (0.34 V across 100 kΩ). The shunt now returns to
    0.35 V, near the pin's own voltage, with 1 MΩ, so the pin draws 20 µA within 0.6 % over the
-   corners, and a test runs the bias cell's operating point at tt against 20 µA within 2 %. With
-   nothing else changed, the tt lane's energy fell from 0.90 to 0.72 pJ/bit and its eye from 232 to
-   163 mV.
+   corners, and a test runs the bias cell's operating point at tt against 20 µA within 2 %. A tt
+   lane run with the old cells and only the reference and the solver options changed gave 0.72
+   instead of 0.90 pJ/bit and an eye of 163 instead of 232 mV.
 
 Summer main pair limited
    The main pair ran 150 µA a side with no degeneration on the same 625 Ω loads that set the output
@@ -435,9 +435,11 @@ Cold operating point of the new front end
    source stepping and ngspice's transient start alike, at every shunt from 100 MΩ to 10 GΩ, naming
    ``iref_1``. No single cell caused it: the old clock receiver with the new summer, S2D and clock
    buffer failed too, and each of several pairs of old cells passed. A transient start with the
-   supplies held settled vref (10 ns) only a quarter of the way in 3 ns. The operating point of the
-   same deck at 25 °C converges in seconds, and from its node voltages as node sets the -40 °C one
-   converges at once, so a failed start is now tried again from those node sets.
+   supplies held settled vref (10 ns) only a quarter of the way in 3 ns. The lane deck's operating
+   point failed at ss_cold as well, and even with the slow models at 25 °C it did not converge in
+   10 minutes, while at the typical corner both decks converge. From the typical operating point's
+   node voltages as node sets, the -40 °C operating point converges in a few source steps, so a
+   failed start is now tried again from those node sets.
 
 Manual corner runs used the typical models
    Outside signoff, the bench script's ``--corner`` set only the supply, and every run folder took
