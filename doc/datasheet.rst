@@ -109,9 +109,39 @@ The residual figure is fitted by least squares on the compared samples, with pos
 beside what is not the victim's ISI: both aggressors' bits (offsets -2 to +4 from their own cursor),
 post-cursors 17 to 32 and an offset for each summer. Only post-cursors 2 to 16 are summed. The noise
 floor is the same fit on the run's own residuals shuffled in time, so it is the figure that a lane
-with no post-cursors 2 to 16 and the same fit error would show. It is above a third of the limit at
-both slow corners, so the figure meets the row but is weak evidence; the sample count in the table
-would bring the floor to 3.3 %, and runs that long are not made yet.
+with no post-cursors 2 to 16 and the same fit error would show. In the CI lanes it is above a
+third of the limit at both slow corners, so those figures alone are weak evidence. The longer slow
+lanes below bring it to 2.7 and 2.8 % and give the same residual figures.
+
+Longer lanes at the slow corners
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Because the fit's floor was above a third of the limit at both slow corners, the slow lanes were
+run again with 288 bits instead of 192 (312 simulated bit times), with the codes of the CI run at
+each corner. They were run by calling the lane stage of ``vetra.bench`` with ``LANE_BITS`` set to
+288 on this version, outside CI, one corner a process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - ss_hot
+     - ss_cold
+   * - PRBS7 errors, bits compared
+     - 0 of 254
+     - 0 of 261
+   * - Eye height, width
+     - 121 mV, 0.76 UI
+     - 200 mV, 0.79 UI
+   * - Residual post-cursors 2 to 16, per cursor
+     - 5.4 %
+     - 5.4 %
+   * - Noise floor of that fit, samples for a floor of 3.3 %
+     - 2.7 %, 170
+     - 2.8 %, 180
+   * - CPU time, a simulated bit and in all
+     - 6.1 s, 33 min
+     - 7.8 s, 42 min
 
 RC taps off
 ^^^^^^^^^^^

@@ -217,7 +217,8 @@ figures that the covering benches give are in the datasheet.
        the fit's floor.
      - The residual estimator's tests (known answers with crosstalk, long taps and offsets, the
        floor on pure noise); the lane prints the floor and the sample count that would bring it to
-       a third of the limit.
+       a third of the limit, and 288-bit lanes at both slow corners, run outside CI, bring the
+       floor below it.
    * - L13
      - The channel's R(f) comes from no cross-section.
      - low

@@ -39,9 +39,10 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 The lane figures are from the `lane` bench of CI's `signoff run` on a clean clone of this version;
 the datasheet gives them with their caveats, and the block figures at all five corners. The front
 end is linear, so the RC taps' work shows: with their gains at zero the tt lane's residual is
-32.4 %, against 3.4 % with them. The residual figures meet the row, but the fit's noise floor
-is above a third of the limit at both slow corners, so that row is weak evidence until longer lanes
-are run. At ss_hot the model overestimates the transistor eye by a quarter, because it still takes
+32.4 %, against 3.4 % with them. The residual figures meet the row. On the CI lanes' 158 to 165
+samples the fit's noise floor is above a third of the limit, so the slow lanes were also run with
+288 bits outside CI, where the floor is 2.7 and 2.8 % and the residual 5.4 % at both slow corners
+(datasheet). At ss_hot the model overestimates the transistor eye by a quarter, because it still takes
 its pulse from an all-zero baseline. At ff_hot and ff_cold no phase code reaches the sampling
 point, so those lanes do not run. Every row that is not met or not built stands in
 `signoff/pending` with its reason, and CI prints that list.
