@@ -292,9 +292,12 @@ corner.
 Block figures
 -------------
 
-These come from the block benches in ``benches/blocks`` (schematic), run by ``make blocks`` on this
-version at all five corners. The benches drive each block through a real source impedance with real
-edges and load it with its next stage.
+These come from the block benches in ``benches/blocks`` (schematic). The new and changed benches
+(``summer_dc``, ``s2d_trim``, ``rx_front_s2d``, ``rctap_step``, ``power_up``, ``cml_latch``,
+``rx_summer``, ``slicer_dac`` and ``clkbuf_trim``) were run at all five corners on this version's
+cells through ``vetra.blockbench``, the runner behind ``make blocks``; the whole ``make blocks`` set
+was not run again. The benches drive each block through a real source impedance with real edges
+and load it with its next stage.
 
 Front end
 ^^^^^^^^^
