@@ -19,6 +19,7 @@ lane-rc-off:
 
 model:
 	$(PYTHON) -m vetra.bench model --corner $(CORNER) --out build/runs/model/$(CORNER)
+	$(PYTHON) -m vetra.plots bathtub build/runs/model/$(CORNER) doc/figures
 
 channel:
 	$(PYTHON) channel/generate.py

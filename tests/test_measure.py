@@ -603,3 +603,16 @@ def test_clock_start_of_a_dead_or_garbled_clock_fails():
         measure.clock_start(t, np.full_like(t, np.nan), 0.35, 166.7e-12)
     with pytest.raises(MeasurementError):
         measure.clock_start(*square_clock(1e-9, 166.7e-12), 0.35, -1.0)
+
+
+def test_prbs15_obeys_its_recurrence_and_period():
+    bits = measure.prbs15(2 * 32767 + 20)
+    n = np.arange(15, bits.size)
+    assert np.array_equal(bits[n], bits[n - 14] ^ bits[n - 15])
+    assert np.array_equal(bits[:20], bits[32767:32787])
+    assert not np.array_equal(bits[:20], bits[16383:16403])
+    assert abs(int(bits[:32767].sum()) - 16384) == 0
+    with pytest.raises(measure.MeasurementError):
+        measure.prbs15(10, seed=0)
+    with pytest.raises(measure.MeasurementError):
+        measure.prbs15(10, seed=1 << 15)

@@ -7,6 +7,8 @@ import pytest
 
 from vetra import spice
 
+CASES = Path(__file__).parent / "cases"
+
 EXPECTED = {"tt": ("tt", 0.70, 25, 1.0), "ss_hot": ("ss", 0.665, 125, 1.15),
             "ss_cold": ("ss", 0.665, -40, 1.15), "ff_hot": ("ff", 0.735, 125, 0.85),
             "ff_cold": ("ff", 0.735, -40, 0.85)}
@@ -180,3 +182,16 @@ def test_a_deck_without_its_header_cannot_be_warmed(tmp_path):
     deck.write_text(DIVIDER.replace(".include header.spice", "* no header"))
     with pytest.raises(spice.SimulationError, match="header"):
         spice.warm_nodesets(deck, tmp_path)
+
+
+def test_first_point_of_an_ascii_raw_file(tmp_path):
+    # written by ngspice 45 from a 1 V source on a 1k over 3k divider
+    values = spice._first_point(CASES / "divider_ascii.raw")
+    assert values == {"a": pytest.approx(1.0), "b": pytest.approx(0.75)}
+    cut = tmp_path / "cut.raw"
+    cut.write_text("\n".join((CASES / "divider_ascii.raw").read_text().splitlines()[:14]) + "\n")
+    with pytest.raises(spice.SimulationError):
+        spice._first_point(cut)
+    (tmp_path / "text.raw").write_text("not a raw file\n")
+    with pytest.raises(spice.SimulationError):
+        spice._first_point(tmp_path / "text.raw")

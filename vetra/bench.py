@@ -14,9 +14,7 @@ from vetra import blockruns, channel, lane, measure, model, spice
 
 # preamble, compared bits and the pipeline's latency, in whole words of the serialiser
 LANE_BITS = 192
-# Every PRBS7 seed gives the same sequence shifted. These put the aggressors 50 and 100 bits
-# behind the victim, clear of its 32 fitted post-cursors and of each other's taps.
-SEEDS = {"data": 0x7F, "aggressor_a": 0x1B, "aggressor_b": 0x47}
+SEEDS = lane.SEEDS
 
 
 def corner_settings(corner):
@@ -31,28 +29,76 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def long_patterns(count):
+    """PRBS15 for the long model runs, with the aggressors a third and two thirds of a period on."""
+    bits = measure.prbs15(count)
+    return bits, [np.roll(bits, 10922), np.roll(bits, 21845)]
+
+
 def model_stage(run_dir, vdd, tx_mode, behavioural):
-    started = time.process_time()
+    started = cpu_seconds()
     chan = channel.measure(run_dir / "channel")
     figure("channel_loss_db", chan["channel_loss_db"])
     figure("channel_tail_pct", chan["channel_tail_pct"])
 
-    blocks = blockruns.run_all(run_dir / "blocks", vdd, tx_mode, behavioural)
-    codes = model.choose(blocks, vdd)
-    codes_off = model.choose(blocks, vdd, use_rc=False)
+    corner, extras = blockruns.run_all(run_dir / "blocks", vdd, tx_mode, behavioural)
+    blocks_cpu = cpu_seconds() - started
+    budget = model.h1_loop(corner, model.UI)
+    figure("h1_loop_budget_ps", 1e12 * budget)
+    figure("slicer_sensitivity_mv", 1e3 * model.sensitivity(corner, model.UI))
+    figure("rx_pad_gain", corner.pad_gain)
+
+    # codes, and the summer eye of the lane's own bits
+    codes = model.choose(corner)
+    codes_off = model.choose(corner, use_rc=False)
     bits = measure.prbs7(LANE_BITS, SEEDS["data"])
-    eye = model.eye_height(model.simulate(blocks, codes, bits), bits)
-    eye_off = model.eye_height(model.simulate(blocks, codes_off, bits), bits)
+    aggressors = [measure.prbs7(LANE_BITS, SEEDS[name]) for name in ("aggressor_a", "aggressor_b")]
+    eye = model.eye_height(model.simulate(corner, codes, bits, aggressors)[0][0], bits)
+    eye_off = model.eye_height(model.simulate(corner, codes_off, bits, aggressors)[0][0], bits)
     figure("model_eye_height_mv", 1e3 * eye)
     figure("eye_height_rc_off_mv", 1e3 * eye_off)
     for key, value in codes.lane_codes().items():
         print(f"code {key} {value}")
-    summary = {"codes": codes.lane_codes(), "sample_time_ps": 1e12 * codes.sample_time,
+
+    # bathtub around the trained phase
+    long_bits, long_aggressors = long_patterns(model.BATHTUB_BITS)
+    offsets, margins, margin_ui = model.bathtub(corner, codes, long_bits, long_aggressors)
+    figure("timing_margin_ui", margin_ui)
+
+    # 14 Gb/s with its own codes
+    codes_14g = model.choose(corner, ui=model.UI_14G)
+    fast_bits, fast_aggressors = long_patterns(model.BITS_14G)
+    values, _ = model.simulate(corner, codes_14g, fast_bits, fast_aggressors,
+                               noise=model.NOISE_PAD * corner.pad_gain, jitter=model.JITTER)
+    errors_14g = int(model.errors(corner, values[0], fast_bits, model.UI_14G, skip=model.SPAN))
+    figure("errors_14g", errors_14g)
+    figure("bits_14g", fast_bits.size - model.SPAN)
+
+    # wake with the trained codes
+    wake_bits = measure.prbs7(model.WAKE_WORDS * model.WORD_BITS, SEEDS["data"])
+    wake_aggressors = [measure.prbs7(wake_bits.size, SEEDS[name]) for name in ("aggressor_a", "aggressor_b")]
+    figure("wake_word_clocks", model.wake_words(corner, codes, wake_bits, wake_aggressors))
+
+    cpu = cpu_seconds() - started
+    figure("model_cpu_s", cpu)
+    summary = {"codes": codes.lane_codes(), "codes_rc_off": codes_off.lane_codes(),
+               "codes_14g": codes_14g.lane_codes(), "sample_time_ps": 1e12 * codes.sample_time,
                "model_eye_mv": 1e3 * eye, "model_eye_rc_off_mv": 1e3 * eye_off,
-               "h1_per_lsb_mv": 1e3 * blocks.h1_per_lsb, "channel": chan,
-               "cpu_s": time.process_time() - started}
-    np.savez(run_dir / "blocks.npz", pulse_t=blocks.pulse_t, pulse_v=blocks.pulse_v)
-    return blocks, codes, eye, summary
+               "h1_uv_per_code": 1e6 * corner.h1_per_code, "channel": chan, "blocks": extras,
+               "bathtub": {"offsets_ui": offsets.tolist(), "margins_mv": (1e3 * margins).tolist(),
+                           "timing_margin_ui": margin_ui},
+               "errors_14g": errors_14g, "cpu_s": cpu, "blocks_cpu_s": blocks_cpu}
+    np.savez(run_dir / "model.npz", pulse_t=corner.pulse_t, pulse_v=corner.pulse_v,
+             crosstalk_a=corner.crosstalk[0], crosstalk_b=corner.crosstalk[1],
+             bathtub_offsets=offsets, bathtub_margins=margins)
+    return corner, codes, codes_off, eye, eye_off, summary
 
 
 # the RC taps' gain codes, zeroed for the lane that shows the tail they cancel
@@ -123,12 +169,17 @@ def main(argv=None):
     run_dir.mkdir(parents=True, exist_ok=True)
     behavioural = tuple(name for name in args.behavioural.split(",") if name)
     try:
-        blocks, codes, eye, summary = model_stage(run_dir, vdd, args.tx, behavioural)
+        corner, codes, codes_off, eye, eye_off, summary = model_stage(run_dir, vdd, args.tx, behavioural)
         if args.stage == "lane":
-            lane_stage(run_dir, vdd, args.tx, behavioural, codes, eye, summary, args.rc_off)
+            if args.rc_off:
+                lane_stage(run_dir, vdd, args.tx, behavioural, codes_off, eye_off, summary, rc_off=True)
+            else:
+                lane_stage(run_dir, vdd, args.tx, behavioural, codes, eye, summary)
     except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    summary["bench_cpu_s"] = cpu_seconds()
+    figure("bench_cpu_s", summary["bench_cpu_s"])
     (run_dir / "summary.json").write_text(json.dumps(summary, indent=1, default=float))
     return 0
 

@@ -1,5 +1,6 @@
 """Run the block benches of benches/blocks at the given corners and print their figures."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -8,11 +9,17 @@ from vetra import spice, txstim
 BENCHES = spice.ROOT / "benches" / "blocks"
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(decks, corners):
     failures = 0
     for deck in decks:
         for corner in corners:
             folder = spice.ROOT / "build" / "blocks" / deck.stem / corner
+            started = children_cpu()
             try:
                 if deck == txstim.BENCH:
                     figures = txstim.run_bench(corner, folder)
@@ -25,6 +32,7 @@ def run(decks, corners):
                 continue
             for name, value in figures.items():
                 print(f"{deck.stem} {corner}: {name} = {value:.6g}", flush=True)
+            print(f"{deck.stem} {corner}: ngspice_cpu_s = {children_cpu() - started:.1f}", flush=True)
     return failures
 
 

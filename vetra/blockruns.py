@@ -1,45 +1,68 @@
 """Block runs at one corner, the inputs of the model: front-end pulse, clock arrival, h1 and RC taps."""
 
 import shutil
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from vetra import lane, measure, spice
+from vetra import lane, measure, model, slicer_run, spice, wake_run
 
 UI = lane.UI
-CML_HIGH = "{vdd}"
-CML_LOW = "{vdd-0.3}"
-# one even and one odd bit, far enough apart for the tail to die
-PULSE_BITS = (16, 45)
-PATTERN_LENGTH = 80
+# The front end is taken at its operating point: two runs of the same PRBS7 patterns, the
+# second with one victim bit of each phase and one bit of each aggressor inverted. The
+# difference of the two is the response to each flipped bit.
+PATTERN_LENGTH = 104
+VICTIM_FLIPS = (18, 45)
+AGGRESSOR_FLIPS = (72, 86)
 PULSE_SPAN = 24
+CROSSTALK_SPAN = 12
 CLOCK_CODES = (0, 32, 63)
 POLE_CODES = (0, 5, 10, 15)
-RC_GAIN = 32
+# The summer's bleed takes over the DAC currents, and its output resistance then lowers the
+# load, so every gain of the summer falls as its DAC codes rise (by 11 % from all codes at zero to
+# the trained codes at ss_hot). Every summer of these runs holds its DACs at codes near the
+# trained ones, and the tap under test is measured at its own.
+SUMMER_CODES = {"h": 8, "a": 10, "b": 26}
+RC_GAIN = SUMMER_CODES["a"]
+SLOW_GAIN = SUMMER_CODES["b"]
 # the slave latch shows a decision about this long after its sampling edge
 DECISION_DELAY = 25e-12
+DECISION_EDGE = 15e-12
 
 
 def _ties(prefix, value, width, signed=False):
     return ["tiehi" if bit else "vss" for bit in lane.code_bits(value, width, signed)]
 
 
-def _summer(name, inp, inn, out, h=0, a=0, b=0, r1=("rz_p", "rz_n"), r2=("rz_p", "rz_n"), ib="ib_sum"):
+def _summer(name, inp, inn, out, h=SUMMER_CODES["h"], a=SUMMER_CODES["a"], b=SUMMER_CODES["b"],
+            r1=("rz_p", "rz_n"), r2=("rz_p", "rz_n"), ib="ib_sum"):
     nets = ([inp, inn, "hz_p", "hz_n", r1[0], r1[1], r2[0], r2[1], out + "_p", out + "_n"]
             + _ties("h", h, 6) + _ties("a", a, 6) + _ties("b", b, 6) + _ties("o", 0, 6, True)
             + [ib, "tiehi", "vdd", "vss"])
     return f"x{name} " + " ".join(nets) + " rx_summer"
 
 
-def _common(title, vdd):
-    return [f"* {title}", ".include header.spice", ".include cells.spice",
-            ".include tx_slice.sp", ".include stripline_25mm.sp", "",
-            "Vgnd vss 0 0", "Vdd vdd vss {vdd}", "Vtie tiehi vss {vdd}",
-            *lane.reference_lines(("1", "2")),
-            "xbias iref_1 " + " ".join(f"ib{k}" for k in range(16)) + " tiehi vdd vss bias",
-            "xbias2 iref_2 " + " ".join(f"ib{k}" for k in range(16, 32)) + " tiehi vdd vss bias", ""]
+def _common(title, vdd, banks=2):
+    lines = [f"* {title}", ".include header.spice", ".include cells.spice",
+             ".include tx_slice.sp", ".include stripline_25mm.sp", "",
+             "Vgnd vss 0 0", "Vdd vdd vss {vdd}", "Vtie tiehi vss {vdd}",
+             *lane.reference_lines(tuple(str(bank + 1) for bank in range(banks)))]
+    for bank in range(banks):
+        outputs = " ".join(f"ib{k}" for k in range(16 * bank, 16 * bank + 16))
+        lines.append(f"xbias{bank + 1} iref_{bank + 1} {outputs} tiehi vdd vss bias")
+    return lines + [""]
+
+
+def _slicer_loads(name, out, clock, biases):
+    """The data and error slicers that a summer output drives in the slice."""
+    lines = []
+    for which, ib in zip(("d", "x"), biases):
+        lines += [f"xsl{which}{name} {out}_p {out}_n {clock[0]} {clock[1]} sl{which}{name}_p sl{which}{name}_n "
+                  + " ".join(_ties("t", 0, 6, True) + _ties("l", 0, 7, True)) + f" {ib} tiehi vdd vss rx_slicer",
+                  f"Cw_sl{which}{name}_p sl{which}{name}_p vss {{wire_cap}}",
+                  f"Cw_sl{which}{name}_n sl{which}{name}_n vss {{wire_cap}}"]
+    return lines
 
 
 def _static_inputs():
@@ -52,24 +75,41 @@ def _static_inputs():
             "Cw_rz_p rz_p vss {wire_cap}", "Cw_rz_n rz_n vss {wire_cap}"]
 
 
-def front_end_deck(vdd, tx_mode="serial"):
-    """Isolated pulses through the TX, channel, termination, S2D and the even summer, taps off,
-    with the forwarded clock through its driver, pair, receiver and three clock buffers."""
-    bits = np.zeros(PATTERN_LENGTH, dtype=np.int8)
-    bits[list(PULSE_BITS)] = 1
-    quiet = np.zeros(PATTERN_LENGTH, dtype=np.int8)
+def front_patterns(flipped):
+    """Victim and aggressor bits of a front-end run, with the flips applied to the second run."""
+    victim = measure.prbs7(PATTERN_LENGTH, lane.SEEDS["data"])
+    aggressor_a = measure.prbs7(PATTERN_LENGTH, lane.SEEDS["aggressor_a"])
+    aggressor_b = measure.prbs7(PATTERN_LENGTH, lane.SEEDS["aggressor_b"])
+    if flipped:
+        victim[list(VICTIM_FLIPS)] ^= 1
+        aggressor_a[AGGRESSOR_FLIPS[0]] ^= 1
+        aggressor_b[AGGRESSOR_FLIPS[1]] ^= 1
+    return victim, aggressor_a, aggressor_b
+
+
+def front_end_deck(vdd, tx_mode="slice", flipped=False):
+    """PRBS7 through the TX, channel, termination, S2D and the even summer, taps off, both
+    aggressors switching, with the forwarded clock through its driver, pair, receiver and
+    three clock buffers."""
+    victim, aggressor_a, aggressor_b = front_patterns(flipped)
     start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
-    stim = lane.Stimulus(bits=bits, aggressor_a=quiet, aggressor_b=quiet, start=start)
-    lines = _common("VETRA block run: front-end pulse and clock arrival", vdd)
+    stim = lane.Stimulus(bits=victim, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start)
+    which = "with its flipped bits" if flipped else "as sent"
+    lines = _common(f"VETRA block run: front end at its operating point, pattern {which}", vdd)
     lines += lane.clock_lines(stim, vdd, tx_mode)
     lines += lane.tx_lines(stim, vdd, tx_mode, "ib0", "vdd")
-    lines += ["xtxa vss tiehi aga_pad aga_padn ib2 tiehi vdd vss tx_driver",
-              "xtxb vss tiehi agb_pad agb_padn ib3 tiehi vdd vss tx_driver",
+    for name, bits in (("aga", aggressor_a), ("agb", aggressor_b)):
+        lines += lane.serial_pwl(name, name, bits, stim.start, stim.edge, vdd)
+        lines += lane.serial_pwl(name + "b", name + "b", bits, stim.start, stim.edge, vdd, invert=True)
+        lines += [f"Cw_{name} {name} vss {{wire_cap}}", f"Cw_{name}b {name}b vss {{wire_cap}}"]
+    lines += ["xtxa aga agab aga_pad aga_padn ib2 tiehi vdd vss tx_driver",
+              "xtxb agb agbb agb_pad agb_padn ib3 tiehi vdd vss tx_driver",
               "xch aga_pad tx_pad agb_pad aga_rx rx_pad agb_rx vss stripline3",
               "xterma aga_rx aga_in vdd vss rx_term", "xtermb agb_rx agb_in vdd vss rx_term",
               "xterm rx_pad rx_in vdd vss rx_term",
               "xs2d rx_in vref s2d_p s2d_n " + " ".join(_ties("t", 0, 6, True)) + " vss ib4 tiehi vdd vss rx_s2d",
               _summer("sum", "s2d_p", "s2d_n", "sum", ib="ib5"),
+              *_slicer_loads("sum", "sum", ("clk0_sl", "clk180_sl"), ("ib8", "ib9")),
               "* second summer input as load, as in the slice",
               _summer("sumload", "s2d_p", "s2d_n", "suml", ib="ib6"), ""]
     lines += _static_inputs()
@@ -82,6 +122,11 @@ def front_end_deck(vdd, tx_mode="serial"):
         lines += [f"xckb{code} rck rckb {ties} clk0_{code} clk180_{code} cku_{code} cukb_{code} tiehi vdd vss rx_clkbuf",
                   f"Cclk0_{code} clk0_{code} vss 12f", f"Cclk180_{code} clk180_{code} vss 12f",
                   f"Ccku_{code} cku_{code} vss 1f", f"Ccukb_{code} cukb_{code} vss 1f"]
+    # the slicers on the summer take their clock from a buffer of their own, so that the
+    # three measured buffers see equal loads
+    ties = " ".join(_ties("p", 32, 6))
+    lines += [f"xckbsl rck rckb {ties} clk0_sl clk180_sl cku_sl cukb_sl tiehi vdd vss rx_clkbuf",
+              "Ccku_sl cku_sl vss 1f", "Ccukb_sl cukb_sl vss 1f"]
     lines += ["Cw_sum_p sum_p vss {wire_cap}", "Cw_sum_n sum_n vss {wire_cap}",
               "Cw_s2d_p s2d_p vss {wire_cap}", "Cw_s2d_n s2d_n vss {wire_cap}", ""]
     vectors = ["v(sum_p)", "v(sum_n)", "v(ck6)"] + [f"v(clk0_{c})" for c in CLOCK_CODES]
@@ -99,16 +144,16 @@ def tap_deck(vdd):
     all driven by one decision pattern: a single even decision of 1 among zeros."""
     start = 0.5e-9
     length = 32
-    lines = _common("VETRA block run: h1 and RC taps against their codes", vdd)
+    lines = _common("VETRA block run: h1 and RC taps against their codes", vdd, banks=3)
     lines += lane.clock_pwl("c0", "clk0", 2 * UI, start, 15e-12, vdd, start + length * UI)
     lines += lane.clock_pwl("c180", "clk180", 2 * UI, start, 15e-12, vdd, start + length * UI, invert=True)
     # even decision: 1 for the two UI after the even edge at bit 8, else 0 (CML levels)
     rise = start + 8 * UI + DECISION_DELAY
     fall = rise + 2 * UI
-    lines += [f"Vdp dp_src vss pwl(0 {{vdd-0.3}} {rise:.4e} {{vdd-0.3}} {rise + 15e-12:.4e} {{vdd}} "
-              f"{fall:.4e} {{vdd}} {fall + 15e-12:.4e} {{vdd-0.3}})", "Rdp dp_src dp 200",
-              f"Vdn dn_src vss pwl(0 {{vdd}} {rise:.4e} {{vdd}} {rise + 15e-12:.4e} {{vdd-0.3}} "
-              f"{fall:.4e} {{vdd-0.3}} {fall + 15e-12:.4e} {{vdd}})", "Rdn dn_src dn 200",
+    lines += [f"Vdp dp_src vss pwl(0 {{vdd-0.3}} {rise:.4e} {{vdd-0.3}} {rise + DECISION_EDGE:.4e} {{vdd}} "
+              f"{fall:.4e} {{vdd}} {fall + DECISION_EDGE:.4e} {{vdd-0.3}})", "Rdp dp_src dp 200",
+              f"Vdn dn_src vss pwl(0 {{vdd}} {rise:.4e} {{vdd}} {rise + DECISION_EDGE:.4e} {{vdd-0.3}} "
+              f"{fall:.4e} {{vdd-0.3}} {fall + DECISION_EDGE:.4e} {{vdd}})", "Rdn dn_src dn 200",
               "Vop op_src vss {vdd-0.3}", "Rop op_src op 200", "Von on_src vss {vdd}", "Ron on_src on 200",
               "Cw_dp dp vss {wire_cap}", "Cw_dn dn vss {wire_cap}", "Cw_op op vss {wire_cap}",
               "Cw_on on vss {wire_cap}"]
@@ -116,11 +161,10 @@ def tap_deck(vdd):
     lines += ["Vin_p inz_p_src vss {vdd-0.15}", "Rin_p inz_p_src inz_p 200",
               "Vin_n inz_n_src vss {vdd-0.15}", "Rin_n inz_n_src inz_n 200"]
     # h1: decision on the h pair
-    nets = (["inz_p", "inz_n", "dp", "dn", "rz_p", "rz_n", "rz_p", "rz_n", "h_p", "h_n"]
-            + _ties("h", 63, 6) + _ties("a", 0, 6) + _ties("b", 0, 6) + _ties("o", 0, 6, True)
-            + ["ib0", "tiehi", "vdd", "vss"])
-    lines += ["xsumh " + " ".join(nets) + " rx_summer"]
+    lines += [_summer("sumh", "inz_p", "inz_n", "h", ib="ib0").replace(" hz_p hz_n ", " dp dn ", 1)]
+    lines += _slicer_loads("h", "h", ("clk0", "clk180"), ("ib17", "ib18"))
     bias = 1
+    spare = 19
     vectors = ["v(clk0)", "v(h_p)", "v(h_n)"]
     for slow in (0, 1):
         for code in POLE_CODES:
@@ -128,12 +172,17 @@ def tap_deck(vdd):
             ties = " ".join(_ties("c", code, 4))
             lines += [f"xrc{tag} dp dn op on clk0 clk180 rc{tag}_p rc{tag}_n {ties} ib{bias} tiehi vdd vss "
                       f"rx_rctap slow={slow}"]
-            nets = (["inz_p", "inz_n", "hz_p", "hz_n", f"rc{tag}_p", f"rc{tag}_n", "rz_p", "rz_n",
-                     f"s{tag}_p", f"s{tag}_n"] + _ties("h", 0, 6) + _ties("a", RC_GAIN, 6)
-                    + _ties("b", 0, 6) + _ties("o", 0, 6, True) + [f"ib{bias + 1}", "tiehi", "vdd", "vss"])
-            lines += [f"xsum{tag} " + " ".join(nets) + " rx_summer"]
+            # the fast tap drives the summer's first RC pair and the slow one its second, as in the slice
+            tap = (f"rc{tag}_p", f"rc{tag}_n")
+            pairs = {"r2": tap} if slow else {"r1": tap}
+            lines += [_summer(f"sum{tag}", "inz_p", "inz_n", f"s{tag}", ib=f"ib{bias + 1}", **pairs)]
+            lines += _slicer_loads(tag, f"s{tag}", ("clk0", "clk180"), (f"ib{spare}", f"ib{spare + 1}"))
+            # the odd summer takes the same tap in the slice
+            lines += [_summer(f"sumo{tag}", "inz_p", "inz_n", f"so{tag}", ib=f"ib{spare + 2}", **pairs),
+                      f"Cw_so{tag}_p so{tag}_p vss {{wire_cap}}", f"Cw_so{tag}_n so{tag}_n vss {{wire_cap}}"]
             vectors += [f"v(s{tag}_p)", f"v(s{tag}_n)"]
             bias += 2
+            spare += 3
     lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0", f".tran 1p {start + length * UI:.4e} 0 1p", ".control",
               "run", "wrdata taps.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", rise
@@ -148,57 +197,210 @@ def tap_names():
     return names
 
 
-@dataclass
-class BlockData:
-    pulse_t: np.ndarray        # time after the pulse bit's nominal launch
-    pulse_v: np.ndarray        # summer differential output, pulse minus the all-zero level
-    pulses: list
-    clock_edges: dict          # code -> clk0 rising edges, seconds after the TX clock start
-    stim_start: float
-    h1_per_lsb: float          # volts of summer output step per h1 LSB, full decision swing
-    rc: dict                   # (slow, code) -> (t after the sampling edge, summer response to one 1)
-    rc_rise: float
-    zero_level: float
+# fit of an RC tap's window: drive delays, time constants and edge softness tried
+FIT_DELAYS = np.arange(0.0, 30.5e-12, 1e-12)
+FIT_TAUS = np.geomspace(8e-12, 8e-9, 241)
+FIT_LAGS = np.arange(0.0, 41e-12, 2.5e-12)
+FIT_ERROR = 0.1
 
 
-def run_all(run_dir, vdd, tx_mode="serial", behavioural=()):
-    run_dir = Path(run_dir)
-    deck, stim = front_end_deck(vdd, tx_mode)
-    front = _run(run_dir / "front", deck, "front_end.sp", behavioural)
-    data = measure.read_wrdata(front / "front.txt", FRONT_NAMES)
-    t = data["sum_p"][0]
-    diff = data["sum_p"][1] - data["sum_n"][1]
-    before = (t > stim.start + 6 * UI) & (t < stim.start + PULSE_BITS[0] * UI)
-    zero = float(np.median(diff[before]))
-    pulses = []
-    for bit in PULSE_BITS:
-        launch = stim.start + bit * UI
-        window = (t >= launch - 2 * UI) & (t <= launch + PULSE_SPAN * UI)
-        pulses.append((t[window] - launch, diff[window] - zero))
-    grid = np.arange(-2 * UI, PULSE_SPAN * UI, 0.5e-12)
-    pulse = np.mean([np.interp(grid, pt, pv) for pt, pv in pulses], axis=0)
-    edges = {code: measure.crossings(t, data[f"clk0_{code}"][1], vdd / 2) for code in CLOCK_CODES}
+def _windows(t, start, width):
+    """model.window for every pair of FIT_TAUS and FIT_LAGS at once: (taus, lags, t)."""
+    tau = FIT_TAUS[:, None, None]
+    lag = np.maximum(FIT_LAGS[None, :, None], 1e-15)
+    lag = np.where(np.abs(tau - lag) < 1e-3 * tau, tau * (1 - 1e-3), lag)
 
-    deck, rise = tap_deck(vdd)
-    taps = _run(run_dir / "taps", deck, "taps.sp", behavioural)
-    tdata = measure.read_wrdata(taps / "taps.txt", tap_names())
-    tt = tdata["h_p"][0]
-    h = tdata["h_p"][1] - tdata["h_n"][1]
-    high = float(np.median(h[(tt > rise + 0.5 * UI) & (tt < rise + 1.9 * UI)]))
-    low = float(np.median(h[(tt > rise - 6 * UI) & (tt < rise - 1 * UI)]))
-    h1_per_lsb = (low - high) / 2 / 63
+    def step(age):
+        age = np.clip(age, 0.0, None)[None, None, :]
+        return 1.0 - (tau * np.exp(-age / tau) - lag * np.exp(-age / lag)) / (tau - lag)
+
+    return step(t - start) - step(t - start - width)
+
+
+def fit_rc(t, v, ui=UI, gain=RC_GAIN):
+    """Tau, volts per gain code and symbol, drive delay and edge softness of one RC tap's run.
+
+    The run shows the summer's response to one decision of 1 against 0, a drive of two symbols
+    for one UI from ui + delay after the decision's clock edge, which the tap subtracts. The
+    drive's edges are softened by a second pole (lag), because the clock steers the tail from
+    one pair to the other over its own edge. Returns (tau, volts_per_code, delay, lag, rms error
+    per peak).
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 50 or not np.all(np.isfinite(v)) or np.ptp(v) <= 0:
+        raise measure.MeasurementError("RC tap run: no usable response")
+    best = None
+    for delay in FIT_DELAYS:
+        shapes = _windows(t, ui + delay, ui)
+        scale = (shapes @ v) / np.maximum(np.sum(shapes ** 2, axis=2), 1e-30)
+        error = np.sum((v - scale[:, :, None] * shapes) ** 2, axis=2)
+        k, m = np.unravel_index(int(np.argmin(error)), error.shape)
+        if best is None or error[k, m] < best[0]:
+            best = (error[k, m], FIT_TAUS[k], scale[k, m], delay, FIT_LAGS[m])
+    error, tau, scale, delay, lag = best
+    rms = np.sqrt(error / t.size) / np.max(np.abs(v))
+    return float(tau), float(-scale / 2 / gain), float(delay), float(lag), float(rms)
+
+
+def rc_taps(data, rise):
+    """Both RC taps from the tap run, each fitted at every pole code run."""
+    tt = data["h_p"][0]
     edge = rise - DECISION_DELAY
-    rc = {}
+    taps, fits = [], {}
     for slow in (0, 1):
+        rows = []
         for code in POLE_CODES:
             tag = f"{'s' if slow else 'f'}{code}"
-            v = tdata[f"s{tag}_p"][1] - tdata[f"s{tag}_n"][1]
-            base = float(np.median(v[(tt > rise - 6 * UI) & (tt < rise - 0.5 * UI)]))
-            window = tt >= rise - 2 * UI
-            rc[(slow, code)] = (tt[window] - edge, v[window] - base)
-    return BlockData(pulse_t=grid, pulse_v=pulse, pulses=pulses, clock_edges=edges,
-                     stim_start=stim.start, h1_per_lsb=h1_per_lsb, rc=rc, rc_rise=rise,
-                     zero_level=zero)
+            v = without_kickback(tt, data[f"s{tag}_p"][1] - data[f"s{tag}_n"][1], edge)
+            # Only the stretch just before each sampling edge is fitted: a slicer whose input
+            # has changed sign kicks the summer output for about 0.3 UI after its edge.
+            age = tt - edge
+            phase = age / UI - np.round(age / UI)
+            keep = (age >= -2 * UI) & (phase >= -0.2) & (phase <= 0.02)
+            tau, volts, delay, lag, rms = fit_rc(age[keep], v[keep], gain=SLOW_GAIN if slow else RC_GAIN)
+            if rms > FIT_ERROR:
+                raise measure.MeasurementError(f"RC tap {tag}: the window fits only within "
+                                               f"{100 * rms:.1f} % of its peak")
+            if volts <= 0:
+                raise measure.MeasurementError(f"RC tap {tag}: the tap adds to the summer output")
+            rows.append((tau, volts, delay, lag))
+            fits[tag] = {"tau_ps": 1e12 * tau, "uv_per_code": 1e6 * volts, "delay_ps": 1e12 * delay,
+                         "lag_ps": 1e12 * lag, "fit_error_pct": 100 * rms}
+        taus, volts, delays, lags = (np.array(column) for column in zip(*rows))
+        if np.any(np.diff(taus) <= 0):
+            raise measure.MeasurementError(f"RC tap {'slow' if slow else 'fast'}: tau does not rise "
+                                           f"with the pole code ({np.round(taus * 1e12, 1)} ps)")
+        taps.append(model.RcTap(codes=np.array(POLE_CODES, dtype=float), taus=taus,
+                                volts_per_code=volts, delays=delays, lags=lags))
+    return taps[0], taps[1], fits
+
+
+def without_kickback(t, v, edge, periods=2):
+    """v less its own clock-period waveform before the decision.
+
+    The slicers on a summer kick its output at every clock edge, by up to 20 mV for a few
+    picoseconds. The kicks repeat each period, so the period before the decision, averaged over
+    `periods` of them, is taken off the whole record and leaves the response to the decision.
+    """
+    period = 2 * UI
+    grid = np.linspace(0.0, period, 400, endpoint=False)
+    shots = [np.interp(edge - (k + 1) * period + grid, t, v) for k in range(periods)]
+    if edge - periods * period < t[0]:
+        raise measure.MeasurementError("tap run: too short before the decision for its kickback")
+    template = np.mean(shots, axis=0)
+    return v - np.interp((t - edge) % period, grid, template, period=period)
+
+
+def direct_tap(data, rise):
+    """h1 volts per code and symbol, and its step after the decision's zero crossing."""
+    tt = data["h_p"][0]
+    h = without_kickback(tt, data["h_p"][1] - data["h_n"][1], rise - DECISION_DELAY)
+    high = float(np.median(h[(tt > rise + 0.5 * UI) & (tt < rise + 1.9 * UI)]))
+    low = float(np.median(h[(tt > rise - 6 * UI) & (tt < rise - 1 * UI)]))
+    if not low > high:
+        raise measure.MeasurementError("h1 run: the summer does not fall for a decision of 1")
+    crossing = rise + DECISION_EDGE / 2
+    keep = (tt >= crossing - UI) & (tt <= rise + 1.9 * UI)
+    step = np.clip((low - h[keep]) / (low - high), 0.0, 1.0)
+    step = np.maximum.accumulate(step)
+    return (low - high) / 2 / SUMMER_CODES["h"], tt[keep] - crossing, step
+
+
+def front_response(folders, stim, vdd):
+    """Responses to the flipped bits, from the two front-end runs, and the clock's arrival."""
+    runs = [measure.read_wrdata(Path(folder) / "front.txt", FRONT_NAMES) for folder in folders]
+    flipped = front_patterns(True)
+    sent = front_patterns(False)
+    grid = np.arange(-2 * UI, PULSE_SPAN * UI, 0.5e-12)
+
+    def difference(name, bit, sign, span):
+        launch = stim.start + bit * UI
+        local = np.arange(-2 * UI, span * UI, 0.5e-12)
+        a, b = (np.interp(launch + local, run["sum_p"][0], _signal(run, name)) for run in runs)
+        return np.interp(grid, local, sign * (b - a), right=0.0)
+
+    pulses, pads = [], []
+    for bit in VICTIM_FLIPS:
+        sign = 1.0 if flipped[0][bit] else -1.0
+        pulses.append(difference("sum", bit, sign, PULSE_SPAN))
+        pads.append(difference("rx_pad", bit, sign, PULSE_SPAN))
+    crosstalk = []
+    for which, bit in enumerate(AGGRESSOR_FLIPS):
+        sign = 1.0 if flipped[1 + which][bit] else -1.0
+        crosstalk.append(difference("sum", bit, sign, CROSSTALK_SPAN))
+    pulse = np.mean(pulses, axis=0)
+    pad = np.mean(pads, axis=0)
+    if not np.max(pulse) > 0 or not np.max(pad) > 0:
+        raise measure.MeasurementError("front-end runs: a flipped bit moves nothing")
+    pad_gain = float(np.sum(pulse) / np.sum(pad))
+
+    t = runs[0]["sum_p"][0]
+    edges = {code: measure.crossings(t, runs[0][f"clk0_{code}"][1], vdd / 2) for code in CLOCK_CODES}
+    if any(e.size < 8 for e in edges.values()):
+        raise measure.MeasurementError("front-end run: the receive clock does not run")
+    offsets = [float(np.median(edges[code][-6:] - edges[0][-6:]) % (2 * UI)) for code in CLOCK_CODES]
+    if offsets[2] < offsets[1]:
+        offsets[2] += 2 * UI
+    # the clock path's delay is kept modulo one 12 Gb/s clock period
+    base = (edges[0][-6] - stim.start) % (2 * UI)
+    code_times = base + np.interp(np.arange(model.CODES), CLOCK_CODES, offsets)
+    extras = {"pad_gain": pad_gain, "pulse_even_odd_mv": [1e3 * float(np.max(p)) for p in pulses],
+              "trim_span_ps": 1e12 * (offsets[2] - offsets[0]), "sent": sent}
+    return grid, pulse, tuple(crosstalk), pad_gain, code_times, edges, extras
+
+
+def _signal(data, name):
+    if name == "sum":
+        return data["sum_p"][1] - data["sum_n"][1]
+    return data[name][1]
+
+
+def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
+    """The model's view of one corner from the block runs in run_dir."""
+    run_dir = Path(run_dir)
+    _, stim = front_end_deck(vdd, tx_mode)
+    grid, pulse, crosstalk, pad_gain, code_times, edges, extras = front_response(
+        [run_dir / "front", run_dir / "front_flipped"], stim, vdd)
+    _, rise = tap_deck(vdd)
+    data = measure.read_wrdata(run_dir / "taps" / "taps.txt", tap_names())
+    h1_per_code, h1_t, h1_step = direct_tap(data, rise)
+    fast, slow, fits = rc_taps(data, rise)
+    if slicer is None:
+        slicer = slicer_run.analyse(run_dir / "slicer", vdd)
+    if wake is None:
+        wake = wake_run.analyse(run_dir / "wake", wake_run.deck(vdd)[1], vdd)
+    # The h1 pair's size comes from the slicer run, where a real slicer drives it; the tap run's
+    # source drives it about a fifth weaker at tt. Its shape comes from the tap run.
+    h1_real = slicer.h1_full / slicer_run.H1_CODE
+    corner = model.Corner(pulse_t=grid, pulse_v=pulse, crosstalk=crosstalk, pad_gain=pad_gain,
+                          code_times=code_times, h1_per_code=h1_real, h1_t=h1_t, h1_step=h1_step,
+                          fast=fast, slow=slow,
+                          slicer=model.Slicer(np.asarray(slicer.amplitudes, dtype=float),
+                                              np.asarray(slicer.delays, dtype=float),
+                                              release=float(np.nanmin(slicer.release))),
+                          wake_s=float(wake.wake_s))
+    extras.pop("sent")
+    extras.update({"rc_fits": fits, "h1_uv_per_code": 1e6 * h1_real,
+                   "h1_uv_per_code_tap_run": 1e6 * h1_per_code, "wake_s": float(wake.wake_s),
+                   "slicer_delays_ps": (1e12 * np.asarray(slicer.delays)).tolist(),
+                   "slicer_release_ps": 1e12 * float(np.nanmin(slicer.release)),
+                   "wake_settle_ns": {name: 1e9 * value for name, value in wake.settle.items()}})
+    return corner, extras
+
+
+def run_all(run_dir, vdd, tx_mode="slice", behavioural=()):
+    """Every block run of the model at one corner, three at a time, then their analysis."""
+    run_dir = Path(run_dir)
+    jobs = [(run_dir / "front", *front_end_deck(vdd, tx_mode)[:1], "front_end.sp"),
+            (run_dir / "front_flipped", front_end_deck(vdd, tx_mode, flipped=True)[0], "front_end.sp"),
+            (run_dir / "taps", tap_deck(vdd)[0], "taps.sp")]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = [pool.submit(_run, folder, text, name, behavioural) for folder, text, name in jobs]
+        futures.append(pool.submit(slicer_run.run, run_dir / "slicer", vdd, behavioural))
+        futures.append(pool.submit(wake_run.run, run_dir / "wake", vdd, behavioural))
+        results = [future.result() for future in futures]
+    return analyse(run_dir, vdd, tx_mode, slicer=results[3], wake=results[4])
 
 
 def _run(folder, text, name, behavioural):

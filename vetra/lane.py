@@ -30,6 +30,9 @@ FLUSH = 32
 RESET_RELEASE = 2.0e-9
 WORD_FLUSH = 16
 RESIDUAL_TAPS = 16
+# Every PRBS7 seed gives the same sequence shifted. These put the aggressors 50 and 100 bits
+# behind the victim, clear of its 32 fitted post-cursors and of each other's taps.
+SEEDS = {"data": 0x7F, "aggressor_a": 0x1B, "aggressor_b": 0x47}
 
 
 def code_bits(value, width, signed):

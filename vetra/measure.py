@@ -81,6 +81,21 @@ def prbs7(count, seed=0x7F):
     return out
 
 
+def prbs15(count, seed=0x7FFF):
+    """PRBS15 (x^15 + x^14 + 1) as 0/1 bits, so that b[n] = b[n-14] ^ b[n-15]; period 32767."""
+    if int(count) != count or count < 0:
+        raise MeasurementError(f"prbs15: bad count {count}")
+    if int(seed) != seed or not 0 < seed < 1 << 15:
+        raise MeasurementError(f"prbs15: seed must be 1 to 32767, got {seed}")
+    state = int(seed)
+    out = np.empty(int(count), dtype=np.int8)
+    for n in range(int(count)):
+        bit = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | bit) & 0x7FFF
+        out[n] = bit
+    return out
+
+
 def read_wrdata(path, names):
     """Read an ngspice `wrdata` file written without `wr_singlescale` and without `wr_vecnames`.
 

@@ -1,22 +1,111 @@
-"""Bit-by-bit model of the VETRA receiver, first cut: codes by least squares on the block runs.
+"""Bit-by-bit model of the VETRA receiver at one corner, its parameters taken from block runs.
 
-The summer output at the sampling instant of bit n is
+Bit n is launched at n T and sampled at t_n = n T + t_s, with symbols s = 2 b - 1 and
+decisions d = sign(v). The summer output at the sampling instant is
 
-    v[n] = v0 + sum_k p(ts + k T) b[n-k] - H (2 b[n-1] - 1) - sum_taps sum_m (2 b[m] - 1) c(t_n - t_m) / 2
+    v_n = sum_k p(t_s + j_n + k T) s_(n-k) / 2 + crosstalk + noise_n
+          - H (d_(n-3) + (d_(n-1) - d_(n-3)) r(T - t_cq(|v_(n-1)|)))
+          - x_fast(t_n) - x_slow(t_n)
 
-with p the front-end pulse response (one bit of 1 against all zeros), H the h1 tap and c the
-summer's response to one RC-tap decision of 1 against 0, scaled by its gain code.
+with p the front end's response to one flipped bit at its operating point, j_n the random
+jitter, H the direct tap, r its normalised step at the summer after the slicer's decision and
+t_cq the slicer's clock-to-output delay at that input. Each RC tap is a state x driven by one
+decision for one UI, from T + delay after the decision's sampling edge, toward A d, and the
+summer sees it through its own output pole:
+
+    dx/dt = (A d - x) / tau,    dy/dt = (x - y) / lag
+
+so tau keeps its value in seconds at any rate and only the decay per UI changes.
 """
 
 from dataclasses import dataclass, field
+from statistics import NormalDist
 
 import numpy as np
 
-from vetra import blockruns
-
-UI = blockruns.UI
-POST = 16
+UI = 1.0 / 12e9
+UI_14G = 1.0 / 14e9
 PRE = 3
+POST = 16
+SPAN = 24
+WORD_BITS = 16
+
+NOISE_PAD = 1e-3
+JITTER = 1e-12
+BER = 1e-12
+BATHTUB_BITS = 2 ** 15
+BATHTUB_STEPS = 64
+BITS_14G = 2 ** 17
+WAKE_WORDS = 64
+SEED = 1
+LEVEL_LSB = 2.4e-3
+CODES = 64
+POLES = 16
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class RcTap:
+    """An RC tap as the summer sees it: tau, volts per gain code at full drive, the drive's
+    delay after its window's clock edge and the summer's own pole, each measured at a few pole
+    codes."""
+    codes: np.ndarray
+    taus: np.ndarray
+    volts_per_code: np.ndarray
+    delays: np.ndarray
+    lags: np.ndarray
+
+    def at(self, pole):
+        if not 0 <= pole < POLES:
+            raise ModelError(f"pole code {pole} outside 0..{POLES - 1}")
+        return tuple(float(np.interp(pole, self.codes, values))
+                     for values in (self.taus, self.volts_per_code, self.delays, self.lags))
+
+
+@dataclass
+class Slicer:
+    """Clock-to-output delay of the slicer against the input amplitude at its sampling edge."""
+    amplitudes: np.ndarray
+    delays: np.ndarray
+    release: float = np.inf      # the held decision's fall after the next edge
+
+    def delay(self, amplitude):
+        """Delay at |v| = amplitude by interpolation in log |v|, inf below the smallest decided."""
+        decided = np.isfinite(self.delays)
+        amplitudes, delays = self.amplitudes[decided], self.delays[decided]
+        order = np.argsort(amplitudes)
+        amplitudes, delays = amplitudes[order], delays[order]
+        amplitude = np.abs(np.asarray(amplitude, dtype=float))
+        result = np.interp(np.log(np.maximum(amplitude, 1e-12)), np.log(amplitudes), delays)
+        return np.where(amplitude < amplitudes[0], np.inf, result)
+
+    def sensitivity(self, budget):
+        """Smallest amplitude that the slicer decides within `budget` seconds."""
+        grid = np.geomspace(self.amplitudes.min(), self.amplitudes.max(), 400)
+        inside = grid[self.delay(grid) <= budget]
+        if inside.size == 0:
+            raise ModelError(f"the slicer decides no input within {budget * 1e12:.1f} ps")
+        return float(inside[0])
+
+
+@dataclass
+class Corner:
+    """What the model takes from the block runs at one corner."""
+    pulse_t: np.ndarray          # seconds after the flipped bit's launch
+    pulse_v: np.ndarray          # summer output, flipped bit 1 minus 0
+    crosstalk: tuple             # the same for one bit of each aggressor
+    pad_gain: float              # summer output per volt at the RX pad, low frequency
+    code_times: np.ndarray       # phase code -> sampling edge after a bit's launch, modulo 2 T
+    h1_per_code: float           # summer output per h1 code and symbol, settled
+    h1_t: np.ndarray             # seconds after the decision's zero crossing
+    h1_step: np.ndarray          # 0 to 1
+    fast: RcTap
+    slow: RcTap
+    slicer: Slicer
+    wake_s: float = float("nan")
 
 
 @dataclass
@@ -29,6 +118,7 @@ class Codes:
     slow_pole: int
     level: int
     sample_time: float
+    ui: float = UI
     predicted: dict = field(default_factory=dict)
 
     def lane_codes(self):
@@ -37,116 +127,313 @@ class Codes:
                 "fc": self.fast_pole, "sc": self.slow_pole, "xl": self.level}
 
 
-def cursors(blocks, sample_time):
-    """Pulse samples at sample_time + k T, k = -PRE .. POST."""
+# response of one flipped bit at any rate
+
+def at_rate(t, pulse, ui):
+    """A pulse measured at 12 Gb/s turned into the pulse of a bit of length ui.
+
+    The step is the sum of the measured pulse shifted by whole 12 Gb/s bits, and the new pulse
+    is that step less itself delayed by ui. At ui = UI this gives the measured pulse back.
+    """
+    t = np.asarray(t, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    shifts = int(np.ceil((t[-1] - t[0]) / UI)) + 1
+    step = sum(np.interp(t - k * UI, t, pulse, left=0.0, right=0.0) for k in range(shifts))
+    return step - np.interp(t - ui, t, step, left=0.0)
+
+
+def step(t, tau, lag):
+    """A first-order state (tau) stepped from 0 to 1 at t = 0, seen through the summer's own
+    output pole (lag)."""
+    age = np.clip(np.asarray(t, dtype=float), 0.0, None)
+    if lag <= 0:
+        return 1.0 - np.exp(-age / tau)
+    if abs(tau - lag) < 1e-3 * tau:
+        lag = tau * (1 - 1e-3)
+    return 1.0 - (tau * np.exp(-age / tau) - lag * np.exp(-age / lag)) / (tau - lag)
+
+
+def window(t, start, width, tau, lag=0.0):
+    """The same state driven from 0 toward 1 for `width` seconds from `start`."""
+    t = np.asarray(t, dtype=float)
+    return step(t - start, tau, lag) - step(t - start - width, tau, lag)
+
+
+def advance(state, seen, target, elapsed, tau, lag):
+    """A tap's state and the summer's view of it after `elapsed` seconds of drive toward target:
+    x' = (target - x) / tau, y' = (x - y) / lag."""
+    decay = np.exp(-elapsed / tau)
+    state_next = target + (state - target) * decay
+    if lag <= 0:
+        return state_next, state_next
+    if abs(tau - lag) < 1e-3 * tau:
+        lag = tau * (1 - 1e-3)
+    share = tau * (state - target) / (tau - lag)
+    seen_next = target + share * decay + (seen - target - share) * np.exp(-elapsed / lag)
+    return state_next, seen_next
+
+
+def tap_cursors(tap, pole, ui, count=POST):
+    """Volts per gain code and symbol that an RC tap takes off post-cursors 1 .. count."""
+    tau, volts, delay, lag = tap.at(pole)
+    instants = np.arange(1, count + 1) * ui
+    return volts * window(instants, ui + delay, ui, tau, lag)
+
+
+def h1_settled(corner, ui, amplitude):
+    """Share of the direct tap's step present at the next sampling instant."""
+    ready = ui - corner.slicer.delay(amplitude)
+    return np.interp(ready, corner.h1_t, corner.h1_step, left=0.0, right=1.0)
+
+
+def h1_loop(corner, ui, share=0.9):
+    """Delay budget of the h1 loop: the slicer's delay must stay below ui less the time the tap
+    takes to reach `share` of its step. The slicer tracks again from the next edge, so its
+    decision must also hold until that edge has passed."""
+    if not np.any(corner.h1_step >= share):
+        raise ModelError("the h1 step never settles")
+    if not corner.slicer.release > 0:
+        raise ModelError("the slicer lets its decision go before the next sampling edge")
+    reach = corner.h1_t[np.argmax(corner.h1_step >= share)]
+    return ui - reach
+
+
+def sensitivity(corner, ui):
+    return corner.slicer.sensitivity(h1_loop(corner, ui))
+
+
+# codes by least squares
+
+def code_time(corner, code):
+    return float(corner.code_times[code])
+
+
+def sample_times(corner, ui, earliest, latest):
+    """Every sampling time that a phase code gives between earliest and latest, as (time, code)."""
+    options = []
+    for code in range(CODES):
+        base = code_time(corner, code) % ui
+        for shift in range(int(np.ceil(latest / ui)) + 1):
+            time = base + shift * ui
+            if earliest <= time <= latest:
+                options.append((time, code))
+    return sorted(options)
+
+
+def cursors(corner, sample_time, ui=UI, which=None):
+    """Symbol response (half the flipped-bit response) at sample_time + k T, k = -PRE .. POST."""
+    pulse = at_rate(corner.pulse_t, corner.pulse_v if which is None else corner.crosstalk[which], ui)
     k = np.arange(-PRE, POST + 1)
-    return np.interp(sample_time + k * UI, blocks.pulse_t, blocks.pulse_v, left=0.0, right=0.0)
+    return np.interp(sample_time + k * ui, corner.pulse_t, pulse, left=0.0, right=0.0) / 2
 
 
-def tap_response(blocks, slow, code):
-    """What an RC tap takes off the summer output per symbol and per gain LSB at the later
-    sampling instants k T, k = 1 .. POST. The block run records the summer's response to one
-    decision of 1 against 0, which the tap subtracts, so the sign turns."""
-    t, v = blocks.rc[(slow, code)]
-    k = np.arange(1, POST + 1)
-    return -np.interp(k * UI, t, v, left=0.0, right=0.0) / 2 / blockruns.RC_GAIN
-
-
-def fit_taps(q, fast, slow, use_rc=True):
-    """Least squares of h1 (volts per symbol) and the two RC gains (codes) on post-cursors 1 .. POST."""
-    post = q[PRE + 1:]
-    columns = [np.eye(POST)[0]]
+def fit_taps(post, fast, slow, use_rc=True):
+    """Least squares of h1 (volts per symbol) and the two RC gains (codes) on post-cursors, one
+    row of `post` per sampling time. Returns the gains and the residual post-cursors."""
+    post = np.atleast_2d(post)
+    columns = [np.eye(post.shape[1])[0]]
     if use_rc:
         columns += [fast, slow]
     matrix = np.array(columns).T
-    gains, *_ = np.linalg.lstsq(matrix, post, rcond=None)
+    gains = post @ np.linalg.pinv(matrix).T
     if use_rc:
-        gains[1:] = np.clip(gains[1:], 0.0, None)
-        rest = post - matrix[:, 1:] @ gains[1:]
-        gains[0] = rest[0]
-    residual = post - matrix @ gains
-    return gains, residual
+        gains[:, 1:] = np.clip(gains[:, 1:], 0.0, CODES - 1)
+        gains[:, 0] = post[:, 0] - gains[:, 1:] @ matrix[0, 1:]
+    return gains, post - gains @ matrix.T
 
 
-def opening(q, residual):
-    return abs(q[PRE]) - np.sum(np.abs(residual)) - np.sum(np.abs(q[:PRE]))
-
-
-def choose(blocks, vdd, use_rc=True):
-    """Sampling time, pole codes and gain codes that open the model's eye widest."""
+def choose(corner, ui=UI, use_rc=True):
+    """Phase, pole and gain codes that open the model's eye widest, crosstalk counted."""
+    poles = [(f, s) for f in range(POLES) for s in range(POLES)] if use_rc else [(0, 0)]
+    taps = {(which, pole): tap_cursors(tap, pole, ui)
+            for which, tap in ((0, corner.fast), (1, corner.slow)) for pole in range(POLES)}
+    options = sample_times(corner, ui, 0.5 * ui, 6 * ui)
+    q = np.array([cursors(corner, time, ui) for time, _ in options])
+    crosstalk = sum(np.array([np.sum(np.abs(cursors(corner, time, ui, which))) for time, _ in options])
+                    for which in (0, 1))
+    fixed = q[:, PRE] - np.sum(np.abs(q[:, :PRE]), axis=1) - crosstalk
+    fixed[q[:, PRE] <= 0] = -np.inf
     best = None
-    poles = [(f, s) for f in blockruns.POLE_CODES for s in blockruns.POLE_CODES] if use_rc else [(0, 0)]
-    taps = {key: tap_response(blocks, *key) for key in blocks.rc}
-    for sample_time in np.arange(0.5 * UI, 6 * UI, 1e-12):
-        q = cursors(blocks, sample_time) / 2
-        if q[PRE] <= 0:
-            continue
-        for fast_pole, slow_pole in poles:
-            gains, residual = fit_taps(q, taps[(0, fast_pole)], taps[(1, slow_pole)], use_rc)
-            score = opening(q, residual)
-            if best is None or score > best[0]:
-                best = (score, sample_time, fast_pole, slow_pole, gains, q)
-    score, sample_time, fast_pole, slow_pole, gains, q = best
-    h1 = int(np.clip(round(gains[0] / blocks.h1_per_lsb), 0, 63))
-    if use_rc:
-        # tap responses are per LSB, so the gains come out as codes
-        fast_gain = int(np.clip(round(gains[1]), 0, 63))
-        slow_gain = int(np.clip(round(gains[2]), 0, 63))
-    else:
-        fast_gain = slow_gain = 0
-    level = int(np.clip(round(q[PRE] / 2.4e-3), 0, 63))
-    phase = phase_code(blocks, sample_time)
-    return Codes(phase=phase, h1=h1, fast_gain=fast_gain, slow_gain=slow_gain,
+    for fast_pole, slow_pole in poles:
+        gains, residual = fit_taps(q[:, PRE + 1:], taps[(0, fast_pole)], taps[(1, slow_pole)], use_rc)
+        score = fixed - np.sum(np.abs(residual), axis=1)
+        k = int(np.argmax(score))
+        if best is None or score[k] > best[0]:
+            best = (score[k], k, fast_pole, slow_pole, gains[k])
+    score, k, fast_pole, slow_pole, gains = best
+    if not np.isfinite(score):
+        raise ModelError("no phase code samples a positive cursor")
+    sample_time, code = options[k]
+    cursor = q[k, PRE]
+    share = float(h1_settled(corner, ui, cursor))
+    h1 = int(np.clip(round(gains[0] / share / corner.h1_per_code), 0, CODES - 1))
+    fast_gain, slow_gain = ((int(round(g)) for g in gains[1:]) if use_rc else (0, 0))
+    level = int(np.clip(round(cursor / LEVEL_LSB), 0, CODES - 1))
+    return Codes(phase=code, h1=h1, fast_gain=fast_gain, slow_gain=slow_gain,
                  fast_pole=fast_pole if use_rc else 0, slow_pole=slow_pole if use_rc else 0,
-                 level=level, sample_time=sample_time, predicted={"opening_mv": 1e3 * score})
+                 level=level, sample_time=sample_time, ui=ui, predicted={"opening_mv": 1e3 * score})
 
 
-def phase_code(blocks, sample_time):
-    """Trim code whose clk0 edges fall at sample_time after a bit's launch, modulo one UI."""
-    edges = blocks.clock_edges
-    # the trim spans less than a clock period, so the last edges of each code compare directly
-    span = (np.median(edges[63][-6:] - edges[0][-6:])) % (2 * UI)
-    slope = span / 63
-    if slope <= 0:
-        raise ValueError("phase trim is not monotonic")
-    centre = edges[32][-6] - blocks.stim_start
-    error = (sample_time - centre) % UI
-    options = [32 + (error + shift * UI) / slope for shift in (-2, -1, 0, 1)]
-    inside = [code for code in options if 4 <= code <= 59]
-    if not inside:
-        raise ValueError(f"no trim code reaches the sampling point (options {options})")
-    return int(round(min(inside, key=lambda code: abs(code - 32))))
+# the receiver, bit by bit
+
+def _front(corner, bits, ui, sample_times, jitter, which=None):
+    """Front-end part of v at each sampling instant: one row per phase in sample_times."""
+    pulse = at_rate(corner.pulse_t, corner.pulse_v if which is None else corner.crosstalk[which], ui)
+    symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    count = symbols.size
+    instants = np.asarray(sample_times, dtype=float)[:, None] + jitter[None, :]
+    total = np.zeros((instants.shape[0], count))
+    last = int(np.ceil(corner.pulse_t[-1] / ui))
+    for k in range(-PRE, last + 1):
+        past = np.zeros(count)
+        if k >= 0:
+            past[k:] = symbols[:count - k]
+        else:
+            past[:k] = symbols[-k:]
+        total += np.interp(instants + k * ui, corner.pulse_t, pulse, left=0.0, right=0.0) / 2 * past
+    return total
 
 
-def simulate(blocks, codes, bits, sample_time=None):
-    """Summer output at each bit's sampling instant for the given bits and codes."""
-    sample_time = codes.sample_time if sample_time is None else sample_time
-    bits = np.asarray(bits, dtype=float)
-    symbols = 2 * bits - 1
-    k = np.arange(-PRE, POST + 1)
-    p = np.interp(sample_time + k * UI, blocks.pulse_t, blocks.pulse_v, left=0.0, right=0.0)
+def simulate(corner, codes, bits, aggressors=None, ui=None, sample_times=None, noise=0.0,
+             jitter=0.0, seed=SEED):
+    """Summer output at each sampling instant, with the decisions fed back, and the decisions.
+
+    Each row of the result is one sampling phase (codes.sample_time when none are given).
+    The taps start from rest, as after wake.
+    """
+    ui = codes.ui if ui is None else ui
+    phases = np.atleast_1d(codes.sample_time if sample_times is None else sample_times)
+    bits = np.asarray(bits, dtype=np.int8)
     count = bits.size
-    linear = np.zeros(count)
-    for index, weight in zip(k, p):
-        shifted = np.roll(bits, index)
-        if index > 0:
-            shifted[:index] = 0
-        elif index < 0:
-            shifted[index:] = 0
-        linear += weight * shifted
-    centre = np.sum(p) / 2
-    h1 = codes.h1 * blocks.h1_per_lsb
-    feedback = h1 * np.concatenate([[0.0], symbols[:-1]])
-    fast = tap_response(blocks, 0, codes.fast_pole) * codes.fast_gain
-    slow = tap_response(blocks, 1, codes.slow_pole) * codes.slow_gain
-    tail = np.zeros(count)
-    for lag in range(1, POST + 1):
-        past = np.concatenate([np.zeros(lag), symbols[:-lag]])
-        tail += (fast[lag - 1] + slow[lag - 1]) * past
-    return linear - centre - feedback - tail
+    rng = np.random.default_rng(seed)
+    jitters = rng.normal(0.0, jitter, count) if jitter else np.zeros(count)
+    noises = rng.normal(0.0, noise, (phases.size, count)) if noise else np.zeros((phases.size, count))
+
+    # front end and crosstalk
+    values = _front(corner, bits, ui, phases, jitters) + noises
+    for which, aggressor in enumerate(aggressors or ()):
+        values += _front(corner, aggressor, ui, phases, jitters, which)
+
+    # taps
+    direct = codes.h1 * corner.h1_per_code
+    taps = []
+    for tap, gain, pole in ((corner.fast, codes.fast_gain, codes.fast_pole),
+                            (corner.slow, codes.slow_gain, codes.slow_pole)):
+        tau, volts, delay, lag = tap.at(pole)
+        if not 0 <= delay < ui:
+            raise ModelError(f"an RC drive starts {delay * 1e12:.1f} ps after its clock edge, "
+                             "outside one UI")
+        taps.append((gain * volts, tau, lag, delay))
+
+    # feedback loop
+    decisions = np.zeros((phases.size, count))
+    states = [(np.zeros(phases.size), np.zeros(phases.size)) for _ in taps]
+    for n in range(count):
+        if n >= 1:
+            settled = h1_settled(corner, ui, values[:, n - 1])
+            older = decisions[:, n - 3] if n >= 3 else 0.0
+            values[:, n] -= direct * (older + (decisions[:, n - 1] - older) * settled)
+        if n >= 2:
+            # decision n-2 drives each tap from ui + delay after its edge, for one UI
+            for k, ((scale, tau, lag, delay), (state, seen)) in enumerate(zip(taps, states)):
+                target = scale * decisions[:, n - 2]
+                values[:, n] -= advance(state, seen, target, ui - delay, tau, lag)[1]
+                states[k] = advance(state, seen, target, ui, tau, lag)
+        decisions[:, n] = np.where(values[:, n] > 0, 1.0, -1.0)
+    return values, decisions
+
+
+def errors(corner, values, bits, ui, skip=0):
+    """Wrong decisions, and decisions too small for the slicer to resolve within the h1 loop."""
+    symbols = 2.0 * np.asarray(bits, dtype=float)[skip:] - 1.0
+    values = np.asarray(values)[..., skip:]
+    wrong = symbols * values <= 0
+    undecided = np.abs(values) < corner.slicer.amplitudes[np.isfinite(corner.slicer.delays)].min()
+    return np.sum(wrong | undecided, axis=-1)
 
 
 def eye_height(values, bits, skip=POST + PRE):
     bits = np.asarray(bits)[skip:]
     values = np.asarray(values)[skip:]
     return float(values[bits == 1].min() - values[bits == 0].max())
+
+
+# bathtub
+
+Q_TARGET = -NormalDist().inv_cdf(BER)
+TAIL = 1e-2
+
+
+def extrapolated_margin(margins, ber=BER, tail=TAIL):
+    """Margin at `ber` from a straight line through the lowest `tail` of the margins on the
+    Q scale: margin = a - sigma Q, as a Gaussian tail would give."""
+    margins = np.sort(np.asarray(margins, dtype=float))
+    count = margins.size
+    used = max(int(count * tail), 16)
+    if count < 2 * used:
+        raise ModelError(f"{count} margins are too few for a tail fit")
+    probability = (np.arange(used) + 0.5) / count
+    q = -np.array([NormalDist().inv_cdf(p) for p in probability])
+    slope, intercept = np.polyfit(q, margins[:used], 1)
+    return float(intercept + slope * -NormalDist().inv_cdf(ber))
+
+
+def bathtub(corner, codes, bits, aggressors=(), steps=BATHTUB_STEPS, seed=SEED, skip=POST + PRE):
+    """Margin at 1e-12 against the sampling phase around the trained one, bit by bit with noise
+    and jitter. Returns the phase offsets (UI), the margins (volts) and the timing margin (UI):
+    the smaller distance from the trained phase to either wall where the margin reaches zero."""
+    ui = codes.ui
+    offsets = np.arange(-steps // 2, steps // 2 + 1) / steps
+    values, _ = simulate(corner, codes, bits, aggressors, ui, codes.sample_time + offsets * ui,
+                         noise=NOISE_PAD * corner.pad_gain, jitter=JITTER, seed=seed)
+    floor = sensitivity(corner, ui)
+    symbols = 2.0 * np.asarray(bits, dtype=float)[skip:] - 1.0
+    margins = np.array([extrapolated_margin(symbols * row[skip:] - floor) for row in values])
+    return offsets, margins, timing_margin(offsets, margins)
+
+
+def timing_margin(offsets, margins):
+    """Distance in UI from offset zero to the nearer zero of the margin, 0 when closed there."""
+    offsets = np.asarray(offsets, dtype=float)
+    margins = np.asarray(margins, dtype=float)
+    centre = int(np.argmin(np.abs(offsets)))
+    if margins[centre] <= 0:
+        return 0.0
+    walls = []
+    for step in (-1, 1):
+        k = centre
+        while 0 <= k + step < offsets.size and margins[k + step] > 0:
+            k += step
+        if not 0 <= k + step < offsets.size:
+            walls.append(abs(offsets[k]))
+            continue
+        inner, outer = margins[k], margins[k + step]
+        walls.append(abs(offsets[k] + (offsets[k + step] - offsets[k]) * inner / (inner - outer)))
+    return float(min(walls))
+
+
+# wake
+
+def wake_words(corner, codes, bits, aggressors=(), seed=SEED):
+    """Word clocks from wake to the first word after which every word is right.
+
+    The tails need wake_s to settle, counted in whole words, and the clocks are ungated on the
+    next word edge. The RC taps and h1 then start from rest and the channel from a long run of
+    zeros, with noise and jitter.
+    """
+    if not np.isfinite(corner.wake_s) or corner.wake_s < 0:
+        raise ModelError("no bias wake time from the block runs")
+    ui = codes.ui
+    waiting = int(np.ceil(corner.wake_s / (WORD_BITS * ui))) + 1
+    lead = np.zeros(SPAN + PRE, dtype=np.int8)
+    sent = np.concatenate([lead, bits])
+    quiet = [np.concatenate([lead, a]) for a in aggressors]
+    values, _ = simulate(corner, codes, sent, quiet, ui, noise=NOISE_PAD * corner.pad_gain,
+                         jitter=JITTER, seed=seed)
+    symbols = 2.0 * sent - 1.0
+    wrong = (symbols * values[0] <= 0)[lead.size:]
+    words = wrong[: wrong.size // WORD_BITS * WORD_BITS].reshape(-1, WORD_BITS).any(axis=1)
+    if words[-1]:
+        raise ModelError("the lane still errs in the last word after wake")
+    clean = int(np.nonzero(words)[0][-1]) + 1 if words.any() else 0
+    return waiting + clean + 1

@@ -1,4 +1,4 @@
-"""Figures of a lane run: the summer-output eye of the transistor lane."""
+"""Figures of the lane and model runs: summer-output eye, post-cursors and bathtub."""
 
 import json
 import sys
@@ -77,8 +77,36 @@ def plot_tail(with_rc, without_rc, out_dir, corner="tt"):
     return out
 
 
+def plot_bathtub(run_dir, out_dir, corner="tt"):
+    """Margin at 1e-12 against the sampling phase, from the model stage's bathtub."""
+    summary = json.loads((Path(run_dir) / "summary.json").read_text())
+    bathtub = summary["bathtub"]
+    offsets = np.array(bathtub["offsets_ui"])
+    margins = np.array(bathtub["margins_mv"])
+    figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    axis.plot(offsets, margins, color="tab:blue", marker=".", linewidth=1.0)
+    axis.axhline(0, color="black", linewidth=0.8)
+    margin = bathtub["timing_margin_ui"]
+    for side in (-margin, margin):
+        axis.axvline(side, color="tab:red", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("sampling phase from the trained one (UI)")
+    axis.set_ylabel("margin at 1e-12 (mV)")
+    axis.set_title(f"Model at {corner}: timing margin {margin:.2f} UI "
+                   f"(1 mV rms, 1 ps rms, 2^15 bits)", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    out = Path(out_dir) / f"bathtub_{corner}.png"
+    figure.savefig(out)
+    plt.close(figure)
+    return out
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "bathtub":
+        run_dir, out_dir = argv[1:3]
+        print(plot_bathtub(run_dir, out_dir, Path(run_dir).name))
+        return 0
     if argv and argv[0] == "tail":
         with_rc, without_rc, out_dir = argv[1:4]
         print(plot_tail(with_rc, without_rc, out_dir, Path(with_rc).name))

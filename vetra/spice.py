@@ -136,17 +136,53 @@ def warm_nodesets(deck, run_dir, timeout=900):
     warm = run_dir / ("warm_" + deck.name)
     warm.write_text(body + "\n.control\nop\nset width=400\nprint all > warm_op.txt\n"
                            "echo run_done\n.endc\n.end\n")
-    run(warm, run_dir, timeout)
-    lines = []
-    for line in (run_dir / "warm_op.txt").read_text().splitlines():
-        name, _, value = line.partition("=")
-        if not value or "#" in name:
-            continue
-        lines.append(f".nodeset v({name.strip()})={float(value):.6e}")
+    try:
+        run(warm, run_dir, timeout)
+        values = _printed(run_dir / "warm_op.txt")
+    except SimulationError:
+        # Some decks converge in a transient's operating point but not in a plain one, so the
+        # first point of a one-step transient stands in.
+        warm.write_text(body + "\n.control\nset filetype=ascii\ntran 0.5p 1p\nwrite warm_op.raw\n"
+                               "echo run_done\n.endc\n.end\n")
+        run(warm, run_dir, timeout)
+        values = _first_point(run_dir / "warm_op.raw")
+    lines = [f".nodeset v({name})={value:.6e}" for name, value in values.items()]
     if not lines:
         raise SimulationError(f"{warm.name}: the warm operating point printed no node")
     (run_dir / NODESETS).write_text("\n".join(lines) + "\n")
     return len(lines)
+
+
+def _printed(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition("=")
+        if not value or "#" in name:
+            continue
+        values[name.strip()] = float(value)
+    return values
+
+
+def _first_point(path):
+    """Node voltages at the first point of an ASCII raw file."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        names = lines.index("Variables:")
+        start = lines.index("Values:")
+    except ValueError as error:
+        raise SimulationError(f"{path}: not an ASCII raw file") from error
+    variables = [line.split()[1] for line in lines[names + 1:start]]
+    numbers = " ".join(lines[start + 1:start + 1 + len(variables)]).split()
+    if len(numbers) != len(variables) + 1:
+        raise SimulationError(f"{path}: the first point is incomplete")
+    values = {}
+    for name, number in zip(variables, numbers[1:]):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and ":" not in match.group(1):
+            values[match.group(1)] = float(number)
+    if not values:
+        raise SimulationError(f"{path}: the first point holds no node voltage")
+    return values
 
 
 def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
