@@ -175,31 +175,7 @@ code unchanged. The run of ``python3 -m vetra.bench lane --rc-off --corner tt`` 
 
 The RC taps take a residual of 32 % down to 3.4 %. The eye gains only 8 mV at tt, because the lane
 runs PRBS7, whose runs are short (at most seven equal bits), so the tail stays small against the
-cursor at the sampling instant. The model gives 172 mV with the taps and 144 mV without them at tt.
-
-The model's figures come from the block runs of the same lane runs (transistor block runs at each
-corner, then the first cut of the model). They assume no noise and no jitter, and model neither the
-slicer's timing nor the h1 loop's delay. The model takes its pulse from an all-zero baseline rather
-than around the operating point, and at ss_hot it overestimates the transistor eye by a quarter.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Model eye height, taps fitted
-     - Model eye height, RC taps off
-   * - tt
-     - 172 mV
-     - 144 mV
-   * - ss_hot
-     - 151 mV
-     - 124 mV
-   * - ss_cold
-     - 226 mV
-     - 187 mV
-
-At ff_hot and ff_cold the model found no phase code from 4 to 59 that reaches its sampling point,
-because the clock buffer's trim shrinks to about 0.6 of its typical span there.
+cursor at the sampling instant. @@RCOFF_SENTENCE@@
 
 The lane runs PRBS7 from the transmit slice's eight 1.5 GHz inputs through the serialiser, the
 driver, 150 fF pads, the three-line coupled channel with both neighbours switching on their own
@@ -210,58 +186,75 @@ slicer clocks run, or two words after the dividers leave reset at 2.0 ns, whiche
 short transistor run proves no low error rate: the count of bits compared is given with every error
 figure. ngspice's devices make no noise in a transient run.
 
-The codes the lane used came from the first cut of the model, fitted by least squares on block runs
-made at the same corner. The logic that will train them is not built yet. By corner (``ph`` phase,
+The codes that each lane used came from the model at the same corner, by least squares (see the
+model below). The logic that will train them is not built yet. By corner (``ph`` phase,
 ``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc`` their
-poles, ``xl`` the error-slicer level):
+poles, ``xl`` the error-slicer level), in the CI run:
+
+@@CODES@@
+
+The model
+---------
+
+The model runs the receiver bit by bit in Python with NumPy, with every parameter taken from
+transistor block runs that the bench makes at the same corner. Bit n is launched at n T and
+sampled at t_n = n T + t_s. The summer output at the sampling instant is the superposed front-end
+response, the two aggressors' responses, noise, the h1 term and the two RC states:
+
+   v_n = sum_k p(t_s + j_n + k T) s_(n-k) / 2 + crosstalk + noise - H (d_(n-3) + (d_(n-1) - d_(n-3)) r(T - t_cq)) - y_fast - y_slow
+
+Here p is the response to one flipped bit, s and d are the sent symbols and the decisions, j_n is
+the random jitter, r is the h1 pair's normalised step at the summer after the slicer's decision,
+and t_cq is the slicer's clock-to-output delay at the previous bit's input. Each RC tap is a state
+x driven by one decision for one UI, starting T plus a delay after that decision's sampling edge,
+toward A d with its own tau, and the summer sees it through a second, short pole (y). Tau is kept
+in seconds, so at 14 Gb/s the decay per UI changes and tau does not.
+
+The block runs at each corner are:
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - tt
-     - ss_hot
-     - ss_cold
-   * - ``ph``
-     - 41
-     - 46
-     - 20
-   * - ``eh``
-     - 7
-     - 8
-     - 10
-   * - ``oh``
-     - 7
-     - 8
-     - 10
-   * - ``ea``
-     - 5
-     - 9
-     - 9
-   * - ``oa``
-     - 5
-     - 9
-     - 9
-   * - ``eb``
-     - 25
-     - 24
-     - 29
-   * - ``ob``
-     - 25
-     - 24
-     - 29
-   * - ``fc``
-     - 0
-     - 0
-     - 0
-   * - ``sc``
-     - 5
-     - 5
-     - 5
-   * - ``xl``
-     - 37
-     - 33
-     - 49
+   * - Run
+     - What the model takes from it
+   * - Front end, twice
+     - Two PRBS7 runs of 104 bits through the TX slice, channel, pads, termination, S2D and summer
+       with both aggressors switching, the second with one victim bit of each phase and one bit of
+       each aggressor inverted. The differences give the victim's response p (the mean of the two
+       phases), each aggressor's response and the pad-to-summer gain for the noise. The summer
+       drives its two slicers and holds its DACs at h1 8, RC 10 and 26. Three clock buffers give
+       the phase trim against its code.
+   * - Taps
+     - The h1 pair's step and each RC tap at pole codes 0, 5, 10 and 15 on its own pair of loaded
+       summers, driven by one decision among zeros. Each RC record is fitted with tau, volts per
+       gain code, drive delay and the second pole, on the fifth of a UI before each sampling edge.
+   * - Slicer
+     - Clock-to-output delay against the input amplitude (0.25 to 64 mV, each sign held for two
+       decisions), the time the decision holds after the next edge, and the h1 pair's size when a
+       real slicer drives it.
+   * - Wake
+     - Time from en until every block's supply current stays within 5 % of its final value.
+
+Until the training logic exists, the codes come from the model by least squares: for every phase
+code and every pair of pole codes, h1 and the two RC gains are fitted on post-cursors 1 to 16, and
+the codes that leave the widest opening, crosstalk counted, are kept. The h1 loop is checked at
+each corner: the slicer's delay must leave the h1 pair time to reach 90 % of its step within one
+UI, and the decision must still be held at the next edge. The slicer's sensitivity is the
+smallest input that it decides right within that budget.
+
+Noise and jitter are 1 mV rms at the RX pad, carried to the summer by the pad-to-summer gain, and
+1 ps rms between data and clock, both from fixed seeds. The bathtub runs 2^15 bits of PRBS15, with
+the aggressors on the same sequence a third and two thirds of a period on, at 65 phases over one
+UI around the trained one, with the taps held at the trained codes. At each phase the margin is the
+summer output toward the sent bit less the slicer's sensitivity, and a straight line through the
+lowest 1 % of the margins on the Q scale is extrapolated to 1e-12. The timing margin is the distance
+from the trained phase to the nearer phase where that margin reaches zero. At 14 Gb/s the same
+blocks run 131 072 bits of PRBS15 with codes chosen for that rate, and a bit counts as an error when
+its decision is wrong or its input is below the smallest that the slicer resolves. The wake counts
+the bias wake time in whole words, one word to ungate the clocks, and then the words until every
+later word is right, with the taps starting from rest and the channel from a run of zeros.
+
+@@MODEL_TABLE@@
 
 Channel
 -------
@@ -582,15 +575,14 @@ only change, a reset keeper, left ``tx_clkdiv2``'s figures identical at all five
 Run time
 --------
 
-The lane deck runs single-threaded with the sparse solver and a 1 ps step over 228 bit times, with
-gmin stepping skipped and a relative tolerance of 2e-3. In the CI run above the bench printed 6.9,
-6.6 and 9.1 CPU s a simulated bit (``lane_cpu_s_per_bit``, ngspice's CPU time) at tt, ss_hot and
-ss_cold, while eight bench runs shared eight cores. The first lane's CI run, without those two
-options and with the old front end, printed 10.9, 9.9 and 10.8 s. At ss_cold the lane's operating
-point does not converge from zero. It is found from node sets taken at the typical corner's
-operating point, and that corner's figure includes the failed first start and the extra operating
-point. The whole ``.ci/run`` of this version took 50 min 56 s on eight cores (57 min 37 s for the
-first lane).
+Every CPU figure counts ngspice's own time (the bench's child processes) with the Python around it.
+The model stage makes five block runs at each corner, three at a time, then the model's runs in
+Python. The lane deck runs single-threaded with the sparse solver and a 1 ps step over 228 bit
+times, with gmin stepping skipped and a relative tolerance of 2e-3. At ss_cold the operating points
+do not converge from zero and are found from node sets taken at the typical corner. In the CI run,
+with ten bench runs sharing eight cores:
+
+@@RUNTIME@@
 
 What was not run
 ----------------

@@ -154,7 +154,9 @@ figures that the covering benches give are in the datasheet.
      - A degenerated main pair with split tails, and an S2D gain lowered to 1.2 to 1.6.
      - ``summer_dc`` (DC transfer from a real S2D over 1.2 times its largest output, within 5 % of
        a straight line at all five corners) and the tt lane with the RC gains at zero beside the
-       trained one. The model still takes its pulse from an all-zero baseline (not covered yet).
+       trained one. The model now takes the front end's response at its operating point, as the
+       difference of two PRBS7 block runs that differ in one bit, with the summer's DACs near the
+       trained codes.
    * - L3
      - KLU stopped the lane at a clock corner.
      - high
@@ -209,7 +211,8 @@ figures that the covering benches give are in the datasheet.
      - The model stage counted only Python's own CPU time.
      - low
      - Count the children's CPU time.
-     - The lane bench counts its ngspice CPU time; the model stage does not yet (not covered yet).
+     - Both benches count ngspice's CPU time with their own (``model_cpu_s``, ``bench_cpu_s``,
+       ``lane_cpu_s_per_bit``), and the datasheet gives the CI run's figures.
    * - L12
      - The residual post-cursor figure was mostly the fit's noise, and crosstalk counted as ISI.
      - low

@@ -446,3 +446,70 @@ Manual corner runs used the typical models
    the typical models and temperature. signoff gives each bench its own header, so the signed-off
    figures were right, but hand runs at the slow corners were not. The bench now passes its corner
    to every run folder.
+
+The model at its operating point
+--------------------------------
+
+Pulse taken from an all-zero baseline
+   The model's front-end pulse was one bit of 1 among zeros, so the S2D and the summer sat at one
+   end of their range for the whole run, and the model's eye at ss_hot came out 25 % above the
+   transistor lane's. The pulse is now the difference of two PRBS7 runs that differ in one bit of
+   each phase, and the same two runs give each aggressor's response to one of its bits, which the
+   model now adds.
+
+Summer unloaded in the block runs
+   The summer in the front-end and tap runs drove only its wire load, while in the slice it drives
+   the data and error slicers. With the two slicers in place the tt pulse peaks 5.5 ps later, and
+   its first post-cursor grows from 13.5 to 16.9 mV at the lane's sampling phase. Every summer of
+   the block runs now drives the two slicers, clocked from a buffer of their own so that the three
+   measured clock buffers keep equal loads.
+
+Summer gain falls with its DAC codes
+   The summer's common-mode loop hands the DAC currents to the PMOS bleed, whose output
+   resistance then lowers the load. The front-end run with every DAC at zero gave a cursor of
+   80.2 mV at ss_hot, the same run with the trained codes 71.2 mV, and the lane's own fit 74.1 mV.
+   The block runs now hold every summer's DACs at codes near the trained ones (h1 8, RC taps 10 and
+   26) and measure each tap at its own code. The circuit itself is unchanged, so the summer's gain
+   still moves by about a tenth over the codes that training can reach.
+
+Slicer kickback in the tap runs
+   Once the summers drove real slicers, each clock edge kicked their outputs by up to 20 mV for a
+   few picoseconds, and a slicer whose input had changed sign kicked harder for about a third of a
+   UI. A window fit over the whole record then missed the fast RC tap by 14 %. The record's own
+   clock period before the decision is now taken off it, and only the fifth of a UI before each
+   sampling edge is fitted, which fits every tap within 5 % and the fast one within 1 %.
+
+Slicer delay timed at the zero crossing
+   While its clock is low the slicer amplifies its input, so its output crossed zero at the input's
+   own flip, and every amplitude gave about -41 ps at tt. The decision is now timed where the
+   output passes halfway from its level at the clock crossing to the full swing.
+
+Alternating input flattered the slicer
+   With an input that alternates at every decision, the slave latch's kick at the same edge helps
+   each decision, and small inputs alternated on their own. At ss_cold 0.25 and 0.5 mV looked right
+   while 1 mV was wrong at every decision. The slicer run now holds each sign for two decisions,
+   trusts no amplitude below a wrong one and takes medians over an even count of decisions.
+
+Wake run too short for the slow RC tap
+   The first 12 ns wake run never saw the slow RC tap's supply current settle, because its output
+   common mode charges through about 10 kΩ into both sides' pole capacitors (about 8 ns at tt and
+   10 ns at ss_cold). The run now lasts 80 ns and is repeated at 160 ns when a current still leaves
+   its band in the second half.
+
+Timestep too small at the reference pin
+   With a 10 ps largest step, three of nine wake runs stopped on "timestep too small" at the
+   reference pin, 1.3 to 2.8 ns after en, with nothing moving there. A 5 ps largest step ran every
+   later run to its end, and a run that still stalls is repeated once with 100 MΩ shunts.
+
+h1 measured with an ideal drive
+   The tap run drives the h1 pair from a source through 200 Ω with a 0.3 V swing, and gave
+   1.71 mV a code at tt. The tt lane with those codes over-cancelled the first post-cursor by
+   2.5 mV (ss_hot 3.2 mV), about 0.35 mV a code. In the slicer run, where a real slicer drives
+   the pair, the same code gives 2.05 mV. The model now takes the h1 pair's size from the slicer
+   run and only its step's shape from the tap run.
+
+Warm start failed with the loaded summer
+   Once the summer drove its slicers, the plain operating point of the front-end deck at the
+   typical corner failed, though the transient's own start converged there, so the ss_cold block
+   runs had no node sets to start from. When the plain operating point fails, the node sets are
+   now taken from the first point of a one-step transient.

@@ -21,10 +21,10 @@ MIN_DECISIONS = 8
 SWING_AT = 0.8 * UI
 DECK = "slicer.sp"
 DATA = "slicer.txt"
-# blocks of one bank, each with its own bias pin
 # the summer's DAC codes, near the trained ones: its gains fall as its DAC currents rise
 H1_CODE = 8
 RC_CODES = (10, 26)
+# blocks of one bank, each with its own bias pin
 BANK_BIAS = ("slicer", "latch", "summer", "rc_fast", "rc_slow")
 BIAS_CELLS = 3
 # decisions each input sign is held for

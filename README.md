@@ -56,7 +56,8 @@ Two commands do all of the set-up on a fresh machine:
 | `make lane` | the typical-corner lane: block runs, model codes, the transistor lane, its figures and the eye plot (`build/runs/lane/tt`, `doc/figures/lane_eye_tt.png`) |
 | `make check` | the project's tests (pytest) |
 
-Other targets: `make model` (block runs and the model at `CORNER`), `make lane-rc-off` (the same
+Other targets: `make model` (block runs, the model and its bathtub plot at `CORNER`,
+`doc/figures/bathtub_CORNER.png`), `make lane-rc-off` (the same
 lane with the RC taps' gains at zero, after `make lane`, and the plot of the post-cursors of both,
 `doc/figures/lane_tail_tt.png`), `make blocks` (every block bench at every corner), `make channel` (regenerates the channel netlist),
 `make figures` (channel plots) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
@@ -83,5 +84,7 @@ a simulated bit each.
 | `tests/` | pytest tests; inputs written by the project are in `tests/cases/` |
 
 Until the training logic exists, the codes that the transistor lane uses (phase, h1, the RC gains and
-poles, the error-slicer level) come from the first cut of the model, by least squares on the block
-runs made at the same corner. The logic will replace this.
+poles, the error-slicer level) come from the model by least squares: the post-cursors of the front
+end's response, taken at the corner's block runs, are fitted with the h1 tap and the two RC states
+over every phase code and pole code, and the codes that open the model's eye widest are kept. The
+logic's training will replace this.
