@@ -100,3 +100,25 @@ def test_block_decks_pass_the_corner_check():
     for flipped in (False, True):
         text, _ = blockruns.front_end_deck(0.7, "slice", flipped=flipped)
         assert lane.check_corners(text) >= 2e-12
+
+
+def test_block_runs_are_made_once_for_both_benches(tmp_path, monkeypatch):
+    made = []
+    monkeypatch.setattr(blockruns, "SHARED", tmp_path / "shared")
+    monkeypatch.setattr(blockruns, "make_all", lambda folder, *args: (made.append(folder),
+                                                                      folder.mkdir(parents=True)))
+    monkeypatch.setattr(blockruns, "analyse", lambda folder, *args: ("corner", {"folder": folder}))
+    first = blockruns.run_all(tmp_path / "model" / "blocks", 0.7)
+    second = blockruns.run_all(tmp_path / "lane" / "blocks", 0.7)
+    assert len(made) == 1
+    assert first[1]["block_runs_made_here"] and not second[1]["block_runs_made_here"]
+    assert (tmp_path / "lane" / "blocks").resolve() == made[0].resolve()
+
+
+def test_block_runs_key_follows_the_netlist(monkeypatch):
+    key = blockruns.inputs_key(0.7)
+    assert blockruns.inputs_key(0.7) == key
+    header, netlist = blockruns.spice.run_inputs()
+    monkeypatch.setattr(blockruns.spice, "run_inputs", lambda: (header, netlist + "* changed\n"))
+    assert blockruns.inputs_key(0.7) != key
+    assert blockruns.inputs_key(0.665) != key

@@ -1,5 +1,7 @@
 """Block runs at one corner, the inputs of the model: front-end pulse, clock arrival, h1 and RC taps."""
 
+import fcntl
+import hashlib
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -389,18 +391,69 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
     return corner, extras
 
 
+SHARED = spice.ROOT / "build" / "blockruns"
+
+
+def inputs_key(vdd, tx_mode="slice", behavioural=()):
+    """Digest of everything that the block runs read: their decks, the corner's header, the
+    netlist and the files that the decks include."""
+    digest = hashlib.sha256()
+    texts = [front_end_deck(vdd, tx_mode)[0], front_end_deck(vdd, tx_mode, flipped=True)[0],
+             tap_deck(vdd)[0], slicer_run.deck(vdd)[0], wake_run.deck(vdd)[0],
+             *spice.run_inputs(), lane.CHANNEL.read_text(), repr((tx_mode, tuple(behavioural)))]
+    for path in sorted(lane.LEVELS.glob("*.sp")):
+        texts.append(path.read_text())
+    for text in texts:
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
 def run_all(run_dir, vdd, tx_mode="slice", behavioural=()):
-    """Every block run of the model at one corner, three at a time, then their analysis."""
+    """Every block run of the model at one corner, then their analysis.
+
+    The model and lane benches need the same block runs at a corner, so they are made once. The
+    first bench to arrive takes a lock named by the runs' digest and makes them; the other waits
+    on that lock and then reads them. run_dir becomes a link to the shared folder.
+    """
     run_dir = Path(run_dir)
-    jobs = [(run_dir / "front", *front_end_deck(vdd, tx_mode)[:1], "front_end.sp"),
-            (run_dir / "front_flipped", front_end_deck(vdd, tx_mode, flipped=True)[0], "front_end.sp"),
-            (run_dir / "taps", tap_deck(vdd)[0], "taps.sp")]
+    key = inputs_key(vdd, tx_mode, behavioural)
+    shared = SHARED / key
+    SHARED.mkdir(parents=True, exist_ok=True)
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        made = not (shared / DONE).exists()
+        if made:
+            if shared.exists():
+                shutil.rmtree(shared)
+            make_all(shared, vdd, tx_mode, behavioural)
+            (shared / DONE).write_text(key + "\n")
+    if run_dir.is_symlink() or run_dir.is_file():
+        run_dir.unlink()
+    elif run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.parent.mkdir(parents=True, exist_ok=True)
+    run_dir.symlink_to(shared.resolve(), target_is_directory=True)
+    corner, extras = analyse(shared, vdd, tx_mode)
+    extras.update({"block_runs": str(shared), "block_runs_made_here": made})
+    return corner, extras
+
+
+DONE = "done"
+
+
+def make_all(folder, vdd, tx_mode="slice", behavioural=()):
+    """The five block runs into one folder, three at a time."""
+    folder = Path(folder)
+    jobs = [(folder / "front", front_end_deck(vdd, tx_mode)[0], "front_end.sp"),
+            (folder / "front_flipped", front_end_deck(vdd, tx_mode, flipped=True)[0], "front_end.sp"),
+            (folder / "taps", tap_deck(vdd)[0], "taps.sp")]
     with ThreadPoolExecutor(max_workers=3) as pool:
-        futures = [pool.submit(_run, folder, text, name, behavioural) for folder, text, name in jobs]
-        futures.append(pool.submit(slicer_run.run, run_dir / "slicer", vdd, behavioural))
-        futures.append(pool.submit(wake_run.run, run_dir / "wake", vdd, behavioural))
-        results = [future.result() for future in futures]
-    return analyse(run_dir, vdd, tx_mode, slicer=results[3], wake=results[4])
+        futures = [pool.submit(_run, path, text, name, behavioural) for path, text, name in jobs]
+        futures.append(pool.submit(slicer_run.run, folder / "slicer", vdd, behavioural))
+        futures.append(pool.submit(wake_run.run, folder / "wake", vdd, behavioural))
+        for future in futures:
+            future.result()
 
 
 def _run(folder, text, name, behavioural):

@@ -50,6 +50,18 @@ def cell_netlist(names=None):
     return "".join(path.read_text() + "\n" for path in files)
 
 
+def run_inputs(corner=None, header=None, netlist=None, params=None, cells=None):
+    """The header and netlist texts that prepare writes into a run folder."""
+    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    header_text = Path(header).read_text() if header else corner_header(corner)
+    for key, value in (params or {}).items():
+        header_text += f".param {key}={value}\n"
+    netlist_text = Path(netlist).read_text() if netlist else cell_netlist(cells)
+    return header_text, netlist_text
+
+
 def prepare(run_dir, corner=None, header=None, netlist=None, params=None, cells=None):
     """Lay out a run folder: header.spice, cells.spice and a .spiceinit that loads BSIM-CMG.
 
@@ -57,17 +69,11 @@ def prepare(run_dir, corner=None, header=None, netlist=None, params=None, cells=
     elsewhere they are made from the locked corner table and cells/, at the given corner or
     else at the one that SIGNOFF_CORNER names (tt when neither is set).
     """
-    corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    header = header or os.environ.get("SIGNOFF_HEADER")
-    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
-    text = Path(header).read_text() if header else corner_header(corner)
-    for key, value in (params or {}).items():
-        text += f".param {key}={value}\n"
-    (run_dir / "header.spice").write_text(text)
-    text = Path(netlist).read_text() if netlist else cell_netlist(cells)
-    (run_dir / "cells.spice").write_text(text)
+    header_text, netlist_text = run_inputs(corner, header, netlist, params, cells)
+    (run_dir / "header.spice").write_text(header_text)
+    (run_dir / "cells.spice").write_text(netlist_text)
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     (run_dir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     return run_dir
