@@ -2,9 +2,10 @@ VETRA datasheet
 ===============
 
 VETRA carries one bit of a 16-bit die-to-die interface at 12 Gb/s over a 25 mm organic-package
-trace, with a forwarded 6 GHz clock. This version gives the transistor lane's results at the typical
-and slow corners with a linear front end, the same lane at tt with the RC taps off, the block
-figures at all five corners, and the model's first cut. Every figure names the run that made it
+trace, with a forwarded 6 GHz clock. This version gives the transistor lane's results at every
+corner, the same lane at tt with the RC taps off, the block figures at all five corners, and the
+bit-by-bit model taken at its operating point, with its bathtub, 14 Gb/s run and wake. Every figure
+names the run that made it
 and whether it comes from the model or the schematic (transistors, pre-layout, with estimated wire
 loads of 0.15 fF a net). No layout exists, so nothing here is extracted.
 
@@ -38,65 +39,79 @@ Operating conditions
 Lane results
 ------------
 
-The transistor lane carries PRBS7 at tt, ss_hot and ss_cold with no error. The figures below come
-from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a clean clone of this
-version (schematic, pre-layout). Runs of the same bench by ``python3 -m vetra.bench lane`` at tt and
-ss_hot on the same version gave the same figures.
+The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
+clean clone of the model's commit (schematic, pre-layout). That CI run failed as a whole: its
+``model`` benches at tt, ss_hot and ss_cold stopped at their 60-minute time-out while ten benches
+shared eight cores, each with three ngspice runs. The ``lane`` bench makes the same block runs and
+prints every model figure before its lane, so the model's figures here come from the ``lane``
+bench's model stage of that run. The model and lane benches now share one set of block runs at
+each corner and have longer time-outs; CI has not been run again on this version.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (schematic)
      - tt
      - ss_hot
      - ss_cold
-     - Limit
+     - ff_hot
+     - ff_cold
    * - PRBS7 errors, bits compared
      - 0 of 165
      - 0 of 158
+     - not run
      - 0 of 165
-     - 0, at least 127 bits
+     - 0 of 158
    * - Summer-output eye height at the sampling instant
-     - 152 mV
-     - 121 mV
-     - 200 mV
-     - at least 40 mV at the slow corners
+     - 153 mV
+     - 129 mV
+     - not run
+     - 97 mV
+     - 149 mV
    * - Summer-output eye width
-     - 0.78 UI
+     - 0.71 UI
      - 0.76 UI
-     - 0.79 UI
-     - at least 0.3 UI at the slow corners
+     - not run
+     - 0.93 UI
+     - 0.78 UI
    * - Residual post-cursors 2 to 16, per cursor
-     - 3.4 %
-     - 5.8 %
-     - 5.4 %
-     - at most 10 % at the slow corners
+     - 3.8 %
+     - 3.8 %
+     - not run
+     - 4.6 %
+     - 4.4 %
    * - Noise floor of that fit, samples for a floor of 3.3 %
-     - 4.9 %, 334
-     - 3.7 %, 192
-     - 4.0 %, 221
-     -
+     - 5.4 %, 400
+     - 4.0 %, 220
+     - not run
+     - 5.0 %, 341
+     - 5.3 %, 392
    * - Energy per bit
-     - 0.89 pJ
+     - 0.90 pJ
      - 0.82 pJ
-     - 0.78 pJ
-     - at most 2.4 pJ at tt
+     - not run
+     - 1.05 pJ
+     - 0.97 pJ
    * - Model against transistors, eye height
-     - 13.1 %
-     - 25.0 %
-     - 12.7 %
-     - within 20 %
+     - 5.1 %
+     - 1.0 %
+     - not run
+     - 3.6 %
+     - 1.6 %
    * - Receive clocks running from
-     - 0.49 ns
+     - 0.50 ns
      - 0.97 ns
-     - 0.67 ns
-     - before the divider reset at 2.0 ns
+     - not run
+     - 0.48 ns
+     - 0.48 ns
+
+The ss_cold lane was still running when the CI run's 120-minute time-out for the lane bench came,
+so its column has no lane figures. At ss_cold the lane bench's model stage ran to its end.
 
 .. figure:: figures/lane_eye_tt.png
 
    Summer-output eye of the transistor lane at tt (schematic), both phases, from the compare start
-   on. It was drawn by ``python3 -m vetra.plots`` from the ``python3 -m vetra.bench lane --corner
-   tt`` run of this version, whose figures equal the CI run's.
+   on, drawn by ``python3 -m vetra.plots`` from the CI run's ``lane`` bench at tt.
 
 The front end is linear now. The S2D's gain is 1.2 to 1.6 and the summer's main pair is
 degenerated, so the summer passes the tail that the channel leaves and the taps take it off (block
@@ -110,16 +125,18 @@ beside what is not the victim's ISI: both aggressors' bits (offsets -2 to +4 fro
 post-cursors 17 to 32 and an offset for each summer. Only post-cursors 2 to 16 are summed. The noise
 floor is the same fit on the run's own residuals shuffled in time, so it is the figure that a lane
 with no post-cursors 2 to 16 and the same fit error would show. In the CI lanes it is above a
-third of the limit at both slow corners, so those figures alone are weak evidence. The longer slow
-lanes below bring it to 2.7 and 2.8 % and give the same residual figures.
+third of the limit, so those figures alone are weak evidence. The previous version's longer slow
+lanes below brought it to 2.7 and 2.8 % with that version's codes.
 
 Longer lanes at the slow corners
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Because the fit's floor was above a third of the limit at both slow corners, the slow lanes were
-run again with 288 bits instead of 192 (312 simulated bit times), with the codes of the CI run at
-each corner. They were run by calling the lane stage of ``vetra.bench`` with ``LANE_BITS`` set to
-288 on this version, outside CI, one corner a process.
+run again with 288 bits instead of 192 (312 simulated bit times). These runs were made on the
+previous version, whose circuits this version keeps unchanged, with that version's CI codes (tt
+``ph`` 41, ss_hot 46, ss_cold 20). They were run by calling the lane stage of ``vetra.bench`` with
+``LANE_BITS`` set to 288, outside CI, one corner a process. They were not repeated with this
+version's codes.
 
 .. list-table::
    :header-rows: 1
@@ -146,36 +163,51 @@ each corner. They were run by calling the lane stage of ``vetra.bench`` with ``L
 RC taps off
 ^^^^^^^^^^^
 
-``make lane-rc-off`` runs the same tt lane with the RC taps' gain codes at zero and every other
-code unchanged. The run of ``python3 -m vetra.bench lane --rc-off --corner tt`` on this version gave:
+``make lane-rc-off`` runs the tt lane with the codes that the model chooses with the RC taps off:
+their gains at zero, and h1, the phase and the error-slicer level fitted again (here the same phase
+and h1 as with the taps). The run of ``python3 -m vetra.bench lane --rc-off --corner tt`` on this
+version gave the right-hand column, beside the CI run's tt lane:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (tt, schematic)
+   * - Figure (tt)
      - RC taps trained
      - RC gains at zero
-   * - PRBS7 errors, bits compared
+   * - PRBS7 errors, bits compared (schematic)
      - 0 of 165
      - 0 of 165
-   * - Eye height, width
-     - 152 mV, 0.78 UI
-     - 144 mV, 0.78 UI
-   * - Residual post-cursors 2 to 16, per cursor
-     - 3.4 % (floor 4.9 %)
-     - 32.4 % (floor 5.1 %)
-   * - Post-cursor 2, per cursor
-     - -1.1 %
-     - 7.9 %
+   * - Eye height, width (schematic)
+     - 153 mV, 0.71 UI
+     - 144 mV, 0.71 UI
+   * - Eye height, model
+     - 145 mV
+     - 119 mV
+   * - Model against transistors
+     - 5.1 %
+     - 17.9 %
+   * - Residual post-cursors 2 to 16, per cursor (schematic)
+     - 3.8 % (floor 5.4 %)
+     - 31.4 % (floor 5.6 %)
+   * - Cursor of the fit (schematic)
+     - 86.9 mV
+     - 94.9 mV
+
+With the RC gains at zero the summer's cursor grows by about a tenth, because its gains fall as its
+DAC currents rise (see Design failures). The model takes the front end's response with the DACs
+near the trained codes, so it underestimates the eye without the taps by 18 %, against 5.1 %
+with them. The plot below is from the previous version's pair of tt runs (codes ``ph`` 41, h1 7),
+whose circuits this version keeps; it was not redrawn for this version.
 
 .. figure:: figures/lane_tail_tt.png
 
-   Post-cursors of the summer output fitted on both tt lane runs (schematic), drawn by ``python3 -m
-   vetra.plots tail`` from those runs. The shaded span is post-cursors 2 to 16.
+   Post-cursors of the summer output fitted on the previous version's two tt lane runs (schematic),
+   drawn by ``python3 -m vetra.plots tail`` from those runs. The shaded span is post-cursors 2 to 16.
 
-The RC taps take a residual of 32 % down to 3.4 %. The eye gains only 8 mV at tt, because the lane
-runs PRBS7, whose runs are short (at most seven equal bits), so the tail stays small against the
-cursor at the sampling instant. @@RCOFF_SENTENCE@@
+The RC taps take the residual from 31 % down to 3.8 %. The eye gains little at tt,
+because the lane runs PRBS7, whose runs are short (at most seven equal bits), so the tail stays
+small against the cursor at the sampling instant, and because the cursor itself falls as the taps'
+DAC currents rise.
 
 The lane runs PRBS7 from the transmit slice's eight 1.5 GHz inputs through the serialiser, the
 driver, 150 fF pads, the three-line coupled channel with both neighbours switching on their own
@@ -191,7 +223,75 @@ model below). The logic that will train them is not built yet. By corner (``ph``
 ``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc`` their
 poles, ``xl`` the error-slicer level), in the CI run:
 
-@@CODES@@
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - ``ph``
+     - 45
+     - 46
+     - not run
+     - 62
+     - 0
+   * - ``eh``
+     - 6
+     - 6
+     - not run
+     - 4
+     - 5
+   * - ``oh``
+     - 6
+     - 6
+     - not run
+     - 4
+     - 5
+   * - ``ea``
+     - 6
+     - 8
+     - not run
+     - 4
+     - 4
+   * - ``oa``
+     - 6
+     - 8
+     - not run
+     - 4
+     - 4
+   * - ``eb``
+     - 27
+     - 24
+     - not run
+     - 25
+     - 29
+   * - ``ob``
+     - 27
+     - 24
+     - not run
+     - 25
+     - 29
+   * - ``fc``
+     - 0
+     - 0
+     - not run
+     - 0
+     - 0
+   * - ``sc``
+     - 6
+     - 3
+     - not run
+     - 11
+     - 10
+   * - ``xl``
+     - 34
+     - 29
+     - not run
+     - 22
+     - 34
 
 The model
 ---------
@@ -254,7 +354,95 @@ its decision is wrong or its input is below the smallest that the slicer resolve
 the bias wake time in whole words, one word to ungate the clocks, and then the words until every
 later word is right, with the taps starting from rest and the channel from a run of zeros.
 
-@@MODEL_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model unless named)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Summer-output eye height, RC taps trained
+     - 145 mV
+     - 128 mV
+     - 199 mV
+     - 94 mV
+     - 146 mV
+   * - Transistor eye height with the same codes (schematic)
+     - 153 mV
+     - 129 mV
+     - not run
+     - 97 mV
+     - 149 mV
+   * - Summer-output eye height, RC taps off
+     - 119 mV
+     - 101 mV
+     - 156 mV
+     - 78 mV
+     - 123 mV
+   * - Timing margin at 1e-12
+     - 0.16 UI
+     - 0.24 UI
+     - 0.25 UI
+     - 0.35 UI
+     - 0.20 UI
+   * - Errors at 14 Gb/s, bits
+     - 0 of 131048
+     - 0 of 131048
+     - 1 of 131048
+     - 1 of 131048
+     - 1 of 131048
+   * - Wake to error-free
+     - 20 word clocks
+     - 25 word clocks
+     - 27 word clocks
+     - 15 word clocks
+     - 17 word clocks
+   * - h1 loop budget for the slicer's delay
+     - 75.8 ps
+     - 74.5 ps
+     - 75.8 ps
+     - 75.2 ps
+     - 76.8 ps
+   * - Slicer sensitivity within that budget
+     - 8 mV
+     - 8 mV
+     - 16 mV
+     - 8 mV
+     - 8 mV
+   * - Pad-to-summer gain
+     - 2.06
+     - 1.53
+     - 2.46
+     - 1.49
+     - 2.39
+
+The model's eye follows the transistors' within 5.1 % at every corner where both ran. The timing
+margin is smallest at tt (0.16 UI), where the trained phase sits 0.16 UI before the bathtub's late
+wall and more than 0.5 UI after its early one: the codes are chosen for the widest opening at the
+sampling instant, not for the bathtub's centre, and the phase search of the logic will decide that
+later. At 14 Gb/s the model makes one error in 131 048 bits at ss_cold, ff_hot and ff_cold and none
+at tt and ss_hot, a stretch row. The wake is set by the slow RC tap's output common mode, which
+settles over 17 to 32 ns through its load resistors into the pole capacitors; every tail current
+itself settles within 3 to 7 ns. The slicer decides nothing below 8 mV (16 mV at ss_cold) with its
+trim at code 0, because it holds an offset and a memory of a few millivolts, so the sensitivity in
+the table is a floor before calibration.
+
+The h1 pair's size is taken from the slicer run, 1.92 to 2.05 mV a code over the corners, against
+1.59 to 1.77 mV from the tap run's ideal drive. The even and odd pulses differ by up to 6 % at tt
+(164 and 174 mV peak) and the model uses their mean. Each RC tap's window fits its run within 2.2 %
+of its peak at every pole code and corner, with tau from 45 ps (fast, code 0, ff) to 2.8 ns (slow,
+code 15, ss_hot).
+
+.. figure:: figures/bathtub_tt.png
+
+   Margin at 1e-12 against the sampling phase at tt, from the ``lane`` bench's model stage of the CI
+   run, drawn by ``python3 -m vetra.plots bathtub``.
+
+.. figure:: figures/bathtub_ss_cold.png
+
+   The same at ss_cold.
 
 Channel
 -------
@@ -582,12 +770,44 @@ times, with gmin stepping skipped and a relative tolerance of 2e-3. At ss_cold t
 do not converge from zero and are found from node sets taken at the typical corner. In the CI run,
 with ten bench runs sharing eight cores:
 
-@@RUNTIME@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (CPU time)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Model stage (block runs and the model)
+     - 3413 s
+     - 3100 s
+     - 4497 s
+     - 3275 s
+     - 3593 s
+   * - ``lane`` bench in all
+     - 4919 s
+     - 4527 s
+     - stopped
+     - 4781 s
+     - 5085 s
+   * - Lane deck, a simulated bit
+     - 6.6 s
+     - 6.3 s
+     - stopped
+     - 6.6 s
+     - 6.5 s
+
+The ``model`` benches at tt, ss_hot and ss_cold stopped at their 60-minute time-out in that run,
+and ``.ci/run`` took about two hours and failed. Before this version the whole ``.ci/run`` took
+50 min 56 s on eight cores. The shared block runs halve the model stages' share of CI from here on;
+the CI wall time of this version is not known yet.
 
 What was not run
 ----------------
 
-No mismatch run and no wire-load study (doubled ``wire_cap``) was run for this version, and the
-transistor lane did not run at ff_hot and ff_cold. The offset, skew and idle benches, the logic and
-its flow, the model's bathtub and wake figures are not built. Every such row stands in the pending
-list that CI prints.
+No mismatch run and no wire-load study (doubled ``wire_cap``) was run for this version. The ss_cold
+lane of the CI run stopped at its time-out, so this version has no transistor lane figures at
+ss_cold, and the transistor lane with the RC taps off ran at tt only. The longer slow lanes and the
+post-cursor plot are from the previous version. The offset, skew and idle benches, the logic and its
+flow are not built. Every such row stands in the pending list that CI prints.

@@ -513,3 +513,11 @@ Warm start failed with the loaded summer
    typical corner failed, though the transient's own start converged there, so the ss_cold block
    runs had no node sets to start from. When the plain operating point fails, the node sets are
    now taken from the first point of a one-step transient.
+
+Model benches stopped at their time-out in CI
+   With the block runs of this version, a model stage costs about 3400 CPU seconds a corner, and
+   both the model and the lane bench made it. In CI ten benches shared eight cores with three
+   ngspice runs each, and the model benches at tt, ss_hot and ss_cold stopped at their 60-minute
+   time-out. The two benches now share one set of block runs at each corner, made under a lock
+   named by a digest of everything that the runs read, and their time-outs are 120 and 180
+   minutes.

@@ -25,27 +25,26 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| PRBS7 errors through the transistor lane | 0 of 165 bits tt, 0 of 158 ss_hot, 0 of 165 ss_cold; ff lanes do not run | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 152 mV and 0.78 UI tt, 121 mV and 0.76 UI ss_hot, 200 mV and 0.79 UI ss_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 3.4 % tt, 5.8 % ss_hot, 5.4 % ss_cold | at most 10 % at the slow corners | schematic | `lane` bench |
-| Same, RC taps' gains at zero | 32.4 % tt | reported | schematic | `make lane-rc-off` |
-| Energy per bit | 0.89 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 13.1 % tt, 25.0 % ss_hot, 12.7 % ss_cold | within 20 % | model and schematic | `lane` bench |
+| PRBS7 errors through the transistor lane | 0 of 165 bits tt, 158 ss_hot, 165 ff_hot, 158 ff_cold; ss_cold stopped at the time-out | 0 of at least 127 bits at every corner | schematic | `lane` bench |
+| Summer-output eye height and width | 153 mV and 0.71 UI tt, 129 mV ss_hot, 97 mV ff_hot, 149 mV ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 3.8 % tt (datasheet for the others) | at most 10 % at the slow corners | schematic | `lane` bench |
+| Same, RC taps off | 31.4 % tt | reported | schematic | `make lane-rc-off` |
+| Energy per bit | 0.9 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
+| Model against transistors, summer eye height | 5.1 % tt, 1.0 % ss_hot, 3.6 % ff_hot, 1.6 % ff_cold; 17.9 % tt with the RC taps off | within 20 % | model and schematic | `lane` bench |
+| Timing margin at 1e-12, 1 mV rms and 1 ps rms | 0.16 UI tt, 0.24 ss_hot, 0.25 ss_cold, 0.35 ff_hot, 0.20 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
+| Wake to error-free, codes held | 20 word clocks tt, 25 ss_hot, 27 ss_cold, 15 ff_hot, 17 ff_cold | at most 64 | model | model stage of the `lane` bench |
+| Errors at 14 Gb/s | 0 of 131 048 bits at tt and ss_hot, 1 at ss_cold, ff_hot and ff_cold | stretch, 0 | model | model stage of the `lane` bench |
+| Summer-output eye height, model, RC taps off | 119 mV tt, 101 mV ss_hot, 156 mV ss_cold, 78 mV ff_hot, 123 mV ff_cold | reported | model | model stage of the `lane` bench |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
-| Summer-output eye height, model, codes fitted on the block runs | 172 mV tt, 151 mV ss_hot, 226 mV ss_cold | reported | model on transistor block runs | `lane` bench |
-| Same with the RC taps off | 144 mV tt, 124 mV ss_hot, 187 mV ss_cold | reported | model on transistor block runs | `lane` bench |
 
-The lane figures are from the `lane` bench of CI's `signoff run` on a clean clone of this version;
-the datasheet gives them with their caveats, and the block figures at all five corners. The front
-end is linear, so the RC taps' work shows: with their gains at zero the tt lane's residual is
-32.4 %, against 3.4 % with them. The residual figures meet the row. On the CI lanes' 158 to 165
-samples the fit's noise floor is above a third of the limit, so the slow lanes were also run with
-288 bits outside CI, where the floor is 2.7 and 2.8 % and the residual 5.4 % at both slow corners
-(datasheet). At ss_hot the model overestimates the transistor eye by a quarter, because it still takes
-its pulse from an all-zero baseline. At ff_hot and ff_cold no phase code reaches the sampling
-point, so those lanes do not run. Every row that is not met or not built stands in
-`signoff/pending` with its reason, and CI prints that list.
+These figures are from the `lane` bench of the CI run on a clean clone of the model's commit. That
+run failed as a whole: its `model` benches at tt, ss_hot and ss_cold stopped at their 60-minute
+time-out with ten benches on eight cores, and the ss_cold lane at the lane bench's 120-minute one.
+The lane bench prints every model figure before its lane, so the model's figures above come from
+it. The model and lane benches now share one set of block runs a corner and wait longer; CI has
+not been run again on this version. The datasheet gives every figure with its caveats. Every row
+that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## How to run
 
@@ -66,9 +65,9 @@ The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 
 packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci/run` installs the
 Python packages, runs `make check`, then `signoff run signoff/vetra.toml` and prints
 `signoff/pending`. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which CI prints. On a clean clone of this version
-`.ci/run` took 50 min 56 s on eight cores, most of it the three transistor lanes at 6.6 to 9.1 CPU s
-a simulated bit each.
+everything that failed is on the pending list, which CI prints. On a clean clone of the previous
+version `.ci/run` took 50 min 56 s on eight cores. This version's CI run stopped at time-outs (see
+above), and its wall time is not known yet.
 
 ## Where things are
 
