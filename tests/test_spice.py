@@ -7,8 +7,6 @@ import pytest
 
 from vetra import spice
 
-CASES = Path(__file__).parent / "cases"
-
 EXPECTED = {"tt": ("tt", 0.70, 25, 1.0), "ss_hot": ("ss", 0.665, 125, 1.15),
             "ss_cold": ("ss", 0.665, -40, 1.15), "ff_hot": ("ff", 0.735, 125, 0.85),
             "ff_cold": ("ff", 0.735, -40, 0.85)}
@@ -184,12 +182,34 @@ def test_a_deck_without_its_header_cannot_be_warmed(tmp_path):
         spice.warm_nodesets(deck, tmp_path)
 
 
+# the head of an ASCII raw file that ngspice 45 wrote for a 1 V source on a 1k over 3k divider
+DIVIDER_RAW = """Title: * divider
+Date: (removed)
+Command: ngspice-45
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 59
+Variables:
+	0	time	time
+	1	v(a)	voltage
+	2	v(b)	voltage
+	3	i(v1)	current
+Values:
+ 0	0.000000000000000e+00
+	1.000000000000000e+00
+	7.500000000000000e-01
+	-2.500000000000000e-04
+
+"""
+
+
 def test_first_point_of_an_ascii_raw_file(tmp_path):
-    # written by ngspice 45 from a 1 V source on a 1k over 3k divider
-    values = spice._first_point(CASES / "divider_ascii.raw")
+    (tmp_path / "divider.raw").write_text(DIVIDER_RAW)
+    values = spice._first_point(tmp_path / "divider.raw")
     assert values == {"a": pytest.approx(1.0), "b": pytest.approx(0.75)}
     cut = tmp_path / "cut.raw"
-    cut.write_text("\n".join((CASES / "divider_ascii.raw").read_text().splitlines()[:14]) + "\n")
+    cut.write_text("\n".join(DIVIDER_RAW.splitlines()[:14]) + "\n")
     with pytest.raises(spice.SimulationError):
         spice._first_point(cut)
     (tmp_path / "text.raw").write_text("not a raw file\n")
