@@ -105,8 +105,10 @@ each corner and have longer time-outs; CI has not been run again on this version
      - 0.48 ns
      - 0.48 ns
 
-The ss_cold lane was still running when the CI run's 120-minute time-out for the lane bench came,
-so its column has no lane figures. At ss_cold the lane bench's model stage ran to its end.
+At ss_cold the lane deck's operating point did not converge with this version's codes, neither from
+zero nor from the typical corner's node sets at any of five shunt values, so its column has no lane
+figures. The previous version's ss_cold lane, with other codes (``ph`` 20, h1 10), started from the
+same kind of node sets. At ss_cold the lane bench's model stage ran to its end.
 
 .. figure:: figures/lane_eye_tt.png
 
@@ -788,18 +790,18 @@ with ten bench runs sharing eight cores:
    * - ``lane`` bench in all
      - 4919 s
      - 4527 s
-     - stopped
+     - did not start
      - 4781 s
      - 5085 s
    * - Lane deck, a simulated bit
      - 6.6 s
      - 6.3 s
-     - stopped
+     - did not start
      - 6.6 s
      - 6.5 s
 
 The ``model`` benches at tt, ss_hot and ss_cold stopped at their 60-minute time-out in that run,
-and ``.ci/run`` took about two hours and failed. Before this version the whole ``.ci/run`` took
+the ss_cold lane did not start, and ``.ci/run`` took about 100 minutes and failed. Before this version the whole ``.ci/run`` took
 50 min 56 s on eight cores. The shared block runs halve the model stages' share of CI from here on;
 the CI wall time of this version is not known yet.
 
@@ -807,7 +809,6 @@ What was not run
 ----------------
 
 No mismatch run and no wire-load study (doubled ``wire_cap``) was run for this version. The ss_cold
-lane of the CI run stopped at its time-out, so this version has no transistor lane figures at
-ss_cold, and the transistor lane with the RC taps off ran at tt only. The longer slow lanes and the
+lane of the CI run did not start, so this version has no transistor lane figures at ss_cold, and the transistor lane with the RC taps off ran at tt only. The longer slow lanes and the
 post-cursor plot are from the previous version. The offset, skew and idle benches, the logic and its
 flow are not built. Every such row stands in the pending list that CI prints.

@@ -521,3 +521,9 @@ Model benches stopped at their time-out in CI
    time-out. The two benches now share one set of block runs at each corner, made under a lock
    named by a digest of everything that the runs read, and their time-outs are 120 and 180
    minutes.
+
+Cold lane did not start with the new codes
+   With this version's ss_cold codes (``ph`` 19, h1 6) the lane deck's operating point failed from
+   zero and from the typical corner's node sets at all five shunt values, naming ``iref_tx``, while
+   the previous version's codes started the same deck from the same kind of node sets. This is not
+   mended yet, so the ss_cold lane rows fail.

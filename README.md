@@ -25,7 +25,7 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| PRBS7 errors through the transistor lane | 0 of 165 bits tt, 158 ss_hot, 165 ff_hot, 158 ff_cold; ss_cold stopped at the time-out | 0 of at least 127 bits at every corner | schematic | `lane` bench |
+| PRBS7 errors through the transistor lane | 0 of 165 bits tt, 158 ss_hot, 165 ff_hot, 158 ff_cold; the ss_cold lane did not start | 0 of at least 127 bits at every corner | schematic | `lane` bench |
 | Summer-output eye height and width | 153 mV and 0.71 UI tt, 129 mV ss_hot, 97 mV ff_hot, 149 mV ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
 | Residual post-cursors 2 to 16, per cursor | 3.8 % tt (datasheet for the others) | at most 10 % at the slow corners | schematic | `lane` bench |
 | Same, RC taps off | 31.4 % tt | reported | schematic | `make lane-rc-off` |
@@ -40,7 +40,8 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 These figures are from the `lane` bench of the CI run on a clean clone of the model's commit. That
 run failed as a whole: its `model` benches at tt, ss_hot and ss_cold stopped at their 60-minute
-time-out with ten benches on eight cores, and the ss_cold lane at the lane bench's 120-minute one.
+time-out with ten benches on eight cores, and the ss_cold lane deck's operating point did not
+converge, even from the typical corner's node sets at five shunt values.
 The lane bench prints every model figure before its lane, so the model's figures above come from
 it. The model and lane benches now share one set of block runs a corner and wait longer; CI has
 not been run again on this version. The datasheet gives every figure with its caveats. Every row
