@@ -42,7 +42,7 @@ Lane results
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
 clean clone of the model's commit (schematic, pre-layout). That CI run failed as a whole: its
 ``model`` benches at tt, ss_hot and ss_cold stopped at their 60-minute time-out while ten benches
-shared eight cores, each with three ngspice runs. The ``lane`` bench makes the same block runs and
+shared eight cores, each with three ngspice runs, and the ss_cold lane deck did not start. The ``lane`` bench makes the same block runs and
 prints every model figure before its lane, so the model's figures here come from the ``lane``
 bench's model stage of that run. The model and lane benches now share one set of block runs at
 each corner and have longer time-outs; CI has not been run again on this version.
