@@ -803,7 +803,7 @@ with ten bench runs sharing eight cores:
 The ``model`` benches at tt, ss_hot and ss_cold stopped at their 60-minute time-out in that run,
 the ss_cold lane did not start, and ``.ci/run`` took about 100 minutes and failed. Before this version the whole ``.ci/run`` took
 50 min 56 s on eight cores. The shared block runs halve the model stages' share of CI from here on;
-the CI wall time of this version is not known yet.
+the wall time of a passing CI run of this version is not known yet.
 
 What was not run
 ----------------

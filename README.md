@@ -67,8 +67,8 @@ packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci
 Python packages, runs `make check`, then `signoff run signoff/vetra.toml` and prints
 `signoff/pending`. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which CI prints. On a clean clone of the previous
-version `.ci/run` took 50 min 56 s on eight cores. This version's CI run failed (see
-above), and its wall time is not known yet.
+version `.ci/run` took 50 min 56 s on eight cores. This version's CI run took 99 minutes and failed (see
+above).
 
 ## Where things are
 
