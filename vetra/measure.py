@@ -62,38 +62,34 @@ def _record(t, v):
     return t, v
 
 
+def _prbs(name, count, seed, order, tap):
+    """Bits of the LFSR x^order + x^tap + 1, each the new feedback bit of a left shift."""
+    if int(count) != count or count < 0:
+        raise MeasurementError(f"{name}: bad count {count}")
+    if int(seed) != seed or not 0 < seed < 1 << order:
+        raise MeasurementError(f"{name}: seed must be 1 to {(1 << order) - 1}, got {seed}")
+    state = int(seed)
+    mask = (1 << order) - 1
+    out = np.empty(int(count), dtype=np.int8)
+    for n in range(int(count)):
+        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | bit) & mask
+        out[n] = bit
+    return out
+
+
 def prbs7(count, seed=0x7F):
     """PRBS7 (x^7 + x^6 + 1) as 0/1 bits, so that b[n] = b[n-6] ^ b[n-7]; period 127.
 
     The register shifts left and each output bit is the new feedback bit. The seed
     0x7F starts the sequence with six zeros.
     """
-    if int(count) != count or count < 0:
-        raise MeasurementError(f"prbs7: bad count {count}")
-    if int(seed) != seed or not 0 < seed < 128:
-        raise MeasurementError(f"prbs7: seed must be 1 to 127, got {seed}")
-    state = int(seed)
-    out = np.empty(int(count), dtype=np.int8)
-    for n in range(int(count)):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        out[n] = bit
-    return out
+    return _prbs("prbs7", count, seed, 7, 6)
 
 
 def prbs15(count, seed=0x7FFF):
     """PRBS15 (x^15 + x^14 + 1) as 0/1 bits, so that b[n] = b[n-14] ^ b[n-15]; period 32767."""
-    if int(count) != count or count < 0:
-        raise MeasurementError(f"prbs15: bad count {count}")
-    if int(seed) != seed or not 0 < seed < 1 << 15:
-        raise MeasurementError(f"prbs15: seed must be 1 to 32767, got {seed}")
-    state = int(seed)
-    out = np.empty(int(count), dtype=np.int8)
-    for n in range(int(count)):
-        bit = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | bit) & 0x7FFF
-        out[n] = bit
-    return out
+    return _prbs("prbs15", count, seed, 15, 14)
 
 
 def read_wrdata(path, names):
