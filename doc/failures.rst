@@ -525,5 +525,6 @@ Model benches stopped at their time-out in CI
 Cold lane did not start with the new codes
    With this version's ss_cold codes (``ph`` 19, h1 6) the lane deck's operating point failed from
    zero and from the typical corner's node sets at all five shunt values, naming ``iref_tx``, while
-   the previous version's codes started the same deck from the same kind of node sets. This is not
-   mended yet, so the ss_cold lane rows fail.
+   the previous version's codes started the same deck from the same kind of node sets. Node sets
+   from the ss_hot operating point and from the first point of a one-step transient at the typical
+   corner failed as well (one shunt each). This is not mended yet, so the ss_cold lane rows fail.
