@@ -1,6 +1,5 @@
 """The ngspice runner: corner headers from the lock, and runs that fail must fail."""
 
-import os
 from pathlib import Path
 
 import pytest

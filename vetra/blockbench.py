@@ -2,7 +2,6 @@
 
 import resource
 import sys
-from pathlib import Path
 
 from vetra import spice, txstim
 
