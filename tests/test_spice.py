@@ -139,17 +139,59 @@ TRAN_DIVIDER = DIVIDER.replace(".op", ".option rshunt=1e9\n.tran 1p 10p").replac
     'echo "mid_v = $&v(mid)"', 'let last = v(mid)[length(v(mid)) - 1]\necho "mid_v = $&last"')
 
 
-def test_warm_node_sets_come_from_the_typical_operating_point(tmp_path):
+def test_warm_headers_step_from_the_typical_corner_to_the_target(tmp_path):
+    spice.prepare(tmp_path, "ss_cold", cells=[])
+    steps = spice.warm_headers(tmp_path)
+    assert len(steps) == 3
+    assert "7nm_TT" in steps[0] and ".temp 25" in steps[0] and "vdd=0.7" in steps[0]
+    assert "7nm_SS" in steps[1] and ".temp 25" in steps[1] and "vdd=0.665" in steps[1]
+    assert steps[2] == (tmp_path / "header.spice").read_text() and ".temp -40" in steps[2]
+    spice.prepare(tmp_path, "tt", cells=[])
+    assert len(spice.warm_headers(tmp_path)) == 1
+
+
+def _nodeset(folder, node):
+    lines = (folder / spice.NODESETS).read_text().splitlines()
+    assert not any("#" in line for line in lines)
+    line = next(line for line in lines if line.startswith(f".nodeset v({node})="))
+    return float(line.split("=")[1])
+
+
+# r1 falls with temperature (1k at 27 C): mid is vdd/1.99 at 25 C and vdd/1.665 at -40 C
+COLD_DIVIDER = TRAN_DIVIDER.replace("r1 top mid 1k", "r1 top mid 1k tc1=0.005")
+
+
+def test_warm_node_sets_are_the_targets_own_operating_point(tmp_path):
     spice.prepare(tmp_path, "ss_cold", cells=[])
     deck = tmp_path / "warm.sp"
-    deck.write_text(TRAN_DIVIDER)
+    deck.write_text(COLD_DIVIDER)
     assert spice.warm_nodesets(deck, tmp_path) >= 2
-    header = (tmp_path / "header_warm.spice").read_text()
-    assert ".temp 25" in header and "vdd=0.7" in header
-    lines = (tmp_path / spice.NODESETS).read_text().splitlines()
-    mid = next(line for line in lines if line.startswith(".nodeset v(mid)="))
-    assert float(mid.split("=")[1]) == pytest.approx(0.7 / 2, abs=1e-4)
-    assert not any("#" in line for line in lines)
+    assert "7nm_TT" in (tmp_path / "header_warm.spice").read_text()
+    assert ".temp 25" in (tmp_path / "header_warm1.spice").read_text()
+    # the last step runs at ss_cold's supply and temperature: not 0.7/1.99 nor 0.665/1.99
+    assert _nodeset(tmp_path, "mid") == pytest.approx(0.665 / 1.665, abs=1e-4)
+    assert ".nodeset v(mid)=" in (tmp_path / "warm2_warm.sp").read_text()
+
+
+def test_a_failed_warm_step_leaves_the_last_converged_node_sets(tmp_path, monkeypatch):
+    spice.prepare(tmp_path, "ss_cold", cells=[])
+    deck = tmp_path / "warm.sp"
+    deck.write_text(COLD_DIVIDER)
+    real_run = spice.run
+
+    def cold_step_fails(path, folder, timeout=3600):
+        if Path(path).name.startswith("warm2_"):
+            raise spice.SimulationError("no convergence", start_failed=True)
+        return real_run(path, folder, timeout)
+
+    monkeypatch.setattr(spice, "run", cold_step_fails)
+    spice.warm_nodesets(deck, tmp_path)
+    # ss_cold's supply at 25 C: the step before the cold one (at -40 C it would be 0.3994 V)
+    assert _nodeset(tmp_path, "mid") == pytest.approx(0.665 / 1.99, abs=1e-4)
+    monkeypatch.setattr(spice, "run", lambda *args, **kw: (_ for _ in ()).throw(
+        spice.SimulationError("nothing converges", start_failed=True)))
+    with pytest.raises(spice.SimulationError, match="nothing converges"):
+        spice.warm_nodesets(deck, tmp_path)
 
 
 def test_a_failed_start_retries_from_warm_node_sets(tmp_path, monkeypatch):

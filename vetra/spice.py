@@ -122,41 +122,85 @@ WARM_CORNER = "tt"
 NODESETS = "nodeset.inc"
 
 
-def warm_nodesets(deck, run_dir, timeout=900):
-    """Node voltages of the deck's operating point at the typical corner, as .nodeset lines.
+def warm_headers(run_dir):
+    """The corner headers that the warm operating points step through, nearest the target last.
 
-    At -40 C the front end's operating point fails in gmin stepping, source stepping and
-    ngspice's transient start alike, and the lane's does even at the slow models' 25 C. At the
-    typical corner both converge, and from those node voltages the cold one converges in a few
-    source steps.
+    The typical corner first; then the run folder's own header at the typical temperature, which
+    changes the model file, supply and passives but not the temperature; then that header itself.
+    Steps that would repeat the one before are left out.
+    """
+    target = (Path(run_dir) / "header.spice").read_text()
+    warm = corner_header(WARM_CORNER)
+    typical_temp = corners()[WARM_CORNER]["temp"]
+    mid = re.sub(r"^\.temp\s+\S+", f".temp {typical_temp}", target, flags=re.M)
+    steps = [warm]
+    for header in (mid, target):
+        if header != steps[-1]:
+            steps.append(header)
+    return steps
+
+
+def warm_nodesets(deck, run_dir, timeout=900):
+    """Node voltages of the deck's own operating point, reached in steps, as .nodeset lines.
+
+    At -40 C the front end's and the lane's operating points fail from zero in gmin stepping,
+    source stepping and ngspice's transient start alike. At the typical corner they converge;
+    from those node voltages the slow models at the typical temperature converge in a few
+    iterations, and from those the cold corner does (the ss_cold lane deck: each step about 4 s,
+    where the direct jump from the typical corner failed). Each step's operating point is the
+    next one's node sets (warm_headers). The node sets written are those of the last step that
+    converged, so the deck starts from its own operating point when every step converges.
     """
     deck, run_dir = Path(deck), Path(run_dir)
-    (run_dir / "header_warm.spice").write_text(corner_header(WARM_CORNER))
     text = deck.read_text()
     if ".include header.spice" not in text:
         raise SimulationError(f"{deck.name}: no header include to replace")
-    text = text.replace(".include header.spice", ".include header_warm.spice")
     body = text[:text.index(".control")] if ".control" in text else text
     body = "\n".join(line for line in body.splitlines()
                      if not line.lower().startswith((".tran", ".op", ".end", ".include " + NODESETS)))
-    warm = run_dir / ("warm_" + deck.name)
-    warm.write_text(body + "\n.control\nop\nset width=400\nprint all > warm_op.txt\n"
+    values, failure = None, None
+    for step, header in enumerate(warm_headers(run_dir)):
+        header_name = "header_warm.spice" if step == 0 else f"header_warm{step}.spice"
+        (run_dir / header_name).write_text(header)
+        stepped = body.replace(".include header.spice", f".include {header_name}")
+        if values:
+            stepped += "\n" + "\n".join(f".nodeset v({name})={value:.6e}"
+                                          for name, value in values.items())
+        try:
+            values = _warm_point(stepped, deck.name, step, run_dir, timeout)
+        except SimulationError as error:
+            if values is None:
+                raise
+            failure = error
+            break
+    if failure:
+        print(f"note: {deck.name}: a warm step failed ({failure}); the node sets are the last "
+              "step's that converged", file=sys.stderr)
+    lines = [f".nodeset v({name})={value:.6e}" for name, value in values.items()]
+    (run_dir / NODESETS).write_text("\n".join(lines) + "\n")
+    return len(lines)
+
+
+def _warm_point(body, name, step, run_dir, timeout):
+    """The operating point of one warm step: a plain op, else a one-step transient's first point."""
+    warm = run_dir / (f"warm{step or ''}_" + name)
+    printed = f"warm{step or ''}_op.txt"
+    warm.write_text(body + f"\n.control\nop\nset width=400\nprint all > {printed}\n"
                            "echo run_done\n.endc\n.end\n")
     try:
         run(warm, run_dir, timeout)
-        values = _printed(run_dir / "warm_op.txt")
+        values = _printed(run_dir / printed)
     except SimulationError:
         # Some decks converge in a transient's operating point but not in a plain one, so the
         # first point of a one-step transient stands in.
-        warm.write_text(body + "\n.control\nset filetype=ascii\ntran 0.5p 1p\nwrite warm_op.raw\n"
+        raw = f"warm{step or ''}_op.raw"
+        warm.write_text(body + f"\n.control\nset filetype=ascii\ntran 0.5p 1p\nwrite {raw}\n"
                                "echo run_done\n.endc\n.end\n")
         run(warm, run_dir, timeout)
-        values = _first_point(run_dir / "warm_op.raw")
-    lines = [f".nodeset v({name})={value:.6e}" for name, value in values.items()]
-    if not lines:
+        values = _first_point(run_dir / raw)
+    if not values:
         raise SimulationError(f"{warm.name}: the warm operating point printed no node")
-    (run_dir / NODESETS).write_text("\n".join(lines) + "\n")
-    return len(lines)
+    return values
 
 
 def _printed(path):
@@ -195,8 +239,8 @@ def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
     """Run a deck whose operating point may not converge at the first try.
 
     The weak-inversion bias mirrors and the latches leave the operating point on a knife edge.
-    A failed start is tried again from node sets taken at the typical corner (warm_nodesets), then
-    with other
+    A failed start is tried again from node sets reached in steps from the typical corner
+    (warm_nodesets), then with other
     shunt conductances on every node (1 GOhm and its neighbours; at most 7 nA at the supply),
     still from those node sets. Any other failure, or a failed start every way, raises.
     """
@@ -220,7 +264,7 @@ def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
             if not error.start_failed:
                 raise
             last = error
-            how = " from the typical corner's node sets" if warmed else ""
+            how = " from the warm node sets" if warmed else ""
             print(f"note: {deck.name} did not start with rshunt={shunt:g}{how}", file=sys.stderr)
     raise last
 
