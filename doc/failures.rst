@@ -527,4 +527,10 @@ Cold lane did not start with the new codes
    zero and from the typical corner's node sets at all five shunt values, naming ``iref_tx``, while
    the previous version's codes started the same deck from the same kind of node sets. Node sets
    from the ss_hot operating point and from the first point of a one-step transient at the typical
-   corner failed as well (one shunt each). This is not mended yet, so the ss_cold lane rows fail.
+   corner failed as well (one shunt each). The jump from the typical models at 25 °C to the slow
+   models at -40 °C was too far for Newton's method: from the typical node sets the same deck's
+   operating point converged in about 4 s with the slow models at 25 °C, at -40 °C with the typical
+   models, and at the typical supply or ss_cold's, and from the slow models' 25 °C point it
+   converged at ss_cold in 4 s. The warm node sets are now reached in steps (typical corner, the
+   target's models and supply at 25 °C, the target itself), and the deck starts from its own
+   operating point; the ss_cold lane deck of that CI run then started.
