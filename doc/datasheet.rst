@@ -105,10 +105,9 @@ each corner and have longer time-outs; CI has not been run again on this version
      - 0.48 ns
      - 0.48 ns
 
-At ss_cold the lane deck's operating point did not converge with this version's codes, neither from
-zero nor from the typical corner's node sets at any of five shunt values, so its column has no lane
-figures. The previous version's ss_cold lane, with other codes (``ph`` 20, h1 10), started from the
-same kind of node sets. At ss_cold the lane bench's model stage ran to its end.
+At ss_cold the lane deck's operating point does not converge from zero. Its node sets are reached
+in steps: the typical corner, then the slow models and ss_cold's supply at 25 °C, then ss_cold itself
+(see Design failures), and the deck starts from its own operating point.
 
 .. figure:: figures/lane_eye_tt.png
 
@@ -195,10 +194,39 @@ version gave the right-hand column, beside the CI run's tt lane:
      - 86.9 mV
      - 94.9 mV
 
+The same run at the two slow corners, ``python3 -m vetra.bench lane --rc-off --corner ss_hot``
+and ``--corner ss_cold`` on this version's circuits, outside CI (two such runs and one ``signoff
+sim`` lane run shared eight cores), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, RC gains at zero
+     - ss_hot
+     - ss_cold
+   * - PRBS7 errors, bits compared (schematic)
+     - 0 of 158
+     - 0 of 158
+   * - Eye height, width (schematic)
+     - 123 mV, 0.71 UI
+     - 177 mV, 0.75 UI
+   * - Eye height, model
+     - 101 mV
+     - 156 mV
+   * - Model against transistors
+     - 17.9 %
+     - 11.9 %
+   * - Residual post-cursors 2 to 16, per cursor (schematic)
+     - 33.0 % (floor 4.7 %)
+     - 35.1 % (floor 4.5 %)
+   * - CPU time, a simulated bit and the bench in all
+     - 6.2 s, 4422 s
+     - 7.2 s, 6537 s
+
 With the RC gains at zero the summer's cursor grows by about a tenth, because its gains fall as its
 DAC currents rise (see Design failures). The model takes the front end's response with the DACs
-near the trained codes, so it underestimates the eye without the taps by 18 %, against 5.1 %
-with them. The plot below is from the previous version's pair of tt runs (codes ``ph`` 41, h1 7),
+near the trained codes, so it underestimates the eye without the taps by 12 to 18 % at tt, ss_hot
+and ss_cold, within the 20 % of the agreement row but well above the 1.6 to 5.1 % with them. The plot below is from the previous version's pair of tt runs (codes ``ph`` 41, h1 7),
 whose circuits this version keeps; it was not redrawn for this version.
 
 .. figure:: figures/lane_tail_tt.png

@@ -119,6 +119,22 @@ def test_block_runs_key_follows_the_netlist(monkeypatch):
     key = blockruns.inputs_key(0.7)
     assert blockruns.inputs_key(0.7) == key
     header, netlist = blockruns.spice.run_inputs()
-    monkeypatch.setattr(blockruns.spice, "run_inputs", lambda: (header, netlist + "* changed\n"))
+    monkeypatch.setattr(blockruns.spice, "run_inputs",
+                        lambda: (header, netlist + "Rextra a b 1k\n"))
     assert blockruns.inputs_key(0.7) != key
+    monkeypatch.setattr(blockruns.spice, "run_inputs", lambda: (header, netlist))
     assert blockruns.inputs_key(0.665) != key
+
+
+def test_block_runs_key_ignores_comment_lines(monkeypatch):
+    # signoff heads each bench's netlist with its name; the model and lane benches must share
+    header, netlist = blockruns.spice.run_inputs()
+    monkeypatch.setattr(blockruns.spice, "run_inputs",
+                        lambda: ("* ss_cold\n" + header, "* The cells of bench model\n" + netlist))
+    model = blockruns.inputs_key(0.7)
+    monkeypatch.setattr(blockruns.spice, "run_inputs",
+                        lambda: ("* ss_cold\n" + header, "  * The cells of bench lane\n" + netlist))
+    assert blockruns.inputs_key(0.7) == model
+    monkeypatch.setattr(blockruns.spice, "run_inputs",
+                        lambda: (header, "* The cells of bench lane\n" + netlist.replace("1k", "2k", 1)))
+    assert "1k" in netlist and blockruns.inputs_key(0.7) != model

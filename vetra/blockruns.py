@@ -394,9 +394,15 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
 SHARED = spice.ROOT / "build" / "blockruns"
 
 
+def _without_comments(text):
+    """A SPICE text without its whole-line comments, which change nothing that ngspice runs."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
 def inputs_key(vdd, tx_mode="slice", behavioural=()):
     """Digest of everything that the block runs read: their decks, the corner's header, the
-    netlist and the files that the decks include."""
+    netlist and the files that the decks include, each without its comment lines (signoff heads
+    each bench's netlist with the bench's name, and the model and lane benches share the runs)."""
     digest = hashlib.sha256()
     texts = [front_end_deck(vdd, tx_mode)[0], front_end_deck(vdd, tx_mode, flipped=True)[0],
              tap_deck(vdd)[0], slicer_run.deck(vdd)[0], wake_run.deck(vdd)[0],
@@ -404,7 +410,7 @@ def inputs_key(vdd, tx_mode="slice", behavioural=()):
     for path in sorted(lane.LEVELS.glob("*.sp")):
         texts.append(path.read_text())
     for text in texts:
-        digest.update(text.encode())
+        digest.update(_without_comments(text).encode())
         digest.update(b"\0")
     return digest.hexdigest()[:24]
 
