@@ -534,3 +534,9 @@ Cold lane did not start with the new codes
    converged at ss_cold in 4 s. The warm node sets are now reached in steps (typical corner, the
    target's models and supply at 25 °C, the target itself), and the deck starts from its own
    operating point; the ss_cold lane deck of that CI run then started.
+
+Block runs made twice under signoff
+   The shared block runs are found by a digest of what they read. signoff heads each bench's
+   netlist with a comment naming the bench, so the ``model`` and ``lane`` benches at the same
+   corner got different digests, and in CI eight sets of block runs (24 ngspice runs) shared eight
+   cores instead of five. The digest now leaves out whole-line SPICE comments.
