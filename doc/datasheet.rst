@@ -40,12 +40,12 @@ Lane results
 ------------
 
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
-clean clone of the model's commit (schematic, pre-layout). That CI run failed as a whole: its
-``model`` benches at tt, ss_hot and ss_cold stopped at their 60-minute time-out while ten benches
-shared eight cores, each with three ngspice runs, and the ss_cold lane deck did not start. The ``lane`` bench makes the same block runs and
-prints every model figure before its lane, so the model's figures here come from the ``lane``
-bench's model stage of that run. The model and lane benches now share one set of block runs at
-each corner and have longer time-outs; CI has not been run again on this version.
+clean clone of commit 94da75c (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
+every row of the specification's table that it measured was met (the stretch row for 14 Gb/s
+was missed at three corners, see the model), and what failed is on the pending list. The ``lane`` bench
+makes the same block runs as the ``model`` bench and prints every model figure before its lane; in
+that run both benches gave the same model figures at every corner. The CI run of the commit before
+(57cff8b, whose circuits, benches and model are the same) gave the same figures, CPU times apart.
 
 .. list-table::
    :header-rows: 1
@@ -59,49 +59,49 @@ each corner and have longer time-outs; CI has not been run again on this version
    * - PRBS7 errors, bits compared
      - 0 of 165
      - 0 of 158
-     - not run
+     - 0 of 165
      - 0 of 165
      - 0 of 158
    * - Summer-output eye height at the sampling instant
      - 153 mV
      - 129 mV
-     - not run
+     - 196 mV
      - 97 mV
      - 149 mV
    * - Summer-output eye width
      - 0.71 UI
      - 0.76 UI
-     - not run
+     - 0.82 UI
      - 0.93 UI
      - 0.78 UI
    * - Residual post-cursors 2 to 16, per cursor
      - 3.8 %
      - 3.8 %
-     - not run
+     - 3.8 %
      - 4.6 %
      - 4.4 %
    * - Noise floor of that fit, samples for a floor of 3.3 %
      - 5.4 %, 400
      - 4.0 %, 220
-     - not run
+     - 4.3 %, 256
      - 5.0 %, 341
      - 5.3 %, 392
    * - Energy per bit
      - 0.90 pJ
      - 0.82 pJ
-     - not run
+     - 0.78 pJ
      - 1.05 pJ
      - 0.97 pJ
    * - Model against transistors, eye height
      - 5.1 %
      - 1.0 %
-     - not run
+     - 1.6 %
      - 3.6 %
      - 1.6 %
    * - Receive clocks running from
      - 0.50 ns
      - 0.97 ns
-     - not run
+     - 0.51 ns
      - 0.48 ns
      - 0.48 ns
 
@@ -195,8 +195,9 @@ version gave the right-hand column, beside the CI run's tt lane:
      - 94.9 mV
 
 The same run at the two slow corners, ``python3 -m vetra.bench lane --rc-off --corner ss_hot``
-and ``--corner ss_cold`` on this version's circuits, outside CI (two such runs and one ``signoff
-sim`` lane run shared eight cores), gave:
+and ``--corner ss_cold`` on commit 5da8a99, whose circuits and model are those of the CI run, outside CI (two such runs and one ``signoff
+sim`` lane run shared eight cores), gave the figures below. With the RC taps off the model chose
+phase code 47 at ss_hot and 60 at ss_cold (46 and 19 with the taps) and the same h1 as with them.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +227,7 @@ sim`` lane run shared eight cores), gave:
 With the RC gains at zero the summer's cursor grows by about a tenth, because its gains fall as its
 DAC currents rise (see Design failures). The model takes the front end's response with the DACs
 near the trained codes, so it underestimates the eye without the taps by 12 to 18 % at tt, ss_hot
-and ss_cold, within the 20 % of the agreement row but well above the 1.6 to 5.1 % with them. The plot below is from the previous version's pair of tt runs (codes ``ph`` 41, h1 7),
+and ss_cold, within the 20 % of the agreement row but well above the 1.0 to 5.1 % with them. The plot below is from the previous version's pair of tt runs (codes ``ph`` 41, h1 7),
 whose circuits this version keeps; it was not redrawn for this version.
 
 .. figure:: figures/lane_tail_tt.png
@@ -265,61 +266,61 @@ poles, ``xl`` the error-slicer level), in the CI run:
    * - ``ph``
      - 45
      - 46
-     - not run
+     - 19
      - 62
      - 0
    * - ``eh``
      - 6
      - 6
-     - not run
+     - 8
      - 4
      - 5
    * - ``oh``
      - 6
      - 6
-     - not run
+     - 8
      - 4
      - 5
    * - ``ea``
      - 6
      - 8
-     - not run
+     - 9
      - 4
      - 4
    * - ``oa``
      - 6
      - 8
-     - not run
+     - 9
      - 4
      - 4
    * - ``eb``
      - 27
      - 24
-     - not run
+     - 29
      - 25
      - 29
    * - ``ob``
      - 27
      - 24
-     - not run
+     - 29
      - 25
      - 29
    * - ``fc``
      - 0
      - 0
-     - not run
+     - 0
      - 0
      - 0
    * - ``sc``
      - 6
      - 3
-     - not run
+     - 3
      - 11
      - 10
    * - ``xl``
      - 34
      - 29
-     - not run
+     - 46
      - 22
      - 34
 
@@ -402,7 +403,7 @@ later word is right, with the taps starting from rest and the channel from a run
    * - Transistor eye height with the same codes (schematic)
      - 153 mV
      - 129 mV
-     - not run
+     - 196 mV
      - 97 mV
      - 149 mV
    * - Summer-output eye height, RC taps off
@@ -448,7 +449,7 @@ later word is right, with the taps starting from rest and the channel from a run
      - 1.49
      - 2.39
 
-The model's eye follows the transistors' within 5.1 % at every corner where both ran. The timing
+The model's eye follows the transistors' within 5.1 % at every corner (1.6 % at ss_cold). The timing
 margin is smallest at tt (0.16 UI), where the trained phase sits 0.16 UI before the bathtub's late
 wall and more than 0.5 UI after its early one: the codes are chosen for the widest opening at the
 sampling instant, not for the bathtub's centre, and the phase search of the logic will decide that
@@ -794,11 +795,12 @@ Run time
 --------
 
 Every CPU figure counts ngspice's own time (the bench's child processes) with the Python around it.
-The model stage makes five block runs at each corner, three at a time, then the model's runs in
-Python. The lane deck runs single-threaded with the sparse solver and a 1 ps step over 228 bit
-times, with gmin stepping skipped and a relative tolerance of 2e-3. At ss_cold the operating points
-do not converge from zero and are found from node sets taken at the typical corner. In the CI run,
-with ten bench runs sharing eight cores:
+The block runs are made three at a time, once a corner: the first of the ``model`` and ``lane``
+benches to reach a corner makes them and the other waits for them and reads them. The model itself
+then costs about a minute. The lane deck runs single-threaded with the sparse solver and a 1 ps
+step over 228 bit times, with gmin stepping skipped and a relative tolerance of 2e-3. At ss_cold
+the operating points do not converge from zero and are found from node sets reached in steps from
+the typical corner. In the CI run of commit 94da75c, with ten bench runs sharing eight cores:
 
 .. list-table::
    :header-rows: 1
@@ -809,34 +811,47 @@ with ten bench runs sharing eight cores:
      - ss_cold
      - ff_hot
      - ff_cold
-   * - Model stage (block runs and the model)
-     - 3413 s
-     - 3100 s
-     - 4497 s
-     - 3275 s
-     - 3593 s
+   * - Block runs and their analysis
+     - 3150 s
+     - 2959 s
+     - 4531 s
+     - 3106 s
+     - 3349 s
+   * - Bench that made them
+     - ``lane``
+     - ``model``
+     - ``model``
+     - ``lane``
+     - ``lane``
+   * - ``model`` bench in all
+     - 67 s
+     - 2991 s
+     - 4559 s
+     - 64 s
+     - 59 s
    * - ``lane`` bench in all
-     - 4919 s
-     - 4527 s
-     - did not start
-     - 4781 s
-     - 5085 s
+     - 4812 s
+     - 1624 s
+     - 1840 s
+     - 4793 s
+     - 5083 s
    * - Lane deck, a simulated bit
-     - 6.6 s
-     - 6.3 s
-     - did not start
-     - 6.6 s
-     - 6.5 s
+     - 7.2 s
+     - 6.8 s
+     - 7.8 s
+     - 7.3 s
+     - 7.5 s
 
-The ``model`` benches at tt, ss_hot and ss_cold stopped at their 60-minute time-out in that run,
-the ss_cold lane did not start, and ``.ci/run`` took about 100 minutes and failed. Before this version the whole ``.ci/run`` took
-50 min 56 s on eight cores. The shared block runs halve the model stages' share of CI from here on;
-the wall time of a passing CI run of this version is not known yet.
+That ``.ci/run`` took 71 min 41 s on eight cores from a clean clone (its ``signoff run`` 70 min
+28 s), within CI's limit of 120 minutes. The run before it (commit 57cff8b), in which the two benches
+at a corner still made their block runs twice (see Design failures), took 94 min 49 s, and the
+previous version's 50 min 56 s.
 
 What was not run
 ----------------
 
-No mismatch run and no wire-load study (doubled ``wire_cap``) was run for this version. The ss_cold
-lane of the CI run did not start, so this version has no transistor lane figures at ss_cold, and the transistor lane with the RC taps off ran at tt only. The longer slow lanes and the
-post-cursor plot are from the previous version. The offset, skew and idle benches, the logic and its
-flow are not built. Every such row stands in the pending list that CI prints.
+No mismatch run and no wire-load study (doubled ``wire_cap``) was run for this version. The
+transistor lane with the RC taps off ran at tt, ss_hot and ss_cold, outside CI, and not at the fast
+corners. The longer slow lanes and the post-cursor plot are from the previous version. The offset,
+skew and idle benches, the logic and its flow are not built. Every such row stands in the pending
+list that CI prints.

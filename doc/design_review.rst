@@ -86,9 +86,9 @@ they were raised.
      - medium
      - One ramp a seed in the offset bench, faults only on short benches, and the lane's CPU time a
        bit measured on the first lane.
-     - Partly. The lane's CPU time is measured: 6.6 to 9.1 CPU s a simulated bit at tt, ss_hot and
-       ss_cold in CI (datasheet, run time), and the lane bench prints it. The CI wall time is in the
-       README. The offset bench and the faults are not built yet.
+     - Partly. The lane's CPU time is measured: 6.8 to 7.8 CPU s a simulated bit at the five
+       corners in CI (datasheet, run time), and the lane bench prints it. The CI wall time is in the
+       README and the datasheet. The offset bench and the faults are not built yet.
    * - S1
      - The TX and RX dividers start independently, so the RX word can start at any of 16 bit
        positions, and PRBS7 (period 127) reads error-free at every one of them. Mission words would

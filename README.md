@@ -25,12 +25,12 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| PRBS7 errors through the transistor lane | 0 of 165 bits tt, 158 ss_hot, 165 ff_hot, 158 ff_cold; the ss_cold lane did not start | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 153 mV and 0.71 UI tt, 129 mV ss_hot, 97 mV ff_hot, 149 mV ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 3.8 % tt (datasheet for the others) | at most 10 % at the slow corners | schematic | `lane` bench |
-| Same, RC taps off | 31.4 % tt | reported | schematic | `make lane-rc-off` |
+| PRBS7 errors through the transistor lane | 0 of 165 bits tt, 158 ss_hot, 165 ss_cold, 165 ff_hot, 158 ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
+| Summer-output eye height and width | 153 mV and 0.71 UI tt, 129 mV and 0.76 UI ss_hot, 196 mV and 0.82 UI ss_cold, 97 mV ff_hot, 149 mV ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 3.8 % tt, 3.8 % ss_hot, 3.8 % ss_cold (datasheet for the others) | at most 10 % at the slow corners | schematic | `lane` bench |
+| Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold | reported | schematic | `make lane-rc-off`, `vetra.bench lane --rc-off` |
 | Energy per bit | 0.9 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 5.1 % tt, 1.0 % ss_hot, 3.6 % ff_hot, 1.6 % ff_cold; 17.9 % tt with the RC taps off | within 20 % | model and schematic | `lane` bench |
+| Model against transistors, summer eye height | 5.1 % tt, 1.0 % ss_hot, 1.6 % ss_cold, 3.6 % ff_hot, 1.6 % ff_cold; with the RC taps off 17.9 % tt, 17.9 % ss_hot, 11.9 % ss_cold | within 20 % | model and schematic | `lane` bench |
 | Timing margin at 1e-12, 1 mV rms and 1 ps rms | 0.16 UI tt, 0.24 ss_hot, 0.25 ss_cold, 0.35 ff_hot, 0.20 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
 | Wake to error-free, codes held | 20 word clocks tt, 25 ss_hot, 27 ss_cold, 15 ff_hot, 17 ff_cold | at most 64 | model | model stage of the `lane` bench |
 | Errors at 14 Gb/s | 0 of 131 048 bits at tt and ss_hot, 1 at ss_cold, ff_hot and ff_cold | stretch, 0 | model | model stage of the `lane` bench |
@@ -38,14 +38,12 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
 
-These figures are from the `lane` bench of the CI run on a clean clone of the model's commit. That
-run failed as a whole: its `model` benches at tt, ss_hot and ss_cold stopped at their 60-minute
-time-out with ten benches on eight cores, and the ss_cold lane deck's operating point did not
-converge, even from the typical corner's node sets at five shunt values.
-The lane bench prints every model figure before its lane, so the model's figures above come from
-it. The model and lane benches now share one set of block runs a corner and wait longer; CI has
-not been run again on this version. The datasheet gives every figure with its caveats. Every row
-that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
+These figures are from the `lane` bench of the CI run on a clean clone of commit 94da75c, which
+ended in SIGNOFF OPEN (exit 0); the RC-off figures at ss_hot and ss_cold are from separate runs of
+`python3 -m vetra.bench lane --rc-off` named in the datasheet. The lane bench prints every model
+figure before its lane, and the model's figures above come from it (the `model` benches of that
+run gave the same). The datasheet gives every figure with its caveats. Every row that is not met or not built
+stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## How to run
 
@@ -67,8 +65,8 @@ packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci
 Python packages, runs `make check`, then `signoff run signoff/vetra.toml` and prints
 `signoff/pending`. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which CI prints. On a clean clone of the previous
-version `.ci/run` took 50 min 56 s on eight cores. This version's CI run took 99 minutes and failed (see
-above).
+version `.ci/run` took 50 min 56 s on eight cores; on a clean clone of this version (commit 94da75c)
+it took 71 min 41 s and ended in SIGNOFF OPEN, exit 0.
 
 ## Where things are
 
