@@ -533,7 +533,8 @@ Cold lane did not start with the new codes
    models, and at the typical supply or ss_cold's, and from the slow models' 25 °C point it
    converged at ss_cold in 4 s. The warm node sets are now reached in steps (typical corner, the
    target's models and supply at 25 °C, the target itself), and the deck starts from its own
-   operating point; the ss_cold lane deck of that CI run then started.
+   operating point. A copy of the failed run's ss_cold lane deck then started, and the ss_cold
+   lane has run to its end in CI since (0 errors in 165 bits).
 
 Block runs made twice under signoff
    The shared block runs are found by a digest of what they read. signoff heads each bench's
