@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from vetra import bench, lane, measure
+from vetra import lane, measure
 
 UI = lane.UI
 VDD = 0.7
@@ -15,9 +15,8 @@ CURRENTS = {"i_tx": 1.0e-3, "i_rx": 2.0e-3, "i_txc": 1.6e-3, "i_ck": 3.2e-3}
 
 
 def stimulus():
-    bits = measure.prbs7(192, 0x7F)
-    return lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(192, bench.SEEDS["aggressor_a"]),
-                         aggressor_b=measure.prbs7(192, bench.SEEDS["aggressor_b"]), start=lane.slice_start())
+    bits, aggressor_a, aggressor_b = lane.patterns(192)
+    return lane.Stimulus(bits=bits, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=lane.slice_start())
 
 
 def square(t, first_rise, period):

@@ -51,9 +51,8 @@ def test_garbled_source_or_deck_fails(text):
 
 
 def test_lane_and_block_decks_keep_their_corners_apart():
-    bits = measure.prbs7(192, 0x7F)
-    stim = lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(192, bench.SEEDS["aggressor_a"]),
-                         aggressor_b=measure.prbs7(192, bench.SEEDS["aggressor_b"]), start=lane.slice_start())
+    bits, aggressor_a, aggressor_b = lane.patterns(192)
+    stim = lane.Stimulus(bits=bits, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=lane.slice_start())
     text = lane.LaneDeck(codes={"ph": 30}, stimulus=stim, vdd=0.7, tx_mode="slice").text()
     # clock, TX data, TX reset, RX reset and both aggressors are all there
     assert len(lane.source_corners(text)) > 1000

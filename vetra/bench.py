@@ -14,7 +14,6 @@ from vetra import blockruns, channel, lane, measure, model, spice
 
 # preamble, compared bits and the pipeline's latency, in whole words of the serialiser
 LANE_BITS = 192
-SEEDS = lane.SEEDS
 
 
 def corner_settings(corner):
@@ -58,8 +57,7 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     # codes, and the summer eye of the lane's own bits
     codes = model.choose(corner)
     codes_off = model.choose(corner, use_rc=False)
-    bits = measure.prbs7(LANE_BITS, SEEDS["data"])
-    aggressors = [measure.prbs7(LANE_BITS, SEEDS[name]) for name in ("aggressor_a", "aggressor_b")]
+    bits, *aggressors = lane.patterns(LANE_BITS)
     eye = model.eye_height(model.simulate(corner, codes, bits, aggressors)[0][0], bits)
     eye_off = model.eye_height(model.simulate(corner, codes_off, bits, aggressors)[0][0], bits)
     figure("model_eye_height_mv", 1e3 * eye)
@@ -82,8 +80,7 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     figure("bits_14g", fast_bits.size - model.SPAN)
 
     # wake with the trained codes
-    wake_bits = measure.prbs7(model.WAKE_WORDS * model.WORD_BITS, SEEDS["data"])
-    wake_aggressors = [measure.prbs7(wake_bits.size, SEEDS[name]) for name in ("aggressor_a", "aggressor_b")]
+    wake_bits, *wake_aggressors = lane.patterns(model.WAKE_WORDS * model.WORD_BITS)
     figure("wake_word_clocks", model.wake_words(corner, codes, wake_bits, wake_aggressors))
 
     cpu = cpu_seconds() - started
@@ -109,10 +106,9 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc
     lane_codes = codes.lane_codes()
     if rc_off:
         lane_codes.update({name: 0 for name in RC_GAINS})
-    bits = measure.prbs7(LANE_BITS, SEEDS["data"])
+    bits, aggressor_a, aggressor_b = lane.patterns(LANE_BITS)
     start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
-    stim = lane.Stimulus(bits=bits, aggressor_a=measure.prbs7(LANE_BITS, SEEDS["aggressor_a"]),
-                         aggressor_b=measure.prbs7(LANE_BITS, SEEDS["aggressor_b"]), start=start)
+    stim = lane.Stimulus(bits=bits, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start)
     folder = run_dir / "lane"
     spice.prepare(folder)
     deck = lane.LaneDeck(codes=lane_codes, stimulus=stim, vdd=vdd, tx_mode=tx_mode)

@@ -79,9 +79,7 @@ def _static_inputs():
 
 def front_patterns(flipped):
     """Victim and aggressor bits of a front-end run, with the flips applied to the second run."""
-    victim = measure.prbs7(PATTERN_LENGTH, lane.SEEDS["data"])
-    aggressor_a = measure.prbs7(PATTERN_LENGTH, lane.SEEDS["aggressor_a"])
-    aggressor_b = measure.prbs7(PATTERN_LENGTH, lane.SEEDS["aggressor_b"])
+    victim, aggressor_a, aggressor_b = lane.patterns(PATTERN_LENGTH)
     if flipped:
         victim[list(VICTIM_FLIPS)] ^= 1
         aggressor_a[AGGRESSOR_FLIPS[0]] ^= 1

@@ -30,9 +30,15 @@ FLUSH = 32
 RESET_RELEASE = 2.0e-9
 WORD_FLUSH = 16
 RESIDUAL_TAPS = 16
-# Every PRBS7 seed gives the same sequence shifted. These put the aggressors 50 and 100 bits
-# behind the victim, clear of its 32 fitted post-cursors and of each other's taps.
-SEEDS = {"data": 0x7F, "aggressor_a": 0x1B, "aggressor_b": 0x47}
+# Every PRBS7 seed gives the same sequence shifted, so an aggressor on PRBS7 could pass the
+# check in the victim's place. The aggressors run PRBS9 and PRBS11 instead.
+SEEDS = {"data": 0x7F, "aggressor_a": 0x1FF, "aggressor_b": 0x7FF}
+
+
+def patterns(count):
+    """Victim (PRBS7) and aggressor A (PRBS9) and B (PRBS11) bits of a lane or block run."""
+    return (measure.prbs7(count, SEEDS["data"]), measure.prbs9(count, SEEDS["aggressor_a"]),
+            measure.prbs11(count, SEEDS["aggressor_b"]))
 
 
 def code_bits(value, width, signed):

@@ -87,6 +87,16 @@ def prbs7(count, seed=0x7F):
     return _prbs("prbs7", count, seed, 7, 6)
 
 
+def prbs9(count, seed=0x1FF):
+    """PRBS9 (x^9 + x^5 + 1) as 0/1 bits, so that b[n] = b[n-5] ^ b[n-9]; period 511."""
+    return _prbs("prbs9", count, seed, 9, 5)
+
+
+def prbs11(count, seed=0x7FF):
+    """PRBS11 (x^11 + x^9 + 1) as 0/1 bits, so that b[n] = b[n-9] ^ b[n-11]; period 2047."""
+    return _prbs("prbs11", count, seed, 11, 9)
+
+
 def prbs15(count, seed=0x7FFF):
     """PRBS15 (x^15 + x^14 + 1) as 0/1 bits, so that b[n] = b[n-14] ^ b[n-15]; period 32767."""
     return _prbs("prbs15", count, seed, 15, 14)
