@@ -2,7 +2,7 @@
 
 import pytest
 
-from vetra import bench, blockruns, lane, measure
+from vetra import blockruns, lane, measure
 
 UI = lane.UI
 
