@@ -102,39 +102,16 @@ def test_block_decks_pass_the_corner_check():
         assert lane.check_corners(text) >= 2e-12
 
 
-def test_block_runs_are_made_once_for_both_benches(tmp_path, monkeypatch):
+def test_each_bench_makes_its_own_block_runs(tmp_path, monkeypatch):
     made = []
-    monkeypatch.setattr(blockruns, "SHARED", tmp_path / "shared")
     monkeypatch.setattr(blockruns, "make_all", lambda folder, *args: (made.append(folder),
                                                                       folder.mkdir(parents=True)))
     monkeypatch.setattr(blockruns, "analyse", lambda folder, *args: ("corner", {"folder": folder}))
+    (tmp_path / "lane" / "blocks").mkdir(parents=True)
+    (tmp_path / "lane" / "blocks" / "stale.txt").write_text("from an earlier run\n")
     first = blockruns.run_all(tmp_path / "model" / "blocks", 0.7)
     second = blockruns.run_all(tmp_path / "lane" / "blocks", 0.7)
-    assert len(made) == 1
-    assert first[1]["block_runs_made_here"] and not second[1]["block_runs_made_here"]
-    assert (tmp_path / "lane" / "blocks").resolve() == made[0].resolve()
-
-
-def test_block_runs_key_follows_the_netlist(monkeypatch):
-    key = blockruns.inputs_key(0.7)
-    assert blockruns.inputs_key(0.7) == key
-    header, netlist = blockruns.spice.run_inputs()
-    monkeypatch.setattr(blockruns.spice, "run_inputs",
-                        lambda: (header, netlist + "Rextra a b 1k\n"))
-    assert blockruns.inputs_key(0.7) != key
-    monkeypatch.setattr(blockruns.spice, "run_inputs", lambda: (header, netlist))
-    assert blockruns.inputs_key(0.665) != key
-
-
-def test_block_runs_key_ignores_comment_lines(monkeypatch):
-    # signoff heads each bench's netlist with its name; the model and lane benches must share
-    header, netlist = blockruns.spice.run_inputs()
-    monkeypatch.setattr(blockruns.spice, "run_inputs",
-                        lambda: ("* ss_cold\n" + header, "* The cells of bench model\n" + netlist))
-    model = blockruns.inputs_key(0.7)
-    monkeypatch.setattr(blockruns.spice, "run_inputs",
-                        lambda: ("* ss_cold\n" + header, "  * The cells of bench lane\n" + netlist))
-    assert blockruns.inputs_key(0.7) == model
-    monkeypatch.setattr(blockruns.spice, "run_inputs",
-                        lambda: (header, "* The cells of bench lane\n" + netlist.replace("1k", "2k", 1)))
-    assert "1k" in netlist and blockruns.inputs_key(0.7) != model
+    assert made == [tmp_path / "model" / "blocks", tmp_path / "lane" / "blocks"]
+    assert first[1]["folder"] != second[1]["folder"]
+    assert not (tmp_path / "lane" / "blocks" / "stale.txt").exists()
+    assert not any(path.is_symlink() for path in tmp_path.rglob("*"))

@@ -192,6 +192,42 @@ def test_wake_counts_the_bias_and_the_ungating():
         model.wake_words(corner, codes, bits)
 
 
+@pytest.mark.parametrize("decision", [1, -1])
+def test_held_state_starts_the_taps_at_the_first_ungated_bit(decision):
+    corner = synthetic_corner(h1_volts=0.0)
+    codes = model.Codes(phase=0, h1=0, fast_gain=0, slow_gain=20, fast_pole=0, slow_pole=4,
+                        level=0, sample_time=200e-12)
+    bits = model_bits(80)
+    level = 20 * corner.slow.at(4)[1] * decision
+    front = model.simulate(corner, model.Codes(0, 0, 0, 0, 0, 4, 0, 200e-12), bits)[0][0]
+    values, decisions = model.simulate(corner, codes, bits, gated=30, held=(decision, 0.0, level))
+    # the held decision keeps driving the slow state at its own level
+    assert values[0, 30] == pytest.approx(front[30] - level, abs=1e-12)
+    assert values[0, 31] == pytest.approx(front[31] - level, abs=1e-12)
+    assert np.all(decisions[0, :30] == decision)
+    assert np.all(values[0, :30] == front[:30])
+
+
+def test_gated_bits_need_a_held_state():
+    corner = synthetic_corner()
+    codes = model.choose(corner)
+    with pytest.raises(model.ModelError):
+        model.simulate(corner, codes, model_bits(40), gated=10)
+    with pytest.raises(model.ModelError):
+        model.simulate(corner, codes, model_bits(40), gated=10, held=(0, 0.0, 0.0))
+
+
+def test_wake_counts_words_lost_to_a_charged_rc_state():
+    corner = synthetic_corner(tail=(0.0, 100e-12))
+    codes = model.choose(corner)
+    bits = model_bits(64 * model.WORD_BITS)
+    quiet = model.wake_words(corner, codes, bits)
+    # a slow tap charged to one and a half cursors outlasts the first word
+    codes.slow_gain, codes.slow_pole = 63, 15
+    corner.slow = rc_tap(3e-9, 0.0, volts=2.4e-3)
+    assert model.wake_words(corner, codes, bits) > quiet
+
+
 def test_errors_count_wrong_and_unresolved_decisions():
     corner = synthetic_corner()
     bits = np.array([1, 0, 1, 0, 1], dtype=np.int8)

@@ -31,8 +31,12 @@ def figure(name, value):
 def cpu_seconds():
     """CPU seconds of this process and of every ngspice run it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + children_cpu_seconds()
+
+
+def children_cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return children.ru_utime + children.ru_stime
 
 
 def long_patterns(count):
@@ -47,16 +51,22 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     figure("channel_loss_db", chan["channel_loss_db"])
     figure("channel_tail_pct", chan["channel_tail_pct"])
 
+    # block runs, then the codes, then the wake run with those codes
+    spice.progress("block runs: start")
+    blocks_started = children_cpu_seconds()
     corner, extras = blockruns.run_all(run_dir / "blocks", vdd, tx_mode, behavioural)
-    blocks_cpu = cpu_seconds() - started
+    codes = model.choose(corner)
+    codes_off = model.choose(corner, use_rc=False)
+    blockruns.wake(run_dir / "blocks", vdd, corner, codes.lane_codes(), extras, behavioural)
+    blocks_cpu = children_cpu_seconds() - blocks_started
+    spice.progress(f"block runs: done, {blocks_cpu:.0f} CPU s")
+    figure("block_runs_cpu_s", blocks_cpu)
     budget = model.h1_loop(corner, model.UI)
     figure("h1_loop_budget_ps", 1e12 * budget)
     figure("slicer_sensitivity_mv", 1e3 * model.sensitivity(corner, model.UI))
     figure("rx_pad_gain", corner.pad_gain)
 
-    # codes, and the summer eye of the lane's own bits
-    codes = model.choose(corner)
-    codes_off = model.choose(corner, use_rc=False)
+    # summer eye of the lane's own bits
     bits, *aggressors = lane.patterns(LANE_BITS)
     eye = model.eye_height(model.simulate(corner, codes, bits, aggressors)[0][0], bits)
     eye_off = model.eye_height(model.simulate(corner, codes_off, bits, aggressors)[0][0], bits)
@@ -65,12 +75,21 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     for key, value in codes.lane_codes().items():
         print(f"code {key} {value}")
 
-    # bathtub around the trained phase
+    # PRBS15 eye and bathtub, with the RC taps and without them
+    spice.progress("model: PRBS15 eyes and bathtubs")
     long_bits, long_aggressors = long_patterns(model.BATHTUB_BITS)
-    offsets, margins, margin_ui = model.bathtub(corner, codes, long_bits, long_aggressors)
-    figure("timing_margin_ui", margin_ui)
+    tubs = {}
+    for name, chosen in (("", codes), ("_rc_off", codes_off)):
+        values = model.simulate(corner, chosen, long_bits, long_aggressors)[0][0]
+        figure(f"eye_prbs15{name}_mv", 1e3 * model.eye_height(values, long_bits))
+        offsets, margins, margin_ui = model.bathtub(corner, chosen, long_bits, long_aggressors)
+        figure(f"timing_margin{name}_ui", margin_ui)
+        tubs[name] = {"offsets_ui": offsets.tolist(), "margins_mv": (1e3 * margins).tolist(),
+                      "timing_margin_ui": margin_ui}
+    margin_ui = tubs[""]["timing_margin_ui"]
 
     # 14 Gb/s with its own codes
+    spice.progress("model: 14 Gb/s")
     codes_14g = model.choose(corner, ui=model.UI_14G)
     fast_bits, fast_aggressors = long_patterns(model.BITS_14G)
     values, _ = model.simulate(corner, codes_14g, fast_bits, fast_aggressors,
@@ -89,12 +108,10 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
                "codes_14g": codes_14g.lane_codes(), "sample_time_ps": 1e12 * codes.sample_time,
                "model_eye_mv": 1e3 * eye, "model_eye_rc_off_mv": 1e3 * eye_off,
                "h1_uv_per_code": 1e6 * corner.h1_per_code, "channel": chan, "blocks": extras,
-               "bathtub": {"offsets_ui": offsets.tolist(), "margins_mv": (1e3 * margins).tolist(),
-                           "timing_margin_ui": margin_ui},
+               "bathtub": tubs[""], "bathtub_rc_off": tubs["_rc_off"],
                "errors_14g": errors_14g, "cpu_s": cpu, "blocks_cpu_s": blocks_cpu}
     np.savez(run_dir / "model.npz", pulse_t=corner.pulse_t, pulse_v=corner.pulse_v,
-             crosstalk_a=corner.crosstalk[0], crosstalk_b=corner.crosstalk[1],
-             bathtub_offsets=offsets, bathtub_margins=margins)
+             crosstalk_a=corner.crosstalk[0], crosstalk_b=corner.crosstalk[1])
     return corner, codes, codes_off, eye, eye_off, summary
 
 
@@ -113,12 +130,12 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc
     spice.prepare(folder)
     deck = lane.LaneDeck(codes=lane_codes, stimulus=stim, vdd=vdd, tx_mode=tx_mode)
     path = lane.write(folder, deck, behavioural)
+    spice.progress(f"lane: start, {stim.stop * 1e9:.1f} ns to simulate")
     started = time.time()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = children_cpu_seconds()
     spice.run_starting(path, folder, timeout=3 * 3600)
     wall = time.time() - started
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)
+    cpu = children_cpu_seconds() - children
     simulated_bits = stim.stop / lane.UI
     result = lane.analyse(folder, stim, vdd)
     figure("prbs_errors", result.prbs_errors)
@@ -133,6 +150,7 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc
     figure("eye_agreement_pct", agreement)
     figure("slicer_errors", result.slicer_errors)
     figure("rx_clock_start_ns", 1e9 * result.clocks_running)
+    figure("lane_cpu_s", cpu)
     figure("lane_cpu_s_per_bit", cpu / simulated_bits)
     summary.update({"lane": {key: value for key, value in result.__dict__.items()
                              if not isinstance(value, (np.ndarray, measure.Residual))},

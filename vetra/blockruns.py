@@ -1,7 +1,5 @@
 """Block runs at one corner, the inputs of the model: front-end pulse, clock arrival, h1 and RC taps."""
 
-import fcntl
-import hashlib
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -356,7 +354,7 @@ def _signal(data, name):
     return data[name][1]
 
 
-def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
+def analyse(run_dir, vdd, tx_mode="slice", slicer=None):
     """The model's view of one corner from the block runs in run_dir."""
     run_dir = Path(run_dir)
     _, stim = front_end_deck(vdd, tx_mode)
@@ -368,8 +366,6 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
     fast, slow, fits = rc_taps(data, rise)
     if slicer is None:
         slicer = slicer_run.analyse(run_dir / "slicer", vdd)
-    if wake is None:
-        wake = wake_run.analyse(run_dir / "wake", wake_run.deck(vdd)[1], vdd)
     # The h1 pair's size comes from the slicer run, where a real slicer drives it; the tap run's
     # source drives it about a fifth weaker at tt. Its shape comes from the tap run.
     h1_real = slicer.h1_full / slicer_run.H1_CODE
@@ -378,76 +374,39 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
                           fast=fast, slow=slow,
                           slicer=model.Slicer(np.asarray(slicer.amplitudes, dtype=float),
                                               np.asarray(slicer.delays, dtype=float),
-                                              release=float(np.nanmin(slicer.release))),
-                          wake_s=float(wake.wake_s))
+                                              release=float(np.nanmin(slicer.release))))
     extras.pop("sent")
     extras.update({"rc_fits": fits, "h1_uv_per_code": 1e6 * h1_real,
-                   "h1_uv_per_code_tap_run": 1e6 * h1_per_code, "wake_s": float(wake.wake_s),
+                   "h1_uv_per_code_tap_run": 1e6 * h1_per_code,
                    "slicer_delays_ps": (1e12 * np.asarray(slicer.delays)).tolist(),
-                   "slicer_release_ps": 1e12 * float(np.nanmin(slicer.release)),
-                   "wake_settle_ns": {name: 1e9 * value for name, value in wake.settle.items()}})
+                   "slicer_release_ps": 1e12 * float(np.nanmin(slicer.release))})
     return corner, extras
-
-
-SHARED = spice.ROOT / "build" / "blockruns"
-
-
-def _without_comments(text):
-    """A SPICE text without its whole-line comments, which change nothing that ngspice runs."""
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-
-
-def inputs_key(vdd, tx_mode="slice", behavioural=()):
-    """Digest of everything that the block runs read: their decks, the corner's header, the
-    netlist and the files that the decks include, each without its comment lines (signoff heads
-    each bench's netlist with the bench's name, and the model and lane benches share the runs)."""
-    digest = hashlib.sha256()
-    texts = [front_end_deck(vdd, tx_mode)[0], front_end_deck(vdd, tx_mode, flipped=True)[0],
-             tap_deck(vdd)[0], slicer_run.deck(vdd)[0], wake_run.deck(vdd)[0],
-             *spice.run_inputs(), lane.CHANNEL.read_text(), repr((tx_mode, tuple(behavioural)))]
-    for path in sorted(lane.LEVELS.glob("*.sp")):
-        texts.append(path.read_text())
-    for text in texts:
-        digest.update(_without_comments(text).encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:24]
 
 
 def run_all(run_dir, vdd, tx_mode="slice", behavioural=()):
-    """Every block run of the model at one corner, then their analysis.
-
-    The model and lane benches need the same block runs at a corner, so they are made once. The
-    first bench to arrive takes a lock named by the runs' digest and makes them; the other waits
-    on that lock and then reads them. run_dir becomes a link to the shared folder.
-    """
+    """The block runs of the model at one corner, made in this bench's own folder, and their
+    analysis. The wake run needs the corner's codes, so it comes later (wake)."""
     run_dir = Path(run_dir)
-    key = inputs_key(vdd, tx_mode, behavioural)
-    shared = SHARED / key
-    SHARED.mkdir(parents=True, exist_ok=True)
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        made = not (shared / DONE).exists()
-        if made:
-            if shared.exists():
-                shutil.rmtree(shared)
-            make_all(shared, vdd, tx_mode, behavioural)
-            (shared / DONE).write_text(key + "\n")
-    if run_dir.is_symlink() or run_dir.is_file():
-        run_dir.unlink()
-    elif run_dir.exists():
+    if run_dir.exists():
         shutil.rmtree(run_dir)
-    run_dir.parent.mkdir(parents=True, exist_ok=True)
-    run_dir.symlink_to(shared.resolve(), target_is_directory=True)
-    corner, extras = analyse(shared, vdd, tx_mode)
-    extras.update({"block_runs": str(shared), "block_runs_made_here": made})
-    return corner, extras
+    make_all(run_dir, vdd, tx_mode, behavioural)
+    return analyse(run_dir, vdd, tx_mode)
 
 
-DONE = "done"
+def wake(run_dir, vdd, corner, codes, extras, behavioural=()):
+    """The bias wake run with the corner's own codes; its time goes into corner.wake_s."""
+    folder = Path(run_dir) / "wake"
+    spice.progress("block run wake: start")
+    result = wake_run.run(folder, vdd, behavioural, codes=codes)
+    spice.progress(f"block run wake: done, wake {1e9 * result.wake_s:.1f} ns")
+    corner.wake_s = float(result.wake_s)
+    extras.update({"wake_s": float(result.wake_s),
+                   "wake_settle_ns": {name: 1e9 * value for name, value in result.settle.items()}})
+    return result
 
 
 def make_all(folder, vdd, tx_mode="slice", behavioural=()):
-    """The five block runs into one folder, three at a time."""
+    """The block runs before the codes are chosen, into one folder, three at a time."""
     folder = Path(folder)
     jobs = [(folder / "front", front_end_deck(vdd, tx_mode)[0], "front_end.sp"),
             (folder / "front_flipped", front_end_deck(vdd, tx_mode, flipped=True)[0], "front_end.sp"),
@@ -455,7 +414,6 @@ def make_all(folder, vdd, tx_mode="slice", behavioural=()):
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = [pool.submit(_run, path, text, name, behavioural) for path, text, name in jobs]
         futures.append(pool.submit(slicer_run.run, folder / "slicer", vdd, behavioural))
-        futures.append(pool.submit(wake_run.run, folder / "wake", vdd, behavioural))
         for future in futures:
             future.result()
 

@@ -18,6 +18,7 @@ summer sees it through its own output pole:
 so tau keeps its value in seconds at any rate and only the decay per UI changes.
 """
 
+import itertools
 from dataclasses import dataclass, field
 from statistics import NormalDist
 
@@ -295,16 +296,20 @@ def _front(corner, bits, ui, sample_times, jitter, which=None):
 
 
 def simulate(corner, codes, bits, aggressors=None, ui=None, sample_times=None, noise=0.0,
-             jitter=0.0, seed=SEED):
+             jitter=0.0, seed=SEED, gated=0, held=None):
     """Summer output at each sampling instant, with the decisions fed back, and the decisions.
 
     Each row of the result is one sampling phase (codes.sample_time when none are given).
-    The taps start from rest, as after wake.
+    The taps start from rest, unless `held` gives the decision that the slicers hold and the
+    two RC states (volts at the summer) at the first of the bits after the first `gated`, whose
+    clocks are stopped: those bits reach the summer through the channel but are not decided.
     """
     ui = codes.ui if ui is None else ui
     phases = np.atleast_1d(codes.sample_time if sample_times is None else sample_times)
     bits = np.asarray(bits, dtype=np.int8)
     count = bits.size
+    if not 0 <= gated < count:
+        raise ModelError(f"{gated} gated bits of {count}")
     rng = np.random.default_rng(seed)
     jitters = rng.normal(0.0, jitter, count) if jitter else np.zeros(count)
     noises = rng.normal(0.0, noise, (phases.size, count)) if noise else np.zeros((phases.size, count))
@@ -325,12 +330,22 @@ def simulate(corner, codes, bits, aggressors=None, ui=None, sample_times=None, n
                              "outside one UI")
         taps.append((gain * volts, tau, lag, delay))
 
-    # feedback loop
+    # held state
     decisions = np.zeros((phases.size, count))
     states = [(np.zeros(phases.size), np.zeros(phases.size)) for _ in taps]
-    for n in range(count):
+    if held is not None:
+        decision, *levels = held
+        if decision not in (-1, 1) or len(levels) != len(taps):
+            raise ModelError(f"held state {held} is not a decision and one level a tap")
+        decisions[:, :gated] = decision
+        states = [(np.full(phases.size, level), np.full(phases.size, level)) for level in levels]
+    elif gated:
+        raise ModelError("gated bits need a held state")
+
+    # feedback loop
+    for n in range(gated, count):
         if n >= 1:
-            settled = h1_settled(corner, ui, values[:, n - 1])
+            settled = h1_settled(corner, ui, values[:, n - 1]) if n - 1 >= gated else 1.0
             older = decisions[:, n - 3] if n >= 3 else 0.0
             values[:, n] -= direct * (older + (decisions[:, n - 1] - older) * settled)
         if n >= 2:
@@ -415,25 +430,36 @@ def timing_margin(offsets, margins):
 # wake
 
 def wake_words(corner, codes, bits, aggressors=(), seed=SEED):
-    """Word clocks from wake to the first word after which every word is right.
+    """Word clocks from wake to the first word after which every word is right, the worst over
+    the held states.
 
     The tails need wake_s to settle, counted in whole words, and the clocks are ungated on the
-    next word edge. The RC taps and h1 then start from rest and the channel from a long run of
-    zeros, with noise and jitter.
+    next word edge. The channel has carried a static level through idle. At the first ungated
+    edge the slicers still hold their last decision and each RC state may sit at either end of
+    its range (the gain times a full decision), so every combination of level, decision and RC
+    signs is run, with noise and jitter, and errors count from that edge.
     """
     if not np.isfinite(corner.wake_s) or corner.wake_s < 0:
         raise ModelError("no bias wake time from the block runs")
     ui = codes.ui
     waiting = int(np.ceil(corner.wake_s / (WORD_BITS * ui))) + 1
-    lead = np.zeros(SPAN + PRE, dtype=np.int8)
-    sent = np.concatenate([lead, bits])
-    quiet = [np.concatenate([lead, a]) for a in aggressors]
-    values, _ = simulate(corner, codes, sent, quiet, ui, noise=NOISE_PAD * corner.pad_gain,
-                         jitter=JITTER, seed=seed)
-    symbols = 2.0 * sent - 1.0
-    wrong = (symbols * values[0] <= 0)[lead.size:]
-    words = wrong[: wrong.size // WORD_BITS * WORD_BITS].reshape(-1, WORD_BITS).any(axis=1)
-    if words[-1]:
-        raise ModelError("the lane still errs in the last word after wake")
-    clean = int(np.nonzero(words)[0][-1]) + 1 if words.any() else 0
-    return waiting + clean + 1
+    gated = SPAN + PRE
+    ranges = [gain * tap.at(pole)[1] for tap, gain, pole in
+              ((corner.fast, codes.fast_gain, codes.fast_pole),
+               (corner.slow, codes.slow_gain, codes.slow_pole))]
+    worst = 0
+    for level, decision, fast_sign, slow_sign in itertools.product((0, 1), (-1, 1), (-1, 1), (-1, 1)):
+        lead = np.full(gated, level, dtype=np.int8)
+        sent = np.concatenate([lead, bits])
+        quiet = [np.concatenate([np.full(gated, level, dtype=np.int8), a]) for a in aggressors]
+        held = (decision, fast_sign * ranges[0], slow_sign * ranges[1])
+        values, _ = simulate(corner, codes, sent, quiet, ui, noise=NOISE_PAD * corner.pad_gain,
+                             jitter=JITTER, seed=seed, gated=gated, held=held)
+        symbols = 2.0 * sent - 1.0
+        wrong = (symbols * values[0] <= 0)[gated:]
+        words = wrong[: wrong.size // WORD_BITS * WORD_BITS].reshape(-1, WORD_BITS).any(axis=1)
+        if words[-1]:
+            raise ModelError("the lane still errs in the last word after wake")
+        clean = int(np.nonzero(words)[0][-1]) + 1 if words.any() else 0
+        worst = max(worst, clean)
+    return waiting + worst + 1

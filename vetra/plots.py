@@ -78,21 +78,26 @@ def plot_tail(with_rc, without_rc, out_dir, corner="tt"):
 
 
 def plot_bathtub(run_dir, out_dir, corner="tt"):
-    """Margin at 1e-12 against the sampling phase, from the model stage's bathtub."""
+    """Margin at 1e-12 against the sampling phase, from the model stage's bathtubs with the RC
+    taps and, where the run made it, without them."""
     summary = json.loads((Path(run_dir) / "summary.json").read_text())
-    bathtub = summary["bathtub"]
-    offsets = np.array(bathtub["offsets_ui"])
-    margins = np.array(bathtub["margins_mv"])
     figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=100)
-    axis.plot(offsets, margins, color="tab:blue", marker=".", linewidth=1.0)
+    runs = [("bathtub", "RC taps on", "tab:blue")]
+    if "bathtub_rc_off" in summary:
+        runs.append(("bathtub_rc_off", "RC taps off", "tab:orange"))
+    for key, label, colour in runs:
+        bathtub = summary[key]
+        margin = bathtub["timing_margin_ui"]
+        axis.plot(np.array(bathtub["offsets_ui"]), np.array(bathtub["margins_mv"]), color=colour,
+                  marker=".", linewidth=1.0, label=f"{label}, {margin:.2f} UI")
+        for side in (-margin, margin):
+            axis.axvline(side, color=colour, linewidth=0.8, linestyle="--")
     axis.axhline(0, color="black", linewidth=0.8)
-    margin = bathtub["timing_margin_ui"]
-    for side in (-margin, margin):
-        axis.axvline(side, color="tab:red", linewidth=0.8, linestyle="--")
     axis.set_xlabel("sampling phase from the trained one (UI)")
     axis.set_ylabel("margin at 1e-12 (mV)")
-    axis.set_title(f"Model at {corner}: timing margin {margin:.2f} UI "
+    axis.set_title(f"Model at {corner}, PRBS15: timing margin "
                    f"(1 mV rms, 1 ps rms, 2^15 bits)", fontsize=9)
+    axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     out = Path(out_dir) / f"bathtub_{corner}.png"

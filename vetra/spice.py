@@ -6,6 +6,8 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
+import time
 import tomllib
 from pathlib import Path
 
@@ -79,6 +81,38 @@ def prepare(run_dir, corner=None, header=None, netlist=None, params=None, cells=
     return run_dir
 
 
+def progress(message):
+    """A line for whoever watches the bench: never a figure, so it holds no '='."""
+    print(f"[{time.strftime('%H:%M:%S')}] {message.replace('=', ' ')}", flush=True)
+
+
+class _Finished:
+    def __init__(self, returncode, stdout, stderr, cpu):
+        self.returncode, self.stdout, self.stderr, self.cpu = returncode, stdout, stderr, cpu
+
+
+def _ngspice(deck_name, run_dir, timeout):
+    """ngspice -b in run_dir, reaped with wait4 so that its own CPU time is known."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        child = subprocess.Popen(["ngspice", "-b", deck_name], cwd=run_dir, stdout=out, stderr=err,
+                                 stdin=subprocess.DEVNULL, text=True)
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                child.kill()
+                os.wait4(child.pid, 0)
+                child.returncode = -9
+                raise subprocess.TimeoutExpired(child.args, timeout)
+            time.sleep(0.2)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return _Finished(child.returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime)
+
+
 def run(deck, run_dir, timeout=3600):
     """Run one deck in batch mode and return the figures it printed as name = value.
 
@@ -90,11 +124,14 @@ def run(deck, run_dir, timeout=3600):
     if deck.parent.resolve() != run_dir.resolve():
         shutil.copy(deck, run_dir / deck.name)
     log = run_dir / (deck.stem + ".log")
+    where = f"{run_dir.parent.name}/{run_dir.name}/{deck.name}"
+    progress(f"ngspice {where}: start")
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
-                                text=True, timeout=timeout)
+        result = _ngspice(deck.name, run_dir, timeout)
     except subprocess.TimeoutExpired as error:
+        progress(f"ngspice {where}: stopped at its time-out of {timeout} s")
         raise SimulationError(f"{deck.name}: time-out after {timeout} s") from error
+    progress(f"ngspice {where}: ended, {result.cpu:.0f} CPU s")
     log.write_text(result.stdout + "\n" + result.stderr)
     text = result.stdout + result.stderr
     start_failed = bool(START_FAILED.search(text))
