@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vetra import measure
+from vetra import lane, measure
 from vetra.measure import (MeasurementError, align, energy_pj_per_bit, eye, prbs7, read_wrdata,
                            residual_isi, sample)
 
@@ -155,6 +155,37 @@ def test_align_wrong_lane_shows_errors(make):
     result = align(sent, make(sent[10:150]), 127)
     assert not result.locked
     assert result.errors > 0.25 * 127
+
+
+def test_align_searches_only_the_window():
+    sent = prbs7(400)
+    received = sent[40:40 + 150]
+    assert align(sent, received, 127, offsets=range(38, 43)).offset == 40
+    # the same bits one period on lie outside a window that ends before them
+    assert align(sent, sent[167:167 + 150], 127, offsets=range(38, 43)).offset == 40
+    outside = align(sent, received, 127, offsets=range(45, 50))
+    assert not outside.locked and outside.errors > 0.25 * 127
+
+
+@pytest.mark.parametrize("make", [
+    lambda count: lane.patterns(count)[1],
+    lambda count: lane.patterns(count)[2],
+    lambda count: 1 - lane.patterns(count)[0],
+])
+def test_align_refuses_an_aggressor_or_the_inverted_victim(make):
+    sent = lane.patterns(400)[0]
+    received = make(400)[40:40 + 150]
+    result = align(sent, received, 127, offsets=range(36, 45))
+    assert not result.locked
+    assert result.errors > 0.25 * 127
+    # over every offset as well, since neither is a shift of the victim's sequence
+    assert align(sent, received, 127).errors > 0.2 * 127
+
+
+@pytest.mark.parametrize("offsets", [[], range(-1, 3), range(270, 275)])
+def test_align_bad_window(offsets):
+    with pytest.raises(MeasurementError):
+        align(prbs7(400), prbs7(150), 127, offsets=offsets)
 
 
 @pytest.mark.parametrize("sent, received, overlap", [

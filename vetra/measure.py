@@ -158,16 +158,17 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
-def align(sent, received, min_overlap, max_error_fraction=0.25):
+def align(sent, received, min_overlap, max_error_fraction=0.25, offsets=None):
     """Find where the received stream starts inside the sent one.
 
-    received[i] is compared with sent[offset + i], for every offset that leaves at least
-    min_overlap bits to compare. The offset is chosen on the first min_overlap received
-    bits, so that every candidate is judged on the same number of bits; a tie (a PRBS7
-    repeats every 127 bits) goes to the smallest offset, which also compares the most
-    bits. Errors and bits compared are then counted over the whole overlap at that offset.
-    A stream whose best offset disagrees on more than max_error_fraction of the chosen
-    window is returned with locked False; its error count is then never zero.
+    received[i] is compared with sent[offset + i], for every offset in `offsets` (by default
+    every one that leaves at least min_overlap bits to compare; a given offset must leave them
+    too). The offset is chosen on the first min_overlap received bits, so that every candidate
+    is judged on the same number of bits; a tie (a PRBS7 repeats every 127 bits) goes to the
+    smallest offset, which also compares the most bits. Errors and bits compared are then
+    counted over the whole overlap at that offset. A stream whose best offset disagrees on more
+    than max_error_fraction of the chosen window is returned with locked False; its error count
+    is then never zero.
     """
     sent = _bits(sent, "sent")
     received = _bits(received, "received")
@@ -180,10 +181,19 @@ def align(sent, received, min_overlap, max_error_fraction=0.25):
 
     if not 0 <= max_error_fraction < 0.5:
         raise MeasurementError(f"align: bad error fraction {max_error_fraction}")
+    latest = sent.size - window
+    if offsets is None:
+        offsets = range(latest + 1)
+    offsets = [int(offset) for offset in offsets]
+    if not offsets:
+        raise MeasurementError("align: no offset to search")
+    if min(offsets) < 0 or max(offsets) > latest:
+        raise MeasurementError(f"align: offsets {min(offsets)} to {max(offsets)} outside 0 to "
+                               f"{latest}, where {window} bits overlap")
 
     head = received[:window]
-    best, best_errors = 0, window + 1
-    for offset in range(sent.size - window + 1):
+    best, best_errors = offsets[0], window + 1
+    for offset in sorted(offsets):
         errors = int(np.count_nonzero(sent[offset:offset + window] != head))
         if errors < best_errors:
             best, best_errors = offset, errors
