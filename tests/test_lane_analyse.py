@@ -24,13 +24,15 @@ def square(t, first_rise, period):
     return np.where(running & (((t - first_rise) % period) < period / 2), VDD, 0.0)
 
 
-def write_record(folder, stim, clock_start, flipped_until, garbage_until):
+def write_record(folder, stim, clock_start, flipped_until, garbage_until, shown=None):
     """A lane record whose bit n is sampled at start + LATENCY + n UI.
 
     The slicer clocks run from the even instant nearest clock_start. The summers hold each bit
     for one UI around its instant, with the sign turned for bits sampled before flipped_until;
     the demux shows word k from each clk1g5 rise, all zeros for words read before garbage_until.
+    The lane receives `shown` in place of the bits sent, when it is given.
     """
+    shown = stim.bits if shown is None else shown
     t = np.arange(0, stim.stop, STEP)
     instant = stim.start + LATENCY
     pairs = max(0, int(np.ceil((clock_start - instant) / (2 * UI))))
@@ -38,7 +40,7 @@ def write_record(folder, stim, clock_start, flipped_until, garbage_until):
     record = {"clk0": square(t, clk0_first, 2 * UI), "clk180": square(t, clk0_first + UI, 2 * UI)}
 
     index = np.clip(np.floor((t - instant) / UI + 0.5).astype(int), 0, stim.bits.size - 1)
-    summer = np.where(stim.bits[index] == 1, CURSOR, -CURSOR)
+    summer = np.where(shown[index] == 1, CURSOR, -CURSOR)
     summer[instant + index * UI < flipped_until] *= -1
     for name in ("sume", "sumo"):
         record[f"{name}_p"] = VDD - 0.2 + summer / 2
@@ -49,13 +51,13 @@ def write_record(folder, stim, clock_start, flipped_until, garbage_until):
     outputs = {name: np.zeros_like(t) for name in lane.DEMUX_ORDER}
     for word in range(int((stim.stop - word_first) / (8 * UI)) + 1):
         edge = word_first + word * 8 * UI
-        shown = (t >= edge) & (t < edge + 8 * UI)
+        span = (t >= edge) & (t < edge + 8 * UI)
         # the last bit of the word shown was sampled at least one UI before its edge
         first_bit = int(np.floor((edge - instant) / UI)) - 8
         for slot, name in enumerate(lane.DEMUX_ORDER):
             bit = first_bit + slot
             if 0 <= bit < stim.bits.size and edge + 4 * UI >= garbage_until:
-                outputs[name][shown] = VDD * stim.bits[bit]
+                outputs[name][span] = VDD * shown[bit]
     record.update(outputs)
     record.update({f"x{i}": np.zeros_like(t) for i in range(4)})
     record.update({name: np.full_like(t, -value) for name, value in CURRENTS.items()})
@@ -118,6 +120,29 @@ def test_early_clocks_keep_the_preamble_and_errors_after_it_count(tmp_path):
     assert result.compare_start == pytest.approx(preamble_end)
     assert result.prbs_errors > 0
     assert result.slicer_errors > 0
+
+
+@pytest.mark.parametrize("make", [lambda stim: stim.aggressor_a, lambda stim: stim.aggressor_b,
+                                  lambda stim: 1 - stim.bits])
+def test_an_aggressor_or_the_inverted_victim_fails_the_check(tmp_path, make):
+    stim = stimulus()
+    result = analyse(tmp_path, stim, clock_start=0.7e-9, flipped_until=0.0, garbage_until=0.0,
+                     shown=make(stim))
+    assert result.prbs_errors > 0.25 * result.bits_compared
+    assert result.slicer_errors > 0
+
+
+def test_a_lane_late_by_more_than_its_window_fails(tmp_path):
+    stim = stimulus()
+    # a bit later than the record's own latency is still inside both windows
+    later = np.concatenate([np.zeros(1, dtype=np.int8), stim.bits[:-1]])
+    result = analyse(tmp_path, stim, clock_start=0.7e-9, flipped_until=0.0, garbage_until=0.0,
+                     shown=later)
+    assert result.prbs_errors == 0 and result.slicer_errors == 0
+    late = np.concatenate([np.zeros(8, dtype=np.int8), stim.bits[:-8]])
+    result = analyse(tmp_path, stim, clock_start=0.7e-9, flipped_until=0.0, garbage_until=0.0,
+                     shown=late)
+    assert result.prbs_errors > 0.25 * result.bits_compared
 
 
 def test_a_clock_that_never_runs_fails(tmp_path):

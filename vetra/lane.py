@@ -30,6 +30,13 @@ FLUSH = 32
 RESET_RELEASE = 2.0e-9
 WORD_FLUSH = 16
 RESIDUAL_TAPS = 16
+# A sampling instant sees the bit launched SAMPLE_LATENCY before it (TX, channel and front end,
+# over the phase trim's reach), and the demux shows that bit DEMUX_LATENCY after the instant,
+# read half a word clock after its edge. Each alignment searches only the bits that these
+# windows allow, a few bits wide, so an aggressor's pattern or one of the victim's own bits
+# from elsewhere in the run can't pass for the victim.
+SAMPLE_LATENCY = (1.5 * UI, 5.5 * UI)
+DEMUX_LATENCY = (11.0 * UI, 14.0 * UI)
 # Every PRBS7 seed gives the same sequence shifted, so an aggressor on PRBS7 could pass the
 # check in the victim's place. The aggressors run PRBS9 and PRBS11 instead.
 SEEDS = {"data": 0x7F, "aggressor_a": 0x1FF, "aggressor_b": 0x7FF}
@@ -379,6 +386,18 @@ class LaneResult:
     residual: measure.Residual
 
 
+def offset_window(first, latency, start, sent, overlap):
+    """Offsets into the sent bits that an alignment may take: bit n was launched at
+    start + n UI, and the first received bit, seen at `first`, lags its launch by a time within
+    `latency`. Raises when the window leaves fewer than `overlap` bits to compare."""
+    low = int(np.ceil((first - start - latency[1]) / UI - 1e-6))
+    high = int(np.floor((first - start - latency[0]) / UI + 1e-6))
+    if low < 0 or high > sent - overlap or low > high:
+        raise measure.MeasurementError(f"the first received bit at {first * 1e9:.3f} ns allows "
+                                       f"sent bits {low} to {high}, outside 0 to {sent - overlap}")
+    return range(low, high + 1)
+
+
 def word_bits(data, edges, half):
     """Received bits from the demux outputs, one word of eight per 1.5 GHz period.
 
@@ -428,7 +447,10 @@ def analyse(run_dir, stim, vdd):
 
     # which sent bit each instant sees
     decided = (values > 0).astype(np.int8)
-    slicer = measure.align(stim.bits, decided, min_overlap=min(COMPARED, decided.size))
+    overlap = min(COMPARED, decided.size)
+    slicer = measure.align(stim.bits, decided, min_overlap=overlap,
+                           offsets=offset_window(times[0], SAMPLE_LATENCY, stim.start, stim.bits.size,
+                                                 overlap))
     bits = stim.bits[slicer.offset:slicer.offset + decided.size]
     if bits.size < decided.size:
         times, values, phase, decided = (x[:bits.size] for x in (times, values, phase, decided))
@@ -452,8 +474,13 @@ def analyse(run_dir, stim, vdd):
     # bits through the demux against those sent
     words = measure.crossings(t, data["clk1g5"][1], half)
     words = words[(words > first) & (words + 2 * UI * 4 < t[-1])]
-    received = word_bits(data, words, 2 * UI * 2)
-    lane = measure.align(stim.bits, received, min_overlap=min(COMPARED, received.size))
+    half_word = 2 * UI * 2
+    received = word_bits(data, words, half_word)
+    overlap = min(COMPARED, received.size)
+    latency = (SAMPLE_LATENCY[0] + DEMUX_LATENCY[0], SAMPLE_LATENCY[1] + DEMUX_LATENCY[1])
+    lane = measure.align(stim.bits, received, min_overlap=overlap,
+                         offsets=offset_window(words[0] + half_word, latency, stim.start,
+                                               stim.bits.size, overlap))
 
     # energy over the compared window
     supplies = [(vdd, -data["i_tx"][1], 1.0), (vdd, -data["i_rx"][1], 1.0),
