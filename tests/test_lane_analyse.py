@@ -52,8 +52,8 @@ def write_record(folder, stim, clock_start, flipped_until, garbage_until, shown=
     for word in range(int((stim.stop - word_first) / (8 * UI)) + 1):
         edge = word_first + word * 8 * UI
         span = (t >= edge) & (t < edge + 8 * UI)
-        # the last bit of the word shown was sampled at least one UI before its edge
-        first_bit = int(np.floor((edge - instant) / UI)) - 8
+        # the last bit of the word shown was sampled three UI before its edge, as in the lane
+        first_bit = int(np.floor((edge - instant) / UI)) - 10
         for slot, name in enumerate(lane.DEMUX_ORDER):
             bit = first_bit + slot
             if 0 <= bit < stim.bits.size and edge + 4 * UI >= garbage_until:
@@ -86,6 +86,8 @@ def test_late_clocks_move_the_compare_start_past_their_startup(tmp_path):
     assert result.compare_start == pytest.approx(result.clocks_running + lane.FLUSH * UI)
     assert result.prbs_errors == 0 and result.slicer_errors == 0
     assert result.bits_compared >= 127
+    assert result.sample_latency_ui == pytest.approx(LATENCY / UI, abs=0.01)
+    assert 14 <= result.demux_latency_ui < 15
     assert result.eye_height_mv == pytest.approx(2e3 * CURSOR, rel=1e-6)
     expected = VDD * (CURRENTS["i_tx"] + CURRENTS["i_rx"]
                       + (CURRENTS["i_txc"] + CURRENTS["i_ck"]) / 16) * UI * 1e12

@@ -150,6 +150,8 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc
     figure("eye_agreement_pct", agreement)
     figure("slicer_errors", result.slicer_errors)
     figure("rx_clock_start_ns", 1e9 * result.clocks_running)
+    figure("sample_latency_ui", result.sample_latency_ui)
+    figure("demux_latency_ui", result.demux_latency_ui)
     figure("lane_cpu_s", cpu)
     figure("lane_cpu_s_per_bit", cpu / simulated_bits)
     summary.update({"lane": {key: value for key, value in result.__dict__.items()

@@ -30,13 +30,13 @@ FLUSH = 32
 RESET_RELEASE = 2.0e-9
 WORD_FLUSH = 16
 RESIDUAL_TAPS = 16
-# A sampling instant sees the bit launched SAMPLE_LATENCY before it (TX, channel and front end,
-# over the phase trim's reach), and the demux shows that bit DEMUX_LATENCY after the instant,
-# read half a word clock after its edge. Each alignment searches only the bits that these
+# A sampling instant sees the bit launched SAMPLE_LATENCY before it (TX, channel and front end),
+# and the demux shows that bit DEMUX_LATENCY after the instant, read half a word clock after its
+# edge (3.3 and 14.3 UI in a tt lane). Each alignment searches only the bits that these
 # windows allow, a few bits wide, so an aggressor's pattern or one of the victim's own bits
 # from elsewhere in the run can't pass for the victim.
-SAMPLE_LATENCY = (1.5 * UI, 5.5 * UI)
-DEMUX_LATENCY = (11.0 * UI, 14.0 * UI)
+SAMPLE_LATENCY = (2.0 * UI, 5.0 * UI)
+DEMUX_LATENCY = (12.5 * UI, 16.0 * UI)
 # Every PRBS7 seed gives the same sequence shifted, so an aggressor on PRBS7 could pass the
 # check in the victim's place. The aggressors run PRBS9 and PRBS11 instead.
 SEEDS = {"data": 0x7F, "aggressor_a": 0x1FF, "aggressor_b": 0x7FF}
@@ -384,6 +384,8 @@ class LaneResult:
     clocks_running: float
     compare_start: float
     residual: measure.Residual
+    sample_latency_ui: float = float("nan")
+    demux_latency_ui: float = float("nan")
 
 
 def offset_window(first, latency, start, sent, overlap):
@@ -496,4 +498,7 @@ def analyse(run_dir, stim, vdd):
                       residual_samples_needed=residual.samples_needed, energy_pj_per_bit=energy,
                       slicer_errors=slicer.errors, samples=values, sample_bits=bits,
                       sample_times=times, clocks_running=clocks_running, compare_start=first,
-                      residual=residual)
+                      residual=residual,
+                      sample_latency_ui=(times[0] - stim.start) / UI - slicer.offset,
+                      demux_latency_ui=(words[0] + half_word - times[0]) / UI
+                      - (lane.offset - slicer.offset))
