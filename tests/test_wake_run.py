@@ -14,6 +14,7 @@ EN_AT = 1e-9
 STOP = 12e-9
 FINAL = 400e-6
 IDLE = 2e-9
+CODES = {"ph": 45, "eh": 6, "oh": 6, "ea": 6, "oa": 6, "eb": 27, "ob": 27, "fc": 0, "sc": 6, "xl": 34}
 
 
 def en_wave(t):
@@ -122,7 +123,7 @@ def test_a_record_ending_before_en_raises(tmp_path):
 
 
 def test_deck_holds_every_block_on_its_own_ammeter():
-    text, meta = wake_run.deck(VDD)
+    text, meta = wake_run.deck(VDD, CODES)
     lane.check_corners(text)
     lines = text.splitlines()
     for name in wake_run.BLOCKS:
@@ -135,7 +136,7 @@ def test_deck_holds_every_block_on_its_own_ammeter():
 
 
 def test_deck_loads_every_local_net_with_wire_cap():
-    text, _ = wake_run.deck(VDD)
+    text, _ = wake_run.deck(VDD, CODES)
     lines = text.splitlines()
     loaded = {line.split()[1] for line in lines if line.startswith("Cw_")}
     nets = set()
@@ -162,7 +163,7 @@ def test_a_stalled_transient_is_run_again_with_another_shunt(tmp_path, monkeypat
 
     monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
     monkeypatch.setattr(spice, "run_starting", fake_run)
-    wake = wake_run.run(tmp_path / "run", VDD)
+    wake = wake_run.run(tmp_path / "run", VDD, CODES)
     assert used == list(wake_run.TRANSIENT_SHUNTS)
     assert "rshunt=1e+08" in wake.options
     assert wake.wake_s == pytest.approx(math.log(20) * 0.4e-9, rel=0.02)
@@ -179,5 +180,122 @@ def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
     monkeypatch.setattr(spice, "run_starting", fake_run)
     with pytest.raises(spice.SimulationError):
-        wake_run.run(tmp_path / "run", VDD)
+        wake_run.run(tmp_path / "run", VDD, CODES)
     assert len(calls) == 1
+
+
+def instance(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    return line.split()
+
+
+def bits(words):
+    assert set(words) <= {"tiehi", "vss"}
+    return [1 if word == "tiehi" else 0 for word in words]
+
+
+def value(words, signed=False):
+    code = sum(bit << place for place, bit in enumerate(bits(words)))
+    if signed and code >= 1 << (len(words) - 1):
+        code -= 1 << len(words)
+    return code
+
+
+@pytest.mark.parametrize("even, odd", [(5, 40), (40, 5)])
+def test_deck_puts_each_code_on_its_own_bus(even, odd):
+    codes = dict(CODES, eh=even, oh=odd, ea=even + 1, oa=odd + 1, eb=even + 2, ob=odd + 2, fc=even % 16,
+                 sc=odd % 16, xl=-odd)
+    text, _ = wake_run.deck(VDD, codes)
+    for name, side in (("xsume", "e"), ("xsumo", "o")):
+        words = instance(text, name)
+        assert value(words[11:17]) == codes[side + "h"]
+        assert value(words[17:23]) == codes[side + "a"]
+        assert value(words[23:29]) == codes[side + "b"]
+    assert value(instance(text, "xrcf")[9:13]) == codes["fc"]
+    assert value(instance(text, "xrcs")[9:13]) == codes["sc"]
+    assert value(instance(text, "xslx")[13:20], signed=True) == -odd
+
+
+def test_deck_holds_offsets_and_trims_at_zero():
+    text, _ = wake_run.deck(VDD, CODES)
+    assert bits(instance(text, "xs2d")[5:11]) == [0] * 6
+    for name in ("xsume", "xsumo"):
+        assert bits(instance(text, name)[29:35]) == [0] * 6
+    for name in ("xsle", "xslx", "xslo"):
+        assert bits(instance(text, name)[7:13]) == [0] * 6
+    for name in ("xsle", "xslo"):
+        assert bits(instance(text, name)[13:20]) == [0] * 7
+
+
+def test_deck_needs_the_codes():
+    with pytest.raises(TypeError):
+        wake_run.deck(VDD)
+    with pytest.raises(ValueError):
+        wake_run.deck(VDD, None)
+
+
+@pytest.mark.parametrize("change", [
+    {"sc": None},            # missing
+    {"st": 3},               # not a code that the model chooses
+    {"sc": 5.5},             # not an integer
+    {"sc": "5"},
+    {"sc": 16},              # outside the pole code's four bits
+    {"xl": 64},              # outside the level's signed seven bits
+    {"eh": -1},
+])
+def test_garbled_codes_raise(change):
+    codes = dict(CODES)
+    for name, code in change.items():
+        if code is None:
+            del codes[name]
+        else:
+            codes[name] = code
+    with pytest.raises(ValueError):
+        wake_run.deck(VDD, codes)
+
+
+def test_numpy_integers_are_codes():
+    codes = {name: np.int64(code) for name, code in CODES.items()}
+    assert wake_run.deck(VDD, codes)[0] == wake_run.deck(VDD, CODES)[0]
+
+
+def test_run_writes_the_codes_it_is_given(tmp_path, monkeypatch):
+    def fake_run(deck, folder, shunts=spice.SHUNTS):
+        write_record(folder, {name: (lambda t: exponential(t, 0.4e-9)) for name in wake_run.BLOCKS})
+        return {}
+
+    monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
+    monkeypatch.setattr(spice, "run_starting", fake_run)
+    for pole in (3, 12):
+        wake_run.run(tmp_path / "run", VDD, dict(CODES, sc=pole))
+        text = (tmp_path / "run" / wake_run.DECK_FILE).read_text()
+        assert value(instance(text, "xrcs")[9:13]) == pole
+    with pytest.raises(ValueError):
+        wake_run.run(tmp_path / "run", VDD, dict(CODES, fc=None))
+
+
+def test_a_run_not_settled_is_made_again_longer(tmp_path, monkeypatch):
+    stops = []
+
+    def fake_run(deck, folder, shunts=spice.SHUNTS):
+        stop = float(re.search(r"^\.tran \S+ (\S+)", deck.read_text(), re.M).group(1))
+        stops.append(stop)
+        taus = {name: 1.5e-9 if name == "rcs" else 0.4e-9 for name in wake_run.BLOCKS}
+        write_record(folder, {name: (lambda t, tau=tau: exponential(t, tau)) for name, tau in taus.items()},
+                     stop=stop)
+        return {}
+
+    monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
+    monkeypatch.setattr(spice, "run_starting", fake_run)
+    wake = wake_run.run(tmp_path / "run", VDD, CODES, stops=(8e-9, 16e-9))
+    assert stops == [8e-9, 16e-9]
+    assert wake.slowest == "rcs"
+    assert wake.wake_s == pytest.approx(math.log(20) * 1.5e-9, rel=0.02)
+
+
+def test_codes_from_the_command_line():
+    text = ",".join(f"{name}={code}" for name, code in CODES.items())
+    assert wake_run.parse_codes(text) == CODES
+    for garbled in ("sc=5,sc=6", "sc", "sc=five", "sc=5.5"):
+        with pytest.raises(Exception):
+            wake_run.parse_codes(garbled)

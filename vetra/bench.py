@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vetra import blockruns, channel, lane, measure, model, spice
+from vetra import blockruns, channel, lane, measure, model, spice, wake_run
 
 # preamble, compared bits and the pipeline's latency, in whole words of the serialiser
 LANE_BITS = 192
@@ -80,6 +80,12 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     figure("bits_14g", fast_bits.size - model.SPAN)
 
     # wake with the trained codes
+    wake_started = cpu_seconds()
+    wake = wake_run.run(run_dir / "wake", vdd, codes.lane_codes(), behavioural)
+    wake_cpu = cpu_seconds() - wake_started
+    corner.wake_s = wake.wake_s
+    extras.update({"wake_s": wake.wake_s, "wake_slowest": wake.slowest,
+                   "wake_settle_ns": {name: 1e9 * value for name, value in wake.settle.items()}})
     wake_bits, *wake_aggressors = lane.patterns(model.WAKE_WORDS * model.WORD_BITS)
     figure("wake_word_clocks", model.wake_words(corner, codes, wake_bits, wake_aggressors))
 
@@ -91,7 +97,8 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
                "h1_uv_per_code": 1e6 * corner.h1_per_code, "channel": chan, "blocks": extras,
                "bathtub": {"offsets_ui": offsets.tolist(), "margins_mv": (1e3 * margins).tolist(),
                            "timing_margin_ui": margin_ui},
-               "errors_14g": errors_14g, "cpu_s": cpu, "blocks_cpu_s": blocks_cpu}
+               "errors_14g": errors_14g, "cpu_s": cpu, "blocks_cpu_s": blocks_cpu,
+               "wake_cpu_s": wake_cpu}
     np.savez(run_dir / "model.npz", pulse_t=corner.pulse_t, pulse_v=corner.pulse_v,
              crosstalk_a=corner.crosstalk[0], crosstalk_b=corner.crosstalk[1],
              bathtub_offsets=offsets, bathtub_margins=margins)

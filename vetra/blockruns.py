@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vetra import lane, measure, model, slicer_run, spice, wake_run
+from vetra import lane, measure, model, slicer_run, spice
 
 UI = lane.UI
 # The front end is taken at its operating point: two runs of the same PRBS7 patterns, the
@@ -356,8 +356,11 @@ def _signal(data, name):
     return data[name][1]
 
 
-def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
-    """The model's view of one corner from the block runs in run_dir."""
+def analyse(run_dir, vdd, tx_mode="slice", slicer=None):
+    """The model's view of one corner from the block runs in run_dir.
+
+    The bias wake time is not among them: the wake run holds the codes that the model chooses.
+    """
     run_dir = Path(run_dir)
     _, stim = front_end_deck(vdd, tx_mode)
     grid, pulse, crosstalk, pad_gain, code_times, edges, extras = front_response(
@@ -368,8 +371,6 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
     fast, slow, fits = rc_taps(data, rise)
     if slicer is None:
         slicer = slicer_run.analyse(run_dir / "slicer", vdd)
-    if wake is None:
-        wake = wake_run.analyse(run_dir / "wake", wake_run.deck(vdd)[1], vdd)
     # The h1 pair's size comes from the slicer run, where a real slicer drives it; the tap run's
     # source drives it about a fifth weaker at tt. Its shape comes from the tap run.
     h1_real = slicer.h1_full / slicer_run.H1_CODE
@@ -378,14 +379,12 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
                           fast=fast, slow=slow,
                           slicer=model.Slicer(np.asarray(slicer.amplitudes, dtype=float),
                                               np.asarray(slicer.delays, dtype=float),
-                                              release=float(np.nanmin(slicer.release))),
-                          wake_s=float(wake.wake_s))
+                                              release=float(np.nanmin(slicer.release))))
     extras.pop("sent")
     extras.update({"rc_fits": fits, "h1_uv_per_code": 1e6 * h1_real,
-                   "h1_uv_per_code_tap_run": 1e6 * h1_per_code, "wake_s": float(wake.wake_s),
+                   "h1_uv_per_code_tap_run": 1e6 * h1_per_code,
                    "slicer_delays_ps": (1e12 * np.asarray(slicer.delays)).tolist(),
-                   "slicer_release_ps": 1e12 * float(np.nanmin(slicer.release)),
-                   "wake_settle_ns": {name: 1e9 * value for name, value in wake.settle.items()}})
+                   "slicer_release_ps": 1e12 * float(np.nanmin(slicer.release))})
     return corner, extras
 
 
@@ -403,7 +402,7 @@ def inputs_key(vdd, tx_mode="slice", behavioural=()):
     each bench's netlist with the bench's name, and the model and lane benches share the runs)."""
     digest = hashlib.sha256()
     texts = [front_end_deck(vdd, tx_mode)[0], front_end_deck(vdd, tx_mode, flipped=True)[0],
-             tap_deck(vdd)[0], slicer_run.deck(vdd)[0], wake_run.deck(vdd)[0],
+             tap_deck(vdd)[0], slicer_run.deck(vdd)[0],
              *spice.run_inputs(), lane.CHANNEL.read_text(), repr((tx_mode, tuple(behavioural)))]
     for path in sorted(lane.LEVELS.glob("*.sp")):
         texts.append(path.read_text())
@@ -447,7 +446,7 @@ DONE = "done"
 
 
 def make_all(folder, vdd, tx_mode="slice", behavioural=()):
-    """The five block runs into one folder, three at a time."""
+    """The four block runs into one folder, three at a time."""
     folder = Path(folder)
     jobs = [(folder / "front", front_end_deck(vdd, tx_mode)[0], "front_end.sp"),
             (folder / "front_flipped", front_end_deck(vdd, tx_mode, flipped=True)[0], "front_end.sp"),
@@ -455,7 +454,6 @@ def make_all(folder, vdd, tx_mode="slice", behavioural=()):
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = [pool.submit(_run, path, text, name, behavioural) for path, text, name in jobs]
         futures.append(pool.submit(slicer_run.run, folder / "slicer", vdd, behavioural))
-        futures.append(pool.submit(wake_run.run, folder / "wake", vdd, behavioural))
         for future in futures:
             future.result()
 

@@ -1,6 +1,7 @@
 """Bias wake of the receive slice: time from en until every block's supply current has settled."""
 
 import argparse
+import operator
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,9 +15,10 @@ BLOCKS = ("bias", "s2d", "sume", "sumo", "sle", "slx", "slo", "lae", "lax", "lao
 # bias outputs in the order of rx_slice
 BIAS_OUTPUTS = ("s2d", "sume", "sumo", "rcf", "rcs", "sle", "slx", "slo", "lae", "lax", "lao",
                 "sp1", "sp2", "sp3", "sp4", "sp5")
-# the tt lane's codes, held through idle
-HELD_CODES = {"ph": 41, "eh": 7, "oh": 7, "ea": 5, "oa": 5, "eb": 25, "ob": 25, "fc": 0, "sc": 5,
-              "xl": 37}
+# codes held through idle, as the model chooses them at the corner
+CODE_NAMES = ("ph", "eh", "oh", "ea", "oa", "eb", "ob", "fc", "sc", "xl")
+# offset and trim codes, not calibrated yet
+TRIMS = {"st": 0, "et": 0, "xt": 0, "ot": 0, "eo": 0, "oo": 0}
 
 EN_AT = 1.0e-9
 EN_EDGE = 20e-12
@@ -75,16 +77,33 @@ class Wake:
         return sum(self.idle.values()) + self.idle_c2c
 
 
+def held_codes(codes):
+    """The codes as the lane takes them, each name once and each an integer."""
+    if not isinstance(codes, dict):
+        raise ValueError(f"codes must map names to values, not {type(codes).__name__}")
+    missing = [name for name in CODE_NAMES if name not in codes]
+    unknown = sorted(set(codes) - set(CODE_NAMES))
+    if missing or unknown:
+        raise ValueError(f"codes: missing {missing}, unknown {unknown}")
+    held = {}
+    for name in CODE_NAMES:
+        try:
+            held[name] = operator.index(codes[name])
+        except TypeError:
+            raise ValueError(f"code {name} = {codes[name]!r} is not an integer") from None
+    return held
+
+
 def _bus(codes, name, width, signed):
-    return " ".join("tiehi" if bit else "vss" for bit in lane.code_bits(codes.get(name, 0), width, signed))
+    return " ".join("tiehi" if bit else "vss" for bit in lane.code_bits(codes[name], width, signed))
 
 
-def deck(vdd, codes=None, stop=STOP, en_at=EN_AT, bias_in_idle=False):
+def deck(vdd, codes, stop=STOP, en_at=EN_AT, bias_in_idle=False):
     """The slice's bias cell and every block it feeds, in idle until en rises once at en_at.
 
     With bias_in_idle the bias cell is enabled throughout and only the blocks wake.
     """
-    codes = dict(HELD_CODES if codes is None else codes)
+    codes = {**TRIMS, **held_codes(codes)}
     supply = {name: f"vdd_{name}" for name in BLOCKS}
     lines = ["* VETRA block run: bias wake of the receive slice", ".include header.spice",
              ".include cells.spice", ""]
@@ -225,9 +244,10 @@ def analyse(path_or_folder, meta, vdd):
                 en_time=en_time, idle_c2c=float(np.mean(c2c[before])), final_c2c=float(np.mean(c2c[last])))
 
 
-def run(folder, vdd, behavioural=(), corner=None, codes=None, stops=STOP_STEPS, bias_in_idle=False):
+def run(folder, vdd, codes, behavioural=(), corner=None, stops=STOP_STEPS, bias_in_idle=False):
     """Write, run and analyse the wake deck, lengthening the run while a current has not settled."""
     folder = Path(folder)
+    codes = held_codes(codes)
     for count, stop in enumerate(stops, start=1):
         spice.prepare(folder, corner)
         if behavioural:
@@ -271,14 +291,29 @@ def report(wake):
     return "\n".join(lines)
 
 
+def parse_codes(text):
+    codes = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if not value or name.strip() in codes:
+            raise argparse.ArgumentTypeError(f"expected NAME=VALUE once a name, got {item!r}")
+        try:
+            codes[name.strip()] = int(value)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"code {item!r} is not an integer") from None
+    return codes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the bias wake deck at one corner.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--codes", required=True, type=parse_codes,
+                        help="the corner's codes, e.g. ph=45,eh=6,oh=6,ea=6,oa=6,eb=27,ob=27,fc=0,sc=6,xl=34")
     parser.add_argument("--bias-in-idle", action="store_true", help="keep the bias cell enabled in idle")
     args = parser.parse_args(argv)
     vdd = spice.corners()[args.corner]["vdd"]
-    print(report(run(args.out, vdd, corner=args.corner, bias_in_idle=args.bias_in_idle)))
+    print(report(run(args.out, vdd, args.codes, corner=args.corner, bias_in_idle=args.bias_in_idle)))
     return 0
 
 
