@@ -131,7 +131,7 @@ def test_deck_holds_every_block_on_its_own_ammeter():
         users = [line for line in lines if line.startswith("x") and f" vdd_{name} " in line]
         assert len(users) == 1, name
         assert f"i(Vi_{name})" in meta.vectors
-    assert ".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0" in lines
+    assert ".option method=gear maxord=2 trtol=1 chgtol=1e-16 rshunt=1e9 sparse gminsteps=0" in lines
     assert meta.names[0] == "en" and len(meta.names) == len(meta.vectors)
 
 
@@ -291,6 +291,33 @@ def test_a_run_not_settled_is_made_again_longer(tmp_path, monkeypatch):
     assert stops == [8e-9, 16e-9]
     assert wake.slowest == "rcs"
     assert wake.wake_s == pytest.approx(math.log(20) * 1.5e-9, rel=0.02)
+
+
+def test_a_run_that_never_settles_raises_after_the_longest(tmp_path, monkeypatch):
+    stops = []
+
+    def fake_run(deck, folder, shunts=spice.SHUNTS):
+        stop = float(re.search(r"^\.tran \S+ (\S+) 0 (\S+)", deck.read_text(), re.M).group(1))
+        stops.append(stop)
+        taus = {name: 4e-9 if name == "rcs" else 0.4e-9 for name in wake_run.BLOCKS}
+        write_record(folder, {name: (lambda t, tau=tau: exponential(t, tau)) for name, tau in taus.items()},
+                     stop=stop)
+        return {}
+
+    monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
+    monkeypatch.setattr(spice, "run_starting", fake_run)
+    with pytest.raises(wake_run.NotSettled, match="rcs"):
+        wake_run.run(tmp_path / "run", VDD, CODES, stops=(8e-9, 16e-9))
+    assert stops == [8e-9, 16e-9]
+
+
+def test_deck_runs_to_its_stop_with_the_largest_step():
+    text, meta = wake_run.deck(VDD, CODES, stop=160e-9)
+    tran = next(line for line in text.splitlines() if line.startswith(".tran"))
+    assert tran.split()[1:3] == ["1p", "1.6000e-07"]
+    assert float(tran.split()[4]) == wake_run.MAX_STEP
+    assert meta.stop == 160e-9
+    assert wake_run.STOP_STEPS == tuple(sorted(wake_run.STOP_STEPS))
 
 
 def test_codes_from_the_command_line():

@@ -23,13 +23,15 @@ TRIMS = {"st": 0, "et": 0, "xt": 0, "ot": 0, "eo": 0, "oo": 0}
 EN_AT = 1.0e-9
 EN_EDGE = 20e-12
 STOP = 80e-9
-# The slow RC tap's output common mode settles over tens of nanoseconds while the rest of the
-# slice stands still, so the step is let grow past that of a clocked run. With 10 ps, three
-# runs in nine stopped on "timestep too small" at the reference pin, with nothing moving there.
-MAX_STEP = 5e-12
+# ngspice's own step control sets the step through en and the tails' settling, with the charge
+# tolerance cut so that it watches the DACs' small internal nodes, and the largest step bounds
+# only the slow RC tap's common-mode tail. With the default tolerances and a 1 ns largest step,
+# the summer DACs' internal nodes were 0.2 V off 1.4 ns after en, and the run then stopped on
+# "timestep too small" at the reference pin.
+MAX_STEP = 500e-12
 # longer runs tried in turn while a current has not settled
-STOP_STEPS = (80e-9, 160e-9)
-OPTIONS = ".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0"
+STOP_STEPS = (80e-9, 160e-9, 320e-9)
+OPTIONS = ".option method=gear maxord=2 trtol=1 chgtol=1e-16 rshunt=1e9 sparse gminsteps=0"
 # shunts tried in turn when a transient stops on "timestep too small"
 TRANSIENT_SHUNTS = (1e9, 1e8)
 BAND = 0.05
