@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vetra import lane, measure, model, slicer_run, spice, wake_run
+from vetra import lane, measure, model, slicer_run, spice
 
 UI = lane.UI
 # The front end is taken at its operating point: two runs of the same PRBS7 patterns, the
@@ -355,7 +355,10 @@ def _signal(data, name):
 
 
 def analyse(run_dir, vdd, tx_mode="slice", slicer=None):
-    """The model's view of one corner from the block runs in run_dir."""
+    """The model's view of one corner from the block runs in run_dir.
+
+    The bias wake time is not among them: the wake run holds the codes that the model chooses.
+    """
     run_dir = Path(run_dir)
     _, stim = front_end_deck(vdd, tx_mode)
     grid, pulse, crosstalk, pad_gain, code_times, edges, extras = front_response(
@@ -397,10 +400,10 @@ def wake(run_dir, vdd, corner, codes, extras, behavioural=()):
     """The bias wake run with the corner's own codes; its time goes into corner.wake_s."""
     folder = Path(run_dir) / "wake"
     spice.progress("block run wake: start")
-    result = wake_run.run(folder, vdd, behavioural, codes=codes)
+    result = wake_run.run(folder, vdd, codes, behavioural)
     spice.progress(f"block run wake: done, wake {1e9 * result.wake_s:.1f} ns")
     corner.wake_s = float(result.wake_s)
-    extras.update({"wake_s": float(result.wake_s),
+    extras.update({"wake_s": float(result.wake_s), "wake_slowest": result.slowest,
                    "wake_settle_ns": {name: 1e9 * value for name, value in result.settle.items()}})
     return result
 
