@@ -12,12 +12,27 @@ UI = slicer_run.UI
 VDD = 0.7
 
 
-def synthetic(meta, delays, wrong=(), stop=None, swing=0.3, track=None, h1=0.05):
+def lagged(t, x, tau):
+    """x, taken as linear between its samples, through a first-order pole of tau seconds."""
+    if tau <= 0:
+        return x
+    y = np.empty_like(x)
+    y[0] = x[0]
+    decay = np.exp(-np.diff(t) / tau)
+    slopes = np.diff(x) / np.diff(t)
+    for n in range(1, x.size):
+        y[n] = x[n] - slopes[n - 1] * tau + (y[n - 1] - x[n - 1] + slopes[n - 1] * tau) * decay[n - 1]
+    return y
+
+
+def synthetic(meta, delays, wrong=(), stop=None, swing=0.3, track=None, h1=0.05, slicer_edge=4e-12,
+              summer_tau=0.0):
     """A wrdata file body: clocks crossing vdd/2 at the nominal edges and outputs switching a known
     delay after them, toward the input's sign unless the bank is listed as wrong. A bank's delay
     may be a pair, for positive and negative inputs.
 
-    Without track both outputs switch between full swings, crossing zero at the delay. With
+    Without track both outputs switch between full swings in slicer_edge seconds, crossing zero at
+    the delay, and the summer follows the slicer through a pole of summer_tau. With
     track = (level, release) the slicer output falls to zero `release` after each falling clock
     edge, moves to level toward the next input, and rises from there to the full swing through
     the delay, 20 ps edge to edge.
@@ -37,23 +52,23 @@ def synthetic(meta, delays, wrong=(), stop=None, swing=0.3, track=None, h1=0.05)
         for delay, tracking in ((delays[k], track), (np.add(delays[k], 10e-12), None)):
             if tracking is None:
                 points, values = [0.0], [-meta.signs[0] * swing]
-                for edge, sign, before in zip(edges, meta.signs, (-meta.signs[0],) + meta.signs):
+                for clock_edge, sign, before in zip(edges, meta.signs, (-meta.signs[0],) + meta.signs):
                     late = np.atleast_1d(delay)[0 if sign > 0 else -1]
                     if sign != before:
-                        points += [edge + late - 2e-12, edge + late + 2e-12]
+                        points += [clock_edge + late - slicer_edge / 2, clock_edge + late + slicer_edge / 2]
                         values += [-sign * swing, sign * swing]
             else:
                 level, release = tracking
                 points, values = [0.0], [meta.signs[0] * level]
-                for edge, sign, after in zip(edges, meta.signs, meta.signs[1:] + (0,)):
-                    points += [edge + delay - 10e-12, edge + delay + 10e-12,
-                               edge + UI + release - 2e-12, edge + UI + release + 2e-12,
-                               edge + 1.5 * UI - 2e-12, edge + 1.5 * UI + 2e-12]
+                for clock_edge, sign, after in zip(edges, meta.signs, meta.signs[1:] + (0,)):
+                    points += [clock_edge + delay - 10e-12, clock_edge + delay + 10e-12,
+                               clock_edge + UI + release - 2e-12, clock_edge + UI + release + 2e-12,
+                               clock_edge + 1.5 * UI - 2e-12, clock_edge + 1.5 * UI + 2e-12]
                     values += [sign * level, sign * swing, sign * swing, 0.0, 0.0, after * level]
             outputs.append(flip * 0.5 * np.interp(t, points, values))
         slicer, latch = outputs
         # the h1 pair: 50 mV a symbol, falling for a decision of 1
-        summer = -h1 / (0.5 * swing) * slicer
+        summer = lagged(t, -h1 / (0.5 * swing) * slicer, summer_tau)
         for wave in (clock, VDD - 0.15 + slicer, VDD - 0.15 - slicer, VDD - 0.15 + latch,
                      VDD - 0.15 - latch, VDD - 0.15 + summer / 2, VDD - 0.15 - summer / 2):
             columns += [t, wave]
@@ -73,9 +88,16 @@ def bench():
 def test_deck_has_one_loaded_slicer_per_amplitude(bench):
     text, meta = bench
     count = len(slicer_run.AMPLITUDES)
-    for pattern in (r" rx_slicer$", r" cml_latch$", r" rx_summer$", r" rx_rctap slow=0$",
+    for pattern in (r" cml_latch$", r" rx_summer$", r" rx_rctap slow=0$",
                     r" rx_rctap slow=1$", r" rx_c2c$"):
         assert len(re.findall(pattern, text, re.M)) == count, pattern
+    # the largest amplitude's summer drives a data and an error slicer
+    assert len(re.findall(r" rx_slicer$", text, re.M)) == count + 2
+    largest = int(np.argmax(slicer_run.AMPLITUDES))
+    loads = re.findall(rf"^xld[dx]_b(\d+) sum_p_b\1 sum_n_b\1 clk180_b\1 clk0_b\1 ", text, re.M)
+    assert loads == [str(largest)] * 2
+    pins = re.findall(r" (ib\d+) tiehi vdd vss (?:rx_|cml_)", text)
+    assert len(pins) == len(set(pins)) == 5 * count + 2
     assert lane.check_corners(text) >= 2e-12
     assert ".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0" in text
     edges = meta.start + np.arange(len(meta.signs)) * meta.period
@@ -165,8 +187,8 @@ def test_wrong_decision_is_flagged(bench, tmp_path):
     assert list(timing.right) == [False, False] + [True] * (len(meta.amplitudes) - 2)
     assert np.isnan(timing.delays[:2]).all() and np.isnan(timing.latch_delays[:2]).all()
     assert np.isfinite(timing.delays[2:]).all()
-    assert delay_at(timing, 0.25e-3) == np.inf
-    assert delay_at(timing, 1e-3) == pytest.approx(20e-12)
+    assert delay_at(timing, meta.amplitudes[1]) == np.inf
+    assert delay_at(timing, meta.amplitudes[2]) == pytest.approx(20e-12)
 
 
 def test_right_amplitudes_below_a_wrong_one_are_not_trusted(bench, tmp_path):
@@ -177,8 +199,8 @@ def test_right_amplitudes_below_a_wrong_one_are_not_trusted(bench, tmp_path):
     assert list(timing.right[:4]) == [True, True, False, True]
     assert np.isnan(timing.delays[:3]).all() and np.isfinite(timing.delays[3:]).all()
     assert np.isfinite(timing.decision_delays[0]).all()
-    assert delay_at(timing, 0.3e-3) == np.inf
-    assert sensitivity(timing, 40e-12) == pytest.approx(2e-3)
+    assert delay_at(timing, 1.2 * meta.amplitudes[0]) == np.inf
+    assert sensitivity(timing, 40e-12) == pytest.approx(meta.amplitudes[3])
 
 
 def test_late_decision_counts_as_wrong(bench, tmp_path):
@@ -212,7 +234,7 @@ def test_missing_garbled_and_short_files_raise(bench, tmp_path):
     write(tmp_path / slicer_run.DATA, table[:, :-2])
     with pytest.raises(measure.MeasurementError, match="columns"):
         slicer_run.analyse(tmp_path, meta, VDD)
-    write(tmp_path / slicer_run.DATA, synthetic(meta, delays, stop=1.6e-9))
+    write(tmp_path / slicer_run.DATA, synthetic(meta, delays, stop=meta.settle + 2 * meta.period))
     with pytest.raises(measure.MeasurementError, match="decisions"):
         slicer_run.analyse(tmp_path, meta, VDD)
 
@@ -229,8 +251,11 @@ def timing_of(amplitudes, delays, right=None):
                         decisions=1, vdd=VDD)
 
 
+OCTAVES = np.array([0.25, 0.5, 1, 2, 4, 8, 16, 32, 64]) * 1e-3
+
+
 def test_interpolation_is_independent_of_order():
-    amplitudes = np.array(slicer_run.AMPLITUDES)
+    amplitudes = OCTAVES
     delays = np.array([70, 60, 52, 45, 38, 31, 25, 20, 16]) * 1e-12
     right = np.array([False] + [True] * 8)
     ascending = timing_of(amplitudes, delays, right)
@@ -247,7 +272,7 @@ def test_interpolation_is_independent_of_order():
 
 
 def test_sensitivity_of_a_log_linear_curve():
-    amplitudes = np.array(slicer_run.AMPLITUDES)
+    amplitudes = OCTAVES
     # 60 ps at 0.25 mV, 6 ps faster at every doubling
     delays = 60e-12 - 6e-12 * np.log2(amplitudes / 0.25e-3)
     timing = timing_of(amplitudes, delays)
@@ -265,3 +290,57 @@ def test_h1_step_at_the_next_edge(bench, tmp_path):
     write(tmp_path / slicer_run.DATA, synthetic(meta, delays, h1=-0.05))
     with pytest.raises(measure.MeasurementError):
         slicer_run.analyse(tmp_path, meta, VDD)
+
+
+def reach(timing, share):
+    return timing.h1_t[np.argmax(timing.h1_step >= share)]
+
+
+def test_h1_step_is_timed_from_the_decision(bench, tmp_path):
+    _, meta = bench
+    delays = np.full(len(meta.amplitudes), 20e-12)
+    write(tmp_path / slicer_run.DATA, synthetic(meta, delays))
+    timing = slicer_run.analyse(tmp_path, meta, VDD)
+    # the summer follows a 4 ps ramp of the slicer, centred on its crossing
+    assert reach(timing, 0.1) == pytest.approx(-1.6e-12, abs=0.3e-12)
+    assert reach(timing, 0.5) == pytest.approx(0.0, abs=0.3e-12)
+    assert reach(timing, 0.9) == pytest.approx(1.6e-12, abs=0.3e-12)
+    assert np.all(np.diff(timing.h1_step) >= 0)
+    assert timing.h1_step[0] == 0.0 and timing.h1_step[-1] == 1.0
+
+
+def test_h1_step_moves_with_the_drive_and_the_load(bench, tmp_path):
+    _, meta = bench
+    delays = np.full(len(meta.amplitudes), 20e-12)
+    found = {}
+    for name, options in (("sharp", {}), ("slow_drive", {"slicer_edge": 12e-12}),
+                          ("loaded", {"summer_tau": 5e-12})):
+        write(tmp_path / slicer_run.DATA, synthetic(meta, delays, **options))
+        found[name] = reach(slicer_run.analyse(tmp_path, meta, VDD), 0.9)
+    assert found["sharp"] == pytest.approx(1.6e-12, abs=0.3e-12)
+    assert found["slow_drive"] == pytest.approx(4.8e-12, abs=0.3e-12)
+    # a 4 ps ramp through a 5 ps pole reaches 90 % 13.65 ps after the ramp starts
+    tau, ramp = 5e-12, 4e-12
+    expected = tau * np.log(tau / ramp * np.expm1(ramp / tau) / 0.1) - ramp / 2
+    assert found["loaded"] == pytest.approx(expected, abs=0.3e-12)
+
+
+def test_h1_step_takes_the_slower_decision_in_either_order():
+    t = np.arange(0.0, 400e-12, 0.5e-12)
+    fast = np.clip((t - 100e-12) / 4e-12, 0.0, 1.0)
+    slow = np.clip((t - 100e-12) / 16e-12, 0.0, 1.0)
+    windows = [(0.02 * fast, 50e-12, 102e-12, 300e-12), (-0.01 + 0.03 * slow, 50e-12, 108e-12, 300e-12)]
+    grid, first = slicer_run.step_response(t, windows)
+    _, second = slicer_run.step_response(t, windows[::-1])
+    assert np.array_equal(first, second)
+    # the slow one reaches 90 % 14.4 ps after its start, 6.4 ps after its crossing
+    assert grid[np.argmax(first >= 0.9)] == pytest.approx(6.4e-12, abs=0.3e-12)
+
+
+def test_h1_step_against_the_decision_fails():
+    t = np.arange(0.0, 400e-12, 0.5e-12)
+    rising = np.clip((t - 100e-12) / 4e-12, 0.0, 1.0)
+    with pytest.raises(measure.MeasurementError, match="does not follow"):
+        slicer_run.step_response(t, [(-rising, 50e-12, 102e-12, 300e-12)])
+    with pytest.raises(measure.MeasurementError, match="does not follow"):
+        slicer_run.step_response(t, [(np.full_like(t, np.nan), 50e-12, 102e-12, 300e-12)])

@@ -11,12 +11,18 @@ UI = lane.UI
 PERIOD = 2 * UI
 CLOCK_EDGE = 15e-12
 INPUT_EDGE = 15e-12
-AMPLITUDES = (0.25e-3, 0.5e-3, 1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3, 64e-3)
+# Octaves where the slicer starts to decide, which sets the model's floor (8 mV at tt and 16 mV
+# at ss_cold, where 0.25 to 64 mV were run), and one double octave above 16 mV, where the delay
+# is linear in log(amplitude): 32 mV lay within 0.12 ps of the line from 16 to 64 mV at both.
+# A corner that decides below 4 mV gets 4 mV as its floor.
+AMPLITUDES = (4e-3, 8e-3, 16e-3, 64e-3)
 COMMON_MODE = "vdd-0.12"
-START = 0.25e-9
-SETTLE = 1.0e-9
-DECISIONS = 9
-MIN_DECISIONS = 8
+START = 0.1e-9
+# Each decision depends on the two before it, so the decisions repeat, to 0.1 ps, from the
+# fourth clock edge on. One cycle of the input pattern is measured from there.
+SETTLE = START + 2.5 * PERIOD
+DECISIONS = 4
+MIN_DECISIONS = 4
 # the settled swing is read this long after the deciding edge, before the clock falls
 SWING_AT = 0.8 * UI
 DECK = "slicer.sp"
@@ -26,7 +32,11 @@ H1_CODE = 8
 RC_CODES = (10, 26)
 # blocks of one bank, each with its own bias pin
 BANK_BIAS = ("slicer", "latch", "summer", "rc_fast", "rc_slow")
-BIAS_CELLS = 3
+# The largest amplitude's summer also carries the data and error slicers that load a summer
+# output in the slice, so that the h1 step taken there sees its real load.
+LOAD_BIAS = ("load_data", "load_error")
+# h1 step: times after the decision's crossing
+STEP_GRID = np.arange(-UI, UI, 0.25e-12)
 # decisions each input sign is held for
 PATTERNS = {"alternate": 1, "pairs": 2}
 # Each sign is held for two decisions. With an alternating input the slave latch's kick at the
@@ -66,6 +76,8 @@ class SlicerTiming:
     decisions: int
     vdd: float
     h1_full: float = float("nan")  # the h1 pair's output at H1_CODE at the next edge, per symbol
+    h1_t: np.ndarray = None        # seconds after the slicer's decision crossing
+    h1_step: np.ndarray = None     # the summer's share of its h1 step, the slower decision's
 
 
 def _ties(value, width, signed=False):
@@ -89,9 +101,10 @@ def _input_pwl(name, node, amplitude, signs, start, half):
     return [f"V{name} {node}_src vss pwl({text})", f"R{name} {node}_src {node} 200"]
 
 
-def _bank(k, amplitude, signs, stop, vdd, bias):
+def _bank(k, amplitude, signs, stop, vdd, bias, loaded=False):
     tag = f"b{k}"
-    ib = {role: f"ib{bias + index}" for index, role in enumerate(BANK_BIAS)}
+    roles = BANK_BIAS + (LOAD_BIAS if loaded else ())
+    ib = {role: f"ib{bias + index}" for index, role in enumerate(roles)}
     clk, clkb = f"clk0_{tag}", f"clk180_{tag}"
     inp, inn = f"in_p_{tag}", f"in_n_{tag}"
     slp, sln = f"sl_p_{tag}", f"sl_n_{tag}"
@@ -125,9 +138,17 @@ def _bank(k, amplitude, signs, stop, vdd, bias):
         lines += [f"x{out}_{tag} {lap} {lan} odd_p_{tag} odd_n_{tag} {clk} {clkb} {out}_p_{tag} "
                   f"{out}_n_{tag} " + " ".join(_ties(0, 4)) + f" {ib[role]} tiehi vdd vss rx_rctap slow={slow}"]
     lines += [f"xc2c_{tag} {lap} {lan} c2c_{tag} vdd vss rx_c2c"]
+    loads = []
+    if loaded:
+        # the summer's slicers sample on the other phase, as the h1 pair's decision arrives
+        for which, role in (("d", "load_data"), ("x", "load_error")):
+            loads += [f"ld{which}_p_{tag}", f"ld{which}_n_{tag}"]
+            lines += [f"xld{which}_{tag} sum_p_{tag} sum_n_{tag} {clkb} {clk} {loads[-2]} {loads[-1]} "
+                      + " ".join(_ties(0, 6, True)) + " " + " ".join(_ties(0, 7, True))
+                      + f" {ib[role]} tiehi vdd vss rx_slicer"]
 
     local = [clk, clkb, inp, inn, slp, sln, lap, lan, f"sum_p_{tag}", f"sum_n_{tag}",
-             f"rcf_p_{tag}", f"rcf_n_{tag}", f"rcs_p_{tag}", f"rcs_n_{tag}", f"c2c_{tag}"]
+             f"rcf_p_{tag}", f"rcf_n_{tag}", f"rcs_p_{tag}", f"rcs_n_{tag}", f"c2c_{tag}"] + loads
     local += [node for node, _ in static]
     lines += [f"Cw_{net} {net} vss {{wire_cap}}" for net in local]
     return lines, [f"v({clk})", f"v({slp})", f"v({sln})", f"v({lap})", f"v({lan})",
@@ -148,7 +169,9 @@ def deck(vdd, pattern=PATTERN):
     step = PATTERNS[pattern]
     signs = tuple(1 if (k // step) % 2 == 0 else -1 for k in range(count))
     stop = START + (count - 1) * PERIOD + 1.25 * UI
-    references = [str(n + 1) for n in range(BIAS_CELLS)]
+    largest = int(np.argmax(AMPLITUDES))
+    pins = len(BANK_BIAS) * len(AMPLITUDES) + len(LOAD_BIAS)
+    references = [str(n + 1) for n in range(-(-pins // 16))]
     lines = ["* VETRA block run: slicer clock-to-output against input amplitude",
              ".include header.spice", ".include cells.spice", "",
              "Vgnd vss 0 0", "Vdd vdd vss {vdd}", "Vtie tiehi vss {vdd}",
@@ -156,12 +179,14 @@ def deck(vdd, pattern=PATTERN):
     for n, name in enumerate(references):
         pins = " ".join(f"ib{16 * n + j}" for j in range(16))
         lines.append(f"xbias{name} iref_{name} {pins} tiehi vdd vss bias")
-    lines += [f"Cw_ib{j} ib{j} vss {{wire_cap}}" for j in range(16 * BIAS_CELLS)]
+    lines += [f"Cw_ib{j} ib{j} vss {{wire_cap}}" for j in range(16 * len(references))]
     lines += [f"Cw_iref_{name} iref_{name} vss {{wire_cap}}" for name in references] + [""]
 
     vectors = []
+    bias = 0
     for k, amplitude in enumerate(AMPLITUDES):
-        bank, probes = _bank(k, amplitude, signs, stop, vdd, len(BANK_BIAS) * k)
+        bank, probes = _bank(k, amplitude, signs, stop, vdd, bias, loaded=k == largest)
+        bias += len(BANK_BIAS) + (len(LOAD_BIAS) if k == largest else 0)
         lines += bank + [""]
         vectors += probes
 
@@ -247,6 +272,7 @@ def analyse(path, meta, vdd=None):
             # the summer falls for a decision of 1, and the odd slicer samples at the falling edge
             summer = data[f"sum_p_{tag}"][1] - data[f"sum_n_{tag}"][1]
             h1_full = float(np.median(-signs * np.interp(falls, t, summer, right=np.nan)))
+            every_fall = measure.crossings(t, clock, vdd / 2, rising=False)
     # an even count weighs both input signs alike in the median
     decisions = min(bank[3].size for bank in banks)
     decisions -= decisions % 2
@@ -278,6 +304,18 @@ def analyse(path, meta, vdd=None):
                                        f"decided right within one UI")
     if not h1_full > 0:
         raise measure.MeasurementError(f"{path}: the h1 pair does not follow the decision")
+    # the h1 step on the decisions that change the bit, from the hold before to the hold after
+    t, _, _, edges, falls, signs, flips = banks[largest]
+    windows = []
+    for edge, fall, sign, flip, delay in zip(edges[:decisions], falls[:decisions], signs[:decisions],
+                                             flips[:decisions], delays[largest]):
+        before = every_fall[every_fall < edge]
+        if flip and before.size and np.isfinite(fall):
+            windows.append((-sign * summer, before[-1], edge + delay, fall))
+    if not windows:
+        raise measure.MeasurementError(f"{path}: no decision that changes the bit to time h1 on")
+    h1_t, h1_step = step_response(t, windows)
+
     release = np.where(np.isfinite(delays), release, np.nan)
     release = np.array([np.median(row[np.isfinite(row)]) if np.isfinite(row).any() else np.nan
                         for row in release])
@@ -291,8 +329,31 @@ def analyse(path, meta, vdd=None):
                         latch_delays=medians[2],
                         swings=swing, latch_swings=latch_swing, right=right, release=release,
                         decision_delays=delays, flips=np.array(changes), decisions=int(decisions),
-                        h1_full=h1_full,
+                        h1_full=h1_full, h1_t=h1_t, h1_step=h1_step,
                         vdd=vdd)
+
+
+def step_response(t, windows, grid=STEP_GRID):
+    """The summer's h1 step against the time after the decision's crossing, the slowest of the
+    windows at every instant.
+
+    Each window is (v, before, crossing, after): the summer output turned so that the new
+    decision raises it, the times at which the old and the new decision are held, and the
+    slicer's crossing. The step runs from 0 at the old level to 1 at the new one, and holds its
+    highest value so far.
+    """
+    shares = []
+    for v, before, crossing, after in windows:
+        old, new = np.interp([before, after], t, v)
+        if not new - old > 0:
+            raise measure.MeasurementError("the h1 pair does not follow the decision")
+        instants = crossing + grid
+        share = (np.interp(instants, t, v) - old) / (new - old)
+        share[instants <= before] = 0.0
+        share[instants >= after] = 1.0
+        shares.append(share)
+    step = np.maximum.accumulate(np.clip(np.min(shares, axis=0), 0.0, 1.0))
+    return grid.copy(), step
 
 
 def run(folder, vdd, behavioural=(), pattern=PATTERN):
