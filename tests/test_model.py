@@ -225,3 +225,41 @@ def test_bathtub_plot_is_a_small_png(tmp_path):
     (run / "summary.json").write_text("{}")
     with pytest.raises(KeyError):
         plots.plot_bathtub(run, tmp_path, "tt")
+
+
+def test_h1_loop_of_a_known_step():
+    corner = synthetic_corner()
+    # 1 - exp(-t / 5 ps) reaches 90 % at 5 ps ln 10
+    assert model.h1_loop(corner, UI) == pytest.approx(UI - 5e-12 * np.log(10), abs=0.5e-12)
+    assert model.h1_loop(corner, UI, share=0.5) == pytest.approx(UI - 5e-12 * np.log(2), abs=0.5e-12)
+    assert model.h1_loop(corner, model.UI_14G) == pytest.approx(model.UI_14G - 5e-12 * np.log(10),
+                                                                abs=0.5e-12)
+
+
+def test_h1_loop_follows_the_step():
+    fast, slow = synthetic_corner(), synthetic_corner()
+    slow.h1_step = 1 - np.exp(-np.clip(slow.h1_t, 0, None) / 10e-12)
+    early = synthetic_corner()
+    early.h1_t = early.h1_t - 4e-12
+    assert model.h1_loop(fast, UI) - model.h1_loop(slow, UI) == pytest.approx(5e-12 * np.log(10),
+                                                                              abs=0.5e-12)
+    assert model.h1_loop(early, UI) - model.h1_loop(fast, UI) == pytest.approx(4e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("garble", ["falling", "nan", "short", "never", "reversed", "release"])
+def test_h1_loop_refuses_a_garbled_step(garble):
+    corner = synthetic_corner()
+    if garble == "falling":
+        corner.h1_step = 1 - corner.h1_step
+    elif garble == "nan":
+        corner.h1_step = np.where(corner.h1_t > 20e-12, np.nan, corner.h1_step)
+    elif garble == "short":
+        corner.h1_step = corner.h1_step[:-1]
+    elif garble == "never":
+        corner.h1_step = 0.8 * corner.h1_step
+    elif garble == "reversed":
+        corner.h1_t = corner.h1_t[::-1]
+    else:
+        corner.slicer.release = -1e-12
+    with pytest.raises(model.ModelError):
+        model.h1_loop(corner, UI)

@@ -190,11 +190,16 @@ def h1_loop(corner, ui, share=0.9):
     """Delay budget of the h1 loop: the slicer's delay must stay below ui less the time the tap
     takes to reach `share` of its step. The slicer tracks again from the next edge, so its
     decision must also hold until that edge has passed."""
-    if not np.any(corner.h1_step >= share):
+    t, step = np.asarray(corner.h1_t, dtype=float), np.asarray(corner.h1_step, dtype=float)
+    if t.shape != step.shape or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ModelError("the h1 step has no usable time axis")
+    if not np.all(np.isfinite(step)) or np.any(np.diff(step) < 0):
+        raise ModelError("the h1 step is not a rising record")
+    if not np.any(step >= share):
         raise ModelError("the h1 step never settles")
     if not corner.slicer.release > 0:
         raise ModelError("the slicer lets its decision go before the next sampling edge")
-    reach = corner.h1_t[np.argmax(corner.h1_step >= share)]
+    reach = t[np.argmax(step >= share)]
     return ui - reach
 
 
