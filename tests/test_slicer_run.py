@@ -337,6 +337,19 @@ def test_h1_step_takes_the_slower_decision_in_either_order():
     assert grid[np.argmax(first >= 0.9)] == pytest.approx(6.4e-12, abs=0.3e-12)
 
 
+def test_h1_step_settles_only_when_it_stays():
+    t = np.arange(0.0, 400e-12, 0.5e-12)
+    step = np.clip((t - 100e-12) / 4e-12, 0.0, 1.0)
+    # a kick past the new level 40 ps before the crossing, and a dip just after it
+    kicked = step + 1.2 * np.exp(-((t - 62e-12) / 3e-12) ** 2) - 0.5 * np.exp(-((t - 106e-12) / 2e-12) ** 2)
+    grid, settled = slicer_run.step_response(t, [(0.02 * kicked, 50e-12, 102e-12, 300e-12)])
+    assert np.all(np.diff(settled) >= 0)
+    # the dip falls back through 90 % at 106 ps + 2 ps sqrt(ln 5)
+    assert grid[np.argmax(settled >= 0.9)] == pytest.approx(4e-12 + 2e-12 * np.sqrt(np.log(5)), abs=0.3e-12)
+    _, clean = slicer_run.step_response(t, [(0.02 * step, 50e-12, 102e-12, 300e-12)])
+    assert grid[np.argmax(clean >= 0.9)] == pytest.approx(1.6e-12, abs=0.3e-12)
+
+
 def test_h1_step_against_the_decision_fails():
     t = np.arange(0.0, 400e-12, 0.5e-12)
     rising = np.clip((t - 100e-12) / 4e-12, 0.0, 1.0)

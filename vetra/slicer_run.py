@@ -339,8 +339,9 @@ def step_response(t, windows, grid=STEP_GRID):
 
     Each window is (v, before, crossing, after): the summer output turned so that the new
     decision raises it, the times at which the old and the new decision are held, and the
-    slicer's crossing. The step runs from 0 at the old level to 1 at the new one, and holds its
-    highest value so far.
+    slicer's crossing. The step runs from 0 at the old level to 1 at the new one. At each
+    instant it takes the lowest share from there on, because the summer's slicers kick it past
+    the new level and back at their own clock edges, and h1 has not settled until it stays.
     """
     shares = []
     for v, before, crossing, after in windows:
@@ -352,8 +353,8 @@ def step_response(t, windows, grid=STEP_GRID):
         share[instants <= before] = 0.0
         share[instants >= after] = 1.0
         shares.append(share)
-    step = np.maximum.accumulate(np.clip(np.min(shares, axis=0), 0.0, 1.0))
-    return grid.copy(), step
+    lowest = np.clip(np.min(shares, axis=0), 0.0, 1.0)
+    return grid.copy(), np.minimum.accumulate(lowest[::-1])[::-1]
 
 
 def run(folder, vdd, behavioural=(), pattern=PATTERN):
