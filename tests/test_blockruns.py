@@ -1,5 +1,7 @@
 """The model's block runs: the RC window fit, the flipped-bit response and broken runs."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -138,3 +140,110 @@ def test_block_runs_key_ignores_comment_lines(monkeypatch):
     monkeypatch.setattr(blockruns.spice, "run_inputs",
                         lambda: (header, "* The cells of bench lane\n" + netlist.replace("1k", "2k", 1)))
     assert "1k" in netlist and blockruns.inputs_key(0.7) != model
+
+
+def kicks(t, edge):
+    """Slicer kicks on a summer output: 20 mV spikes after every clock edge, the same each period."""
+    age = (t - edge) % UI
+    return 0.04 * np.exp(-age / 8e-12) * (1 - np.exp(-age / 3e-12)) ** 2
+
+
+def test_kickback_is_taken_off_and_the_response_kept():
+    t = np.arange(0.0, 30 * UI, 0.5e-12)
+    edge = 8 * UI + 3e-12
+    response = -0.004 * model.window(t, edge + UI, UI, 150e-12, 5e-12)
+    v = 0.3 + kicks(t, edge) + response
+    cleaned = blockruns.without_kickback(t, v, edge)
+    # within 2 % of the kicks' 14 mV peak, and the 4 mV response whole
+    assert np.max(np.abs(cleaned - response)) < 3e-4
+    assert np.min(cleaned) == pytest.approx(np.min(response), abs=3e-4)
+    with pytest.raises(measure.MeasurementError):
+        blockruns.without_kickback(t, v, 3 * UI)
+
+
+TAPS = {"fast": {0: (60e-12, 0.9e-3, 6e-12, 5e-12), 8: (180e-12, 0.7e-3, 7e-12, 5e-12),
+                 15: (300e-12, 0.6e-3, 8e-12, 7.5e-12)},
+        "slow": {0: (250e-12, 0.5e-3, 5e-12, 5e-12), 8: (1.0e-9, 0.45e-3, 6e-12, 5e-12),
+                 15: (1.9e-9, 0.4e-3, 7e-12, 7.5e-12)}}
+
+
+def tap_record(taps=TAPS, swap_slow=False, step=1e-12):
+    """A tap run's record: each tap's window on its own summer, with 4 mV slicer kicks."""
+    _, rise = blockruns.tap_deck(0.7)
+    edge = rise - blockruns.DECISION_DELAY
+    t = np.arange(0.0, blockruns.TAP_START + blockruns.TAP_LENGTH * UI, step)
+    data = {"clk0": (t, 0.35 + 0.35 * np.sign(np.sin(np.pi * (t - blockruns.TAP_START) / UI)))}
+    for code in blockruns.POLE_CODES:
+        for which, gain in (("fast", blockruns.RC_GAIN), ("slow", blockruns.SLOW_GAIN)):
+            tau, volts, delay, lag = taps[which][code]
+            v = -2 * gain * volts * model.window(t - edge, UI + delay, UI, tau, lag)
+            if swap_slow and which == "slow":
+                v = -v
+            v += 0.3 * kicks(t, edge)
+            data[f"s{which[0]}{code}_p"] = (t, 0.55 + v / 2)
+            data[f"s{which[0]}{code}_n"] = (t, 0.55 - v / 2)
+    return data, rise
+
+
+def test_rc_taps_give_back_known_windows():
+    data, rise = tap_record()
+    fast, slow, fits = blockruns.rc_taps(data, rise)
+    for tap, which in ((fast, "fast"), (slow, "slow")):
+        assert list(tap.codes) == list(blockruns.POLE_CODES)
+        for k, code in enumerate(blockruns.POLE_CODES):
+            tau, volts, delay, lag = TAPS[which][code]
+            assert tap.taus[k] == pytest.approx(tau, rel=0.04)
+            assert tap.volts_per_code[k] == pytest.approx(volts, rel=0.04)
+            # Only the stretches before the sampling edges are fitted, and there a later drive
+            # and a softer edge look alike: their sum is measured, not each.
+            assert tap.delays[k] + tap.lags[k] == pytest.approx(delay + lag, abs=1.6e-12)
+            assert fits[f"{which[0]}{code}"]["fit_error_pct"] < 3
+
+
+def test_rc_taps_refuse_a_swapped_tap():
+    data, rise = tap_record(swap_slow=True)
+    with pytest.raises(measure.MeasurementError, match="adds to the summer output"):
+        blockruns.rc_taps(data, rise)
+
+
+def test_rc_taps_refuse_a_tau_that_falls_with_the_code():
+    taps = {"fast": dict(TAPS["fast"]), "slow": TAPS["slow"]}
+    taps["fast"][8], taps["fast"][15] = taps["fast"][15], taps["fast"][8]
+    data, rise = tap_record(taps)
+    with pytest.raises(measure.MeasurementError, match="does not rise"):
+        blockruns.rc_taps(data, rise)
+
+
+def test_rc_taps_refuse_a_garbled_record():
+    data, rise = tap_record()
+    t, v = data[f"sf{blockruns.POLE_CODES[1]}_p"]
+    data[f"sf{blockruns.POLE_CODES[1]}_p"] = (t, np.where(t > 1.5e-9, np.nan, v))
+    with pytest.raises(measure.MeasurementError):
+        blockruns.rc_taps(data, rise)
+    data, rise = tap_record()
+    del data[f"ss{blockruns.POLE_CODES[0]}_n"]
+    with pytest.raises((measure.MeasurementError, KeyError)):
+        blockruns.rc_taps(data, rise)
+
+
+def test_tap_deck_loads_each_tap_as_the_slice_does():
+    text, _ = blockruns.tap_deck(0.7)
+    assert lane.check_corners(text) >= 2e-12
+    for code in blockruns.POLE_CODES:
+        fast, slow = f"rcf{code}_p rcf{code}_n", f"rcs{code}_p rcs{code}_n"
+        summers = [line.split()[0] for line in text.splitlines() if line.endswith(" rx_summer")]
+        measured = [line for line in text.splitlines() if line.startswith((f"xsumf{code} ", f"xsums{code} "))]
+        shared = [line for line in text.splitlines() if line.startswith(f"xsumo{code} ")]
+        assert len(measured) == 2 and len(shared) == 1 and len(summers) == 3 * len(blockruns.POLE_CODES)
+        # the fast tap on the first RC pair of two summers, the slow tap on the second
+        assert f" hz_p hz_n {fast} rz_p rz_n sf{code}_p " in measured[0]
+        assert f" hz_p hz_n rz_p rz_n {slow} ss{code}_p " in measured[1]
+        assert f" hz_p hz_n {fast} {slow} so{code}_p " in shared[0]
+        for tag in (f"f{code}", f"s{code}"):
+            slicers = [line for line in text.splitlines()
+                       if line.startswith(("xsld", "xslx")) and line.split()[1] == f"s{tag}_p"]
+            assert len(slicers) == 2
+    pins = re.findall(r" (ib\d+) tiehi vdd vss rx_", text)
+    assert len(pins) == len(set(pins)) == 9 * len(blockruns.POLE_CODES)
+    written = re.search(r"^wrdata taps.txt (.*)$", text, re.M).group(1).split()
+    assert written == [f"v({name})" for name in blockruns.tap_names()]

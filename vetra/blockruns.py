@@ -20,7 +20,17 @@ AGGRESSOR_FLIPS = (72, 86)
 PULSE_SPAN = 24
 CROSSTALK_SPAN = 12
 CLOCK_CODES = (0, 32, 63)
-POLE_CODES = (0, 5, 10, 15)
+# Tau is linear in the pole code within 0.6 % at tt (codes 0, 5, 10 and 15 run), and the volts
+# a code bow by 2 %, so the ends and the middle code are run.
+POLE_CODES = (0, 8, 15)
+# Tap run. The summer outputs settle after the clocks start by 0.1 mV, with about 0.33 ns to
+# go, so the decision comes four clock periods after the start; it came three periods after
+# in a trial, and the slow tap's tau at code 15 rose by 6 %. The slow tap's fitted tau also
+# grows with the record (1.84 ns over 16 UI, 2.07 ns over 24 UI at code 15 and tt), so the run
+# keeps 24 UI after the decision.
+TAP_START = 0.1e-9
+TAP_DECISION = 8
+TAP_LENGTH = 32
 # The summer's bleed takes over the DAC currents, and its output resistance then lowers the
 # load, so every gain of the summer falls as its DAC codes rise (by 11 % from all codes at zero to
 # the trained codes at ss_hot). Every summer of these runs holds its DACs at codes near the
@@ -140,15 +150,21 @@ FRONT_NAMES = ["sum_p", "sum_n", "ck6"] + [f"clk0_{c}" for c in CLOCK_CODES] + [
 
 
 def tap_deck(vdd):
-    """The h1 pair at full code and each RC tap at four pole codes, every one on its own summer,
-    all driven by one decision pattern: a single even decision of 1 among zeros."""
-    start = 0.5e-9
-    length = 32
-    lines = _common("VETRA block run: h1 and RC taps against their codes", vdd, banks=3)
-    lines += lane.clock_pwl("c0", "clk0", 2 * UI, start, 15e-12, vdd, start + length * UI)
-    lines += lane.clock_pwl("c180", "clk180", 2 * UI, start, 15e-12, vdd, start + length * UI, invert=True)
-    # even decision: 1 for the two UI after the even edge at bit 8, else 0 (CML levels)
-    rise = start + 8 * UI + DECISION_DELAY
+    """Each RC tap at its pole codes, all driven by one decision pattern: a single even decision
+    of 1 among zeros.
+
+    Each tap drives the RC pair of a summer of its own, which drives a data and an error slicer,
+    and the RC pair of a second summer, which it shares with the other tap at the same code. So
+    every tap has the load of the slice's two summers, and every summer that carries both taps
+    is a load only.
+    """
+    stop = TAP_START + TAP_LENGTH * UI
+    pins = 9 * len(POLE_CODES)
+    lines = _common("VETRA block run: RC taps against their pole codes", vdd, banks=-(-pins // 16))
+    lines += lane.clock_pwl("c0", "clk0", 2 * UI, TAP_START, 15e-12, vdd, stop)
+    lines += lane.clock_pwl("c180", "clk180", 2 * UI, TAP_START, 15e-12, vdd, stop, invert=True)
+    # even decision: 1 for the two UI after its even edge, else 0 (CML levels)
+    rise = TAP_START + TAP_DECISION * UI + DECISION_DELAY
     fall = rise + 2 * UI
     lines += [f"Vdp dp_src vss pwl(0 {{vdd-0.3}} {rise:.4e} {{vdd-0.3}} {rise + DECISION_EDGE:.4e} {{vdd}} "
               f"{fall:.4e} {{vdd}} {fall + DECISION_EDGE:.4e} {{vdd-0.3}})", "Rdp dp_src dp 200",
@@ -159,39 +175,36 @@ def tap_deck(vdd):
               "Cw_on on vss {wire_cap}"]
     lines += _static_inputs()
     lines += ["Vin_p inz_p_src vss {vdd-0.15}", "Rin_p inz_p_src inz_p 200",
-              "Vin_n inz_n_src vss {vdd-0.15}", "Rin_n inz_n_src inz_n 200"]
-    # h1: decision on the h pair
-    lines += [_summer("sumh", "inz_p", "inz_n", "h", ib="ib0").replace(" hz_p hz_n ", " dp dn ", 1)]
-    lines += _slicer_loads("h", "h", ("clk0", "clk180"), ("ib17", "ib18"))
-    bias = 1
-    spare = 19
-    vectors = ["v(clk0)", "v(h_p)", "v(h_n)"]
-    for slow in (0, 1):
-        for code in POLE_CODES:
+              "Vin_n inz_n_src vss {vdd-0.15}", "Rin_n inz_n_src inz_n 200",
+              "Cw_inz_p inz_p vss {wire_cap}", "Cw_inz_n inz_n vss {wire_cap}"]
+    pins = (f"ib{n}" for n in range(pins))
+    vectors = ["v(clk0)"]
+    for code in POLE_CODES:
+        ties = " ".join(_ties("c", code, 4))
+        outputs = {}
+        for slow in (0, 1):
             tag = f"{'s' if slow else 'f'}{code}"
-            ties = " ".join(_ties("c", code, 4))
-            lines += [f"xrc{tag} dp dn op on clk0 clk180 rc{tag}_p rc{tag}_n {ties} ib{bias} tiehi vdd vss "
+            outputs[slow] = (f"rc{tag}_p", f"rc{tag}_n")
+            lines += [f"xrc{tag} dp dn op on clk0 clk180 rc{tag}_p rc{tag}_n {ties} {next(pins)} tiehi vdd vss "
                       f"rx_rctap slow={slow}"]
             # the fast tap drives the summer's first RC pair and the slow one its second, as in the slice
-            tap = (f"rc{tag}_p", f"rc{tag}_n")
-            pairs = {"r2": tap} if slow else {"r1": tap}
-            lines += [_summer(f"sum{tag}", "inz_p", "inz_n", f"s{tag}", ib=f"ib{bias + 1}", **pairs)]
-            lines += _slicer_loads(tag, f"s{tag}", ("clk0", "clk180"), (f"ib{spare}", f"ib{spare + 1}"))
-            # the odd summer takes the same tap in the slice
-            lines += [_summer(f"sumo{tag}", "inz_p", "inz_n", f"so{tag}", ib=f"ib{spare + 2}", **pairs),
-                      f"Cw_so{tag}_p so{tag}_p vss {{wire_cap}}", f"Cw_so{tag}_n so{tag}_n vss {{wire_cap}}"]
+            pairs = {"r2": outputs[slow]} if slow else {"r1": outputs[slow]}
+            lines += [_summer(f"sum{tag}", "inz_p", "inz_n", f"s{tag}", ib=next(pins), **pairs)]
+            lines += _slicer_loads(tag, f"s{tag}", ("clk0", "clk180"), (next(pins), next(pins)))
+            lines += [f"Cw_s{tag}_p s{tag}_p vss {{wire_cap}}", f"Cw_s{tag}_n s{tag}_n vss {{wire_cap}}"]
             vectors += [f"v(s{tag}_p)", f"v(s{tag}_n)"]
-            bias += 2
-            spare += 3
-    lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0", f".tran 1p {start + length * UI:.4e} 0 1p", ".control",
+        lines += [_summer(f"sumo{code}", "inz_p", "inz_n", f"so{code}", r1=outputs[0], r2=outputs[1],
+                          ib=next(pins)),
+                  f"Cw_so{code}_p so{code}_p vss {{wire_cap}}", f"Cw_so{code}_n so{code}_n vss {{wire_cap}}"]
+    lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0", f".tran 1p {stop:.4e} 0 1p", ".control",
               "run", "wrdata taps.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", rise
 
 
 def tap_names():
-    names = ["clk0", "h_p", "h_n"]
-    for slow in (0, 1):
-        for code in POLE_CODES:
+    names = ["clk0"]
+    for code in POLE_CODES:
+        for slow in (0, 1):
             tag = f"{'s' if slow else 'f'}{code}"
             names += [f"s{tag}_p", f"s{tag}_n"]
     return names
@@ -204,17 +217,35 @@ FIT_LAGS = np.arange(0.0, 41e-12, 2.5e-12)
 FIT_ERROR = 0.1
 
 
-def _windows(t, start, width):
-    """model.window for every pair of FIT_TAUS and FIT_LAGS at once: (taus, lags, t)."""
-    tau = FIT_TAUS[:, None, None]
-    lag = np.maximum(FIT_LAGS[None, :, None], 1e-15)
-    lag = np.where(np.abs(tau - lag) < 1e-3 * tau, tau * (1 - 1e-3), lag)
+def _window_fits(t, v, start, width):
+    """Least-squares fit of v by model.window for every pair of FIT_TAUS and FIT_LAGS at once:
+    the scales and squared errors, each (taus, lags).
 
-    def step(age):
-        age = np.clip(age, 0.0, None)[None, None, :]
-        return 1.0 - (tau * np.exp(-age / tau) - lag * np.exp(-age / lag)) / (tau - lag)
+    A window is (tau D(tau) - lag D(lag)) / (tau - lag), with D(x) the difference of the
+    decays exp(-age / x) at its two ends, so its products with v and with itself follow from
+    one D for each tau and each lag.
+    """
+    taus = FIT_TAUS[:, None]
+    lags = np.maximum(FIT_LAGS, 1e-15)[None, :]
+    near = np.abs(taus - lags) < 1e-3 * taus
+    lags = np.where(near, taus * (1 - 1e-3), lags)
 
-    return step(t - start) - step(t - start - width)
+    def decays(scales):
+        first = np.clip(t - start, 0.0, None)[None, :]
+        second = np.clip(t - start - width, 0.0, None)[None, :]
+        return np.exp(-second / scales[:, None]) - np.exp(-first / scales[:, None])
+
+    slow, fast = decays(FIT_TAUS), decays(lags[0])
+    weight = 1.0 / (taus - lags)
+    along = weight * (taus * (slow @ v)[:, None] - lags * (fast @ v)[None, :])
+    own = weight ** 2 * (taus ** 2 * np.sum(slow ** 2, axis=1)[:, None]
+                         - 2 * taus * lags * (slow @ fast.T)
+                         + lags ** 2 * np.sum(fast ** 2, axis=1)[None, :])
+    for k, m in zip(*np.nonzero(near)):
+        shape = (taus[k, 0] * slow[k] - lags[k, m] * decays(lags[k, m:m + 1])[0]) * weight[k, m]
+        along[k, m], own[k, m] = shape @ v, shape @ shape
+    own = np.maximum(own, 1e-30)
+    return along / own, np.sum(v ** 2) - along ** 2 / own
 
 
 def fit_rc(t, v, ui=UI, gain=RC_GAIN):
@@ -232,9 +263,7 @@ def fit_rc(t, v, ui=UI, gain=RC_GAIN):
         raise measure.MeasurementError("RC tap run: no usable response")
     best = None
     for delay in FIT_DELAYS:
-        shapes = _windows(t, ui + delay, ui)
-        scale = (shapes @ v) / np.maximum(np.sum(shapes ** 2, axis=2), 1e-30)
-        error = np.sum((v - scale[:, :, None] * shapes) ** 2, axis=2)
+        scale, error = _window_fits(t, v, ui + delay, ui)
         k, m = np.unravel_index(int(np.argmin(error)), error.shape)
         if best is None or error[k, m] < best[0]:
             best = (error[k, m], FIT_TAUS[k], scale[k, m], delay, FIT_LAGS[m])
@@ -245,7 +274,7 @@ def fit_rc(t, v, ui=UI, gain=RC_GAIN):
 
 def rc_taps(data, rise):
     """Both RC taps from the tap run, each fitted at every pole code run."""
-    tt = data["h_p"][0]
+    tt = data["clk0"][0]
     edge = rise - DECISION_DELAY
     taps, fits = [], {}
     for slow in (0, 1):
@@ -290,21 +319,6 @@ def without_kickback(t, v, edge, periods=2):
         raise measure.MeasurementError("tap run: too short before the decision for its kickback")
     template = np.mean(shots, axis=0)
     return v - np.interp((t - edge) % period, grid, template, period=period)
-
-
-def direct_tap(data, rise):
-    """h1 volts per code and symbol, and its step after the decision's zero crossing."""
-    tt = data["h_p"][0]
-    h = without_kickback(tt, data["h_p"][1] - data["h_n"][1], rise - DECISION_DELAY)
-    high = float(np.median(h[(tt > rise + 0.5 * UI) & (tt < rise + 1.9 * UI)]))
-    low = float(np.median(h[(tt > rise - 6 * UI) & (tt < rise - 1 * UI)]))
-    if not low > high:
-        raise measure.MeasurementError("h1 run: the summer does not fall for a decision of 1")
-    crossing = rise + DECISION_EDGE / 2
-    keep = (tt >= crossing - UI) & (tt <= rise + 1.9 * UI)
-    step = np.clip((low - h[keep]) / (low - high), 0.0, 1.0)
-    step = np.maximum.accumulate(step)
-    return (low - high) / 2 / SUMMER_CODES["h"], tt[keep] - crossing, step
 
 
 def front_response(folders, stim, vdd):
@@ -364,25 +378,23 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None, wake=None):
         [run_dir / "front", run_dir / "front_flipped"], stim, vdd)
     _, rise = tap_deck(vdd)
     data = measure.read_wrdata(run_dir / "taps" / "taps.txt", tap_names())
-    h1_per_code, h1_t, h1_step = direct_tap(data, rise)
     fast, slow, fits = rc_taps(data, rise)
     if slicer is None:
         slicer = slicer_run.analyse(run_dir / "slicer", vdd)
     if wake is None:
         wake = wake_run.analyse(run_dir / "wake", wake_run.deck(vdd)[1], vdd)
-    # The h1 pair's size comes from the slicer run, where a real slicer drives it; the tap run's
-    # source drives it about a fifth weaker at tt. Its shape comes from the tap run.
+    # the h1 pair's size and step, driven by a real slicer
     h1_real = slicer.h1_full / slicer_run.H1_CODE
     corner = model.Corner(pulse_t=grid, pulse_v=pulse, crosstalk=crosstalk, pad_gain=pad_gain,
-                          code_times=code_times, h1_per_code=h1_real, h1_t=h1_t, h1_step=h1_step,
+                          code_times=code_times, h1_per_code=h1_real, h1_t=slicer.h1_t,
+                          h1_step=slicer.h1_step,
                           fast=fast, slow=slow,
                           slicer=model.Slicer(np.asarray(slicer.amplitudes, dtype=float),
                                               np.asarray(slicer.delays, dtype=float),
                                               release=float(np.nanmin(slicer.release))),
                           wake_s=float(wake.wake_s))
     extras.pop("sent")
-    extras.update({"rc_fits": fits, "h1_uv_per_code": 1e6 * h1_real,
-                   "h1_uv_per_code_tap_run": 1e6 * h1_per_code, "wake_s": float(wake.wake_s),
+    extras.update({"rc_fits": fits, "h1_uv_per_code": 1e6 * h1_real, "wake_s": float(wake.wake_s),
                    "slicer_delays_ps": (1e12 * np.asarray(slicer.delays)).tolist(),
                    "slicer_release_ps": 1e12 * float(np.nanmin(slicer.release)),
                    "wake_settle_ns": {name: 1e9 * value for name, value in wake.settle.items()}})
