@@ -20,14 +20,13 @@ AGGRESSOR_FLIPS = (72, 86)
 PULSE_SPAN = 24
 CROSSTALK_SPAN = 12
 CLOCK_CODES = (0, 32, 63)
-# Tau is linear in the pole code within 0.6 % at tt (codes 0, 5, 10 and 15 run), and the volts
-# a code bow by 2 %, so the ends and the middle code are run.
+# Run at codes 0, 5, 10 and 15, tau lay within 0.6 % (tt) and 2 % (ss_cold) of the line through
+# codes 0 and 15, and the volts a code bowed by up to 3.2 %, so the middle code is run with the ends.
 POLE_CODES = (0, 8, 15)
-# Tap run. The summer outputs settle after the clocks start by 0.1 mV, with about 0.33 ns to
-# go, so the decision comes four clock periods after the start; it came three periods after
-# in a trial, and the slow tap's tau at code 15 rose by 6 %. The slow tap's fitted tau also
-# grows with the record (1.84 ns over 16 UI, 2.07 ns over 24 UI at code 15 and tt), so the run
-# keeps 24 UI after the decision.
+# Tap run. After the clocks start, the summer outputs settle by about 0.1 mV with a time constant
+# of about 0.33 ns at tt, which the kickback template does not take off, so the decision comes
+# four clock periods after the start. The slow tap's fitted tau grows with the record (1.84 ns
+# over 16 UI and 2.07 ns over 24 UI at code 15 and tt), so the run keeps 24 UI after the decision.
 TAP_START = 0.1e-9
 TAP_DECISION = 8
 TAP_LENGTH = 32
