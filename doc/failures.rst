@@ -541,3 +541,40 @@ Block runs made twice under signoff
    netlist with a comment naming the bench, so the ``model`` and ``lane`` benches at the same
    corner got different digests, and in CI eight sets of block runs (24 ngspice runs) shared eight
    cores instead of five. The digest now leaves out whole-line SPICE comments.
+
+The lane bench made affordable
+------------------------------
+
+Block runs shared between benches
+   The ``model`` and ``lane`` benches at a corner read one set of block runs, made once under a
+   lock in a folder named by a digest of their inputs. The sign-off rules forbid this: benches
+   share no results and nothing writes a cache. Each bench now makes its own block runs in its own
+   run folder, and the saving comes from cheaper block runs instead.
+
+An aggressor could pass for the victim
+   All three patterns were PRBS7, the aggressors 50 and 100 bits behind the victim, and the
+   alignment took the best of every offset from 0 to 65. Fed an aggressor's bits as the received
+   stream, it locked with no error, so a lane with its channel ports swapped would have passed. The
+   aggressors now send PRBS9 and PRBS11, and each alignment searches only the few offsets that the
+   lane's latency allows: a sampling instant 2 to 5 UI after the bit's launch, and the demux output
+   12.5 to 16 UI after the instant (3.3 and 14.3 UI in a short tt lane).
+
+Wake run stepped at 5 ps for 80 ns
+   The bias wake run took 16016 time points at about 2.7 Newton iterations each, 349 CPU s at tt,
+   and ngspice's step control never set the step. With a 1 ns largest step and the default
+   tolerances it stopped 1.43 ns after ``en`` on "timestep too small" at the reference pin; a
+   record saved just before showed the summer DACs' internal nodes 0.2 V away from the 10 ps run's
+   values, and a tighter charge tolerance (``chgtol=1e-16``) alone let the same run finish, which
+   points at nodes of tiny capacitance that the default tolerance does not watch. That alone left
+   the slicers' settling 60 ps early, and a 250 ps step with the default tolerances left the fast
+   blocks 50 to 100 ps early. The run now uses ``trtol=1 chgtol=1e-16`` with a 500 ps largest
+   step: 296 to 607 time points and 9 to 35 CPU s over the five corners, with the wake time within
+   15 to 131 ps of the 5 ps runs at ss_cold, tt and ff_hot. Gmin stepping for the ss_cold operating
+   point cost 53 s alone and stays skipped.
+
+Wake run held a typical lane's codes
+   The wake run held one tt lane's codes at every corner. It now runs after the model has chosen
+   the corner's codes and holds them, so the slow RC tap, whose output common mode settles last at
+   every corner, is measured at its own pole and gain. With the last CI run's codes the wake time
+   is 26.7, 21.7, 24.3, 29.4 and 30.2 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold (the typical
+   codes gave 23.7, 32.4 and 16.7 ns at tt, ss_cold and ff_hot).
