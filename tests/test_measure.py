@@ -423,6 +423,33 @@ def test_residual_isi_long_taps_do_not_move_the_figure():
     assert wider.residual_pct == pytest.approx(FIGURE + 100 * 0.006 / TAPS[0], rel=1e-9)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_residual_isi_grouped_long_taps_known_answer(order):
+    victim, aggressors = lane_bits()
+    levels = np.array([0.006, -0.003, 0.0015, 0.0])[::1 if order == 0 else -1]
+    grouped = np.repeat(levels, 4)
+    samples, phase = lane_wave(victim, aggressors, long_taps=grouped)
+    result = lane_fit(samples, victim, aggressors, phase, long_group=4)
+    assert result.long_post == pytest.approx(grouped, abs=1e-12)
+    assert result.post == pytest.approx(TAPS[1:], abs=1e-12)
+    assert result.residual_pct == pytest.approx(FIGURE, rel=1e-9)
+    # tap 17 alone moves its whole group, and never the figure
+    single = np.zeros(16)
+    single[0] = 0.008
+    samples, phase = lane_wave(victim, aggressors, long_taps=single)
+    result = lane_fit(samples, victim, aggressors, phase, long_group=4)
+    assert result.long_post[:4] == pytest.approx(np.full(4, 0.002), abs=2e-3)
+    assert result.residual_pct == pytest.approx(FIGURE, abs=1.0)
+
+
+@pytest.mark.parametrize("group", [0, 3, 2.5])
+def test_residual_isi_long_group_must_divide_the_long_taps(group):
+    victim, aggressors = lane_bits()
+    samples, phase = lane_wave(victim, aggressors)
+    with pytest.raises(MeasurementError, match="long group"):
+        lane_fit(samples, victim, aggressors, phase, long_group=group)
+
+
 def test_residual_isi_inverted_summer_keeps_the_figure():
     victim, aggressors = lane_bits()
     samples, phase = lane_wave(victim, aggressors)

@@ -30,6 +30,9 @@ FLUSH = 32
 RESET_RELEASE = 2.0e-9
 WORD_FLUSH = 16
 RESIDUAL_TAPS = 16
+# post-cursors 17 to 32 fitted in groups of four, which lowers the fit's floor (4.40 to 4.07 %
+# on a 165-bit ss_cold lane)
+LONG_GROUP = 4
 # A sampling instant sees the bit launched SAMPLE_LATENCY before it (TX, channel and front end),
 # and the demux shows that bit DEMUX_LATENCY after the instant, read half a word clock after its
 # edge (3.3 and 14.3 UI in a tt lane). Each alignment searches only the bits that these
@@ -470,7 +473,8 @@ def analyse(run_dir, stim, vdd):
     history = min(2 * RESIDUAL_TAPS, slicer.offset)
     sent = slice(slicer.offset - history, slicer.offset + values.size)
     residual = measure.residual_isi(values, stim.bits[sent], taps=RESIDUAL_TAPS,
-                                    long_taps=2 * RESIDUAL_TAPS, phase=phase, history=history,
+                                    long_taps=2 * RESIDUAL_TAPS, long_group=LONG_GROUP,
+                                    phase=phase, history=history,
                                     aggressors=(stim.aggressor_a[sent], stim.aggressor_b[sent]))
 
     # bits through the demux against those sent

@@ -264,7 +264,7 @@ FLOOR_SEED = 1
 
 
 def residual_isi(samples, bits, taps=16, aggressors=None, long_taps=None, phase=None, history=0,
-                 limit_pct=10.0, shuffles=FLOOR_SHUFFLES):
+                 limit_pct=10.0, shuffles=FLOOR_SHUFFLES, long_group=1):
     """Least-squares pulse response of the sampled summer output on the bits sent.
 
     samples[n] is the output at the sampling instant of bits[history + n]; the bits before
@@ -278,9 +278,10 @@ def residual_isi(samples, bits, taps=16, aggressors=None, long_taps=None, phase=
     in the victim's bit slots, with the victim's length, and enters as 2 a - 1. phase (0 or 1
     per sample) gives each summer its own offset, otherwise one offset is fitted. The figure
     residual_pct is 100 sum_{k=2..taps} |h_k| / |h_0|. The long post-cursors, the crosstalk
-    and the offsets are fitted beside it and never counted in it. post[k - 1] is h_k,
-    long_post[k - taps - 1] is h_k, crosstalk[a, i] is g_ak at k = AGGRESSOR_OFFSETS[i], and
-    offsets holds c for phase 0 first. An aggressor whose bits repeat the victim's within these
+    and the offsets are fitted beside it and never counted in it. The long post-cursors share
+    one value in each run of long_group of them, which costs fewer unknowns for a tail that
+    changes slowly. post[k - 1] is h_k, long_post[k - taps - 1] is h_k, crosstalk[a, i] is g_ak
+    at k = AGGRESSOR_OFFSETS[i], and offsets holds c for phase 0 first. An aggressor whose bits repeat the victim's within these
     taps makes the pattern singular and raises.
 
     floor_pct is the figure that the same fit reports for the same samples without
@@ -310,6 +311,11 @@ def residual_isi(samples, bits, taps=16, aggressors=None, long_taps=None, phase=
     elif int(long_taps) != long_taps or long_taps <= taps:
         raise MeasurementError(f"residual_isi: long taps {long_taps} must exceed taps {taps}")
     long_taps = int(long_taps)
+    if int(long_group) != long_group or long_group < 1 or (long_taps - taps) % long_group:
+        raise MeasurementError(f"residual_isi: long group {long_group} does not divide the "
+                               f"{long_taps - taps} long taps")
+    long_group = int(long_group)
+    groups_long = (long_taps - taps) // long_group
     if not limit_pct > 0:
         raise MeasurementError(f"residual_isi: bad limit {limit_pct}")
     if int(shuffles) != shuffles or shuffles < 1:
@@ -337,7 +343,7 @@ def residual_isi(samples, bits, taps=16, aggressors=None, long_taps=None, phase=
     target = samples[index - history]
 
     phases = 1 if phase is None else 2
-    unknowns = 1 + long_taps + len(aggressors) * AGGRESSOR_OFFSETS.size + phases
+    unknowns = 1 + taps + groups_long + len(aggressors) * AGGRESSOR_OFFSETS.size + phases
     if rows < 2 * unknowns:
         raise MeasurementError(f"residual_isi: {rows} rows for {unknowns} unknowns, "
                                f"need at least {2 * unknowns}")
@@ -354,7 +360,10 @@ def residual_isi(samples, bits, taps=16, aggressors=None, long_taps=None, phase=
             raise MeasurementError("residual_isi: the fitted samples hold only one phase")
 
     # design matrix, victim taps first, then crosstalk, then offsets
-    columns = [2.0 * bits[index - k] - 1.0 for k in range(long_taps + 1)]
+    columns = [2.0 * bits[index - k] - 1.0 for k in range(taps + 1)]
+    for group in range(groups_long):
+        first_tap = taps + 1 + group * long_group
+        columns.append(sum(2.0 * bits[index - k] - 1.0 for k in range(first_tap, first_tap + long_group)))
     for bits_a in aggressors:
         columns += [2.0 * bits_a[index - k] - 1.0 for k in AGGRESSOR_OFFSETS]
     columns += [(groups == which).astype(float) for which in range(phases)]
@@ -389,14 +398,15 @@ def residual_isi(samples, bits, taps=16, aggressors=None, long_taps=None, phase=
     rows_needed = max(int(np.ceil(rows * (3.0 * floor / limit_pct) ** 2)), 2 * unknowns)
     samples_needed = rows_needed + samples.size - rows
 
-    crosstalk_start = long_taps + 1
+    crosstalk_start = taps + 1 + groups_long
     crosstalk_stop = crosstalk_start + len(aggressors) * AGGRESSOR_OFFSETS.size
     crosstalk = solution[crosstalk_start:crosstalk_stop].reshape(len(aggressors),
                                                                   AGGRESSOR_OFFSETS.size)
     return Residual(cursor=float(solution[0]), post=solution[1:taps + 1],
                     offsets=solution[crosstalk_stop:], residual_pct=float(figure(solution)),
                     rms_error=rms, floor_pct=floor, samples_needed=int(samples_needed),
-                    long_post=solution[taps + 1:long_taps + 1], crosstalk=crosstalk)
+                    long_post=np.repeat(solution[taps + 1:crosstalk_start], long_group),
+                    crosstalk=crosstalk)
 
 
 def energy_pj_per_bit(t, supplies, t_start, t_stop, bits):
