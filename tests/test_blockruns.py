@@ -41,42 +41,133 @@ def test_flipped_patterns_differ_in_four_bits_only():
     assert min(np.diff(flips)) >= blockruns.CROSSTALK_SPAN + 2
 
 
-def write_front(folder, stim, shift_of_bit, vdd=0.7):
+def write_front(folder, stim, shift_of_bit, vdd=0.7, stop=None, swap=False):
     """A front-end record whose summer output is a known pulse per bit that differs from the
-    first run, and whose clocks run at 6 GHz."""
+    first run, and whose slicer clock runs at 6 GHz."""
     folder.mkdir(parents=True, exist_ok=True)
-    t = np.arange(0, stim.stop, 1e-12)
-    columns = []
+    t = np.arange(0, blockruns.front_stop(stim) if stop is None else stop, 1e-12)
     summer = np.zeros_like(t)
     for bit, amplitude in shift_of_bit.items():
         launch = stim.start + bit * UI
         summer += amplitude * np.exp(-((t - launch - 200e-12) / 25e-12) ** 2)
     clock = vdd * (np.sin(2 * np.pi * 6e9 * (t - 30e-12)) > 0)
-    values = {"sum_p": summer / 2, "sum_n": -summer / 2, "ck6": clock, "tx_pad": 0 * t,
-              "rx_pad": summer / 4, "s2d_p": 0 * t, "s2d_n": 0 * t}
-    for code in blockruns.CLOCK_CODES:
-        values[f"clk0_{code}"] = vdd * (np.sin(2 * np.pi * 6e9 * (t - 30e-12 - code * 1e-12)) > 0)
+    sign = -1 if swap else 1
+    values = {"sum_p": sign * summer / 2, "sum_n": -sign * summer / 2, "rx_pad": summer / 4,
+              "clk0_sl": clock}
+    columns = []
     for name in blockruns.FRONT_NAMES:
         columns += [t, values[name]]
     np.savetxt(folder / "front.txt", np.array(columns).T)
 
 
+def flip_bumps(victim=0.1, aggressor_a=0.004, aggressor_b=-0.002):
+    """Summer bumps of the flipped run, each signed by the direction of its bit's flip."""
+    sent = blockruns.front_patterns(False)
+    bumps = {bit: victim if not sent[0][bit] else -victim for bit in blockruns.VICTIM_FLIPS}
+    a, b = blockruns.AGGRESSOR_FLIPS
+    bumps[a] = aggressor_a if not sent[1][a] else -aggressor_a
+    bumps[b] = aggressor_b if not sent[2][b] else -aggressor_b
+    return bumps
+
+
 def test_front_response_gives_back_a_known_pulse(tmp_path):
     _, stim = blockruns.front_end_deck(0.7, "slice")
-    sent = blockruns.front_patterns(False)
     write_front(tmp_path / "a", stim, {})
-    bumps = {bit: (0.1 if not sent[0][bit] else -0.1) for bit in blockruns.VICTIM_FLIPS}
-    bumps[blockruns.AGGRESSOR_FLIPS[0]] = 0.004 if not sent[1][blockruns.AGGRESSOR_FLIPS[0]] else -0.004
-    bumps[blockruns.AGGRESSOR_FLIPS[1]] = -0.002 if not sent[2][blockruns.AGGRESSOR_FLIPS[1]] else 0.002
-    write_front(tmp_path / "b", stim, bumps)
-    grid, pulse, crosstalk, gain, code_times, _, _ = blockruns.front_response(
+    write_front(tmp_path / "b", stim, flip_bumps())
+    grid, pulse, crosstalk, gain, extras = blockruns.front_response(
         [tmp_path / "a", tmp_path / "b"], stim, 0.7)
     assert grid[np.argmax(pulse)] == pytest.approx(200e-12, abs=1e-12)
     assert np.max(pulse) == pytest.approx(0.1, rel=1e-3)
     assert np.max(crosstalk[0]) == pytest.approx(0.004, rel=1e-2)
     assert np.min(crosstalk[1]) == pytest.approx(-0.002, rel=1e-2)
+    assert crosstalk[0].size == crosstalk[1].size == grid.size
     assert gain == pytest.approx(4.0, rel=1e-3)
-    assert code_times[32] - code_times[0] == pytest.approx(32e-12, abs=1e-12)
+
+
+def test_front_response_takes_each_aggressor_from_its_own_flip(tmp_path):
+    _, stim = blockruns.front_end_deck(0.7, "slice")
+    write_front(tmp_path / "a", stim, {})
+    write_front(tmp_path / "b", stim, flip_bumps(aggressor_a=-0.003, aggressor_b=0.005))
+    _, _, crosstalk, _, _ = blockruns.front_response([tmp_path / "a", tmp_path / "b"], stim, 0.7)
+    assert np.min(crosstalk[0]) == pytest.approx(-0.003, rel=1e-2)
+    assert np.max(crosstalk[1]) == pytest.approx(0.005, rel=1e-2)
+
+
+def test_front_response_rejects_an_inverted_summer(tmp_path):
+    _, stim = blockruns.front_end_deck(0.7, "slice")
+    write_front(tmp_path / "a", stim, {}, swap=True)
+    write_front(tmp_path / "b", stim, flip_bumps(), swap=True)
+    with pytest.raises(measure.MeasurementError):
+        blockruns.front_response([tmp_path / "a", tmp_path / "b"], stim, 0.7)
+
+
+def test_front_response_rejects_a_record_that_ends_early(tmp_path):
+    _, stim = blockruns.front_end_deck(0.7, "slice")
+    short = blockruns.front_stop(stim) - 2 * UI
+    write_front(tmp_path / "a", stim, {}, stop=short)
+    write_front(tmp_path / "b", stim, flip_bumps(), stop=short)
+    with pytest.raises(measure.MeasurementError):
+        blockruns.front_response([tmp_path / "a", tmp_path / "b"], stim, 0.7)
+
+
+def write_clock(folder, stim, phases, drift=0.0, vdd=0.7, stop=None):
+    """A clock record whose buffer at each code rises at phases[code] after each bit pair's
+    launch, moving by `drift` seconds a period."""
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = blockruns.clock_begins(stim, "slice") + blockruns.CLOCK_RUN if stop is None else stop
+    t = np.arange(0, stop, 0.5e-12)
+    period = 2 * UI
+    def leg(shift):
+        return vdd / 2 * (1 + np.tanh(5 * np.sin(2 * np.pi * (t - stim.start - shift) / period)))
+
+    values = {"ck6": leg(0.0)}
+    for code, phase in phases.items():
+        values[f"clk0_{code}"] = leg(phase + drift * (t - stim.start) / period)
+    columns = []
+    for name in blockruns.CLOCK_NAMES:
+        columns += [t, values[name]]
+    np.savetxt(folder / "clock.txt", np.array(columns).T)
+
+
+def test_clock_arrival_gives_back_known_phases(tmp_path):
+    _, stim = blockruns.front_end_deck(0.7, "slice")
+    write_clock(tmp_path, stim, {0: 40e-12, 32: 86e-12, 63: 131e-12})
+    code_times, _, extras = blockruns.clock_arrival(tmp_path, stim, 0.7)
+    assert code_times[0] == pytest.approx(40e-12, abs=0.05e-12)
+    assert code_times[32] == pytest.approx(86e-12, abs=0.05e-12)
+    assert code_times[63] == pytest.approx(131e-12, abs=0.05e-12)
+    assert code_times[16] == pytest.approx(63e-12, abs=0.05e-12)
+    assert extras["trim_span_ps"] == pytest.approx(91.0, abs=0.1)
+
+
+def test_clock_arrival_carries_a_trim_past_one_period(tmp_path):
+    # code 63 arrives more than a clock period after code 0, in either order of the raw phases
+    _, stim = blockruns.front_end_deck(0.7, "slice")
+    period = 2 * UI
+    for start in (20e-12, 100e-12):
+        write_clock(tmp_path, stim, {0: start, 32: start + 95e-12, 63: (start + 180e-12) % period})
+        code_times, _, extras = blockruns.clock_arrival(tmp_path, stim, 0.7)
+        assert code_times[63] - code_times[0] == pytest.approx(180e-12, abs=0.05e-12)
+        assert np.all(np.diff(code_times) > 0)
+
+
+def test_clock_arrival_rejects_a_clock_still_settling(tmp_path):
+    _, stim = blockruns.front_end_deck(0.7, "slice")
+    write_clock(tmp_path, stim, {0: 40e-12, 32: 86e-12, 63: 131e-12}, drift=0.3e-12)
+    with pytest.raises(measure.MeasurementError):
+        blockruns.clock_arrival(tmp_path, stim, 0.7)
+
+
+def test_clock_arrival_rejects_a_dead_or_garbled_clock(tmp_path):
+    _, stim = blockruns.front_end_deck(0.7, "slice")
+    with pytest.raises(measure.MeasurementError):
+        blockruns.clock_arrival(tmp_path, stim, 0.7)
+    write_clock(tmp_path, stim, {0: 40e-12, 32: 86e-12, 63: 131e-12}, stop=0.3e-9)
+    with pytest.raises(measure.MeasurementError):
+        blockruns.clock_arrival(tmp_path, stim, 0.7)
+    (tmp_path / "clock.txt").write_text("0 1\n1 nan x\n")
+    with pytest.raises(measure.MeasurementError):
+        blockruns.clock_arrival(tmp_path, stim, 0.7)
 
 
 def test_missing_or_garbled_block_runs_fail(tmp_path):
@@ -102,6 +193,26 @@ def test_block_decks_pass_the_corner_check():
     for flipped in (False, True):
         text, _ = blockruns.front_end_deck(0.7, "slice", flipped=flipped)
         assert lane.check_corners(text) >= 2e-12
+    assert lane.check_corners(blockruns.clock_deck(0.7, "slice")[0]) >= 2e-12
+
+
+def test_front_runs_stop_after_the_last_window_and_clock_only_their_slicers():
+    text, stim = blockruns.front_end_deck(0.7, "slice")
+    stop = lane.spice_number(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+    last = max([bit + blockruns.PULSE_SPAN for bit in blockruns.VICTIM_FLIPS]
+               + [bit + blockruns.CROSSTALK_SPAN for bit in blockruns.AGGRESSOR_FLIPS])
+    assert stim.start + last * UI < stop < stim.start + (last + 1) * UI
+    buffers = [line for line in text.splitlines() if line.endswith("rx_clkbuf")]
+    assert len(buffers) == 1 and "clk0_sl" in buffers[0]
+
+
+def test_clock_run_holds_a_buffer_at_each_code():
+    text, _ = blockruns.clock_deck(0.7, "slice")
+    buffers = [line.split() for line in text.splitlines() if line.endswith("rx_clkbuf")]
+    assert len(buffers) == len(blockruns.CLOCK_CODES)
+    for words, code in zip(buffers, blockruns.CLOCK_CODES):
+        ties = words[3:9]
+        assert sum(1 << bit for bit, net in enumerate(ties) if net == "tiehi") == code
 
 
 def test_each_bench_makes_its_own_block_runs(tmp_path, monkeypatch):

@@ -11,12 +11,20 @@ from vetra import lane, measure, model, slicer_run, spice
 UI = lane.UI
 # The front end is taken at its operating point: two runs of the same PRBS7 patterns, the
 # second with one victim bit of each phase and one bit of each aggressor inverted. The
-# difference of the two is the response to each flipped bit.
+# difference of the two is the response to each flipped bit. Each run stops where the last
+# response's window ends.
 PATTERN_LENGTH = 104
 VICTIM_FLIPS = (18, 45)
 AGGRESSOR_FLIPS = (72, 86)
 PULSE_SPAN = 24
 CROSSTALK_SPAN = 12
+WINDOW_START = -2
+# The clock path's delay settles over about 2 ns after the TX clock starts (by 3.8 ps at tt, the
+# last 0.05 ps of it after 2 ns), so the arrival is read on the last edges of a short run of its
+# own that lasts that long.
+CLOCK_RUN = 2.2e-9
+CLOCK_EDGES = 4
+CLOCK_SETTLED = 0.25e-12
 CLOCK_CODES = (0, 32, 63)
 # Run at codes 0, 5, 10 and 15, tau lay within 0.6 % (tt) and 2 % (ss_cold) of the line through
 # codes 0 and 15, and the volts a code bowed by up to 3.2 %, so the middle code is run with the ends.
@@ -94,18 +102,44 @@ def front_patterns(flipped):
     return victim, aggressor_a, aggressor_b
 
 
-def front_end_deck(vdd, tx_mode="slice", flipped=False):
-    """PRBS7 through the TX, channel, termination, S2D and the even summer, taps off, both
-    aggressors switching, with the forwarded clock through its driver, pair, receiver and
-    three clock buffers."""
+def _front_stimulus(tx_mode, flipped=False):
     victim, aggressor_a, aggressor_b = front_patterns(flipped)
     start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
-    stim = lane.Stimulus(bits=victim, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start)
+    return lane.Stimulus(bits=victim, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start)
+
+
+def front_stop(stim):
+    """End of the last flipped bit's window."""
+    ends = [bit + PULSE_SPAN for bit in VICTIM_FLIPS] + [bit + CROSSTALK_SPAN for bit in AGGRESSOR_FLIPS]
+    return stim.start + (max(ends) + 0.5) * UI
+
+
+def _clock_path(vdd, buffers):
+    """The forwarded clock's driver, pair and receiver, and a clock buffer at each given code."""
+    lines = ["xtxc ck6 ck6b txc_p txc_n ib1 tiehi vdd vss tx_driver",
+             "xchc txc_p txc_n rxc_p rxc_n vss stripline2",
+             "xckr rxc_p rxc_n rck rckb vref ib7 tiehi vdd vss rx_ckrcv",
+             "* the other slices' clock buffers",
+             "Cload_ck rck vss 14f", "Cload_ckb rckb vss 14f",
+             "Cw_ck6 ck6 vss {wire_cap}", "Cw_ck6b ck6b vss {wire_cap}"]
+    for name, code in buffers:
+        ties = " ".join(_ties("p", code, 6))
+        lines += [f"xckb{name} rck rckb {ties} clk0_{name} clk180_{name} cku_{name} cukb_{name} "
+                  "tiehi vdd vss rx_clkbuf",
+                  f"Ccku_{name} cku_{name} vss 1f", f"Ccukb_{name} cukb_{name} vss 1f"]
+    return lines
+
+
+def front_end_deck(vdd, tx_mode="slice", flipped=False):
+    """PRBS7 through the TX, channel, termination, S2D and the even summer with its slicers,
+    taps off, both aggressors switching, and the forwarded clock through its driver, pair,
+    receiver and the slicers' clock buffer."""
+    stim = _front_stimulus(tx_mode, flipped)
     which = "with its flipped bits" if flipped else "as sent"
-    lines = _common(f"VETRA block run: front end at its operating point, pattern {which}", vdd)
+    lines = _common(f"VETRA block run: front end at its operating point, pattern {which}", vdd, banks=1)
     lines += lane.clock_lines(stim, vdd, tx_mode)
     lines += lane.tx_lines(stim, vdd, tx_mode, "ib0", "vdd")
-    for name, bits in (("aga", aggressor_a), ("agb", aggressor_b)):
+    for name, bits in (("aga", stim.aggressor_a), ("agb", stim.aggressor_b)):
         lines += lane.serial_pwl(name, name, bits, stim.start, stim.edge, vdd)
         lines += lane.serial_pwl(name + "b", name + "b", bits, stim.start, stim.edge, vdd, invert=True)
         lines += [f"Cw_{name} {name} vss {{wire_cap}}", f"Cw_{name}b {name}b vss {{wire_cap}}"]
@@ -120,30 +154,42 @@ def front_end_deck(vdd, tx_mode="slice", flipped=False):
               "* second summer input as load, as in the slice",
               _summer("sumload", "s2d_p", "s2d_n", "suml", ib="ib6"), ""]
     lines += _static_inputs()
-    lines += ["xtxc ck6 ck6b txc_p txc_n ib1 tiehi vdd vss tx_driver",
-              "xchc txc_p txc_n rxc_p rxc_n vss stripline2",
-              "xckr rxc_p rxc_n rck rckb vref ib7 tiehi vdd vss rx_ckrcv",
-              "Cload_ck rck vss 14f", "Cload_ckb rckb vss 14f"]
-    for code in CLOCK_CODES:
-        ties = " ".join(_ties("p", code, 6))
-        lines += [f"xckb{code} rck rckb {ties} clk0_{code} clk180_{code} cku_{code} cukb_{code} tiehi vdd vss rx_clkbuf",
-                  f"Cclk0_{code} clk0_{code} vss 12f", f"Cclk180_{code} clk180_{code} vss 12f",
-                  f"Ccku_{code} cku_{code} vss 1f", f"Ccukb_{code} cukb_{code} vss 1f"]
-    # the slicers on the summer take their clock from a buffer of their own, so that the
-    # three measured buffers see equal loads
-    ties = " ".join(_ties("p", 32, 6))
-    lines += [f"xckbsl rck rckb {ties} clk0_sl clk180_sl cku_sl cukb_sl tiehi vdd vss rx_clkbuf",
-              "Ccku_sl cku_sl vss 1f", "Ccukb_sl cukb_sl vss 1f"]
+    lines += _clock_path(vdd, [("sl", 32)])
     lines += ["Cw_sum_p sum_p vss {wire_cap}", "Cw_sum_n sum_n vss {wire_cap}",
               "Cw_s2d_p s2d_p vss {wire_cap}", "Cw_s2d_n s2d_n vss {wire_cap}", ""]
-    vectors = ["v(sum_p)", "v(sum_n)", "v(ck6)"] + [f"v(clk0_{c})" for c in CLOCK_CODES]
-    vectors += ["v(tx_pad)", "v(rx_pad)", "v(s2d_p)", "v(s2d_n)"]
-    lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0", f".tran 1p {stim.stop:.4e} 0 1p", ".control", "run",
+    vectors = [f"v({name})" for name in FRONT_NAMES]
+    lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0 reltol=2e-3",
+              f".tran 1p {front_stop(stim):.4e} 0 1p", ".control", "run",
               "wrdata front.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", stim
 
 
-FRONT_NAMES = ["sum_p", "sum_n", "ck6"] + [f"clk0_{c}" for c in CLOCK_CODES] + ["tx_pad", "rx_pad", "s2d_p", "s2d_n"]
+FRONT_NAMES = ["sum_p", "sum_n", "rx_pad", "clk0_sl"]
+
+
+def clock_begins(stim, tx_mode):
+    """First edge of the TX clock legs."""
+    return lane.TX_START.first_rise if tx_mode == "slice" else stim.start
+
+
+def clock_deck(vdd, tx_mode="slice"):
+    """The forwarded clock from the TX clock legs through its driver, pair and receiver to three
+    clock buffers at phase codes 0, 32 and 63, each with 12 fF on its outputs."""
+    stim = _front_stimulus(tx_mode)
+    lines = _common("VETRA block run: clock arrival against the phase code", vdd, banks=1)
+    lines += lane.clock_lines(stim, vdd, tx_mode)
+    lines += _clock_path(vdd, [(str(code), code) for code in CLOCK_CODES])
+    for code in CLOCK_CODES:
+        lines += [f"Cclk0_{code} clk0_{code} vss 12f", f"Cclk180_{code} clk180_{code} vss 12f"]
+    stop = clock_begins(stim, tx_mode) + CLOCK_RUN
+    vectors = [f"v({name})" for name in CLOCK_NAMES]
+    lines += ["", ".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0 reltol=2e-3",
+              f".tran 1p {stop:.4e} 0 1p", ".control", "run",
+              "wrdata clock.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stim
+
+
+CLOCK_NAMES = ["ck6"] + [f"clk0_{code}" for code in CLOCK_CODES]
 
 
 def tap_deck(vdd):
@@ -319,15 +365,18 @@ def without_kickback(t, v, edge, periods=2):
 
 
 def front_response(folders, stim, vdd):
-    """Responses to the flipped bits, from the two front-end runs, and the clock's arrival."""
+    """Responses to the flipped bits, from the two front-end runs, and the pad gain."""
     runs = [measure.read_wrdata(Path(folder) / "front.txt", FRONT_NAMES) for folder in folders]
+    for run in runs:
+        measure.clock_start(run["sum_p"][0], run["clk0_sl"][1], vdd / 2, 2 * UI)
     flipped = front_patterns(True)
-    sent = front_patterns(False)
-    grid = np.arange(-2 * UI, PULSE_SPAN * UI, 0.5e-12)
+    grid = np.arange(WINDOW_START * UI, PULSE_SPAN * UI, 0.5e-12)
 
     def difference(name, bit, sign, span):
         launch = stim.start + bit * UI
-        local = np.arange(-2 * UI, span * UI, 0.5e-12)
+        local = np.arange(WINDOW_START * UI, span * UI, 0.5e-12)
+        if launch + local[-1] > min(run["sum_p"][0][-1] for run in runs):
+            raise measure.MeasurementError("front-end runs: a record ends inside a flipped bit's window")
         a, b = (np.interp(launch + local, run["sum_p"][0], _signal(run, name)) for run in runs)
         return np.interp(grid, local, sign * (b - a), right=0.0)
 
@@ -344,21 +393,11 @@ def front_response(folders, stim, vdd):
     pad = np.mean(pads, axis=0)
     if not np.max(pulse) > 0 or not np.max(pad) > 0:
         raise measure.MeasurementError("front-end runs: a flipped bit moves nothing")
+    if not np.max(pulse) > -np.min(pulse):
+        raise measure.MeasurementError("front-end runs: the summer falls for a victim bit of 1")
     pad_gain = float(np.sum(pulse) / np.sum(pad))
-
-    t = runs[0]["sum_p"][0]
-    edges = {code: measure.crossings(t, runs[0][f"clk0_{code}"][1], vdd / 2) for code in CLOCK_CODES}
-    if any(e.size < 8 for e in edges.values()):
-        raise measure.MeasurementError("front-end run: the receive clock does not run")
-    offsets = [float(np.median(edges[code][-6:] - edges[0][-6:]) % (2 * UI)) for code in CLOCK_CODES]
-    if offsets[2] < offsets[1]:
-        offsets[2] += 2 * UI
-    # the clock path's delay is kept modulo one 12 Gb/s clock period
-    base = (edges[0][-6] - stim.start) % (2 * UI)
-    code_times = base + np.interp(np.arange(model.CODES), CLOCK_CODES, offsets)
-    extras = {"pad_gain": pad_gain, "pulse_even_odd_mv": [1e3 * float(np.max(p)) for p in pulses],
-              "trim_span_ps": 1e12 * (offsets[2] - offsets[0]), "sent": sent}
-    return grid, pulse, tuple(crosstalk), pad_gain, code_times, edges, extras
+    extras = {"pad_gain": pad_gain, "pulse_even_odd_mv": [1e3 * float(np.max(p)) for p in pulses]}
+    return grid, pulse, tuple(crosstalk), pad_gain, extras
 
 
 def _signal(data, name):
@@ -367,15 +406,41 @@ def _signal(data, name):
     return data[name][1]
 
 
+def clock_arrival(folder, stim, vdd):
+    """Phase code -> the receive clock's rising edge after a bit's launch, modulo one clock
+    period, from the clock run."""
+    data = measure.read_wrdata(Path(folder) / "clock.txt", CLOCK_NAMES)
+    t = data["ck6"][0]
+    period = 2 * UI
+    edges = {code: measure.crossings(t, data[f"clk0_{code}"][1], vdd / 2) for code in CLOCK_CODES}
+    if any(e.size < CLOCK_EDGES + 2 for e in edges.values()):
+        raise measure.MeasurementError("clock run: the receive clock does not run")
+    phases = {}
+    for code, times in edges.items():
+        phase = (times[-CLOCK_EDGES:] - stim.start) % period
+        phase = phase[0] + (phase - phase[0] + period / 2) % period - period / 2
+        if np.ptp(phase) > CLOCK_SETTLED:
+            raise measure.MeasurementError(f"clock run: the clock at code {code} moves by "
+                                           f"{1e12 * np.ptp(phase):.2f} ps over its last edges")
+        phases[code] = float(np.median(phase))
+    offsets = [(phases[code] - phases[0]) % period for code in CLOCK_CODES]
+    if offsets[2] < offsets[1]:
+        offsets[2] += period
+    code_times = phases[0] + np.interp(np.arange(model.CODES), CLOCK_CODES, offsets)
+    return code_times, edges, {"trim_span_ps": 1e12 * (offsets[2] - offsets[0])}
+
+
 def analyse(run_dir, vdd, tx_mode="slice", slicer=None):
     """The model's view of one corner from the block runs in run_dir.
 
     The bias wake time is not among them: the wake run holds the codes that the model chooses.
     """
     run_dir = Path(run_dir)
-    _, stim = front_end_deck(vdd, tx_mode)
-    grid, pulse, crosstalk, pad_gain, code_times, edges, extras = front_response(
+    stim = _front_stimulus(tx_mode)
+    grid, pulse, crosstalk, pad_gain, extras = front_response(
         [run_dir / "front", run_dir / "front_flipped"], stim, vdd)
+    code_times, _, clock_extras = clock_arrival(run_dir / "clock", stim, vdd)
+    extras.update(clock_extras)
     _, rise = tap_deck(vdd)
     data = measure.read_wrdata(run_dir / "taps" / "taps.txt", tap_names())
     fast, slow, fits = rc_taps(data, rise)
@@ -390,7 +455,6 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None):
                           slicer=model.Slicer(np.asarray(slicer.amplitudes, dtype=float),
                                               np.asarray(slicer.delays, dtype=float),
                                               release=float(np.nanmin(slicer.release))))
-    extras.pop("sent")
     extras.update({"rc_fits": fits, "h1_uv_per_code": 1e6 * h1_real,
                    "slicer_delays_ps": (1e12 * np.asarray(slicer.delays)).tolist(),
                    "slicer_release_ps": 1e12 * float(np.nanmin(slicer.release))})
@@ -424,6 +488,7 @@ def make_all(folder, vdd, tx_mode="slice", behavioural=()):
     folder = Path(folder)
     jobs = [(folder / "front", front_end_deck(vdd, tx_mode)[0], "front_end.sp"),
             (folder / "front_flipped", front_end_deck(vdd, tx_mode, flipped=True)[0], "front_end.sp"),
+            (folder / "clock", clock_deck(vdd, tx_mode)[0], "clock.sp"),
             (folder / "taps", tap_deck(vdd)[0], "taps.sp")]
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = [pool.submit(_run, path, text, name, behavioural) for path, text, name in jobs]
