@@ -19,12 +19,13 @@ AGGRESSOR_FLIPS = (72, 86)
 PULSE_SPAN = 24
 CROSSTALK_SPAN = 12
 WINDOW_START = -2
-# The clock path's delay settles over about 2 ns after the TX clock starts (by 3.8 ps at tt, the
-# last 0.05 ps of it after 2 ns), so the arrival is read on the last edges of a short run of its
-# own that lasts that long.
-CLOCK_RUN = 2.2e-9
+# The clock path's delay settles by a few picoseconds after the TX clock starts, mostly within
+# 2 ns. It then keeps moving by a few tenths of a picosecond for over 10 ns (up by
+# 0.3 ps to about 3 ns, then back by 0.3 ps at 11.6 ns at both corners in runs that long), so
+# the arrival is read on the last edges of a run of its own that stops at 3.2 ns.
+CLOCK_RUN = 3.2e-9
 CLOCK_EDGES = 4
-CLOCK_SETTLED = 0.25e-12
+CLOCK_SETTLED = 0.4e-12
 CLOCK_CODES = (0, 32, 63)
 # Run at codes 0, 5, 10 and 15, tau lay within 0.6 % (tt) and 2 % (ss_cold) of the line through
 # codes 0 and 15, and the volts a code bowed by up to 3.2 %, so the middle code is run with the ends.
@@ -136,7 +137,9 @@ def front_end_deck(vdd, tx_mode="slice", flipped=False):
     receiver and the slicers' clock buffer."""
     stim = _front_stimulus(tx_mode, flipped)
     which = "with its flipped bits" if flipped else "as sent"
-    lines = _common(f"VETRA block run: front end at its operating point, pattern {which}", vdd, banks=1)
+    # The second bias cell feeds nothing, but without it the operating point at ss_cold fails
+    # from the typical corner's models as well (source stepping fails at the bias reference).
+    lines = _common(f"VETRA block run: front end at its operating point, pattern {which}", vdd)
     lines += lane.clock_lines(stim, vdd, tx_mode)
     lines += lane.tx_lines(stim, vdd, tx_mode, "ib0", "vdd")
     for name, bits in (("aga", stim.aggressor_a), ("agb", stim.aggressor_b)):
