@@ -232,3 +232,130 @@ figures that the covering benches give are in the datasheet.
      - low
      - Report both.
      - Not covered yet.
+
+Review of the second lane
+-------------------------
+
+The lane with the linear front end and the model at its operating point was reviewed by reading its
+cells, levels, deck writer, block runs, model and measurements, by running the typical lane from a
+clean clone, and by one DC deck of a real slicer behind a real latch at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 28 31
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The PRBS check could not tell the victim from an aggressor: all three patterns were PRBS7,
+       and the alignment searched every offset, so an aggressor's bits locked with no error.
+     - high
+     - The aggressors send PRBS9 and PRBS11. Each alignment searches only the offsets that the
+       lane's latency allows (a sampling instant 2 to 5 UI after the launch, the demux output 12.5
+       to 16 UI after the instant).
+     - ``align`` and lane-analysis tests that feed an aggressor's bits, the inverted victim and a
+       lane eight bits late, each of which must report errors; the lane bench prints both
+       latencies at every corner.
+   * - M2
+     - The ``model`` and ``lane`` benches shared one set of block runs through a cache.
+     - high
+     - Each bench makes its own block runs in its own run folder.
+     - A test that two benches make two sets in their own folders, with no link between them.
+   * - M3
+     - CI spent about 440 CPU minutes, and would double without the cache.
+     - high
+     - Cheaper block runs and lane deck, a CPU budget for each bench, and CI's CPU minutes printed.
+     - ``block_runs_cpu_s`` and ``lane_cpu_s`` from every bench, the CPU minutes that ``.ci/run``
+       prints, and the table in the README. The targets of 300 and 1000 CPU s are not both met
+       yet (see the README).
+   * - M4
+     - The slow-corner residual figure was below its own noise floor.
+     - medium
+     - A leaner fit (the long tail in groups), then more bits within the budget.
+     - The lane bench's residual figure and floor at the slow corners. The floor is still above a
+       third of the limit, so the slow-corner figure is not evidence yet (see the datasheet).
+   * - M5
+     - The wake figure held an old typical lane's codes and counted only after 27 bits through
+       the taps.
+     - medium
+     - The bias wake run holds the corner's own codes, errors count from the first ungated edge,
+       and each RC state starts at either end of its range.
+     - ``wake_word_clocks`` at every corner, and model tests of the held state and of a charged
+       RC state that costs a word.
+   * - M6
+     - ``direct_tap``, ``rc_taps``, ``without_kickback`` and ``h1_loop`` had no tests.
+     - medium
+     - Known-answer, both-orders and garbled-input tests.
+     - The tests of the tap fits and of the h1 loop budget (``direct_tap`` is replaced by the
+       slicer run's h1 step, which has its own).
+   * - M7
+     - The slicer DACs were benched at a common mode that the summer never gives.
+     - medium
+     - Bench both DACs at the summer's real output common mode.
+     - Not covered yet; it belongs with the corners' work.
+   * - M8
+     - The summer's gains fall as its DAC codes rise.
+     - medium
+     - Hold the load current constant over the codes or cascode the bleed.
+     - Not covered yet; it belongs with the corners' work.
+   * - M9
+     - The fast RC tap's range does not bracket the channel's fast tail, and the model chose
+       among four pole codes only.
+     - medium
+     - Move the fast range down, and let the model choose among every code.
+     - Not covered yet; it belongs with the corners' work. The tap run now measures codes 0, 8
+       and 15 and the model interpolates between them.
+   * - M10
+     - ``rx_c2c`` has no enable and the first demux stage is clocked in idle.
+     - low
+     - A tail from ``ib`` with an enable, the stage parked in idle.
+     - Not covered yet; it belongs with the idle bench.
+   * - M11
+     - The h1 step followed the tap run's ideal drive, so the h1 loop budget was the same at
+       every corner.
+     - medium
+     - The h1 step from a real slicer's output driving the h1 pair of a loaded summer.
+     - The slicer run at every corner (``h1_loop_budget_ps``: 70.4 ps at tt and 67.7 ps at
+       ss_cold in the block runs), and a test that the step moves with the drive and the load.
+
+The plan's repairs for these findings were reviewed in turn, with the budget recomputed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 28 31
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A cap of 40 extra bits on the lane was below its own start-up (46 to 52 bits).
+     - high
+     - Cap the lane deck in CPU (1000 s with at least 127 bits compared) and keep the flush.
+     - ``lane_cpu_s`` and ``bits_compared`` at every corner, and the README's table.
+   * - Q2
+     - Adding the floor to the residual figure counts the noise twice.
+     - high
+     - No sum; lower the floor, or say that the figure is below it.
+     - The figure and its floor are printed apart, and the datasheet says where the figure is
+       below its floor.
+   * - Q3
+     - The offset bench's budget could not hold a clocked search.
+     - high
+     - 12 minutes a corner, DC steps where the stage is linear.
+     - Not covered yet: the offset bench is not built.
+   * - Q4
+     - The budget left benches out and exceeded its ceiling.
+     - high
+     - Every bench and fault in the budget, about 330 CPU minutes.
+     - The CPU minutes that ``.ci/run`` prints and the README's table, with a row for each bench
+       still to come.
+   * - Q5
+     - A 240-minute ceiling fitted 2 cores only with perfect packing.
+     - medium
+     - State that about 330 CPU minutes does not fit 2 cores; a cheaper lane comes first.
+     - The printed CPU minutes. No timed run on 2 cores has been made.

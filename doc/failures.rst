@@ -578,3 +578,10 @@ Wake run held a typical lane's codes
    every corner, is measured at its own pole and gain. With the last CI run's codes the wake time
    is 26.7, 21.7, 24.3, 29.4 and 30.2 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold (the typical
    codes gave 23.7, 32.4 and 16.7 ns at tt, ss_cold and ff_hot).
+
+Warm steps ran without the deck's options
+   The warm operating points dropped every line that began with ``.op``, and so the deck's
+   ``.option`` line too. The steps then ran without the shunts, the sparse solver and the skipped
+   gmin stepping. The typical-corner step of an ss_cold front-end run took 86 CPU s, and 7 s with
+   the options kept (node sets within 14 mV). The steps now drop only the analysis, end and
+   node-set lines, and a test checks that the options reach every step.

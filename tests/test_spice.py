@@ -171,6 +171,10 @@ def test_warm_node_sets_are_the_targets_own_operating_point(tmp_path):
     # the last step runs at ss_cold's supply and temperature: not 0.7/1.99 nor 0.665/1.99
     assert _nodeset(tmp_path, "mid") == pytest.approx(0.665 / 1.665, abs=1e-4)
     assert ".nodeset v(mid)=" in (tmp_path / "warm2_warm.sp").read_text()
+    # the deck's options go with every step, its analysis does not
+    for step in ("warm_warm.sp", "warm1_warm.sp", "warm2_warm.sp"):
+        text = (tmp_path / step).read_text()
+        assert ".option rshunt=1e9" in text and ".tran" not in text
 
 
 def test_a_failed_warm_step_leaves_the_last_converged_node_sets(tmp_path, monkeypatch):

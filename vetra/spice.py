@@ -193,8 +193,7 @@ def warm_nodesets(deck, run_dir, timeout=900):
     if ".include header.spice" not in text:
         raise SimulationError(f"{deck.name}: no header include to replace")
     body = text[:text.index(".control")] if ".control" in text else text
-    body = "\n".join(line for line in body.splitlines()
-                     if not line.lower().startswith((".tran", ".op", ".end", ".include " + NODESETS)))
+    body = "\n".join(line for line in body.splitlines() if not _analysis_line(line))
     values, failure = None, None
     for step, header in enumerate(warm_headers(run_dir)):
         header_name = "header_warm.spice" if step == 0 else f"header_warm{step}.spice"
@@ -216,6 +215,14 @@ def warm_nodesets(deck, run_dir, timeout=900):
     lines = [f".nodeset v({name})={value:.6e}" for name, value in values.items()]
     (run_dir / NODESETS).write_text("\n".join(lines) + "\n")
     return len(lines)
+
+
+def _analysis_line(line):
+    """The deck's own analysis, end and node-set lines, which a warm step replaces; its .option
+    lines stay, since without them the warm step runs gmin stepping and a tenfold longer op."""
+    words = line.lower().split()
+    return bool(words) and (words[0] in (".tran", ".op", ".end")
+                            or words[:2] == [".include", NODESETS])
 
 
 def _warm_point(body, name, step, run_dir, timeout):
