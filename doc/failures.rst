@@ -585,3 +585,52 @@ Warm steps ran without the deck's options
    gmin stepping. The typical-corner step of an ss_cold front-end run took 86 CPU s, and 7 s with
    the options kept (node sets within 14 mV). The steps now drop only the analysis, end and
    node-set lines, and a test checks that the options reach every step.
+
+Front end fitted from one PRBS run
+   In place of the pair of runs that differ in four bits, one 80-bit run was fitted by least
+   squares at every sub-UI offset (437 CPU s at tt, 78 rows). It left 1.93 mV rms of fit error,
+   crosstalk peaks of 8.1 and 8.5 mV against 4.9 and 4.1 mV, and a phase code of 28 against 45
+   with a model eye 8 mV lower. Separate even and odd pulses brought the error to 1.2 mV, and the
+   slicers' decisions as extra terms to 1.07 mV, but the chosen phase still moved by 14 codes. The
+   front end departs from superposition by about 1 mV rms where the edges are steepest, and one
+   run has too few rows for the unknowns. The pair was kept: its difference sees only the flipped
+   bits. It now stops after the last flipped bit's window (110 UI instead of 140), and the three
+   clock buffers that measure the clock's arrival moved to a short run of their own, which cut
+   the front end from 1850 to 809 CPU s at tt and from 2020 to 1120 s at ss_cold with the same
+   cursors, post-cursors, crosstalk, pad gain and code times within 0.1 ps.
+
+One bias cell in the front-end runs
+   With one bias cell instead of two, the ss_cold start failed even from the typical models
+   (source stepping stopped at ``iref_1``). The second, idle cell stays.
+
+Clock arrival run too short
+   A 2.2 ns clock run left the code-32 edge still moving by 0.27 ps over its last four edges at
+   ss_cold. The arrival rises by 0.3 ps until about 3 ns and falls back by 0.3 ps by 11.6 ns, so
+   the run is 3.2 ns long and fails when an edge still moves by more than 0.4 ps. Its code times
+   are within 0.08 ps of 11.6 ns runs.
+
+Tap run with both taps on one pair of summers
+   The fast and slow taps were put on one pair of summers, the slow tap swapped on the second, and
+   separated by sum and difference (218 CPU s at tt). The fast tap's tau at code 0 came out 49 ps
+   instead of 55 ps and the slow tap's at code 15 2320 ps instead of 2068 ps, with fit errors of 2
+   to 3 %, because the two summers sit at opposite offsets and one tap leaks into the other. Each
+   tap now drives a summer of its own, loaded by its data and error slicers, and shares a second
+   summer with the other tap at the same code, so that every tap sees two summers' RC pairs as in
+   the slice. Codes 0, 8 and 15 are run (tau lies within 0.6 % at tt and 2 % at ss_cold of a line
+   through codes 0 and 15, but the volts per code bow by up to 3.2 %, so a middle code stays).
+   The record keeps 24 UI after the decision: the slow tap's tau at code 15 read 1551, 1691, 1843
+   and 2068 ps from 10, 12, 16 and 24 UI of record, so a shorter run would change it. The tap run
+   went from 615 to 324 CPU s at tt.
+
+Slicer run measured from its second edge
+   A slicer run that measured from the second clock edge (94 CPU s at tt) decided 2 and 4 mV
+   correctly, because each decision still leaned on the two before it. Its decisions repeat from
+   the fourth edge on, so four decisions from there replace the nine, and four amplitudes (4, 8,
+   16 and 64 mV) replace nine, interpolated in log amplitude within 0.2 ps. The run went from 320
+   to 76 CPU s at tt.
+
+h1 step taken from a running maximum
+   Once the h1 step came from a real slicer on a loaded summer, the load slicers kicked the summer
+   past 90 % of the step just after the clock fell at ss_cold, and a running maximum read the step
+   as settled 80 ps before the decision. The step now takes, at each instant, the lowest share
+   from that instant on.
