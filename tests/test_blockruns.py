@@ -1,6 +1,7 @@
 """The model's block runs: the RC window fit, the flipped-bit response and broken runs."""
 
 import re
+import types
 
 import numpy as np
 import pytest
@@ -336,3 +337,19 @@ def test_tap_deck_loads_each_tap_as_the_slice_does():
     assert len(pins) == len(set(pins)) == 9 * len(blockruns.POLE_CODES)
     written = re.search(r"^wrdata taps.txt (.*)$", text, re.M).group(1).split()
     assert written == [f"v({name})" for name in blockruns.tap_names()]
+
+
+def test_wake_runs_with_the_codes_given_and_sets_the_corner(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run(folder, vdd, codes, behavioural=()):
+        seen.update(folder=folder, vdd=vdd, codes=codes)
+        return types.SimpleNamespace(wake_s=2.5e-8, slowest="rcs", settle={"rcs": 2.5e-8, "s2d": 4e-9})
+
+    monkeypatch.setattr(blockruns.wake_run, "run", fake_run)
+    corner, extras = types.SimpleNamespace(wake_s=float("nan")), {}
+    codes = {"ph": 40, "sc": 3}
+    blockruns.wake(tmp_path, 0.665, corner, codes, extras)
+    assert seen == {"folder": tmp_path / "wake", "vdd": 0.665, "codes": codes}
+    assert corner.wake_s == 2.5e-8
+    assert extras["wake_slowest"] == "rcs" and extras["wake_settle_ns"]["s2d"] == pytest.approx(4.0)

@@ -199,7 +199,7 @@ def test_a_failed_warm_step_leaves_the_last_converged_node_sets(tmp_path, monkey
 
 
 def test_a_failed_start_retries_from_warm_node_sets(tmp_path, monkeypatch):
-    spice.prepare(tmp_path, "ss_cold", cells=[])
+    spice.prepare(tmp_path, "ss_hot", cells=[])
     deck = tmp_path / "retry.sp"
     deck.write_text(TRAN_DIVIDER)
     real_run = spice.run
@@ -217,6 +217,26 @@ def test_a_failed_start_retries_from_warm_node_sets(tmp_path, monkeypatch):
     assert len(trials) == 2
     assert spice.NODESETS not in trials[0] and f".include {spice.NODESETS}" in trials[1]
     assert figures["mid_v"] == pytest.approx(0.665 / 2, abs=1e-4)
+
+
+@pytest.mark.parametrize("corner, warm_first", [("ss_cold", True), ("ff_cold", True),
+                                                ("tt", False), ("ff_hot", False)])
+def test_a_cold_start_takes_the_warm_node_sets_first(tmp_path, monkeypatch, corner, warm_first):
+    spice.prepare(tmp_path, corner, cells=[])
+    deck = tmp_path / "cold.sp"
+    deck.write_text(TRAN_DIVIDER)
+    real_run = spice.run
+    trials = []
+
+    def record(path, folder, timeout=3600):
+        if Path(path).name == deck.name:
+            trials.append(Path(path).read_text())
+        return real_run(path, folder, timeout)
+
+    monkeypatch.setattr(spice, "run", record)
+    spice.run_starting(deck, tmp_path)
+    assert len(trials) == 1
+    assert (f".include {spice.NODESETS}" in trials[0]) == warm_first
 
 
 def test_a_deck_without_its_header_cannot_be_warmed(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vetra import lane, measure, model, slicer_run, spice
+from vetra import lane, measure, model, slicer_run, spice, wake_run
 
 UI = lane.UI
 # The front end is taken at its operating point: two runs of the same PRBS7 patterns, the

@@ -279,6 +279,15 @@ def _first_point(path):
     return values
 
 
+def _cold(run_dir):
+    """True when the run folder's header sets a temperature below 0 C."""
+    header = Path(run_dir) / "header.spice"
+    if not header.exists():
+        return False
+    match = re.search(r"^\.temp\s+(\S+)", header.read_text(), re.M | re.I)
+    return bool(match) and float(match.group(1)) < 0
+
+
 def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
     """Run a deck whose operating point may not converge at the first try.
 
@@ -286,7 +295,9 @@ def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
     A failed start is tried again from node sets reached in steps from the typical corner
     (warm_nodesets), then with other
     shunt conductances on every node (1 GOhm and its neighbours; at most 7 nA at the supply),
-    still from those node sets. Any other failure, or a failed start every way, raises.
+    still from those node sets. Any other failure, or a failed start every way, raises. Below
+    0 C the lane's and front end's starts from zero failed every time (about 40 CPU s each), so
+    there the first try already takes the warm node sets.
     """
     deck = Path(deck)
     text = deck.read_text()
@@ -294,7 +305,9 @@ def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
         raise SimulationError(f"{deck.name}: no rshunt option to vary")
     if ".control" not in text:
         raise SimulationError(f"{deck.name}: no control section to put node sets before")
-    tries = [(shunt, False) for shunt in shunts[:1]] + [(shunt, True) for shunt in shunts]
+    tries = [(shunt, True) for shunt in shunts]
+    if not _cold(run_dir):
+        tries.insert(0, (shunts[0], False))
     for shunt, warmed in tries:
         trial = re.sub(r"rshunt=\S+", f"rshunt={shunt:g}", text)
         if warmed:
