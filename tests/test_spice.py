@@ -201,7 +201,7 @@ def test_a_failed_start_retries_from_warm_node_sets(tmp_path, monkeypatch):
     real_run = spice.run
     trials = []
 
-    def first_start_fails(path, folder, timeout=3600):
+    def first_start_fails(path, folder, timeout=3600, progress=None):
         if Path(path).name == deck.name:
             trials.append(Path(path).read_text())
             if len(trials) == 1:
@@ -256,3 +256,34 @@ def test_first_point_of_an_ascii_raw_file(tmp_path):
     (tmp_path / "text.raw").write_text("not a raw file\n")
     with pytest.raises(spice.SimulationError):
         spice._first_point(tmp_path / "text.raw")
+
+
+RC_TRAN = """* rc ramp
+V1 a 0 pulse(0 1 0 1n 1n 5n 10n)
+R1 a b 1k
+C1 b 0 1p
+.tran 1p 300n 0 1p
+.control
+run
+meas tran vb find v(b) at=293.5n
+echo "vb = $&vb"
+wrdata rc.txt v(b)
+echo run_done
+.endc
+.end
+"""
+
+
+def test_progress_reports_simulated_time_and_changes_no_figure(tmp_path):
+    quiet, watched = tmp_path / "quiet", tmp_path / "watched"
+    times = []
+    for folder, progress in ((quiet, None), (watched, times.append)):
+        spice.prepare(folder, "tt", cells=[])
+        (folder / "rc.sp").write_text(RC_TRAN)
+        figures = spice.run(folder / "rc.sp", folder, progress=progress)
+        # periodic state of the RC on the trapezoid, integrated by hand: 0.94907
+        assert figures["vb"] == pytest.approx(0.94907, abs=1e-3)
+    assert times, "ngspice reported no progress"
+    assert all(0 < time <= 300e-9 for time in times)
+    assert times == sorted(times)
+    assert (quiet / "rc.txt").read_bytes() == (watched / "rc.txt").read_bytes()

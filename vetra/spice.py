@@ -3,9 +3,12 @@
 import argparse
 import os
 import re
+import select
 import shutil
 import subprocess
 import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -23,6 +26,8 @@ class SimulationError(RuntimeError):
 
 
 START_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
+# ngspice's own progress line during a transient, ended by a carriage return
+REFERENCE = re.compile(r"Reference value\s*:\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I)
 
 
 def pdk_root():
@@ -79,27 +84,24 @@ def prepare(run_dir, corner=None, header=None, netlist=None, params=None, cells=
     return run_dir
 
 
-def run(deck, run_dir, timeout=3600):
+def run(deck, run_dir, timeout=3600, progress=None):
     """Run one deck in batch mode and return the figures it printed as name = value.
 
     A run fails on a non-zero exit, an ngspice error, a time-out or a log without the
-    end of its analysis, because the OSDI models can abort with exit code 0.
+    end of its analysis, because the OSDI models can abort with exit code 0. progress, when
+    given, is called with each simulated time that ngspice reports while it runs.
     """
     run_dir = Path(run_dir)
     deck = Path(deck)
     if deck.parent.resolve() != run_dir.resolve():
         shutil.copy(deck, run_dir / deck.name)
     log = run_dir / (deck.stem + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck.name}: time-out after {timeout} s") from error
-    log.write_text(result.stdout + "\n" + result.stderr)
-    text = result.stdout + result.stderr
+    stdout, stderr, returncode = _batch(deck.name, run_dir, timeout, progress)
+    log.write_text(stdout + "\n" + stderr)
+    text = stdout + stderr
     start_failed = bool(START_FAILED.search(text))
-    if result.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}, see {log}", start_failed)
+    if returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exit {returncode}, see {log}", start_failed)
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|simulation interrupted", line, re.I)
            and "no error" not in line.lower() and not line.lower().startswith("warning")]
@@ -110,11 +112,63 @@ def run(deck, run_dir, timeout=3600):
     if "run_done" not in text:
         raise SimulationError(f"{deck.name}: the analysis did not reach its end (see {log})")
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def _text(chunks):
+    """Bytes as text with every line end made a newline, as a text-mode pipe gives them."""
+    text = b"".join(chunks).decode(errors="replace")
+    return text.replace("\r\n", "\n").replace("\r", "\n")
+
+
+def _batch(name, run_dir, timeout, progress):
+    """ngspice -b on one deck: its stdout, stderr and exit code, read while it runs."""
+    try:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=run_dir, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE)
+    except FileNotFoundError as error:
+        raise SimulationError(f"{name}: ngspice not found") from error
+    errors = []
+    reader = threading.Thread(target=lambda: errors.append(process.stderr.read()), daemon=True)
+    reader.start()
+
+    # stdout in chunks until it closes, progress from each whole line
+    chunks, tail = [], b""
+    deadline = time.monotonic() + timeout
+    while True:
+        remaining = deadline - time.monotonic()
+        if remaining <= 0:
+            process.kill()
+            process.wait()
+            raise SimulationError(f"{name}: time-out after {timeout} s")
+        ready, _, _ = select.select([process.stdout], [], [], min(remaining, 10.0))
+        if not ready:
+            continue
+        chunk = os.read(process.stdout.fileno(), 1 << 16)
+        if not chunk:
+            break
+        chunks.append(chunk)
+        if progress:
+            lines = re.split(rb"[\r\n]", tail + chunk)
+            tail = lines.pop()
+            for line in lines:
+                match = REFERENCE.search(line.decode(errors="replace"))
+                if match:
+                    progress(float(match.group(1)))
+    try:
+        returncode = process.wait(timeout=max(deadline - time.monotonic(), 1.0))
+    except subprocess.TimeoutExpired as error:
+        process.kill()
+        process.wait()
+        raise SimulationError(f"{name}: time-out after {timeout} s") from error
+    reader.join()
+    process.stdout.close()
+    process.stderr.close()
+    return _text(chunks), _text(errors), returncode
 
 
 SHUNTS = (1e9, 1e8, 3e9, 3e8, 1e10)
@@ -235,7 +289,7 @@ def _first_point(path):
     return values
 
 
-def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
+def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS, progress=None):
     """Run a deck whose operating point may not converge at the first try.
 
     The weak-inversion bias mirrors and the latches leave the operating point on a knife edge.
@@ -259,7 +313,7 @@ def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
             trial = trial.replace(".control", f".include {NODESETS}\n.control", 1)
         deck.write_text(trial)
         try:
-            return run(deck, run_dir, timeout)
+            return run(deck, run_dir, timeout, progress=progress)
         except SimulationError as error:
             if not error.start_failed:
                 raise
