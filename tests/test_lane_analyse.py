@@ -105,8 +105,11 @@ def test_late_reset_moves_the_compare_start(tmp_path, monkeypatch):
     assert result.compare_start > stim.start + lane.PREAMBLE * UI
 
 
-def test_early_clocks_keep_the_preamble_and_errors_after_it_count(tmp_path):
+def test_early_clocks_keep_the_preamble_and_errors_after_it_count(tmp_path, monkeypatch):
     stim = stimulus()
+    # The record's clocks start with its first bit, so only a preamble longer than the flush
+    # can outlast them here.
+    monkeypatch.setattr(lane, "PREAMBLE", lane.FLUSH + 8)
     preamble_end = stim.start + lane.PREAMBLE * UI
     result = analyse(tmp_path, stim, clock_start=0.7e-9, flipped_until=0.0, garbage_until=0.0)
     assert result.compare_start == pytest.approx(preamble_end)

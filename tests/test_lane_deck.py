@@ -1,8 +1,9 @@
 """Source corners of the lane deck: found where they are, and kept 2 ps apart."""
 
+import numpy as np
 import pytest
 
-from vetra import blockruns, lane, measure
+from vetra import bench, blockruns, lane, measure
 
 UI = lane.UI
 
@@ -69,3 +70,111 @@ def test_aggressor_ramps_are_ten_to_ninety_edges():
     corners = lane.source_corners(deck(lines[0]))
     first = 1e-9 + UI * next(i for i in range(1, 16) if bits[i] != bits[i - 1])
     assert corners[:2] == pytest.approx([first - 12.5e-12, first + 12.5e-12], abs=1e-15)
+
+
+def word_edges(first_edge, stop):
+    return np.arange(first_edge, stop, lane.WORD * UI)
+
+
+def words_read(compare_start, edges, stop):
+    """Words that analyse reads: edges after the compare start, each read 8 UI before the stop."""
+    return int(np.count_nonzero((edges > compare_start) & (edges + lane.WORD * UI < stop)))
+
+
+@pytest.mark.parametrize("start", [lane.slice_start(), 1.0e-9])
+def test_stop_leaves_the_compared_words_at_every_word_phase(start):
+    stop = lane.lane_stop(start)
+    first = lane.latest_compare_start(start)
+    assert lane.COMPARED_WORDS * lane.WORD >= 131
+    phases = np.linspace(0, lane.WORD * UI, 97)
+    counts = [words_read(first, word_edges(phase, stop), stop) for phase in phases]
+    assert min(counts) == lane.COMPARED_WORDS
+    # one UI less and some word phase loses a word, so no bit is simulated that the compare
+    # could not use
+    shorter = [words_read(first, word_edges(phase, stop - UI), stop - UI) for phase in phases]
+    assert min(shorter) == lane.COMPARED_WORDS - 1
+
+
+def test_compare_start_bound_holds_every_rule():
+    start = lane.slice_start()
+    first = lane.latest_compare_start(start)
+    assert first >= start + lane.PREAMBLE * UI
+    assert first >= lane.LATEST_CLOCK_START + lane.FLUSH * UI
+    assert first >= lane.RESET_RELEASE + lane.WORD_FLUSH * UI
+    assert lane.LATEST_CLOCK_START < lane.RESET_RELEASE
+    # the clocks that start latest decide it, not the preamble
+    assert first == pytest.approx(lane.LATEST_CLOCK_START + lane.FLUSH * UI)
+
+
+def test_lane_stimulus_sends_whole_words_up_to_its_stop():
+    start = lane.slice_start()
+    stim = lane.lane_stimulus(start)
+    assert stim.stop == lane.lane_stop(start)
+    assert stim.bits.size % lane.WORD == 0
+    assert start + stim.bits.size * UI >= stim.stop
+    assert start + (stim.bits.size - lane.WORD) * UI < stim.stop
+    assert stim.aggressor_a.size == stim.aggressor_b.size == stim.bits.size
+
+
+def test_lane_deck_stops_at_the_lane_stop():
+    stim = lane.lane_stimulus(lane.slice_start())
+    text = lane.LaneDeck(codes={"ph": 30}, stimulus=stim, vdd=0.7, tx_mode="slice").text()
+    tran = next(line for line in text.splitlines() if line.startswith(".tran"))
+    assert lane.spice_number(tran.split()[2]) == pytest.approx(stim.stop, abs=1e-14)
+    # the stimulus without an end keeps its 24 UI after the last bit
+    bits, aggressor_a, aggressor_b = lane.patterns(64)
+    plain = lane.Stimulus(bits=bits, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=1e-9)
+    assert plain.stop == pytest.approx(1e-9 + 88 * UI)
+
+
+@pytest.mark.parametrize("mode", ["slice", "serial"])
+def test_aggressor_corners_fall_on_the_clock_corners(mode):
+    start = lane.slice_start() if mode == "slice" else 1.0e-9
+    stim = lane.lane_stimulus(start)
+    deck = lane.LaneDeck(codes={"ph": 30}, stimulus=stim, vdd=0.7, tx_mode=mode)
+    text = deck.text()
+    stop = f"\n.tran 1p {stim.stop:.6e}\n"
+    clock = lane.source_corners(lane.clock_lines(stim, 0.7, mode)[0] + stop)
+    aggressors = [line for line in text.splitlines() if line.split()[:1] in (["Vaga"], ["Vagbb"])]
+    assert len(aggressors) == 2
+    for line in aggressors:
+        corners = lane.source_corners(line + stop)
+        assert corners.size > 100
+        gaps = np.abs(corners[:, None] - clock[None, :]).min(axis=1)
+        assert gaps.max() < 1e-18
+    # each ramp is as long as the clock's
+    corners = lane.source_corners(aggressors[0] + stop)
+    ramp = 15e-12 / 0.8 if mode == "slice" else 15e-12
+    assert clock[1] - clock[0] == pytest.approx(ramp, abs=1e-15)
+    assert np.diff(corners)[0::2] == pytest.approx(np.full(corners.size // 2, ramp), abs=1e-15)
+    assert lane.check_corners(text) >= 2e-12
+
+
+def test_aggressor_on_a_clock_off_the_bit_grid_fails():
+    bits = measure.prbs7(32, 0x15)
+    clock = lane.clock_pwl("ck", "ck", 2 * UI, 1e-9 + 10e-12, 15e-12, 0.7, 1e-9 + 40 * UI)
+    with pytest.raises(ValueError, match="no clock edge"):
+        lane.snapped_pwl("ag", "ag", bits, 1e-9, clock[:1], 0.7, 1e-9 + 32 * UI)
+    with pytest.raises(ValueError):
+        lane.snapped_pwl("ag", "ag", bits, 1e-9, ["Vck ck 0 pwl(0 0 5x0p 1)"], 0.7, 1e-9 + 32 * UI)
+
+
+def test_snapped_aggressor_known_answer():
+    # bits 0 1 1 0 on a clock with edges on the bit grid: one rise at 1 UI, one fall at 3 UI
+    bits = np.array([0, 1, 1, 0])
+    clock = lane.clock_pwl("ck", "ck", 2 * UI, 1e-9, 15e-12, 0.7, 1e-9 + 8 * UI)
+    lines = lane.snapped_pwl("ag", "ag", bits, 1e-9, clock[:1], 0.7, 1e-9 + 8 * UI)
+    corners = lane.source_corners(lines[0] + "\n.tran 1p 2n\n")
+    expected = [1e-9 + UI - 7.5e-12, 1e-9 + UI + 7.5e-12, 1e-9 + 3 * UI - 7.5e-12, 1e-9 + 3 * UI + 7.5e-12]
+    assert corners == pytest.approx(expected, abs=1e-15)
+    inverted = lane.snapped_pwl("ag", "ag", bits, 1e-9, clock[:1], 0.7, 1e-9 + 8 * UI, invert=True)[0]
+    assert inverted.split("pwl(")[1].split()[1] == "0.7"
+
+
+def test_progress_prints_once_every_two_nanoseconds(capsys):
+    progress = bench.Progress("lane", 9e-9)
+    for time in (0.5e-9, 1.9e-9, 2.1e-9, 2.2e-9, 4.5e-9, 5.9e-9, 8.0e-9):
+        progress(time)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["lane: 2.1 of 9.0 ns simulated", "lane: 4.5 of 9.0 ns simulated",
+                     "lane: 8.0 of 9.0 ns simulated"]

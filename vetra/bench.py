@@ -12,8 +12,8 @@ import numpy as np
 
 from vetra import blockruns, channel, lane, measure, model, spice
 
-# preamble, compared bits and the pipeline's latency, in whole words of the serialiser
-LANE_BITS = 192
+# progress lines while the lane runs, in simulated time
+PROGRESS_EVERY = 2e-9
 
 
 def corner_settings(corner):
@@ -33,6 +33,24 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def lane_start(tx_mode):
+    return lane.slice_start() if tx_mode == "slice" else 1.0e-9
+
+
+class Progress:
+    """Prints how far a run has got, once for each PROGRESS_EVERY of simulated time."""
+
+    def __init__(self, name, stop, every=PROGRESS_EVERY):
+        self.name, self.stop, self.every = name, stop, every
+        self.next = every
+
+    def __call__(self, time):
+        if time < self.next:
+            return
+        print(f"{self.name}: {1e9 * time:.1f} of {1e9 * self.stop:.1f} ns simulated", flush=True)
+        self.next = (int(time / self.every) + 1) * self.every
 
 
 def long_patterns(count):
@@ -57,7 +75,7 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     # codes, and the summer eye of the lane's own bits
     codes = model.choose(corner)
     codes_off = model.choose(corner, use_rc=False)
-    bits, *aggressors = lane.patterns(LANE_BITS)
+    bits, *aggressors = lane.patterns(lane.lane_bits(lane_start(tx_mode)))
     eye = model.eye_height(model.simulate(corner, codes, bits, aggressors)[0][0], bits)
     eye_off = model.eye_height(model.simulate(corner, codes_off, bits, aggressors)[0][0], bits)
     figure("model_eye_height_mv", 1e3 * eye)
@@ -106,16 +124,16 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc
     lane_codes = codes.lane_codes()
     if rc_off:
         lane_codes.update({name: 0 for name in RC_GAINS})
-    bits, aggressor_a, aggressor_b = lane.patterns(LANE_BITS)
-    start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
-    stim = lane.Stimulus(bits=bits, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start)
+    stim = lane.lane_stimulus(lane_start(tx_mode))
+    bits = stim.bits
     folder = run_dir / "lane"
     spice.prepare(folder)
     deck = lane.LaneDeck(codes=lane_codes, stimulus=stim, vdd=vdd, tx_mode=tx_mode)
     path = lane.write(folder, deck, behavioural)
     started = time.time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run_starting(path, folder, timeout=3 * 3600)
+    print(f"lane: {1e9 * stim.stop:.1f} ns to simulate, operating point first", flush=True)
+    spice.run_starting(path, folder, timeout=3 * 3600, progress=Progress("lane", stim.stop))
     wall = time.time() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)

@@ -20,15 +20,23 @@ BUSES = [("st", 6, True), ("eh", 6, False), ("ea", 6, False), ("eb", 6, False), 
          ("et", 6, True), ("xt", 6, True), ("ot", 6, True), ("xl", 7, True),
          ("fc", 4, False), ("sc", 4, False), ("ph", 6, False)]
 
-PREAMBLE = 40
 COMPARED = 127
 # The RC taps' capacitors and the channel's memory flush within about 32 UI, so the compare
-# starts that long after both slicer clocks run, and never inside the preamble.
+# starts that long after both slicer clocks run, and never before 32 UI of data have been sent.
 FLUSH = 32
+PREAMBLE = FLUSH
 # The RX dividers leave reset once the receive clock runs (from 1.0 to 1.15 ns after a supply
 # ramp in the power-up bench), and the demux words are valid two words after that.
 RESET_RELEASE = 2.0e-9
 WORD_FLUSH = 16
+
+# stop time of the lane
+# The lanes' receive clocks run from 0.48 to 0.97 ns, so a stop time made for clocks running
+# by 1.2 ns leaves every corner its compared words. A later clock compares fewer bits, and the
+# bits_compared row catches it.
+WORD = 8
+LATEST_CLOCK_START = 1.2e-9
+COMPARED_WORDS = 17
 RESIDUAL_TAPS = 16
 # Every PRBS7 seed gives the same sequence shifted, so an aggressor on PRBS7 could pass the
 # check in the victim's place. The aggressors run PRBS9 and PRBS11 instead.
@@ -65,10 +73,41 @@ class Stimulus:
     edge: float = 20e-12
     clock_edge: float = 15e-12
     leg_skew: float = 0.0
+    end: float = None
 
     @property
     def stop(self):
+        if self.end is not None:
+            return self.end
         return self.start + (len(self.bits) + 24) * UI
+
+
+def latest_compare_start(start):
+    """The compare start of analyse for receive clocks that run by LATEST_CLOCK_START."""
+    return max(start + PREAMBLE * UI, LATEST_CLOCK_START + FLUSH * UI,
+               RESET_RELEASE + WORD_FLUSH * UI)
+
+
+def lane_stop(start):
+    """Stop time that leaves COMPARED_WORDS demux words after the latest compare start.
+
+    analyse reads a word 8 UI after its clk1g5 edge, and takes the edges strictly between the
+    compare start and 8 UI before the stop. Half a UI more keeps an edge that falls on either
+    end of that window from costing a word.
+    """
+    return latest_compare_start(start) + (COMPARED_WORDS + 1) * WORD * UI + UI / 2
+
+
+def lane_bits(start):
+    """Bits sent in a lane: whole words up to the stop time, so that the last word read is one sent."""
+    slots = int(np.ceil((lane_stop(start) - start) / UI))
+    return WORD * int(np.ceil(slots / WORD))
+
+
+def lane_stimulus(start):
+    bits, aggressor_a, aggressor_b = patterns(lane_bits(start))
+    return Stimulus(bits=bits, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start,
+                    end=lane_stop(start))
 
 
 def _pwl_text(points):
@@ -90,6 +129,36 @@ def serial_pwl(name, node, bits, start, edge, level, source_ohms=100, invert=Fal
             points.append((time - ramp / 2, values[index - 1] * level))
             points.append((time + ramp / 2, values[index] * level))
     text = _pwl_text(points)
+    return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} {source_ohms}"]
+
+
+def snapped_pwl(name, node, bits, start, clock_text, level, stop, source_ohms=100, invert=False):
+    """Serial NRZ bits whose ramps start and end on the clock source's corners.
+
+    Each bit boundary start + i UI takes the clock edge centred on it. A ramp corner a few
+    picoseconds from a clock corner is a second breakpoint, and ngspice cuts its step to a tenth
+    of the gap after every breakpoint, so coinciding corners save time points. The times are
+    written to the attosecond, well inside ngspice's merging of breakpoints. Boundaries from the
+    stop time on are left out.
+    """
+    values = (1 - bits) if invert else bits
+    corners = source_corners("\n".join(clock_text + [f".tran 1p {stop + UI:.6e}"]))
+    # the stop may fall inside the last edge
+    pairs = corners[:corners.size - corners.size % 2].reshape(-1, 2)
+    middles = pairs.mean(axis=1)
+    points = [(0.0, values[0] * level)]
+    for index in range(1, len(values)):
+        if values[index] == values[index - 1]:
+            continue
+        time = start + index * UI
+        if time >= stop:
+            break
+        nearest = int(np.argmin(np.abs(middles - time)))
+        if abs(middles[nearest] - time) > 1e-12:
+            raise ValueError(f"no clock edge at bit boundary {index} ({time * 1e12:.3f} ps)")
+        early, late = pairs[nearest]
+        points += [(early, values[index - 1] * level), (late, values[index] * level)]
+    text = " ".join(f"{t * 1e12:.6f}p {v:.4g}" for t, v in points)
     return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} {source_ohms}"]
 
 
@@ -260,18 +329,19 @@ class LaneDeck:
                   "xbck iref_ck ib_ck ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_c7 ib_c8 ib_c9 "
                   "ib_c10 ib_c11 ib_c12 ib_c13 ib_c14 ib_c15 vdd_ck vdd_ck vss bias", ""]
 
-        lines += ["* TX clock (PLL output, outside the IP)"] + clock_lines(stim, level, self.tx_mode)
+        clock = clock_lines(stim, level, self.tx_mode)
+        lines += ["* TX clock (PLL output, outside the IP)"] + clock
         lines += ["Cw_ck6 ck6 vss {wire_cap}", "Cw_ck6b ck6b vss {wire_cap}", ""]
 
         lines += ["* data TX"] + tx_lines(stim, level, self.tx_mode, "ib_txd", "vdd_tx")
         lines += ["", "* forwarded clock driver"]
         lines += ["xtxc ck6 ck6b txc_p txc_n ib_txc vdd_txc vdd_txc vss tx_driver", ""]
 
-        lines += ["* aggressors, their own seeds"]
-        lines += serial_pwl("aga", "aga", stim.aggressor_a, stim.start, stim.edge, level)
-        lines += serial_pwl("agab", "agab", stim.aggressor_a, stim.start, stim.edge, level, invert=True)
-        lines += serial_pwl("agb", "agb", stim.aggressor_b, stim.start, stim.edge, level)
-        lines += serial_pwl("agbb", "agbb", stim.aggressor_b, stim.start, stim.edge, level, invert=True)
+        lines += ["* aggressors, their own seeds, edges on the clock's"]
+        for name, bits in (("aga", stim.aggressor_a), ("agb", stim.aggressor_b)):
+            lines += snapped_pwl(name, name, bits, stim.start, clock[:1], level, stim.stop)
+            lines += snapped_pwl(name + "b", name + "b", bits, stim.start, clock[:1], level, stim.stop,
+                                 invert=True)
         lines += ["xtxa aga agab aga_pad aga_padn ib_aga vdd_agg vdd_agg vss tx_driver",
                   "xtxb agb agbb agb_pad agb_padn ib_agb vdd_agg vdd_agg vss tx_driver", ""]
 
@@ -307,7 +377,7 @@ class LaneDeck:
         # gmin stepping always fails on this deck before source stepping converges, so it is
         # skipped; reltol 2e-3 cuts the rejected steps by a factor of ten.
         lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0 reltol=2e-3",
-                  f".tran 1p {stop:.4e} 0 1p",
+                  f".tran 1p {stop:.6e} 0 1p",
                   ".control", "run",
                   "wrdata lane.txt " + " ".join(vectors),
                   "echo run_done", ".endc", ".end"]
