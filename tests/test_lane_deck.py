@@ -1,9 +1,11 @@
 """Source corners of the lane deck: found where they are, and kept 2 ps apart."""
 
+import re
+
 import numpy as np
 import pytest
 
-from vetra import bench, blockruns, lane, measure
+from vetra import bench, blockruns, lane, measure, spice
 
 UI = lane.UI
 
@@ -135,7 +137,8 @@ def test_aggressor_corners_fall_on_the_clock_corners(mode):
     text = deck.text()
     stop = f"\n.tran 1p {stim.stop:.6e}\n"
     clock = lane.source_corners(lane.clock_lines(stim, 0.7, mode)[0] + stop)
-    aggressors = [line for line in text.splitlines() if line.split()[:1] in (["Vaga"], ["Vagbb"])]
+    aggressors = [line for line in lane.joined_lines(text.splitlines())
+                  if line.split()[:1] in (["Baga"], ["Bagbb"])]
     assert len(aggressors) == 2
     for line in aggressors:
         corners = lane.source_corners(line + stop)
@@ -178,3 +181,61 @@ def test_progress_prints_once_every_two_nanoseconds(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["lane: 2.1 of 9.0 ns simulated", "lane: 4.5 of 9.0 ns simulated",
                      "lane: 8.0 of 9.0 ns simulated"]
+
+
+def test_unbroken_sources_keep_their_corners_known_answer():
+    lines = ["Vck ck_src vss pulse(0 {vdd} 10p 5p 5p 20p 100p)", "Rck ck_src ck 50",
+             "Vd d_src vss pwl(0 0 50p 0", "+ 62.5p 0.7)"]
+    out = lane.joined_lines(lane.unbroken(lines, 250e-12))
+    assert [line.split()[0] for line in out] == ["Bck", "Rck", "Bd"]
+    clock = lane.source_points(out[0], 1)
+    assert [t * 1e12 for t, _ in clock] == pytest.approx(
+        [0, 10, 15, 35, 40, 110, 115, 135, 140, 210, 215, 235, 240, 1250])
+    assert [value for _, value in clock][:4] == ["0", "0", "{vdd}", "{vdd}"]
+    # the last point is flat, a nanosecond past the stop
+    assert clock[-1][1] == clock[-2][1] == "0"
+    data = lane.source_points(out[2], 1)
+    assert [(round(t * 1e12, 3), v) for t, v in data] == [(0, "0"), (50, "0"), (62.5, "0.7"), (1250, "0.7")]
+    text = "\n".join(out) + "\n.tran 1p 250p\n"
+    assert lane.source_corners(text) * 1e12 == pytest.approx(
+        [10, 15, 35, 40, 50, 62.5, 110, 115, 135, 140, 210, 215, 235, 240])
+
+
+def test_unbroken_source_with_garbled_or_backward_points_fails():
+    with pytest.raises(ValueError):
+        lane.unbroken(["Vd d 0 pwl(0 0 50p)"], 1e-9)
+    with pytest.raises(ValueError, match="back"):
+        lane.unbroken(["Vd d 0 pwl(0 0 50p 1 40p 0)"], 1e-9)
+
+
+def test_unbroken_source_drives_what_the_pwl_drove(tmp_path):
+    pwl = "pwl(0 0 50p 0 62.5p 0.7 140p 0.7 150p 0.2)"
+    deck = ["* one waveform from a PWL source and from its B-source", f"Vd d_src 0 {pwl}",
+            *lane.unbroken([f"Ve e_src 0 {pwl}"], 200e-12),
+            "Rd d_src d 1k", "Cd d 0 1f", "Re e_src e 1k", "Ce e 0 1f", ".tran 0.1p 400p",
+            ".control", "run"]
+    times = (55, 100, 145, 300, 395)
+    for index, time in enumerate(times):
+        for node in "de":
+            deck += [f"meas tran {node}{index} find v({node}) at={time}p",
+                     f'echo "{node}{index} = $&{node}{index}"']
+    deck += ["echo run_done", ".endc", ".end"]
+    spice.prepare(tmp_path, "tt", cells=[])
+    (tmp_path / "same.sp").write_text("\n".join(deck) + "\n")
+    figures = spice.run(tmp_path / "same.sp", tmp_path)
+    pwl_values = [figures[f"d{index}"] for index in range(len(times))]
+    b_values = [figures[f"e{index}"] for index in range(len(times))]
+    assert b_values == pytest.approx(pwl_values, abs=1e-4)
+    # held at 0.2 V after the last point, not carried on down the last ramp
+    assert b_values[-1] == pytest.approx(0.2, abs=1e-3)
+    assert pwl_values[1] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_lane_deck_sources_set_no_breakpoints():
+    stim = lane.lane_stimulus(lane.slice_start())
+    text = lane.LaneDeck(codes={"ph": 30}, stimulus=stim, vdd=0.7, tx_mode="slice").text()
+    sources = [line for line in text.splitlines()
+               if line[:1] == "V" and re.search(r"\b(pwl|pulse)\(", line, re.I)]
+    # the divider reset alone, one corner pair
+    assert [line.split()[0] for line in sources] == ["Vrst"]
+    assert len([line for line in text.splitlines() if line.startswith("B")]) == 15

@@ -135,11 +135,10 @@ def serial_pwl(name, node, bits, start, edge, level, source_ohms=100, invert=Fal
 def snapped_pwl(name, node, bits, start, clock_text, level, stop, source_ohms=100, invert=False):
     """Serial NRZ bits whose ramps start and end on the clock source's corners.
 
-    Each bit boundary start + i UI takes the clock edge centred on it. A ramp corner a few
-    picoseconds from a clock corner is a second breakpoint, and ngspice cuts its step to a tenth
-    of the gap after every breakpoint, so coinciding corners save time points. The times are
-    written to the attosecond, well inside ngspice's merging of breakpoints. Boundaries from the
-    stop time on are left out.
+    Each bit boundary start + i UI takes the clock edge centred on it, so the deck's kinks fall
+    at the clock's alone. As PWL sources, corners 3 ps from the clock's were breakpoints of their
+    own and cost 2 % of the lane's time points. The times are written to the attosecond, well
+    inside ngspice's merging of breakpoints. Boundaries from the stop time on are left out.
     """
     values = (1 - bits) if invert else bits
     corners = source_corners("\n".join(clock_text + [f".tran 1p {stop + UI:.6e}"]))
@@ -188,17 +187,63 @@ def spice_number(word):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
+# a B-source's waveform in time, as unbroken writes it
+TIME_PWL = re.compile(r"\bpwl\s*\(\s*time\s*,([^)]*)\)", re.I)
+
+
+def joined_lines(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def source_points(line, stop):
+    """The (time, value) corners of one PWL, PULSE or B-source PWL line, the value as written.
+
+    A PULSE starts at its first value and repeats until the cycle that holds the stop time
+    ends, or for its count of cycles. Any other line has no corners.
+    """
+    head = line[:1].lower()
+    if head == "b":
+        sources = [("pwl", body) for body in TIME_PWL.findall(line)]
+    elif head in ("v", "i"):
+        sources = SOURCE.findall(line)
+    else:
+        return []
+    points = []
+    for kind, body in sources:
+        words = body.replace(",", " ").split()
+        if kind.lower() == "pwl":
+            if len(words) % 2:
+                raise ValueError(f"odd PWL list: {line[:60]}")
+            points += [(spice_number(t), value) for t, value in zip(words[0::2], words[1::2])]
+            continue
+        if len(words) < 7:
+            raise ValueError(f"PULSE needs a period: {line[:60]}")
+        low, high = words[:2]
+        delay, rise, fall, width, period = (spice_number(w) for w in words[2:7])
+        cycles = int(spice_number(words[7])) if len(words) > 7 else None
+        points.append((0.0, low))
+        cycle = 0
+        while delay + cycle * period <= stop and (cycles is None or cycle < cycles):
+            base = delay + cycle * period
+            points += [(base, low), (base + rise, high), (base + rise + width, high),
+                       (base + rise + width + fall, low)]
+            cycle += 1
+    return points
+
+
 def source_corners(text):
     """Every corner time of the PWL and PULSE sources in a deck, sorted, up to the .tran stop.
 
-    A PULSE repeats until the stop time or its count of cycles.
+    B-sources count with their PWL in time. A PULSE repeats until the stop time or its count
+    of cycles.
     """
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text.splitlines())
     stop = None
     for line in lines:
         words = line.split()
@@ -206,27 +251,38 @@ def source_corners(text):
             stop = spice_number(words[2])
     if stop is None:
         raise ValueError("the deck has no .tran line")
-    corners = []
-    for line in lines:
-        if not line[:1].lower() in ("v", "i"):
-            continue
-        for kind, body in SOURCE.findall(line):
-            words = body.replace(",", " ").split()
-            if kind.lower() == "pwl":
-                if len(words) % 2:
-                    raise ValueError(f"odd PWL list: {line[:60]}")
-                corners += [spice_number(word) for word in words[0::2]]
-                continue
-            if len(words) < 7:
-                raise ValueError(f"PULSE needs a period: {line[:60]}")
-            delay, rise, fall, width, period = (spice_number(w) for w in words[2:7])
-            cycles = int(spice_number(words[7])) if len(words) > 7 else None
-            cycle = 0
-            while delay + cycle * period <= stop and (cycles is None or cycle < cycles):
-                base = delay + cycle * period
-                corners += [base, base + rise, base + rise + width, base + rise + width + fall]
-                cycle += 1
+    corners = [time for line in lines for time, _ in source_points(line, stop)]
     return np.array(sorted(t for t in corners if 0 < t <= stop))
+
+
+def unbroken(lines, stop):
+    """The lines with each PWL and PULSE voltage source made a B-source of the same waveform.
+
+    After every breakpoint ngspice cuts its step to a tenth of the gap to the next one and falls
+    back to first order, and the sources' corners cost the lane about 8 % of its time points. A
+    B-source sets no breakpoints. Past its last point it goes on along its last segment, so each
+    waveform ends with a flat point a nanosecond past the stop.
+    """
+    out = []
+    for line in joined_lines(lines):
+        words = line.split()
+        if not (words and words[0][:1].lower() == "v" and SOURCE.search(line)):
+            out.append(line)
+            continue
+        points = []
+        for time, value in source_points(line, stop):
+            if points and time <= points[-1][0]:
+                if time < points[-1][0]:
+                    raise ValueError(f"PWL times go back: {line[:60]}")
+                points.pop()
+            points.append((time, value))
+        points.append((max(points[-1][0], stop) + 1e-9, points[-1][1]))
+        pairs = [f"{time * 1e12:.6f}p, {value}" for time, value in points]
+        rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+        out.append(f"B{words[0][1:]} {words[1]} {words[2]} v = pwl(time, {rows[0]}")
+        out += [f"+ , {row}" for row in rows[1:]]
+        out[-1] += ")"
+    return out
 
 
 def closest_corners(text):
@@ -330,18 +386,20 @@ class LaneDeck:
                   "ib_c10 ib_c11 ib_c12 ib_c13 ib_c14 ib_c15 vdd_ck vdd_ck vss bias", ""]
 
         clock = clock_lines(stim, level, self.tx_mode)
-        lines += ["* TX clock (PLL output, outside the IP)"] + clock
+        lines += ["* TX clock (PLL output, outside the IP)"] + unbroken(clock, stim.stop)
         lines += ["Cw_ck6 ck6 vss {wire_cap}", "Cw_ck6b ck6b vss {wire_cap}", ""]
 
-        lines += ["* data TX"] + tx_lines(stim, level, self.tx_mode, "ib_txd", "vdd_tx")
+        lines += ["* data TX"] + unbroken(tx_lines(stim, level, self.tx_mode, "ib_txd", "vdd_tx"),
+                                           stim.stop)
         lines += ["", "* forwarded clock driver"]
         lines += ["xtxc ck6 ck6b txc_p txc_n ib_txc vdd_txc vdd_txc vss tx_driver", ""]
 
         lines += ["* aggressors, their own seeds, edges on the clock's"]
         for name, bits in (("aga", stim.aggressor_a), ("agb", stim.aggressor_b)):
-            lines += snapped_pwl(name, name, bits, stim.start, clock[:1], level, stim.stop)
-            lines += snapped_pwl(name + "b", name + "b", bits, stim.start, clock[:1], level, stim.stop,
-                                 invert=True)
+            for suffix, invert in (("", False), ("b", True)):
+                source = snapped_pwl(name + suffix, name + suffix, bits, stim.start, clock[:1], level,
+                                     stim.stop, invert=invert)
+                lines += unbroken(source, stim.stop)
         lines += ["xtxa aga agab aga_pad aga_padn ib_aga vdd_agg vdd_agg vss tx_driver",
                   "xtxb agb agbb agb_pad agb_padn ib_agb vdd_agg vdd_agg vss tx_driver", ""]
 
