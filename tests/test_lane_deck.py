@@ -185,17 +185,22 @@ def test_progress_prints_once_every_two_nanoseconds(capsys):
 
 def test_unbroken_sources_keep_their_corners_known_answer():
     lines = ["Vck ck_src vss pulse(0 {vdd} 10p 5p 5p 20p 100p)", "Rck ck_src ck 50",
-             "Vd d_src vss pwl(0 0 50p 0", "+ 62.5p 0.7)"]
+             "Vd d_src vss pwl(0 0.7 50p 0.7", "+ 62.5p 0)"]
     out = lane.joined_lines(lane.unbroken(lines, 250e-12))
-    assert [line.split()[0] for line in out] == ["Bck", "Rck", "Bd"]
-    clock = lane.source_points(out[0], 1)
+    assert [line.split()[:3] for line in out] == [
+        ["Vck", "ck_src", "ck_src_step"], ["Bck", "ck_src_step", "vss"], ["Rck", "ck_src", "ck"],
+        ["Vd", "d_src", "d_src_step"], ["Bd", "d_src_step", "vss"]]
+    # the DC source holds the starting value and the B-source adds the change from it
+    assert out[0].split()[3:] == ["dc", "0"] and out[3].split()[3:] == ["dc", "0.7"]
+    clock = lane.source_points(out[1], 1)
     assert [t * 1e12 for t, _ in clock] == pytest.approx(
         [0, 10, 15, 35, 40, 110, 115, 135, 140, 210, 215, 235, 240, 1250])
-    assert [value for _, value in clock][:4] == ["0", "0", "{vdd}", "{vdd}"]
+    assert [value for _, value in clock][:4] == ["{0-0}", "{0-0}", "{vdd-0}", "{vdd-0}"]
     # the last point is flat, a nanosecond past the stop
-    assert clock[-1][1] == clock[-2][1] == "0"
-    data = lane.source_points(out[2], 1)
-    assert [(round(t * 1e12, 3), v) for t, v in data] == [(0, "0"), (50, "0"), (62.5, "0.7"), (1250, "0.7")]
+    assert clock[-1][1] == clock[-2][1] == "{0-0}"
+    data = lane.source_points(out[4], 1)
+    assert [(round(t * 1e12, 3), v) for t, v in data] == [
+        (0, "{0.7-0.7}"), (50, "{0.7-0.7}"), (62.5, "{0-0.7}"), (1250, "{0-0.7}")]
     text = "\n".join(out) + "\n.tran 1p 250p\n"
     assert lane.source_corners(text) * 1e12 == pytest.approx(
         [10, 15, 35, 40, 50, 62.5, 110, 115, 135, 140, 210, 215, 235, 240])
@@ -209,7 +214,7 @@ def test_unbroken_source_with_garbled_or_backward_points_fails():
 
 
 def test_unbroken_source_drives_what_the_pwl_drove(tmp_path):
-    pwl = "pwl(0 0 50p 0 62.5p 0.7 140p 0.7 150p 0.2)"
+    pwl = "pwl(0 0.1 50p 0.1 62.5p 0.7 140p 0.7 150p 0.2)"
     deck = ["* one waveform from a PWL source and from its B-source", f"Vd d_src 0 {pwl}",
             *lane.unbroken([f"Ve e_src 0 {pwl}"], 200e-12),
             "Rd d_src d 1k", "Cd d 0 1f", "Re e_src e 1k", "Ce e 0 1f", ".tran 0.1p 400p",
@@ -239,3 +244,4 @@ def test_lane_deck_sources_set_no_breakpoints():
     # the divider reset alone, one corner pair
     assert [line.split()[0] for line in sources] == ["Vrst"]
     assert len([line for line in text.splitlines() if line.startswith("B")]) == 15
+    assert len([line for line in text.splitlines() if re.match(r"V\S+ \S+_src \S+_src_step dc ", line)]) == 15

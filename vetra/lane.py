@@ -262,6 +262,11 @@ def unbroken(lines, stop):
     back to first order, and the sources' corners cost the lane about 8 % of its time points. A
     B-source sets no breakpoints. Past its last point it goes on along its last segment, so each
     waveform ends with a flat point a nanosecond past the stop.
+
+    Source stepping scales the independent sources but not a B-source, and the cold lane's
+    first warm operating point did not converge in 8 minutes with the stimuli at full level and
+    the supplies near zero. A DC source therefore keeps each waveform's starting value and the
+    B-source in series with it adds the change from there, which is zero at the operating point.
     """
     out = []
     for line in joined_lines(lines):
@@ -276,10 +281,15 @@ def unbroken(lines, stop):
                     raise ValueError(f"PWL times go back: {line[:60]}")
                 points.pop()
             points.append((time, value))
+        if points[0][0] != 0:
+            raise ValueError(f"the waveform has no value at time zero: {line[:60]}")
         points.append((max(points[-1][0], stop) + 1e-9, points[-1][1]))
-        pairs = [f"{time * 1e12:.6f}p, {value}" for time, value in points]
-        rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
-        out.append(f"B{words[0][1:]} {words[1]} {words[2]} v = pwl(time, {rows[0]}")
+        name, plus, minus = words[:3]
+        start = points[0][1].strip("{}")
+        steps = [f"{time * 1e12:.6f}p, {{{value.strip('{}')}-{start}}}" for time, value in points]
+        rows = [", ".join(steps[index:index + 6]) for index in range(0, len(steps), 6)]
+        out += [f"{name} {plus} {plus}_step dc {points[0][1]}",
+                f"B{name[1:]} {plus}_step {minus} v = pwl(time, {rows[0]}"]
         out += [f"+ , {row}" for row in rows[1:]]
         out[-1] += ")"
     return out
