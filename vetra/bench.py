@@ -12,8 +12,8 @@ import numpy as np
 
 from vetra import blockruns, channel, lane, measure, model, spice
 
-# preamble, compared bits and the pipeline's latency, in whole words of the serialiser
-LANE_BITS = 192
+# progress lines while the lane runs, in simulated time
+PROGRESS_EVERY = 2e-9
 
 
 def corner_settings(corner):
@@ -37,6 +37,24 @@ def cpu_seconds():
 def children_cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return children.ru_utime + children.ru_stime
+
+
+def lane_start(tx_mode):
+    return lane.slice_start() if tx_mode == "slice" else 1.0e-9
+
+
+class Progress:
+    """Prints how far a run has got, once for each PROGRESS_EVERY of simulated time."""
+
+    def __init__(self, name, stop, every=PROGRESS_EVERY):
+        self.name, self.stop, self.every = name, stop, every
+        self.next = every
+
+    def __call__(self, time):
+        if time < self.next:
+            return
+        spice.progress(f"{self.name}: {1e9 * time:.1f} of {1e9 * self.stop:.1f} ns simulated")
+        self.next = (int(time / self.every) + 1) * self.every
 
 
 def long_patterns(count):
@@ -67,7 +85,7 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     figure("rx_pad_gain", corner.pad_gain)
 
     # summer eye of the lane's own bits
-    bits, *aggressors = lane.patterns(LANE_BITS)
+    bits, *aggressors = lane.patterns(lane.lane_bits(lane_start(tx_mode)))
     eye = model.eye_height(model.simulate(corner, codes, bits, aggressors)[0][0], bits)
     eye_off = model.eye_height(model.simulate(corner, codes_off, bits, aggressors)[0][0], bits)
     figure("model_eye_height_mv", 1e3 * eye)
@@ -123,9 +141,8 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc
     lane_codes = codes.lane_codes()
     if rc_off:
         lane_codes.update({name: 0 for name in RC_GAINS})
-    bits, aggressor_a, aggressor_b = lane.patterns(LANE_BITS)
-    start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
-    stim = lane.Stimulus(bits=bits, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start)
+    stim = lane.lane_stimulus(lane_start(tx_mode))
+    bits = stim.bits
     folder = run_dir / "lane"
     spice.prepare(folder)
     deck = lane.LaneDeck(codes=lane_codes, stimulus=stim, vdd=vdd, tx_mode=tx_mode)
@@ -133,7 +150,7 @@ def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc
     spice.progress(f"lane: start, {stim.stop * 1e9:.1f} ns to simulate")
     started = time.time()
     children = children_cpu_seconds()
-    spice.run_starting(path, folder, timeout=3 * 3600)
+    spice.run_starting(path, folder, timeout=3 * 3600, on_time=Progress("lane", stim.stop))
     wall = time.time() - started
     cpu = children_cpu_seconds() - children
     simulated_bits = stim.stop / lane.UI

@@ -20,15 +20,23 @@ BUSES = [("st", 6, True), ("eh", 6, False), ("ea", 6, False), ("eb", 6, False), 
          ("et", 6, True), ("xt", 6, True), ("ot", 6, True), ("xl", 7, True),
          ("fc", 4, False), ("sc", 4, False), ("ph", 6, False)]
 
-PREAMBLE = 40
 COMPARED = 127
 # The RC taps' capacitors and the channel's memory flush within about 32 UI, so the compare
-# starts that long after both slicer clocks run, and never inside the preamble.
+# starts that long after both slicer clocks run, and never before 32 UI of data have been sent.
 FLUSH = 32
+PREAMBLE = FLUSH
 # The RX dividers leave reset once the receive clock runs (from 1.0 to 1.15 ns after a supply
 # ramp in the power-up bench), and the demux words are valid two words after that.
 RESET_RELEASE = 2.0e-9
 WORD_FLUSH = 16
+
+# stop time of the lane
+# The lanes' receive clocks run from 0.48 to 0.97 ns, so a stop time made for clocks running
+# by 1.2 ns leaves every corner its compared words. A later clock compares fewer bits, and the
+# bits_compared row catches it.
+WORD = 8
+LATEST_CLOCK_START = 1.2e-9
+COMPARED_WORDS = 17
 RESIDUAL_TAPS = 16
 # post-cursors 17 to 32 fitted in groups of four, which lowers the fit's floor (4.40 to 4.07 %
 # on a 165-bit ss_cold lane)
@@ -75,10 +83,41 @@ class Stimulus:
     edge: float = 20e-12
     clock_edge: float = 15e-12
     leg_skew: float = 0.0
+    end: float = None
 
     @property
     def stop(self):
+        if self.end is not None:
+            return self.end
         return self.start + (len(self.bits) + 24) * UI
+
+
+def latest_compare_start(start):
+    """The compare start of analyse for receive clocks that run by LATEST_CLOCK_START."""
+    return max(start + PREAMBLE * UI, LATEST_CLOCK_START + FLUSH * UI,
+               RESET_RELEASE + WORD_FLUSH * UI)
+
+
+def lane_stop(start):
+    """Stop time that leaves COMPARED_WORDS demux words after the latest compare start.
+
+    analyse reads a word 8 UI after its clk1g5 edge, and takes the edges strictly between the
+    compare start and 8 UI before the stop. Half a UI more keeps an edge that falls on either
+    end of that window from costing a word.
+    """
+    return latest_compare_start(start) + (COMPARED_WORDS + 1) * WORD * UI + UI / 2
+
+
+def lane_bits(start):
+    """Bits sent in a lane: whole words up to the stop time, so that the last word read is one sent."""
+    slots = int(np.ceil((lane_stop(start) - start) / UI))
+    return WORD * int(np.ceil(slots / WORD))
+
+
+def lane_stimulus(start):
+    bits, aggressor_a, aggressor_b = patterns(lane_bits(start))
+    return Stimulus(bits=bits, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start,
+                    end=lane_stop(start))
 
 
 def _pwl_text(points):
@@ -100,6 +139,35 @@ def serial_pwl(name, node, bits, start, edge, level, source_ohms=100, invert=Fal
             points.append((time - ramp / 2, values[index - 1] * level))
             points.append((time + ramp / 2, values[index] * level))
     text = _pwl_text(points)
+    return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} {source_ohms}"]
+
+
+def snapped_pwl(name, node, bits, start, clock_text, level, stop, source_ohms=100, invert=False):
+    """Serial NRZ bits whose ramps start and end on the clock source's corners.
+
+    Each bit boundary start + i UI takes the clock edge centred on it, so the deck's kinks fall
+    at the clock's alone. As PWL sources, corners 3 ps from the clock's were breakpoints of their
+    own and cost 2 % of the lane's time points. The times are written to the attosecond, well
+    inside ngspice's merging of breakpoints. Boundaries from the stop time on are left out.
+    """
+    values = (1 - bits) if invert else bits
+    corners = source_corners("\n".join(clock_text + [f".tran 1p {stop + UI:.6e}"]))
+    # the stop may fall inside the last edge
+    pairs = corners[:corners.size - corners.size % 2].reshape(-1, 2)
+    middles = pairs.mean(axis=1)
+    points = [(0.0, values[0] * level)]
+    for index in range(1, len(values)):
+        if values[index] == values[index - 1]:
+            continue
+        time = start + index * UI
+        if time >= stop:
+            break
+        nearest = int(np.argmin(np.abs(middles - time)))
+        if abs(middles[nearest] - time) > 1e-12:
+            raise ValueError(f"no clock edge at bit boundary {index} ({time * 1e12:.3f} ps)")
+        early, late = pairs[nearest]
+        points += [(early, values[index - 1] * level), (late, values[index] * level)]
+    text = " ".join(f"{t * 1e12:.6f}p {v:.4g}" for t, v in points)
     return [f"V{name} {name}_src vss pwl({text})", f"R{name} {name}_src {node} {source_ohms}"]
 
 
@@ -129,17 +197,63 @@ def spice_number(word):
     return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
+# a B-source's waveform in time, as unbroken writes it
+TIME_PWL = re.compile(r"\bpwl\s*\(\s*time\s*,([^)]*)\)", re.I)
+
+
+def joined_lines(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def source_points(line, stop):
+    """The (time, value) corners of one PWL, PULSE or B-source PWL line, the value as written.
+
+    A PULSE starts at its first value and repeats until the cycle that holds the stop time
+    ends, or for its count of cycles. Any other line has no corners.
+    """
+    head = line[:1].lower()
+    if head == "b":
+        sources = [("pwl", body) for body in TIME_PWL.findall(line)]
+    elif head in ("v", "i"):
+        sources = SOURCE.findall(line)
+    else:
+        return []
+    points = []
+    for kind, body in sources:
+        words = body.replace(",", " ").split()
+        if kind.lower() == "pwl":
+            if len(words) % 2:
+                raise ValueError(f"odd PWL list: {line[:60]}")
+            points += [(spice_number(t), value) for t, value in zip(words[0::2], words[1::2])]
+            continue
+        if len(words) < 7:
+            raise ValueError(f"PULSE needs a period: {line[:60]}")
+        low, high = words[:2]
+        delay, rise, fall, width, period = (spice_number(w) for w in words[2:7])
+        cycles = int(spice_number(words[7])) if len(words) > 7 else None
+        points.append((0.0, low))
+        cycle = 0
+        while delay + cycle * period <= stop and (cycles is None or cycle < cycles):
+            base = delay + cycle * period
+            points += [(base, low), (base + rise, high), (base + rise + width, high),
+                       (base + rise + width + fall, low)]
+            cycle += 1
+    return points
+
+
 def source_corners(text):
     """Every corner time of the PWL and PULSE sources in a deck, sorted, up to the .tran stop.
 
-    A PULSE repeats until the stop time or its count of cycles.
+    B-sources count with their PWL in time. A PULSE repeats until the stop time or its count
+    of cycles.
     """
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text.splitlines())
     stop = None
     for line in lines:
         words = line.split()
@@ -147,27 +261,48 @@ def source_corners(text):
             stop = spice_number(words[2])
     if stop is None:
         raise ValueError("the deck has no .tran line")
-    corners = []
-    for line in lines:
-        if not line[:1].lower() in ("v", "i"):
-            continue
-        for kind, body in SOURCE.findall(line):
-            words = body.replace(",", " ").split()
-            if kind.lower() == "pwl":
-                if len(words) % 2:
-                    raise ValueError(f"odd PWL list: {line[:60]}")
-                corners += [spice_number(word) for word in words[0::2]]
-                continue
-            if len(words) < 7:
-                raise ValueError(f"PULSE needs a period: {line[:60]}")
-            delay, rise, fall, width, period = (spice_number(w) for w in words[2:7])
-            cycles = int(spice_number(words[7])) if len(words) > 7 else None
-            cycle = 0
-            while delay + cycle * period <= stop and (cycles is None or cycle < cycles):
-                base = delay + cycle * period
-                corners += [base, base + rise, base + rise + width, base + rise + width + fall]
-                cycle += 1
+    corners = [time for line in lines for time, _ in source_points(line, stop)]
     return np.array(sorted(t for t in corners if 0 < t <= stop))
+
+
+def unbroken(lines, stop):
+    """The lines with each PWL and PULSE voltage source made a B-source of the same waveform.
+
+    After every breakpoint ngspice cuts its step to a tenth of the gap to the next one and falls
+    back to first order, and the sources' corners cost the lane about 8 % of its time points. A
+    B-source sets no breakpoints. Past its last point it goes on along its last segment, so each
+    waveform ends with a flat point a nanosecond past the stop.
+
+    Source stepping scales the independent sources but not a B-source, and the cold lane's
+    first warm operating point did not converge in 8 minutes with the stimuli at full level and
+    the supplies near zero. A DC source therefore keeps each waveform's starting value and the
+    B-source in series with it adds the change from there, which is zero at the operating point.
+    """
+    out = []
+    for line in joined_lines(lines):
+        words = line.split()
+        if not (words and words[0][:1].lower() == "v" and SOURCE.search(line)):
+            out.append(line)
+            continue
+        points = []
+        for time, value in source_points(line, stop):
+            if points and time <= points[-1][0]:
+                if time < points[-1][0]:
+                    raise ValueError(f"PWL times go back: {line[:60]}")
+                points.pop()
+            points.append((time, value))
+        if points[0][0] != 0:
+            raise ValueError(f"the waveform has no value at time zero: {line[:60]}")
+        points.append((max(points[-1][0], stop) + 1e-9, points[-1][1]))
+        name, plus, minus = words[:3]
+        start = points[0][1].strip("{}")
+        steps = [f"{time * 1e12:.6f}p, {{{value.strip('{}')}-{start}}}" for time, value in points]
+        rows = [", ".join(steps[index:index + 6]) for index in range(0, len(steps), 6)]
+        out += [f"{name} {plus} {plus}_step dc {points[0][1]}",
+                f"B{name[1:]} {plus}_step {minus} v = pwl(time, {rows[0]}"]
+        out += [f"+ , {row}" for row in rows[1:]]
+        out[-1] += ")"
+    return out
 
 
 def closest_corners(text):
@@ -270,18 +405,21 @@ class LaneDeck:
                   "xbck iref_ck ib_ck ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_c7 ib_c8 ib_c9 "
                   "ib_c10 ib_c11 ib_c12 ib_c13 ib_c14 ib_c15 vdd_ck vdd_ck vss bias", ""]
 
-        lines += ["* TX clock (PLL output, outside the IP)"] + clock_lines(stim, level, self.tx_mode)
+        clock = clock_lines(stim, level, self.tx_mode)
+        lines += ["* TX clock (PLL output, outside the IP)"] + unbroken(clock, stim.stop)
         lines += ["Cw_ck6 ck6 vss {wire_cap}", "Cw_ck6b ck6b vss {wire_cap}", ""]
 
-        lines += ["* data TX"] + tx_lines(stim, level, self.tx_mode, "ib_txd", "vdd_tx")
+        lines += ["* data TX"] + unbroken(tx_lines(stim, level, self.tx_mode, "ib_txd", "vdd_tx"),
+                                           stim.stop)
         lines += ["", "* forwarded clock driver"]
         lines += ["xtxc ck6 ck6b txc_p txc_n ib_txc vdd_txc vdd_txc vss tx_driver", ""]
 
-        lines += ["* aggressors, their own seeds"]
-        lines += serial_pwl("aga", "aga", stim.aggressor_a, stim.start, stim.edge, level)
-        lines += serial_pwl("agab", "agab", stim.aggressor_a, stim.start, stim.edge, level, invert=True)
-        lines += serial_pwl("agb", "agb", stim.aggressor_b, stim.start, stim.edge, level)
-        lines += serial_pwl("agbb", "agbb", stim.aggressor_b, stim.start, stim.edge, level, invert=True)
+        lines += ["* aggressors, their own seeds, edges on the clock's"]
+        for name, bits in (("aga", stim.aggressor_a), ("agb", stim.aggressor_b)):
+            for suffix, invert in (("", False), ("b", True)):
+                source = snapped_pwl(name + suffix, name + suffix, bits, stim.start, clock[:1], level,
+                                     stim.stop, invert=invert)
+                lines += unbroken(source, stim.stop)
         lines += ["xtxa aga agab aga_pad aga_padn ib_aga vdd_agg vdd_agg vss tx_driver",
                   "xtxb agb agbb agb_pad agb_padn ib_agb vdd_agg vdd_agg vss tx_driver", ""]
 
@@ -317,7 +455,7 @@ class LaneDeck:
         # gmin stepping always fails on this deck before source stepping converges, so it is
         # skipped; reltol 2e-3 cuts the rejected steps by a factor of ten.
         lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0 reltol=2e-3",
-                  f".tran 1p {stop:.4e} 0 1p",
+                  f".tran 1p {stop:.6e} 0 1p",
                   ".control", "run",
                   "wrdata lane.txt " + " ".join(vectors),
                   "echo run_done", ".endc", ".end"]

@@ -3,10 +3,11 @@
 import argparse
 import os
 import re
+import select
 import shutil
 import subprocess
 import sys
-import tempfile
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -25,6 +26,8 @@ class SimulationError(RuntimeError):
 
 
 START_FAILED = re.compile(r"operating point could not be simulated|initial timepoint", re.I)
+# ngspice's own progress line during a transient, ended by a carriage return
+REFERENCE = re.compile(r"Reference value\s*:\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I)
 
 
 def pdk_root():
@@ -86,38 +89,12 @@ def progress(message):
     print(f"[{time.strftime('%H:%M:%S')}] {message.replace('=', ' ')}", flush=True)
 
 
-class _Finished:
-    def __init__(self, returncode, stdout, stderr, cpu):
-        self.returncode, self.stdout, self.stderr, self.cpu = returncode, stdout, stderr, cpu
-
-
-def _ngspice(deck_name, run_dir, timeout):
-    """ngspice -b in run_dir, reaped with wait4 so that its own CPU time is known."""
-    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
-        child = subprocess.Popen(["ngspice", "-b", deck_name], cwd=run_dir, stdout=out, stderr=err,
-                                 stdin=subprocess.DEVNULL, text=True)
-        deadline = time.monotonic() + timeout
-        while True:
-            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                child.kill()
-                os.wait4(child.pid, 0)
-                child.returncode = -9
-                raise subprocess.TimeoutExpired(child.args, timeout)
-            time.sleep(0.2)
-        child.returncode = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        err.seek(0)
-        return _Finished(child.returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime)
-
-
-def run(deck, run_dir, timeout=3600):
+def run(deck, run_dir, timeout=3600, on_time=None):
     """Run one deck in batch mode and return the figures it printed as name = value.
 
     A run fails on a non-zero exit, an ngspice error, a time-out or a log without the
-    end of its analysis, because the OSDI models can abort with exit code 0.
+    end of its analysis, because the OSDI models can abort with exit code 0. on_time, when
+    given, is called with each simulated time that ngspice reports while it runs.
     """
     run_dir = Path(run_dir)
     deck = Path(deck)
@@ -126,17 +103,13 @@ def run(deck, run_dir, timeout=3600):
     log = run_dir / (deck.stem + ".log")
     where = f"{run_dir.parent.name}/{run_dir.name}/{deck.name}"
     progress(f"ngspice {where}: start")
-    try:
-        result = _ngspice(deck.name, run_dir, timeout)
-    except subprocess.TimeoutExpired as error:
-        progress(f"ngspice {where}: stopped at its time-out of {timeout} s")
-        raise SimulationError(f"{deck.name}: time-out after {timeout} s") from error
-    progress(f"ngspice {where}: ended, {result.cpu:.0f} CPU s")
-    log.write_text(result.stdout + "\n" + result.stderr)
-    text = result.stdout + result.stderr
+    stdout, stderr, returncode, cpu = _batch(deck.name, run_dir, timeout, on_time)
+    progress(f"ngspice {where}: ended, {cpu:.0f} CPU s")
+    log.write_text(stdout + "\n" + stderr)
+    text = stdout + stderr
     start_failed = bool(START_FAILED.search(text))
-    if result.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}, see {log}", start_failed)
+    if returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exit {returncode}, see {log}", start_failed)
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|aborted|timestep too small|simulation interrupted", line, re.I)
            and "no error" not in line.lower() and not line.lower().startswith("warning")]
@@ -147,11 +120,72 @@ def run(deck, run_dir, timeout=3600):
     if "run_done" not in text:
         raise SimulationError(f"{deck.name}: the analysis did not reach its end (see {log})")
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def _text(chunks):
+    """Bytes as text with every line end made a newline, as a text-mode pipe gives them."""
+    text = b"".join(chunks).decode(errors="replace")
+    return text.replace("\r\n", "\n").replace("\r", "\n")
+
+
+def _batch(name, run_dir, timeout, on_time):
+    """ngspice -b on one deck: its stdout, stderr, exit code and own CPU seconds, read while it
+    runs and reaped with wait4, whose rusage is that child's alone."""
+    try:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=run_dir, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise SimulationError(f"{name}: ngspice not found") from error
+    errors = []
+    reader = threading.Thread(target=lambda: errors.append(process.stderr.read()), daemon=True)
+    reader.start()
+
+    def stop():
+        process.kill()
+        os.wait4(process.pid, 0)
+        process.returncode = -9
+        raise SimulationError(f"{name}: time-out after {timeout} s")
+
+    # stdout in chunks until it closes, simulated time from each whole line
+    chunks, tail = [], b""
+    deadline = time.monotonic() + timeout
+    while True:
+        remaining = deadline - time.monotonic()
+        if remaining <= 0:
+            stop()
+        ready, _, _ = select.select([process.stdout], [], [], min(remaining, 10.0))
+        if not ready:
+            continue
+        chunk = os.read(process.stdout.fileno(), 1 << 16)
+        if not chunk:
+            break
+        chunks.append(chunk)
+        if on_time:
+            lines = re.split(rb"[\r\n]", tail + chunk)
+            tail = lines.pop()
+            for line in lines:
+                match = REFERENCE.search(line.decode(errors="replace"))
+                if match:
+                    on_time(float(match.group(1)))
+
+    # reap it
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            stop()
+        time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    reader.join()
+    process.stdout.close()
+    process.stderr.close()
+    return _text(chunks), _text(errors), process.returncode, usage.ru_utime + usage.ru_stime
 
 
 SHUNTS = (1e9, 1e8, 3e9, 3e8, 1e10)
@@ -288,7 +322,7 @@ def _cold(run_dir):
     return bool(match) and float(match.group(1)) < 0
 
 
-def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
+def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS, on_time=None):
     """Run a deck whose operating point may not converge at the first try.
 
     The weak-inversion bias mirrors and the latches leave the operating point on a knife edge.
@@ -316,7 +350,7 @@ def run_starting(deck, run_dir, timeout=3600, shunts=SHUNTS):
             trial = trial.replace(".control", f".include {NODESETS}\n.control", 1)
         deck.write_text(trial)
         try:
-            return run(deck, run_dir, timeout)
+            return run(deck, run_dir, timeout, on_time=on_time)
         except SimulationError as error:
             if not error.start_failed:
                 raise
