@@ -634,3 +634,40 @@ h1 step taken from a running maximum
    past 90 % of the step just after the clock fell at ss_cold, and a running maximum read the step
    as settled 80 ps before the decision. The step now takes, at each instant, the lowest share
    from that instant on.
+
+Lane deck simulated bits that nothing compared
+   The lane deck ran 228 bit times and compared 158 to 165 bits from 51.6 UI on. The preamble is
+   now as long as the flush (32 UI), and the deck stops where its seventeenth compared word ends
+   (190.9 UI, 136 to 144 bits compared). In a short tt lane the deck spent 81 % of its CPU in
+   model evaluation at 3.3 Newton iterations a time point and 92.8 time points a UI, against
+   83.3 for its 1 ps largest step, because each source corner cost about 3.4 extra points.
+   Aggressor edges on the TX clock source's corners saved 1.9 % of the time points, and the
+   stimuli written as behavioural sources of the same waveforms, which set no breakpoints,
+   another 8.3 %, with samples within 0.4 mV and instants within 0.1 ps. Together the tt deck
+   makes 83.5 points a UI, 23 % fewer Newton iterations than before. Full lanes then cost 998 to
+   1230 CPU s at ss_hot, tt, ff_hot and ss_cold on a loaded machine (8 to 10 simulations on 8
+   cores).
+
+Behavioural stimulus sources ran on past their last point
+   A behavioural source's PWL carries on along its last segment, so the first such TX data ramped
+   away after its last point and moved the samples by 173 mV. Each ends on a flat point now. With
+   the whole waveform in the behavioural source, the ss_cold warm start did not converge in
+   8.5 minutes, because source stepping does not scale behavioural sources. Each stimulus now
+   keeps its starting value in a plain DC source and adds only its change.
+
+Leaner demux rejected
+   A demux stage of static latches with weak keepers (32 devices instead of 42) raised clock to
+   output from 11.4 and 14.1 ps to 17.4 and 18.1 ps at tt and the setup time from 5.7 to 9.8 ps,
+   and at ss_hot clock to output reached 25.3 ps and one setup search found no answer. The cell
+   was kept as it was.
+
+Looser tolerances and a longer step rejected for the lane
+   ``abstol=1e-9 vntol=1e-4`` cut the Newton iterations by 5.4 % but moved samples by up to
+   14.8 mV (that run also started in the other of two start states, so its own share is not
+   known). A 1.25 ps largest step cut iterations by 16 % but moved the sampling instants by 0.5 to
+   0.6 ps. Neither was adopted.
+
+Two start states of the typical lane
+   The typical lane deck has two operating points that differ in the clock buffer's first edge
+   (0.401 or 0.569 ns). After the 32 UI flush the samples of the two differ by up to 1.3 mV at the
+   compare start and 0.2 mV after 8 ns, and the eye by 0.8 mV.
