@@ -341,7 +341,7 @@ x driven by one decision for one UI, starting T plus a delay after that decision
 toward A d with its own tau, and the summer sees it through a second, short pole (y). Tau is kept
 in seconds, so at 14 Gb/s the decay per UI changes and tau does not.
 
-The block runs at each corner are:
+The block runs at each corner are made by each bench in its own run folder, three at a time:
 
 .. list-table::
    :header-rows: 1
@@ -349,22 +349,31 @@ The block runs at each corner are:
    * - Run
      - What the model takes from it
    * - Front end, twice
-     - Two PRBS7 runs of 104 bits through the TX slice, channel, pads, termination, S2D and summer
-       with both aggressors switching, the second with one victim bit of each phase and one bit of
-       each aggressor inverted. The differences give the victim's response p (the mean of the two
-       phases), each aggressor's response and the pad-to-summer gain for the noise. The summer
-       drives its two slicers and holds its DACs at h1 8, RC 10 and 26. Three clock buffers give
-       the phase trim against its code.
+     - Two PRBS7 runs through the TX slice, channel, pads, termination, S2D and summer with both
+       aggressors switching, the second with one victim bit of each phase and one bit of each
+       aggressor inverted. Each stops after the last flipped bit's window (110 UI). The
+       differences give the victim's response p (the mean of the two phases), each aggressor's
+       response and the pad-to-summer gain for the noise. The summer drives its two slicers and
+       holds its DACs at h1 8, RC 10 and 26.
+   * - Clock
+     - The TX clock through its driver, the clock pair and the clock receiver into three clock
+       buffers at phase codes 0, 32 and 63, 3.2 ns long, giving the phase trim against its code.
+       A buffer whose edge still moves by more than 0.4 ps over its last four edges fails it.
    * - Taps
-     - The h1 pair's step and each RC tap at pole codes 0, 5, 10 and 15 on its own pair of loaded
-       summers, driven by one decision among zeros. Each RC record is fitted with tau, volts per
-       gain code, drive delay and the second pole, on the fifth of a UI before each sampling edge.
+     - Each RC tap at pole codes 0, 8 and 15 on a summer of its own, loaded by its data and error
+       slicers, and on a second summer that it shares with the other tap at the same code, driven
+       by one decision among zeros. Each record is fitted with tau, volts per gain code, the drive
+       delay and the second pole (only their sum is measured), on the fifth of a UI before each
+       sampling edge.
    * - Slicer
-     - Clock-to-output delay against the input amplitude (0.25 to 64 mV, each sign held for two
-       decisions), the time the decision holds after the next edge, and the h1 pair's size when a
-       real slicer drives it.
+     - Clock-to-output delay against the input amplitude (4, 8, 16 and 64 mV, each sign held for
+       two decisions, measured from the fourth edge on), the time the decision holds after the
+       next edge, and the h1 pair's size and step when a real slicer drives it on a summer that
+       carries its own data and error slicers.
    * - Wake
-     - Time from en until every block's supply current stays within 5 % of its final value.
+     - With the corner's own codes, after the model has chosen them: time from en until every
+       block's supply current stays within 5 % of its final value, on ngspice's own step control
+       with a 500 ps largest step.
 
 Until the training logic exists, the codes come from the model by least squares: for every phase
 code and every pair of pole codes, h1 and the two RC gains are fitted on post-cursors 1 to 16, and
@@ -383,7 +392,9 @@ from the trained phase to the nearer phase where that margin reaches zero. At 14
 blocks run 131 072 bits of PRBS15 with codes chosen for that rate, and a bit counts as an error when
 its decision is wrong or its input is below the smallest that the slicer resolves. The wake counts
 the bias wake time in whole words, one word to ungate the clocks, and then the words until every
-later word is right, with the taps starting from rest and the channel from a run of zeros.
+later word is right, counted from the first ungated edge. The channel has carried a static level
+through idle, the slicers still hold their last decision, and each RC state starts at either end
+of its range; the worst of those 16 cases is the figure.
 
 .. list-table::
    :header-rows: 1

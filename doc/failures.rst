@@ -671,3 +671,16 @@ Two start states of the typical lane
    The typical lane deck has two operating points that differ in the clock buffer's first edge
    (0.401 or 0.569 ns). After the 32 UI flush the samples of the two differ by up to 1.3 mV at the
    compare start and 0.2 mV after 8 ns, and the eye by 0.8 mV.
+
+Residual floor above a third of the limit
+   The residual fit's floor stayed above a third of the 10 % limit at the slow corners, and the
+   shorter lane raises it further. On a 165-bit ss_cold lane with the new aggressor patterns
+   (fit error 3.73 mV rms, floor 4.40 %), the tries were: post-cursors 17 to 32 in four groups of
+   four instead of sixteen unknowns (floor 4.07 %, kept); the crosstalk window cut from offsets
+   -2..+4 to -1..+2 (fit error 3.98 mV, floor 4.15 %, rejected); products of neighbouring symbols
+   for a nonlinear summer (floor 4.02 %, rejected as too little for five more unknowns); taps of
+   their own for the odd summer (no gain); and the samples taken from a quadratic fit over 2 to
+   8 ps around each instant instead of linear interpolation (no change, so the fit error is in
+   the waveform itself, about the 3 mV to which the 1 ps step is converged). More bits would need
+   about 240 samples at ss_cold, some 100 bits and 700 CPU s beyond the lane deck's budget. The
+   slow-corner residual figure is therefore below its own floor and is not evidence yet.

@@ -60,13 +60,27 @@ lane with the RC taps' gains at zero, after `make lane`, and the plot of the pos
 `doc/figures/lane_tail_tt.png`), `make blocks` (every block bench at every corner), `make channel` (regenerates the channel netlist),
 `make figures` (channel plots) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
 
+Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
+prints how many nanoseconds of its 15.9 it has simulated every 2 ns, so a run can be followed
+(a lane corner takes about 35 CPU minutes in all).
+
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with the pinned
 packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci/run` installs the
-Python packages, runs `make check`, then `signoff run signoff/vetra.toml` and prints
-`signoff/pending`. Only a last line that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which CI prints. On a clean clone of the previous
-version `.ci/run` took 50 min 56 s on eight cores; on a clean clone of this version (commit 94da75c)
-it took 71 min 41 s and ended in SIGNOFF OPEN, exit 0.
+Python packages, runs `make check`, then `signoff run signoff/vetra.toml`, prints the CPU minutes
+of the whole run and then `signoff/pending`. Only a last verdict line that reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
+
+## CPU time
+
+CI has 120 minutes on the submitting machine, which has 8 cores today and may have 2. Each bench
+makes its own block runs, so the `model` and `lane` benches both make them at every corner. The
+table gives the CPU time that each bench spent in the CI run on a clean clone of commit
+@COMMIT@ (ngspice's own time from the children's rusage, with the Python around it), beside the
+budget of the architecture plan. Benches that are not built yet stand at their budget.
+
+@CPU_TABLE@
+
+@CPU_TEXT@
 
 ## Where things are
 
