@@ -805,58 +805,19 @@ only change, a reset keeper, left ``tx_clkdiv2``'s figures identical at all five
 Run time
 --------
 
-Every CPU figure counts ngspice's own time (the bench's child processes) with the Python around it.
-The block runs are made three at a time, once a corner: the first of the ``model`` and ``lane``
-benches to reach a corner makes them and the other waits for them and reads them. The model itself
-then costs about a minute. The lane deck runs single-threaded with the sparse solver and a 1 ps
-step over 228 bit times, with gmin stepping skipped and a relative tolerance of 2e-3. At ss_cold
-the operating points do not converge from zero and are found from node sets reached in steps from
-the typical corner. In the CI run of commit 94da75c, with ten bench runs sharing eight cores:
+Every CPU figure counts ngspice's own time (the bench's child processes, each reaped with its own
+rusage) with the Python around it. Each of the ``model`` and ``lane`` benches makes its own block
+runs at its corner, three at a time, in its own run folder. The model itself then costs under a
+minute. The lane deck runs single-threaded with the sparse solver and a 1 ps largest step over
+190.9 bit times, with gmin stepping skipped and a relative tolerance of 2e-3. Below 0 °C every
+start takes node sets reached in steps from the typical corner. In the CI run of commit @COMMIT@,
+with eight benches at a time sharing eight cores:
 
-.. list-table::
-   :header-rows: 1
+@RUN_TABLE@
 
-   * - Figure (CPU time)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - Block runs and their analysis
-     - 3150 s
-     - 2959 s
-     - 4531 s
-     - 3106 s
-     - 3349 s
-   * - Bench that made them
-     - ``lane``
-     - ``model``
-     - ``model``
-     - ``lane``
-     - ``lane``
-   * - ``model`` bench in all
-     - 67 s
-     - 2991 s
-     - 4559 s
-     - 64 s
-     - 59 s
-   * - ``lane`` bench in all
-     - 4812 s
-     - 1624 s
-     - 1840 s
-     - 4793 s
-     - 5083 s
-   * - Lane deck, a simulated bit
-     - 7.2 s
-     - 6.8 s
-     - 7.8 s
-     - 7.3 s
-     - 7.5 s
-
-That ``.ci/run`` took 71 min 41 s on eight cores from a clean clone (its ``signoff run`` 70 min
-28 s), within CI's limit of 120 minutes. The run before it (commit 57cff8b), in which the two benches
-at a corner still made their block runs twice (see Design failures), took 94 min 49 s, and the
-previous version's 50 min 56 s.
+The CPU seconds of one run grow with the machine's load: the same tt block runs cost 1146 CPU s
+with two benches on the machine and @TT_BLOCKS@ s in CI. The README gives the whole CI run's CPU
+minutes against the plan's budget.
 
 What was not run
 ----------------

@@ -684,3 +684,10 @@ Residual floor above a third of the limit
    the waveform itself, about the 3 mV to which the 1 ps step is converged). More bits would need
    about 240 samples at ss_cold, some 100 bits and 700 CPU s beyond the lane deck's budget. The
    slow-corner residual figure is therefore below its own floor and is not evidence yet.
+
+Clock run too short at ss_hot
+   The first CI run with the separate clock run stopped both benches at ss_hot: the buffer at
+   code 63 starts its edges only 1.5 ns after time zero there and still moved by 3.7 ps over its
+   last four edges at 3.2 ns, against 0.4 ps allowed. Run to 9 ns, it settles by about 5.5 ns and
+   then drifts by 0.1 ps a nanosecond. A clock run that has not settled is now made again to
+   6.4 ns, which reads within 0.4 ps of the 9 ns run at ss_hot.

@@ -159,6 +159,28 @@ def test_clock_arrival_rejects_a_clock_still_settling(tmp_path):
         blockruns.clock_arrival(tmp_path, stim, 0.7)
 
 
+@pytest.mark.parametrize("settles_at, runs", [(0, 1), (1, 2), (2, None)])
+def test_clock_run_goes_longer_while_the_clock_moves(tmp_path, monkeypatch, settles_at, runs):
+    _, stim = blockruns.front_end_deck(0.7, "slice")
+    lengths = []
+
+    def fake_run(folder, text, name, behavioural):
+        stop = lane.spice_number(re.search(r"^\.tran 1p (\S+)", text, re.M).group(1))
+        lengths.append(stop - blockruns.clock_begins(stim, "slice"))
+        drift = 0.0 if len(lengths) > settles_at else 0.3e-12
+        write_clock(folder, stim, {0: 40e-12, 32: 86e-12, 63: 131e-12}, drift=drift, stop=stop)
+        return folder
+
+    monkeypatch.setattr(blockruns, "_run", fake_run)
+    if runs is None:
+        with pytest.raises(blockruns.ClockNotSettled):
+            blockruns.clock_run(tmp_path, 0.7)
+        runs = len(blockruns.CLOCK_RUNS)
+    else:
+        blockruns.clock_run(tmp_path, 0.7)
+    assert lengths == pytest.approx(list(blockruns.CLOCK_RUNS[:runs]), abs=1e-13)
+
+
 def test_clock_arrival_rejects_a_dead_or_garbled_clock(tmp_path):
     _, stim = blockruns.front_end_deck(0.7, "slice")
     with pytest.raises(measure.MeasurementError):

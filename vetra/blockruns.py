@@ -22,8 +22,11 @@ WINDOW_START = -2
 # The clock path's delay settles by a few picoseconds after the TX clock starts, mostly within
 # 2 ns. It then keeps moving by a few tenths of a picosecond for over 10 ns (up by
 # 0.3 ps to about 3 ns, then back by 0.3 ps at 11.6 ns at both corners in runs that long), so
-# the arrival is read on the last edges of a run of its own that stops at 3.2 ns.
-CLOCK_RUN = 3.2e-9
+# the arrival is read on the last edges of a run of its own that stops at 3.2 ns. At ss_hot the
+# buffer at code 63 starts its edges only at 1.5 ns and still moves by 3.7 ps at 3.2 ns, and
+# settles by 5.5 ns, so a clock still moving is run again to 6.4 ns.
+CLOCK_RUNS = (3.2e-9, 6.4e-9)
+CLOCK_RUN = CLOCK_RUNS[0]
 CLOCK_EDGES = 4
 CLOCK_SETTLED = 0.4e-12
 CLOCK_CODES = (0, 32, 63)
@@ -175,7 +178,11 @@ def clock_begins(stim, tx_mode):
     return lane.TX_START.first_rise if tx_mode == "slice" else stim.start
 
 
-def clock_deck(vdd, tx_mode="slice"):
+class ClockNotSettled(measure.MeasurementError):
+    pass
+
+
+def clock_deck(vdd, tx_mode="slice", length=CLOCK_RUN):
     """The forwarded clock from the TX clock legs through its driver, pair and receiver to three
     clock buffers at phase codes 0, 32 and 63, each with 12 fF on its outputs."""
     stim = _front_stimulus(tx_mode)
@@ -184,7 +191,7 @@ def clock_deck(vdd, tx_mode="slice"):
     lines += _clock_path(vdd, [(str(code), code) for code in CLOCK_CODES])
     for code in CLOCK_CODES:
         lines += [f"Cclk0_{code} clk0_{code} vss 12f", f"Cclk180_{code} clk180_{code} vss 12f"]
-    stop = clock_begins(stim, tx_mode) + CLOCK_RUN
+    stop = clock_begins(stim, tx_mode) + length
     vectors = [f"v({name})" for name in CLOCK_NAMES]
     lines += ["", ".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0 reltol=2e-3",
               f".tran 1p {stop:.4e} 0 1p", ".control", "run",
@@ -423,7 +430,7 @@ def clock_arrival(folder, stim, vdd):
         phase = (times[-CLOCK_EDGES:] - stim.start) % period
         phase = phase[0] + (phase - phase[0] + period / 2) % period - period / 2
         if np.ptp(phase) > CLOCK_SETTLED:
-            raise measure.MeasurementError(f"clock run: the clock at code {code} moves by "
+            raise ClockNotSettled(f"clock run: the clock at code {code} moves by "
                                            f"{1e12 * np.ptp(phase):.2f} ps over its last edges")
         phases[code] = float(np.median(phase))
     offsets = [(phases[code] - phases[0]) % period for code in CLOCK_CODES]
@@ -491,13 +498,28 @@ def make_all(folder, vdd, tx_mode="slice", behavioural=()):
     folder = Path(folder)
     jobs = [(folder / "front", front_end_deck(vdd, tx_mode)[0], "front_end.sp"),
             (folder / "front_flipped", front_end_deck(vdd, tx_mode, flipped=True)[0], "front_end.sp"),
-            (folder / "clock", clock_deck(vdd, tx_mode)[0], "clock.sp"),
             (folder / "taps", tap_deck(vdd)[0], "taps.sp")]
     with ThreadPoolExecutor(max_workers=3) as pool:
         futures = [pool.submit(_run, path, text, name, behavioural) for path, text, name in jobs]
+        futures.append(pool.submit(clock_run, folder / "clock", vdd, tx_mode, behavioural))
         futures.append(pool.submit(slicer_run.run, folder / "slicer", vdd, behavioural))
         for future in futures:
             future.result()
+
+
+def clock_run(folder, vdd, tx_mode="slice", behavioural=(), runs=CLOCK_RUNS):
+    """The clock run, made again longer while a buffer's edge still moves."""
+    for count, length in enumerate(runs, start=1):
+        text, stim = clock_deck(vdd, tx_mode, length)
+        _run(folder, text, "clock.sp", behavioural)
+        try:
+            clock_arrival(folder, stim, vdd)
+            return folder
+        except ClockNotSettled as error:
+            if count == len(runs):
+                raise
+            spice.progress(f"block run clock: {error}, run again to {1e9 * runs[count]:.1f} ns")
+    raise ValueError("no clock run length given")
 
 
 def _run(folder, text, name, behavioural):
