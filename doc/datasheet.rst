@@ -3,9 +3,9 @@ VETRA datasheet
 
 VETRA carries one bit of a 16-bit die-to-die interface at 12 Gb/s over a 25 mm organic-package
 trace, with a forwarded 6 GHz clock. This version gives the transistor lane's results at every
-corner, the same lane at tt with the RC taps off, the block figures at all five corners, and the
-bit-by-bit model taken at its operating point, with its bathtub, 14 Gb/s run and wake. Every figure
-names the run that made it
+corner with aggressors that can't pass for the victim, the bit-by-bit model taken from cheaper
+block runs that each bench makes for itself, with its bathtubs with and without the RC taps, 14 Gb/s
+run and wake, and the block figures at all five corners. Every figure names the run that made it
 and whether it comes from the model or the schematic (transistors, pre-layout, with estimated wire
 loads of 0.15 fF a net). No layout exists, so nothing here is extracted.
 
@@ -40,73 +40,20 @@ Lane results
 ------------
 
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
-clean clone of commit 94da75c (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
-every row of the specification's table that it measured was met (the stretch row for 14 Gb/s
-was missed at three corners, see the model), and what failed is on the pending list. The ``lane`` bench
-makes the same block runs as the ``model`` bench and prints every model figure before its lane; in
-that run both benches gave the same model figures at every corner. The CI run of the commit before
-(57cff8b, whose circuits, benches and model are the same) gave the same figures, CPU times apart.
+clean clone of commit @COMMIT@ (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
+every row of the specification's table that it measured was met, and what failed is on the
+pending list. The ``lane`` bench makes its own block runs and prints every model figure before its
+lane. The victim sends PRBS7 and the aggressors PRBS9 and PRBS11, so neither aggressor is a shift
+of the victim's sequence, and each alignment of the received bits searches only the few offsets
+that the lane's latency allows (a sampling instant 2 to 5 UI after the bit's launch, the demux
+output 12.5 to 16 UI after the instant). The deck simulates 190.9 bit times and compares the demux
+words from the later of 32 UI after the first bit, 32 UI after both slicer clocks run and two words
+after the dividers leave reset, up to the seventeenth word after that.
 
-.. list-table::
-   :header-rows: 1
+@LANE_TABLE@
 
-   * - Figure (schematic)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - PRBS7 errors, bits compared
-     - 0 of 165
-     - 0 of 158
-     - 0 of 165
-     - 0 of 165
-     - 0 of 158
-   * - Summer-output eye height at the sampling instant
-     - 153 mV
-     - 129 mV
-     - 196 mV
-     - 97 mV
-     - 149 mV
-   * - Summer-output eye width
-     - 0.71 UI
-     - 0.76 UI
-     - 0.82 UI
-     - 0.93 UI
-     - 0.78 UI
-   * - Residual post-cursors 2 to 16, per cursor
-     - 3.8 %
-     - 3.8 %
-     - 3.8 %
-     - 4.6 %
-     - 4.4 %
-   * - Noise floor of that fit, samples for a floor of 3.3 %
-     - 5.4 %, 400
-     - 4.0 %, 220
-     - 4.3 %, 256
-     - 5.0 %, 341
-     - 5.3 %, 392
-   * - Energy per bit
-     - 0.90 pJ
-     - 0.82 pJ
-     - 0.78 pJ
-     - 1.05 pJ
-     - 0.97 pJ
-   * - Model against transistors, eye height
-     - 5.1 %
-     - 1.0 %
-     - 1.6 %
-     - 3.6 %
-     - 1.6 %
-   * - Receive clocks running from
-     - 0.50 ns
-     - 0.97 ns
-     - 0.51 ns
-     - 0.48 ns
-     - 0.48 ns
-
-At ss_cold the lane deck's operating point does not converge from zero. Its node sets are reached
-in steps: the typical corner, then the slow models and ss_cold's supply at 25 °C, then ss_cold itself
+Below 0 °C the lane deck's operating point does not converge from zero. Its node sets are reached
+in steps: the typical corner, then the corner's models and supply at 25 °C, then the corner itself
 (see Design failures), and the deck starts from its own operating point.
 
 .. figure:: figures/lane_eye_tt.png
@@ -123,11 +70,17 @@ which is not built).
 
 The residual figure is fitted by least squares on the compared samples, with post-cursors 2 to 16
 beside what is not the victim's ISI: both aggressors' bits (offsets -2 to +4 from their own cursor),
-post-cursors 17 to 32 and an offset for each summer. Only post-cursors 2 to 16 are summed. The noise
-floor is the same fit on the run's own residuals shuffled in time, so it is the figure that a lane
-with no post-cursors 2 to 16 and the same fit error would show. In the CI lanes it is above a
-third of the limit, so those figures alone are weak evidence. The previous version's longer slow
-lanes below brought it to 2.7 and 2.8 % with that version's codes.
+post-cursors 17 to 32 in four groups of four and an offset for each summer. Only post-cursors 2 to
+16 are summed. The noise floor is the same fit on the run's own residuals shuffled in time, so it is
+the figure that a lane with no post-cursors 2 to 16 and the same fit error would show; it is never
+added to the figure. In these lanes the floor is above a third of the limit (3.3 %) at every
+corner and close to the figure itself, so the figure can't be told from that of a lane with no
+post-cursors 2 to 16 at all. The slow-corner residual figure is therefore not evidence that the
+row is met, although signoff finds it within its limit. The
+fit error is about 3.7 mV rms, in the waveform itself (about the 3 mV to which the 1 ps step is
+converged), and the leaner fit, the other fits tried and the bits that a floor of 3.3 % would need
+are in Design failures. The previous version's 288-bit slow lanes below brought the floor to 2.7
+and 2.8 %, at about twice the lane deck's present CPU budget.
 
 Longer lanes at the slow corners
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -166,8 +119,9 @@ RC taps off
 
 ``make lane-rc-off`` runs the tt lane with the codes that the model chooses with the RC taps off:
 their gains at zero, and h1, the phase and the error-slicer level fitted again (here the same phase
-and h1 as with the taps). The run of ``python3 -m vetra.bench lane --rc-off --corner tt`` on this
-version gave the right-hand column, beside the CI run's tt lane:
+and h1 as with the taps). The run of ``python3 -m vetra.bench lane --rc-off --corner tt`` on commit
+94da75c, whose circuits this version keeps but whose lane still had PRBS7 aggressors and 228 bit
+times, gave the right-hand column, beside that version's CI tt lane:
 
 .. list-table::
    :header-rows: 1
@@ -241,88 +195,18 @@ small against the cursor at the sampling instant, and because the cursor itself 
 DAC currents rise.
 
 The lane runs PRBS7 from the transmit slice's eight 1.5 GHz inputs through the serialiser, the
-driver, 150 fF pads, the three-line coupled channel with both neighbours switching on their own
-seeds (50 and 100 bits behind the victim's sequence), the receive slice and its 1:4
-demultiplexers. It simulates 228 bit times, and the bits received after the compare start are
-compared with those sent. The compare starts 40 bits after the first bit is sent, 32 UI after both
-slicer clocks run, or two words after the dividers leave reset at 2.0 ns, whichever is latest. A
-short transistor run proves no low error rate: the count of bits compared is given with every error
-figure. ngspice's devices make no noise in a transient run.
+driver, 150 fF pads, the three-line coupled channel with both neighbours switching (PRBS9 and
+PRBS11), the receive slice and its 1:4 demultiplexers. The stimuli are behavioural sources of the
+same waveforms as before, so that they set no breakpoints, and the aggressors' edges lie on the TX
+clock source's. A short transistor run proves no low error rate: the count of bits compared is
+given with every error figure. ngspice's devices make no noise in a transient run.
 
 The codes that each lane used came from the model at the same corner, by least squares (see the
 model below). The logic that will train them is not built yet. By corner (``ph`` phase,
 ``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc`` their
 poles, ``xl`` the error-slicer level), in the CI run:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - ``ph``
-     - 45
-     - 46
-     - 19
-     - 62
-     - 0
-   * - ``eh``
-     - 6
-     - 6
-     - 8
-     - 4
-     - 5
-   * - ``oh``
-     - 6
-     - 6
-     - 8
-     - 4
-     - 5
-   * - ``ea``
-     - 6
-     - 8
-     - 9
-     - 4
-     - 4
-   * - ``oa``
-     - 6
-     - 8
-     - 9
-     - 4
-     - 4
-   * - ``eb``
-     - 27
-     - 24
-     - 29
-     - 25
-     - 29
-   * - ``ob``
-     - 27
-     - 24
-     - 29
-     - 25
-     - 29
-   * - ``fc``
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - ``sc``
-     - 6
-     - 3
-     - 3
-     - 11
-     - 10
-   * - ``xl``
-     - 34
-     - 29
-     - 46
-     - 22
-     - 34
+@CODE_TABLE@
 
 The model
 ---------
@@ -396,95 +280,20 @@ later word is right, counted from the first ungated edge. The channel has carrie
 through idle, the slicers still hold their last decision, and each RC state starts at either end
 of its range; the worst of those 16 cases is the figure.
 
-.. list-table::
-   :header-rows: 1
+@MODEL_TABLE@
 
-   * - Figure (model unless named)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - Summer-output eye height, RC taps trained
-     - 145 mV
-     - 128 mV
-     - 199 mV
-     - 94 mV
-     - 146 mV
-   * - Transistor eye height with the same codes (schematic)
-     - 153 mV
-     - 129 mV
-     - 196 mV
-     - 97 mV
-     - 149 mV
-   * - Summer-output eye height, RC taps off
-     - 119 mV
-     - 101 mV
-     - 156 mV
-     - 78 mV
-     - 123 mV
-   * - Timing margin at 1e-12
-     - 0.16 UI
-     - 0.24 UI
-     - 0.25 UI
-     - 0.35 UI
-     - 0.20 UI
-   * - Errors at 14 Gb/s, bits
-     - 0 of 131048
-     - 0 of 131048
-     - 1 of 131048
-     - 1 of 131048
-     - 1 of 131048
-   * - Wake to error-free
-     - 20 word clocks
-     - 25 word clocks
-     - 27 word clocks
-     - 15 word clocks
-     - 17 word clocks
-   * - h1 loop budget for the slicer's delay
-     - 75.8 ps
-     - 74.5 ps
-     - 75.8 ps
-     - 75.2 ps
-     - 76.8 ps
-   * - Slicer sensitivity within that budget
-     - 8 mV
-     - 8 mV
-     - 16 mV
-     - 8 mV
-     - 8 mV
-   * - Pad-to-summer gain
-     - 2.06
-     - 1.53
-     - 2.46
-     - 1.49
-     - 2.39
-
-The model's eye follows the transistors' within 5.1 % at every corner (1.6 % at ss_cold). The timing
-margin is smallest at tt (0.16 UI), where the trained phase sits 0.16 UI before the bathtub's late
-wall and more than 0.5 UI after its early one: the codes are chosen for the widest opening at the
-sampling instant, not for the bathtub's centre, and the phase search of the logic will decide that
-later. At 14 Gb/s the model makes one error in 131 048 bits at ss_cold, ff_hot and ff_cold and none
-at tt and ss_hot, a stretch row. The wake is set by the slow RC tap's output common mode, which
-settles over 17 to 32 ns through its load resistors into the pole capacitors; every tail current
-itself settles within 3 to 7 ns. The slicer decides nothing below 8 mV (16 mV at ss_cold) with its
-trim at code 0, because it holds an offset and a memory of a few millivolts, so the sensitivity in
-the table is a floor before calibration.
-
-The h1 pair's size is taken from the slicer run, 1.92 to 2.05 mV a code over the corners, against
-1.59 to 1.77 mV from the tap run's ideal drive. The even and odd pulses differ by up to 6 % at tt
-(164 and 174 mV peak) and the model uses their mean. Each RC tap's window fits its run within 2.2 %
-of its peak at every pole code and corner, with tau from 45 ps (fast, code 0, ff) to 2.8 ns (slow,
-code 15, ss_hot).
+@MODEL_TEXT@
 
 .. figure:: figures/bathtub_tt.png
 
    Margin at 1e-12 against the sampling phase at tt, from the ``lane`` bench's model stage of the CI
-   run, drawn by ``python3 -m vetra.plots bathtub``.
+   run of commit @COMMIT@, drawn by ``python3 -m vetra.plots bathtub``.
 
 .. figure:: figures/bathtub_ss_cold.png
 
-   The same at ss_cold.
+   Margin at 1e-12 against the sampling phase at ss_cold with the RC taps trained and with their
+   gains at zero (codes chosen again without them), PRBS15, from the ``lane`` bench's model stage
+   of the CI run of commit @COMMIT@, drawn by ``python3 -m vetra.plots bathtub``.
 
 Channel
 -------
@@ -823,7 +632,9 @@ What was not run
 ----------------
 
 No mismatch run and no wire-load study (doubled ``wire_cap``) was run for this version. The
-transistor lane with the RC taps off ran at tt, ss_hot and ss_cold, outside CI, and not at the fast
-corners. The longer slow lanes and the post-cursor plot are from the previous version. The offset,
-skew and idle benches, the logic and its flow are not built. Every such row stands in the pending
-list that CI prints.
+transistor lane with the RC taps off was not run on this version: its figures are from the
+previous versions named with them, and so are the longer slow lanes and the post-cursor plot. The
+block benches of ``make blocks`` were not run again, because no cell changed (a leaner demux was
+tried and rejected, see Design failures). No CI run was timed on 2 cores. The offset, skew and
+idle benches, the logic and its flow are not built. Every such row stands in the pending list that
+CI prints.

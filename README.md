@@ -23,27 +23,13 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 ## Results
 
-| figure | value | limit | from | run |
-|---|---|---|---|---|
-| PRBS7 errors through the transistor lane | 0 of 165 bits tt, 158 ss_hot, 165 ss_cold, 165 ff_hot, 158 ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 153 mV and 0.71 UI tt, 129 mV and 0.76 UI ss_hot, 196 mV and 0.82 UI ss_cold, 97 mV ff_hot, 149 mV ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 3.8 % tt, 3.8 % ss_hot, 3.8 % ss_cold (datasheet for the others) | at most 10 % at the slow corners | schematic | `lane` bench |
-| Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold | reported | schematic | `make lane-rc-off`, `vetra.bench lane --rc-off` |
-| Energy per bit | 0.9 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 5.1 % tt, 1.0 % ss_hot, 1.6 % ss_cold, 3.6 % ff_hot, 1.6 % ff_cold; with the RC taps off 17.9 % tt, 17.9 % ss_hot, 11.9 % ss_cold | within 20 % | model and schematic | `lane` bench |
-| Timing margin at 1e-12, 1 mV rms and 1 ps rms | 0.16 UI tt, 0.24 ss_hot, 0.25 ss_cold, 0.35 ff_hot, 0.20 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
-| Wake to error-free, codes held | 20 word clocks tt, 25 ss_hot, 27 ss_cold, 15 ff_hot, 17 ff_cold | at most 64 | model | model stage of the `lane` bench |
-| Errors at 14 Gb/s | 0 of 131 048 bits at tt and ss_hot, 1 at ss_cold, ff_hot and ff_cold | stretch, 0 | model | model stage of the `lane` bench |
-| Summer-output eye height, model, RC taps off | 119 mV tt, 101 mV ss_hot, 156 mV ss_cold, 78 mV ff_hot, 123 mV ff_cold | reported | model | model stage of the `lane` bench |
-| Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
-| Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
+@RESULTS_TABLE@
 
-These figures are from the `lane` bench of the CI run on a clean clone of commit 94da75c, which
-ended in SIGNOFF OPEN (exit 0); the RC-off figures at ss_hot and ss_cold are from separate runs of
-`python3 -m vetra.bench lane --rc-off` named in the datasheet. The lane bench prints every model
-figure before its lane, and the model's figures above come from it (the `model` benches of that
-run gave the same). The datasheet gives every figure with its caveats. Every row that is not met or not built
-stands in `signoff/pending` with its reason, and CI prints that list.
+These figures are from the `lane` bench of the CI run on a clean clone of commit @COMMIT@, which
+ended in SIGNOFF OPEN (exit 0); the RC-off lane figures are from earlier versions, as marked. The
+lane bench makes its own block runs and prints every model figure before its lane, and the model's
+figures above come from it. The datasheet gives every figure with its caveats. Every row that is
+not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## How to run
 
@@ -80,7 +66,23 @@ budget of the architecture plan. Benches that are not built yet stand at their b
 
 @CPU_TABLE@
 
-@CPU_TEXT@
+The whole run took @WALL@ minutes of wall time on 8 cores. The lane deck costs @LANE_RANGE@
+CPU s at the five corners in this run, against its budget of 1000 s with at least 127 bits
+compared; with two benches on the machine the tt and ss_cold decks cost 987 and 969 s, so a run's
+CPU time grows by about a tenth when eight benches share the eight cores. The block runs cost
+@BLOCKS_RANGE@ CPU s a corner against 300 s. At each corner the two front-end runs take about
+390 s each (1240 devices over 110 UI: the TX slice's start and the windows of the four flipped
+bits), the tap run about 230 s (2916 devices for 33 UI, its length set by the slow tap's tail),
+the slicer run 70 s, the clock run 50 s (100 s more at ss_hot, where it runs again to 6.4 ns) and
+the wake run 12 to 35 s. Both benches make them, so the block runs take @BLOCK_MIN@ of the
+@CI_CPU@ CPU minutes, and those of the `model` bench alone (@MODEL_BLOCK_MIN@ minutes) are about
+what takes CI past the 180 CPU minutes set for this stage of the work. The lane decks take
+@LANE_MIN@ minutes. A lane deck holds 2023 devices at 83.5 time points a UI and 3.4 Newton
+iterations a point, with 81 % of its CPU in model evaluation. Devices that could still go are the
+unloaded legs of the TX and clock bias cells (160 devices, 8 % of the deck) and the level DACs of
+the two data slicers (70), which the plan gives to the error slicer only. On 2 cores this run
+would take about @TWO_CORE@ minutes, past CI's limit of 120, and the plan's 332 CPU minutes with
+every bench would not fit 2 cores either.
 
 ## Where things are
 
