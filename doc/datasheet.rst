@@ -40,9 +40,10 @@ Lane results
 ------------
 
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
-clean clone of commit @COMMIT@ (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
-every row of the specification's table that it measured was met, and what failed is on the
-pending list. The ``lane`` bench makes its own block runs and prints every model figure before its
+clean clone of commit 8421c2f (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
+every row of the specification's table that it measured was met (the stretch row for 14 Gb/s was
+missed at ff_hot and ff_cold, see the model), and what failed is on the pending list. The ``lane``
+bench makes its own block runs and prints every model figure before its
 lane. The victim sends PRBS7 and the aggressors PRBS9 and PRBS11, so neither aggressor is a shift
 of the victim's sequence, and each alignment of the received bits searches only the few offsets
 that the lane's latency allows (a sampling instant 2 to 5 UI after the bit's launch, the demux
@@ -50,7 +51,75 @@ output 12.5 to 16 UI after the instant). The deck simulates 190.9 bit times and 
 words from the later of 32 UI after the first bit, 32 UI after both slicer clocks run and two words
 after the dividers leave reset, up to the seventeenth word after that.
 
-@LANE_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - PRBS7 errors, bits compared
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+     - 0 of 136
+   * - Summer-output eye height at the sampling instant
+     - 150 mV
+     - 131 mV
+     - 198 mV
+     - 97 mV
+     - 146 mV
+   * - Summer-output eye width
+     - 0.73 UI
+     - 0.76 UI
+     - 0.81 UI
+     - 0.93 UI
+     - 0.78 UI
+   * - Residual post-cursors 2 to 16, per cursor
+     - 4.8 %
+     - 4.7 %
+     - 4.9 %
+     - 5.0 %
+     - 3.6 %
+   * - Noise floor of that fit, samples for a floor of 3.3 %
+     - 5.2 %, 350
+     - 4.2 %, 228
+     - 4.3 %, 243
+     - 5.2 %, 346
+     - 5.4 %, 378
+   * - Energy per bit
+     - 0.90 pJ
+     - 0.80 pJ
+     - 0.78 pJ
+     - 1.05 pJ
+     - 0.97 pJ
+   * - Model against transistors, eye height
+     - 0.6 %
+     - 0.7 %
+     - 1.5 %
+     - 2.7 %
+     - 2.3 %
+   * - Receive clocks running from
+     - 0.50 ns
+     - 0.68 ns
+     - 0.51 ns
+     - 0.48 ns
+     - 0.40 ns
+   * - Sampling and demux latency
+     - 3.23, 14.31 UI
+     - 3.31, 14.39 UI
+     - 3.23, 14.35 UI
+     - 3.00, 14.27 UI
+     - 3.13, 14.21 UI
+   * - Lane deck CPU time
+     - 993 s
+     - 915 s
+     - 1005 s
+     - 1008 s
+     - 1042 s
 
 Below 0 °C the lane deck's operating point does not converge from zero. Its node sets are reached
 in steps: the typical corner, then the corner's models and supply at 25 °C, then the corner itself
@@ -59,7 +128,8 @@ in steps: the typical corner, then the corner's models and supply at 25 °C, the
 .. figure:: figures/lane_eye_tt.png
 
    Summer-output eye of the transistor lane at tt (schematic), both phases, from the compare start
-   on, drawn by ``python3 -m vetra.plots`` from the CI run's ``lane`` bench at tt.
+   on, drawn by ``python3 -m vetra.plots`` from the ``lane`` bench at tt of the CI run of commit
+   8421c2f.
 
 The front end is linear now. The S2D's gain is 1.2 to 1.6 and the summer's main pair is
 degenerated, so the summer passes the tail that the channel leaves and the taps take it off (block
@@ -206,7 +276,75 @@ model below). The logic that will train them is not built yet. By corner (``ph``
 ``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc`` their
 poles, ``xl`` the error-slicer level), in the CI run:
 
-@CODE_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - ``ph``
+     - 44
+     - 11
+     - 20
+     - 62
+     - 0
+   * - ``eh``
+     - 6
+     - 6
+     - 9
+     - 4
+     - 5
+   * - ``oh``
+     - 6
+     - 6
+     - 9
+     - 4
+     - 5
+   * - ``ea``
+     - 6
+     - 8
+     - 9
+     - 4
+     - 3
+   * - ``oa``
+     - 6
+     - 8
+     - 9
+     - 4
+     - 3
+   * - ``eb``
+     - 28
+     - 24
+     - 29
+     - 24
+     - 30
+   * - ``ob``
+     - 28
+     - 24
+     - 29
+     - 24
+     - 30
+   * - ``fc``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``sc``
+     - 6
+     - 3
+     - 3
+     - 10
+     - 10
+   * - ``xl``
+     - 34
+     - 30
+     - 46
+     - 22
+     - 34
 
 The model
 ---------
@@ -280,20 +418,130 @@ later word is right, counted from the first ungated edge. The channel has carrie
 through idle, the slicers still hold their last decision, and each RC state starts at either end
 of its range; the worst of those 16 cases is the figure.
 
-@MODEL_TABLE@
+.. list-table::
+   :header-rows: 1
 
-@MODEL_TEXT@
+   * - Figure (model unless named)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Summer-output eye height, RC taps trained
+     - 151 mV
+     - 130 mV
+     - 201 mV
+     - 94 mV
+     - 150 mV
+   * - Transistor eye height with the same codes (schematic)
+     - 150 mV
+     - 131 mV
+     - 198 mV
+     - 97 mV
+     - 146 mV
+   * - Summer-output eye height, RC taps off
+     - 122 mV
+     - 104 mV
+     - 159 mV
+     - 83 mV
+     - 127 mV
+   * - PRBS15 eye height, RC taps trained
+     - 142 mV
+     - 124 mV
+     - 192 mV
+     - 88 mV
+     - 143 mV
+   * - PRBS15 eye height, RC taps off
+     - 101 mV
+     - 85 mV
+     - 132 mV
+     - 67 mV
+     - 105 mV
+   * - Timing margin at 1e-12, RC taps trained
+     - 0.18 UI
+     - 0.22 UI
+     - 0.21 UI
+     - 0.35 UI
+     - 0.20 UI
+   * - Timing margin at 1e-12, RC taps off
+     - 0.10 UI
+     - 0.15 UI
+     - 0.13 UI
+     - 0.14 UI
+     - 0.14 UI
+   * - Errors at 14 Gb/s, of 131 048 bits
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - Wake to error-free
+     - 24 word clocks
+     - 20 word clocks
+     - 22 word clocks
+     - 24 word clocks
+     - 26 word clocks
+   * - h1 loop budget for the slicer's delay
+     - 70.4 ps
+     - 72.2 ps
+     - 67.7 ps
+     - 73.7 ps
+     - 13.9 ps
+   * - Slicer sensitivity within that budget
+     - 8 mV
+     - 8 mV
+     - 16 mV
+     - 8 mV
+     - 10 mV
+   * - Pad-to-summer gain
+     - 2.07
+     - 1.54
+     - 2.47
+     - 1.50
+     - 2.39
+
+The model's eye follows the transistors' within 2.7 % at every corner. The RC taps show
+their worth with PRBS15, whose runs of up to 15 equal bits let the tail build: with the taps off
+(codes chosen again without them) the model's PRBS15 eye falls from 142 to 101 mV at tt and from
+192 to 132 mV at ss_cold, and the timing margin from 0.18 to 0.10 UI at tt and from 0.21 to
+0.13 UI at ss_cold, where with PRBS7 the eye falls only from 151 to 122 mV at tt. The timing
+margin is smallest at tt, where the trained phase sits nearer the bathtub's late wall: the codes
+are chosen for the widest opening at the sampling instant, not for the bathtub's centre, and the
+phase search of the logic will decide that later. At 14 Gb/s the model makes one error in 131 048
+bits at ff_hot and ff_cold and none at the other corners, a stretch row.
+
+The wake run now holds the corner's own codes, and its time is set at every corner by the slow RC
+tap's output common mode, which settles over 22 to 30 ns through its load resistors into the pole
+capacitors, while every tail current settles within 3 to 7 ns. The wake figure counts from the
+first ungated edge with the worst of the held states: 24, 20, 22, 24 and 26 word clocks at tt,
+ss_hot, ss_cold, ff_hot and ff_cold, against 20, 25, 27, 15 and 17 from rest with one typical
+lane's codes in the previous version.
+
+The h1 step now comes from a real slicer driving the h1 pair of a summer that carries its own data
+and error slicers, so the h1 loop budget moves with the corner (70.4 ps at tt, 67.7 ps at
+ss_cold, where both printed 75.8 ps before). At ff_cold it prints 13.9 ps. The measured step sits
+at 0.16 to 0.18 of its final value before the decision and at 0.90 to 0.91 from 14 ps after it
+until the next clock edge, where it reaches 1. At ff_cold that plateau lies just under the 90 %
+that the budget reads, so the budget's 90 % point jumps to the next edge. The step's baseline and
+plateau are listed as open. The slicer decides nothing below 8 mV (16 mV at ss_cold) with its trim
+at code 0, because it holds an offset and a memory of a few millivolts, so the sensitivity in the
+table is a floor before calibration.
+
+The h1 pair's size is 2.07 mV a code at tt and ss_cold. The even and odd pulses differ by up to
+5 % at tt (165 and 174 mV peak) and the model uses their mean. The RC taps are measured at pole
+codes 0, 8 and 15, and tau lies within 0.6 % (tt) and 2 % (ss_cold) of a line through codes 0 and
+15, so the model interpolates between the three.
 
 .. figure:: figures/bathtub_tt.png
 
    Margin at 1e-12 against the sampling phase at tt, from the ``lane`` bench's model stage of the CI
-   run of commit @COMMIT@, drawn by ``python3 -m vetra.plots bathtub``.
+   run of commit 8421c2f, drawn by ``python3 -m vetra.plots bathtub``.
 
 .. figure:: figures/bathtub_ss_cold.png
 
    Margin at 1e-12 against the sampling phase at ss_cold with the RC taps trained and with their
    gains at zero (codes chosen again without them), PRBS15, from the ``lane`` bench's model stage
-   of the CI run of commit @COMMIT@, drawn by ``python3 -m vetra.plots bathtub``.
+   of the CI run of commit 8421c2f, drawn by ``python3 -m vetra.plots bathtub``.
 
 Channel
 -------
@@ -619,13 +867,57 @@ rusage) with the Python around it. Each of the ``model`` and ``lane`` benches ma
 runs at its corner, three at a time, in its own run folder. The model itself then costs under a
 minute. The lane deck runs single-threaded with the sparse solver and a 1 ps largest step over
 190.9 bit times, with gmin stepping skipped and a relative tolerance of 2e-3. Below 0 °C every
-start takes node sets reached in steps from the typical corner. In the CI run of commit @COMMIT@,
+start takes node sets reached in steps from the typical corner. In the CI run of commit 8421c2f,
 with eight benches at a time sharing eight cores:
 
-@RUN_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - CPU time
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Block runs, ``model`` bench
+     - 1253 s
+     - 1307 s
+     - 1307 s
+     - 1096 s
+     - 1193 s
+   * - ``model`` bench in all
+     - 1308 s
+     - 1352 s
+     - 1351 s
+     - 1141 s
+     - 1241 s
+   * - Block runs, ``lane`` bench
+     - 1233 s
+     - 1323 s
+     - 1282 s
+     - 1184 s
+     - 1334 s
+   * - Lane deck
+     - 993 s
+     - 915 s
+     - 1005 s
+     - 1008 s
+     - 1042 s
+   * - Lane deck, a simulated bit
+     - 5.20 s
+     - 4.79 s
+     - 5.26 s
+     - 5.28 s
+     - 5.46 s
+   * - ``lane`` bench in all
+     - 2280 s
+     - 2283 s
+     - 2335 s
+     - 2255 s
+     - 2423 s
 
 The CPU seconds of one run grow with the machine's load: the same tt block runs cost 1146 CPU s
-with two benches on the machine and @TT_BLOCKS@ s in CI. The README gives the whole CI run's CPU
+with two benches on the machine and 1253 s in CI. The README gives the whole CI run's CPU
 minutes against the plan's budget.
 
 What was not run

@@ -269,14 +269,18 @@ clean clone, and by one DC deck of a real slicer behind a real latch at ss_cold.
      - high
      - Cheaper block runs and lane deck, a CPU budget for each bench, and CI's CPU minutes printed.
      - ``block_runs_cpu_s`` and ``lane_cpu_s`` from every bench, the CPU minutes that ``.ci/run``
-       prints, and the table in the README. The targets of 300 and 1000 CPU s are not both met
-       yet (see the README).
+       prints, and the table in the README. In the CI run of commit 8421c2f the block runs cost
+       1096 to 1307 (model bench) and 1184 to 1334 (lane bench) CPU s a corner against 300, the lane decks 915 to 1042 s against 1000 with
+       136 to 144 bits compared, and CI 301 CPU minutes against 180. Not met yet, and listed
+       as pending.
    * - M4
      - The slow-corner residual figure was below its own noise floor.
      - medium
      - A leaner fit (the long tail in groups), then more bits within the budget.
-     - The lane bench's residual figure and floor at the slow corners. The floor is still above a
-       third of the limit, so the slow-corner figure is not evidence yet (see the datasheet).
+     - The lane bench's residual figure and floor at the slow corners. The long tail in groups of
+       four lowered the floor from 4.40 to 4.07 % on one ss_cold lane, but the shorter lane raised
+       it again, and it is still above a third of the limit, so the slow-corner figure is not
+       evidence yet (see the datasheet and Design failures).
    * - M5
      - The wake figure held an old typical lane's codes and counted only after 27 bits through
        the taps.

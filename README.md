@@ -23,9 +23,23 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 ## Results
 
-@RESULTS_TABLE@
+| figure | value | limit | from | run |
+|---|---|---|---|---|
+| PRBS7 errors through the transistor lane, aggressors on PRBS9 and PRBS11 | 0 of 144 bits tt, 0 of 144 bits ss_hot, 0 of 144 bits ss_cold, 0 of 144 bits ff_hot, 0 of 136 bits ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
+| Summer-output eye height and width | 150 mV and 0.73 UI tt, 131 mV and 0.76 UI ss_hot, 198 mV and 0.81 UI ss_cold, 97 mV and 0.93 UI ff_hot, 146 mV and 0.78 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 4.8 % tt, 4.7 % ss_hot, 4.9 % ss_cold, 5.0 % ff_hot, 3.6 % ff_cold; the fit's floor 4.2 to 5.4 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
+| Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold (previous version, PRBS7 aggressors) | reported | schematic | `vetra.bench lane --rc-off`, see the datasheet |
+| Energy per bit | 0.90 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
+| Model against transistors, summer eye height | 0.6 % tt, 0.7 % ss_hot, 1.5 % ss_cold, 2.7 % ff_hot, 2.3 % ff_cold | within 20 % | model and schematic | `lane` bench |
+| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.18 UI tt, 0.22 UI ss_hot, 0.21 UI ss_cold, 0.35 UI ff_hot, 0.20 UI ff_cold; with the RC taps off 0.10 tt, 0.15 ss_hot, 0.13 ss_cold, 0.14 ff_hot, 0.14 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS15 | 142 mV tt, 124 mV ss_hot, 192 mV ss_cold, 88 mV ff_hot, 143 mV ff_cold; with the RC taps off 101 tt, 85 ss_hot, 132 ss_cold, 67 ff_hot, 105 ff_cold | reported | model | model stage of the `lane` bench |
+| Wake to error-free, codes held | 24 tt, 20 ss_hot, 22 ss_cold, 24 ff_hot, 26 ff_cold word clocks | at most 64 | model | model stage of the `lane` bench |
+| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 0 ss_hot, 0 ss_cold, 1 ff_hot, 1 ff_cold | stretch, 0 | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS7, RC taps off | 122 mV tt, 104 mV ss_hot, 159 mV ss_cold, 83 mV ff_hot, 127 mV ff_cold | reported | model | model stage of the `lane` bench |
+| Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
+| Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
 
-These figures are from the `lane` bench of the CI run on a clean clone of commit @COMMIT@, which
+These figures are from the `lane` bench of the CI run on a clean clone of commit 8421c2f, which
 ended in SIGNOFF OPEN (exit 0); the RC-off lane figures are from earlier versions, as marked. The
 lane bench makes its own block runs and prints every model figure before its lane, and the model's
 figures above come from it. The datasheet gives every figure with its caveats. Every row that is
@@ -61,27 +75,40 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has 120 minutes on the submitting machine, which has 8 cores today and may have 2. Each bench
 makes its own block runs, so the `model` and `lane` benches both make them at every corner. The
 table gives the CPU time that each bench spent in the CI run on a clean clone of commit
-@COMMIT@ (ngspice's own time from the children's rusage, with the Python around it), beside the
+8421c2f (ngspice's own time from the children's rusage, with the Python around it), beside the
 budget of the architecture plan. Benches that are not built yet stand at their budget.
 
-@CPU_TABLE@
+| run (CPU minutes) | tt | ss_hot | ss_cold | ff_hot | ff_cold | total | budget |
+|---|---|---|---|---|---|---|---|
+| `make check` and the installs before it | | | | | | 1 | 2 |
+| `model` bench | 21.8 | 22.5 | 22.5 | 19.0 | 20.7 | 107 | 40 |
+| of which block runs | 20.9 | 21.8 | 21.8 | 18.3 | 19.9 | 103 |  |
+| `lane` bench | 38.0 | 38.0 | 38.9 | 37.6 | 40.4 | 193 | 125 |
+| of which block runs | 20.6 | 22.1 | 21.4 | 19.7 | 22.2 | 106 |  |
+| of which the lane deck | 16.6 | 15.3 | 16.8 | 16.8 | 17.4 | 83 |  |
+| offset bench (not built) | | | | | | | 60 |
+| skew bench (not built) | | | | | | | 10 |
+| idle bench (not built) | | | | | | | 15 |
+| logic bench (not built) | | | | | | | 5 |
+| flow (not built) | | | | | | | 10 |
+| faults: model and skew benches at five corners, logic, flow (not built) | | | | | | | 65 |
+| whole CI run, as `.ci/run` printed it | | | | | | 301 | 332 |
 
-The whole run took @WALL@ minutes of wall time on 8 cores. The lane deck costs @LANE_RANGE@
+The whole run took 43 minutes of wall time on 8 cores. The lane deck costs 915 to 1042
 CPU s at the five corners in this run, against its budget of 1000 s with at least 127 bits
-compared; with two benches on the machine the tt and ss_cold decks cost 987 and 969 s, so a run's
-CPU time grows by about a tenth when eight benches share the eight cores. The block runs cost
-@BLOCKS_RANGE@ CPU s a corner against 300 s. At each corner the two front-end runs take about
-390 s each (1240 devices over 110 UI: the TX slice's start and the windows of the four flipped
+compared; with two benches on the machine the tt and ss_cold decks cost 987 and 969 s. The
+block runs cost 1096 to 1307 CPU s a corner in the `model` bench and 1184 to 1334 s in the `lane`
+bench, against 300 s. At each corner the two front-end runs take about 390 to 450 s each (1240 devices over 110 UI: the TX slice's start and the windows of the four flipped
 bits), the tap run about 230 s (2916 devices for 33 UI, its length set by the slow tap's tail),
 the slicer run 70 s, the clock run 50 s (100 s more at ss_hot, where it runs again to 6.4 ns) and
-the wake run 12 to 35 s. Both benches make them, so the block runs take @BLOCK_MIN@ of the
-@CI_CPU@ CPU minutes, and those of the `model` bench alone (@MODEL_BLOCK_MIN@ minutes) are about
-what takes CI past the 180 CPU minutes set for this stage of the work. The lane decks take
-@LANE_MIN@ minutes. A lane deck holds 2023 devices at 83.5 time points a UI and 3.4 Newton
+the wake run 12 to 35 s. Both benches make them, so the block runs take 209 of the 301 CPU
+minutes. Those of the `model` bench alone (103 minutes) are most of the 121 minutes by which CI
+exceeds the 180 CPU minutes set for this stage of the work. The lane decks take
+83 minutes. A lane deck holds 2023 devices at 83.5 time points a UI and 3.4 Newton
 iterations a point, with 81 % of its CPU in model evaluation. Devices that could still go are the
 unloaded legs of the TX and clock bias cells (160 devices, 8 % of the deck) and the level DACs of
 the two data slicers (70), which the plan gives to the error slicer only. On 2 cores this run
-would take about @TWO_CORE@ minutes, past CI's limit of 120, and the plan's 332 CPU minutes with
+would take about 151 minutes, past CI's limit of 120, and the plan's 332 CPU minutes with
 every bench would not fit 2 cores either.
 
 ## Where things are
