@@ -270,9 +270,9 @@ clean clone, and by one DC deck of a real slicer behind a real latch at ss_cold.
      - Cheaper block runs and lane deck, a CPU budget for each bench, and CI's CPU minutes printed.
      - ``block_runs_cpu_s`` and ``lane_cpu_s`` from every bench, the CPU minutes that ``.ci/run``
        prints, and the table in the README. In the CI run of commit 8421c2f the block runs cost
-       1096 to 1307 (model bench) and 1184 to 1334 (lane bench) CPU s a corner against 300, the lane decks 915 to 1042 s against 1000 with
-       136 to 144 bits compared, and CI 301 CPU minutes against 180. Not met yet, and listed
-       as pending.
+       1096 to 1334 CPU s a corner against 300, the lane decks 915 to 1042 s against 1000 with 136
+       to 144 bits compared, and CI 301 CPU minutes against 180. Not met yet, and listed as
+       pending.
    * - M4
      - The slow-corner residual figure was below its own noise floor.
      - medium
