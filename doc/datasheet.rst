@@ -150,17 +150,17 @@ row is met, although signoff finds it within its limit. The
 fit error is about 3.7 mV rms, in the waveform itself (about the 3 mV to which the 1 ps step is
 converged), and the leaner fit, the other fits tried and the bits that a floor of 3.3 % would need
 are in Design failures. The previous version's 288-bit slow lanes below brought the floor to 2.7
-and 2.8 %, at about twice the lane deck's present CPU budget.
+and 2.8 %, at two to two and a half times the lane deck's present CPU budget.
 
 Longer lanes at the slow corners
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Because the fit's floor was above a third of the limit at both slow corners, the slow lanes were
-run again with 288 bits instead of 192 (312 simulated bit times). These runs were made on the
-previous version, whose circuits this version keeps unchanged, with that version's CI codes (tt
-``ph`` 41, ss_hot 46, ss_cold 20). They were run by calling the lane stage of ``vetra.bench`` with
-``LANE_BITS`` set to 288, outside CI, one corner a process. They were not repeated with this
-version's codes.
+run again with 288 bits instead of 192 (312 simulated bit times). These runs were made on commit
+52f81a9, whose circuits this version keeps unchanged, with that version's CI codes (tt ``ph`` 41,
+ss_hot 46, ss_cold 20) and its PRBS7 aggressors. They were run by calling the lane stage of
+``vetra.bench`` with that version's ``LANE_BITS`` set to 288, outside CI, one corner a process.
+They were not repeated with this version's codes or patterns.
 
 .. list-table::
    :header-rows: 1

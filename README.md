@@ -62,7 +62,7 @@ lane with the RC taps' gains at zero, after `make lane`, and the plot of the pos
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
 prints how many nanoseconds of its 15.9 it has simulated every 2 ns, so a run can be followed
-(a lane corner takes about 35 CPU minutes in all).
+(a lane corner takes about 38 CPU minutes in all).
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with the pinned
 packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci/run` installs the
