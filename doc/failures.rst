@@ -575,9 +575,9 @@ Wake run stepped at 5 ps for 80 ns
 Wake run held a typical lane's codes
    The wake run held one tt lane's codes at every corner. It now runs after the model has chosen
    the corner's codes and holds them, so the slow RC tap, whose output common mode settles last at
-   every corner, is measured at its own pole and gain. With the last CI run's codes the wake time
-   is 26.7, 21.7, 24.3, 29.4 and 30.2 ns at tt, ss_hot, ss_cold, ff_hot and ff_cold (the typical
-   codes gave 23.7, 32.4 and 16.7 ns at tt, ss_cold and ff_hot).
+   every corner, is measured at its own pole and gain. With the codes of the CI run of commit
+   94da75c the wake time is 26.7, 21.7, 24.3, 29.4 and 30.2 ns at tt, ss_hot, ss_cold, ff_hot and
+   ff_cold (the typical codes gave 23.7, 32.4 and 16.7 ns at tt, ss_cold and ff_hot).
 
 Warm steps ran without the deck's options
    The warm operating points dropped every line that began with ``.op``, and so the deck's
