@@ -691,3 +691,9 @@ Clock run too short at ss_hot
    last four edges at 3.2 ns, against 0.4 ps allowed. Run to 9 ns, it settles by about 5.5 ns and
    then drifts by 0.1 ps a nanosecond. A clock run that has not settled is now made again to
    6.4 ns, which reads within 0.4 ps of the 9 ns run at ss_hot.
+
+Block runs lost the wake run's import
+   After the merge of the cheaper tap runs, the block runs no longer imported the wake run, and
+   the first ``signoff sim`` model bench at ss_cold stopped with a NameError after 20 minutes of
+   block runs. The import is back, and a test now runs the wake step with a stand-in wake run, so
+   a missing name fails in ``make check``.
