@@ -2,9 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: check lane lane-rc-off model channel figures blocks signoff clean
+.PHONY: check lane lane-rc-off model channel figures blocks logic trace mismatch lint signoff clean
 
-check:
+check: lint
 	$(PYTHON) -m pytest -q tests
 
 # typical-corner lane: block runs, model codes, transistor lane and its figures
@@ -30,6 +30,26 @@ figures:
 # block benches named by the design review, at every corner
 blocks:
 	$(PYTHON) -m vetra.blockbench $(BLOCK_CORNERS)
+
+# the RTL's cocotb bench around the model, every case
+logic:
+	$(PYTHON) -m vetra.training logic --out build/runs/logic
+
+# the RTL's training at tt and its trace
+trace:
+	$(PYTHON) -m vetra.training train logic/corners/tt.json build/runs/trace
+	$(PYTHON) -m vetra.training trace build/runs/trace doc/figures/training_tt.png
+
+# 200 lanes with drawn offsets, calibrated and trained by the RTL on the model at tt (not in CI)
+mismatch:
+	$(PYTHON) -m vetra.mismatch --corner-file logic/corners/tt.json --lanes 200 --out build/runs/mismatch
+
+RTL = rtl/vetra_pkg.sv $(filter-out rtl/vetra_pkg.sv,$(wildcard rtl/*.sv))
+
+lint:
+	iverilog -g2012 -Wall -o /dev/null $(RTL)
+	yosys -q -p "read_slang $(RTL); hierarchy -check -top vetra_rx; proc; check -assert"
+	yosys -q -p "read_slang $(RTL); hierarchy -check -top vetra_tx; proc; check -assert"
 
 signoff:
 	signoff run signoff/vetra.toml

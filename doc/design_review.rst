@@ -24,8 +24,10 @@ they were raised.
      - high
      - Signed level (+dLev and -dLev in windows of 256 words); only bits whose decision matches the
        level's sign update.
-     - The error slicer carries the signed 7-bit level DAC (``rx_slicer``, ``l0`` to ``l6``). The
-       LMS logic and its bench are not built yet, so the finding is not covered yet.
+     - The error slicer carries the signed 7-bit level DAC (``rx_slicer``, ``l0`` to ``l6``), and
+       the RTL's LMS alternates +dLev and -dLev every 256 words and uses only matching even bits.
+       The logic bench's cases ``training_tt``, ``training_ss_hot`` and ``training_ss_cold`` train
+       on the model at those corners and must reach "trained".
    * - DR2
      - A CMOS clock used as a CML tail halves the current at the slow corners, and the h1 loop then
        needs 85 ps against an 83.3 ps UI at ss_cold.
@@ -40,14 +42,18 @@ they were raised.
      - high
      - The divider chain is fed from the ungated ``cku`` and never stops; the clock driver,
        ``rx_ckrcv`` and ``bias`` stay on in idle.
-     - ``rx_clkbuf`` has the ungated outputs and the RX slice feeds its dividers from them. The idle
-       and wake logic, its bench case and the idle bench are not built yet (not covered yet).
+     - ``rx_clkbuf`` has the ungated outputs and the RX slice feeds its dividers from them. The
+       logic bench's ``idle_wake`` case runs idle and wake on a trained lane, checks that every code
+       and the word alignment are held, and counts the word clocks to error-free, which the model
+       bench prints as ``wake_word_clocks``. The idle bench is not built yet.
    * - DR4
      - The LMS exit tests contradicted each other, so a tail beyond reach ended as "done".
      - high
      - "Pinned" is tested first; settled means a 64-update average within 1 LSB for four windows;
        the time-out is four times the longest settling seen in the model.
-     - Not covered yet: the logic and its tail-beyond-reach case are not built.
+     - The logic bench's ``tail_beyond_reach`` case (g2 pins at 63 and the step ends in
+       ``lms_timeout``) and its training cases at both slow corners. An update is one word of LMS,
+       so a block of 64 updates is 64 word clocks (see Design failures).
    * - DR5
      - Slicer calibration with the summer in the path left 20 to 24 mV sigma against a 40 mV trim.
      - high
@@ -58,7 +64,8 @@ they were raised.
      - vref misses the data centre by the driver tails' mismatch, 8 to 11 mV sigma at the pad.
      - medium
      - A DC loop moves the S2D trim during LMS until +dLev and -dLev balance.
-     - Not covered yet: the loop is part of the logic, which is not built.
+     - The logic bench's ``vref_error`` case: with vref 20 mV off the data centre, the DC loop
+       moves the S2D trim by about 8 steps and the lane trains.
    * - DR7
      - RC taps that apply each bit for 2 UI cannot match a tail whose h2 is twice its h3.
      - medium
@@ -70,9 +77,11 @@ they were raised.
        at ff).
      - medium
      - A 6-bit trim of at least 90 ps in steps of 1.5 ps or less, code 32 centred at tt.
-     - The clock-buffer trim bench (delay against code at tt, ss_cold and ff_cold). The phase scan
-       of the model at each corner and the end-of-range test come with the phase search logic (not
-       covered yet).
+     - The clock-buffer trim bench (delay against code at tt, ss_cold and ff_cold). The RTL's phase
+       search runs on the model at every corner of the model and lane benches, and the logic
+       bench's training cases fail when the trained code lies within 4 codes of either end of the
+       cell's range (tt, ss_hot, ss_cold). At ff the 6-bit cell spans less than a UI, which the
+       seventh bit of the trim must mend (open).
    * - DR9
      - Tying the pad node to the shared vref through a switch dropped 6 to 11 mV across the switch
        and could drag the neighbour lanes' vref.
@@ -96,8 +105,9 @@ they were raised.
      - high
      - After the phase is set, the TX sends a repeated word with a unique boundary and the RX slips
        bits until it matches, checked from all 16 starting offsets.
-     - Not built yet: the word alignment is part of the logic. The lane's own compare aligns by
-       search and says nothing about the word boundary.
+     - The TX sends the boundary word 0xF0CA, whose 16 rotations differ, and the RX raises its bit
+       slip until eight words in a row match. The logic bench's ``alignment_offsets`` case finds
+       it from each of the 16 start offsets. The lane's own compare still aligns by search.
    * - S2
      - The phase is fixed after training, while about 70 ps of unmatched clock path can drift by
        0.13 UI between the supply and temperature extremes.
@@ -110,9 +120,9 @@ they were raised.
      - high
      - Sweep the phase with preset tap codes before LMS; add each corner's clock arrival with the
        8 ps skew to the model.
-     - Partly: the model's block runs already measure the clock arrival at the corner (``rx_clkbuf``
-       at three codes behind the real forwarded-clock path) and choose the phase before the taps.
-       The training sequence is not built yet.
+     - The model's block runs measure the clock arrival at the corner (``rx_clkbuf`` at three codes
+       behind the real forwarded-clock path), and the RTL searches the phase with the preset taps
+       before LMS and again after it. The training cases at tt, ss_hot and ss_cold cover it.
    * - S4
      - The plan did not say whether the dividers are fed before or after the phase trim. After it,
        a jump of the code from 63 back to 32 can shorten a half cycle to about 20 ps; before it, the
@@ -120,8 +130,9 @@ they were raised.
      - high
      - Feed the dividers from the trimmed clock, and move the trim one step at a time, also on the
        return to the centre; simulate a code sweep with the dividers running.
-     - ``rx_clkbuf`` takes ``cku`` after the trim. The one-step rule belongs to the phase search
-       logic, and the sweep with running dividers is not simulated yet (open).
+     - ``rx_clkbuf`` takes ``cku`` after the trim. The RTL's phase search moves the code one step a
+       word at most, also on its way back to the centre, and every training case runs it. The
+       transistor sweep with the dividers running is not simulated yet (open).
 
 Review of the first lane
 ------------------------

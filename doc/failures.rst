@@ -697,3 +697,35 @@ Block runs lost the wake run's import
    the first ``signoff sim`` model bench at ss_cold stopped with a NameError after 20 minutes of
    block runs. The import is back, and a test now runs the wake step with a stand-in wake run, so
    a missing name fails in ``make check``.
+
+Training logic
+--------------
+
+LMS never settled on blocks of 64 code moves
+   The first LMS counted one update each time a code's accumulator crossed its threshold, and
+   called a code settled when the means of four blocks of 64 such updates in a row stayed within
+   1 LSB. On the tt model each code moved only once every 44 (h1) to 66 (g2) word clocks, so one
+   block took 2800 to 4200 words, and g2's block means wandered by 1.1 to 1.3 LSB. The refine step
+   at tt and the first LMS step at ss_cold both ended in ``lms_timeout`` after 32768 words. An
+   update is now one word of LMS, as the design review's fix for DR4 states (signs accumulated over
+   a word), so a block is 64 word clocks, and each code takes the rounded mean of its last block
+   when the step ends, which removes the dither of its last moves. Training now takes 11 000 to
+   16 000 word clocks at tt, ss_hot and ss_cold.
+
+LMS arithmetic dominated the RTL simulation
+   Icarus spent about 660 us a ``clk_ser`` cycle on the bench's top, 63 % of it in the LMS and its
+   two RC-state estimates, which were evaluated on every raw word even outside LMS. A training cost
+   86 to 145 CPU s. Their inputs are now held outside the LMS steps and the per-bit loops run once a
+   word, and a training costs 17 to 36 CPU s with the bench.
+
+Power-up training needs the bias wake time
+   The model bench's first training on its own block runs stopped at once, because the RTL turns
+   the tails on after reset and the stream model needs the bias wake time for that, while the wake
+   run took the trained codes and so came after the training. The bench now makes two wake runs,
+   one with the RTL's reset codes for the power-up and one with the trained codes for the wake from
+   idle.
+
+Wake run refused the calibration codes
+   The wake run accepted only the codes that the least-squares choice gave, so the trained codes,
+   which also hold the S2D, summer and slicer trims, made it stop after 11 minutes of block runs.
+   It now takes the trims too, and a test checks that they reach its deck.

@@ -375,3 +375,5 @@ def test_wake_runs_with_the_codes_given_and_sets_the_corner(tmp_path, monkeypatc
     assert seen == {"folder": tmp_path / "wake", "vdd": 0.665, "codes": codes}
     assert corner.wake_s == 2.5e-8
     assert extras["wake_slowest"] == "rcs" and extras["wake_settle_ns"]["s2d"] == pytest.approx(4.0)
+    blockruns.wake(tmp_path, 0.665, corner, codes, extras, name="power_up")
+    assert seen["folder"] == tmp_path / "power_up" and extras["power_up_s"] == 2.5e-8

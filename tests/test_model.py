@@ -182,16 +182,6 @@ def test_bathtub_of_a_triangle_cursor(monkeypatch):
                                                                 abs=1e-3)
 
 
-def test_wake_counts_the_bias_and_the_ungating():
-    corner = synthetic_corner()
-    codes = model.choose(corner)
-    bits = model_bits(64 * model.WORD_BITS)
-    assert model.wake_words(corner, codes, bits) == int(np.ceil(3e-9 / (16 * UI))) + 2
-    corner.wake_s = float("nan")
-    with pytest.raises(model.ModelError):
-        model.wake_words(corner, codes, bits)
-
-
 @pytest.mark.parametrize("decision", [1, -1])
 def test_held_state_starts_the_taps_at_the_first_ungated_bit(decision):
     corner = synthetic_corner(h1_volts=0.0)
@@ -215,17 +205,6 @@ def test_gated_bits_need_a_held_state():
         model.simulate(corner, codes, model_bits(40), gated=10)
     with pytest.raises(model.ModelError):
         model.simulate(corner, codes, model_bits(40), gated=10, held=(0, 0.0, 0.0))
-
-
-def test_wake_counts_words_lost_to_a_charged_rc_state():
-    corner = synthetic_corner(tail=(0.0, 100e-12))
-    codes = model.choose(corner)
-    bits = model_bits(64 * model.WORD_BITS)
-    quiet = model.wake_words(corner, codes, bits)
-    # a slow tap charged to one and a half cursors outlasts the first word
-    codes.slow_gain, codes.slow_pole = 63, 15
-    corner.slow = rc_tap(3e-9, 0.0, volts=2.4e-3)
-    assert model.wake_words(corner, codes, bits) > quiet
 
 
 def test_errors_count_wrong_and_unresolved_decisions():
@@ -299,3 +278,25 @@ def test_h1_loop_refuses_a_garbled_step(garble):
         corner.slicer.release = -1e-12
     with pytest.raises(model.ModelError):
         model.h1_loop(corner, UI)
+
+
+def test_lane_codes_sample_the_bit_at_its_cursor():
+    corner = synthetic_corner()
+    lane_codes = {"ph": 10, "eh": 5, "ea": 7, "eb": 9, "fc": 2, "sc": 3, "xl": 20}
+    codes = model.from_lane(corner, lane_codes)
+    # code 10 is 45 ps after the launch modulo 2 T, and the peak at 200 ps is two UI later
+    assert codes.sample_time == pytest.approx(45e-12 + 2 * UI)
+    assert (codes.phase, codes.h1, codes.fast_gain, codes.slow_gain) == (10, 5, 7, 9)
+    assert (codes.fast_pole, codes.slow_pole, codes.level) == (2, 3, 20)
+    later = model.from_lane(corner, dict(lane_codes, ph=40))
+    assert later.sample_time == pytest.approx(90e-12 + UI)
+
+
+@pytest.mark.parametrize("change", [{"ph": 64}, {"eh": 64}, {"ea": -1}, {"eb": "x"}])
+def test_lane_codes_out_of_range_or_garbled_fail(change):
+    corner = synthetic_corner()
+    lane_codes = {"ph": 10, "eh": 5, "ea": 7, "eb": 9, "fc": 2, "sc": 3, "xl": 20}
+    with pytest.raises(model.ModelError):
+        model.from_lane(corner, dict(lane_codes, **change))
+    with pytest.raises(model.ModelError):
+        model.from_lane(corner, {key: value for key, value in lane_codes.items() if key != "sc"})

@@ -236,7 +236,9 @@ def test_deck_needs_the_codes():
 
 @pytest.mark.parametrize("change", [
     {"sc": None},            # missing
-    {"st": 3},               # not a code that the model chooses
+    {"sx": 3},               # not a code of the slice
+    {"st": 32},              # outside the trim's signed six bits
+    {"et": 1.5},
     {"sc": 5.5},             # not an integer
     {"sc": "5"},
     {"sc": 16},              # outside the pole code's four bits
@@ -326,3 +328,9 @@ def test_codes_from_the_command_line():
     for garbled in ("sc=5,sc=6", "sc", "sc=five", "sc=5.5"):
         with pytest.raises(Exception):
             wake_run.parse_codes(garbled)
+
+
+def test_calibration_codes_reach_the_deck():
+    trimmed = wake_run.deck(VDD, dict(CODES, st=-3, et=2))[0]
+    assert trimmed != wake_run.deck(VDD, CODES)[0]
+    assert trimmed == wake_run.deck(VDD, dict(CODES, st=-3, et=2, eo=0))[0]

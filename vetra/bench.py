@@ -1,6 +1,7 @@
-"""The model and lane benches: block runs at the corner, the model's codes, then the transistor lane."""
+"""The model and lane benches: block runs at the corner, the RTL trained on the model, then the transistor lane."""
 
 import argparse
+import dataclasses
 import json
 import os
 import resource
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vetra import blockruns, channel, lane, measure, model, spice
+from vetra import blockruns, channel, corner_file, lane, measure, model, spice, training
 
 # progress lines while the lane runs, in simulated time
 PROGRESS_EVERY = 2e-9
@@ -63,22 +64,50 @@ def long_patterns(count):
     return bits, [np.roll(bits, 10922), np.roll(bits, 21845)]
 
 
+def train(corner, run_dir, name, wake=False):
+    """The RTL trained on the model at this corner, through cocotb on Icarus."""
+    spice.progress(f"{name}: the RTL on the model")
+    started = children_cpu_seconds()
+    path = run_dir / f"{name}_corner.json"
+    corner_file.write(corner, path, note="this bench's own block runs")
+    result = training.train(path, run_dir / name, wake=wake)
+    cpu = children_cpu_seconds() - started
+    spice.progress(f"{name}: done after {result.words} word clocks, {cpu:.0f} CPU s")
+    if not result.trained:
+        raise model.ModelError(f"the RTL did not train on the model: flags {result.flags}")
+    return result, cpu
+
+
 def model_stage(run_dir, vdd, tx_mode, behavioural):
     started = cpu_seconds()
     chan = channel.measure(run_dir / "channel")
     figure("channel_loss_db", chan["channel_loss_db"])
     figure("channel_tail_pct", chan["channel_tail_pct"])
 
-    # block runs, then the codes, then the wake run with those codes
+    # block runs, then the RTL's training on the model, then the wake run with its codes
     spice.progress("block runs: start")
     blocks_started = children_cpu_seconds()
     corner, extras = blockruns.run_all(run_dir / "blocks", vdd, tx_mode, behavioural)
-    codes = model.choose(corner)
-    codes_off = model.choose(corner, use_rc=False)
-    blockruns.wake(run_dir / "blocks", vdd, corner, codes.lane_codes(), extras, behavioural)
+    # the power-up holds the reset codes, and the wake from idle the trained ones
+    blockruns.wake(run_dir / "blocks", vdd, corner, training.preset_codes(len(corner.code_times)),
+                   extras, behavioural, name="power_up")
+    figure("power_up_wake_ns", 1e9 * corner.wake_s)
     blocks_cpu = children_cpu_seconds() - blocks_started
+    trained, training_cpu = train(corner, run_dir, "training")
+    codes = model.from_lane(corner, trained.codes)
+    codes_off = dataclasses.replace(codes, fast_gain=0, slow_gain=0)
+    wake_started = children_cpu_seconds()
+    blockruns.wake(run_dir / "blocks", vdd, corner, trained.codes, extras, behavioural)
+    blocks_cpu += children_cpu_seconds() - wake_started
+    figure("wake_ns", 1e9 * corner.wake_s)
     spice.progress(f"block runs: done, {blocks_cpu:.0f} CPU s")
     figure("block_runs_cpu_s", blocks_cpu)
+    woken, wake_cpu = train(corner, run_dir, "wake", wake=True)
+    figure("training_cpu_s", training_cpu + wake_cpu)
+    if woken.codes != trained.codes:
+        raise model.ModelError("the second training did not repeat the first one's codes")
+    figure("training_word_clocks", trained.words)
+    figure("phase_code", trained.phase)
     budget = model.h1_loop(corner, model.UI)
     figure("h1_loop_budget_ps", 1e12 * budget)
     figure("slicer_sensitivity_mv", 1e3 * model.sensitivity(corner, model.UI))
@@ -90,7 +119,7 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     eye_off = model.eye_height(model.simulate(corner, codes_off, bits, aggressors)[0][0], bits)
     figure("model_eye_height_mv", 1e3 * eye)
     figure("eye_height_rc_off_mv", 1e3 * eye_off)
-    for key, value in codes.lane_codes().items():
+    for key, value in trained.codes.items():
         print(f"code {key} {value}")
 
     # PRBS15 eye and bathtub, with the RC taps and without them
@@ -116,13 +145,14 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     figure("errors_14g", errors_14g)
     figure("bits_14g", fast_bits.size - model.SPAN)
 
-    # wake with the trained codes
-    wake_bits, *wake_aggressors = lane.patterns(model.WAKE_WORDS * model.WORD_BITS)
-    figure("wake_word_clocks", model.wake_words(corner, codes, wake_bits, wake_aggressors))
+    # wake with the trained codes, from the RTL's idle and wake on the model
+    figure("wake_word_clocks", woken.wake_word_clocks)
 
     cpu = cpu_seconds() - started
     figure("model_cpu_s", cpu)
-    summary = {"codes": codes.lane_codes(), "codes_rc_off": codes_off.lane_codes(),
+    summary = {"codes": trained.codes, "codes_rc_off": codes_off.lane_codes(),
+               "training": {"words": trained.words, "flags": trained.flags, "phase": trained.phase,
+                            "cpu_s": training_cpu + wake_cpu},
                "codes_14g": codes_14g.lane_codes(), "sample_time_ps": 1e12 * codes.sample_time,
                "model_eye_mv": 1e3 * eye, "model_eye_rc_off_mv": 1e3 * eye_off,
                "h1_uv_per_code": 1e6 * corner.h1_per_code, "channel": chan, "blocks": extras,
@@ -138,7 +168,7 @@ RC_GAINS = ("ea", "oa", "eb", "ob")
 
 
 def lane_stage(run_dir, vdd, tx_mode, behavioural, codes, model_eye, summary, rc_off=False):
-    lane_codes = codes.lane_codes()
+    lane_codes = dict(summary["codes"])
     if rc_off:
         lane_codes.update({name: 0 for name in RC_GAINS})
     stim = lane.lane_stimulus(lane_start(tx_mode))

@@ -443,7 +443,8 @@ def clock_arrival(folder, stim, vdd):
 def analyse(run_dir, vdd, tx_mode="slice", slicer=None):
     """The model's view of one corner from the block runs in run_dir.
 
-    The bias wake time is not among them: the wake run holds the codes that the model chooses.
+    The bias wake time is not among them: the wake runs hold the RTL's reset codes (power-up) and
+    its trained codes (wake from idle).
     """
     run_dir = Path(run_dir)
     stim = _front_stimulus(tx_mode)
@@ -481,15 +482,15 @@ def run_all(run_dir, vdd, tx_mode="slice", behavioural=()):
     return analyse(run_dir, vdd, tx_mode)
 
 
-def wake(run_dir, vdd, corner, codes, extras, behavioural=()):
-    """The bias wake run with the corner's own codes; its time goes into corner.wake_s."""
-    folder = Path(run_dir) / "wake"
-    spice.progress("block run wake: start")
+def wake(run_dir, vdd, corner, codes, extras, behavioural=(), name="wake"):
+    """The bias wake run with the given codes; its time goes into corner.wake_s."""
+    folder = Path(run_dir) / name
+    spice.progress(f"block run {name}: start")
     result = wake_run.run(folder, vdd, codes, behavioural)
-    spice.progress(f"block run wake: done, wake {1e9 * result.wake_s:.1f} ns")
+    spice.progress(f"block run {name}: done, wake {1e9 * result.wake_s:.1f} ns")
     corner.wake_s = float(result.wake_s)
-    extras.update({"wake_s": float(result.wake_s), "wake_slowest": result.slowest,
-                   "wake_settle_ns": {name: 1e9 * value for name, value in result.settle.items()}})
+    extras.update({f"{name}_s": float(result.wake_s), f"{name}_slowest": result.slowest,
+                   f"{name}_settle_ns": {key: 1e9 * value for key, value in result.settle.items()}})
     return result
 
 

@@ -18,7 +18,6 @@ summer sees it through its own output pole:
 so tau keeps its value in seconds at any rate and only the decay per UI changes.
 """
 
-import itertools
 from dataclasses import dataclass, field
 from statistics import NormalDist
 
@@ -37,7 +36,6 @@ BER = 1e-12
 BATHTUB_BITS = 2 ** 15
 BATHTUB_STEPS = 64
 BITS_14G = 2 ** 17
-WAKE_WORDS = 64
 SEED = 1
 LEVEL_LSB = 2.4e-3
 CODES = 64
@@ -280,6 +278,31 @@ def choose(corner, ui=UI, use_rc=True):
                  level=level, sample_time=sample_time, ui=ui, predicted={"opening_mv": 1e3 * score})
 
 
+def from_lane(corner, lane_codes, ui=UI):
+    """The model's codes for a lane's code set (the trained codes of the RTL).
+
+    The cell's phase code fixes the sampling edge modulo 2 T. Of its shifts by whole bits, the
+    one whose cursor is largest is the bit that the slicer decides, so values line up with bits.
+    """
+    try:
+        phase, h1 = int(lane_codes["ph"]), int(lane_codes["eh"])
+        fast_gain, slow_gain = int(lane_codes["ea"]), int(lane_codes["eb"])
+        fast_pole, slow_pole, level = int(lane_codes["fc"]), int(lane_codes["sc"]), int(lane_codes["xl"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"lane codes lack or garble {error}") from error
+    if not 0 <= phase < len(corner.code_times):
+        raise ModelError(f"phase code {phase} outside the cell's 0..{len(corner.code_times) - 1}")
+    for name, value in (("h1", h1), ("fast gain", fast_gain), ("slow gain", slow_gain)):
+        if not 0 <= value < CODES:
+            raise ModelError(f"{name} code {value} outside 0..{CODES - 1}")
+    options = [time for time, code in sample_times(corner, ui, 0.0, SPAN * ui) if code == phase]
+    if not options:
+        raise ModelError(f"phase code {phase} gives no sampling time")
+    sample_time = max(options, key=lambda time: cursors(corner, time, ui)[PRE])
+    return Codes(phase=phase, h1=h1, fast_gain=fast_gain, slow_gain=slow_gain, fast_pole=fast_pole,
+                 slow_pole=slow_pole, level=level, sample_time=sample_time, ui=ui)
+
+
 # the receiver, bit by bit
 
 def _front(corner, bits, ui, sample_times, jitter, which=None):
@@ -430,41 +453,3 @@ def timing_margin(offsets, margins):
         inner, outer = margins[k], margins[k + step]
         walls.append(abs(offsets[k] + (offsets[k + step] - offsets[k]) * inner / (inner - outer)))
     return float(min(walls))
-
-
-# wake
-
-def wake_words(corner, codes, bits, aggressors=(), seed=SEED):
-    """Word clocks from wake to the first word after which every word is right, the worst over
-    the held states.
-
-    The tails need wake_s to settle, counted in whole words, and the clocks are ungated on the
-    next word edge. The channel has carried a static level through idle. At the first ungated
-    edge the slicers still hold their last decision and each RC state may sit at either end of
-    its range (the gain times a full decision), so every combination of level, decision and RC
-    signs is run, with noise and jitter, and errors count from that edge.
-    """
-    if not np.isfinite(corner.wake_s) or corner.wake_s < 0:
-        raise ModelError("no bias wake time from the block runs")
-    ui = codes.ui
-    waiting = int(np.ceil(corner.wake_s / (WORD_BITS * ui))) + 1
-    gated = SPAN + PRE
-    ranges = [gain * tap.at(pole)[1] for tap, gain, pole in
-              ((corner.fast, codes.fast_gain, codes.fast_pole),
-               (corner.slow, codes.slow_gain, codes.slow_pole))]
-    worst = 0
-    for level, decision, fast_sign, slow_sign in itertools.product((0, 1), (-1, 1), (-1, 1), (-1, 1)):
-        lead = np.full(gated, level, dtype=np.int8)
-        sent = np.concatenate([lead, bits])
-        quiet = [np.concatenate([np.full(gated, level, dtype=np.int8), a]) for a in aggressors]
-        held = (decision, fast_sign * ranges[0], slow_sign * ranges[1])
-        values, _ = simulate(corner, codes, sent, quiet, ui, noise=NOISE_PAD * corner.pad_gain,
-                             jitter=JITTER, seed=seed, gated=gated, held=held)
-        symbols = 2.0 * sent - 1.0
-        wrong = (symbols * values[0] <= 0)[gated:]
-        words = wrong[: wrong.size // WORD_BITS * WORD_BITS].reshape(-1, WORD_BITS).any(axis=1)
-        if words[-1]:
-            raise ModelError("the lane still errs in the last word after wake")
-        clean = int(np.nonzero(words)[0][-1]) + 1 if words.any() else 0
-        worst = max(worst, clean)
-    return waiting + worst + 1

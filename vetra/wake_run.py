@@ -15,9 +15,9 @@ BLOCKS = ("bias", "s2d", "sume", "sumo", "sle", "slx", "slo", "lae", "lax", "lao
 # bias outputs in the order of rx_slice
 BIAS_OUTPUTS = ("s2d", "sume", "sumo", "rcf", "rcs", "sle", "slx", "slo", "lae", "lax", "lao",
                 "sp1", "sp2", "sp3", "sp4", "sp5")
-# codes held through idle, as the model chooses them at the corner
+# codes held through idle, as the RTL trained them at the corner
 CODE_NAMES = ("ph", "eh", "oh", "ea", "oa", "eb", "ob", "fc", "sc", "xl")
-# offset and trim codes, not calibrated yet
+# offset and trim codes, 0 unless the calibration's codes are given
 TRIMS = {"st": 0, "et": 0, "xt": 0, "ot": 0, "eo": 0, "oo": 0}
 
 EN_AT = 1.0e-9
@@ -84,11 +84,11 @@ def held_codes(codes):
     if not isinstance(codes, dict):
         raise ValueError(f"codes must map names to values, not {type(codes).__name__}")
     missing = [name for name in CODE_NAMES if name not in codes]
-    unknown = sorted(set(codes) - set(CODE_NAMES))
+    unknown = sorted(set(codes) - set(CODE_NAMES) - set(TRIMS))
     if missing or unknown:
         raise ValueError(f"codes: missing {missing}, unknown {unknown}")
     held = {}
-    for name in CODE_NAMES:
+    for name in CODE_NAMES + tuple(name for name in TRIMS if name in codes):
         try:
             held[name] = operator.index(codes[name])
         except TypeError:

@@ -1,0 +1,516 @@
+Training logic
+==============
+
+The logic calibrates the slice's offsets, finds the sampling phase and the word boundary, adapts
+the three tap gains and the data level, and then holds every code through mission data, idle and
+wake. It is synthesisable SystemVerilog in ``rtl/``: ``vetra_tx`` on the transmit side and
+``vetra_rx`` on the receive side, with the constants shared through the package ``vetra_pkg``
+(boundary word, presets, step encodings, time-outs). Both sides run on their own 1.5 GHz
+serialiser clock ``clk_ser`` and the 750 MHz word clock ``clk_word`` from the same divider chain.
+Only the serialiser and the first stage of the deserialiser sit on ``clk_ser``, and every flop is
+on a rising edge.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Module
+     - Contents
+   * - ``vetra_tx``
+     - PRBS7 generator, static level, boundary and mission words, idle gate, 16:8 serialiser
+   * - ``vetra_rx``
+     - Top of the receive side, word validity, one-hot step decode
+   * - ``vetra_deserialiser``
+     - 8:16 deserialiser of the decisions and of the error-slicer bits
+   * - ``vetra_word_align``
+     - Aligned word from the last 32 raw bits, and the boundary search on SLIP
+   * - ``vetra_prbs_checker``
+     - Self-synchronising PRBS7 checker, per-word flag and the ERRORS count
+   * - ``vetra_calibration``, ``vetra_trim_walk``
+     - Three offset walks shared by the slicer, summer and S2D steps
+   * - ``vetra_phase_search``
+     - Phase sweep, widest error-free run and the return to its centre
+   * - ``vetra_lms``, ``vetra_lms_code``, ``vetra_rc_estimate``
+     - Sign-sign LMS with its windows, exit tests and DC loop, and the two RC state estimates
+   * - ``vetra_sequencer``
+     - Step state machine, time-outs, sticky flags and the slice's enables
+   * - ``vetra_registers``
+     - Register file, port and the phase output's one-code-a-word slew
+   * - ``vetra_reset_sync``
+     - Reset release synchroniser, one for each clock on each side
+
+Clocks and bit order
+--------------------
+
+A byte or word is LSB first. The deserialiser takes ``rx_data`` and ``rx_err`` at every
+``clk_ser`` edge. The byte taken at the edge where ``clk_word`` also rises is the later byte (bits
+8 to 15 of the raw word) and the byte taken at the ``clk_ser`` edge before it is the earlier one
+(bits 0 to 7). Error bit ``i`` of a word belongs to decision ``2i``. The pair is moved into hold
+registers at the ``clk_ser`` edge between two ``clk_word`` edges, and the word side registers it
+as the raw word at the next ``clk_word`` edge. The transmitter does the same in reverse: the low
+byte of a word leaves at the middle ``clk_ser`` edge and the high byte at the next one. Neither
+side samples a register of the other clock at an edge where that register changes, so the result
+is the same whether ``clk_word`` rises a delta after ``clk_ser`` (a divider flop) or in the same
+delta. Which ``clk_ser`` edge is the middle one is found from a ``clk_word`` toggle flop.
+
+Decisions reach the raw word one to two words after they are made, depending on the slice's own
+latency. Every engine that judges decisions after changing a code waits ``DECISION_LATENCY``
+(4) words first, which leaves a word to spare.
+
+Ports
+-----
+
+.. list-table:: ``vetra_tx``
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - ``clk_ser``, ``clk_word``, ``rst_n``
+     - in
+     - 1
+     - 1.5 GHz and 750 MHz clocks, asynchronous active-low reset
+   * - ``mode``
+     - in
+     - 2
+     - 0 PRBS7, 1 static level, 2 boundary word, 3 mission word
+   * - ``level``
+     - in
+     - 1
+     - Static level of mode 1 and of idle
+   * - ``idle``
+     - in
+     - 1
+     - Every bit of ``ser`` at ``level``
+   * - ``data``
+     - in
+     - 16
+     - Mission word, taken on ``clk_word``
+   * - ``ser``
+     - out
+     - 8
+     - Serialised bits, LSB first
+
+The PRBS7 starts from an all-ones history, so its first bits are those of ``vetra.measure.prbs7``
+(six zeros, then a one). ``mode``, ``level``, ``idle`` and ``data`` are taken into the next word
+at each ``clk_word`` edge.
+
+.. list-table:: ``vetra_rx``
+   :header-rows: 1
+   :widths: 30 8 8 54
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - ``clk_ser``, ``clk_word``, ``rst_n``
+     - in
+     - 1
+     - As on the transmitter
+   * - ``rx_data``, ``rx_err``
+     - in
+     - 8, 4
+     - Decisions and error-slicer bits at 1.5 GHz
+   * - ``addr``, ``wdata``, ``we``
+     - in
+     - 6, 16, 1
+     - Register port, writes on ``clk_word``
+   * - ``rdata``
+     - out
+     - 16
+     - Register read data, combinational from ``addr``
+   * - ``phase``
+     - out
+     - 7
+     - Phase trim code, one code a word toward PHASE
+   * - ``h1``, ``g1``, ``g2``
+     - out
+     - 6
+     - Direct tap and RC gains for both summers
+   * - ``fast_pole``, ``slow_pole``
+     - out
+     - 4
+     - RC pole codes
+   * - ``level``
+     - out
+     - 7
+     - Signed error-slicer level: 0 in calibration, ±dLev in LMS, +dLev otherwise
+   * - ``s2d_trim``, ``summer_offset_even``, ``summer_offset_odd``
+     - out
+     - 6
+     - Signed trims
+   * - ``slicer_trim_even``, ``slicer_trim_error``, ``slicer_trim_odd``
+     - out
+     - 6
+     - Signed slicer trims, walked within -16 to +16
+   * - ``en``, ``summer_en``, ``s2d_en``, ``s2d_cal``, ``taps_en``, ``clk_en``
+     - out
+     - 1
+     - Slice enables, set by the step
+   * - ``tx_mode``, ``tx_idle``, ``tx_level``
+     - out
+     - 2, 1, 1
+     - Requests to the far transmitter (``tx_level`` is 0 in this version)
+   * - ``word``, ``word_valid``
+     - out
+     - 16, 1
+     - Aligned word, and 1 once the slice's clocks have run for the last four words
+   * - ``prbs_error``
+     - out
+     - 1
+     - The word two words back held a checker error or seven zeros in a row
+   * - ``trained`` and the five time-out flags
+     - out
+     - 1
+     - Sticky until training restarts
+   * - ``step``
+     - out
+     - 4
+     - Sequencer step
+
+The parameter ``LMS_TIMEOUT`` of ``vetra_rx`` sets the time-out of both LMS steps (default
+32768 word clocks).
+
+Registers
+---------
+
+``rdata`` is combinational from ``addr``, so a read one ``clk_word`` after setting ``addr`` gets
+the register's value at that time. Unused bits read 0. The codes that the sequencer owns (PHASE,
+H1, G1, G2, LEVEL, the trims, the offsets and SLIP) take port writes only in MANUAL. CTRL, ERRORS,
+PHASE_RANGE, POLES and WAKE_WAIT take writes at any time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 22 43 12 16
+
+   * - Addr
+     - Name
+     - Fields
+     - Reset
+     - Access
+   * - 0x00
+     - CTRL
+     - [0] train, [1] idle, [2] mission
+     - 0x0001
+     - rw
+   * - 0x01
+     - STATUS
+     - [0] trained, [1] cal_timeout, [2] lms_timeout, [3] phase_timeout, [4] align_timeout,
+       [5] check_timeout, [6] idle (IDLE or WAKE), [7] aligned, [11:8] step
+     - 0x0000
+     - ro
+   * - 0x02
+     - ERRORS
+     - Saturating checker error count
+     - 0
+     - rw, a write clears
+   * - 0x03
+     - PHASE
+     - [6:0] phase target
+     - 64
+     - rw (owned)
+   * - 0x04
+     - PHASE_RANGE
+     - [6:0] low, [14:8] high
+     - 0x7F00
+     - rw
+   * - 0x05
+     - H1
+     - [5:0]
+     - 6
+     - rw (owned)
+   * - 0x06
+     - G1
+     - [5:0]
+     - 6
+     - rw (owned)
+   * - 0x07
+     - G2
+     - [5:0]
+     - 28
+     - rw (owned)
+   * - 0x08
+     - POLES
+     - [3:0] fast, [7:4] slow
+     - 0x0060
+     - rw
+   * - 0x09
+     - LEVEL
+     - [5:0] dLev
+     - 34
+     - rw (owned)
+   * - 0x0A to 0x0F
+     - S2D_TRIM, SUMMER_OFFSET_EVEN, SUMMER_OFFSET_ODD, SLICER_TRIM_EVEN, SLICER_TRIM_ERROR,
+       SLICER_TRIM_ODD
+     - [5:0] signed
+     - 0
+     - rw (owned)
+   * - 0x10
+     - SLIP
+     - [3:0]
+     - 0
+     - rw (owned)
+   * - 0x11
+     - WAKE_WAIT
+     - [7:0] word clocks from wake to ungating
+     - 32
+     - rw
+
+The presets are those of the channel model at tt and live in the package only. PHASE holds the
+target, and the ``phase`` output follows it one code per word clock, so no write can jump the
+cell's trim. A write of train = 0 stops the sequencer in MANUAL, where every output is held. Only
+a change of train from 0 to 1 restarts training from BIAS, so a write of CTRL that sets idle or
+mission with train = 1 never restarts it. Training starts from the codes in the registers, which
+are the presets after reset.
+
+ERRORS counts the checker's bit errors (three for one flipped bit) in CHECK, MANUAL and TRAINED
+without mission data, where the lane carries PRBS7 that is meant to be checked.
+
+Training sequence
+-----------------
+
+Every step has its own time-out in word clocks. A time-out, or a failure that an engine reports,
+sets the step's sticky flag and ends in FAILED, where the codes are held and the slice runs as in
+TRAINED with PRBS7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 28 30 22
+
+   * - Step
+     - Code
+     - Outputs
+     - Exit test
+     - Time-out, flag
+   * - BIAS
+     - 0
+     - ``en``, clocks gated for 16 words, taps off
+     - 64 words
+     - none
+   * - SLICER_CAL
+     - 1
+     - ``summer_en`` = 0, taps off, level 0
+     - all three walks done
+     - 4096, cal_timeout
+   * - SUMMER_CAL
+     - 2
+     - ``s2d_en`` = 0, taps off, level 0
+     - both walks done
+     - 4096, cal_timeout
+   * - S2D_CAL
+     - 3
+     - ``s2d_cal`` = 1, taps off, TX static 0, level 0
+     - walk done
+     - 4096, cal_timeout
+   * - PHASE
+     - 4
+     - TX PRBS7, taps at their codes
+     - centre reached
+     - 16384, phase_timeout
+   * - ALIGN
+     - 5
+     - TX boundary word
+     - 8 matching words in a row
+     - 1024, align_timeout
+   * - LMS
+     - 6
+     - TX PRBS7, level ±dLev
+     - every code and the DC loop settled
+     - LMS_TIMEOUT, lms_timeout
+   * - PHASE2
+     - 7
+     - as PHASE
+     - centre reached
+     - 16384, phase_timeout
+   * - REFINE
+     - 8
+     - as LMS
+     - as LMS
+     - LMS_TIMEOUT, lms_timeout
+   * - CHECK
+     - 9
+     - TX PRBS7
+     - 1024 valid words in a row without a checker error
+     - 8192, check_timeout
+   * - TRAINED
+     - 10
+     - TX PRBS7 or mission (CTRL.mission)
+     - CTRL.idle = 1 enters IDLE
+     -
+   * - IDLE
+     - 11
+     - ``en`` = 0, ``clk_en`` = 0, ``tx_idle`` = 1
+     - CTRL.idle = 0 enters WAKE
+     -
+   * - WAKE
+     - 12
+     - ``en`` = 1, ``clk_en`` = 0
+     - WAKE_WAIT words, then ``clk_en`` = 1 and TRAINED
+     -
+   * - MANUAL
+     - 13
+     - held
+     - CTRL.train from 0 to 1 enters BIAS
+     -
+   * - FAILED
+     - 14
+     - codes held
+     - as MANUAL
+     -
+
+Offset calibration
+~~~~~~~~~~~~~~~~~~
+
+Each walk starts at its register's code (clamped to its range) and counts the ones among 256
+decisions (32 words) after a settling wait of five words. More ones than half lower the code by
+one, fewer raise it. The walk is done when the majority flips between two neighbouring codes,
+keeping the code of the two whose count is nearer 128 (the later one on a tie), or when the count
+is exactly 128. A walk at the end of its range that still pushes outward fails the step. The even
+walk serves SLICER_TRIM_EVEN, SUMMER_OFFSET_EVEN and S2D_TRIM on the even bits, the odd walk the
+odd slicer and summer on the odd bits, and the error walk SLICER_TRIM_ERROR on ``rx_err``. The
+slicer range is -16 to +16, the others -32 to +31. A walk of n codes takes about 38 n words.
+
+Phase search
+~~~~~~~~~~~~
+
+The phase target moves one code at a time, and only once the output has reached it, so the cell
+sees one ±1 change every three words at most. The search walks to PHASE_RANGE.low, then measures
+every code up to PHASE_RANGE.high. At each code it waits until the output has reached the code,
+then eight words (the decision latency, the checker's two words and two settling words), and then
+takes 32 valid words (four PRBS7 periods) as error-free only if no word raised ``prbs_error``. The
+widest run of error-free codes wins (the lower one on a tie), and the target walks back to its
+centre, the lower middle code of an even run. With no error-free code, or with low above high,
+the step fails with phase_timeout. A sweep of 64 codes takes about 3000 words.
+
+A lane that locks to all zeros satisfies the PRBS7 recurrence, so ``prbs_error`` also marks seven
+zeros in a row, which never occur in PRBS7. Without this rule a phase outside the eye, where a
+DFE can hold its decisions at zero, read as error-free. ERRORS counts only the recurrence's
+errors.
+
+Word alignment
+~~~~~~~~~~~~~~
+
+The aligned word is bits SLIP to SLIP + 15 of the last two raw words, the older word in the low
+half. In ALIGN the aligned word is compared with BOUNDARY (0xF0CA) at each valid word. On a
+mismatch SLIP rises by one (modulo 16) and the compare waits two words. Since the 16 rotations of
+BOUNDARY differ, exactly one SLIP matches, and the search takes at most about 50 words after the
+transmitter's boundary words arrive.
+
+LMS
+~~~
+
+The level alternates +dLev for 256 words and -dLev for the next 256, following the step's own
+word count. Only even bits are used, and only those whose decision equals the window's sign and
+that lie outside the first ``LMS_SKIP_WORDS`` (6) words of each window. With e = +1 for an error
+bit of 1 and d = ±1 for decisions 1 and 0, each used bit adds e d[k-1] to h1, e sign(F) to g1,
+e sign(S) to g2, e d[k] to dLev and e to the DC sum. The first bit's d[k-1] is the last bit of the
+previous word. A code's per-word sum goes into its accumulator. When the accumulator reaches +16
+or -16 the code moves one step that way (unless at 0 or 63) and the accumulator clears.
+
+F and S estimate the two RC states. Each is an IIR over every decision d[k-2], d[k-3] and so on,
+with a decay per UI of 1 - 2^-shift. The shift comes from the pole code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - Pole codes 0 to 3
+     - 4 to 7
+     - 8 to 11
+     - 12 to 15
+   * - F (fast)
+     - 1
+     - 1
+     - 2
+     - 2
+   * - S (slow)
+     - 2
+     - 3
+     - 4
+     - 5
+
+The state is a 12-bit signed number with 10 fraction bits, and each step is
+x - (x >>> shift) ± 2^(10-shift). Sixteen such steps in series do not fit a word clock, so the
+state at the end of each word comes from a look-ahead loop: the previous word's end state times
+the decay over 16 bits (a constant in 1/256) plus a weighted sum of the word's bits. The values
+inside the word are then recomputed from the previous end state by a chain of one step a stage.
+The sign at every even bit comes out ``RC_LATENCY`` (19) words after the word, and the used bits
+are delayed to meet it, so g1 and g2 adapt on sums that are 19 words older than those of h1 and
+dLev. Against a floating-point IIR on random bits the estimate's sign differs in 0.1 % (shift 1)
+to 1 % (shift 5) of the bits, all of them near zero. The LMS datapath runs only in LMS and REFINE,
+so the estimates restart from a held state and the first 16 words of each step are not used.
+
+The exit tests count word clocks of the step. A code is pinned when it has sat at 0 or 63 for 64
+words in a row with at least two outward crossings among them, and a pinned code ends the step
+with lms_timeout before any other test. A code is settled when its mean over each block of 64
+words is within 1 LSB of the previous block's mean for four blocks in a row. When the step ends
+settled, each code takes the rounded mean of its last block, which removes the dither of the last
+moves. That write lands in the first words of the following step.
+
+The DC loop reads its accumulator at the end of every pair of windows (512 words). Above +64 the
+S2D trim goes down one code and below -64 up one, and the accumulator clears. The loop is settled
+after two pairs in a row without a move, or after two moves in opposite directions. A move
+blocked at the trim's end counts as a move, so a loop at its end never settles. The step ends when
+h1, g1, g2, dLev and the DC loop are all settled, which takes at least 1024 words.
+
+Idle and wake
+-------------
+
+From TRAINED, CTRL.idle = 1 gates the slice's clocks, turns its tails off and sets ``tx_idle``,
+so the far transmitter sends a static 0. The dividers and ``clk_word`` keep running, every code
+and SLIP stay in their registers, and the checker stops, since ``word_valid`` falls with
+``clk_en``. CTRL.idle = 0 enters WAKE one word later: ``en`` rises, the transmitter resumes, and
+after WAKE_WAIT words ``clk_en`` rises on a word edge together with the return to TRAINED. The
+checker resumes four words later, once the raw words hold decisions made with the clocks running.
+WAKE_WAIT resets to 32 words (43 ns), above the bias wake time of 19 to 36 ns.
+
+Reset
+-----
+
+``rst_n`` clears every flop asynchronously. Each clock domain releases through its own two-flop
+synchroniser, on the second rising edge of its clock after ``rst_n`` rises. Every output of
+``vetra_tx`` and ``vetra_rx`` is 0 or 1 from the first rising edge of its clock with ``rst_n``
+low (or from the fall of ``rst_n``) and stays so, provided the inputs are 0 or 1, so the reset
+latency for known outputs is zero cycles after release. ``rdata`` shows the reset values at once.
+Register writes take effect from the third rising ``clk_word`` edge after ``rst_n`` rises, and
+BIAS starts at the same edge.
+
+Synthesis and simulation
+------------------------
+
+Both sides read without warnings in Icarus 13 (``iverilog -g2012``) and in Yosys 0.69 with the
+built-in slang front end. ``yosys -p "read_slang <package and modules>; synth -top vetra_rx;
+check -assert; stat"`` finishes with no latch and no problem, and the same holds for
+``vetra_tx``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top
+     - Generic cells
+     - Flops
+     - Latches
+   * - ``vetra_rx``
+     - 13905
+     - 2049
+     - 0
+   * - ``vetra_tx``
+     - 149
+     - 37
+     - 0
+
+The two RC estimates hold about half of the receiver. As a rough check of the logic depth, and
+not the sign-off flow, the receiver was mapped to the ASAP7 RVT slow library (Kogge-Stone adders
+and the flow's ABC speed script), placed in OpenROAD at 40 % utilisation, buffered, repaired for
+setup with placement parasitics and timed at 750 MHz and 1.5 GHz with a 5 % derate and ideal
+clocks. It met both clocks, with the worst ``clk_word`` path at about 20 ps of slack and the
+``clk_ser`` paths at about 260 ps, so the ``clk_word`` margin is small. That run had no clock
+tree, no routing and no clock uncertainty.
+
+In Icarus the receiver alone costs about 0.3 ms of CPU a word outside the LMS steps and about
+1 ms a word inside them, measured with random decisions.

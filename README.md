@@ -58,15 +58,19 @@ Other targets: `make model` (block runs, the model and its bathtub plot at `CORN
 `doc/figures/bathtub_CORNER.png`), `make lane-rc-off` (the same
 lane with the RC taps' gains at zero, after `make lane`, and the plot of the post-cursors of both,
 `doc/figures/lane_tail_tt.png`), `make blocks` (every block bench at every corner), `make channel` (regenerates the channel netlist),
-`make figures` (channel plots) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
+`make figures` (channel plots), `make logic` (every case of the logic bench), `make trace` (one
+training at tt and its trace, `doc/figures/training_tt.png`), `make mismatch` (200 lanes with
+drawn offsets, trained by the RTL on the tt model, not part of CI), `make lint` (Icarus and Yosys
+read the RTL; `make check` runs it first) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
 prints how many nanoseconds of its 15.9 it has simulated every 2 ns, so a run can be followed
 (a lane corner takes about 38 CPU minutes in all).
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with the pinned
-packages of `requirements.txt`, and `signoff`, the project's sign-off tool. `.ci/run` installs the
-Python packages, runs `make check`, then `signoff run signoff/vetra.toml`, prints the CPU minutes
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 12 or later,
+Yosys with `read_slang`, Python 3.11 with the pinned packages of `requirements.txt` (cocotb 2.1.0
+among them), and `signoff`, the project's sign-off tool. `.ci/run` installs the
+Python packages and Icarus where it is missing, runs `make check`, then `signoff run signoff/vetra.toml`, prints the CPU minutes
 of the whole run and then `signoff/pending`. Only a last verdict line that reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which CI prints.
 
@@ -119,13 +123,17 @@ every bench would not fit 2 cores either.
 | `cells/behavioural/` | the behavioural stand-ins that the lane first closed on (not used by any signed-off bench) |
 | `channel/` | the RLGC ladder generator and the netlist it wrote |
 | `benches/` | block benches (plain ngspice decks) and the channel benches |
-| `vetra/` | the bench script, block runs, the model, measurements and plots |
+| `rtl/` | the training logic in SystemVerilog, one module a file (`vetra_tx`, `vetra_rx` and their parts) |
+| `logic/` | the cocotb bench of the logic, its bench-only top, and the model's parameter files of tt, ss_hot and ss_cold that it trains on (written by `python3 -m vetra.corner_file`) |
+| `vetra/` | the bench script, block runs, the model, the stream model that the RTL trains on, the training runner, measurements and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and figures |
 | `tests/` | pytest tests; inputs written by the project are in `tests/cases/` |
 
-Until the training logic exists, the codes that the transistor lane uses (phase, h1, the RC gains and
-poles, the error-slicer level) come from the model by least squares: the post-cursors of the front
-end's response, taken at the corner's block runs, are fitted with the h1 tap and the two RC states
-over every phase code and pole code, and the codes that open the model's eye widest are kept. The
-logic's training will replace this.
+The codes that the transistor lane uses come from the RTL. At each corner the `model` and `lane`
+benches write the model's parameters from their own block runs, and `vetra_rx` calibrates the
+slicers, summers and S2D, searches the phase, aligns the word and adapts h1, the two RC gains and the
+data level by sign-sign LMS on that model, through cocotb on Icarus. The lane then runs with the
+codes that the RTL holds when it reports "trained". A least-squares fit of the taps on the model's
+pulse is kept only as the yardstick of the logic bench's eye check and for the model's 14 Gb/s
+stretch figure, for which the RTL is not trained. `doc/logic.rst` describes the logic.
