@@ -543,6 +543,81 @@ codes 0, 8 and 15, and tau lies within 0.6 % (tt) and 2 % (ss_cold) of a line th
    gains at zero (codes chosen again without them), PRBS15, from the ``lane`` bench's model stage
    of the CI run of commit 8421c2f, drawn by ``python3 -m vetra.plots bathtub``.
 
+Training logic
+--------------
+
+The codes of every lane in this datasheet come from the RTL (``rtl/``), which trains on the model
+of the same corner through cocotb on Icarus (``doc/logic.rst`` describes the logic). The ``model``
+and ``lane`` benches write the model's parameters from their own block runs, run the RTL from reset
+until it reports "trained", and hand its codes to the transistor lane. The RTL calibrates the three
+slicers, the two summers and the S2D by walking each trim toward half ones, searches the phase with
+the preset taps, aligns the word on the boundary word, adapts h1, the two RC gains and the data
+level by sign-sign LMS with the DC loop on the S2D trim, searches the phase again, refines, and
+then checks 1024 error-free words. The pole codes are not adapted: they stay at their reset values
+(fast 0, slow 6), which the least-squares fit on the tt model chose.
+
+The logic bench (``python3 -m vetra.training logic``) trains on three model parameter files in
+``logic/corners/``, written by ``python3 -m vetra.corner_file`` from block runs of this version at
+tt, ss_hot and ss_cold (their bias wake times from wake runs with the RTL's reset codes). Its ten
+cases, run on commit d13c5c6 outside CI with the figures below (the CI run's logic bench printed the
+same five figures), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - ``training_tt``, ``training_ss_hot``, ``training_ss_cold``
+     - Trained after 11 814, 15 775 and 13 142 word clocks, phase codes 63, 73 and 47 (each at
+       least 4 codes from the ends of the cell's range 32 to 95), then 1024 error-free words.
+       Model eye with the trained codes 136.8, 117.9 and 189.1 mV against 147.1, 128.3 and
+       198.6 mV with least-squares codes (93.0, 91.9 and 95.2 %, at least 90 % asked).
+   * - ``tail_beyond_reach``
+     - A tail 3.5 times the channel's, for which least squares asks g2 = 97: g2 pins at 63 and the
+       step ends in ``lms_timeout``.
+   * - ``offset_beyond_trim``
+     - A 100 mV offset on the even slicer: its trim reaches -16 and the step ends in ``cal_timeout``.
+   * - ``vref_error``
+     - vref 20 mV off the data centre: the DC loop moves the S2D trim by 7 steps against the 8 that
+       20 mV asks (2.5 mV steps), and the lane trains.
+   * - ``idle_wake``
+     - Sixteen idle and wake cycles on the trained tt lane, the slicers' held decision, the static
+       level and each RC state at either end of its range: every code, the bit slip and the word
+       alignment are held, and the worst wake is 36 word clocks (32 of them the bias wait of
+       ``WAKE_WAIT``), against 64.
+   * - ``alignment_offsets``
+     - From each of the 16 start offsets, with the preset codes, the bit slip locks and every
+       checked word equals the TX's.
+   * - ``registers``
+     - 18 of 18 reset values and 66 of 66 read-backs.
+   * - ``reset_unknowns``
+     - No unknown bit on the 138 outputs of ``vetra_tx`` and ``vetra_rx`` over 4096 ``clk_ser``
+       cycles from the third cycle after reset is released.
+
+To save CPU, the ``vref_error`` and ``tail_beyond_reach`` cases search the phase only within 8
+codes of the least-squares phase, and ``alignment_offsets`` within one code of it. The bench took
+153 CPU s in that run.
+
+The phase search takes the centre of the widest run of error-free codes. That centre is a timing
+centre, not the point of the highest eye: at ss_hot it lies 30 codes (about 0.8 UI, so one bit
+later, 18 ps earlier in its own bit) from the least-squares phase, and the trained eye there is
+92 % of the least-squares eye, close to the 90 % that the bench asks. In exchange the timing margin
+measured around the trained phase is wider than with the least-squares phase at every corner (see
+the model results above). The trained slow gain also differs from least squares (41 against 29 at
+ss_cold), because sign-sign LMS settles where the error's sign no longer correlates with its
+digital estimate of the slow RC state, not at the least-squares point.
+
+.. figure:: figures/training_tt.png
+
+   The RTL's codes against word clocks while it trains on the tt model (``logic/corners/tt.json``),
+   from ``make trace`` on commit d13c5c6. In each phase search the code steps down to the bottom of
+   its range and then climbs through it one code at a time, and the grey lines mark the steps.
+
+Mismatch run
+^^^^^^^^^^^^
+
+MISMATCH_PLACEHOLDER
+
 Channel
 -------
 

@@ -21,6 +21,10 @@ def test_a_corner_comes_back_equal(tmp_path):
     assert np.allclose(back.slow.taus, corner.slow.taus, rtol=1e-8, atol=0)
     assert np.isinf(back.slicer.delays[0]) and back.slicer.delays[1] == corner.slicer.delays[1]
     assert (back.pad_gain, back.h1_per_code, back.wake_s) == (1.2, 1e-3, 3e-9)
+    assert np.isnan(back.power_up_s)
+    corner.power_up_s = 2e-9
+    corner_file.write(corner, path)
+    assert corner_file.read(path).power_up_s == 2e-9
     corner.wake_s = float("nan")
     corner_file.write(corner, path)
     assert np.isnan(corner_file.read(path).wake_s)

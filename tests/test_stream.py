@@ -324,3 +324,29 @@ def test_speed_a_bit():
     per_bit = (time.process_time() - start) / bits.size
     print(f"stream model: {per_bit * 1e6:.1f} us a bit in calls of 8")
     assert per_bit < 200e-6
+
+
+def test_power_up_takes_its_own_wake_time_and_idle_the_trained_one():
+    corner = synthetic_corner()
+    corner.power_up_s, corner.wake_s = 4e-9, 10e-9
+    settings = trained(CODES)
+    bits = lane.patterns(1024)[0]
+
+    # reset holds the tails off, and the first rise is the power-up
+    model_lane = stream.LaneModel(corner, seed=3)
+    run(model_lane, np.zeros(64, dtype=np.int8), dataclasses.replace(settings, en=0, clk_en=0))
+    assert model_lane._wake != model_lane._wake
+    run(model_lane, bits[:16], settings)
+    assert model_lane._wake == 4e-9
+
+    # a later rise from idle takes the trained codes' wake time
+    run(model_lane, np.zeros(64, dtype=np.int8), dataclasses.replace(settings, en=0, clk_en=0))
+    run(model_lane, bits[:16], settings)
+    assert model_lane._wake == 10e-9
+
+    # a model that starts with the tails on treats its first rise as a wake from idle
+    started_on = stream.LaneModel(corner, seed=3)
+    run(started_on, bits[:16], settings)
+    run(started_on, np.zeros(64, dtype=np.int8), dataclasses.replace(settings, en=0, clk_en=0))
+    run(started_on, bits[:16], settings)
+    assert started_on._wake == 10e-9

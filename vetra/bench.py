@@ -91,7 +91,8 @@ def model_stage(run_dir, vdd, tx_mode, behavioural):
     # the power-up holds the reset codes, and the wake from idle the trained ones
     blockruns.wake(run_dir / "blocks", vdd, corner, training.preset_codes(len(corner.code_times)),
                    extras, behavioural, name="power_up")
-    figure("power_up_wake_ns", 1e9 * corner.wake_s)
+    corner.power_up_s = corner.wake_s
+    figure("power_up_wake_ns", 1e9 * corner.power_up_s)
     blocks_cpu = children_cpu_seconds() - blocks_started
     trained, training_cpu = train(corner, run_dir, "training")
     codes = model.from_lane(corner, trained.codes)

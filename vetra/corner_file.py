@@ -32,7 +32,9 @@ def to_dict(corner):
     data["crosstalk"] = [_list(c) for c in corner.crosstalk]
     data["pad_gain"] = float(corner.pad_gain)
     data["h1_per_code"] = float(corner.h1_per_code)
-    data["wake_s"] = None if not np.isfinite(corner.wake_s) else float(corner.wake_s)
+    for name in ("wake_s", "power_up_s"):
+        value = getattr(corner, name)
+        data[name] = None if not np.isfinite(value) else float(value)
     for name in ("fast", "slow"):
         tap = getattr(corner, name)
         data[name] = {key: _list(getattr(tap, key)) for key in TAP_ARRAYS}
@@ -50,11 +52,11 @@ def from_dict(data):
         slicer = model.Slicer(np.asarray(data["slicer"]["amplitudes"], dtype=float),
                               np.array([np.inf if d is None else d for d in data["slicer"]["delays"]]),
                               release=float(data["slicer"]["release"]))
-        wake = data.get("wake_s")
+        times = {name: float("nan") if data.get(name) is None else float(data[name])
+                 for name in ("wake_s", "power_up_s")}
         return model.Corner(crosstalk=tuple(np.asarray(c, dtype=float) for c in data["crosstalk"]),
                             pad_gain=float(data["pad_gain"]), h1_per_code=float(data["h1_per_code"]),
-                            slicer=slicer, wake_s=float("nan") if wake is None else float(wake),
-                            **arrays, **taps)
+                            slicer=slicer, **times, **arrays, **taps)
     except (KeyError, TypeError) as error:
         raise model.ModelError(f"corner file lacks or garbles {error}") from error
 

@@ -104,7 +104,8 @@ class Corner:
     fast: RcTap
     slow: RcTap
     slicer: Slicer
-    wake_s: float = float("nan")
+    wake_s: float = float("nan")          # bias wake with the trained codes, from idle
+    power_up_s: float = float("nan")      # bias wake with the reset codes, at power-up
 
 
 @dataclass

@@ -115,6 +115,7 @@ class LaneModel:
         self._check_corner()
         self._check_offsets()
         self._rng = np.random.default_rng(seed)
+        self._powered, self._wake = False, float("nan")
 
         # pulses at the model's rate, and their slopes for the jitter
         t = np.asarray(corner.pulse_t, dtype=float)
@@ -285,10 +286,16 @@ class LaneModel:
 
         # bias wake
         if c.en and not self._en:
-            if not (np.isfinite(corner.wake_s) and corner.wake_s >= 0):
+            # a rise before the tails were ever on is the power-up, with the reset codes' wake
+            # time where it is known
+            wake = corner.wake_s
+            if not self._powered and np.isfinite(corner.power_up_s):
+                wake = corner.power_up_s
+            if not (np.isfinite(wake) and wake >= 0):
                 raise model.ModelError("the tails come on, and the corner has no bias wake time")
-            self._rise = first
+            self._rise, self._wake = first, wake
         self._en = bool(c.en)
+        self._powered = self._powered or self._en
 
         # channel
         cell = cell_code(c.phase, self._code_times.size)
@@ -329,7 +336,7 @@ class LaneModel:
         if not c.en:
             random = count
         elif self._rise is not None:
-            settled = self._rise + math.ceil((corner.wake_s - self._code_times[cell]) / UI)
+            settled = self._rise + math.ceil((self._wake - self._code_times[cell]) / UI)
             random = min(max(settled - first, 0), count)
             if settled <= first + count:
                 self._rise = None
