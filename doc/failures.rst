@@ -729,3 +729,13 @@ Wake run refused the calibration codes
    The wake run accepted only the codes that the least-squares choice gave, so the trained codes,
    which also hold the S2D, summer and slicer trims, made it stop after 11 minutes of block runs.
    It now takes the trims too, and a test checks that they reach its deck.
+
+Phase at the centre of a clipped run
+   The first CI run with the RTL's codes gave 0.05 UI of timing margin at ff_cold, against the
+   0.1 UI row and 0.20 UI with the least-squares codes. The 6-bit trim spans only 52 ps there, so
+   the widest run of error-free codes is cut by the trim's low end, and its centre (cell code 14)
+   sat 4 ps from the bathtub's late wall. At ss_hot the same rule had left the trained eye at 92 %
+   of the least-squares eye. The phase search now takes, within the widest run, the code with the
+   most cursors above +dLev, falling back to the centre when the counts do not differ. The model
+   then gives 0.17 UI at ff_cold, and the logic bench's trained eyes are 96 to 99 % of the
+   least-squares eyes at tt, ss_hot and ss_cold.

@@ -32,7 +32,7 @@ Blocks
    * - ``vetra_calibration``, ``vetra_trim_walk``
      - Three offset walks shared by the slicer, summer and S2D steps
    * - ``vetra_phase_search``
-     - Phase sweep, widest error-free run and the return to its centre
+     - Phase sweep, widest error-free run and the return to its highest cursor
    * - ``vetra_lms``, ``vetra_lms_code``, ``vetra_rc_estimate``
      - Sign-sign LMS with its windows, exit tests and DC loop, and the two RC state estimates
    * - ``vetra_sequencer``
@@ -383,9 +383,18 @@ sees one ±1 change every three words at most. The search walks to PHASE_RANGE.l
 every code up to PHASE_RANGE.high. At each code it waits until the output has reached the code,
 then eight words (the decision latency, the checker's two words and two settling words), and then
 takes 32 valid words (four PRBS7 periods) as error-free only if no word raised ``prbs_error``. The
-widest run of error-free codes wins (the lower one on a tie), and the target walks back to its
-centre, the lower middle code of an even run. With no error-free code, or with low above high,
-the step fails with phase_timeout. A sweep of 64 codes takes about 3000 words.
+widest run of error-free codes wins (the lower one on a tie). During the same 32 words the
+search counts the even bits decided 1 whose error bit is also 1, that is the cursors above +dLev.
+Within the winning run the target walks back to the code with the highest count (the first one on
+a tie), which samples the highest cursor. When the counts in the run differ by less than
+HEIGHT_SPREAD (8), for instance because the preset level lies above every cursor before LMS, it
+walks to the run's centre instead, the lower middle code of an even run. With no error-free code,
+or with low above high, the step fails with phase_timeout. A sweep of 64 codes takes about 3000
+words.
+
+We take the highest cursor rather than the run's centre because the centre can sit near a wall
+that the 1e-12 bathtub sees: with the 6-bit cell at ff_cold the run is cut by the end of the trim,
+and its centre left 0.05 UI of timing margin where the highest cursor leaves about 0.17 UI.
 
 A lane that locks to all zeros satisfies the PRBS7 recurrence, so ``prbs_error`` also marks seven
 zeros in a row, which never occur in PRBS7. Without this rule a phase outside the eye, where a

@@ -65,6 +65,8 @@ package vetra_pkg;
   // phase search
   localparam int PHASE_SETTLE_WORDS = 2;
   localparam int PHASE_COUNT_WORDS  = 32;
+  // counts of the cursor above the level, over 32 words, that tell two codes apart
+  localparam int HEIGHT_SPREAD      = 8;
 
   // word alignment
   localparam int ALIGN_WAIT_WORDS  = 2;

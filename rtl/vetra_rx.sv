@@ -176,7 +176,7 @@ module vetra_rx
   vetra_phase_search phase_searcher (
     .clk(clk_word), .rst_n(word_rst_n), .start(first && phase_search), .run(phase_search),
     .low(phase_low), .high(phase_high), .target(phase_target), .phase(phase),
-    .prbs_error(prbs_error), .valid(word_valid),
+    .prbs_error(prbs_error), .valid(word_valid), .raw(raw), .raw_error(raw_error),
     .target_write(phase_write), .target_value(phase_value), .done(phase_done), .fail(phase_fail)
   );
 
