@@ -42,7 +42,7 @@ trace:
 
 # 200 lanes with drawn offsets, calibrated and trained by the RTL on the model at tt (not in CI)
 mismatch:
-	$(PYTHON) -m vetra.mismatch --corner-file logic/corners/tt.json --lanes 200 --out build/runs/mismatch
+	$(PYTHON) -m vetra.mismatch --corner-file logic/corners/tt.json --lanes 200 --jobs $(shell nproc) --out build/runs/mismatch
 
 RTL = rtl/vetra_pkg.sv $(filter-out rtl/vetra_pkg.sv,$(wildcard rtl/*.sv))
 

@@ -2,10 +2,11 @@ VETRA datasheet
 ===============
 
 VETRA carries one bit of a 16-bit die-to-die interface at 12 Gb/s over a 25 mm organic-package
-trace, with a forwarded 6 GHz clock. This version gives the transistor lane's results at every
-corner with aggressors that can't pass for the victim, the bit-by-bit model taken from cheaper
-block runs that each bench makes for itself, with its bathtubs with and without the RC taps, 14 Gb/s
-run and wake, and the block figures at all five corners. Every figure names the run that made it
+trace, with a forwarded 6 GHz clock. In this version the codes of every lane come from the training
+logic (RTL), which trains on the bit-by-bit model of the same corner. The datasheet gives the
+transistor lane's results at every corner with those codes, the model taken from the block runs that
+each bench makes for itself, with its bathtubs with and without the RC taps, 14 Gb/s run and wake,
+the logic bench, and the block figures at all five corners. Every figure names the run that made it
 and whether it comes from the model or the schematic (transistors, pre-layout, with estimated wire
 loads of 0.15 fF a net). No layout exists, so nothing here is extracted.
 
@@ -40,16 +41,16 @@ Lane results
 ------------
 
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
-clean clone of commit 8421c2f (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
+clean clone of commit 0a10b73 (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
 every row of the specification's table that it measured was met (the stretch row for 14 Gb/s was
 missed at ff_hot and ff_cold, see the model), and what failed is on the pending list. The ``lane``
-bench makes its own block runs and prints every model figure before its
-lane. The victim sends PRBS7 and the aggressors PRBS9 and PRBS11, so neither aggressor is a shift
-of the victim's sequence, and each alignment of the received bits searches only the few offsets
-that the lane's latency allows (a sampling instant 2 to 5 UI after the bit's launch, the demux
-output 12.5 to 16 UI after the instant). The deck simulates 190.9 bit times and compares the demux
-words from the later of 32 UI after the first bit, 32 UI after both slicer clocks run and two words
-after the dividers leave reset, up to the seventeenth word after that.
+bench makes its own block runs, trains the RTL on the model and prints every model figure before its
+lane. The victim sends PRBS7 and the aggressors PRBS9 and PRBS11, so neither aggressor is a shift of
+the victim's sequence, and each alignment of the received bits searches only the few offsets that
+the lane's latency allows (a sampling instant 2 to 5 UI after the bit's launch, the demux output
+12.5 to 16 UI after the instant). The deck simulates 190.9 bit times and compares the demux words
+from the later of 32 UI after the first bit, 32 UI after both slicer clocks run and two words after
+the dividers leave reset, up to the seventeenth word after that.
 
 .. list-table::
    :header-rows: 1
@@ -62,64 +63,64 @@ after the dividers leave reset, up to the seventeenth word after that.
      - ff_cold
    * - PRBS7 errors, bits compared
      - 0 of 144
-     - 0 of 144
+     - 0 of 136
      - 0 of 144
      - 0 of 144
      - 0 of 136
    * - Summer-output eye height at the sampling instant
-     - 150 mV
-     - 131 mV
-     - 198 mV
-     - 97 mV
-     - 146 mV
+     - 152 mV
+     - 126 mV
+     - 199 mV
+     - 96 mV
+     - 142 mV
    * - Summer-output eye width
-     - 0.73 UI
-     - 0.76 UI
+     - 0.71 UI
+     - 0.79 UI
      - 0.81 UI
      - 0.93 UI
-     - 0.78 UI
+     - 0.74 UI
    * - Residual post-cursors 2 to 16, per cursor
-     - 4.8 %
+     - 4.0 %
+     - 6.8 %
+     - 5.6 %
      - 4.7 %
-     - 4.9 %
-     - 5.0 %
-     - 3.6 %
+     - 6.2 %
    * - Noise floor of that fit, samples for a floor of 3.3 %
-     - 5.2 %, 350
-     - 4.2 %, 228
-     - 4.3 %, 243
-     - 5.2 %, 346
-     - 5.4 %, 378
+     - 5.5 %, 395
+     - 3.4 %, 151
+     - 3.6 %, 173
+     - 5.7 %, 417
+     - 6.1 %, 483
    * - Energy per bit
      - 0.90 pJ
-     - 0.80 pJ
+     - 0.82 pJ
      - 0.78 pJ
      - 1.05 pJ
      - 0.97 pJ
    * - Model against transistors, eye height
-     - 0.6 %
-     - 0.7 %
-     - 1.5 %
-     - 2.7 %
-     - 2.3 %
+     - 1.8 %
+     - 0.4 %
+     - 0.1 %
+     - 1.3 %
+     - 5.2 %
    * - Receive clocks running from
-     - 0.50 ns
-     - 0.68 ns
+     - 0.57 ns
+     - 0.97 ns
      - 0.51 ns
      - 0.48 ns
      - 0.40 ns
    * - Sampling and demux latency
-     - 3.23, 14.31 UI
-     - 3.31, 14.39 UI
+     - 3.25, 14.31 UI
+     - 3.29, 14.36 UI
      - 3.23, 14.35 UI
      - 3.00, 14.27 UI
-     - 3.13, 14.21 UI
+     - 3.16, 14.22 UI
    * - Lane deck CPU time
-     - 993 s
-     - 915 s
-     - 1005 s
-     - 1008 s
-     - 1042 s
+     - 1462 s
+     - 1346 s
+     - 1416 s
+     - 1445 s
+     - 1564 s
 
 Below 0 °C the lane deck's operating point does not converge from zero. Its node sets are reached
 in steps: the typical corner, then the corner's models and supply at 25 °C, then the corner itself
@@ -134,23 +135,24 @@ in steps: the typical corner, then the corner's models and supply at 25 °C, the
 The front end is linear now. The S2D's gain is 1.2 to 1.6 and the summer's main pair is
 degenerated, so the summer passes the tail that the channel leaves and the taps take it off (block
 figures below). The eye is lower than the first lane's (232 mV at tt), which was the eye of a
-partly limiting summer biased 32 % high. Both summers sit about 15 mV below zero at their sampling
-instants, because no offset code is calibrated yet (the offset calibration is part of the logic,
-which is not built).
+partly limiting summer biased 32 % high. Both summers sit 11 to 19 mV below zero at their sampling
+instants (the residual fit's offsets). The RTL calibrates the offsets on the model, which carries no
+offset, so every trim code comes out at 0 (see the codes below) and the transistors' offsets stay.
 
 The residual figure is fitted by least squares on the compared samples, with post-cursors 2 to 16
 beside what is not the victim's ISI: both aggressors' bits (offsets -2 to +4 from their own cursor),
 post-cursors 17 to 32 in four groups of four and an offset for each summer. Only post-cursors 2 to
 16 are summed. The noise floor is the same fit on the run's own residuals shuffled in time, so it is
 the figure that a lane with no post-cursors 2 to 16 and the same fit error would show; it is never
-added to the figure. In these lanes the floor is above a third of the limit (3.3 %) at every
-corner and close to the figure itself, so the figure can't be told from that of a lane with no
-post-cursors 2 to 16 at all. The slow-corner residual figure is therefore not evidence that the
-row is met, although signoff finds it within its limit. The
-fit error is about 3.7 mV rms, in the waveform itself (about the 3 mV to which the 1 ps step is
-converged), and the leaner fit, the other fits tried and the bits that a floor of 3.3 % would need
-are in Design failures. The previous version's 288-bit slow lanes below brought the floor to 2.7
-and 2.8 %, at two to two and a half times the lane deck's present CPU budget.
+added to the figure. In these lanes the floor is above a third of the limit (3.3 %) at every corner.
+At tt, ff_hot and ff_cold it is as large as the figure itself or larger, so there the figure can't
+be told from that of a lane with no post-cursors 2 to 16 at all. At the slow corners it is only just
+above (3.4 and 3.6 % against figures of 6.8 and 5.6 %), but the slow-corner residual figure is still
+not evidence that the row is met, although signoff finds it within its limit. The fit error is 2.0
+to 4.2 mV rms, in the waveform itself (about the 3 mV to which the 1 ps step is converged), and the
+leaner fit, the other fits tried and the bits that a floor of 3.3 % would need are in Design
+failures. The previous version's 288-bit slow lanes below brought the floor to 2.7 and 2.8 %, at two
+to two and a half times the lane deck's present CPU budget.
 
 Longer lanes at the slow corners
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -187,9 +189,10 @@ They were not repeated with this version's codes or patterns.
 RC taps off
 ^^^^^^^^^^^
 
-``make lane-rc-off`` runs the tt lane with the codes that the model chooses with the RC taps off:
-their gains at zero, and h1, the phase and the error-slicer level fitted again (here the same phase
-and h1 as with the taps). The run of ``python3 -m vetra.bench lane --rc-off --corner tt`` on commit
+``make lane-rc-off`` runs the tt lane with the trained codes and the two RC gains at zero. The runs
+below were made on earlier versions, whose model chose the codes again with the RC taps off: their
+gains at zero, and h1, the phase and the error-slicer level fitted again (at tt the same phase and
+h1 as with the taps). The run of ``python3 -m vetra.bench lane --rc-off --corner tt`` on commit
 94da75c, whose circuits this version keeps but whose lane still had PRBS7 aggressors and 228 bit
 times, gave the right-hand column, beside that version's CI tt lane:
 
@@ -219,7 +222,7 @@ times, gave the right-hand column, beside that version's CI tt lane:
      - 94.9 mV
 
 The same run at the two slow corners, ``python3 -m vetra.bench lane --rc-off --corner ss_hot``
-and ``--corner ss_cold`` on commit 5da8a99, whose circuits and model are those of the CI run, outside CI (two such runs and one ``signoff
+and ``--corner ss_cold`` on commit 5da8a99, whose circuits and model are those of the CI run of 94da75c, outside CI (two such runs and one ``signoff
 sim`` lane run shared eight cores), gave the figures below. With the RC taps off the model chose
 phase code 47 at ss_hot and 60 at ss_cold (46 and 19 with the taps) and the same h1 as with them.
 
@@ -271,10 +274,13 @@ same waveforms as before, so that they set no breakpoints, and the aggressors' e
 clock source's. A short transistor run proves no low error rate: the count of bits compared is
 given with every error figure. ngspice's devices make no noise in a transient run.
 
-The codes that each lane used came from the model at the same corner, by least squares (see the
-model below). The logic that will train them is not built yet. By corner (``ph`` phase,
-``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc`` their
-poles, ``xl`` the error-slicer level), in the CI run:
+The codes that each lane used were trained by the RTL on the model of the same corner (see Training
+logic), and the lane ran with the codes that the RTL held when it reported "trained". The training
+took 9722, 19 603, 10 821, 13 193 and 10 493 word clocks at tt, ss_hot, ss_cold, ff_hot and
+ff_cold. By corner (``ph`` the clock cell's 6-bit phase code, which is the RTL's 7-bit code less
+32, ``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc``
+their poles, ``xl`` the error-slicer level, ``st`` the S2D trim, ``eo``/``oo`` the summers'
+offsets and ``et``/``xt``/``ot`` the even, error and odd slicers' trims), in the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -286,11 +292,11 @@ poles, ``xl`` the error-slicer level), in the CI run:
      - ff_hot
      - ff_cold
    * - ``ph``
-     - 44
-     - 11
+     - 45
+     - 45
      - 20
      - 62
-     - 0
+     - 3
    * - ``eh``
      - 6
      - 6
@@ -304,29 +310,29 @@ poles, ``xl`` the error-slicer level), in the CI run:
      - 4
      - 5
    * - ``ea``
-     - 6
-     - 8
+     - 5
+     - 10
      - 9
-     - 4
      - 3
+     - 4
    * - ``oa``
-     - 6
-     - 8
+     - 5
+     - 10
      - 9
-     - 4
      - 3
+     - 4
    * - ``eb``
-     - 28
+     - 26
+     - 32
+     - 38
+     - 19
      - 24
-     - 29
-     - 24
-     - 30
    * - ``ob``
-     - 28
+     - 26
+     - 32
+     - 38
+     - 19
      - 24
-     - 29
-     - 24
-     - 30
    * - ``fc``
      - 0
      - 0
@@ -335,16 +341,58 @@ poles, ``xl`` the error-slicer level), in the CI run:
      - 0
    * - ``sc``
      - 6
-     - 3
-     - 3
-     - 10
-     - 10
+     - 6
+     - 6
+     - 6
+     - 6
    * - ``xl``
      - 34
-     - 30
+     - 29
      - 46
      - 22
      - 34
+   * - ``st``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``eo``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``oo``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``et``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``xt``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``ot``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The RTL's phase codes are 77, 77, 52, 94 and 35. At ff_hot and ff_cold the trained phase lies
+within three codes of an end of the phase trim, as the least-squares phase did in the CI run of
+8421c2f (62 and 0), because the trim's span shrinks at the fast corners. The pole codes stay at
+their reset values (fast 0, slow 6) at every corner, and the trims at 0 because the model carries
+no offsets.
 
 The model
 ---------
@@ -392,31 +440,36 @@ The block runs at each corner are made by each bench in its own run folder, thre
        two decisions, measured from the fourth edge on), the time the decision holds after the
        next edge, and the h1 pair's size and step when a real slicer drives it on a summer that
        carries its own data and error slicers.
-   * - Wake
-     - With the corner's own codes, after the model has chosen them: time from en until every
-       block's supply current stays within 5 % of its final value, on ngspice's own step control
-       with a 500 ps largest step.
+   * - Wake, twice
+     - Time from en until every block's supply current stays within 5 % of its final value, on
+       ngspice's own step control with a 500 ps largest step. The first run holds the RTL's reset
+       codes and gives the bias wake time of the power-up, on which the training starts. The
+       second holds the trained codes and gives the bias wake time of the wake from idle.
 
-Until the training logic exists, the codes come from the model by least squares: for every phase
-code and every pair of pole codes, h1 and the two RC gains are fitted on post-cursors 1 to 16, and
-the codes that leave the widest opening, crosstalk counted, are kept. The h1 loop is checked at
-each corner: the slicer's delay must leave the h1 pair time to reach 90 % of its step within one
-UI, and the decision must still be held at the next edge. The slicer's sensitivity is the
-smallest input that it decides right within that budget.
+The codes are those that the RTL finds when it trains on this model (see Training logic). The
+least-squares choice of the earlier versions is kept only for the 14 Gb/s figure and as the logic
+bench's yardstick: for every phase code and every pair of pole codes, h1 and the two RC gains are
+fitted on post-cursors 1 to 16, and the codes that leave the widest opening, crosstalk counted, are
+kept. The h1 loop is checked at each corner: the slicer's delay must leave the h1 pair time to reach
+90 % of its step within one UI, and the decision must still be held at the next edge. The slicer's
+sensitivity is the smallest input that it decides right within that budget.
 
 Noise and jitter are 1 mV rms at the RX pad, carried to the summer by the pad-to-summer gain, and
-1 ps rms between data and clock, both from fixed seeds. The bathtub runs 2^15 bits of PRBS15, with
-the aggressors on the same sequence a third and two thirds of a period on, at 65 phases over one
-UI around the trained one, with the taps held at the trained codes. At each phase the margin is the
+1 ps rms between data and clock, both from fixed seeds. The bathtub runs 2^15 bits of PRBS15, with the
+aggressors on the same sequence a third and two thirds of a period on, at 65 phases over one UI
+around the trained one, with the taps held at the trained codes. At each phase the margin is the
 summer output toward the sent bit less the slicer's sensitivity, and a straight line through the
 lowest 1 % of the margins on the Q scale is extrapolated to 1e-12. The timing margin is the distance
-from the trained phase to the nearer phase where that margin reaches zero. At 14 Gb/s the same
-blocks run 131 072 bits of PRBS15 with codes chosen for that rate, and a bit counts as an error when
-its decision is wrong or its input is below the smallest that the slicer resolves. The wake counts
-the bias wake time in whole words, one word to ungate the clocks, and then the words until every
-later word is right, counted from the first ungated edge. The channel has carried a static level
-through idle, the slicers still hold their last decision, and each RC state starts at either end
-of its range; the worst of those 16 cases is the figure.
+from the trained phase to the nearer phase where that margin reaches zero. With the RC taps off, the
+trained codes are kept and only the two RC gains are set to 0 (same phase and h1). At 14 Gb/s the
+same blocks run 131 072 bits of PRBS15 with codes chosen for that rate by least squares, because the
+RTL trains at 12 Gb/s only, and a bit counts as an error when its decision is wrong or its input is
+below the smallest that the slicer resolves. The wake is the RTL's own idle and wake on the model. A
+second training, on the model with the trained codes' bias wake time, must repeat the first one's
+codes, and then runs 16 idle and wake cycles. The count runs over the word clocks from the write
+that ends idle to the end of the last word that the PRBS7 checker flags or that is not valid. The
+channel has carried a static level through idle, the slicers still hold their last decision, and
+each RC state starts at either end of its range. The worst of those 16 cases is the figure.
 
 .. list-table::
    :header-rows: 1
@@ -428,59 +481,65 @@ of its range; the worst of those 16 cases is the figure.
      - ff_hot
      - ff_cold
    * - Summer-output eye height, RC taps trained
-     - 151 mV
-     - 130 mV
-     - 201 mV
-     - 94 mV
-     - 150 mV
+     - 149 mV
+     - 125 mV
+     - 199 mV
+     - 95 mV
+     - 149 mV
    * - Transistor eye height with the same codes (schematic)
-     - 150 mV
-     - 131 mV
-     - 198 mV
-     - 97 mV
-     - 146 mV
-   * - Summer-output eye height, RC taps off
+     - 152 mV
+     - 126 mV
+     - 199 mV
+     - 96 mV
+     - 142 mV
+   * - Summer-output eye height, RC gains at zero
      - 122 mV
-     - 104 mV
-     - 159 mV
+     - 102 mV
+     - 162 mV
      - 83 mV
      - 127 mV
    * - PRBS15 eye height, RC taps trained
-     - 142 mV
-     - 124 mV
-     - 192 mV
-     - 88 mV
      - 143 mV
-   * - PRBS15 eye height, RC taps off
+     - 115 mV
+     - 182 mV
+     - 92 mV
+     - 141 mV
+   * - PRBS15 eye height, RC gains at zero
      - 101 mV
      - 85 mV
-     - 132 mV
+     - 128 mV
      - 67 mV
-     - 105 mV
+     - 103 mV
    * - Timing margin at 1e-12, RC taps trained
-     - 0.18 UI
-     - 0.22 UI
+     - 0.17 UI
+     - 0.26 UI
      - 0.21 UI
      - 0.35 UI
-     - 0.20 UI
-   * - Timing margin at 1e-12, RC taps off
+     - 0.17 UI
+   * - Timing margin at 1e-12, RC gains at zero
      - 0.10 UI
-     - 0.15 UI
-     - 0.13 UI
+     - 0.16 UI
      - 0.14 UI
      - 0.14 UI
-   * - Errors at 14 Gb/s, of 131 048 bits
+     - 0.11 UI
+   * - Errors at 14 Gb/s, of 131 048 bits (least-squares codes)
      - 0
      - 0
      - 0
      - 1
      - 1
-   * - Wake to error-free
-     - 24 word clocks
-     - 20 word clocks
-     - 22 word clocks
-     - 24 word clocks
-     - 26 word clocks
+   * - Wake to error-free (RTL, worst of 16 held states)
+     - 36 word clocks
+     - 36 word clocks
+     - 36 word clocks
+     - 36 word clocks
+     - 36 word clocks
+   * - Bias wake time, power-up and wake from idle (schematic)
+     - 26.7, 26.7 ns
+     - 33.4, 33.5 ns
+     - 36.2, 36.2 ns
+     - 18.8, 18.8 ns
+     - 21.7, 21.7 ns
    * - h1 loop budget for the slicer's delay
      - 70.4 ps
      - 72.2 ps
@@ -500,22 +559,32 @@ of its range; the worst of those 16 cases is the figure.
      - 1.50
      - 2.39
 
-The model's eye follows the transistors' within 2.7 % at every corner. The RC taps show
-their worth with PRBS15, whose runs of up to 15 equal bits let the tail build: with the taps off
-(codes chosen again without them) the model's PRBS15 eye falls from 142 to 101 mV at tt and from
-192 to 132 mV at ss_cold, and the timing margin from 0.18 to 0.10 UI at tt and from 0.21 to
-0.13 UI at ss_cold, where with PRBS7 the eye falls only from 151 to 122 mV at tt. The timing
-margin is smallest at tt, where the trained phase sits nearer the bathtub's late wall: the codes
-are chosen for the widest opening at the sampling instant, not for the bathtub's centre, and the
-phase search of the logic will decide that later. At 14 Gb/s the model makes one error in 131 048
-bits at ff_hot and ff_cold and none at the other corners, a stretch row.
+The model's eye follows the transistors' within 1.8 % at every corner but ff_cold, where it lies
+5.2 % above them. The RC taps show their worth with PRBS15, whose runs of up to 15 equal bits let the
+tail build: with the two RC gains set to 0 and every other trained code kept, the model's PRBS15
+eye falls from 143 to 101 mV at tt and from 182 to 128 mV at ss_cold, and the timing margin from
+0.17 to 0.10 UI at tt and from 0.21 to 0.14 UI at ss_cold, where with PRBS7 the eye falls only
+from 149 to 122 mV at tt. In the CI run of 8421c2f the RC-off figures came from codes chosen again
+without the taps, so the two runs' RC-off rows do not compare one to one.
 
-The wake run now holds the corner's own codes, and its time is set at every corner by the slow RC
-tap's output common mode, which settles over 22 to 30 ns through its load resistors into the pole
-capacitors, while every tail current settles within 3 to 7 ns. The wake figure counts from the
-first ungated edge with the worst of the held states: 24, 20, 22, 24 and 26 word clocks at tt,
-ss_hot, ss_cold, ff_hot and ff_cold, against 20, 25, 27, 15 and 17 from rest with one typical
-lane's codes in the previous version.
+The phase search of the RTL now sets the phase. It takes, within the widest run of error-free
+codes, the code that samples the highest cursor. Against the least-squares codes of the CI run of
+8421c2f, which were chosen for the widest opening at the sampling instant, the timing margin is
+wider at ss_hot (0.26 against 0.22 UI), the same at ss_cold and ff_hot (0.21 and 0.35 UI) and
+narrower at tt (0.17 against 0.18 UI) and ff_cold (0.17 against 0.20 UI). At tt and ff_cold the
+margin is set by the bathtub's late wall, while the early side stays open over the half UI swept, so the phase of the highest cursor is not the bathtub's centre.
+At 14 Gb/s the model makes one error in 131 048 bits at ff_hot and ff_cold and none at the other
+corners, a stretch row.
+
+Both wake runs are set at every corner by the slow RC tap's output common mode, which settles over
+19 to 36 ns through its load resistors into the pole capacitors, while every other block's current
+settles within 3 to 7 ns. The trained codes move the bias wake time by 0.12 ns at most from that of
+the reset codes. The RTL's WAKE_WAIT of 32 word clocks (43 ns) covers the longest of them, and the
+checker resumes four words after the clocks are ungated, so the wake is 36 word clocks at every
+corner and held state, against 24, 20, 22, 24 and 26 word clocks at tt, ss_hot, ss_cold, ff_hot and
+ff_cold counted by the Python model from the first ungated edge in the CI run of 8421c2f. In this
+run's wake records the model's last wrong decision falls in word 33 after the write that ends idle,
+at every corner and held state.
 
 The h1 step now comes from a real slicer driving the h1 pair of a summer that carries its own data
 and error slicers, so the h1 loop budget moves with the corner (70.4 ps at tt, 67.7 ps at
@@ -534,14 +603,15 @@ codes 0, 8 and 15, and tau lies within 0.6 % (tt) and 2 % (ss_cold) of a line th
 
 .. figure:: figures/bathtub_tt.png
 
-   Margin at 1e-12 against the sampling phase at tt, from the ``lane`` bench's model stage of the CI
-   run of commit 8421c2f, drawn by ``python3 -m vetra.plots bathtub``.
+   Margin at 1e-12 against the sampling phase at tt with the RC taps trained and with their gains
+   at zero (the other trained codes kept), PRBS15, from the ``lane`` bench's model stage of the CI
+   run of commit 0a10b73 (model), drawn by ``python3 -m vetra.plots bathtub``.
 
 .. figure:: figures/bathtub_ss_cold.png
 
    Margin at 1e-12 against the sampling phase at ss_cold with the RC taps trained and with their
-   gains at zero (codes chosen again without them), PRBS15, from the ``lane`` bench's model stage
-   of the CI run of commit 8421c2f, drawn by ``python3 -m vetra.plots bathtub``.
+   gains at zero (the other trained codes kept), PRBS15, from the ``lane`` bench's model stage of
+   the CI run of commit 0a10b73 (model), drawn by ``python3 -m vetra.plots bathtub``.
 
 Training logic
 --------------
@@ -559,8 +629,8 @@ then checks 1024 error-free words. The pole codes are not adapted: they stay at 
 The logic bench (``python3 -m vetra.training logic``) trains on three model parameter files in
 ``logic/corners/``, written by ``python3 -m vetra.corner_file`` from block runs of this version at
 tt, ss_hot and ss_cold (their bias wake times from wake runs with the RTL's reset codes). Its ten
-cases, run on commit d13c5c6 outside CI with the figures below (the CI run's logic bench printed the
-same five figures), are:
+cases, run on the circuits and RTL of commit 0a10b73 outside CI (``python3 -m vetra.training
+logic``), gave the results below. The CI run's logic bench printed the same five figures.
 
 .. list-table::
    :header-rows: 1
@@ -568,10 +638,10 @@ same five figures), are:
    * - Case
      - Result
    * - ``training_tt``, ``training_ss_hot``, ``training_ss_cold``
-     - Trained after 11 814, 15 775 and 13 142 word clocks, phase codes 63, 73 and 47 (each at
+     - Trained after 9722, 19 603 and 10 821 word clocks, phase codes 77, 77 and 52 (each at
        least 4 codes from the ends of the cell's range 32 to 95), then 1024 error-free words.
-       Model eye with the trained codes 136.8, 117.9 and 189.1 mV against 147.1, 128.3 and
-       198.6 mV with least-squares codes (93.0, 91.9 and 95.2 %, at least 90 % asked).
+       Model eye with the trained codes 145.6, 123.7 and 195.9 mV against 147.1, 128.3 and
+       198.6 mV with least-squares codes (99.0, 96.4 and 98.7 %, at least 90 % asked).
    * - ``tail_beyond_reach``
      - A tail 3.5 times the channel's, for which least squares asks g2 = 97: g2 pins at 63 and the
        step ends in ``lms_timeout``.
@@ -596,27 +666,85 @@ same five figures), are:
 
 To save CPU, the ``vref_error`` and ``tail_beyond_reach`` cases search the phase only within 8
 codes of the least-squares phase, and ``alignment_offsets`` within one code of it. The bench took
-153 CPU s in that run.
+154 CPU s in that run.
 
-The phase search takes the centre of the widest run of error-free codes. That centre is a timing
-centre, not the point of the highest eye: at ss_hot it lies 30 codes (about 0.8 UI, so one bit
-later, 18 ps earlier in its own bit) from the least-squares phase, and the trained eye there is
-92 % of the least-squares eye, close to the 90 % that the bench asks. In exchange the timing margin
-measured around the trained phase is wider than with the least-squares phase at every corner (see
-the model results above). The trained slow gain also differs from least squares (41 against 29 at
-ss_cold), because sign-sign LMS settles where the error's sign no longer correlates with its
-digital estimate of the slow RC state, not at the least-squares point.
+The phase search takes, within the widest run of error-free codes, the code with the most
+cursors above +dLev. Its first version took the run's centre instead, which at ff_cold, where the
+6-bit trim cuts the run, left 0.05 UI of timing margin in the first CI run with the RTL's codes,
+and at ss_hot a trained eye of 92 % of the least-squares eye (see Design failures). The trained
+slow gain differs from least squares (38 against 29 at ss_cold), because sign-sign LMS settles
+where the error's sign no longer correlates with its digital estimate of the slow RC state, not
+at the least-squares point.
 
 .. figure:: figures/training_tt.png
 
    The RTL's codes against word clocks while it trains on the tt model (``logic/corners/tt.json``),
-   from ``make trace`` on commit d13c5c6. In each phase search the code steps down to the bottom of
+   from ``make trace`` on commit 0a10b73. In each phase search the code steps down to the bottom of
    its range and then climbs through it one code at a time, and the grey lines mark the steps.
 
 Mismatch run
 ^^^^^^^^^^^^
 
-MISMATCH_PLACEHOLDER
+``make mismatch`` trains 200 lanes on the tt model (``logic/corners/tt.json``), each with its own
+stage offsets drawn from fixed seeds for 10 mV per transistor: vref 10 mV, the S2D 14.1 mV, each
+summer 14.1 mV (its gain taken as 1), and each slicer 17 mV. Every lane is calibrated and trained by
+the RTL from reset. It was run on the circuits and RTL of commit 0a10b73, outside CI, in two
+processes of 100 lanes (``--first 0`` and ``--first 100``) and summarised with ``--summary``.
+
+159 of the 200 lanes (79.5 %) trained. Seven ended in ``cal_timeout``, each with one slicer
+offset of 41.6 to 49.3 mV, beyond the ±40 mV of its trim, which is what a 17 mV sigma gives
+(about 2 % a slicer). The other 34 ended in ``lms_timeout`` in their first LMS step, and these
+show a fault of the logic. The DC loop moves the S2D trim in steps of 2.5 mV at the pad, 5.2 mV
+at the summer (pad gain 2.07 at tt), which is twice the level DAC's 2.4 mV step. The data-centre
+error left after the loop (up to half a step) makes the level that LMS finds in the +dLev windows
+differ from the one in the -dLev windows by up to 2 LSB. In lane 2, for example, dLev sits at 33
+to 34 in the + windows and 35 to 36 in the - windows while the S2D trim toggles between -1 and 0.
+The 64-word block means of dLev then jump by more than 1 LSB at every change of window, so dLev
+never counts as settled and the step times out after 32 768 words. Judging dLev over whole pairs
+of windows, or a finer step for the DC loop, would mend it. Neither is done in this version, and
+the fault is listed as open.
+
+The trained lanes' codes spread as below (cell phase code and the codes in the lane's form).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Range
+     - Mean
+     - Standard deviation
+   * - ``ph`` (cell)
+     - 29 to 58
+     - 38.9
+     - 8.1
+   * - ``eh`` (h1)
+     - 3 to 10
+     - 7.5
+     - 2.0
+   * - ``ea`` (fast RC gain)
+     - 4 to 8
+     - 6.4
+     - 0.8
+   * - ``eb`` (slow RC gain)
+     - 23 to 34
+     - 29.0
+     - 2.4
+   * - ``xl`` (dLev)
+     - 30 to 36
+     - 34.1
+     - 1.0
+   * - ``st`` (S2D trim)
+     - -17 to 13
+     - -0.9
+     - 6.3
+   * - ``eo``, ``oo`` (summer offsets)
+     - -19 to 17, -18 to 13
+     - 0.8, -0.4
+     - 6.2, 5.8
+   * - ``et``, ``xt``, ``ot`` (slicer trims)
+     - -14 to 16, -15 to 16, -14 to 15
+     - 0.2, -0.3, -0.1
+     - 5.9, 6.5, 6.5
 
 Channel
 -------
@@ -939,11 +1067,12 @@ Run time
 
 Every CPU figure counts ngspice's own time (the bench's child processes, each reaped with its own
 rusage) with the Python around it. Each of the ``model`` and ``lane`` benches makes its own block
-runs at its corner, three at a time, in its own run folder. The model itself then costs under a
-minute. The lane deck runs single-threaded with the sparse solver and a 1 ps largest step over
-190.9 bit times, with gmin stepping skipped and a relative tolerance of 2e-3. Below 0 °C every
-start takes node sets reached in steps from the typical corner. In the CI run of commit 8421c2f,
-with eight benches at a time sharing eight cores:
+runs at its corner, three at a time, in its own run folder (two wake runs among them). The RTL's two
+trainings then cost 37 to 100 CPU s, and the rest of the model stage 66 to 99 s. The lane deck runs
+single-threaded with the sparse solver and a 1 ps largest step over 190.9 bit times, with gmin
+stepping skipped and a relative tolerance of 2e-3. Below 0 °C every start takes node sets reached in
+steps from the typical corner. In the CI run of commit 0a10b73, with eight benches at a time sharing
+eight cores:
 
 .. list-table::
    :header-rows: 1
@@ -955,53 +1084,72 @@ with eight benches at a time sharing eight cores:
      - ff_hot
      - ff_cold
    * - Block runs, ``model`` bench
-     - 1253 s
-     - 1307 s
-     - 1307 s
-     - 1096 s
-     - 1193 s
+     - 1846 s
+     - 1948 s
+     - 1954 s
+     - 1747 s
+     - 1839 s
+   * - Training, ``model`` bench
+     - 45 s
+     - 98 s
+     - 53 s
+     - 52 s
+     - 37 s
    * - ``model`` bench in all
-     - 1308 s
-     - 1352 s
-     - 1351 s
-     - 1141 s
-     - 1241 s
+     - 1986 s
+     - 2146 s
+     - 2093 s
+     - 1886 s
+     - 1942 s
    * - Block runs, ``lane`` bench
-     - 1233 s
-     - 1323 s
-     - 1282 s
-     - 1184 s
-     - 1334 s
+     - 1842 s
+     - 1956 s
+     - 1953 s
+     - 1818 s
+     - 1973 s
+   * - Training, ``lane`` bench
+     - 41 s
+     - 100 s
+     - 50 s
+     - 55 s
+     - 45 s
    * - Lane deck
-     - 993 s
-     - 915 s
-     - 1005 s
-     - 1008 s
-     - 1042 s
+     - 1462 s
+     - 1346 s
+     - 1416 s
+     - 1445 s
+     - 1564 s
    * - Lane deck, a simulated bit
-     - 5.20 s
-     - 4.79 s
-     - 5.26 s
-     - 5.28 s
-     - 5.46 s
+     - 7.66 s
+     - 7.05 s
+     - 7.42 s
+     - 7.57 s
+     - 8.19 s
    * - ``lane`` bench in all
-     - 2280 s
-     - 2283 s
-     - 2335 s
-     - 2255 s
-     - 2423 s
+     - 3446 s
+     - 3499 s
+     - 3507 s
+     - 3417 s
+     - 3672 s
 
-The CPU seconds of one run grow with the machine's load: the same tt block runs cost 1146 CPU s
-with two benches on the machine and 1253 s in CI. The README gives the whole CI run's CPU
+The CPU seconds of one run grow with the machine's load: the same tt block runs cost 1146 CPU s with
+two benches on the machine and 1253 s in the CI run of 8421c2f. In this CI run every ngspice run
+cost more than the same deck in that of 8421c2f (a front-end run 575 to 615 s against 390 to 450 s,
+and the lane deck 41 to 50 % more at each corner), although no circuit changed. No other simulation ran
+beside the CI's block runs, and the same front-end runs made outside CI on this machine earlier that
+day (five corners at once) also cost 585 to 613 s, so the machine was slower than in that run. In
+the last 25 minutes of the run, while the lane decks ran, a mismatch run of three processes shared
+the machine as well. One training costs 14 to 55 CPU s, within the plan's 2 minutes. The README gives the whole CI run's CPU
 minutes against the plan's budget.
 
 What was not run
 ----------------
 
-No mismatch run and no wire-load study (doubled ``wire_cap``) was run for this version. The
-transistor lane with the RC taps off was not run on this version: its figures are from the
-previous versions named with them, and so are the longer slow lanes and the post-cursor plot. The
-block benches of ``make blocks`` were not run again, because no cell changed (a leaner demux was
-tried and rejected, see Design failures). No CI run was timed on 2 cores. The offset, skew and
-idle benches, the logic and its flow are not built. Every such row stands in the pending list that
-CI prints.
+No wire-load study (doubled ``wire_cap``) was run for this version, and the mismatch run is in its
+own section above. The transistor lane with the RC taps off was not run on this version: its
+figures are from the previous versions named with them, and so are the longer slow lanes, the
+post-cursor plot and the transistor eye plot. The block benches of ``make blocks`` were not run
+again, because no cell changed (a leaner demux was tried and rejected, see Design failures). No CI
+run was timed on 2 cores. The logic is built and its bench runs in CI. The offset, skew and idle
+benches and the logic's flow are not built. Every such row stands in the pending list that CI
+prints.

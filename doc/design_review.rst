@@ -58,14 +58,18 @@ they were raised.
      - Slicer calibration with the summer in the path left 20 to 24 mV sigma against a 40 mV trim.
      - high
      - A signed 6-bit offset DAC on each summer's loads, calibrated after the slicers.
-     - ``rx_summer`` carries the offset DAC (``o0`` to ``o5``). The offset bench with 30 seeds is not
-       built yet (not covered yet).
+     - ``rx_summer`` carries the offset DAC (``o0`` to ``o5``), and the RTL calibrates the slicers,
+       then the summers, then the S2D. The model's seeded mismatch run (``make mismatch``, 200 lanes
+       at tt) trains 159 lanes; 7 end in ``cal_timeout`` with a slicer offset beyond its trim, and
+       34 in ``lms_timeout`` (see DR6). The offset bench with 30 seeds is not built yet.
    * - DR6
      - vref misses the data centre by the driver tails' mismatch, 8 to 11 mV sigma at the pad.
      - medium
      - A DC loop moves the S2D trim during LMS until +dLev and -dLev balance.
      - The logic bench's ``vref_error`` case: with vref 20 mV off the data centre, the DC loop
-       moves the S2D trim by about 8 steps and the lane trains.
+       moves the S2D trim by about 8 steps and the lane trains. The mismatch run shows a fault that
+       remains open: the loop's step is twice the level DAC's, so the dLev of the two windows can
+       differ by 2 LSB, and 34 of 200 lanes end in ``lms_timeout``.
    * - DR7
      - RC taps that apply each bit for 2 UI cannot match a tail whose h2 is twice its h3.
      - medium

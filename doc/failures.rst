@@ -709,8 +709,8 @@ LMS never settled on blocks of 64 code moves
    at tt and the first LMS step at ss_cold both ended in ``lms_timeout`` after 32768 words. An
    update is now one word of LMS, as the design review's fix for DR4 states (signs accumulated over
    a word), so a block is 64 word clocks, and each code takes the rounded mean of its last block
-   when the step ends, which removes the dither of its last moves. Training now takes 11 000 to
-   16 000 word clocks at tt, ss_hot and ss_cold.
+   when the step ends, which removes the dither of its last moves. Training then took 11 000 to
+   16 000 word clocks at tt, ss_hot and ss_cold (9700 to 19 600 in the CI run of 0a10b73).
 
 LMS arithmetic dominated the RTL simulation
    Icarus spent about 660 us a ``clk_ser`` cycle on the bench's top, 63 % of it in the LMS and its
@@ -739,3 +739,10 @@ Phase at the centre of a clipped run
    most cursors above +dLev, falling back to the centre when the counts do not differ. The model
    then gives 0.17 UI at ff_cold, and the logic bench's trained eyes are 96 to 99 % of the
    least-squares eyes at tt, ss_hot and ss_cold.
+
+LMS timed out on lanes with offsets
+   In the seeded mismatch run, 34 of 200 lanes ended in ``lms_timeout``. The DC loop's step is
+   5.2 mV at the summer and the level DAC's 2.4 mV, so after the loop the level that LMS finds in
+   the +dLev windows can differ from that in the -dLev windows by 2 LSB, and the 64-word block
+   means of dLev then never agree within 1 LSB. The fix (judging dLev over pairs of windows, or a
+   finer DC step) is not made yet, and the fault is listed as open.

@@ -26,10 +26,12 @@ def one_lane(job):
     folder = Path(run_dir) / f"lane_{lane:03d}"
     try:
         result = training.train(corner_path, folder, seed=seed + lane, offsets=offsets)
+        record = {"lane": lane, "trained": bool(result.trained), "flags": result.flags,
+                  "codes": result.codes, "words": result.words, "offsets_mv": _mv(offsets)}
     except Exception as error:          # a crash is a lane that did not train, and says why
-        return {"lane": lane, "trained": False, "error": str(error), "offsets_mv": _mv(offsets)}
-    return {"lane": lane, "trained": bool(result.trained), "flags": result.flags,
-            "codes": result.codes, "words": result.words, "offsets_mv": _mv(offsets)}
+        record = {"lane": lane, "trained": False, "error": str(error), "offsets_mv": _mv(offsets)}
+    (folder / "lane.json").write_text(json.dumps(record))
+    return record
 
 
 def _mv(offsets):
@@ -61,15 +63,27 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/runs/mismatch")
+    parser.add_argument("--first", type=int, default=0, help="first lane of this process's share")
+    parser.add_argument("--summary", action="store_true",
+                        help="only summarise lanes 0 .. lanes - 1 from their records in --out")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(str(Path(args.corner_file).resolve()), str(out), args.seed, lane) for lane in range(args.lanes)]
-    lanes = []
-    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        for result in pool.map(one_lane, jobs):
-            lanes.append(result)
-            print(f"lane {result['lane']}: {'trained' if result['trained'] else 'not trained'}", flush=True)
+    if args.summary:
+        lanes = []
+        for lane in range(args.lanes):
+            path = out / f"lane_{lane:03d}" / "lane.json"
+            if not path.is_file():
+                raise SystemExit(f"no record of lane {lane} in {out}")
+            lanes.append(json.loads(path.read_text()))
+    else:
+        jobs = [(str(Path(args.corner_file).resolve()), str(out), args.seed, lane)
+                for lane in range(args.first, args.first + args.lanes)]
+        lanes = []
+        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            for result in pool.map(one_lane, jobs):
+                lanes.append(result)
+                print(f"lane {result['lane']}: {'trained' if result['trained'] else 'not trained'}", flush=True)
     summary = summarise(lanes)
     (out / "mismatch.json").write_text(json.dumps({"summary": summary, "lanes": lanes}, indent=1))
     print(f"lanes = {summary['lanes']}")

@@ -788,7 +788,7 @@ def plot_trace(results_path, out):
         for word, code in steps:
             if code in (STEPS["PHASE"], STEPS["LMS"], STEPS["PHASE2"], STEPS["REFINE"], STEPS["CHECK"]):
                 axis.axvline(word, color="0.8", linewidth=0.5, zorder=0)
-    top.set_title(f"training trace, {path.stem}", fontsize=9)
+    top.set_title("RTL training on the model", fontsize=9)
     figure.tight_layout()
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

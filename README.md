@@ -25,24 +25,27 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| PRBS7 errors through the transistor lane, aggressors on PRBS9 and PRBS11 | 0 of 144 bits tt, 0 of 144 bits ss_hot, 0 of 144 bits ss_cold, 0 of 144 bits ff_hot, 0 of 136 bits ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 150 mV and 0.73 UI tt, 131 mV and 0.76 UI ss_hot, 198 mV and 0.81 UI ss_cold, 97 mV and 0.93 UI ff_hot, 146 mV and 0.78 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 4.8 % tt, 4.7 % ss_hot, 4.9 % ss_cold, 5.0 % ff_hot, 3.6 % ff_cold; the fit's floor 4.2 to 5.4 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
-| Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold (previous version, PRBS7 aggressors) | reported | schematic | `vetra.bench lane --rc-off`, see the datasheet |
+| PRBS7 errors through the transistor lane, aggressors on PRBS9 and PRBS11 | 0 of 144 bits tt, 0 of 136 bits ss_hot, 0 of 144 bits ss_cold, 0 of 144 bits ff_hot, 0 of 136 bits ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
+| Summer-output eye height and width | 152 mV and 0.71 UI tt, 126 mV and 0.79 UI ss_hot, 199 mV and 0.81 UI ss_cold, 96 mV and 0.93 UI ff_hot, 142 mV and 0.74 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 4.0 % tt, 6.8 % ss_hot, 5.6 % ss_cold, 4.7 % ff_hot, 6.2 % ff_cold; the fit's floor 3.4 to 6.1 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
+| Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold (earlier versions, PRBS7 aggressors, codes chosen again without the taps) | reported | schematic | `vetra.bench lane --rc-off`, see the datasheet |
 | Energy per bit | 0.90 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 0.6 % tt, 0.7 % ss_hot, 1.5 % ss_cold, 2.7 % ff_hot, 2.3 % ff_cold | within 20 % | model and schematic | `lane` bench |
-| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.18 UI tt, 0.22 UI ss_hot, 0.21 UI ss_cold, 0.35 UI ff_hot, 0.20 UI ff_cold; with the RC taps off 0.10 tt, 0.15 ss_hot, 0.13 ss_cold, 0.14 ff_hot, 0.14 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS15 | 142 mV tt, 124 mV ss_hot, 192 mV ss_cold, 88 mV ff_hot, 143 mV ff_cold; with the RC taps off 101 tt, 85 ss_hot, 132 ss_cold, 67 ff_hot, 105 ff_cold | reported | model | model stage of the `lane` bench |
-| Wake to error-free, codes held | 24 tt, 20 ss_hot, 22 ss_cold, 24 ff_hot, 26 ff_cold word clocks | at most 64 | model | model stage of the `lane` bench |
-| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 0 ss_hot, 0 ss_cold, 1 ff_hot, 1 ff_cold | stretch, 0 | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS7, RC taps off | 122 mV tt, 104 mV ss_hot, 159 mV ss_cold, 83 mV ff_hot, 127 mV ff_cold | reported | model | model stage of the `lane` bench |
+| Model against transistors, summer eye height | 1.8 % tt, 0.4 % ss_hot, 0.1 % ss_cold, 1.3 % ff_hot, 5.2 % ff_cold | within 20 % | model and schematic | `lane` bench |
+| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.17 UI tt, 0.26 UI ss_hot, 0.21 UI ss_cold, 0.35 UI ff_hot, 0.17 UI ff_cold; with the RC gains at zero 0.10 tt, 0.16 ss_hot, 0.14 ss_cold, 0.14 ff_hot, 0.11 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS15 | 143 mV tt, 115 mV ss_hot, 182 mV ss_cold, 92 mV ff_hot, 141 mV ff_cold; with the RC gains at zero 101 tt, 85 ss_hot, 128 ss_cold, 67 ff_hot, 103 ff_cold | reported | model | model stage of the `lane` bench |
+| Wake from idle to error-free, trained codes held | 36 word clocks at every corner (the RTL's idle and wake on the model, worst of 16 held states, 32 word clocks of it the bias wait `WAKE_WAIT`) | at most 64 | model (RTL in Icarus) | model stage of the `lane` bench |
+| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 0 ss_hot, 0 ss_cold, 1 ff_hot, 1 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS7, RC gains at zero | 122 mV tt, 102 mV ss_hot, 162 mV ss_cold, 83 mV ff_hot, 127 mV ff_cold | reported | model | model stage of the `lane` bench |
+| Logic bench | 10 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
 
-These figures are from the `lane` bench of the CI run on a clean clone of commit 8421c2f, which
-ended in SIGNOFF OPEN (exit 0); the RC-off lane figures are from earlier versions, as marked. The
-lane bench makes its own block runs and prints every model figure before its lane, and the model's
-figures above come from it. The datasheet gives every figure with its caveats. Every row that is
+These figures are from the `lane` and `logic` benches of the CI run on a clean clone of commit
+0a10b73, which ended in SIGNOFF OPEN (exit 0). The RC-off lane figures are from earlier versions, as
+marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
+phase and h1). The lane bench makes its own block runs, trains the RTL on the model, prints every
+model figure before its lane and runs the lane with the trained codes, and the model's figures
+above come from it. The datasheet gives every figure with its caveats. Every row that is
 not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## How to run
@@ -51,7 +54,7 @@ Two commands do all of the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lane` | the typical-corner lane: block runs, model codes, the transistor lane, its figures and the eye plot (`build/runs/lane/tt`, `doc/figures/lane_eye_tt.png`) |
+| `make lane` | the typical-corner lane: block runs, the RTL's training on the model, the transistor lane with its codes, its figures and the eye plot (`build/runs/lane/tt`, `doc/figures/lane_eye_tt.png`) |
 | `make check` | the project's tests (pytest) |
 
 Other targets: `make model` (block runs, the model and its bathtub plot at `CORNER`,
@@ -65,7 +68,7 @@ read the RTL; `make check` runs it first) and `make signoff`. `CORNER=ss_cold ma
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
 prints how many nanoseconds of its 15.9 it has simulated every 2 ns, so a run can be followed
-(a lane corner takes about 38 CPU minutes in all).
+(a lane corner took 57 to 61 CPU minutes in all in the CI run of 0a10b73).
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 12 or later,
 Yosys with `read_slang`, Python 3.11 with the pinned packages of `requirements.txt` (cocotb 2.1.0
@@ -79,41 +82,52 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has 120 minutes on the submitting machine, which has 8 cores today and may have 2. Each bench
 makes its own block runs, so the `model` and `lane` benches both make them at every corner. The
 table gives the CPU time that each bench spent in the CI run on a clean clone of commit
-8421c2f (ngspice's own time from the children's rusage, with the Python around it), beside the
-budget of the architecture plan. Benches that are not built yet stand at their budget.
+0a10b73 (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
+beside the budget of the architecture plan. Benches that are not built yet stand at their budget.
 
 | run (CPU minutes) | tt | ss_hot | ss_cold | ff_hot | ff_cold | total | budget |
 |---|---|---|---|---|---|---|---|
-| `make check` and the installs before it | | | | | | 1 | 2 |
-| `model` bench | 21.8 | 22.5 | 22.5 | 19.0 | 20.7 | 107 | 40 |
-| of which block runs | 20.9 | 21.8 | 21.8 | 18.3 | 19.9 | 103 |  |
-| `lane` bench | 38.0 | 38.0 | 38.9 | 37.6 | 40.4 | 193 | 125 |
-| of which block runs | 20.6 | 22.1 | 21.4 | 19.7 | 22.2 | 106 |  |
-| of which the lane deck | 16.6 | 15.3 | 16.8 | 16.8 | 17.4 | 83 |  |
+| `make check` and the installs before it | | | | | | 2.3 | 2 |
+| `model` bench | 33.1 | 35.8 | 34.9 | 31.4 | 32.4 | 168 | 40 |
+| of which block runs | 30.8 | 32.5 | 32.6 | 29.1 | 30.6 | 156 |  |
+| of which the RTL's training | 0.7 | 1.6 | 0.9 | 0.9 | 0.6 | 4.7 |  |
+| `lane` bench | 57.4 | 58.3 | 58.5 | 57.0 | 61.2 | 292 | 125 |
+| of which block runs | 30.7 | 32.6 | 32.5 | 30.3 | 32.9 | 159 |  |
+| of which the RTL's training | 0.7 | 1.7 | 0.8 | 0.9 | 0.7 | 4.8 |  |
+| of which the lane deck | 24.4 | 22.4 | 23.6 | 24.1 | 26.1 | 121 |  |
+| `logic` bench (no corners; the sum of its ten cases as it printed it) | | | | | | 2.2 | 5 |
 | offset bench (not built) | | | | | | | 60 |
 | skew bench (not built) | | | | | | | 10 |
 | idle bench (not built) | | | | | | | 15 |
-| logic bench (not built) | | | | | | | 5 |
 | flow (not built) | | | | | | | 10 |
 | faults: model and skew benches at five corners, logic, flow (not built) | | | | | | | 65 |
-| whole CI run, as `.ci/run` printed it | | | | | | 301 | 332 |
+| whole CI run, as `.ci/run` printed it | | | | | | 465 | 332 |
 
-The whole run took 43 minutes of wall time on 8 cores. The lane deck costs 915 to 1042
-CPU s at the five corners in this run, against its budget of 1000 s with at least 127 bits
-compared; with two benches on the machine the tt and ss_cold decks cost 987 and 969 s. The
-block runs cost 1096 to 1307 CPU s a corner in the `model` bench and 1184 to 1334 s in the `lane`
-bench, against 300 s. At each corner the two front-end runs take about 390 to 450 s each (1240 devices over 110 UI: the TX slice's start and the windows of the four flipped
-bits), the tap run about 230 s (2916 devices for 33 UI, its length set by the slow tap's tail),
-the slicer run 70 s, the clock run 50 s (100 s more at ss_hot, where it runs again to 6.4 ns) and
-the wake run 12 to 35 s. Both benches make them, so the block runs take 209 of the 301 CPU
-minutes. Those of the `model` bench alone (103 minutes) are most of the 121 minutes by which CI
-exceeds the 180 CPU minutes set for this stage of the work. The lane decks take
-83 minutes. A lane deck holds 2023 devices at 83.5 time points a UI and 3.4 Newton
-iterations a point, with 81 % of its CPU in model evaluation. Devices that could still go are the
-unloaded legs of the TX and clock bias cells (160 devices, 8 % of the deck) and the level DACs of
-the two data slicers (70), which the plan gives to the error slicer only. On 2 cores this run
-would take about 151 minutes, past CI's limit of 120, and the plan's 332 CPU minutes with
-every bench would not fit 2 cores either.
+The whole run took 69 minutes of wall time on 8 cores. The lane deck cost 1346 to 1564 CPU s at the
+five corners in this run, against its budget of 1000 s with at least 127 bits compared. The block
+runs cost 1747 to 1954 CPU s a corner in the `model` bench and 1818 to 1973 s in the `lane` bench,
+against 300 s, and they now hold two wake runs (the power-up with the RTL's reset codes and the wake
+from idle with the trained codes). At each corner the two front-end runs took 575 to 615 s each
+(1240 devices over 110 UI: the TX slice's start and the windows of the four flipped bits), the tap
+run 335 to 384 s (2916 devices for 33 UI, its length set by the slow tap's tail), the slicer run 86
+to 102 s, the clock run 79 to 95 s (about 170 s more at ss_hot, where it runs again to 6.4 ns) and
+each wake run 12 to 60 s. Every one of these ngspice runs cost more than the same deck in the CI run
+of 8421c2f (front-end runs 390 to 450 s there, and the lane decks 41 to 50 % more here at each
+corner), although no circuit changed. No other simulation ran
+beside the CI's block runs, and the same front-end runs made outside CI on this machine earlier that
+day (five corners at once) also cost 585 to 613 s, so the machine was slower than in that run. In
+the last 25 minutes of the run, while the lane decks ran, a mismatch run of three processes shared
+the machine as well. The RTL's two trainings a corner (the second repeats the
+first and ends in the idle and wake cycles) cost 37 to 100 CPU s together, within the plan's 2
+minutes for each. Both benches make the block runs, so they take 315 of the 465 CPU minutes, and the
+lane decks take 121. CI exceeds the 180 CPU minutes set for this stage of the work by 285 minutes.
+In earlier runs with two benches on the machine the tt and ss_cold lane decks cost 987 and 969 s. A
+lane deck holds 2023 devices at 83.5 time points a UI and 3.4 Newton iterations a point, with 81 %
+of its CPU in model evaluation. Devices that could still go are the unloaded legs of the TX and
+clock bias cells (160 devices, 8 % of the deck) and the level DACs of the two data slicers (70),
+which the plan gives to the error slicer only. On 2 cores this run would take about 233 minutes,
+past CI's limit of 120, and the plan's 332 CPU minutes with every bench would not fit 2 cores
+either.
 
 ## Where things are
 
