@@ -627,9 +627,12 @@ then checks 1024 error-free words. The pole codes are not adapted: they stay at 
 (fast 0, slow 6), which the least-squares fit on the tt model chose.
 
 The logic bench (``python3 -m vetra.training logic``) trains on three model parameter files in
-``logic/corners/``, written by ``python3 -m vetra.corner_file`` from block runs of this version at
-tt, ss_hot and ss_cold (their bias wake times from wake runs with the RTL's reset codes). Its ten
-cases, run on the circuits and RTL of commit 0a10b73 outside CI (``python3 -m vetra.training
+``logic/corners/``, made from block runs of this version at tt, ss_hot and ss_cold by the functions
+of ``vetra.corner_file`` in two passes (the block runs, then the wake run), which
+``python3 -m vetra.corner_file CORNER FILE --wake-codes CODES.json`` makes in one. Their bias wake
+times come from wake runs with the least-squares codes of tt, which are the RTL's reset codes
+except for the phase (cell code 44 against 32), and each file names the codes it used. The bench's
+ten cases, run on the circuits and RTL of commit 0a10b73 outside CI (``python3 -m vetra.training
 logic``), gave the results below. The CI run's logic bench printed the same five figures.
 
 .. list-table::
