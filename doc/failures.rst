@@ -746,3 +746,17 @@ LMS timed out on lanes with offsets
    the +dLev windows can differ from that in the -dLev windows by 2 LSB, and the 64-word block
    means of dLev then never agree within 1 LSB. The fix (judging dLev over pairs of windows, or a
    finer DC step) is not made yet, and the fault is listed as open.
+
+Second training drew other codes at ss_hot
+   The model bench trains twice at each corner, the second time to run the idle and wake cycles,
+   and checks that both give the same codes. In the first CI run with the RTL they differed at
+   ss_hot, and both benches stopped there. Between the two trainings the wake run with the trained
+   codes had replaced the power-up's bias wake time (33.4 ns with the reset codes) with its own,
+   so the power-up drew a different number of random decisions and the noise that followed
+   differed. The corner now carries the power-up's wake time apart from the wake time from idle,
+   and the stream model takes the first for a rise of the tails before they were ever on.
+
+CI stopped on the Icarus version line
+   The first CI run with the logic bench stopped at once with exit 141. Under ``pipefail``,
+   ``iverilog -V | head -1`` fails when head closes the pipe before Icarus has finished writing.
+   The version line is now taken with ``sed -n 1p``, which reads to the end.
