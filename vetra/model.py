@@ -18,7 +18,7 @@ summer sees it through its own output pole:
 so tau keeps its value in seconds at any rate and only the decay per UI changes.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from statistics import NormalDist
 
 import numpy as np
@@ -304,6 +304,34 @@ def from_lane(corner, lane_codes, ui=UI):
                  slow_pole=slow_pole, level=level, sample_time=sample_time, ui=ui)
 
 
+# codes of one corner at another
+
+def clock_drift(corner_from, corner_to, code):
+    """Move of a phase code's sampling edge from one corner to the other, in seconds.
+
+    The clock run gives each edge modulo 2 T only, so the move is taken within -T .. T. A
+    larger drift would read as its complement.
+    """
+    times = []
+    for corner in (corner_from, corner_to):
+        cells = np.asarray(corner.code_times, dtype=float)
+        if cells.ndim != 1 or cells.size != CODES or not np.all(np.isfinite(cells)):
+            raise ModelError(f"a corner has {cells.size} code times, not {CODES} finite ones")
+        times.append(cells)
+    if not 0 <= code < CODES:
+        raise ModelError(f"phase code {code} outside 0..{CODES - 1}")
+    period = 2 * UI
+    move = (times[1][code] - times[0][code]) % period
+    return float(move - period if move >= period / 2 else move)
+
+
+def drifted(corner_from, corner_to, codes):
+    """Codes trained at one corner and held at the other. Every decision still samples the
+    same bit, so the sampling time moves only by the clock's drift."""
+    move = clock_drift(corner_from, corner_to, codes.phase)
+    return replace(codes, sample_time=codes.sample_time + move, predicted={})
+
+
 # the receiver, bit by bit
 
 def _front(corner, bits, ui, sample_times, jitter, which=None):
@@ -438,19 +466,27 @@ def bathtub(corner, codes, bits, aggressors=(), steps=BATHTUB_STEPS, seed=SEED, 
 
 def timing_margin(offsets, margins):
     """Distance in UI from offset zero to the nearer zero of the margin, 0 when closed there."""
+    return float(min(walls(offsets, margins)))
+
+
+def walls(offsets, margins):
+    """Distances in UI from offset zero to the margin's zero before it and after it, both 0 when
+    closed there. A margin still open at the end of the scan gives the scan's end."""
     offsets = np.asarray(offsets, dtype=float)
     margins = np.asarray(margins, dtype=float)
+    if offsets.shape != margins.shape or offsets.size < 2 or not np.all(np.isfinite(margins)):
+        raise ModelError("the margins do not match their phase offsets")
     centre = int(np.argmin(np.abs(offsets)))
     if margins[centre] <= 0:
-        return 0.0
-    walls = []
+        return 0.0, 0.0
+    found = []
     for step in (-1, 1):
         k = centre
         while 0 <= k + step < offsets.size and margins[k + step] > 0:
             k += step
         if not 0 <= k + step < offsets.size:
-            walls.append(abs(offsets[k]))
+            found.append(abs(offsets[k]))
             continue
         inner, outer = margins[k], margins[k + step]
-        walls.append(abs(offsets[k] + (offsets[k + step] - offsets[k]) * inner / (inner - outer)))
-    return float(min(walls))
+        found.append(abs(offsets[k] + (offsets[k + step] - offsets[k]) * inner / (inner - outer)))
+    return float(found[0]), float(found[1])
