@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: check lane lane-rc-off model channel figures blocks logic trace mismatch lint signoff clean
+.PHONY: check lane lane-rc-off model channel figures blocks crossed drift logic trace mismatch lint signoff clean
 
 check: lint
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +30,15 @@ figures:
 # block benches named by the design review, at every corner
 blocks:
 	$(PYTHON) -m vetra.blockbench $(BLOCK_CORNERS)
+
+# each block's shortest bench at the crossings of supply, temperature and passives that the
+# locked corners leave out (not in CI)
+crossed:
+	$(PYTHON) -m vetra.crossed --out build/runs/crossed
+
+# codes trained at one end of the temperature range, held at the other (model, not in CI)
+drift:
+	$(PYTHON) -m vetra.drift --out build/runs/drift
 
 # the RTL's cocotb bench around the model, every case
 logic:
