@@ -73,20 +73,24 @@ module vetra_lms
   end
 
   // used bits: decision equal to the window's sign
-  logic [7:0]        even, previous, used;
+  logic [7:0]        even, previous, used, h1_agree, dlev_agree, dc_agree;
   logic signed [4:0] h1_next, dlev_next, dc_next, g1_next, g2_next;
 
   // A sign product is +1 where the two bits agree, so a sum over the used bits is twice the
-  // count of agreeing used bits less the count of used bits.
+  // count of agreeing used bits less the count of used bits. Icarus 13 sizes an operator inside
+  // $countones from the cast around it and counts extra ones, so each count takes a named vector.
   always_comb begin
     for (int j = 0; j < 8; j++) begin
       even[j]     = taken[2*j];
       previous[j] = j == 0 ? taken_last : taken[2*j-1];
     end
-    used     = taken_counted ? (taken_plus ? even : ~even) : 8'd0;
-    h1_next   = 5'($countones(~(taken_error ^ previous) & used)) * 5'sd2 - 5'($countones(used));
-    dlev_next = 5'($countones(~(taken_error ^ even) & used)) * 5'sd2 - 5'($countones(used));
-    dc_next   = 5'($countones(taken_error & used)) * 5'sd2 - 5'($countones(used));
+    used       = taken_counted ? (taken_plus ? even : ~even) : 8'd0;
+    h1_agree   = ~(taken_error ^ previous) & used;
+    dlev_agree = ~(taken_error ^ even) & used;
+    dc_agree   = taken_error & used;
+    h1_next    = 5'($countones(h1_agree)) * 5'sd2 - 5'($countones(used));
+    dlev_next  = 5'($countones(dlev_agree)) * 5'sd2 - 5'($countones(used));
+    dc_next    = 5'($countones(dc_agree)) * 5'sd2 - 5'($countones(used));
   end
 
   // RC regressors arrive RC_LATENCY words after the raw word, one word less after the taken one
@@ -120,11 +124,13 @@ module vetra_lms
   assign used_late  = used_line[(LINE-1)*8 +: 8];
   assign error_late = error_line[(LINE-1)*8 +: 8];
 
+  logic [7:0] g1_agree, g2_agree;
+
   always_comb begin
-    g1_next = 5'($countones(~(error_late ^ fast_positive) & used_late)) * 5'sd2
-            - 5'($countones(used_late));
-    g2_next = 5'($countones(~(error_late ^ slow_positive) & used_late)) * 5'sd2
-            - 5'($countones(used_late));
+    g1_agree = ~(error_late ^ fast_positive) & used_late;
+    g2_agree = ~(error_late ^ slow_positive) & used_late;
+    g1_next  = 5'($countones(g1_agree)) * 5'sd2 - 5'($countones(used_late));
+    g2_next  = 5'($countones(g2_agree)) * 5'sd2 - 5'($countones(used_late));
   end
 
   // sums registered ahead of the accumulators
