@@ -75,6 +75,51 @@ def test_drift_refuses_garbled_code_times(garble):
         model.clock_drift(triangle_corner(), triangle_corner(), 64)
 
 
+# a corner part of the way to another
+
+def test_between_moves_each_edge_by_its_share_of_the_drift_within_one_bit():
+    start = triangle_corner()
+    # a drift past a whole 2 T reads as its complement, so halfway is -5 ps, not T - 5 ps
+    end = triangle_corner(2 * UI - 10e-12)
+    end.pulse_v = 3 * end.pulse_v
+    end.pad_gain, end.wake_s = 2.0, 5e-9
+    end.slicer = model.Slicer(AMPLITUDES, np.where(AMPLITUDES < 1e-3, np.inf, 30e-12))
+    half = model.between(start, end, 0.5)
+    assert half.code_times - start.code_times == pytest.approx(np.full(model.CODES, -5e-12), abs=1e-16)
+    assert half.pulse_v == pytest.approx(2 * start.pulse_v)
+    assert (half.pad_gain, half.wake_s) == pytest.approx((1.6, 4e-9))
+    assert np.all(np.isinf(half.slicer.delays[AMPLITUDES < 1e-3]))
+    decided = AMPLITUDES >= 1e-3
+    assert half.slicer.delays[decided] == pytest.approx(
+        (start.slicer.delays[decided] + 30e-12) / 2)
+
+    whole = model.between(start, end, 1.0)
+    moves = whole.code_times - start.code_times
+    assert moves == pytest.approx([model.clock_drift(start, end, code) for code in range(model.CODES)], abs=1e-16)
+    periods = (whole.code_times - end.code_times) / (2 * UI)
+    assert periods == pytest.approx(np.round(periods), abs=1e-6) and np.all(np.abs(np.round(periods)) == 1)
+    assert whole.pulse_v == pytest.approx(end.pulse_v)
+    none = model.between(start, end, 0)
+    assert np.array_equal(none.code_times, start.code_times) and np.array_equal(none.pulse_v, start.pulse_v)
+
+
+@pytest.mark.parametrize("share", [-0.1, 1.1, float("nan"), "0.5", True])
+def test_between_refuses_a_share_outside_0_to_1(share):
+    with pytest.raises(model.ModelError, match="share"):
+        model.between(triangle_corner(), triangle_corner(5e-12), share)
+
+
+def test_between_refuses_corners_on_other_axes():
+    start = triangle_corner()
+    for change in ({"pulse_t": start.pulse_t + 1e-12}, {"code_times": start.code_times[:40]},
+                   {"h1_t": start.h1_t[:-1], "h1_step": start.h1_step[:-1]}):
+        with pytest.raises(model.ModelError):
+            model.between(start, dataclasses.replace(start, **change), 0.5)
+    other = dataclasses.replace(start, slicer=model.Slicer(AMPLITUDES[:-1], start.slicer.delays[:-1]))
+    with pytest.raises(model.ModelError, match="slicers"):
+        model.between(start, other, 0.5)
+
+
 # bathtub walls
 
 def test_walls_of_a_known_bathtub_in_both_orders():

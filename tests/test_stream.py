@@ -239,6 +239,81 @@ def test_phase_code_moves_the_sampling_time_by_one_cell_step_and_clamps():
     assert sampling_time(127) == pytest.approx(sampling_time(95), abs=0.02e-12)
 
 
+def triangle_sampling(corner, arrival, phase=64):
+    """Sampling time read from one flipped bit on a triangle rising from 50 to 250 ps."""
+    corner = dataclasses.replace(corner, pulse_v=2 * 0.1 * np.clip(1 - np.abs(corner.pulse_t - 250e-12) / 200e-12, 0, None))
+    corner.crosstalk = (0 * corner.pulse_v, 0 * corner.pulse_v)
+    one = np.zeros(16, dtype=np.int8)
+    one[0] = 1
+    rises = []
+    for bits in (one, np.zeros(16, dtype=np.int8)):
+        model_lane = stream.LaneModel(corner, noise=False)
+        model_lane.clock_offset = arrival
+        model_lane.step(bits, controls(phase=phase, taps_en=0))
+        rises.append(model_lane.summer_output[1])
+    return 50e-12 + 200e-12 * (rises[0] - rises[1]) / 0.2 - UI
+
+
+@pytest.mark.parametrize("arrival", [7e-12, -7e-12, 0.9 * UI, -0.9 * UI])
+def test_clock_offset_moves_every_sampling_instant_by_itself(arrival):
+    corner = synthetic_corner()
+    assert triangle_sampling(corner, arrival) - triangle_sampling(corner, 0.0) == pytest.approx(arrival, abs=0.02e-12)
+    # an offset of one cell step is the next phase code
+    assert triangle_sampling(corner, 1.5e-12) == pytest.approx(triangle_sampling(corner, 0.0, 65), abs=0.02e-12)
+
+
+def test_clock_offset_agrees_with_moved_code_times_over_a_whole_pattern():
+    corner = synthetic_corner()
+    bits, aggressor_a, aggressor_b = lane.patterns(2400)
+    later = dataclasses.replace(corner, code_times=corner.code_times + 11e-12)
+    expected = run(stream.LaneModel(later, noise=False), bits, trained(CODES))[2]
+    moved = stream.LaneModel(corner, noise=False)
+    moved.clock_offset = 11e-12
+    assert np.max(np.abs(run(moved, bits, trained(CODES))[2] - expected)) < 1e-9
+
+
+@pytest.mark.parametrize("arrival", [float("nan"), 1.01 * UI, -1.01 * UI, "5e-12", None])
+def test_a_garbled_clock_offset_raises(arrival):
+    model_lane = stream.LaneModel(synthetic_corner(), noise=False)
+    model_lane.clock_offset = arrival
+    with pytest.raises(model.ModelError, match="clock offset"):
+        model_lane.step(np.zeros(8, dtype=np.int8), controls())
+
+
+def test_retune_keeps_the_channel_history_and_takes_the_new_responses():
+    corner = synthetic_corner()
+    louder = dataclasses.replace(corner, pulse_v=1.5 * corner.pulse_v,
+                                 code_times=corner.code_times + 4e-12)
+    bits = lane.patterns(800)[0]
+    settings = controls(taps_en=0)
+    whole = run(stream.LaneModel(louder, noise=False), bits, settings)[2]
+
+    model_lane = stream.LaneModel(corner, noise=False)
+    before = run(model_lane, bits[:400], settings)[2]
+    model_lane.retune(louder)
+    after = run(model_lane, bits[400:], settings)[2]
+    assert np.max(np.abs(after - whole[400:])) < 1e-9
+    assert np.max(np.abs(before - whole[:400])) > 0.01
+
+    # the same corner again changes nothing
+    same, again = stream.LaneModel(corner, noise=False), stream.LaneModel(corner, noise=False)
+    first = run(same, bits, settings)[2]
+    run(again, bits[:400], settings)
+    again.retune(corner)
+    assert np.array_equal(run(again, bits[400:], settings)[2], first[400:])
+
+
+def test_retune_refuses_a_garbled_corner_and_keeps_its_own():
+    corner = synthetic_corner()
+    model_lane = stream.LaneModel(corner, noise=False)
+    with pytest.raises(model.ModelError):
+        model_lane.retune(dataclasses.replace(corner, pad_gain=float("nan")))
+    with pytest.raises(model.ModelError):
+        model_lane.retune("ss_cold")
+    assert model_lane.corner is corner
+    model_lane.step(np.zeros(8, dtype=np.int8), controls())
+
+
 def test_wake_decides_at_random_until_the_bias_settles_then_without_error():
     corner = synthetic_corner()
     codes = CODES

@@ -332,6 +332,62 @@ def drifted(corner_from, corner_to, codes):
     return replace(codes, sample_time=codes.sample_time + move, predicted={})
 
 
+def between(corner_from, corner_to, share):
+    """A corner a share of the way from one corner to the other, as a die that warms or cools.
+
+    Every response is interpolated on the first corner's axes, which the second must share. Each
+    code's sampling edge moves by its own drift within -T .. T (as clock_drift takes it), so at
+    share 1 the edges equal the second corner's modulo 2 T and every decision keeps its bit.
+    """
+    if isinstance(share, bool) or not (isinstance(share, (int, float, np.floating)) and 0 <= share <= 1):
+        raise ModelError(f"share {share!r} is not a number in 0..1")
+    a, b = corner_from, corner_to
+
+    def mix(first, second, name):
+        first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+        if first.shape != second.shape:
+            raise ModelError(f"the corners' {name} do not match in shape")
+        return first + share * (second - first)
+
+    for name in ("pulse_t", "h1_t"):
+        if np.shape(getattr(a, name)) != np.shape(getattr(b, name)) or not np.allclose(
+                getattr(a, name), getattr(b, name), rtol=0, atol=1e-15):
+            raise ModelError(f"the corners' {name} axes differ")
+    if len(a.code_times) != len(b.code_times):
+        raise ModelError(f"the corners have {len(a.code_times)} and {len(b.code_times)} code times")
+    start = np.asarray(a.code_times, dtype=float)
+    period = 2 * UI
+    move = (np.asarray(b.code_times, dtype=float) - start) % period
+    move = np.where(move >= period / 2, move - period, move)
+
+    def tap(first, second, name):
+        if not np.array_equal(first.codes, second.codes):
+            raise ModelError(f"the corners' {name} taps are measured at different pole codes")
+        return RcTap(codes=np.asarray(first.codes, dtype=float),
+                     **{field: mix(getattr(first, field), getattr(second, field), f"{name} {field}")
+                        for field in ("taus", "volts_per_code", "delays", "lags")})
+
+    if not np.array_equal(a.slicer.amplitudes, b.slicer.amplitudes):
+        raise ModelError("the corners' slicers are measured at different amplitudes")
+    # an amplitude that either slicer leaves undecided stays undecided
+    first, second = np.asarray(a.slicer.delays, dtype=float), np.asarray(b.slicer.delays, dtype=float)
+    decided = np.isfinite(first) & np.isfinite(second)
+    delays = np.full(first.shape, np.inf)
+    delays[decided] = first[decided] + share * (second[decided] - first[decided])
+    releases = (a.slicer.release, b.slicer.release)
+    release = releases[0] + share * (releases[1] - releases[0]) if np.all(np.isfinite(releases)) else np.inf
+    slicer = Slicer(amplitudes=np.asarray(a.slicer.amplitudes, dtype=float), delays=delays, release=release)
+
+    return Corner(pulse_t=np.asarray(a.pulse_t, dtype=float), pulse_v=mix(a.pulse_v, b.pulse_v, "pulses"),
+                  crosstalk=tuple(mix(x, y, "crosstalk") for x, y in zip(a.crosstalk, b.crosstalk)),
+                  pad_gain=float(mix(a.pad_gain, b.pad_gain, "pad gains")), code_times=start + share * move,
+                  h1_per_code=float(mix(a.h1_per_code, b.h1_per_code, "h1 steps")), h1_t=np.asarray(a.h1_t, dtype=float),
+                  h1_step=mix(a.h1_step, b.h1_step, "h1 steps"), fast=tap(a.fast, b.fast, "fast"),
+                  slow=tap(a.slow, b.slow, "slow"), slicer=slicer,
+                  wake_s=float(mix(a.wake_s, b.wake_s, "wake times")),
+                  power_up_s=float(mix(a.power_up_s, b.power_up_s, "power-up times")))
+
+
 # the receiver, bit by bit
 
 def _front(corner, bits, ui, sample_times, jitter, which=None):

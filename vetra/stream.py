@@ -17,6 +17,10 @@ S2D_STEP = 2.5e-3
 SUMMER_STEP = 2.5e-3
 SLICER_STEP = 2.5e-3
 LEVEL_LSB = model.LEVEL_LSB
+# the clock arrival can move by up to a bit either way, as model.clock_drift gives it
+CLOCK_OFFSET_LIMIT = UI
+# sampling instants kept at once, a few hundred kB each
+CURSOR_CACHE = 64
 # Assumed, since no block run gives it: the latch's own input noise, seen only with the summer off.
 SLICER_NOISE = 1e-3
 
@@ -101,21 +105,42 @@ def cell_code(phase, cells):
 class LaneModel:
     """One receive slice fed the TX's bits call by call.
 
-    Decision k samples at k T + code_times[cell] + jitter. Bits not yet sent count as the last
-    sent level, and bits before the first call as 0 symbols. The model starts with its tails
+    Decision k samples at k T + code_times[cell] + clock_offset + jitter, where clock_offset
+    (seconds, within one bit either way) may change between calls to move the clock's arrival.
+    Bits not yet sent count as the last sent level, and bits before the first call as 0 symbols. The model starts with its tails
     settled. With the taps off the RC states decay toward zero and nothing is fed back, and
     while the clocks are gated they hold. `summer_output` keeps the summer output of each
     decision of the last call.
     """
 
     def __init__(self, corner, offsets=None, seed=model.SEED, noise=True):
-        self.corner = corner
         self.offsets = Offsets() if offsets is None else offsets
         self.noise = bool(noise)
-        self._check_corner()
         self._check_offsets()
         self._rng = np.random.default_rng(seed)
         self._powered, self._wake = False, float("nan")
+        self.clock_offset = 0.0
+
+        # aggressors, one period each
+        _, aggressor_a, aggressor_b = lane.patterns(AGGRESSOR_PERIODS[1])
+        self._aggressors = [2.0 * aggressor_a[:AGGRESSOR_PERIODS[0]] - 1.0, 2.0 * aggressor_b - 1.0]
+
+        self._tune(corner)
+
+        # state
+        self._sent = 0
+        self._history = np.zeros(self._last)
+        self._decisions = [0.0, 0.0, 0.0]
+        self._amplitude = 0.0
+        self._fresh = False
+        self._states = [[0.0, 0.0], [0.0, 0.0]]
+        self._en = True
+        self._rise = None
+        self.summer_output = np.zeros(0)
+
+    def _tune(self, corner):
+        self._check_corner(corner)
+        self.corner = corner
 
         # pulses at the model's rate, and their slopes for the jitter
         t = np.asarray(corner.pulse_t, dtype=float)
@@ -124,14 +149,10 @@ class LaneModel:
         self._pulses += [model.at_rate(t, np.asarray(talk, dtype=float), UI) for talk in corner.crosstalk]
         self._slopes = [np.gradient(pulse, t) for pulse in self._pulses]
         self._code_times = np.asarray(corner.code_times, dtype=float)
-        margin = 10 * model.JITTER
+        margin = 10 * model.JITTER + CLOCK_OFFSET_LIMIT
         self._first = min(0, int(math.floor((t[0] - self._code_times.max() - margin) / UI)) - 1)
         self._last = max(0, int(math.ceil((t[-1] - self._code_times.min() + margin) / UI)) + 1)
         self._cursors = {}
-
-        # aggressors, one period each
-        _, aggressor_a, aggressor_b = lane.patterns(AGGRESSOR_PERIODS[1])
-        self._aggressors = [2.0 * aggressor_a[:AGGRESSOR_PERIODS[0]] - 1.0, 2.0 * aggressor_b - 1.0]
 
         # slicer delay and h1 step as flat tables
         slicer = corner.slicer
@@ -145,19 +166,16 @@ class LaneModel:
         self._h1_step = np.asarray(corner.h1_step, dtype=float).tolist()
         self._taps = {}
 
-        # state
-        self._sent = 0
-        self._history = np.zeros(self._last)
-        self._decisions = [0.0, 0.0, 0.0]
-        self._amplitude = 0.0
-        self._fresh = False
-        self._states = [[0.0, 0.0], [0.0, 0.0]]
-        self._en = True
-        self._rise = None
-        self.summer_output = np.zeros(0)
+    def retune(self, corner):
+        """Go on with another corner's responses from the next call, keeping the sent bits, the
+        decisions and the RC states, as a die that warms or cools while it runs."""
+        last = self._last
+        self._tune(corner)
+        kept = self._history[max(last - self._last, 0):]
+        self._history = np.concatenate([np.zeros(self._last - kept.size), kept])
 
-    def _check_corner(self):
-        corner = self.corner
+    @staticmethod
+    def _check_corner(corner):
         if not isinstance(corner, model.Corner):
             raise model.ModelError("the stream model needs a model.Corner")
         t = np.asarray(corner.pulse_t, dtype=float)
@@ -199,10 +217,13 @@ class LaneModel:
 
     # channel
 
-    def _cursors_at(self, cell):
+    def _cursors_at(self, cell, arrival):
         """Symbol responses at the cell's sampling time, and each aggressor's whole period."""
-        if cell not in self._cursors:
-            instants = self._code_times[cell] + np.arange(self._last, self._first - 1, -1) * UI
+        key = (cell, arrival)
+        if key not in self._cursors:
+            if len(self._cursors) >= CURSOR_CACHE:
+                self._cursors.clear()
+            instants = self._code_times[cell] + arrival + np.arange(self._last, self._first - 1, -1) * UI
             cursors = [(np.interp(instants, self._t, pulse, left=0.0, right=0.0) / 2,
                         np.interp(instants, self._t, slope, left=0.0, right=0.0) / 2)
                        for pulse, slope in zip(self._pulses, self._slopes)]
@@ -210,10 +231,10 @@ class LaneModel:
             for pattern, pair in zip(self._aggressors, cursors[1:]):
                 around = pattern[np.arange(-self._last, pattern.size - self._first) % pattern.size]
                 periods.append([np.tile(np.correlate(around, cursor), 2) for cursor in pair])
-            self._cursors[cell] = cursors, periods
-        return self._cursors[cell]
+            self._cursors[key] = cursors, periods
+        return self._cursors[key]
 
-    def _channel(self, bits, cell, jitter):
+    def _channel(self, bits, cell, arrival, jitter):
         """Front end and crosstalk at each sampling instant of this call."""
         count = bits.size
         first = self._sent
@@ -222,18 +243,18 @@ class LaneModel:
         span = self._last + count + ahead
         victim = np.concatenate([self._history, symbols, np.full(ahead, symbols[-1])])
         self._history = victim[count:count + self._last]
-        cursors, periods = self._cursors_at(cell)
+        cursors, periods = self._cursors_at(cell, arrival)
         total = np.correlate(victim, cursors[0][0])
         if jitter is not None:
             total += jitter * np.correlate(victim, cursors[0][1])
 
         # aggressors, from their periods once every bit seen is past the first
         for pattern, (cursor, slope), (values, slopes) in zip(self._aggressors, cursors[1:], periods):
-            offset = first % pattern.size
-            if first >= self._last and offset + count <= values.size:
-                total += values[offset:offset + count]
+            position = first % pattern.size
+            if first >= self._last and position + count <= values.size:
+                total += values[position:position + count]
                 if jitter is not None:
-                    total += jitter * slopes[offset:offset + count]
+                    total += jitter * slopes[position:position + count]
                 continue
             indices = np.arange(first - self._last, first - self._last + span)
             seen = np.where(indices >= 0, pattern[indices % pattern.size], 0.0)
@@ -279,6 +300,10 @@ class LaneModel:
     def step(self, tx_bits, controls):
         bits = check_bits(tx_bits)
         check_controls(controls)
+        arrival = self.clock_offset
+        if not (isinstance(arrival, numbers.Real) and abs(arrival) <= CLOCK_OFFSET_LIMIT):
+            raise model.ModelError(f"clock offset {arrival!r} s is not a number within one bit")
+        arrival = float(arrival)
         c, offsets, corner = controls, self.offsets, self.corner
         count = bits.size
         first = self._sent
@@ -300,7 +325,7 @@ class LaneModel:
         # channel
         cell = cell_code(c.phase, self._code_times.size)
         jitter = rng.normal(0.0, model.JITTER, count) if self.noise else None
-        front = self._channel(bits, cell, jitter)
+        front = self._channel(bits, cell, arrival, jitter)
         self._sent += count
 
         # gated clocks
@@ -336,7 +361,7 @@ class LaneModel:
         if not c.en:
             random = count
         elif self._rise is not None:
-            settled = self._rise + math.ceil((self._wake - self._code_times[cell]) / UI)
+            settled = self._rise + math.ceil((self._wake - self._code_times[cell] - arrival) / UI)
             random = min(max(settled - first, 0), count)
             if settled <= first + count:
                 self._rise = None
