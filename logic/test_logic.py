@@ -2,6 +2,7 @@
 
 import json
 import os
+import time
 import traceback
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
-from vetra import corner_file, stream, training
+from vetra import corner_file, model, stream, training
 
 # 8 UI of 83.33 ps, rounded down to whole picoseconds
 CLOCK_PS = 666
@@ -397,6 +398,8 @@ async def training_body(bench, options, results):
 
     if options.get("wake"):
         await wake_cycles(bench, options, results, check)
+    if options.get("track"):
+        await drift_run(bench, options["track"], results, check)
 
 
 def clean_word(value):
@@ -426,6 +429,7 @@ async def wake_cycles(bench, options, results, check):
             cycle["error"] = f"no IDLE with clocks gated within {training.IDLE_ENTRY_WORDS} word clocks"
             cycles.append(cycle)
             break
+        cycle["codes_entering"] = bench.codes()
         bench.lane.hold(decision, cycle["fast_v"], cycle["slow_v"])
         await bench.words_pass(training.IDLE_WORDS)
         cycle["codes_in_idle"] = bench.codes()
@@ -457,6 +461,62 @@ async def wake_cycles(bench, options, results, check):
         cycles.append(cycle)
     results["wake"] = {"codes_before": codes, "slip_before": slip, "cycles": cycles,
                        "word_clocks": bench.words - started}
+
+
+# the die warms or cools while the lane carries mission words
+
+async def drift_run(bench, plan, results, check):
+    """Move the model's clock arrival (mode "offset"), or its whole corner (mode "blend"), from
+    the trained corner to another one over ramp_words word clocks in TRACK_STEPS equal steps,
+    then hold it there for hold_words, while the TX sends random mission words."""
+    start = bench.lane.corner
+    end = corner_file.read(plan["to_corner"])
+    ramp, hold = int(plan["ramp_words"]), int(plan["hold_words"])
+    if ramp < training.TRACK_STEPS or hold < 0:
+        raise BenchError(f"a ramp of {ramp} words in {training.TRACK_STEPS} steps and a hold of {hold}")
+    codes = bench.codes()
+    cell = stream.cell_code(codes["phase"], len(start.code_times))
+    drift = model.clock_drift(start, end, cell)
+    ctrl = training.CTRL_TRAIN | training.CTRL_MISSION | (training.CTRL_TRACK_OFF if plan.get("off") else 0)
+    await bench.write(training.REGISTERS["CTRL"], ctrl)
+    await bench.write(training.REGISTERS["TRACK"], 0)
+    track_before = await bench.read(training.REGISTERS["TRACK"])
+    words = np.random.default_rng(plan.get("seed", 1)).integers(0, 1 << 16, ramp + hold)
+
+    first_word = bench.words + 1
+    first_cycle = len(bench.sent)
+    started = time.process_time()
+    phases, levels, shown = [], [], None
+    for index in range(ramp + hold):
+        step = min(index * training.TRACK_STEPS // ramp, training.TRACK_STEPS)
+        if step != shown:
+            share = step / training.TRACK_STEPS
+            if plan.get("mode", "offset") == "blend":
+                bench.lane.retune(model.between(start, end, share))
+            else:
+                bench.lane.clock_offset = drift * share
+            shown = step
+        bench.dut.data.value = int(words[index])
+        await bench.words_pass(1)
+        phases.append(bench.get("phase"))
+        levels.append(bench.get("level"))
+    bench.dut.data.value = 0
+    cpu = time.process_time() - started
+
+    wrong, lag = bench.decision_errors(first_cycle)
+    flagged = np.nonzero(bench.wrong_decisions(first_cycle, lag))[0]
+    compared, matched = check.check(first_word)
+    results["track"] = {
+        "mode": plan.get("mode", "offset"), "off": bool(plan.get("off")), "to_corner": plan["to_corner"],
+        "ramp_words": ramp, "hold_words": hold, "cell": cell, "drift_s": drift,
+        "codes_before": codes, "codes_after": bench.codes(), "phases": phases, "levels": levels,
+        "wrong_decisions": wrong, "decision_lag": lag, "words_compared": compared,
+        "first_wrong_word": int(flagged[0]) // 2 if flagged.size else None,
+        "words_matched": matched, "track_before": track_before,
+        "track_after": await bench.read(training.REGISTERS["TRACK"]),
+        "registers_after": {name: await bench.read(training.REGISTERS[name])
+                            for name in ("PHASE", "H1", "G1", "G2", "LEVEL", "S2D_TRIM", "POLES")},
+        "word_clocks": bench.words - first_word + 1, "cpu_s": cpu}
 
 
 @cocotb.test()

@@ -82,6 +82,15 @@ package vetra_pkg;
   localparam int LMS_SETTLED_BLOCKS = 4;
   localparam int DC_THRESHOLD       = 64;
 
+  // phase tracking: reference over CHECK, sums in qualifying bits and used bits
+  localparam int TRACK_CAPTURE_SKIP    = 12;
+  localparam int TRACK_CAPTURE_WORDS   = 512;
+  localparam int TRACK_CAPTURE_LEAST   = 256;
+  localparam int TRACK_SKIP_WORDS      = 16;
+  localparam int TRACK_MOVE_WAIT       = DECISION_LATENCY + 1;
+  localparam int TRACK_THRESHOLD       = 128;
+  localparam int TRACK_LEVEL_THRESHOLD = 256;
+
   // RC state estimates: fraction bits, word and pipeline latency
   localparam int RC_FRACTION = 10;
   localparam int RC_LATENCY  = 19;
@@ -105,6 +114,7 @@ package vetra_pkg;
   localparam logic [5:0] ADDR_SLICER_TRIM_ODD    = 6'h0F;
   localparam logic [5:0] ADDR_SLIP               = 6'h10;
   localparam logic [5:0] ADDR_WAKE_WAIT          = 6'h11;
+  localparam logic [5:0] ADDR_TRACK              = 6'h12;
 
   // Weight of bit `position` of a word in the estimate after the word's last bit, and the decay
   // over a whole word in 1/256. Both are evaluated at elaboration only.

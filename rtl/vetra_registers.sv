@@ -14,6 +14,7 @@ module vetra_registers
   input  logic              manual,
   input  logic [15:0]       status,
   input  logic [15:0]       errors,
+  input  logic [15:0]       track,
 
   // engine writes
   input  logic              phase_write,
@@ -44,6 +45,8 @@ module vetra_registers
   output logic              idle,
   output logic              mission,
   output logic              errors_clear,
+  output logic              track_off,
+  output logic              track_clear,
   output logic [6:0]        phase_target,
   output logic [6:0]        phase,
   output logic [6:0]        phase_low,
@@ -65,12 +68,14 @@ module vetra_registers
 );
 
   assign errors_clear = we && addr == ADDR_ERRORS;
+  assign track_clear  = we && addr == ADDR_TRACK;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       train              <= 1'b1;
       idle               <= 1'b0;
       mission            <= 1'b0;
+      track_off          <= 1'b0;
       phase_target       <= PHASE_CENTRE;
       phase              <= PHASE_CENTRE;
       phase_low          <= 7'd0;
@@ -94,9 +99,10 @@ module vetra_registers
       if (we)
         case (addr)
           ADDR_CTRL: begin
-            train   <= wdata[0];
-            idle    <= wdata[1];
-            mission <= wdata[2];
+            train     <= wdata[0];
+            idle      <= wdata[1];
+            mission   <= wdata[2];
+            track_off <= wdata[3];
           end
           ADDR_PHASE_RANGE: begin
             phase_low  <= wdata[6:0];
@@ -149,7 +155,7 @@ module vetra_registers
   // read port, combinational from addr
   always_comb begin
     case (addr)
-      ADDR_CTRL:               rdata = {13'd0, mission, idle, train};
+      ADDR_CTRL:               rdata = {12'd0, track_off, mission, idle, train};
       ADDR_STATUS:             rdata = status;
       ADDR_ERRORS:             rdata = errors;
       ADDR_PHASE:              rdata = {9'd0, phase_target};
@@ -167,6 +173,7 @@ module vetra_registers
       ADDR_SLICER_TRIM_ODD:    rdata = {10'd0, slicer_trim_odd};
       ADDR_SLIP:               rdata = {12'd0, slip};
       ADDR_WAKE_WAIT:          rdata = {8'd0, wake_wait};
+      ADDR_TRACK:              rdata = track;
       default:                 rdata = '0;
     endcase
   end

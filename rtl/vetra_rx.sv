@@ -1,5 +1,5 @@
 // Receive logic: deserialiser, word alignment, PRBS7 checker, training sequencer with offset
-// calibration, phase search and LMS, and the register block. Everything except the deserialiser's
+// calibration, phase search and LMS, phase tracking in mission, and the register block. Everything except the deserialiser's
 // first stage runs on clk_word.
 module vetra_rx
   import vetra_pkg::*;
@@ -79,16 +79,18 @@ module vetra_rx
   end
 
   // register block
-  logic        train, idle_request, mission, errors_clear, manual;
+  logic        train, idle_request, mission, errors_clear, manual, track_off, track_clear;
   logic [6:0]  phase_target, phase_low, phase_high;
   logic [5:0]  dlev;
   logic [3:0]  slip;
   logic [7:0]  wake_wait;
-  logic [15:0] status, errors;
+  logic [15:0] status, errors, track;
   logic        aligned, first, lms_finish;
   logic [15:0] in_step;
   logic [8:0]  window_word;
 
+  logic        search_write, track_write;
+  logic [6:0]  search_value, track_value;
   logic        phase_write, h1_write, g1_write, g2_write, dlev_write, s2d_write, slip_write;
   logic [6:0]  phase_value;
   logic [5:0]  h1_value, g1_value, g2_value, dlev_value, s2d_value;
@@ -104,7 +106,7 @@ module vetra_rx
   vetra_registers registers (
     .clk(clk_word), .rst_n(word_rst_n),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .manual(manual), .status(status), .errors(errors),
+    .manual(manual), .status(status), .errors(errors), .track(track),
     .phase_write(phase_write), .phase_value(phase_value),
     .h1_write(h1_write), .h1_value(h1_value),
     .g1_write(g1_write), .g1_value(g1_value),
@@ -119,6 +121,7 @@ module vetra_rx
     .even_value(even_code), .odd_value(odd_code), .error_value(error_code),
     .slip_write(slip_write), .slip_value(slip_value),
     .train(train), .idle(idle_request), .mission(mission), .errors_clear(errors_clear),
+    .track_off(track_off), .track_clear(track_clear),
     .phase_target(phase_target), .phase(phase), .phase_low(phase_low), .phase_high(phase_high),
     .h1(h1), .g1(g1), .g2(g2), .fast_pole(fast_pole), .slow_pole(slow_pole), .dlev(dlev),
     .s2d_trim(s2d_trim), .summer_offset_even(summer_offset_even),
@@ -177,8 +180,29 @@ module vetra_rx
     .clk(clk_word), .rst_n(word_rst_n), .start(first && phase_search), .run(phase_search),
     .low(phase_low), .high(phase_high), .target(phase_target), .phase(phase),
     .prbs_error(prbs_error), .valid(word_valid), .raw(raw), .raw_error(raw_error),
-    .target_write(phase_write), .target_value(phase_value), .done(phase_done), .fail(phase_fail)
+    .target_write(search_write), .target_value(search_value), .done(phase_done), .fail(phase_fail)
   );
+
+  // phase tracking in TRAINED, with its reference taken in CHECK
+  logic [5:0] track_level;
+  logic [7:0] track_moves;
+  logic       track_at_end, track_captured;
+
+  vetra_phase_track phase_tracker (
+    .clk(clk_word), .rst_n(word_rst_n), .restart(first && in_step[STEP_BIAS]),
+    .capture_step(in_step[STEP_CHECK]), .capture_first(first && in_step[STEP_CHECK]),
+    .track_step(in_step[STEP_TRAINED]), .track_first(first && in_step[STEP_TRAINED]),
+    .enable(!track_off), .valid(word_valid), .raw(raw), .raw_error(raw_error),
+    .last_previous(raw_previous[15]), .dlev(dlev), .phase(phase), .target(phase_target),
+    .low(phase_low), .high(phase_high), .clear(track_clear),
+    .target_write(track_write), .target_value(track_value), .level(track_level),
+    .moves(track_moves), .at_end(track_at_end), .captured(track_captured)
+  );
+
+  // the search and the tracker run in different steps
+  assign phase_write = search_write || track_write;
+  assign phase_value = search_write ? search_value : track_value;
+  assign track       = {track_captured, track_at_end, track_level, track_moves};
 
   // LMS
   logic lms_run, lms_settled, lms_pinned;
@@ -200,7 +224,7 @@ module vetra_rx
   vetra_sequencer #(.LMS_TIMEOUT(LMS_TIMEOUT)) sequencer (
     .clk(clk_word), .rst_n(word_rst_n),
     .train(train), .idle_request(idle_request), .mission(mission), .wake_wait(wake_wait),
-    .dlev(dlev), .cal_done(cal_done), .cal_fail(cal_fail), .phase_done(phase_done),
+    .dlev(dlev), .track_level(track_level), .cal_done(cal_done), .cal_fail(cal_fail), .phase_done(phase_done),
     .phase_fail(phase_fail), .align_done(align_done), .lms_settled(lms_settled),
     .lms_pinned(lms_pinned), .prbs_error(prbs_error), .valid(word_valid),
     .step(step), .in_step(in_step), .first(first), .window_word(window_word),

@@ -13,6 +13,7 @@ module vetra_sequencer
   input  logic        mission,
   input  logic [7:0]  wake_wait,
   input  logic [5:0]  dlev,
+  input  logic [5:0]  track_level,
   input  logic        cal_done,
   input  logic        cal_fail,
   input  logic        phase_done,
@@ -286,17 +287,21 @@ module vetra_sequencer
           tx_mode <= MODE_BOUNDARY;
         STEP_LMS, STEP_REFINE:
           level <= words_next[8] ? minus_level : plus_level;
-        STEP_TRAINED:
+        STEP_TRAINED: begin
           tx_mode <= mission ? MODE_MISSION : MODE_PRBS;
+          level   <= {1'b0, track_level};
+        end
         STEP_IDLE: begin
           en      <= 1'b0;
           clk_en  <= 1'b0;
           tx_idle <= 1'b1;
           tx_mode <= mission ? MODE_MISSION : MODE_PRBS;
+          level   <= {1'b0, track_level};
         end
         STEP_WAKE: begin
           clk_en  <= 1'b0;
           tx_mode <= mission ? MODE_MISSION : MODE_PRBS;
+          level   <= {1'b0, track_level};
         end
         default: ;
       endcase

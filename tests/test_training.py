@@ -77,6 +77,34 @@ def test_results_reader_raises_on_a_garbled_value(tmp_path, change):
         training.read_results(write(tmp_path / "r.json", results(**change)), "training")
 
 
+def drift_record(**changes):
+    words = 6
+    values = {"mode": "offset", "off": False, "ramp_words": 4, "hold_words": 2, "cell": 45,
+              "drift_s": -30e-12, "codes_before": codes(phase=77, level=30),
+              "codes_after": codes(phase=91, level=31), "phases": [77, 80, 84, 88, 91, 91],
+              "levels": [30] * words, "wrong_decisions": 0, "first_wrong_word": None,
+              "words_compared": words, "words_matched": words, "track_before": 0x8000 | 30 << 8,
+              "track_after": 0x8000 | 31 << 8 | 14, "registers_after": {"LEVEL": 30}, "word_clocks": words,
+              "cpu_s": 1.5}
+    values.update(changes)
+    return values
+
+
+def test_results_reader_takes_a_drift_run_and_refuses_a_garbled_one(tmp_path):
+    path = write(tmp_path / "r.json", results(track=drift_record()))
+    assert training.read_results(path, "training")["track"]["cell"] == 45
+    for change in ({"phases": [77] * 5}, {"words_matched": 7}, {"drift_s": float("nan")},
+                   {"track_after": 0x10000}, {"codes_after": codes(h1=64)}, {"first_wrong_word": -1}):
+        write(path, results(track=drift_record(**change)))
+        with pytest.raises(training.TrainingError):
+            training.read_results(path, "training")
+    record = drift_record()
+    del record["cpu_s"]
+    write(path, results(track=record))
+    with pytest.raises(training.TrainingError, match="cpu_s"):
+        training.read_results(path, "training")
+
+
 def test_results_reader_raises_on_text_that_is_not_json_and_on_a_stopped_case(tmp_path):
     path = tmp_path / "r.json"
     path.write_text('{"codes": ')
@@ -182,6 +210,7 @@ def test_trim_after_step_takes_the_last_word_of_the_step():
 
 
 def test_register_writes_never_set_train_and_expect_the_masked_value():
+    level = None
     for name, address, writes in training.register_writes():
         assert training.REGISTERS[name] == address
         for written, expected in writes:
@@ -189,8 +218,71 @@ def test_register_writes_never_set_train_and_expect_the_masked_value():
                 assert not written & training.CTRL_TRAIN
             if name == "ERRORS":
                 assert expected == 0
+            elif name == "TRACK":
+                # no reference taken: no moves, and the level field shows the last LEVEL written
+                assert expected == level << training.TRACK_LEVEL_SHIFT and not expected & training.TRACK_MOVES
             else:
                 assert expected == written & training.MASKS[name]
+            if name == "LEVEL":
+                level = expected
+    assert level == 0x2A
+
+
+# tracking cases
+
+def stepped_corner(step=2.5e-12):
+    corner = small_corner()
+    corner.code_times = 30e-12 + step * np.arange(model.CODES)
+    return corner
+
+
+@pytest.mark.parametrize("phase, drift, expected", [(77, -30e-12, 89), (77, 30e-12, 65), (77, 1e-12, 77),
+                                                     (90, -30e-12, 95), (40, 30e-12, 32)])
+def test_tracked_phase_brings_the_edge_back_within_the_cell(phase, drift, expected):
+    assert training.tracked_phase(stepped_corner(), phase, drift) == expected
+
+
+def test_tracking_verdict_passes_a_clean_move_and_names_each_miss():
+    start = stepped_corner()
+    trained = training.Training(codes={}, phase=77, flags={}, trained=True, words=1, trace={}, steps=[],
+                                results={"level_register": 30})
+    record = drift_record(codes_after=codes(phase=89, level=31))
+    passed, figure = training.tracking_verdict(start, start, trained, record)
+    assert passed and "phase 77 to 89" in figure and "expected phase 89" in figure
+
+    for change, words in (({"wrong_decisions": 3}, "wrong decisions"),
+                          ({"words_matched": 5}, "words unlike"),
+                          ({"codes_after": codes(phase=86, level=31)}, "phase not within 2 of 89"),
+                          ({"codes_after": codes(phase=89, h1=9)}, "LMS codes moved (h1)"),
+                          ({"registers_after": {"LEVEL": 31}}, "LEVEL register moved"),
+                          ({"track_after": 31 << 8 | 14}, "no reference"),
+                          ({"track_after": 0x8000 | 3}, "fewer moves")):
+        record = drift_record(codes_after=codes(phase=89, level=31))
+        record.update(change)
+        passed, figure = training.tracking_verdict(start, start, trained, record)
+        assert not passed and words in figure
+
+
+def test_tracking_off_verdict_expects_errors_and_a_held_phase():
+    start = stepped_corner()
+    held = drift_record(off=True, codes_after=codes(phase=77, level=30), track_after=0x8000 | 30 << 8,
+                        wrong_decisions=40, first_wrong_word=5, words_matched=5)
+    passed, figure = training.tracking_off_verdict(start, start, held)
+    assert passed and "tracking off" in figure and "first in word 5" in figure
+    for change, words in (({"wrong_decisions": 0, "first_wrong_word": None, "words_matched": 6}, "no errors"),
+                          ({"codes_after": codes(phase=78, level=30)}, "phase moved"),
+                          ({"track_after": 0x8000 | 1}, "moves counted")):
+        record = dict(held, **change)
+        passed, figure = training.tracking_off_verdict(start, start, record)
+        assert not passed and words in figure
+
+
+def test_codes_moved_allows_the_tracked_codes_their_tolerance_only():
+    before = codes(phase=77, level=30)
+    assert training.codes_moved(before, codes(phase=79, level=28)) == []
+    assert training.codes_moved(before, codes(phase=80, level=30)) == ["phase"]
+    assert training.codes_moved(before, codes(phase=77, level=30, g2=27)) == ["g2"]
+    assert training.codes_moved(before, codes(phase=77, level=33, slicer_trim_odd=5)) == ["slicer_trim_odd", "level"]
 
 
 # presets from the package
@@ -212,6 +304,7 @@ def test_package_presets_and_reset_values(tmp_path):
     values = training.reset_values(presets)
     assert values["POLES"] == 0x92 and values["CTRL"] == 1 and values["PHASE_RANGE"] == 0x7F00
     assert values["WAKE_WAIT"] == 32 and values["PHASE"] == 64
+    assert values["TRACK"] == 17 << 8
     package.write_text(package.read_text().replace("PRESET_G2", "PRESET_GAIN2"))
     with pytest.raises(training.TrainingError, match="G2"):
         training.package_presets(package)

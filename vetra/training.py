@@ -29,8 +29,9 @@ TRAINING_CORNERS = ("tt", "ss_hot", "ss_cold")
 REGISTERS = {"CTRL": 0x00, "STATUS": 0x01, "ERRORS": 0x02, "PHASE": 0x03, "PHASE_RANGE": 0x04,
              "H1": 0x05, "G1": 0x06, "G2": 0x07, "POLES": 0x08, "LEVEL": 0x09, "S2D_TRIM": 0x0A,
              "SUMMER_OFFSET_EVEN": 0x0B, "SUMMER_OFFSET_ODD": 0x0C, "SLICER_TRIM_EVEN": 0x0D,
-             "SLICER_TRIM_ERROR": 0x0E, "SLICER_TRIM_ODD": 0x0F, "SLIP": 0x10, "WAKE_WAIT": 0x11}
-MASKS = {"CTRL": 0x0007, "PHASE": 0x007F, "PHASE_RANGE": 0x7F7F, "H1": 0x003F, "G1": 0x003F,
+             "SLICER_TRIM_ERROR": 0x0E, "SLICER_TRIM_ODD": 0x0F, "SLIP": 0x10, "WAKE_WAIT": 0x11,
+             "TRACK": 0x12}
+MASKS = {"CTRL": 0x000F, "PHASE": 0x007F, "PHASE_RANGE": 0x7F7F, "H1": 0x003F, "G1": 0x003F,
          "G2": 0x003F, "POLES": 0x00FF, "LEVEL": 0x003F, "S2D_TRIM": 0x003F,
          "SUMMER_OFFSET_EVEN": 0x003F, "SUMMER_OFFSET_ODD": 0x003F, "SLICER_TRIM_EVEN": 0x003F,
          "SLICER_TRIM_ERROR": 0x003F, "SLICER_TRIM_ODD": 0x003F, "SLIP": 0x000F, "WAKE_WAIT": 0x00FF}
@@ -39,7 +40,9 @@ STEPS = {"BIAS": 0, "SLICER_CAL": 1, "SUMMER_CAL": 2, "S2D_CAL": 3, "PHASE": 4, 
          "FAILED": 14}
 STEP_NAMES = {code: name for name, code in STEPS.items()}
 BEFORE_LMS = tuple(range(STEPS["ALIGN"] + 1))
-CTRL_TRAIN, CTRL_IDLE, CTRL_MISSION = 0x1, 0x2, 0x4
+CTRL_TRAIN, CTRL_IDLE, CTRL_MISSION, CTRL_TRACK_OFF = 0x1, 0x2, 0x4, 0x8
+# fields of TRACK: moves, level, at_end, captured
+TRACK_MOVES, TRACK_LEVEL_SHIFT, TRACK_AT_END, TRACK_CAPTURED = 0x00FF, 8, 0x4000, 0x8000
 BOUNDARY = 0xF0CA
 WORD_BITS = 16
 
@@ -77,6 +80,15 @@ VREF_TRIM_TOLERANCE = 2
 OFFSET_BEYOND_TRIM = 0.1
 TAIL_REACH = 1.5
 TAIL_FACTORS = (1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)
+
+# Drift while tracking: the trained corner and the corner whose clock arrival the model moves to.
+# The ramp is far faster than any temperature change, so it tests the loop's slew as well.
+TRACK_PAIRS = (("ss_hot", "ss_cold"), ("ss_cold", "ss_hot"))
+TRACK_OFF_PAIR = ("ss_cold", "ss_hot")
+TRACK_STEPS = 64
+TRACK_RAMP_WORDS = 8192
+TRACK_HOLD_WORDS = 4096
+TRACK_TOLERANCE = 2
 
 
 class TrainingError(RuntimeError):
@@ -198,6 +210,7 @@ def held_states():
 def register_writes():
     """Writes with training stopped and the value each must read back."""
     checks = []
+    level = None
     for name, address in REGISTERS.items():
         if name == "STATUS":
             continue
@@ -206,9 +219,14 @@ def register_writes():
             writes = [(value, value & MASKS["CTRL"]) for value in (0x0002, 0x0004, 0xFFFE, 0x0000)]
         elif name == "ERRORS":
             writes = [(0xFFFF, 0), (0x5555, 0)]
+        elif name == "TRACK":
+            # a write clears the count, and without a reference the level field follows LEVEL
+            writes = [(value, level << TRACK_LEVEL_SHIFT) for value in (0xFFFF, 0x5555)]
         else:
             mask = MASKS[name]
             writes = [(value, value & mask) for value in (0xFFFF, 0x0000, 0x5555, 0xAAAA)]
+        if name == "LEVEL":
+            level = writes[-1][1]
         checks.append((name, address, writes))
     return checks
 
@@ -244,7 +262,8 @@ def reset_values(presets):
     values.update({"CTRL": CTRL_TRAIN, "PHASE": 64, "PHASE_RANGE": 0x7F00, "H1": presets["H1"],
                    "G1": presets["G1"], "G2": presets["G2"],
                    "POLES": presets["SLOW_POLE"] << 4 | presets["FAST_POLE"],
-                   "LEVEL": presets["LEVEL"], "WAKE_WAIT": presets["WAKE_WAIT"]})
+                   "LEVEL": presets["LEVEL"], "WAKE_WAIT": presets["WAKE_WAIT"],
+                   "TRACK": presets["LEVEL"] << TRACK_LEVEL_SHIFT})
     return values
 
 
@@ -296,6 +315,38 @@ def check_trace(trace):
             _int(value, f"trace.{name}")
 
 
+TRACK_KEYS = ("mode", "off", "ramp_words", "hold_words", "cell", "drift_s", "codes_before", "codes_after",
+              "phases", "levels", "wrong_decisions", "first_wrong_word", "words_compared", "words_matched",
+              "track_before", "track_after", "registers_after", "word_clocks", "cpu_s")
+
+
+def check_track(track):
+    if not isinstance(track, dict):
+        raise TrainingError("the drift run is not a table")
+    missing = [key for key in TRACK_KEYS if key not in track]
+    if missing:
+        raise TrainingError(f"the drift run lacks {', '.join(missing)}")
+    check_codes(track["codes_before"], "track.codes_before")
+    check_codes(track["codes_after"], "track.codes_after")
+    for key in ("ramp_words", "hold_words", "wrong_decisions", "words_compared", "words_matched",
+                "word_clocks"):
+        _int(track[key], f"track.{key}", 0)
+    for key in ("track_before", "track_after"):
+        _int(track[key], f"track.{key}", 0, 0xFFFF)
+    if track["first_wrong_word"] is not None:
+        _int(track["first_wrong_word"], "track.first_wrong_word", 0)
+    if track["words_matched"] > track["words_compared"]:
+        raise TrainingError("the drift run matched more words than it compared")
+    for key in ("phases", "levels"):
+        if not isinstance(track[key], list) or len(track[key]) != track["ramp_words"] + track["hold_words"]:
+            raise TrainingError(f"the drift run's {key} do not cover its words")
+        for value in track[key]:
+            _int(value, f"track.{key}")
+    for key in ("drift_s", "cpu_s"):
+        if isinstance(track[key], bool) or not isinstance(track[key], (int, float)) or not np.isfinite(track[key]):
+            raise TrainingError(f"track.{key} is {track[key]!r}, not a number")
+
+
 def read_results(path, case):
     """The JSON that a cocotb case wrote, checked for its keys and values."""
     path = Path(path)
@@ -329,6 +380,8 @@ def read_results(path, case):
         check_trace(results["trace"])
         _int(results["slip"], "slip", 0, 15)
         _int(results["level_register"], "level_register", 0, 0xFFFF)
+        if results.get("track") is not None:
+            check_track(results["track"])
     elif case == "reset":
         for key in ("unknown_outputs", "checked_cycles", "checked_bits", "settle_cycles"):
             _int(results[key], key, 0)
@@ -406,7 +459,7 @@ def run_case(runner, run_dir, case, options, name):
 
 def train(corner_path, run_dir, seed=1, offsets=None, wake=False, start=0, phase_range=PHASE_RANGE,
           noise=True, tail_factor=None, limit_words=TRAINING_WORDS, name="training",
-          runner=None):
+          runner=None, track=None):
     """The RTL trained on the model at one corner file. Returns a Training; a run that ends in a
     time-out flag returns with trained False, and a crash or a bench time-out raises."""
     corner = corner_file.read(corner_path)
@@ -420,7 +473,7 @@ def train(corner_path, run_dir, seed=1, offsets=None, wake=False, start=0, phase
     options = {"corner": str(Path(corner_path).resolve()), "seed": seed, "noise": noise,
                "offsets": {} if offsets is None else vars(offsets), "start": start,
                "phase_range": list(phase_range), "tail_factor": tail_factor,
-               "limit_words": limit_words, "wake": wake, "post_words": POST_WORDS}
+               "limit_words": limit_words, "wake": wake, "post_words": POST_WORDS, "track": track}
     results = run_case(runner, run_dir, "training", options, name)
     cpu = children_cpu_seconds() - started
     if results["bench_timeout"]:
@@ -542,6 +595,73 @@ def training_verdict(corner, least, result):
     return not missed, figure
 
 
+def tracked_phase(start, phase, drift, cells=CELLS):
+    """The phase code whose edge, after the clock arrival moved by drift, lies nearest the edge of
+    `phase` before it, within the cell's codes."""
+    times = np.asarray(start.code_times, dtype=float)
+    low = (PHASE_CODES - cells) // 2
+    want = times[cell_code(phase, cells)]
+    return low + int(np.argmin(np.abs(times + drift - want)))
+
+
+def codes_moved(before, after):
+    """Codes that moved: any change of a code that mission holds, or a tracked code (phase and
+    the error slicer's level) beyond TRACK_TOLERANCE."""
+    moved = [name for name in FROZEN if after[name] != before[name]]
+    return moved + [name for name in TRACKED if abs(after[name] - before[name]) > TRACK_TOLERANCE]
+
+
+TRACKED = ("phase", "level")
+FROZEN = ("h1", "g1", "g2", "fast_pole", "slow_pole", "s2d_trim", "summer_offset_even", "summer_offset_odd",
+          "slicer_trim_even", "slicer_trim_error", "slicer_trim_odd")
+
+
+def drift_summary(track):
+    before, after = track["codes_before"]["phase"], track["codes_after"]["phase"]
+    moves = track["track_after"] & TRACK_MOVES
+    text = (f"{'tracking off' if track['off'] else 'tracking on'}, clock arrival moved "
+            f"{1e12 * track['drift_s']:+.1f} ps over {track['ramp_words']} words in {TRACK_STEPS} steps and "
+            f"held {track['hold_words']} words, random mission words; phase {before} to {after}, "
+            f"{moves} moves, level {track['levels'][0] if track['levels'] else '?'} to "
+            f"{track['codes_after']['level']}, {track['wrong_decisions']} wrong decisions"
+            + (f" (first in word {track['first_wrong_word']} of the run)" if track["first_wrong_word"] is not None else "")
+            + f", {track['words_matched']} of {track['words_compared']} words equal to the TX's")
+    return before, after, moves, text
+
+
+def tracking_verdict(start, end, result, track):
+    before, after, moves, text = drift_summary(track)
+    expected = tracked_phase(start, before, track["drift_s"], len(start.code_times))
+    frozen = [name for name in FROZEN if track["codes_after"][name] != track["codes_before"][name]]
+    level_register = track["registers_after"]["LEVEL"] != result.results["level_register"] & MASKS["LEVEL"]
+    words = track["ramp_words"] + track["hold_words"]
+    missed = [message for message, bad in (
+        ("wrong decisions", track["wrong_decisions"]),
+        ("words unlike the TX's", track["words_compared"] < words // 2
+         or track["words_matched"] != track["words_compared"]),
+        (f"phase not within {TRACK_TOLERANCE} of {expected}", abs(after - expected) > TRACK_TOLERANCE),
+        (f"LMS codes moved ({', '.join(frozen)})", frozen),
+        ("LEVEL register moved", level_register),
+        ("no reference", not track["track_after"] & TRACK_CAPTURED),
+        ("fewer moves counted than made", moves < abs(after - before))) if bad]
+    figure = (f"{text}; expected phase {expected} from the cell's own steps, LMS codes and LEVEL "
+              f"{'held' if not frozen and not level_register else 'moved'}"
+              + (f"; missed: {', '.join(missed)}" if missed else ""))
+    return not missed, figure
+
+
+def tracking_off_verdict(start, end, track):
+    """With tracking off the phase must stay, and the drift must cost decisions: both are what
+    the case expects, and the design is not made to fail for it."""
+    before, after, moves, text = drift_summary(track)
+    errors = track["wrong_decisions"] > 0 or track["words_matched"] < track["words_compared"]
+    missed = [message for message, bad in (
+        ("no errors", not errors), ("phase moved", after != before), ("moves counted", moves)) if bad]
+    figure = (f"{text}; expected: errors, phase held, no moves"
+              + (f"; missed: {', '.join(missed)}" if missed else ""))
+    return not missed, figure
+
+
 def trim_after_step(trace, step, name):
     """A code's value at the last word clock of a step."""
     values = [value for code, value in zip(trace["step"], trace[name]) if code == step]
@@ -591,14 +711,38 @@ class LogicBench:
             self.runner = build(self.run_dir)
         return self.runner
 
-    def training(self, corner_name, wake=False):
+    def training(self, corner_name, wake=False, track=None):
         path, corner, least = self.corner(corner_name)
         result = train(path, self.run_dir, wake=wake, name=f"training_{corner_name}",
-                       runner=self.ensure_runner())
+                       runner=self.ensure_runner(), track=track)
         self.trainings[corner_name] = result
         passed, figure = training_verdict(corner, least, result)
         wake_words = result.results.get("wake", {}).get("word_clocks", 0)
-        return passed, figure, result.results["word_clocks"] - wake_words
+        track_words = result.results.get("track", {}).get("word_clocks", 0)
+        return passed, figure, result.results["word_clocks"] - wake_words - track_words
+
+    def track_plan(self, end, off=False):
+        return {"to_corner": str(self.corner(end)[0]), "mode": "offset", "off": off,
+                "ramp_words": TRACK_RAMP_WORDS, "hold_words": TRACK_HOLD_WORDS}
+
+    def tracking(self, start, end):
+        result = self.trainings.get(start)
+        if result is None or not result.trained or "track" not in result.results:
+            return False, f"no trained {start} run with its drift", 0
+        track = result.results["track"]
+        passed, figure = tracking_verdict(self.corner(start)[1], self.corner(end)[1], result, track)
+        return passed, (f"{figure}; run within training_{start}, whose CPU time includes it"), \
+            track["word_clocks"]
+
+    def tracking_off(self):
+        start, end = TRACK_OFF_PAIR
+        path = self.corner(start)[0]
+        result = train(path, self.run_dir, name="tracking_off", runner=self.ensure_runner(),
+                       track=self.track_plan(end, off=True))
+        if not result.trained or "track" not in result.results:
+            return False, f"not trained at {start}, flags {result.flags}", result.results["word_clocks"]
+        passed, figure = tracking_off_verdict(self.corner(start)[1], self.corner(end)[1], result.results["track"])
+        return passed, figure, result.results["word_clocks"]
 
     def tail(self):
         path, corner, least = self.corner("tt")
@@ -650,8 +794,9 @@ class LogicBench:
         problems = []
         for cycle in wake["cycles"]:
             state = f"level {cycle['level']} decision {cycle['decision']:+d}"
-            if cycle["codes_in_idle"] != wake["codes_before"] or cycle["codes_after"] != wake["codes_before"]:
-                problems.append(f"codes moved ({state})")
+            moved = codes_moved(wake["codes_before"], cycle["codes_after"])
+            if cycle["codes_in_idle"] != cycle["codes_entering"] or moved:
+                problems.append(f"codes moved{' in idle' if not moved else ': ' + ', '.join(moved)} ({state})")
             if cycle["slip_after"] != wake["slip_before"]:
                 problems.append(f"SLIP {wake['slip_before']} became {cycle['slip_after']} ({state})")
             if cycle["words_compared"] < WAKE_CLEAN_WORDS // 2 or cycle["words_matched"] != cycle["words_compared"]:
@@ -665,7 +810,8 @@ class LogicBench:
                   f"(level {worst['level']}, decision {worst['decision']:+d}, fast "
                   f"{1e3 * worst['fast_v']:+.1f} mV, slow {1e3 * worst['slow_v']:+.1f} mV), limit {WAKE_LIMIT}, "
                   f"the model's last wrong decision in word {wrong} after the write; "
-                  f"{'; '.join(problems) if problems else 'codes, SLIP and word alignment kept'}; "
+                  f"{'; '.join(problems) if problems else 'codes, SLIP and word alignment kept'} "
+                  f"(the tracked phase and level within {TRACK_TOLERANCE} codes); "
                   f"run within training_tt, whose CPU time includes it")
         return passed, figure, wake["word_clocks"]
 
@@ -713,9 +859,15 @@ class LogicBench:
         return unknown == 0 and results["checked_bits"] > 0, figure, results["word_clocks"]
 
     def cases(self):
-        cases = [(f"training_{corner}", lambda corner=corner: self.training(corner, wake=corner == "tt"))
+        ends = dict(TRACK_PAIRS)
+        cases = [(f"training_{corner}",
+                  lambda corner=corner: self.training(corner, wake=corner == "tt",
+                                                      track=self.track_plan(ends[corner]) if corner in ends else None))
                  for corner in TRAINING_CORNERS]
-        return cases + [("tail_beyond_reach", self.tail), ("offset_beyond_trim", self.offset),
+        cases += [(f"tracking_{start}_to_{end}", lambda start=start, end=end: self.tracking(start, end))
+                  for start, end in TRACK_PAIRS]
+        return cases + [(f"tracking_off_{TRACK_OFF_PAIR[0]}_to_{TRACK_OFF_PAIR[1]}", self.tracking_off),
+                        ("tail_beyond_reach", self.tail), ("offset_beyond_trim", self.offset),
                         ("vref_error", self.vref), ("idle_wake", self.wake),
                         ("alignment_offsets", self.alignment), ("registers", self.registers),
                         ("reset_unknowns", self.reset)]
