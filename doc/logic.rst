@@ -2,8 +2,9 @@ Training logic
 ==============
 
 The logic calibrates the slice's offsets, finds the sampling phase and the word boundary, adapts
-the three tap gains and the data level, and then holds every code through mission data, idle and
-wake. It is synthesisable SystemVerilog in ``rtl/``: ``vetra_tx`` on the transmit side and
+the three tap gains and the data level, and then holds every tap and trim code through mission
+data, idle and wake. In mission a slow loop keeps the sampling phase where training put it while
+the die warms or cools. It is synthesisable SystemVerilog in ``rtl/``: ``vetra_tx`` on the transmit side and
 ``vetra_rx`` on the receive side, with the constants shared through the package ``vetra_pkg``
 (boundary word, presets, step encodings, time-outs). Both sides run on their own 1.5 GHz
 serialiser clock ``clk_ser`` and the 750 MHz word clock ``clk_word`` from the same divider chain.
@@ -35,6 +36,8 @@ Blocks
      - Phase sweep, widest error-free run and the return to its highest cursor
    * - ``vetra_lms``, ``vetra_lms_code``, ``vetra_rc_estimate``
      - Sign-sign LMS with its windows, exit tests and DC loop, and the two RC state estimates
+   * - ``vetra_phase_track``
+     - Phase tracking in mission, its reference and the error slicer's level follower
    * - ``vetra_sequencer``
      - Step state machine, time-outs, sticky flags and the slice's enables
    * - ``vetra_registers``
@@ -139,7 +142,8 @@ at each ``clk_word`` edge.
    * - ``level``
      - out
      - 7
-     - Signed error-slicer level: 0 in calibration, ±dLev in LMS, +dLev otherwise
+     - Signed error-slicer level: 0 in calibration, ±dLev in LMS, the tracked level in TRAINED,
+       IDLE and WAKE, +dLev otherwise
    * - ``s2d_trim``, ``summer_offset_even``, ``summer_offset_odd``
      - out
      - 6
@@ -182,7 +186,7 @@ Registers
 ``rdata`` is combinational from ``addr``, so a read one ``clk_word`` after setting ``addr`` gets
 the register's value at that time. Unused bits read 0. The codes that the sequencer owns (PHASE,
 H1, G1, G2, LEVEL, the trims, the offsets and SLIP) take port writes only in MANUAL. CTRL, ERRORS,
-PHASE_RANGE, POLES and WAKE_WAIT take writes at any time.
+PHASE_RANGE, POLES, WAKE_WAIT and TRACK take writes at any time.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +199,7 @@ PHASE_RANGE, POLES and WAKE_WAIT take writes at any time.
      - Access
    * - 0x00
      - CTRL
-     - [0] train, [1] idle, [2] mission
+     - [0] train, [1] idle, [2] mission, [3] track_off
      - 0x0001
      - rw
    * - 0x01
@@ -260,6 +264,12 @@ PHASE_RANGE, POLES and WAKE_WAIT take writes at any time.
      - [7:0] word clocks from wake to ungating
      - 32
      - rw
+   * - 0x12
+     - TRACK
+     - [7:0] phase moves of the tracking loop, saturating at 255, [13:8] tracked level,
+       [14] at_end, [15] captured
+     - 0x2200
+     - ro, a write clears [7:0] and [14]
 
 The presets are those of the channel model at tt and live in the package only. PHASE holds the
 target, and the ``phase`` output follows it one code per word clock, so no write can jump the
@@ -334,12 +344,12 @@ TRAINED with PRBS7.
      - LMS_TIMEOUT, lms_timeout
    * - CHECK
      - 9
-     - TX PRBS7
+     - TX PRBS7, tracking reference taken
      - 1024 valid words in a row without a checker error
      - 8192, check_timeout
    * - TRAINED
      - 10
-     - TX PRBS7 or mission (CTRL.mission)
+     - TX PRBS7 or mission (CTRL.mission), phase tracking unless CTRL.track_off
      - CTRL.idle = 1 enters IDLE
      -
    * - IDLE
@@ -467,15 +477,71 @@ after two pairs in a row without a move, or after two moves in opposite directio
 blocked at the trim's end counts as a move, so a loop at its end never settles. The step ends when
 h1, g1, g2, dLev and the DC loop are all settled, which takes at least 1024 words.
 
+Phase tracking
+--------------
+
+The clock path is about 100 ps of CMOS longer than the data path, so the sampling edge moves
+against the data as the die warms or cools (about 26 to 30 ps between ss_hot and ss_cold in the
+model). ``vetra_phase_track`` follows that drift in TRAINED, in mission and with PRBS7 alike. It
+uses only what the slice already gives: the data decisions and the error slicer's bits on even
+bits, against the level +L that it keeps itself. The taps, the trims, the poles and the LEVEL
+register stay as training left them, since the LMS datapath runs only in LMS and REFINE.
+
+The detector looks at even bits k decided 1 whose neighbours differ (d[k-1] ≠ d[k+1]). On such a
+bit the summer output is v = h0 + (h(-1) - r1) d[k+1] plus the rest, where h(-1) is the pre-cursor
+and r1 the post-cursor left over by h1. The error bit e (1 for v above +L) taken with d[k+1] gives
+s = +1 when they agree and -1 when they differ, so the mean of s measures h(-1) - r1. A later
+sampling point raises h(-1) and lowers r1, so s grows with the phase on both sides of the
+trained point. The pre-cursor alone would be blind on the early side, where h(-1) stays near zero,
+and the post-cursor is what gives the loop its grip there.
+
+We do not steer s to zero. Over the first 512 valid words of CHECK (after a wait of 12 words, so
+that the last LMS means have landed) the loop sums s over the qualifying bits into a reference
+S_ref and counts the bits into N_ref, about 1000 with PRBS7. A reference of fewer than 256 bits
+leaves the loop off, and TRACK.captured stays 0. In TRAINED each word adds
+s_word N_ref - S_ref n_word to the phase accumulator, where s_word is the word's sum of s and n_word
+its count of qualifying bits. That is N_ref times the sum of (s - S_ref/N_ref) over the bits, so
+the loop holds the phase at which s averages what it did in training. When the accumulator
+reaches +128 N_ref (sampling late) the PHASE target goes down one code, at -128 N_ref it goes up
+one code, and the accumulator clears. A move waits until the phase output has reached the target,
+never leaves PHASE_RANGE (the range the search used) and is counted in TRACK. A move blocked at
+an end of the range sets TRACK.at_end instead. After every move, and for the first 16 words of
+TRAINED, the loop skips five words, because the decisions still in the pipeline were made at the
+old code.
+
+The level follower keeps +L at the median of the summer output on even bits decided 1, which is
+what dLev is after LMS. Each word adds the count of those bits above +L less the count below, and
+at ±256 the level moves one code. Without it the loop would go blind when the front end's gain
+drifts: the model's gain from pad to summer is about 60 % higher at ss_cold than at ss_hot, so
+ss_hot's level sits below every cold cursor and every error bit reads 1. The level starts from
+dLev when the reference is taken, and TRACK shows it.
+
+Two interactions are worth knowing. First, h1 stays fixed in mission. If h1 also adapted, it would
+cancel the very post-cursor change that the detector uses, and the phase could wander along with
+it. The price is that a change of the front end's gain leaves a residual h1 (r1 ≠ 0 at the
+trained phase), which the loop reads as a phase error. In the model, a lane trained at ss_hot and
+cooled to ss_cold settles a few picoseconds later than its own training would, and one trained at
+ss_cold and warmed settles earlier. Second, the level no longer alternates in mission. Only bits
+decided 1 are used, against +L, as LMS uses them in its + windows. The detector needs data as
+busy as PRBS7, since it uses only bits whose neighbours differ. A word stream without such bits
+leaves the loop still, and CTRL.track_off holds the phase for data that is not scrambled.
+
+The threshold sets the speed. At full pull, with s differing from S_ref/N_ref on every
+qualifying bit, the loop moves one code in 128 qualifying bits, about 64 words. A temperature
+swing across the whole range takes milliseconds at least, hundreds of thousands of word clocks
+for about 13 codes, so the loop has ample speed in hand. The same threshold keeps a random walk
+of s from moving the phase more than now and then near lock, and each move is a single code.
+
 Idle and wake
 -------------
 
 From TRAINED, CTRL.idle = 1 gates the slice's clocks, turns its tails off and sets ``tx_idle``,
 so the far transmitter sends a static 0. The dividers and ``clk_word`` keep running, every code
-and SLIP stay in their registers, and the checker stops, since ``word_valid`` falls with
-``clk_en``. CTRL.idle = 0 enters WAKE one word later: ``en`` rises, the transmitter resumes, and
+and SLIP stay in their registers, and the checker and the tracking loop stop, since
+``word_valid`` falls with ``clk_en``. CTRL.idle = 0 enters WAKE one word later: ``en`` rises, the transmitter resumes, and
 after WAKE_WAIT words ``clk_en`` rises on a word edge together with the return to TRAINED. The
-checker resumes four words later, once the raw words hold decisions made with the clocks running.
+checker resumes four words later, once the raw words hold decisions made with the clocks running,
+and the tracking loop 16 words later with cleared accumulators.
 WAKE_WAIT resets to 32 words (43 ns), above the bias wake time of 19 to 36 ns.
 
 Reset

@@ -64,9 +64,9 @@ module vetra_phase_track
 
   // words skipped after a step starts and after every move
   logic [4:0] skip;
-  logic       capturing, tracking, taking;
+  logic       capturing, tracking, taking, window_ended;
 
-  assign capturing = capture_step && !captured;
+  assign capturing = capture_step && !window_ended;
   assign tracking  = track_step && captured && enable;
   assign taking    = valid && skip == '0;
 
@@ -75,27 +75,27 @@ module vetra_phase_track
   logic [3:0]        qualified_taken;
   logic              capture_valid, track_valid;
 
-  // stage 2: the detector's excess over the reference, in units of 1/reference count
+  // stages 2 and 3: the detector's excess over the reference, in units of 1/reference count,
+  // as two products and then their difference
   logic signed [SUM_WIDTH-1:0]  reference_sum;
   logic [COUNT_WIDTH-1:0]       reference_count;
   logic [$clog2(TRACK_CAPTURE_WORDS+1)-1:0] capture_words;
-  logic signed [TERM_WIDTH-1:0] excess;
-  logic signed [4:0]            level_excess;
-  logic                         excess_valid;
+  logic signed [TERM_WIDTH-1:0] measured, expected, excess;
+  logic signed [4:0]            level_staged, level_excess;
+  logic                         product_valid, excess_valid;
 
-  // stage 3: accumulators and moves
-  logic signed [ACC_WIDTH-1:0]   phase_sum, phase_total, limit;
-  logic signed [LEVEL_WIDTH-1:0] level_sum, level_total;
+  // stage 4: accumulators, compared a word after they add, so the adder and the compare sit on
+  // separate paths of the word clock
+  logic signed [ACC_WIDTH-1:0]   phase_sum, limit;
+  logic signed [LEVEL_WIDTH-1:0] level_sum;
   logic                          late, early, level_up, level_down, reached, moving;
 
-  assign reached     = phase == target;
-  assign phase_total = phase_sum + ACC_WIDTH'(excess);
-  assign level_total = level_sum + LEVEL_WIDTH'(level_excess);
-  assign late        = excess_valid && phase_total >= limit;
-  assign early       = excess_valid && phase_total <= -limit;
-  assign level_up    = excess_valid && level_total >= LEVEL_WIDTH'(TRACK_LEVEL_THRESHOLD);
-  assign level_down  = excess_valid && level_total <= -LEVEL_WIDTH'(TRACK_LEVEL_THRESHOLD);
-  assign moving      = ((late || early) && reached) || level_up || level_down;
+  assign reached    = phase == target;
+  assign late       = phase_sum >= limit;
+  assign early      = phase_sum <= -limit;
+  assign level_up   = level_sum >= LEVEL_WIDTH'(TRACK_LEVEL_THRESHOLD);
+  assign level_down = level_sum <= -LEVEL_WIDTH'(TRACK_LEVEL_THRESHOLD);
+  assign moving     = tracking && (((late || early) && reached) || level_up || level_down);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -109,7 +109,12 @@ module vetra_phase_track
       reference_count <= '0;
       capture_words   <= '0;
       captured        <= 1'b0;
+      window_ended    <= 1'b0;
       limit           <= '0;
+      measured        <= '0;
+      expected        <= '0;
+      level_staged    <= '0;
+      product_valid   <= 1'b0;
       excess          <= '0;
       level_excess    <= '0;
       excess_valid    <= 1'b0;
@@ -141,39 +146,44 @@ module vetra_phase_track
         reference_count <= '0;
         capture_words   <= '0;
         captured        <= 1'b0;
-      end else if (capture_valid && !captured) begin
+        window_ended    <= 1'b0;
+      end else if (capture_valid && !window_ended) begin
         reference_sum   <= reference_sum + SUM_WIDTH'(detector_taken);
         reference_count <= reference_count + COUNT_WIDTH'(qualified_taken);
         capture_words   <= capture_words + 1'b1;
         if (capture_words == $bits(capture_words)'(TRACK_CAPTURE_WORDS - 1)) begin
-          captured <= reference_count + COUNT_WIDTH'(qualified_taken) >= COUNT_WIDTH'(TRACK_CAPTURE_LEAST);
-          limit    <= ACC_WIDTH'(reference_count + COUNT_WIDTH'(qualified_taken)) * ACC_WIDTH'(TRACK_THRESHOLD);
+          window_ended <= 1'b1;
+          captured     <= reference_count + COUNT_WIDTH'(qualified_taken) >= COUNT_WIDTH'(TRACK_CAPTURE_LEAST);
+          limit        <= ACC_WIDTH'(reference_count + COUNT_WIDTH'(qualified_taken)) * ACC_WIDTH'(TRACK_THRESHOLD);
         end
       end
 
-      // stage 2
-      excess       <= TERM_WIDTH'(detector_taken) * TERM_WIDTH'($signed({1'b0, reference_count}))
-                    - TERM_WIDTH'(reference_sum) * TERM_WIDTH'($signed({1'b0, qualified_taken}));
-      level_excess <= level_taken;
-      excess_valid <= track_valid && !moving;
+      // stages 2 and 3
+      measured      <= TERM_WIDTH'(detector_taken) * TERM_WIDTH'($signed({1'b0, reference_count}));
+      expected      <= TERM_WIDTH'(reference_sum) * TERM_WIDTH'($signed({1'b0, qualified_taken}));
+      level_staged  <= level_taken;
+      product_valid <= track_valid && !moving;
+      excess        <= measured - expected;
+      level_excess  <= level_staged;
+      excess_valid  <= product_valid && !moving;
 
-      // stage 3: the phase one code toward the reference, inside PHASE_RANGE
-      if (!tracking || track_first) begin
+      // stage 4: the phase one code toward the reference, inside PHASE_RANGE
+      if (!tracking || track_first || moving) begin
         phase_sum <= '0;
         level_sum <= '0;
       end else if (excess_valid) begin
-        phase_sum <= (late || early) && reached ? '0 : phase_total;
-        level_sum <= level_up || level_down ? '0 : level_total;
+        phase_sum <= phase_sum + ACC_WIDTH'(excess);
+        level_sum <= level_sum + LEVEL_WIDTH'(level_excess);
       end
 
-      if (late && reached) begin
+      if (tracking && late && reached) begin
         if (target > low) begin
           target_write <= 1'b1;
           target_value <= target - 7'd1;
         end else begin
           at_end <= 1'b1;
         end
-      end else if (early && reached) begin
+      end else if (tracking && early && reached) begin
         if (target < high) begin
           target_write <= 1'b1;
           target_value <= target + 7'd1;
@@ -183,9 +193,9 @@ module vetra_phase_track
       end
 
       // the level follows dLev until the reference is taken, then the cursor's median
-      if (!captured)                          level <= dlev;
-      else if (level_up && level != 6'd63)    level <= level + 6'd1;
-      else if (level_down && level != 6'd0)   level <= level - 6'd1;
+      if (!captured)                                      level <= dlev;
+      else if (tracking && level_up && level != 6'd63)    level <= level + 6'd1;
+      else if (tracking && level_down && level != 6'd0)   level <= level - 6'd1;
 
       if (clear) begin
         moves  <= '0;

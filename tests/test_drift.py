@@ -229,6 +229,20 @@ def test_held_phase_takes_the_corner_own_taps():
         (9, 9, 38, 1, 7, 46)
 
 
+def test_tracked_codes_sample_where_the_loop_left_the_edge():
+    start, end = triangle_corner(), triangle_corner(-20e-12)
+    codes = model.from_lane(start, lane_codes(10))
+    # cell 23 is 13 codes (19.5 ps) later, against an edge 20 ps early
+    follow = drift.tracked(start, end, codes, 23)
+    assert follow.phase == 23 and follow.sample_time == pytest.approx(codes.sample_time - 0.5e-12, abs=1e-16)
+    assert drift.tracked(start, end, codes, 10).sample_time == pytest.approx(
+        model.drifted(start, end, codes).sample_time, abs=1e-16)
+    assert drift.decision_lag(end, follow) == drift.decision_lag(start, codes)
+    for cell in (-1, model.CODES):
+        with pytest.raises(drift.DriftError):
+            drift.tracked(start, end, codes, cell)
+
+
 def test_worst_pair_in_both_orders():
     def result(margin, centre=0.01):
         return {"drifted": drift.Held(0.0, 0, 0, 1, 0.1, margin, (margin, margin), centre)}
@@ -239,6 +253,17 @@ def test_worst_pair_in_both_orders():
     assert drift.worst({"a": result(0.0, -0.03), "b": result(0.0, -1e-4)}) == ("a", 0.0)
     with pytest.raises(drift.DriftError):
         drift.worst({})
+
+    # the tracked figures rank on their own
+    pairs = {"a": dict(result(0.05), tracked=result(0.2)["drifted"]),
+             "b": dict(result(0.2), tracked=result(0.1)["drifted"])}
+    assert drift.worst(pairs) == ("a", 0.05) and drift.worst(pairs, "tracked") == ("b", 0.1)
+
+
+def test_the_tracking_plan_blends_to_the_second_corner_file():
+    plan = drift.track_plan("/x/ss_cold.json")
+    assert plan["mode"] == "blend" and plan["to_corner"] == "/x/ss_cold.json" and not plan["off"]
+    assert plan["ramp_words"] >= training.TRACK_STEPS and plan["hold_words"] > 0
 
 
 def test_pair_argument():

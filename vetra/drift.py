@@ -1,4 +1,4 @@
-"""Codes trained at one end of the supply and temperature range, held at the other end."""
+"""Codes trained at one end of the supply and temperature range, held or tracked at the other end."""
 
 import argparse
 import dataclasses
@@ -23,6 +23,10 @@ SETTLE_BITS = 8 * PRBS7_PERIOD
 ERROR_BITS = 8192 * PRBS7_PERIOD
 CHUNK_BITS = 8 * PRBS7_PERIOD
 MISSION = {"en": 1, "summer_en": 1, "s2d_en": 1, "s2d_cal": 0, "taps_en": 1, "clk_en": 1}
+
+# the die moves from one corner to the other while the loop runs, then stays there
+TRACK_RAMP_WORDS = 8192
+TRACK_HOLD_WORDS = 8192
 
 
 class DriftError(RuntimeError):
@@ -106,13 +110,42 @@ def with_taps(codes, own):
                                fast_pole=own.fast_pole, slow_pole=own.slow_pole, level=own.level)
 
 
-def worst(results):
-    """The pair whose held codes leave the least timing margin, and that margin. Pairs closed at
-    the held phase rank by their margin there in volts."""
+def tracked(corner_from, corner_to, codes, cell):
+    """Codes trained at one corner after the loop moved the phase to `cell` at the other. The
+    edges move as in model.between, so every decision keeps the bit it decided in training."""
+    final = model.between(corner_from, corner_to, 1.0)
+    if not 0 <= cell < len(final.code_times):
+        raise DriftError(f"tracked cell code {cell} outside 0..{len(final.code_times) - 1}")
+    sample_time = codes.sample_time - float(corner_from.code_times[codes.phase]) + float(final.code_times[cell])
+    return dataclasses.replace(codes, phase=cell, sample_time=sample_time, predicted={})
+
+
+def worst(results, which="drifted"):
+    """The pair whose held (or tracked) codes leave the least timing margin, and that margin.
+    Pairs closed at the phase rank by their margin there in volts."""
     if not results:
         raise DriftError("no pair ran")
-    name = min(results, key=lambda key: (results[key]["drifted"].margin, results[key]["drifted"].centre))
-    return name, results[name]["drifted"].margin
+    name = min(results, key=lambda key: (results[key][which].margin, results[key][which].centre))
+    return name, results[name][which].margin
+
+
+def track_plan(path_to):
+    return {"to_corner": str(path_to), "mode": "blend", "off": False, "ramp_words": TRACK_RAMP_WORDS,
+            "hold_words": TRACK_HOLD_WORDS}
+
+
+def tracking(runner, out, corners, trained, first, second):
+    """The RTL trained at `first` with its loop on while the model moves to `second`. Returns the
+    run's drift record; the training must repeat the one without tracking."""
+    result = training.train(corners[first][0], out, name=f"tracking_{first}_to_{second}", runner=runner,
+                            track=track_plan(corners[second][0]))
+    if not result.trained or "track" not in result.results:
+        raise DriftError(f"the RTL did not train at {first} in the tracking run: flags {result.flags}")
+    if result.results["codes"] != trained[first].results["codes"]:
+        raise DriftError(f"the tracking run at {first} trained to other codes than its training run")
+    print(f"tracking {first} to {second}: phase {result.phase} to "
+          f"{result.results['track']['codes_after']['phase']}, {result.cpu_s:.1f} CPU s", flush=True)
+    return result.results["track"]
 
 
 # the run
@@ -172,17 +205,33 @@ def run(out, pairs=PAIRS, folder=training.CORNER_FILES, error_count=ERROR_BITS):
                        long_bits, long_aggressors)
         phase_only = model.bathtub(corner_b, with_taps(codes, own_codes[second]), long_bits,
                                    long_aggressors)[2]
+
+        # the same codes with the loop on
+        track = tracking(runner, out, corners, trained, first, second)
+        cell = training.cell_code(track["codes_after"]["phase"], len(corner_a.code_times))
+        follow = tracked(corner_a, corner_b, codes_a, cell)
+        rtl_codes = dict(trained[first].results["codes"], phase=track["codes_after"]["phase"],
+                         level=track["codes_after"]["level"])
+        following = held(corner_b, follow, mission_controls(rtl_codes), error_bits, long_bits, long_aggressors)
+
         key = f"{first}_to_{second}"
         results[key] = {"from": first, "to": second, "code": codes.phase, "drifted": drifted,
                         "own": own[second], "move": codes.sample_time - codes_a.sample_time,
                         "from_own": codes.sample_time - own[second].sample_time,
-                        "phase_only": phase_only}
+                        "phase_only": phase_only, "tracked": following, "tracked_code": cell,
+                        "tracked_move": follow.sample_time - codes.sample_time,
+                        "tracked_from_own": follow.sample_time - own[second].sample_time,
+                        "track": track}
         report(key, results[key])
 
     name, margin = worst(results)
     print(f"worst pair {name}")
     figure("worst_timing_margin_ui", margin)
     figure("pairs_meeting_row", sum(r["drifted"].margin >= MARGIN_ROW for r in results.values()))
+    name, margin = worst(results, "tracked")
+    print(f"worst pair tracked {name}")
+    figure("worst_tracked_timing_margin_ui", margin)
+    figure("pairs_meeting_row_tracked", sum(r["tracked"].margin >= MARGIN_ROW for r in results.values()))
     cpu = bench.cpu_seconds() - started
     figure("drift_cpu_s", cpu)
     write_summary(out / "summary.json", trained, own, results, cpu)
@@ -211,6 +260,25 @@ def report(key, result):
     figure(f"{key}_own_eye_mv", 1e3 * own.eye)
     figure(f"{key}_meets_row", int(drifted.margin >= MARGIN_ROW))
 
+    following, track = result["tracked"], result["track"]
+    print(f"pair {key} tracked: phase {track['codes_before']['phase']} to {track['codes_after']['phase']} "
+          f"(cell code {result['tracked_code']}) after {track['ramp_words']} words of drift and "
+          f"{track['hold_words']} held", flush=True)
+    figure(f"{key}_tracking_wrong_decisions", track["wrong_decisions"])
+    figure(f"{key}_tracking_moves", track["track_after"] & training.TRACK_MOVES)
+    figure(f"{key}_tracking_at_end", int(bool(track["track_after"] & training.TRACK_AT_END)))
+    figure(f"{key}_tracked_code", result["tracked_code"])
+    figure(f"{key}_tracked_move_ps", 1e12 * result["tracked_move"])
+    figure(f"{key}_tracked_from_own_ps", 1e12 * result["tracked_from_own"])
+    figure(f"{key}_tracked_errors", following.errors)
+    figure(f"{key}_tracked_errors_noise", following.noisy_errors)
+    figure(f"{key}_tracked_timing_margin_ui", following.margin)
+    figure(f"{key}_tracked_early_wall_ui", following.walls[0])
+    figure(f"{key}_tracked_late_wall_ui", following.walls[1])
+    figure(f"{key}_tracked_margin_mv", 1e3 * following.centre)
+    figure(f"{key}_tracked_eye_mv", 1e3 * following.eye)
+    figure(f"{key}_tracked_meets_row", int(following.margin >= MARGIN_ROW))
+
 
 def write_summary(path, trained, own, results, cpu):
     def held_dict(figures):
@@ -229,7 +297,15 @@ def write_summary(path, trained, own, results, cpu):
                                "move_ps": 1e12 * r["move"], "from_own_ps": 1e12 * r["from_own"],
                                "drifted": held_dict(r["drifted"]),
                                "own_taps_timing_margin_ui": r["phase_only"],
-                               "meets_row": bool(r["drifted"].margin >= MARGIN_ROW)}
+                               "meets_row": bool(r["drifted"].margin >= MARGIN_ROW),
+                               "tracked": held_dict(r["tracked"]), "tracked_cell_code": r["tracked_code"],
+                               "tracked_move_ps": 1e12 * r["tracked_move"],
+                               "tracked_from_own_ps": 1e12 * r["tracked_from_own"],
+                               "tracked_meets_row": bool(r["tracked"].margin >= MARGIN_ROW),
+                               "tracking": {key: r["track"][key] for key in (
+                                   "ramp_words", "hold_words", "codes_before", "codes_after", "phases",
+                                   "levels", "wrong_decisions", "words_compared", "words_matched",
+                                   "track_after", "cpu_s")}}
                          for key, r in results.items()},
                "cpu_s": cpu}
     Path(path).write_text(json.dumps(summary, indent=1) + "\n")
