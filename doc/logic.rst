@@ -532,6 +532,20 @@ swing across the whole range takes milliseconds at least, hundreds of thousands 
 for about 13 codes, so the loop has ample speed in hand. The same threshold keeps a random walk
 of s from moving the phase more than now and then near lock, and each move is a single code.
 
+The logic bench checks the loop in three cases, each with random mission words from the bench
+while the model's clock arrival moves, in 64 equal steps over 8192 word clocks, by the drift
+between two corners at the trained code (``vetra.model.clock_drift``), and then stays there for
+4096 word clocks. ``tracking_ss_hot_to_ss_cold`` and ``tracking_ss_cold_to_ss_hot`` run after the
+training cases at ss_hot and ss_cold, with tracking on. Each asks for no wrong decision and every
+word equal to the TX's through the move and after it, a final phase within 2 codes of the code
+whose edge, moved by the drift, lands nearest the trained edge, the LMS codes and LEVEL unchanged,
+and TRACK showing a reference and at least as many moves as the phase moved.
+``tracking_off_ss_cold_to_ss_hot`` trains at ss_cold again and sets CTRL.track_off before the
+same move. It expects the opposite: the phase held, no move counted, and wrong decisions once the
+edge has moved far enough, which is what the loop is there to prevent. The ``idle_wake`` case
+allows the tracked phase and level to move by up to 2 codes between its cycles and asks every
+code to stay exactly as it was while the lane is idle.
+
 Idle and wake
 -------------
 
@@ -571,21 +585,31 @@ check -assert; stat"`` finishes with no latch and no problem, and the same holds
      - Flops
      - Latches
    * - ``vetra_rx``
-     - 13905
-     - 2049
+     - 16121
+     - 2306
      - 0
    * - ``vetra_tx``
      - 149
      - 37
      - 0
 
-The two RC estimates hold about half of the receiver. As a rough check of the logic depth, and
+The two RC estimates hold about half of the receiver, and the tracking loop about an eighth (its
+two small multipliers and the 23-bit accumulator). As a rough check of the logic depth, and
 not the sign-off flow, the receiver was mapped to the ASAP7 RVT slow library (Kogge-Stone adders
 and the flow's ABC speed script), placed in OpenROAD at 40 % utilisation, buffered, repaired for
 setup with placement parasitics and timed at 750 MHz and 1.5 GHz with a 5 % derate and ideal
 clocks. It met both clocks, with the worst ``clk_word`` path at about 20 ps of slack and the
 ``clk_ser`` paths at about 260 ps, so the ``clk_word`` margin is small. That run had no clock
-tree, no routing and no clock uncertainty.
+tree, no routing and no clock uncertainty, and it predates the tracking loop, which has not been
+through it. The loop keeps its multipliers, its adder and its compare in separate word-clock
+stages for that reason.
 
 In Icarus the receiver alone costs about 0.3 ms of CPU a word outside the LMS steps and about
 1 ms a word inside them, measured with random decisions.
+
+Icarus 13 sizes an operator inside ``$countones`` from a cast around the call, so
+``5'($countones(~a & b))`` can count ones that the 8-bit operands do not have, and the count
+depends on what the simulator held before. The RTL therefore counts named vectors only
+(``h1_agree = ~(taken_error ^ previous) & used``, then ``$countones(h1_agree)``). Yosys with slang
+reads both forms alike, so the netlist is the same, but before this change the LMS sums in
+simulation were wrong and a training result changed with unrelated edits elsewhere in the RTL.

@@ -120,6 +120,15 @@ def test_between_refuses_corners_on_other_axes():
         model.between(start, other, 0.5)
 
 
+def test_drift_takes_a_seven_bit_cell_as_well():
+    start, end = triangle_corner(), triangle_corner(-12e-12)
+    start.code_times = 30e-12 + 0.75e-12 * np.arange(128)
+    end.code_times = start.code_times - 12e-12
+    assert model.clock_drift(start, end, 127) == pytest.approx(-12e-12, abs=1e-16)
+    with pytest.raises(model.ModelError):
+        model.clock_drift(start, end, 128)
+
+
 # bathtub walls
 
 def test_walls_of_a_known_bathtub_in_both_orders():

@@ -277,6 +277,21 @@ def test_tracking_off_verdict_expects_errors_and_a_held_phase():
         assert not passed and words in figure
 
 
+def test_tracking_case_reads_the_drift_of_its_training_run(tmp_path, monkeypatch):
+    bench = training.LogicBench(tmp_path)
+    monkeypatch.setattr(bench, "corner", lambda name: (None, stepped_corner(), None))
+    passed, figure, words = bench.tracking("ss_hot", "ss_cold")
+    assert not passed and "no trained ss_hot run" in figure and words == 0
+    bench.trainings["ss_hot"] = training.Training(
+        codes={}, phase=77, flags={}, trained=True, words=1, trace={}, steps=[],
+        results={"level_register": 30, "track": drift_record(codes_after=codes(phase=89, level=31))})
+    passed, figure, words = bench.tracking("ss_hot", "ss_cold")
+    assert passed and words == 6 and "includes the move's 1.5 CPU s" in figure
+    names = [name for name, _ in bench.cases()]
+    assert names[3:6] == ["tracking_ss_hot_to_ss_cold", "tracking_ss_cold_to_ss_hot",
+                          "tracking_off_ss_cold_to_ss_hot"]
+
+
 def test_codes_moved_allows_the_tracked_codes_their_tolerance_only():
     before = codes(phase=77, level=30)
     assert training.codes_moved(before, codes(phase=79, level=28)) == []

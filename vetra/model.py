@@ -315,11 +315,13 @@ def clock_drift(corner_from, corner_to, code):
     times = []
     for corner in (corner_from, corner_to):
         cells = np.asarray(corner.code_times, dtype=float)
-        if cells.ndim != 1 or cells.size != CODES or not np.all(np.isfinite(cells)):
-            raise ModelError(f"a corner has {cells.size} code times, not {CODES} finite ones")
+        if cells.ndim != 1 or cells.size == 0 or not np.all(np.isfinite(cells)):
+            raise ModelError(f"a corner's {cells.size} code times are not all finite")
         times.append(cells)
-    if not 0 <= code < CODES:
-        raise ModelError(f"phase code {code} outside 0..{CODES - 1}")
+    if times[0].size != times[1].size:
+        raise ModelError(f"the corners have {times[0].size} and {times[1].size} code times")
+    if not 0 <= code < times[0].size:
+        raise ModelError(f"phase code {code} outside 0..{times[0].size - 1}")
     period = 2 * UI
     move = (times[1][code] - times[0][code]) % period
     return float(move - period if move >= period / 2 else move)

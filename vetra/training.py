@@ -731,8 +731,8 @@ class LogicBench:
             return False, f"no trained {start} run with its drift", 0
         track = result.results["track"]
         passed, figure = tracking_verdict(self.corner(start)[1], self.corner(end)[1], result, track)
-        return passed, (f"{figure}; run within training_{start}, whose CPU time includes it"), \
-            track["word_clocks"]
+        return passed, (f"{figure}; run within training_{start}, whose CPU time includes the move's "
+                        f"{track['cpu_s']:.1f} CPU s"), track["word_clocks"]
 
     def tracking_off(self):
         start, end = TRACK_OFF_PAIR
