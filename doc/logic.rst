@@ -1,15 +1,15 @@
 Training logic
 ==============
 
-The logic calibrates the slice's offsets, finds the sampling phase and the word boundary, adapts
-the three tap gains and the data level, and then holds every tap and trim code through mission
-data, idle and wake. In mission a slow loop keeps the sampling phase where training put it while
-the die warms or cools. It is synthesisable SystemVerilog in ``rtl/``: ``vetra_tx`` on the transmit side and
+The logic calibrates the slice's offsets, finds the sampling phase and the word boundary, adapts the
+three tap gains and the data level, and then holds every tap and trim code through mission data,
+idle and wake. In mission a slow loop keeps the sampling phase where training put it while the die
+warms or cools. It is synthesisable SystemVerilog in ``rtl/``: ``vetra_tx`` on the transmit side and
 ``vetra_rx`` on the receive side, with the constants shared through the package ``vetra_pkg``
-(boundary word, presets, step encodings, time-outs). Both sides run on their own 1.5 GHz
-serialiser clock ``clk_ser`` and the 750 MHz word clock ``clk_word`` from the same divider chain.
-Only the serialiser and the first stage of the deserialiser sit on ``clk_ser``, and every flop is
-on a rising edge.
+(boundary word, presets, step encodings, time-outs). Both sides run on their own 1.5 GHz serialiser
+clock ``clk_ser`` and the 750 MHz word clock ``clk_word`` from the same divider chain. Only the
+serialiser and the first stage of the deserialiser sit on ``clk_ser``, and every flop is on a rising
+edge.
 
 Blocks
 ------
@@ -480,12 +480,13 @@ h1, g1, g2, dLev and the DC loop are all settled, which takes at least 1024 word
 Phase tracking
 --------------
 
-The clock path is about 100 ps of CMOS longer than the data path, so the sampling edge moves
-against the data as the die warms or cools (about 26 to 30 ps between ss_hot and ss_cold in the
-model). ``vetra_phase_track`` follows that drift in TRAINED, in mission and with PRBS7 alike. It
-uses only what the slice already gives: the data decisions and the error slicer's bits on even
-bits, against the level +L that it keeps itself. The taps, the trims, the poles and the LEVEL
-register stay as training left them, since the LMS datapath runs only in LMS and REFINE.
+The clock path is about 100 ps of CMOS longer than the data path, so the sampling edge moves against
+the data as the die warms or cools (26 to 30 ps between ss_hot and ss_cold, as the datasheet shows
+under "Phase across temperature"). ``vetra_phase_track`` follows that drift in TRAINED, in mission
+and with PRBS7 alike. It uses only what the slice already gives: the data decisions and the error
+slicer's bits on even bits, against the level +L that it keeps itself. The taps, the trims, the
+poles and the LEVEL register stay as training left them, since the LMS datapath runs only in LMS and
+REFINE.
 
 The detector looks at even bits k decided 1 whose neighbours differ (d[k-1] ≠ d[k+1]). On such a
 bit the summer output is v = h0 + (h(-1) - r1) d[k+1] plus the rest, where h(-1) is the pre-cursor
@@ -505,26 +506,28 @@ the loop holds the phase at which s averages what it did in training. When the a
 reaches +128 N_ref (sampling late) the PHASE target goes down one code, at -128 N_ref it goes up
 one code, and the accumulator clears. A move waits until the phase output has reached the target,
 never leaves PHASE_RANGE (the range the search used) and is counted in TRACK. A move blocked at
-an end of the range sets TRACK.at_end instead. After every move, and for the first 16 words of
-TRAINED, the loop skips five words, because the decisions still in the pipeline were made at the
-old code.
+an end of the range sets TRACK.at_end instead. The loop skips the first 16 words of TRAINED, and
+five words after every move, because the decisions still in the pipeline were made at the old
+code.
 
-The level follower keeps +L at the median of the summer output on even bits decided 1, which is
-what dLev is after LMS. Each word adds the count of those bits above +L less the count below, and
-at ±256 the level moves one code. Without it the loop would go blind when the front end's gain
-drifts: the model's gain from pad to summer is about 60 % higher at ss_cold than at ss_hot, so
-ss_hot's level sits below every cold cursor and every error bit reads 1. The level starts from
-dLev when the reference is taken, and TRACK shows it.
+The level follower keeps +L at the median of the summer output on even bits decided 1, which is what
+dLev is after LMS. Each word adds the count of those bits above +L less the count below, and at ±256
+the level moves one code. Without it the loop would go blind when the front end's gain drifts. The
+gain from pad to summer in the corner files of ``logic/corners`` is 60 % higher at ss_cold than at
+ss_hot, so ss_hot's level sits below nearly every cold cursor and nearly every error bit reads 1.
+The level starts from dLev when the reference is taken, and TRACK shows it.
 
-Two interactions are worth knowing. First, h1 stays fixed in mission. If h1 also adapted, it would
-cancel the very post-cursor change that the detector uses, and the phase could wander along with
-it. The price is that a change of the front end's gain leaves a residual h1 (r1 ≠ 0 at the
-trained phase), which the loop reads as a phase error. In the model, a lane trained at ss_hot and
-cooled to ss_cold settles a few picoseconds later than its own training would, and one trained at
-ss_cold and warmed settles earlier. Second, the level no longer alternates in mission. Only bits
-decided 1 are used, against +L, as LMS uses them in its + windows. The detector needs data as
-busy as PRBS7, since it uses only bits whose neighbours differ. A word stream without such bits
-leaves the loop still, and CTRL.track_off holds the phase for data that is not scrambled.
+Two interactions are worth knowing. First, h1 stays fixed in mission. If h1 adapted too, it
+would cancel the very post-cursor change that the detector uses, and the phase could wander with
+it. The price is that when the front end's gain drifts, the residual h1 and the spread of the
+summer output drift with it, and the loop reads part of that as a phase error. A lane trained at
+ss_hot and cooled to ss_cold therefore settles later than that corner's own training would, and
+one trained at ss_cold and warmed settles earlier (the datasheet gives the figures under "Phase
+across temperature"). Second, the level windows of LMS do not continue in mission. The level
+stays positive, so only bits decided 1 are used, as LMS uses them in its +dLev windows. The
+detector needs data as busy as PRBS7, since it uses only bits whose neighbours differ. A word
+stream without such bits leaves the phase still, and CTRL.track_off holds it for data that is not
+scrambled.
 
 The threshold sets the speed. At full pull, with s differing from S_ref/N_ref on every
 qualifying bit, the loop moves one code in 128 qualifying bits, about 64 words. A temperature
@@ -549,14 +552,14 @@ code to stay exactly as it was while the lane is idle.
 Idle and wake
 -------------
 
-From TRAINED, CTRL.idle = 1 gates the slice's clocks, turns its tails off and sets ``tx_idle``,
-so the far transmitter sends a static 0. The dividers and ``clk_word`` keep running, every code
-and SLIP stay in their registers, and the checker and the tracking loop stop, since
-``word_valid`` falls with ``clk_en``. CTRL.idle = 0 enters WAKE one word later: ``en`` rises, the transmitter resumes, and
-after WAKE_WAIT words ``clk_en`` rises on a word edge together with the return to TRAINED. The
+From TRAINED, CTRL.idle = 1 gates the slice's clocks, turns its tails off and sets ``tx_idle``, so
+the far transmitter sends a static 0. The dividers and ``clk_word`` keep running, every code and
+SLIP stay in their registers, and the checker and the tracking loop stop, since ``word_valid`` falls
+with ``clk_en``. CTRL.idle = 0 enters WAKE one word later: ``en`` rises, the transmitter resumes,
+and after WAKE_WAIT words ``clk_en`` rises on a word edge together with the return to TRAINED. The
 checker resumes four words later, once the raw words hold decisions made with the clocks running,
-and the tracking loop 16 words later with cleared accumulators.
-WAKE_WAIT resets to 32 words (43 ns), above the bias wake time of 19 to 36 ns.
+and the tracking loop 16 words later with cleared accumulators. WAKE_WAIT resets to 32 words (43
+ns), above the bias wake time of 19 to 36 ns.
 
 Reset
 -----

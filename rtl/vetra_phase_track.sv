@@ -1,9 +1,9 @@
-// Slow phase tracking in mission. On even bits decided 1 whose neighbours differ, the error sign
-// against the level, taken with the next decision, tells whether the pre-cursor or the residual
-// h1 dominates, which moves with the sampling point; the detector's mean over CHECK is kept as the
-// reference, so the loop holds the phase that training found. The summed difference moves the
-// phase code one step per crossing of TRACK_THRESHOLD, and a sign-sign follower keeps the error
-// slicer's level at the median of the cursor, so the signs stay useful as the gain drifts.
+// Slow phase tracking in mission. On even bits decided 1 whose neighbours differ, the error bit
+// taken with the next decision measures the pre-cursor less the residual h1, which grows as the
+// sampling point moves later. Its mean over CHECK is the reference, and each time the summed
+// excess over it crosses TRACK_THRESHOLD the phase moves one code back toward the trained point.
+// A sign-sign follower keeps the error slicer's level at the cursor's median, so the signs stay
+// useful as the front end's gain drifts.
 module vetra_phase_track
   import vetra_pkg::*;
 (
@@ -80,6 +80,7 @@ module vetra_phase_track
   logic signed [SUM_WIDTH-1:0]  reference_sum;
   logic [COUNT_WIDTH-1:0]       reference_count;
   logic [$clog2(TRACK_CAPTURE_WORDS+1)-1:0] capture_words;
+  logic [COUNT_WIDTH-1:0]       count_next;
   logic signed [TERM_WIDTH-1:0] measured, expected, excess;
   logic signed [4:0]            level_staged, level_excess;
   logic                         product_valid, excess_valid;
@@ -91,6 +92,7 @@ module vetra_phase_track
   logic                          late, early, level_up, level_down, reached, moving;
 
   assign reached    = phase == target;
+  assign count_next = reference_count + COUNT_WIDTH'(qualified_taken);
   assign late       = phase_sum >= limit;
   assign early      = phase_sum <= -limit;
   assign level_up   = level_sum >= LEVEL_WIDTH'(TRACK_LEVEL_THRESHOLD);
@@ -149,12 +151,12 @@ module vetra_phase_track
         window_ended    <= 1'b0;
       end else if (capture_valid && !window_ended) begin
         reference_sum   <= reference_sum + SUM_WIDTH'(detector_taken);
-        reference_count <= reference_count + COUNT_WIDTH'(qualified_taken);
+        reference_count <= count_next;
         capture_words   <= capture_words + 1'b1;
         if (capture_words == $bits(capture_words)'(TRACK_CAPTURE_WORDS - 1)) begin
           window_ended <= 1'b1;
-          captured     <= reference_count + COUNT_WIDTH'(qualified_taken) >= COUNT_WIDTH'(TRACK_CAPTURE_LEAST);
-          limit        <= ACC_WIDTH'(reference_count + COUNT_WIDTH'(qualified_taken)) * ACC_WIDTH'(TRACK_THRESHOLD);
+          captured     <= count_next >= COUNT_WIDTH'(TRACK_CAPTURE_LEAST);
+          limit        <= ACC_WIDTH'(count_next) * ACC_WIDTH'(TRACK_THRESHOLD);
         end
       end
 

@@ -1,6 +1,6 @@
 // Receive logic: deserialiser, word alignment, PRBS7 checker, training sequencer with offset
-// calibration, phase search and LMS, phase tracking in mission, and the register block. Everything except the deserialiser's
-// first stage runs on clk_word.
+// calibration, phase search and LMS, phase tracking in mission, and the register block. Everything
+// except the deserialiser's first stage runs on clk_word.
 module vetra_rx
   import vetra_pkg::*;
 #(
@@ -224,8 +224,9 @@ module vetra_rx
   vetra_sequencer #(.LMS_TIMEOUT(LMS_TIMEOUT)) sequencer (
     .clk(clk_word), .rst_n(word_rst_n),
     .train(train), .idle_request(idle_request), .mission(mission), .wake_wait(wake_wait),
-    .dlev(dlev), .track_level(track_level), .cal_done(cal_done), .cal_fail(cal_fail), .phase_done(phase_done),
-    .phase_fail(phase_fail), .align_done(align_done), .lms_settled(lms_settled),
+    .dlev(dlev), .track_level(track_level), .cal_done(cal_done), .cal_fail(cal_fail),
+    .phase_done(phase_done), .phase_fail(phase_fail), .align_done(align_done),
+    .lms_settled(lms_settled),
     .lms_pinned(lms_pinned), .prbs_error(prbs_error), .valid(word_valid),
     .step(step), .in_step(in_step), .first(first), .window_word(window_word),
     .lms_finish(lms_finish),
