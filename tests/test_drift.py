@@ -75,6 +75,60 @@ def test_drift_refuses_garbled_code_times(garble):
         model.clock_drift(triangle_corner(), triangle_corner(), 64)
 
 
+# a corner part of the way to another
+
+def test_between_moves_each_edge_by_its_share_of_the_drift_within_one_bit():
+    start = triangle_corner()
+    # a drift past a whole 2 T reads as its complement, so halfway is -5 ps, not T - 5 ps
+    end = triangle_corner(2 * UI - 10e-12)
+    end.pulse_v = 3 * end.pulse_v
+    end.pad_gain, end.wake_s = 2.0, 5e-9
+    end.slicer = model.Slicer(AMPLITUDES, np.where(AMPLITUDES < 1e-3, np.inf, 30e-12))
+    half = model.between(start, end, 0.5)
+    assert half.code_times - start.code_times == pytest.approx(np.full(model.CODES, -5e-12), abs=1e-16)
+    assert half.pulse_v == pytest.approx(2 * start.pulse_v)
+    assert (half.pad_gain, half.wake_s) == pytest.approx((1.6, 4e-9))
+    assert np.all(np.isinf(half.slicer.delays[AMPLITUDES < 1e-3]))
+    decided = AMPLITUDES >= 1e-3
+    assert half.slicer.delays[decided] == pytest.approx(
+        (start.slicer.delays[decided] + 30e-12) / 2)
+
+    whole = model.between(start, end, 1.0)
+    moves = whole.code_times - start.code_times
+    assert moves == pytest.approx([model.clock_drift(start, end, code) for code in range(model.CODES)], abs=1e-16)
+    periods = (whole.code_times - end.code_times) / (2 * UI)
+    assert periods == pytest.approx(np.round(periods), abs=1e-6) and np.all(np.abs(np.round(periods)) == 1)
+    assert whole.pulse_v == pytest.approx(end.pulse_v)
+    none = model.between(start, end, 0)
+    assert np.array_equal(none.code_times, start.code_times) and np.array_equal(none.pulse_v, start.pulse_v)
+
+
+@pytest.mark.parametrize("share", [-0.1, 1.1, float("nan"), "0.5", True])
+def test_between_refuses_a_share_outside_0_to_1(share):
+    with pytest.raises(model.ModelError, match="share"):
+        model.between(triangle_corner(), triangle_corner(5e-12), share)
+
+
+def test_between_refuses_corners_on_other_axes():
+    start = triangle_corner()
+    for change in ({"pulse_t": start.pulse_t + 1e-12}, {"code_times": start.code_times[:40]},
+                   {"h1_t": start.h1_t[:-1], "h1_step": start.h1_step[:-1]}):
+        with pytest.raises(model.ModelError):
+            model.between(start, dataclasses.replace(start, **change), 0.5)
+    other = dataclasses.replace(start, slicer=model.Slicer(AMPLITUDES[:-1], start.slicer.delays[:-1]))
+    with pytest.raises(model.ModelError, match="slicers"):
+        model.between(start, other, 0.5)
+
+
+def test_drift_takes_a_seven_bit_cell_as_well():
+    start, end = triangle_corner(), triangle_corner(-12e-12)
+    start.code_times = 30e-12 + 0.75e-12 * np.arange(128)
+    end.code_times = start.code_times - 12e-12
+    assert model.clock_drift(start, end, 127) == pytest.approx(-12e-12, abs=1e-16)
+    with pytest.raises(model.ModelError):
+        model.clock_drift(start, end, 128)
+
+
 # bathtub walls
 
 def test_walls_of_a_known_bathtub_in_both_orders():
@@ -184,6 +238,20 @@ def test_held_phase_takes_the_corner_own_taps():
         (9, 9, 38, 1, 7, 46)
 
 
+def test_tracked_codes_sample_where_the_loop_left_the_edge():
+    start, end = triangle_corner(), triangle_corner(-20e-12)
+    codes = model.from_lane(start, lane_codes(10))
+    # cell 23 is 13 codes (19.5 ps) later, against an edge 20 ps early
+    follow = drift.tracked(start, end, codes, 23)
+    assert follow.phase == 23 and follow.sample_time == pytest.approx(codes.sample_time - 0.5e-12, abs=1e-16)
+    assert drift.tracked(start, end, codes, 10).sample_time == pytest.approx(
+        model.drifted(start, end, codes).sample_time, abs=1e-16)
+    assert drift.decision_lag(end, follow) == drift.decision_lag(start, codes)
+    for cell in (-1, model.CODES):
+        with pytest.raises(drift.DriftError):
+            drift.tracked(start, end, codes, cell)
+
+
 def test_worst_pair_in_both_orders():
     def result(margin, centre=0.01):
         return {"drifted": drift.Held(0.0, 0, 0, 1, 0.1, margin, (margin, margin), centre)}
@@ -194,6 +262,17 @@ def test_worst_pair_in_both_orders():
     assert drift.worst({"a": result(0.0, -0.03), "b": result(0.0, -1e-4)}) == ("a", 0.0)
     with pytest.raises(drift.DriftError):
         drift.worst({})
+
+    # the tracked figures rank on their own
+    pairs = {"a": dict(result(0.05), tracked=result(0.2)["drifted"]),
+             "b": dict(result(0.2), tracked=result(0.1)["drifted"])}
+    assert drift.worst(pairs) == ("a", 0.05) and drift.worst(pairs, "tracked") == ("b", 0.1)
+
+
+def test_the_tracking_plan_blends_to_the_second_corner_file():
+    plan = drift.track_plan("/x/ss_cold.json")
+    assert plan["mode"] == "blend" and plan["to_corner"] == "/x/ss_cold.json" and not plan["off"]
+    assert plan["ramp_words"] >= training.TRACK_STEPS and plan["hold_words"] > 0
 
 
 def test_pair_argument():
