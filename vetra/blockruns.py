@@ -12,13 +12,23 @@ UI = lane.UI
 # The front end is taken at its operating point: two runs of the same PRBS7 patterns, the
 # second with one victim bit of each phase and one bit of each aggressor inverted. The
 # difference of the two is the response to each flipped bit. Each run stops where the last
-# response's window ends.
-PATTERN_LENGTH = 104
-VICTIM_FLIPS = (18, 45)
-AGGRESSOR_FLIPS = (72, 86)
+# response's window ends. The patterns start PATTERN_SKIP bits into their sequences, so the
+# first window opens 8 UI after the data start, and the bits around each flip are those that
+# stood around bits 18, 45, 72 and 86 of the sequences in longer runs.
+PATTERN_SKIP = 8
+PATTERN_LENGTH = 96
+VICTIM_FLIPS = (10, 37)
+AGGRESSOR_FLIPS = (64, 78)
 PULSE_SPAN = 24
 CROSSTALK_SPAN = 12
 WINDOW_START = -2
+# The TX slice's dividers and 1.5 and 3 GHz muxes are left out: its last mux takes both inputs
+# from sources timed and edged as the tx_slice bench measures them (y 23 to 28 ps after the ck
+# rise, 10-90 % mux edges of 7.5 ps), and the run starts FRONT_LEAD ck periods before the
+# slice's first slot, which the dividers' start no longer holds back.
+TX_MUX_DELAY = 25e-12
+TX_MUX_EDGE = 8e-12
+FRONT_LEAD = 4
 # The clock path's delay settles by a few picoseconds after the TX clock starts, mostly within
 # 2 ns. It then keeps moving by a few tenths of a picosecond for over 10 ns (up by
 # 0.3 ps to about 3 ns, then back by 0.3 ps at 11.6 ns at both corners in runs that long), so
@@ -98,7 +108,8 @@ def _static_inputs():
 
 def front_patterns(flipped):
     """Victim and aggressor bits of a front-end run, with the flips applied to the second run."""
-    victim, aggressor_a, aggressor_b = lane.patterns(PATTERN_LENGTH)
+    victim, aggressor_a, aggressor_b = (bits[PATTERN_SKIP:]
+                                        for bits in lane.patterns(PATTERN_SKIP + PATTERN_LENGTH))
     if flipped:
         victim[list(VICTIM_FLIPS)] ^= 1
         aggressor_a[AGGRESSOR_FLIPS[0]] ^= 1
@@ -110,6 +121,41 @@ def _front_stimulus(tx_mode, flipped=False):
     victim, aggressor_a, aggressor_b = front_patterns(flipped)
     start = lane.slice_start() if tx_mode == "slice" else 1.0e-9
     return lane.Stimulus(bits=victim, aggressor_a=aggressor_a, aggressor_b=aggressor_b, start=start)
+
+
+def front_stimulus(tx_mode, flipped=False):
+    """The front-end runs' bits, which start FRONT_LEAD clock periods before the slice's first slot."""
+    stim = _front_stimulus(tx_mode, flipped)
+    if tx_mode == "slice":
+        stim.start -= FRONT_LEAD * lane.TX_START.period
+    return stim
+
+
+def _serialised(stim, vdd):
+    """The TX slice's last stage and driver, its two 6 Gb/s inputs from sources.
+
+    Even bits go out on y0 while ck is low and odd bits on the latched y1 while ck is high, so
+    both inputs take their next bit at the ck rise before an even bit's slot, as the 3 GHz muxes
+    set them.
+    """
+    ramp = TX_MUX_EDGE / 0.8
+    lines = []
+    for input_index, node in enumerate(("y0", "y1")):
+        bits = stim.bits[input_index::2]
+        points, previous = [(0.0, "0")], 0
+        for pair, value in enumerate(bits):
+            if value == previous:
+                continue
+            middle = stim.start + (2 * pair - 1) * UI + TX_MUX_DELAY
+            points += [(middle - ramp / 2, "{vdd}" if previous else "0"),
+                       (middle + ramp / 2, "{vdd}" if value else "0")]
+            previous = value
+        text = " ".join(f"{time * 1e12:.3f}p {value}" for time, value in points)
+        lines += [f"V{node} {node}_src vss pwl({text})", f"R{node} {node}_src {node} 200",
+                  f"Cw_{node} {node} vss {{wire_cap}}"]
+    return lines + ["xtxm y0 y1 ck6 ck6b hp hn vdd vss tx_mux2hr",
+                    "xtxd hp hn tx_pad tx_padn ib0 vdd vdd vss tx_driver",
+                    "Cw_hp hp vss {wire_cap}", "Cw_hn hn vss {wire_cap}"]
 
 
 def front_stop(stim):
@@ -138,13 +184,14 @@ def front_end_deck(vdd, tx_mode="slice", flipped=False):
     """PRBS7 through the TX, channel, termination, S2D and the even summer with its slicers,
     taps off, both aggressors switching, and the forwarded clock through its driver, pair,
     receiver and the slicers' clock buffer."""
-    stim = _front_stimulus(tx_mode, flipped)
+    stim = front_stimulus(tx_mode, flipped)
     which = "with its flipped bits" if flipped else "as sent"
-    # The second bias cell feeds nothing, but without it the operating point at ss_cold fails
-    # from the typical corner's models as well (source stepping fails at the bias reference).
-    lines = _common(f"VETRA block run: front end at its operating point, pattern {which}", vdd)
+    lines = _common(f"VETRA block run: front end at its operating point, pattern {which}", vdd, banks=1)
     lines += lane.clock_lines(stim, vdd, tx_mode)
-    lines += lane.tx_lines(stim, vdd, tx_mode, "ib0", "vdd")
+    if tx_mode == "slice":
+        lines += _serialised(stim, vdd)
+    else:
+        lines += lane.tx_lines(stim, vdd, tx_mode, "ib0", "vdd")
     for name, bits in (("aga", stim.aggressor_a), ("agb", stim.aggressor_b)):
         lines += lane.serial_pwl(name, name, bits, stim.start, stim.edge, vdd)
         lines += lane.serial_pwl(name + "b", name + "b", bits, stim.start, stim.edge, vdd, invert=True)
@@ -206,13 +253,13 @@ def tap_deck(vdd):
     """Each RC tap at its pole codes, all driven by one decision pattern: a single even decision
     of 1 among zeros.
 
-    Each tap drives the RC pair of a summer of its own, which drives a data and an error slicer,
-    and the RC pair of a second summer, which it shares with the other tap at the same code. So
-    every tap has the load of the slice's two summers, and every summer that carries both taps
-    is a load only.
+    At each pole code both taps drive two summers, the fast tap their first RC pairs and the slow
+    tap their second, crossed on the second summer. Each summer drives a data and an error
+    slicer. So every tap has the load of the slice's two summers, and the sum and the difference
+    of the two outputs give each tap's own response.
     """
     stop = TAP_START + TAP_LENGTH * UI
-    pins = 9 * len(POLE_CODES)
+    pins = 8 * len(POLE_CODES)
     lines = _common("VETRA block run: RC taps against their pole codes", vdd, banks=-(-pins // 16))
     lines += lane.clock_pwl("c0", "clk0", 2 * UI, TAP_START, 15e-12, vdd, stop)
     lines += lane.clock_pwl("c180", "clk180", 2 * UI, TAP_START, 15e-12, vdd, stop, invert=True)
@@ -234,21 +281,16 @@ def tap_deck(vdd):
     vectors = ["v(clk0)"]
     for code in POLE_CODES:
         ties = " ".join(_ties("c", code, 4))
-        outputs = {}
-        for slow in (0, 1):
-            tag = f"{'s' if slow else 'f'}{code}"
-            outputs[slow] = (f"rc{tag}_p", f"rc{tag}_n")
-            lines += [f"xrc{tag} dp dn op on clk0 clk180 rc{tag}_p rc{tag}_n {ties} {next(pins)} tiehi vdd vss "
-                      f"rx_rctap slow={slow}"]
-            # the fast tap drives the summer's first RC pair and the slow one its second, as in the slice
-            pairs = {"r2": outputs[slow]} if slow else {"r1": outputs[slow]}
-            lines += [_summer(f"sum{tag}", "inz_p", "inz_n", f"s{tag}", ib=next(pins), **pairs)]
-            lines += _slicer_loads(tag, f"s{tag}", ("clk0", "clk180"), (next(pins), next(pins)))
-            lines += [f"Cw_s{tag}_p s{tag}_p vss {{wire_cap}}", f"Cw_s{tag}_n s{tag}_n vss {{wire_cap}}"]
-            vectors += [f"v(s{tag}_p)", f"v(s{tag}_n)"]
-        lines += [_summer(f"sumo{code}", "inz_p", "inz_n", f"so{code}", r1=outputs[0], r2=outputs[1],
-                          ib=next(pins)),
-                  f"Cw_so{code}_p so{code}_p vss {{wire_cap}}", f"Cw_so{code}_n so{code}_n vss {{wire_cap}}"]
+        fast, slow = (f"rcf{code}_p", f"rcf{code}_n"), (f"rcs{code}_p", f"rcs{code}_n")
+        for tag, outputs in (("f", fast), ("s", slow)):
+            lines += [f"xrc{tag}{code} dp dn op on clk0 clk180 {outputs[0]} {outputs[1]} {ties} {next(pins)} "
+                      f"tiehi vdd vss rx_rctap slow={int(tag == 's')}"]
+        for tag, second in (("a", slow), ("b", slow[::-1])):
+            name = f"{tag}{code}"
+            lines += [_summer(f"sum{name}", "inz_p", "inz_n", f"s{name}", r1=fast, r2=second, ib=next(pins))]
+            lines += _slicer_loads(name, f"s{name}", ("clk0", "clk180"), (next(pins), next(pins)))
+            lines += [f"Cw_s{name}_p s{name}_p vss {{wire_cap}}", f"Cw_s{name}_n s{name}_n vss {{wire_cap}}"]
+            vectors += [f"v(s{name}_p)", f"v(s{name}_n)"]
     lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0", f".tran 1p {stop:.4e} 0 1p", ".control",
               "run", "wrdata taps.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", rise
@@ -257,10 +299,16 @@ def tap_deck(vdd):
 def tap_names():
     names = ["clk0"]
     for code in POLE_CODES:
-        for slow in (0, 1):
-            tag = f"{'s' if slow else 'f'}{code}"
-            names += [f"s{tag}_p", f"s{tag}_n"]
+        for tag in ("a", "b"):
+            names += [f"s{tag}{code}_p", f"s{tag}{code}_n"]
     return names
+
+
+def tap_responses(data, code):
+    """The fast and the slow tap's own summer outputs at one pole code: half the sum and half
+    the difference of the two summers, on whose second the slow tap is crossed."""
+    both, crossed = (data[f"s{tag}{code}_p"][1] - data[f"s{tag}{code}_n"][1] for tag in ("a", "b"))
+    return (both + crossed) / 2, (both - crossed) / 2
 
 
 # fit of an RC tap's window: drive delays, time constants and edge softness tried
@@ -334,7 +382,7 @@ def rc_taps(data, rise):
         rows = []
         for code in POLE_CODES:
             tag = f"{'s' if slow else 'f'}{code}"
-            v = without_kickback(tt, data[f"s{tag}_p"][1] - data[f"s{tag}_n"][1], edge)
+            v = without_kickback(tt, tap_responses(data, code)[slow], edge)
             # Only the stretch just before each sampling edge is fitted: a slicer whose input
             # has changed sign kicks the summer output for about 0.3 UI after its edge.
             age = tt - edge
@@ -447,10 +495,9 @@ def analyse(run_dir, vdd, tx_mode="slice", slicer=None):
     its trained codes (wake from idle).
     """
     run_dir = Path(run_dir)
-    stim = _front_stimulus(tx_mode)
     grid, pulse, crosstalk, pad_gain, extras = front_response(
-        [run_dir / "front", run_dir / "front_flipped"], stim, vdd)
-    code_times, _, clock_extras = clock_arrival(run_dir / "clock", stim, vdd)
+        [run_dir / "front", run_dir / "front_flipped"], front_stimulus(tx_mode), vdd)
+    code_times, _, clock_extras = clock_arrival(run_dir / "clock", _front_stimulus(tx_mode), vdd)
     extras.update(clock_extras)
     _, rise = tap_deck(vdd)
     data = measure.read_wrdata(run_dir / "taps" / "taps.txt", tap_names())
