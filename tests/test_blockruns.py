@@ -313,35 +313,21 @@ TAPS = {"fast": {0: (60e-12, 0.9e-3, 6e-12, 5e-12), 8: (180e-12, 0.7e-3, 7e-12, 
 
 
 def tap_record(taps=TAPS, swap_slow=False, step=1e-12):
-    """A tap run's record: both taps' windows on each pair of summers, the slow one crossed on
-    the second, with 4 mV slicer kicks on every summer."""
+    """A tap run's record: each tap's window on its own summer, with 4 mV slicer kicks."""
     _, rise = blockruns.tap_deck(0.7)
     edge = rise - blockruns.DECISION_DELAY
     t = np.arange(0.0, blockruns.TAP_START + blockruns.TAP_LENGTH * UI, step)
     data = {"clk0": (t, 0.35 + 0.35 * np.sign(np.sin(np.pi * (t - blockruns.TAP_START) / UI)))}
     for code in blockruns.POLE_CODES:
-        own = {}
         for which, gain in (("fast", blockruns.RC_GAIN), ("slow", blockruns.SLOW_GAIN)):
             tau, volts, delay, lag = taps[which][code]
-            own[which] = -2 * gain * volts * model.window(t - edge, UI + delay, UI, tau, lag)
-        if swap_slow:
-            own["slow"] = -own["slow"]
-        for tag, sign in (("a", 1), ("b", -1)):
-            v = own["fast"] + sign * own["slow"] + 0.3 * kicks(t, edge)
-            data[f"s{tag}{code}_p"] = (t, 0.55 + v / 2)
-            data[f"s{tag}{code}_n"] = (t, 0.55 - v / 2)
+            v = -2 * gain * volts * model.window(t - edge, UI + delay, UI, tau, lag)
+            if swap_slow and which == "slow":
+                v = -v
+            v += 0.3 * kicks(t, edge)
+            data[f"s{which[0]}{code}_p"] = (t, 0.55 + v / 2)
+            data[f"s{which[0]}{code}_n"] = (t, 0.55 - v / 2)
     return data, rise
-
-
-def test_tap_responses_split_the_two_summers():
-    t = np.arange(0.0, 1e-9, 1e-12)
-    fast, slow = 0.01 * np.sin(t / 1e-10), 0.004 * np.cos(t / 3e-10)
-    data = {"sa8_p": (t, 0.5 + (fast + slow) / 2), "sa8_n": (t, 0.5 - (fast + slow) / 2),
-            "sb8_p": (t, 0.5 + (fast - slow) / 2), "sb8_n": (t, 0.5 - (fast - slow) / 2)}
-    got_fast, got_slow = blockruns.tap_responses(data, 8)
-    assert np.max(np.abs(got_fast - fast)) < 1e-12 and np.max(np.abs(got_slow - slow)) < 1e-12
-    with pytest.raises(KeyError):
-        blockruns.tap_responses(data, 15)
 
 
 def test_rc_taps_give_back_known_windows():
@@ -375,12 +361,12 @@ def test_rc_taps_refuse_a_tau_that_falls_with_the_code():
 
 def test_rc_taps_refuse_a_garbled_record():
     data, rise = tap_record()
-    t, v = data[f"sa{blockruns.POLE_CODES[1]}_p"]
-    data[f"sa{blockruns.POLE_CODES[1]}_p"] = (t, np.where(t > 1.5e-9, np.nan, v))
+    t, v = data[f"sf{blockruns.POLE_CODES[1]}_p"]
+    data[f"sf{blockruns.POLE_CODES[1]}_p"] = (t, np.where(t > 1.5e-9, np.nan, v))
     with pytest.raises(measure.MeasurementError):
         blockruns.rc_taps(data, rise)
     data, rise = tap_record()
-    del data[f"sb{blockruns.POLE_CODES[0]}_n"]
+    del data[f"ss{blockruns.POLE_CODES[0]}_n"]
     with pytest.raises((measure.MeasurementError, KeyError)):
         blockruns.rc_taps(data, rise)
 
@@ -388,22 +374,22 @@ def test_rc_taps_refuse_a_garbled_record():
 def test_tap_deck_loads_each_tap_as_the_slice_does():
     text, _ = blockruns.tap_deck(0.7)
     assert lane.check_corners(text) >= 2e-12
-    summers = [line.split()[0] for line in text.splitlines() if line.endswith(" rx_summer")]
-    assert len(summers) == 2 * len(blockruns.POLE_CODES)
     for code in blockruns.POLE_CODES:
-        fast, slow, crossed = f"rcf{code}_p rcf{code}_n", f"rcs{code}_p rcs{code}_n", f"rcs{code}_n rcs{code}_p"
-        both = [line for line in text.splitlines() if line.startswith(f"xsuma{code} ")]
-        other = [line for line in text.splitlines() if line.startswith(f"xsumb{code} ")]
-        # the fast tap on the first RC pair of both summers, the slow tap on the second, crossed once
-        assert len(both) == len(other) == 1
-        assert f" hz_p hz_n {fast} {slow} sa{code}_p " in both[0]
-        assert f" hz_p hz_n {fast} {crossed} sb{code}_p " in other[0]
-        for tag in (f"a{code}", f"b{code}"):
+        fast, slow = f"rcf{code}_p rcf{code}_n", f"rcs{code}_p rcs{code}_n"
+        summers = [line.split()[0] for line in text.splitlines() if line.endswith(" rx_summer")]
+        measured = [line for line in text.splitlines() if line.startswith((f"xsumf{code} ", f"xsums{code} "))]
+        shared = [line for line in text.splitlines() if line.startswith(f"xsumo{code} ")]
+        assert len(measured) == 2 and len(shared) == 1 and len(summers) == 3 * len(blockruns.POLE_CODES)
+        # the fast tap on the first RC pair of two summers, the slow tap on the second
+        assert f" hz_p hz_n {fast} rz_p rz_n sf{code}_p " in measured[0]
+        assert f" hz_p hz_n rz_p rz_n {slow} ss{code}_p " in measured[1]
+        assert f" hz_p hz_n {fast} {slow} so{code}_p " in shared[0]
+        for tag in (f"f{code}", f"s{code}"):
             slicers = [line for line in text.splitlines()
                        if line.startswith(("xsld", "xslx")) and line.split()[1] == f"s{tag}_p"]
             assert len(slicers) == 2
     pins = re.findall(r" (ib\d+) tiehi vdd vss rx_", text)
-    assert len(pins) == len(set(pins)) == 8 * len(blockruns.POLE_CODES)
+    assert len(pins) == len(set(pins)) == 9 * len(blockruns.POLE_CODES)
     written = re.search(r"^wrdata taps.txt (.*)$", text, re.M).group(1).split()
     assert written == [f"v({name})" for name in blockruns.tap_names()]
 

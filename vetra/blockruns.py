@@ -253,13 +253,13 @@ def tap_deck(vdd):
     """Each RC tap at its pole codes, all driven by one decision pattern: a single even decision
     of 1 among zeros.
 
-    At each pole code both taps drive two summers, the fast tap their first RC pairs and the slow
-    tap their second, crossed on the second summer. Each summer drives a data and an error
-    slicer. So every tap has the load of the slice's two summers, and the sum and the difference
-    of the two outputs give each tap's own response.
+    Each tap drives the RC pair of a summer of its own, which drives a data and an error slicer,
+    and the RC pair of a second summer, which it shares with the other tap at the same code. So
+    every tap has the load of the slice's two summers, and every summer that carries both taps
+    is a load only.
     """
     stop = TAP_START + TAP_LENGTH * UI
-    pins = 8 * len(POLE_CODES)
+    pins = 9 * len(POLE_CODES)
     lines = _common("VETRA block run: RC taps against their pole codes", vdd, banks=-(-pins // 16))
     lines += lane.clock_pwl("c0", "clk0", 2 * UI, TAP_START, 15e-12, vdd, stop)
     lines += lane.clock_pwl("c180", "clk180", 2 * UI, TAP_START, 15e-12, vdd, stop, invert=True)
@@ -281,16 +281,21 @@ def tap_deck(vdd):
     vectors = ["v(clk0)"]
     for code in POLE_CODES:
         ties = " ".join(_ties("c", code, 4))
-        fast, slow = (f"rcf{code}_p", f"rcf{code}_n"), (f"rcs{code}_p", f"rcs{code}_n")
-        for tag, outputs in (("f", fast), ("s", slow)):
-            lines += [f"xrc{tag}{code} dp dn op on clk0 clk180 {outputs[0]} {outputs[1]} {ties} {next(pins)} "
-                      f"tiehi vdd vss rx_rctap slow={int(tag == 's')}"]
-        for tag, second in (("a", slow), ("b", slow[::-1])):
-            name = f"{tag}{code}"
-            lines += [_summer(f"sum{name}", "inz_p", "inz_n", f"s{name}", r1=fast, r2=second, ib=next(pins))]
-            lines += _slicer_loads(name, f"s{name}", ("clk0", "clk180"), (next(pins), next(pins)))
-            lines += [f"Cw_s{name}_p s{name}_p vss {{wire_cap}}", f"Cw_s{name}_n s{name}_n vss {{wire_cap}}"]
-            vectors += [f"v(s{name}_p)", f"v(s{name}_n)"]
+        outputs = {}
+        for slow in (0, 1):
+            tag = f"{'s' if slow else 'f'}{code}"
+            outputs[slow] = (f"rc{tag}_p", f"rc{tag}_n")
+            lines += [f"xrc{tag} dp dn op on clk0 clk180 rc{tag}_p rc{tag}_n {ties} {next(pins)} tiehi vdd vss "
+                      f"rx_rctap slow={slow}"]
+            # the fast tap drives the summer's first RC pair and the slow one its second, as in the slice
+            pairs = {"r2": outputs[slow]} if slow else {"r1": outputs[slow]}
+            lines += [_summer(f"sum{tag}", "inz_p", "inz_n", f"s{tag}", ib=next(pins), **pairs)]
+            lines += _slicer_loads(tag, f"s{tag}", ("clk0", "clk180"), (next(pins), next(pins)))
+            lines += [f"Cw_s{tag}_p s{tag}_p vss {{wire_cap}}", f"Cw_s{tag}_n s{tag}_n vss {{wire_cap}}"]
+            vectors += [f"v(s{tag}_p)", f"v(s{tag}_n)"]
+        lines += [_summer(f"sumo{code}", "inz_p", "inz_n", f"so{code}", r1=outputs[0], r2=outputs[1],
+                          ib=next(pins)),
+                  f"Cw_so{code}_p so{code}_p vss {{wire_cap}}", f"Cw_so{code}_n so{code}_n vss {{wire_cap}}"]
     lines += [".option method=gear maxord=2 rshunt=1e9 sparse gminsteps=0", f".tran 1p {stop:.4e} 0 1p", ".control",
               "run", "wrdata taps.txt " + " ".join(vectors), "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n", rise
@@ -299,16 +304,10 @@ def tap_deck(vdd):
 def tap_names():
     names = ["clk0"]
     for code in POLE_CODES:
-        for tag in ("a", "b"):
-            names += [f"s{tag}{code}_p", f"s{tag}{code}_n"]
+        for slow in (0, 1):
+            tag = f"{'s' if slow else 'f'}{code}"
+            names += [f"s{tag}_p", f"s{tag}_n"]
     return names
-
-
-def tap_responses(data, code):
-    """The fast and the slow tap's own summer outputs at one pole code: half the sum and half
-    the difference of the two summers, on whose second the slow tap is crossed."""
-    both, crossed = (data[f"s{tag}{code}_p"][1] - data[f"s{tag}{code}_n"][1] for tag in ("a", "b"))
-    return (both + crossed) / 2, (both - crossed) / 2
 
 
 # fit of an RC tap's window: drive delays, time constants and edge softness tried
@@ -382,7 +381,7 @@ def rc_taps(data, rise):
         rows = []
         for code in POLE_CODES:
             tag = f"{'s' if slow else 'f'}{code}"
-            v = without_kickback(tt, tap_responses(data, code)[slow], edge)
+            v = without_kickback(tt, data[f"s{tag}_p"][1] - data[f"s{tag}_n"][1], edge)
             # Only the stretch just before each sampling edge is fitted: a slicer whose input
             # has changed sign kicks the summer output for about 0.3 UI after its edge.
             age = tt - edge
