@@ -131,7 +131,7 @@ def front_stimulus(tx_mode, flipped=False):
     return stim
 
 
-def _serialised(stim, vdd):
+def _serialised(stim):
     """The TX slice's last stage and driver, its two 6 Gb/s inputs from sources.
 
     Even bits go out on y0 while ck is low and odd bits on the latched y1 while ck is high, so
@@ -181,15 +181,15 @@ def _clock_path(vdd, buffers):
 
 
 def front_end_deck(vdd, tx_mode="slice", flipped=False):
-    """PRBS7 through the TX, channel, termination, S2D and the even summer with its slicers,
-    taps off, both aggressors switching, and the forwarded clock through its driver, pair,
-    receiver and the slicers' clock buffer."""
+    """PRBS7 through the TX slice's last mux and driver, channel, termination, S2D and the even
+    summer with its slicers, taps off, both aggressors switching, and the forwarded clock through
+    its driver, pair, receiver and the slicers' clock buffer."""
     stim = front_stimulus(tx_mode, flipped)
     which = "with its flipped bits" if flipped else "as sent"
     lines = _common(f"VETRA block run: front end at its operating point, pattern {which}", vdd, banks=1)
     lines += lane.clock_lines(stim, vdd, tx_mode)
     if tx_mode == "slice":
-        lines += _serialised(stim, vdd)
+        lines += _serialised(stim)
     else:
         lines += lane.tx_lines(stim, vdd, tx_mode, "ib0", "vdd")
     for name, bits in (("aga", stim.aggressor_a), ("agb", stim.aggressor_b)):
