@@ -229,6 +229,39 @@ def test_front_runs_stop_after_the_last_window_and_clock_only_their_slicers():
     assert len(buffers) == 1 and "clk0_sl" in buffers[0]
 
 
+def source_level(line, time, stop):
+    """A PWL source's value at `time`, as a fraction of vdd."""
+    points = [(t, 1.0 if "vdd" in value else float(value)) for t, value in lane.source_points(line, stop)]
+    return float(np.interp(time, *zip(*points)))
+
+
+def test_front_deck_feeds_the_last_mux_even_and_odd_bits():
+    for flipped in (False, True):
+        text, stim = blockruns.front_end_deck(0.7, "slice", flipped=flipped)
+        lines = text.splitlines()
+        assert not any(line.endswith(" tx_slice") for line in lines)
+        assert len([line for line in lines if line.endswith(" bias")]) == 1
+        assert [line for line in lines if line.endswith(" tx_mux2hr")] == ["xtxm y0 y1 ck6 ck6b hp hn vdd vss tx_mux2hr"]
+        stop = blockruns.front_stop(stim)
+        y0, y1 = (next(line for line in lines if line.startswith(f"V{node} ")) for node in ("y0", "y1"))
+        for index, bit in enumerate(stim.bits):
+            slot = stim.start + index * UI
+            if slot > stop:
+                break
+            # y0 holds an even bit over its slot (ck low); y1 holds an odd bit up to the ck
+            # rise that opens its slot, where the mux's latch closes
+            source, times = (y0, (slot, slot + 0.9 * UI)) if index % 2 == 0 else (y1, (slot - 0.5 * UI, slot))
+            assert [source_level(source, time, stop) for time in times] == [bit, bit], index
+        # every input edge a fixed time after a ck rise, which opens no slot
+        corners = np.concatenate([np.array([t for t, _ in lane.source_points(line, stop)][1:]) for line in (y0, y1)])
+        middles = corners.reshape(-1, 2).mean(axis=1)
+        late = (middles - lane.TX_START.first_rise) % lane.TX_START.period
+        assert np.allclose(late, blockruns.TX_MUX_DELAY, atol=1e-15)
+    # the run starts whole ck periods before the slice's first slot, as the clock run counts them
+    lead = (blockruns._front_stimulus("slice").start - stim.start) / lane.TX_START.period
+    assert lead == pytest.approx(blockruns.FRONT_LEAD) and lead == round(lead)
+
+
 def test_clock_run_holds_a_buffer_at_each_code():
     text, _ = blockruns.clock_deck(0.7, "slice")
     buffers = [line.split() for line in text.splitlines() if line.endswith("rx_clkbuf")]
