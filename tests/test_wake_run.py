@@ -164,9 +164,38 @@ def test_a_stalled_transient_is_run_again_with_another_shunt(tmp_path, monkeypat
     monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
     monkeypatch.setattr(spice, "run_starting", fake_run)
     wake = wake_run.run(tmp_path / "run", VDD, CODES)
-    assert used == list(wake_run.TRANSIENT_SHUNTS)
+    assert used == [shunt for shunt, _ in wake_run.TRANSIENT_TRIES[:2]]
     assert "rshunt=1e+08" in wake.options
     assert wake.wake_s == pytest.approx(math.log(20) * 0.4e-9, rel=0.02)
+
+
+def test_a_transient_stalled_at_both_shunts_is_run_again_with_a_shorter_step(tmp_path, monkeypatch):
+    tran = []
+
+    def fake_run(deck, folder, shunts=spice.SHUNTS):
+        text = deck.read_text()
+        tran.append(next(line for line in text.splitlines() if line.startswith(".tran")).split()[-1])
+        if len(tran) < 3:
+            (folder / "wake.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node\n")
+            raise spice.SimulationError("wake.sp: ngspice exit 1")
+        write_record(folder, {name: (lambda t: exponential(t, 0.4e-9)) for name in wake_run.BLOCKS}, stop=12e-9)
+        return {}
+
+    monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
+    monkeypatch.setattr(spice, "run_starting", fake_run)
+    wake_run.run(tmp_path / "run", VDD, CODES)
+    assert [float(step) for step in tran] == pytest.approx([500e-12, 500e-12, 100e-12])
+
+
+def test_a_transient_stalled_at_every_try_fails(tmp_path, monkeypatch):
+    def fake_run(deck, folder, shunts=spice.SHUNTS):
+        (folder / "wake.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node\n")
+        raise spice.SimulationError("wake.sp: ngspice exit 1")
+
+    monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
+    monkeypatch.setattr(spice, "run_starting", fake_run)
+    with pytest.raises(spice.SimulationError):
+        wake_run.run(tmp_path / "run", VDD, CODES)
 
 
 def test_another_failure_is_not_run_again(tmp_path, monkeypatch):

@@ -32,8 +32,10 @@ MAX_STEP = 500e-12
 # longer runs tried in turn while a current has not settled
 STOP_STEPS = (80e-9, 160e-9, 320e-9)
 OPTIONS = ".option method=gear maxord=2 trtol=1 chgtol=1e-16 rshunt=1e9 sparse gminsteps=0"
-# shunts tried in turn when a transient stops on "timestep too small"
-TRANSIENT_SHUNTS = (1e9, 1e8)
+# shunts and largest steps tried in turn when a transient stops on "timestep too small"; at
+# ss_cold some trained codes stop the run at the reference pin with both shunts at 500 ps and
+# run to the end at 100 ps
+TRANSIENT_TRIES = ((1e9, MAX_STEP), (1e8, MAX_STEP), (1e8, MAX_STEP / 5))
 BAND = 0.05
 # final current: mean over this share of the run's end
 FINAL_SHARE = 0.1
@@ -100,7 +102,7 @@ def _bus(codes, name, width, signed):
     return " ".join("tiehi" if bit else "vss" for bit in lane.code_bits(codes[name], width, signed))
 
 
-def deck(vdd, codes, stop=STOP, en_at=EN_AT, bias_in_idle=False):
+def deck(vdd, codes, stop=STOP, en_at=EN_AT, bias_in_idle=False, max_step=MAX_STEP):
     """The slice's bias cell and every block it feeds, in idle until en rises once at en_at.
 
     With bias_in_idle the bias cell is enabled throughout and only the blocks wake.
@@ -182,7 +184,7 @@ def deck(vdd, codes, stop=STOP, en_at=EN_AT, bias_in_idle=False):
 
     meta = Meta(vdd=vdd, en_at=en_at, stop=stop)
     meta.vectors = ["v(en)"] + [f"i(Vi_{name})" for name in BLOCKS] + ["i(Vi_c2c)"]
-    lines += [OPTIONS, f".tran 1p {stop:.4e} 0 {MAX_STEP:.4e}", ".control", "run",
+    lines += [OPTIONS, f".tran 1p {stop:.4e} 0 {max_step:.4e}", ".control", "run",
               f"wrdata {DATA_FILE} " + " ".join(meta.vectors), "echo run_done", ".endc", ".end"]
     text = "\n".join(lines) + "\n"
     lane.check_corners(text)
@@ -254,8 +256,8 @@ def run(folder, vdd, codes, behavioural=(), corner=None, stops=STOP_STEPS, bias_
         spice.prepare(folder, corner)
         if behavioural:
             lane.swap_behavioural(folder, behavioural)
-        text, meta = deck(vdd, codes, stop, bias_in_idle=bias_in_idle)
-        for shunt in TRANSIENT_SHUNTS:
+        for shunt, max_step in TRANSIENT_TRIES:
+            text, meta = deck(vdd, codes, stop, bias_in_idle=bias_in_idle, max_step=max_step)
             (folder / DECK_FILE).write_text(text)
             shunts = (shunt,) + tuple(other for other in spice.SHUNTS if other != shunt)
             try:
@@ -264,10 +266,10 @@ def run(folder, vdd, codes, behavioural=(), corner=None, stops=STOP_STEPS, bias_
             except spice.SimulationError:
                 log = folder / (Path(DECK_FILE).stem + ".log")
                 stalled = log.exists() and "timestep too small" in log.read_text().lower()
-                if shunt == TRANSIENT_SHUNTS[-1] or not stalled:
+                if (shunt, max_step) == TRANSIENT_TRIES[-1] or not stalled:
                     raise
-                print(f"note: {DECK_FILE} stopped on timestep too small with rshunt={shunt:g}",
-                      file=sys.stderr)
+                print(f"note: {DECK_FILE} stopped on timestep too small with rshunt={shunt:g} "
+                      f"and a largest step of {max_step * 1e12:g} ps", file=sys.stderr)
         try:
             wake = analyse(folder, meta, vdd)
             wake.options = next(line for line in (folder / DECK_FILE).read_text().splitlines()
