@@ -1145,6 +1145,161 @@ the last 25 minutes of the run, while the lane decks ran, a mismatch run of thre
 the machine as well. One training costs 14 to 55 CPU s, within the plan's 2 minutes. The README gives the whole CI run's CPU
 minutes against the plan's budget.
 
+Clock phase skew
+----------------
+
+The ``skew`` bench measures how far the two latch clock phases sit from half a period apart when
+the forwarded clock's legs arrive 6 ps apart. The deck holds the real clock lane. A 6 GHz clock from
+outside the IP (two legs through 50 Ω, 15 ps edges) drives ``tx_driver``, whose pads feed the
+25 mm clock pair model (``stripline2``). The late leg then has 6 ps more trace, modelled as a
+lossless 50 Ω LC ladder of four sections, about 0.9 mm of the package line. Next come ``rx_ckrcv``,
+loaded by the other 15 slices' clock buffer inputs (14 fF a leg, as in the lane deck), and
+``rx_clkbuf`` at the middle phase code. The buffer's outputs carry the slice's real clock loads: the
+three slicers, the three slave latches and both RC taps, connected as in ``rx_slice``, plus 27 times
+``wire_cap`` (about 4 fF) of route on each phase. The three-divider chain runs on ``cku``/``cku_b``.
+One ``bias`` cell from a 20 µA reference feeds every tail. The summer outputs are held at
+vdd − 0.15 V, 20 mV apart, through the summer's 625 Ω load, so the slicers' decisions are static.
+
+The bench makes three runs: the padn leg late by 6 ps, the padp leg late by 6 ps, and no leg skew
+for reference. The phase error is taken from the rising edges at vdd/2. Every interval from a clk0
+rise to the next clk180 rise, and from a clk180 rise to the next clk0 rise, is compared with half
+of its local period, so a 6 ps longer clk0-to-clk180 interval is a 3 ps error.
+``phase_skew_ps`` is the largest error of both skewed runs over the window from 1.4 ns to the
+run's end at 2.3 ns. A run fails unless its phase error moves by less than 0.3 ps over that window
+(it moved by 0.01 to 0.19 ps, the most at ss_hot),
+and unless the leg skew measured at the receiver pads lies within 0.3 ps of the one it was given.
+The receiver's self-biased inverters settle with a time constant of 0.6 ns. To keep that settling
+short, both TX legs start at mid-supply and the first clock pulse lasts a quarter period. The
+duty error (high time less half the period), the 20-80 % edges and the same phase measure on the
+receiver's ``ck``/``ckb`` are printed beside it. The step is 1 ps. A 0.5 ps step moved the tt
+phase error by 0.1 ps.
+
+The row is met at every corner with a wide margin. The worst run is at ss_hot with the padn leg
+late, where most of the error is already on the receiver's outputs.
+
+=========  ========  =========  =========  ========  =========  =========  ========  ======  =======
+corner     phase     padn late  padp late  no skew   duty       edges      ckrcv     legs    CPU
+           skew ps   ps         ps         ps        error ps   rise/fall  skew ps   ps      s
+=========  ========  =========  =========  ========  =========  =========  ========  ======  =======
+tt         0.56      0.22       0.56       0.21      0.74       15.7/9.9   0.43      ±6.17   173
+ss_hot     0.95      0.95       0.58       0.27      2.94       22.2/14.6  0.87      ±6.09   177
+ss_cold    0.57      0.42       0.57       0.14      1.42       17.6/11.3  0.58      ±6.11   187
+ff_hot     0.58      0.20       0.58       0.21      0.66       14.1/9.0   0.43      ±6.22   187
+ff_cold    0.37      0.08       0.37       0.23      0.51       11.4/6.9   0.18      ±6.23   203
+=========  ========  =========  =========  ========  =========  =========  ========  ======  =======
+
+Runs: ``signoff sim signoff/vetra.toml skew --corner C``, working tree of 2026-12-21 at 77d1aed,
+rx_clkbuf with six code bits at code 32. The duty error and the receiver skew are the worst of the
+two skewed runs. The edges are the slowest of clk0 and clk180 over all three runs. "legs" is the
+leg skew measured at the receiver pads in the two skewed runs. The CPU figure is
+``bench_cpu_s``, taken while eight cores were fully loaded. The same bench on a lighter load cost
+135 to 151 CPU s at tt, ss_hot, ss_cold and ff_hot (earlier runs of the same deck).
+
+Phase across temperature
+------------------------
+
+The RX clock path has about 100 ps of CMOS that the data path lacks, so a lane trained at one
+temperature samples elsewhere in its eye when the die heats or cools, unless the logic follows.
+``make drift`` (``python3 -m vetra.drift``) measures this on the model at both slow and both fast
+corners. The RTL trains on the model of the first corner of each pair. Held, every code it holds
+then runs on the model of the second corner, and the phase code goes through that corner's clock
+run, so the sampling edge moves by the clock path's drift. Tracked, the RTL keeps running with its
+tracking loop on while the whole model moves from the first corner to the second in 64 steps over
+8192 word clocks, and then stays at the second for 8192 more. The loop's last phase code is
+judged there. In both cases each decision keeps the bit it decided in training. Errors are counted
+on the stream model over 1 040 384 PRBS7 bits after 1016 settling bits, without and with 1 mV rms
+at the pad and 1 ps rms jitter. The timing margin is the model bench's bathtub at 1e-12 (PRBS15,
+2^15 bits) around the held or tracked phase. The table comes from ``python3 -m vetra.drift`` on the
+working tree of 2026-12-21 at commit 7d0c43b, with the corner files of
+``logic/corners/`` (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trained at, run at
+     - Edge moves
+     - Timing margin held
+     - Timing margin tracked
+     - Tracked phase from the second corner's own
+     - Timing margin, own training
+   * - ss_hot, ss_cold
+     - -30.0 ps
+     - 0.139 UI
+     - 0.109 UI (code at the range's top)
+     - +10.4 ps
+     - 0.240 UI
+   * - ss_cold, ss_hot
+     - +25.7 ps
+     - closed (-20.7 mV)
+     - 0.291 UI
+     - -22.8 ps
+     - 0.213 UI
+   * - ff_hot, ff_cold
+     - -16.9 ps
+     - closed (-89.4 mV, 441 981 errors without noise)
+     - 0.143 UI
+     - -36.1 ps
+     - 0.167 UI
+   * - ff_cold, ff_hot
+     - +13.7 ps
+     - 0.020 UI
+     - 0.048 UI (code at the range's bottom)
+     - +54.9 ps
+     - 0.096 UI
+
+A held phase meets the specification's 0.1 UI at one pair of four, a tracked one at three. While
+the model moved, the tracking runs made no wrong decision and every word equalled the TX's. Apart
+from ff_hot to ff_cold held, no decision was wrong in 1 040 384 bits with or without noise. The
+tracked phase does not land exactly on the second corner's own training. h1 stays fixed in
+mission, so the front end's gain change (60 % between ss_hot and ss_cold) leaves a residual h1
+that the loop reads as a phase error. Cooling moves it late and warming moves it early. At
+ss_hot to ss_cold this makes the tracked margin smaller than the held one, and the loop ends at
+the top of PHASE_RANGE. At ff_cold to ff_hot the loop ends at the bottom of the 6-bit cell's
+range, which is the open ``block.clock_trim_ff``. The ff_hot training itself leaves only 0.096 UI
+(see Training logic).
+
+Crossed corners
+---------------
+
+The locked corners tie the passives and the supply to the process. ``make crossed``
+(``python3 -m vetra.crossed``) runs each block's shortest block bench once at seven crossings that
+the specification's ranges allow: slow transistors cold with fast passives (ss, 0.665 V, -40 °C,
+0.85), fast transistors hot at the low supply (ff, 0.665 V, 125 °C, 0.85), slow transistors at the
+high supply at both ends of temperature (ss, 0.735 V, 1.15), slow transistors hot with fast
+passives (ss, 0.665 V, 125 °C, 0.85) and fast transistors with slow passives at both ends (ff,
+0.735 V, 1.15). Each deck judges the targets of the plan's budget column and the design review.
+The run below is ``python3 -m vetra.crossed --out build/runs/crossed/run1`` on the cells of commit
+01298b6 (84 ngspice runs, 5129 CPU s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (deck)
+     - Result at the crossings
+   * - bias, clkdiv2, tx_mux2, tx_mux2hr, tx_driver, rx_ckrcv, rx_c2c, rx_demux
+     - every target met at all seven
+   * - cml_latch (cml_latch), rx_slicer (slicer_clk2q)
+     - the swing leaves 0.3 V within 15 % at five crossings (178 to 248 mV with fast passives on
+       slow transistors, 347 to 377 mV with slow passives or the high supply), because the tails
+       mirror a fixed reference while the loads follow the resistors; the slicer's clock-to-output
+       is 30.06 ps against 30 at ss_hot with fast passives; no decision was wrong
+   * - rx_s2d (rx_front_s2d)
+     - the trim reaches -77.3 and +74.9 mV against about ±80 mV with fast passives; with slow
+       passives at ff_hot the input device leaves saturation over the top 40 % of the pad swing
+   * - rx_summer (summer_dc)
+     - the RC pairs deviate by 5.1 and 6.1 % at gain code 4 (ss at 0.735 V cold, ff cold with slow
+       passives) against 5 %; the ff_hot crossing with slow passives stops on the S2D's range
+   * - rx_rctap (rctap_step)
+     - the slow tau at code 0 is 332 ps against 330 with slow passives at ff; the deck's
+       operating point failed at two crossings (it ran with a lower shunt by hand)
+   * - rx_clkbuf (clkbuf_trim)
+     - the 6-bit trim is short of one UI plus 8 codes at three fast crossings, as at the locked
+       fast corners; two codes failed their operating point at ff_cold with slow passives
+
+Every miss stands in the pending list under ``crossed.``. No lane ran at a crossing, and the
+slicer's DACs, the S2D's sweep and calibration, the summer's tap DACs and the power-up were not
+run there.
+
 What was not run
 ----------------
 

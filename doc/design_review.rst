@@ -101,7 +101,9 @@ they were raised.
        bit measured on the first lane.
      - Partly. The lane's CPU time is measured: 6.8 to 7.8 CPU s a simulated bit at the five
        corners in CI (datasheet, run time), and the lane bench prints it. The CI wall time is in the
-       README and the datasheet. The offset bench and the faults are not built yet.
+       README and the datasheet. ``.ci/run`` prints the CPU it spent. The front-end block runs
+       were cut to 952 devices and 94 UI. The skew bench costs 135 to 203 CPU s a corner. The
+       offset bench and the faults are not built yet.
    * - S1
      - The TX and RX dividers start independently, so the RX word can start at any of 16 bit
        positions, and PRBS7 (period 127) reads error-free at every one of them. Mission words would
@@ -118,7 +120,15 @@ they were raised.
      - high
      - A slow phase-tracking loop on the data and error signs in mission mode and early in wake; a
        model case that trains at one extreme and runs at the other.
-     - Not built yet (logic and model case).
+     - ``vetra_phase_track`` follows the drift in mission: a sign-sign detector of the pre-cursor
+       less the residual h1, held at its value over CHECK, moves the phase one code at a time
+       inside PHASE_RANGE, and the loop's own error-slicer level follows the cursor. The logic
+       bench's ``tracking_ss_hot_to_ss_cold`` and ``tracking_ss_cold_to_ss_hot`` move the
+       model's clock arrival by -30.0 and +25.7 ps and stay error-free, and
+       ``tracking_off_ss_cold_to_ss_hot`` shows the errors without the loop. The model's drift
+       run (``make drift``) leaves 0.109, 0.291, 0.143 and 0.048 UI tracked against 0.139, 0, 0
+       and 0.020 UI held (ss_hot to ss_cold, ss_cold to ss_hot, ff_hot to ff_cold, ff_cold to
+       ff_hot). The last is limited by the 6-bit trim's range and stays open. Supply is not moved.
    * - S3
      - LMS runs before the phase search, when the slow-corner clock can sample outside the eye.
      - high

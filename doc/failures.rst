@@ -760,3 +760,60 @@ CI stopped on the Icarus version line
    The first CI run with the logic bench stopped at once with exit 141. Under ``pipefail``,
    ``iverilog -V | head -1`` fails when head closes the pipe before Icarus has finished writing.
    The version line is now taken with ``sed -n 1p``, which reads to the end.
+
+Corners, skew and drift
+-----------------------
+
+LMS sums counted wrongly in Icarus
+   ``vetra_lms`` counted ``5'($countones(~(taken_error ^ previous) & used))``. Icarus 13 sizes the
+   operator inside ``$countones`` from the cast around the call and counts ones that the 8-bit
+   operands do not have, so the sums were wrong even with no bit used, and the LMS moved h1 and g1
+   during its warm-up words. The extra ones depend on what the simulator held before, so a
+   training changed with unrelated edits elsewhere in the RTL. Yosys with slang reads the
+   expression as written, so the netlist was right and only the simulation was wrong. Each count
+   now takes a named 8-bit vector, and a Yosys proof shows both forms equal. Every training on the
+   model moved with the fix (ff_hot's committed corner file now trains to phase 62 instead of 94).
+
+Held phase lost the eye over temperature
+   The first drift run held every code trained at one end of the temperature range and ran the
+   model of the other end. The clock edge moved by 14 to 30 ps, 1.3 to 2.7 times what the plan
+   had assumed, and the timing margin closed at two pairs of four. The RTL now tracks the phase in
+   mission (see Training logic).
+
+Tracking went blind when the gain changed
+   A first tracking loop kept the error slicer at the trained level. Between ss_hot and ss_cold
+   the pad-to-summer gain changes by 1.6 times, so about 99 % of the error bits read 1 and the
+   detector saw nothing, and in one direction it ran to the end of the range. The loop now keeps
+   its own level at the cursor's median, while the LEVEL register and the LMS codes stay frozen.
+   A detector on the pre-cursor alone was also tried and could not see an early drift.
+
+Wake run stalled at the reference pin
+   At ss_cold some trained codes (ph 20, eh 8, ea 8, eb 40, xl 46, and others that another
+   training seed reaches) stopped the bias wake run with "timestep too small" at ``iref_1`` at
+   6.4 ns, with both shunts. With a 100 ps largest step instead of 500 ps the same deck runs to
+   the end (wake 36.4 ns), so the run now tries that step third.
+
+Front-end runs carried the whole serialiser
+   Each front-end block run simulated the TX slice's dividers and 1.5 and 3 GHz muxes and a
+   second bias cell that fed nothing, 1240 devices over 110 UI. The last mux's inputs now come
+   from sources timed and edged as the TX slice bench measures them, the spare bias cell is gone
+   and the run stops after the last flipped bit (952 devices, 94 UI). At fixed codes the model's
+   figures moved by at most 0.35 mV and 0.0005 UI at tt and ss_cold. Running the tap run's two
+   taps on shared summers was tried as well and dropped, because the slow tap's fitted tau rose
+   by 3 to 6 % and its fit error at code 0 from 0.3 to 3 %.
+
+A clock started with a whole half period offset the receiver
+   The first skew runs started the clock legs at the rails with a whole first half period. The
+   net charge on the receiver's coupling capacitors showed as 15 mV between its inverter inputs,
+   and the phase error started at 2.5 ps and decayed with a 0.6 ns time constant. The legs now
+   sit at mid-supply for the operating point and the first pulse lasts a quarter period.
+
+Leg skew at the pads read 6.5 ps for 6 ps
+   The first measure averaged every padp-to-padn edge delay together. The driver's rising and
+   falling pad edges differ in shape, so a window holding one more edge of one kind read 6.52 ps.
+   Each kind is now averaged on its own before the two means are averaged (6.09 to 6.23 ps).
+
+An edge cut by the end of the run failed the ff_cold skew bench
+   A clk0 edge crossed vdd/2 just before the run's end but not 80 %, and the edge measure
+   failed. Edges within a quarter period of the record's end are now left out, while a runt edge
+   still fails.

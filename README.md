@@ -36,6 +36,7 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | Wake from idle to error-free, trained codes held | 36 word clocks at every corner (the RTL's idle and wake on the model, worst of 16 held states, 32 word clocks of it the bias wait `WAKE_WAIT`) | at most 64 | model (RTL in Icarus) | model stage of the `lane` bench |
 | Errors at 14 Gb/s, of 131 048 bits | 0 tt, 0 ss_hot, 0 ss_cold, 1 ff_hot, 1 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
 | Summer-output eye height, PRBS7, RC gains at zero | 122 mV tt, 102 mV ss_hot, 162 mV ss_cold, 83 mV ff_hot, 127 mV ff_cold | reported | model | model stage of the `lane` bench |
+| Skew between the latch clock phases, legs 6 ps apart | 0.56 ps tt, 0.95 ps ss_hot, 0.57 ps ss_cold, 0.58 ps ff_hot, 0.37 ps ff_cold | at most 3 ps | schematic | `skew` bench (`signoff sim` at each corner, working tree at 77d1aed) |
 | Logic bench | 10 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
@@ -63,7 +64,7 @@ lane with the RC taps' gains at zero, after `make lane`, and the plot of the pos
 `doc/figures/lane_tail_tt.png`), `make blocks` (every block bench at every corner), `make channel` (regenerates the channel netlist),
 `make figures` (channel plots), `make logic` (every case of the logic bench), `make trace` (one
 training at tt and its trace, `doc/figures/training_tt.png`), `make mismatch` (200 lanes with
-drawn offsets, trained by the RTL on the tt model, not part of CI), `make lint` (Icarus and Yosys
+drawn offsets, trained by the RTL on the tt model, not part of CI), `make crossed` (each block's shortest bench at seven crossings of supply, temperature and passives, not part of CI, about 5100 CPU s), `make drift` (the RTL trained at one end of the temperature range, its codes held and tracked at the other, at both slow and both fast corners, model, not part of CI, about 700 CPU s), `make lint` (Icarus and Yosys
 read the RTL; `make check` runs it first) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
