@@ -817,3 +817,10 @@ An edge cut by the end of the run failed the ff_cold skew bench
    A clk0 edge crossed vdd/2 just before the run's end but not 80 %, and the edge measure
    failed. Edges within a quarter period of the record's end are now left out, while a runt edge
    still fails.
+
+Skew bench timed out in CI
+   The skew bench ran within 2 to 4 minutes a corner on its own, and its configuration gave it
+   10. In the CI run of commit 394dc01 it started beside about thirty other simulations on 8
+   cores, and at tt, ss_hot and ff_hot it was stopped at its 10 minutes before any of its runs
+   ended, so the row could not be judged there. The bench now has 60 minutes. The limit bounds a
+   hung run only; the bench's own figures do not depend on it.
