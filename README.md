@@ -36,7 +36,7 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | Wake from idle to error-free, trained codes held | 36 word clocks at every corner (the RTL's idle and wake on the model, worst of 16 held states, 32 word clocks of it the bias wait `WAKE_WAIT`) | at most 64 | model (RTL in Icarus) | model stage of the `lane` bench |
 | Errors at 14 Gb/s, of 131 048 bits | 0 tt, 9 ss_hot, 4 ss_cold, 1 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
 | Summer-output eye height, PRBS7, RC gains at zero | 122 mV tt, 104 mV ss_hot, 158 mV ss_cold, 82 mV ff_hot, 127 mV ff_cold | reported | model | model stage of the `lane` bench |
-| Skew between the latch clock phases, legs 6 ps apart | 0.56 ps tt, 0.95 ps ss_hot, 0.57 ps ss_cold, 0.58 ps ff_hot, 0.37 ps ff_cold | at most 3 ps | schematic | `skew` bench (`signoff sim` at each corner, working tree at 77d1aed) |
+| Skew between the latch clock phases, legs 6 ps apart | 0.56 ps tt, 0.95 ps ss_hot, 0.57 ps ss_cold, 0.58 ps ff_hot, 0.37 ps ff_cold | at most 3 ps | schematic | `skew` bench (`signoff sim` at each corner on a clean clone of 4a9061f) |
 | Logic bench | 13 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
