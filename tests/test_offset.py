@@ -208,6 +208,13 @@ def test_search_finds_the_flip_within_its_width(flip):
     assert abs(search.result["input"] - flip) <= offset.SEARCH_WIDTH / 2
 
 
+def test_search_takes_a_bracket_of_exactly_its_width():
+    search = offset.Search(0.0)
+    search.add(48.12e-3, 0)
+    search.add(49.12e-3, 1)
+    assert search.result["input"] == pytest.approx(48.62e-3)
+
+
 def test_search_starts_near_the_other_held_bits_bracket():
     first = run_search(10e-3)
     second = offset.Search(0.0)

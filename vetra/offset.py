@@ -66,7 +66,7 @@ BEFORE_EDGE = 2e-12
 # placed with a slicer's typical track output per input
 SEARCH_STEP = 8e-3
 SEARCH_WIDTH = 1e-3
-SEARCH_TESTS = 16
+SEARCH_TESTS = 24
 TRACK_GAIN = 0.75
 # a period whose only use is to leave a held bit in the slave latch sits this far from the flip
 PRESET = 60e-3
@@ -667,10 +667,11 @@ class Search:
             return None
         # Right at the flip a test can go either way on the bits held before the last one, so
         # an overlap of up to SEARCH_WIDTH is the flip itself.
-        if low - high > SEARCH_WIDTH:
+        width = SEARCH_WIDTH * (1 + 1e-6)
+        if low - high > width:
             raise MeasureError(f"the clocked decision does not rise with the input: 0 at "
                                f"{1e3 * low:.3f} mV, 1 at {1e3 * high:.3f} mV")
-        if abs(high - low) <= SEARCH_WIDTH:
+        if abs(high - low) <= width:
             return {"input": (low + high) / 2, "tests": len(self.tests)}
         return None
 
@@ -977,7 +978,8 @@ class SeedBench:
             zero, top, bottom = (values[TRIM_CODES.index(c)] for c in (0, 16, -16))
             stages[f"slicer_{path}"] = {"offset": latch[path]["input"], "reach": min(abs(top - zero), abs(bottom - zero)),
                                         "memory": latch[path]["input_1"] - latch[path]["input_0"]}
-        stages["slicer_error"] = {"offset": latch["error"]["input"], "reach": stages["slicer_even"]["reach"],
+        # the error slicer's trim DAC is the even one's design; its own is not measured
+        stages["slicer_error"] = {"offset": latch["error"]["input"],
                                   "memory": latch["error"]["input_1"] - latch["error"]["input_0"]}
         for side in ("even", "odd"):
             values = dacs[f"summer_{side}"]["values"]
@@ -1289,7 +1291,7 @@ def read_results(path, seeds):
                 stage = entry["stages"].get(name)
                 if not isinstance(stage, dict):
                     raise MeasureError(f"{where} lacks stage {name}")
-                for key in ("offset", "reach"):
+                for key in ("offset", "reach") if name != "slicer_error" else ("offset",):
                     number(stage.get(key), f"{where} {name} {key}")
     return results
 
@@ -1315,9 +1317,9 @@ def figures(results):
     out["calibrated"] = sum(1 for e in seeds if e["step"] == "PHASE")
     for family, names in STAGE_FAMILIES.items():
         entries = [{"where": f"seed {e['seed']} {name}", "value": e["stages"][name]["offset"],
-                    "reach": e["stages"][name]["reach"]} for e in seeds for name in names]
+                    "reach": e["stages"][name].get("reach")} for e in seeds for name in names]
         top = worst(entries, "value")
-        least = min(entries, key=lambda item: item["reach"])
+        least = min((item for item in entries if item["reach"] is not None), key=lambda item: item["reach"])
         out[f"{family}_offset_mv"] = 1e3 * abs(top["value"])
         out[f"{family}_reach_mv"] = 1e3 * least["reach"]
         notes.append(f"{family}: worst own offset {1e3 * top['value']:+.2f} mV at {top['where']}, "
