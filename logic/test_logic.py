@@ -368,8 +368,8 @@ async def training_body(bench, options, results):
     await bench.reset(start=options.get("start", 0), corner=corner)
     await set_phase_range(bench, options.get("phase_range", training.PHASE_RANGE))
 
-    done = await bench.until(lambda: bench.get("step") in (training.STEPS["TRAINED"], training.STEPS["FAILED"]),
-                             options.get("limit_words", training.TRAINING_WORDS))
+    stops = options.get("stop_steps", (training.STEPS["TRAINED"], training.STEPS["FAILED"]))
+    done = await bench.until(lambda: bench.get("step") in stops, options.get("limit_words", training.TRAINING_WORDS))
     results["bench_timeout"] = not done
     results["training_words"] = bench.words
     results["codes"] = bench.codes()

@@ -423,7 +423,8 @@ def test_a_crashed_case_counts_as_run_and_failed(tmp_path, capsys):
 class FewCases(training.LogicBench):
     def cases(self):
         def flagged():
-            self.figures.update(unknown_outputs=0, lms_timeout_flagged=1, cal_timeout_flagged=1)
+            self.figures.update(unknown_outputs=0, lms_timeout_flagged=1, cal_timeout_flagged=1,
+                                calibration_residual_mv=2.5)
             return False, "missed on purpose", 7
         return [("good", lambda: (True, "fine", 5)), ("flags", flagged)]
 
@@ -433,7 +434,7 @@ def test_logic_bench_prints_each_figure_once(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert figures == {"cases_run": "2", "failures": "1", "unknown_outputs": "0",
-                       "lms_timeout_flagged": "1", "cal_timeout_flagged": "1"}
+                       "lms_timeout_flagged": "1", "cal_timeout_flagged": "1", "calibration_residual_mv": "2.5"}
     assert sum(line.startswith("case good: PASS") for line in lines) == 1
     assert sum(line.startswith("case flags: MISS") for line in lines) == 1
 
@@ -449,3 +450,33 @@ def test_the_bench_takes_only_its_committed_corner_files(tmp_path, monkeypatch):
     assert training.corner_path("tt") == tmp_path / "tt.json"
     with pytest.raises(training.TrainingError, match="no corner file"):
         training.corner_path("ss_hot")
+
+
+def test_calibration_answer_nulls_each_stage_in_the_sequencers_order():
+    from vetra import stream
+    offsets = stream.Offsets(s2d=5e-3, vref=40e-3, summer_even=-6e-3, summer_odd=3e-3,
+                             slicer_even=10e-3, slicer_error=-7.4e-3, slicer_odd=-2.6e-3)
+    answer = training.calibration_answer(offsets, pad_gain=2.0)
+    # slicers alone, then each summer on its trimmed slicer, then the S2D on the even path
+    assert answer == {"slicer_trim_even": -4, "slicer_trim_error": 3, "slicer_trim_odd": 1,
+                      "summer_offset_even": 2, "summer_offset_odd": -1, "s2d_trim": -2}
+    left = training.residuals(offsets, answer, pad_gain=2.0)
+    # vref is not calibrated here, so it is left on every path times the pad gain, with each
+    # walk's own remainder: even summer -1 mV, odd summer 0.4 mV, error slicer 0.1 mV
+    assert left["even"] == pytest.approx(80e-3 - 1e-3)
+    assert left["odd"] == pytest.approx(80e-3 + 0.4e-3)
+    assert left["error"] == pytest.approx(80e-3 - 1e-3 + 0.1e-3)
+
+
+def test_residuals_add_each_code_with_its_own_sign():
+    from vetra import stream
+    zero = {name: 0 for name in ("slicer_trim_even", "slicer_trim_error", "slicer_trim_odd",
+                                 "summer_offset_even", "summer_offset_odd", "s2d_trim")}
+    offsets = stream.Offsets(s2d=1e-3, slicer_odd=4e-3)
+    base = training.residuals(offsets, zero, pad_gain=3.0)
+    assert base == pytest.approx({"even": 3e-3, "error": 3e-3, "odd": 7e-3})
+    moved = training.residuals(offsets, dict(zero, s2d_trim=-1, slicer_trim_odd=2), pad_gain=3.0)
+    assert moved["even"] - base["even"] == pytest.approx(-7.5e-3)
+    assert moved["odd"] - base["odd"] == pytest.approx(-7.5e-3 + 5e-3)
+    with pytest.raises(KeyError):
+        training.residuals(offsets, {"s2d_trim": 0}, pad_gain=3.0)

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from vetra import lane, model
+from vetra import lane, model, slice_pins
 
 UI = model.UI
 PHASE_CODES = 128
@@ -108,12 +108,16 @@ class LaneModel:
     Decision k samples at k T + code_times[cell] + clock_offset + jitter, where clock_offset
     (seconds, within one bit either way) may change between calls to move the clock's arrival.
     Bits not yet sent count as the last sent level, and bits before the first call as 0 symbols. The model starts with its tails
-    settled. With the taps off the RC states decay toward zero and nothing is fed back, and
-    while the clocks are gated they hold. `summer_output` keeps the summer output of each
-    decision of the last call.
+    settled. The controls are the receive logic's outputs, and each cut acts only where rx_slice
+    wires that output to the blocks (`wiring`, as slice_pins reads it). With the tails off the RC
+    states decay toward zero and nothing is fed back, and while the clocks are gated they hold.
+    `summer_output` keeps the summer output of each decision of the last call.
     """
 
-    def __init__(self, corner, offsets=None, seed=model.SEED, noise=True):
+    def __init__(self, corner, offsets=None, seed=model.SEED, noise=True, wiring=None):
+        self.wiring = dict(slice_pins.wiring() if wiring is None else wiring)
+        if set(self.wiring) != set(slice_pins.CONTROLS):
+            raise model.ModelError(f"the wiring names {sorted(self.wiring)}, not {sorted(slice_pins.CONTROLS)}")
         self.offsets = Offsets() if offsets is None else offsets
         self.noise = bool(noise)
         self._check_offsets()
@@ -305,12 +309,14 @@ class LaneModel:
             raise model.ModelError(f"clock offset {arrival!r} s is not a number within one bit")
         arrival = float(arrival)
         c, offsets, corner = controls, self.offsets, self.corner
+        en, summer_en, s2d_en, s2d_cal, clk_en = (getattr(c, self.wiring[name]) for name in
+                                                  ("en", "summer_en", "s2d_en", "s2d_cal", "clk_en"))
         count = bits.size
         first = self._sent
         rng = self._rng
 
         # bias wake
-        if c.en and not self._en:
+        if en and not self._en:
             # a rise before the tails were ever on is the power-up, with the reset codes' wake
             # time where it is known
             wake = corner.wake_s
@@ -319,7 +325,7 @@ class LaneModel:
             if not (np.isfinite(wake) and wake >= 0):
                 raise model.ModelError("the tails come on, and the corner has no bias wake time")
             self._rise, self._wake = first, wake
-        self._en = bool(c.en)
+        self._en = bool(en)
         self._powered = self._powered or self._en
 
         # channel
@@ -329,7 +335,7 @@ class LaneModel:
         self._sent += count
 
         # gated clocks
-        if not c.clk_en:
+        if not clk_en:
             held = self._decisions[1:]
             data = np.array([held[k % 2] > 0 for k in range(count)], dtype=np.uint8)
             self._fresh = True
@@ -340,16 +346,16 @@ class LaneModel:
         summer = (offsets.summer_even + c.summer_offset_even * SUMMER_STEP,
                   offsets.summer_odd + c.summer_offset_odd * SUMMER_STEP)
         error_noise = [0.0] * (count // 2)
-        if not c.summer_en:
+        if not summer_en:
             constants = (0.0, 0.0)
             values = np.zeros(count)
             if self.noise:
                 values = rng.normal(0.0, SLICER_NOISE, count)
                 error_noise = rng.normal(0.0, SLICER_NOISE, count // 2).tolist()
         else:
-            channel = c.s2d_en and not c.s2d_cal
+            channel = s2d_en and not s2d_cal
             pad = 0.0
-            if c.s2d_en:
+            if s2d_en:
                 pad = offsets.s2d + c.s2d_trim * S2D_STEP + (offsets.vref if channel else 0.0)
             constants = (corner.pad_gain * pad + summer[0], corner.pad_gain * pad + summer[1])
             values = front if channel else np.zeros(count)
@@ -358,7 +364,7 @@ class LaneModel:
 
         # tails off or still waking
         random = 0
-        if not c.en:
+        if not en:
             random = count
         elif self._rise is not None:
             settled = self._rise + math.ceil((self._wake - self._code_times[cell] - arrival) / UI)
@@ -376,8 +382,8 @@ class LaneModel:
                            - c.level * LEVEL_LSB)
 
         # feedback
-        taps_on = bool(c.taps_en and c.en)
-        feedback = bool(taps_on and c.summer_en)
+        taps_on = bool(en)
+        feedback = bool(taps_on and summer_en)
         direct = c.h1 * corner.h1_per_code
         taps = []
         for which, (gain, pole) in enumerate(((c.g1, c.fast_pole), (c.g2, c.slow_pole))):

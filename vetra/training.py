@@ -78,6 +78,12 @@ EYE_BITS = 1016
 VREF_ERROR = 0.02
 VREF_TRIM_TOLERANCE = 2
 OFFSET_BEYOND_TRIM = 0.1
+# Stage offsets of the calibration case, typed in within every trim's reach: the S2D's at the pad,
+# the others at the summer output. Each walk must end within a code of the known answer.
+CALIBRATION_OFFSETS = {"s2d": 8e-3, "summer_even": -9e-3, "summer_odd": 13e-3,
+                       "slicer_even": 21e-3, "slicer_error": -16e-3, "slicer_odd": -27e-3}
+CALIBRATION_TOLERANCE = 1
+CALIBRATION_WORDS = 16384
 TAIL_REACH = 1.5
 TAIL_FACTORS = (1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0)
 
@@ -459,9 +465,10 @@ def run_case(runner, run_dir, case, options, name):
 
 def train(corner_path, run_dir, seed=1, offsets=None, wake=False, start=0, phase_range=PHASE_RANGE,
           noise=True, tail_factor=None, limit_words=TRAINING_WORDS, name="training",
-          runner=None, track=None):
-    """The RTL trained on the model at one corner file. Returns a Training; a run that ends in a
-    time-out flag returns with trained False, and a crash or a bench time-out raises."""
+          runner=None, track=None, stop_steps=("TRAINED", "FAILED")):
+    """The RTL trained on the model at one corner file, until it reaches one of `stop_steps`.
+    Returns a Training; a run that ends in a time-out flag returns with trained False, and a crash
+    or a bench time-out raises."""
     corner = corner_file.read(corner_path)
     if wake and not (np.isfinite(corner.wake_s) and corner.wake_s >= 0):
         raise TrainingError(f"corner file {corner_path} has no bias wake time, which the model needs "
@@ -473,11 +480,12 @@ def train(corner_path, run_dir, seed=1, offsets=None, wake=False, start=0, phase
     options = {"corner": str(Path(corner_path).resolve()), "seed": seed, "noise": noise,
                "offsets": {} if offsets is None else vars(offsets), "start": start,
                "phase_range": list(phase_range), "tail_factor": tail_factor,
-               "limit_words": limit_words, "wake": wake, "post_words": POST_WORDS, "track": track}
+               "limit_words": limit_words, "wake": wake, "post_words": POST_WORDS, "track": track,
+               "stop_steps": [STEPS[step] for step in stop_steps]}
     results = run_case(runner, run_dir, "training", options, name)
     cpu = children_cpu_seconds() - started
     if results["bench_timeout"]:
-        raise TrainingError(f"{name}: neither TRAINED nor FAILED within {limit_words} word clocks")
+        raise TrainingError(f"{name}: not in {' or '.join(stop_steps)} within {limit_words} word clocks")
     codes = results["codes"]
     level = results["level_register"] & MASKS["LEVEL"]
     training = Training(codes=lane_codes(codes, level, len(corner.code_times)), phase=codes["phase"],
@@ -487,6 +495,33 @@ def train(corner_path, run_dir, seed=1, offsets=None, wake=False, start=0, phase
     if wake and training.trained:
         training.wake_word_clocks = worst_wake(results)[0]
     return training
+
+
+def calibration_answer(offsets, pad_gain):
+    """The codes that null each stage in the sequencer's order, each walk ending at the code nearest
+    half ones: the slicers with the summers off, the summers on their trimmed data slicers with the
+    S2D off, and the S2D on the even path in cal, where vref does not reach it."""
+    o = offsets
+    slicer = {path: round(-getattr(o, f"slicer_{path}") / stream.SLICER_STEP) for path in ("even", "error", "odd")}
+    summer = {side: round(-(getattr(o, f"summer_{side}") + getattr(o, f"slicer_{side}")
+                            + slicer[side] * stream.SLICER_STEP) / stream.SUMMER_STEP) for side in ("even", "odd")}
+    even = o.summer_even + summer["even"] * stream.SUMMER_STEP + o.slicer_even + slicer["even"] * stream.SLICER_STEP
+    s2d = round(-(pad_gain * o.s2d + even) / (pad_gain * stream.S2D_STEP))
+    return {"slicer_trim_even": slicer["even"], "slicer_trim_error": slicer["error"],
+            "slicer_trim_odd": slicer["odd"], "summer_offset_even": summer["even"],
+            "summer_offset_odd": summer["odd"], "s2d_trim": s2d}
+
+
+def residuals(offsets, codes, pad_gain):
+    """The offset that each slicer's decision sees in mission with the logic's codes, in volts at
+    the summer output; positive needs a negative input to decide 1."""
+    o = offsets
+    front = pad_gain * (o.s2d + o.vref + codes["s2d_trim"] * stream.S2D_STEP)
+    even = front + o.summer_even + codes["summer_offset_even"] * stream.SUMMER_STEP
+    odd = front + o.summer_odd + codes["summer_offset_odd"] * stream.SUMMER_STEP
+    return {"even": even + o.slicer_even + codes["slicer_trim_even"] * stream.SLICER_STEP,
+            "error": even + o.slicer_error + codes["slicer_trim_error"] * stream.SLICER_STEP,
+            "odd": odd + o.slicer_odd + codes["slicer_trim_odd"] * stream.SLICER_STEP}
 
 
 def worst_wake(results):
@@ -771,6 +806,26 @@ class LogicBench:
                   f"ended in {STEP_NAMES.get(result.trace['step'][-1])}")
         return flagged and not result.trained, figure, result.results["word_clocks"]
 
+    def calibration(self):
+        path, corner, _ = self.corner("tt")
+        offsets = stream.Offsets(**CALIBRATION_OFFSETS)
+        result = train(path, self.run_dir, offsets=offsets, name="calibration", runner=self.ensure_runner(),
+                       limit_words=CALIBRATION_WORDS, stop_steps=("PHASE", "FAILED"))
+        codes = result.results["codes"]
+        expected = calibration_answer(offsets, corner.pad_gain)
+        left = residuals(offsets, codes, corner.pad_gain)
+        worst = max(left, key=lambda path: abs(left[path]))
+        self.figures["calibration_residual_mv"] = 1e3 * abs(left[worst])
+        wrong = [f"{name} {codes[name]} not {value}" for name, value in expected.items()
+                 if abs(codes[name] - value) > CALIBRATION_TOLERANCE]
+        ended = STEP_NAMES.get(result.trace["step"][-1])
+        passed = not wrong and not result.flags["cal_timeout"] and ended == "PHASE"
+        figure = (f"ended in {ended}, cal_timeout {'flagged' if result.flags['cal_timeout'] else 'not flagged'}, "
+                  f"codes {', '.join(f'{name} {codes[name]}' for name in expected)}, "
+                  f"{'each within ' + str(CALIBRATION_TOLERANCE) + ' of the known answer' if not wrong else 'missed: ' + '; '.join(wrong)}, "
+                  f"worst offset left {1e3 * left[worst]:+.2f} mV on the {worst} path")
+        return passed, figure, result.results["word_clocks"]
+
     def vref(self):
         path, corner, least = self.corner("tt")
         phase_range = self.phase_range("tt", NARROW_PHASE_SPAN)
@@ -868,6 +923,7 @@ class LogicBench:
                   for start, end in TRACK_PAIRS]
         return cases + [(f"tracking_off_{TRACK_OFF_PAIR[0]}_to_{TRACK_OFF_PAIR[1]}", self.tracking_off),
                         ("tail_beyond_reach", self.tail), ("offset_beyond_trim", self.offset),
+                        ("calibration_known_offsets", self.calibration),
                         ("vref_error", self.vref), ("idle_wake", self.wake),
                         ("alignment_offsets", self.alignment), ("registers", self.registers),
                         ("reset_unknowns", self.reset)]
@@ -884,7 +940,7 @@ class LogicBench:
         print(f"cases_run = {len(self.verdicts)}")
         print(f"failures = {failures}")
         missing = []
-        for name in ("unknown_outputs", "lms_timeout_flagged", "cal_timeout_flagged"):
+        for name in ("unknown_outputs", "lms_timeout_flagged", "cal_timeout_flagged", "calibration_residual_mv"):
             if name in self.figures:
                 print(f"{name} = {self.figures[name]}")
             else:
