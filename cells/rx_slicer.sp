@@ -13,7 +13,7 @@ Cbias bias vss {100f*cap_scale}
 * fixed part of the tails
 Nbase_a tail_a bias vss vss nmos_lvt l=20n nfin=8  $ base tail: tops the DAC pool up to 0.5 mA in all
 Nbase_b tail_b bias vss vss nmos_lvt l=20n nfin=8  $ base tail: tops the DAC pool up to 0.5 mA in all
-Nzero_t tail_a bias vss vss nmos_lvt l=20n nfin=2  $ one unit: centres the trim at code 0
+Nzero_t tail_b bias vss vss nmos_lvt l=20n nfin=2  $ one unit: centres the trim at code 0
 Nzero_l tail_a bias vss vss nmos_lvt l=20n nfin=2  $ one unit: centres the level at code 0
 
 * clock steering
@@ -24,6 +24,8 @@ Nhold_b common clk tail_b vss nmos_lvt l=20n nfin=48  $ hold switch: 250 uA at a
 
 * degenerated input pair
 * The tail difference flows through Rdeg, so the threshold is (I(tail_b) - I(tail_a)) * Rdeg / 2.
+* A positive trim code moves units to tail_a and lowers it, as the logic's walk expects, and a
+* positive level code moves them to tail_b and raises it.
 Nin_p outn inp source_a vss nmos_lvt l=20n nfin=64  $ input: 4 uA a fin, low Vgs leaves the tail its headroom
 Nin_n outp inn source_b vss nmos_lvt l=20n nfin=64  $ input: 4 uA a fin, low Vgs leaves the tail its headroom
 Rdeg source_a source_b {1110*res_scale}
@@ -37,47 +39,47 @@ Nreg_n outp outn common vss nmos_lvt l=20n nfin=64  $ cross-coupled: 10 mV regen
 Rload_p vdd outp {600*res_scale}
 Rload_n vdd outn {600*res_scale}
 
-* trim bit 0: one unit to tail_b when set, else to tail_a
+* trim bit 0: one unit to tail_a when set, else to tail_b
 Ntinv0_p tbar0 t0 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv0_n tbar0 t0 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc0 tbit0 bias vss vss nmos_lvt l=20n nfin=2  $ 1x the 2.5 uA unit
-Ntset0 tail_b t0 tbit0 vss nmos_lvt l=20n nfin=1  $ steering switch: half the source, small drop at 2.5 uA
-Ntclr0 tail_a tbar0 tbit0 vss nmos_lvt l=20n nfin=1  $ steering switch: half the source, small drop at 2.5 uA
+Ntset0 tail_a t0 tbit0 vss nmos_lvt l=20n nfin=1  $ steering switch: half the source, small drop at 2.5 uA
+Ntclr0 tail_b tbar0 tbit0 vss nmos_lvt l=20n nfin=1  $ steering switch: half the source, small drop at 2.5 uA
 
-* trim bit 1: 2 units to tail_b when set, else to tail_a
+* trim bit 1: 2 units to tail_a when set, else to tail_b
 Ntinv1_p tbar1 t1 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv1_n tbar1 t1 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc1 tbit1 bias vss vss nmos_lvt l=20n nfin=4  $ 2x the 2.5 uA unit
-Ntset1 tail_b t1 tbit1 vss nmos_lvt l=20n nfin=2  $ steering switch: half the source, small drop at 5 uA
-Ntclr1 tail_a tbar1 tbit1 vss nmos_lvt l=20n nfin=2  $ steering switch: half the source, small drop at 5 uA
+Ntset1 tail_a t1 tbit1 vss nmos_lvt l=20n nfin=2  $ steering switch: half the source, small drop at 5 uA
+Ntclr1 tail_b tbar1 tbit1 vss nmos_lvt l=20n nfin=2  $ steering switch: half the source, small drop at 5 uA
 
-* trim bit 2: 4 units to tail_b when set, else to tail_a
+* trim bit 2: 4 units to tail_a when set, else to tail_b
 Ntinv2_p tbar2 t2 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv2_n tbar2 t2 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc2 tbit2 bias vss vss nmos_lvt l=20n nfin=8  $ 4x the 2.5 uA unit
-Ntset2 tail_b t2 tbit2 vss nmos_lvt l=20n nfin=4  $ steering switch: half the source, small drop at 10 uA
-Ntclr2 tail_a tbar2 tbit2 vss nmos_lvt l=20n nfin=4  $ steering switch: half the source, small drop at 10 uA
+Ntset2 tail_a t2 tbit2 vss nmos_lvt l=20n nfin=4  $ steering switch: half the source, small drop at 10 uA
+Ntclr2 tail_b tbar2 tbit2 vss nmos_lvt l=20n nfin=4  $ steering switch: half the source, small drop at 10 uA
 
-* trim bit 3: 8 units to tail_b when set, else to tail_a
+* trim bit 3: 8 units to tail_a when set, else to tail_b
 Ntinv3_p tbar3 t3 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv3_n tbar3 t3 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc3 tbit3 bias vss vss nmos_lvt l=20n nfin=16  $ 8x the 2.5 uA unit
-Ntset3 tail_b t3 tbit3 vss nmos_lvt l=20n nfin=8  $ steering switch: half the source, small drop at 20 uA
-Ntclr3 tail_a tbar3 tbit3 vss nmos_lvt l=20n nfin=8  $ steering switch: half the source, small drop at 20 uA
+Ntset3 tail_a t3 tbit3 vss nmos_lvt l=20n nfin=8  $ steering switch: half the source, small drop at 20 uA
+Ntclr3 tail_b tbar3 tbit3 vss nmos_lvt l=20n nfin=8  $ steering switch: half the source, small drop at 20 uA
 
-* trim bit 4: 16 units to tail_b when set, else to tail_a
+* trim bit 4: 16 units to tail_a when set, else to tail_b
 Ntinv4_p tbar4 t4 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv4_n tbar4 t4 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc4 tbit4 bias vss vss nmos_lvt l=20n nfin=32  $ 16x the 2.5 uA unit
-Ntset4 tail_b t4 tbit4 vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
-Ntclr4 tail_a tbar4 tbit4 vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
+Ntset4 tail_a t4 tbit4 vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
+Ntclr4 tail_b tbar4 tbit4 vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
 
-* trim sign bit: 32 units to tail_a when set, else to tail_b
+* trim sign bit: 32 units to tail_b when set, else to tail_a
 Ntinv5_p tbar5 t5 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv5_n tbar5 t5 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc5 tbit5 bias vss vss nmos_lvt l=20n nfin=64  $ 32x the 2.5 uA unit
-Ntset5 tail_a t5 tbit5 vss nmos_lvt l=20n nfin=32  $ steering switch: half the source, small drop at 80 uA
-Ntclr5 tail_b tbar5 tbit5 vss nmos_lvt l=20n nfin=32  $ steering switch: half the source, small drop at 80 uA
+Ntset5 tail_b t5 tbit5 vss nmos_lvt l=20n nfin=32  $ steering switch: half the source, small drop at 80 uA
+Ntclr5 tail_a tbar5 tbit5 vss nmos_lvt l=20n nfin=32  $ steering switch: half the source, small drop at 80 uA
 
 * level bit 0: one unit to tail_b when set, else to tail_a
 Nlinv0_p lbar0 l0 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size

@@ -388,3 +388,23 @@ The plan's repairs for these findings were reviewed in turn, with the budget rec
      - medium
      - State that about 330 CPU minutes does not fit 2 cores; a cheaper lane comes first.
      - The printed CPU minutes. No timed run on 2 cores has been made.
+
+Later findings
+--------------
+
+Faults found after these reviews by runs of the project's own benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 28 31
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Calibration relied on summer, S2D and tap cuts that ``rx_slice`` lacked.
+     - high
+     - Pins ``summer_en`` and ``s2d_en``, taps at code 0, slicer trim sense reversed.
+     - ``calibration_known_offsets`` and its row, ``tests/test_dac_sense.py``.

@@ -824,3 +824,28 @@ Skew bench timed out in CI
    cores, and at tt, ss_hot and ff_hot it was stopped at its 10 minutes before any of its runs
    ended, so the row could not be judged there. The bench now has 60 minutes. The limit bounds a
    hung run only; the bench's own figures do not depend on it.
+
+Offset calibration
+------------------
+
+Calibration steps cut what the slice could not cut
+   The sequencer turned the summers off in SLICER_CAL, the S2D off in SUMMER_CAL and the taps
+   off in all three steps, and the stream model obeyed each of these as an ideal cut. The receive
+   slice had one ``en`` for every block, and no pin for the taps at all, so on the chip each slicer
+   walk would have run on the summer output with PRBS7 and the taps' feedback on it, and stopped
+   wherever the data put half ones. The model carried no offsets, so every trim came out at 0 and
+   nothing showed it. The model now takes the enables through the pins that ``rx_slice`` wires to
+   each block, and the case ``calibration_known_offsets`` types offsets into every stage. On the
+   old slice it ended with the codes far from the known answer and 62.7 mV left on the error path.
+   The slice now has ``summer_en`` and ``s2d_en`` of its own, the sequencer drops both with ``en``,
+   and ``vetra_rx`` drives h1, g1 and g2 to 0 while the step turns the taps off. The case ends
+   within a code of the answer at every stage, with at most 2.0 mV left.
+
+Slicer trim ran against the logic's walk
+   A positive trim code steered the slicer's units to ``tail_b`` and raised its threshold, while
+   the logic's walk and the model take a positive code as a lower threshold. The lanes run with
+   the trims at 0, so only the offset bench's first run at tt showed it, where every seed walked
+   from its flip to a rail and ended in ``cal_timeout``. The trim's set units now go to
+   ``tail_a`` and the zero-code unit to ``tail_b``, which leaves code 0 balanced as before, and a
+   transistor test (``tests/test_dac_sense.py``) checks that a trim of +8 lowers the threshold and
+   a level of +8 raises it, each by 8 steps within 40 %.

@@ -134,7 +134,7 @@ at each ``clk_word`` edge.
    * - ``h1``, ``g1``, ``g2``
      - out
      - 6
-     - Direct tap and RC gains for both summers
+     - Direct tap and RC gains for both summers, 0 while the step turns the taps off
    * - ``fast_pole``, ``slow_pole``
      - out
      - 4
@@ -152,10 +152,11 @@ at each ``clk_word`` edge.
      - out
      - 6
      - Signed slicer trims, walked within -16 to +16
-   * - ``en``, ``summer_en``, ``s2d_en``, ``s2d_cal``, ``taps_en``, ``clk_en``
+   * - ``en``, ``summer_en``, ``s2d_en``, ``s2d_cal``, ``clk_en``
      - out
      - 1
-     - Slice enables, set by the step
+     - Slice enables, set by the step. ``summer_en`` and ``s2d_en`` enable the two summers and the
+       S2D alone and are 0 whenever ``en`` is 0
    * - ``tx_mode``, ``tx_idle``, ``tx_level``
      - out
      - 2, 1, 1
@@ -273,7 +274,8 @@ PHASE_RANGE, POLES, WAKE_WAIT and TRACK take writes at any time.
 
 The presets are those of the channel model at tt and live in the package only. PHASE holds the
 target, and the ``phase`` output follows it one code per word clock, so no write can jump the
-cell's trim. A write of train = 0 stops the sequencer in MANUAL, where every output is held. Only
+cell's trim. A write of train = 0 stops the sequencer in MANUAL, where every output is held, so
+taps stopped at code 0 in BIAS or a calibration step stay there. Only
 a change of train from 0 to 1 restarts training from BIAS, so a write of CTRL that sets idle or
 mission with train = 1 never restarts it. Training starts from the codes in the registers, which
 are the presets after reset.
@@ -299,22 +301,22 @@ TRAINED with PRBS7.
      - Time-out, flag
    * - BIAS
      - 0
-     - ``en``, clocks gated for 16 words, taps off
+     - ``en``, clocks gated for 16 words, taps at code 0
      - 64 words
      - none
    * - SLICER_CAL
      - 1
-     - ``summer_en`` = 0, taps off, level 0
+     - ``summer_en`` = 0, taps at code 0, level 0
      - all three walks done
      - 4096, cal_timeout
    * - SUMMER_CAL
      - 2
-     - ``s2d_en`` = 0, taps off, level 0
+     - ``s2d_en`` = 0, taps at code 0, level 0
      - both walks done
      - 4096, cal_timeout
    * - S2D_CAL
      - 3
-     - ``s2d_cal`` = 1, taps off, TX static 0, level 0
+     - ``s2d_cal`` = 1, taps at code 0, TX static 0, level 0
      - walk done
      - 4096, cal_timeout
    * - PHASE
@@ -354,12 +356,12 @@ TRAINED with PRBS7.
      -
    * - IDLE
      - 11
-     - ``en`` = 0, ``clk_en`` = 0, ``tx_idle`` = 1
+     - ``en``, ``summer_en``, ``s2d_en`` and ``clk_en`` = 0, ``tx_idle`` = 1
      - CTRL.idle = 0 enters WAKE
      -
    * - WAKE
      - 12
-     - ``en`` = 1, ``clk_en`` = 0
+     - ``en``, ``summer_en`` and ``s2d_en`` = 1, ``clk_en`` = 0
      - WAKE_WAIT words, then ``clk_en`` = 1 and TRAINED
      -
    * - MANUAL
@@ -376,6 +378,17 @@ TRAINED with PRBS7.
 Offset calibration
 ~~~~~~~~~~~~~~~~~~
 
+Each step leaves one stage's offset in front of a slicer, using only the slice's own pins. In
+SLICER_CAL the summers are off (``summer_en`` = 0), so both outputs of each summer rest at vdd
+through its loads and every slicer sees zero input. In SUMMER_CAL the S2D is off (``s2d_en`` = 0),
+so each summer sees equal inputs and its own offset reaches its data slicer, which is trimmed
+already. In S2D_CAL the S2D's reference gate joins its input (``s2d_cal``) while the far
+transmitter holds a static 0. The taps would feed decisions back through the h1 and RC pairs, so
+``vetra_rx`` drives h1, g1 and g2 to 0 in BIAS and in the three calibration steps, while the
+registers keep their codes. Note that a slicer is trimmed with its inputs at vdd, 0.15 to 0.18 V
+above the summer's output common mode in mission, so what is left in mission is the offset
+bench's figure, not the walk's.
+
 Each walk starts at its register's code (clamped to its range) and counts the ones among 256
 decisions (32 words) after a settling wait of five words. More ones than half lower the code by
 one, fewer raise it. The walk is done when the majority flips between two neighbouring codes,
@@ -384,6 +397,10 @@ is exactly 128. A walk at the end of its range that still pushes outward fails t
 walk serves SLICER_TRIM_EVEN, SUMMER_OFFSET_EVEN and S2D_TRIM on the even bits, the odd walk the
 odd slicer and summer on the odd bits, and the error walk SLICER_TRIM_ERROR on ``rx_err``. The
 slicer range is -16 to +16, the others -32 to +31. A walk of n codes takes about 38 n words.
+The model that the logic bench runs takes the enables through the pins that ``rx_slice`` wires
+to each block (``vetra.slice_pins`` reads them from the netlist), so it can cut nothing that the
+slice can't. The case ``calibration_known_offsets`` puts typed offsets on every stage at tt and
+expects each walk to end within one code of the known answer.
 
 Phase search
 ~~~~~~~~~~~~

@@ -10,7 +10,7 @@ module tb_top (
   input  logic         level_forced,
   input  logic         level_value,
   output logic         clk_word,
-  output logic [138:0] observed
+  output logic [137:0] observed
 );
 
   // divider
@@ -41,7 +41,7 @@ module tb_top (
   logic [5:0]  h1, g1, g2, s2d_trim, summer_offset_even, summer_offset_odd;
   logic [5:0]  slicer_trim_even, slicer_trim_error, slicer_trim_odd;
   logic [3:0]  fast_pole, slow_pole, step;
-  logic        en, summer_en, s2d_en, s2d_cal, taps_en, clk_en;
+  logic        en, summer_en, s2d_en, s2d_cal, clk_en;
   logic        word_valid, prbs_error;
   logic        trained, cal_timeout, lms_timeout, phase_timeout, align_timeout, check_timeout;
 
@@ -72,7 +72,6 @@ module tb_top (
     .summer_en          (summer_en),
     .s2d_en             (s2d_en),
     .s2d_cal            (s2d_cal),
-    .taps_en            (taps_en),
     .clk_en             (clk_en),
     .tx_mode            (tx_mode),
     .tx_idle            (tx_idle),
@@ -97,7 +96,7 @@ module tb_top (
     step, check_timeout, align_timeout, phase_timeout, lms_timeout, cal_timeout, trained,
     prbs_error, word_valid, word,
     tx_level, tx_idle, tx_mode,
-    clk_en, taps_en, s2d_cal, s2d_en, summer_en, en,
+    clk_en, s2d_cal, s2d_en, summer_en, en,
     slicer_trim_odd, slicer_trim_error, slicer_trim_even, summer_offset_odd, summer_offset_even,
     s2d_trim, level, slow_pole, fast_pole, g2, g1, h1, phase,
     ser

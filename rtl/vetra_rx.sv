@@ -32,7 +32,6 @@ module vetra_rx
   output logic        summer_en,
   output logic        s2d_en,
   output logic        s2d_cal,
-  output logic        taps_en,
   output logic        clk_en,
   output logic [1:0]  tx_mode,
   output logic        tx_idle,
@@ -80,6 +79,7 @@ module vetra_rx
 
   // register block
   logic        train, idle_request, mission, errors_clear, manual, track_off, track_clear;
+  logic [5:0]  h1_code, g1_code, g2_code;
   logic [6:0]  phase_target, phase_low, phase_high;
   logic [5:0]  dlev;
   logic [3:0]  slip;
@@ -123,7 +123,7 @@ module vetra_rx
     .train(train), .idle(idle_request), .mission(mission), .errors_clear(errors_clear),
     .track_off(track_off), .track_clear(track_clear),
     .phase_target(phase_target), .phase(phase), .phase_low(phase_low), .phase_high(phase_high),
-    .h1(h1), .g1(g1), .g2(g2), .fast_pole(fast_pole), .slow_pole(slow_pole), .dlev(dlev),
+    .h1(h1_code), .g1(g1_code), .g2(g2_code), .fast_pole(fast_pole), .slow_pole(slow_pole), .dlev(dlev),
     .s2d_trim(s2d_trim), .summer_offset_even(summer_offset_even),
     .summer_offset_odd(summer_offset_odd), .slicer_trim_even(slicer_trim_even),
     .slicer_trim_error(slicer_trim_error), .slicer_trim_odd(slicer_trim_odd),
@@ -213,12 +213,19 @@ module vetra_rx
     .clk(clk_word), .rst_n(word_rst_n), .start(first && lms_run), .active(lms_run),
     .finish(lms_finish), .valid(word_valid),
     .window_word(window_word), .raw(raw), .raw_error(raw_error), .last_previous(raw_previous[15]),
-    .fast_pole(fast_pole), .slow_pole(slow_pole), .h1(h1), .g1(g1), .g2(g2), .dlev(dlev),
+    .fast_pole(fast_pole), .slow_pole(slow_pole), .h1(h1_code), .g1(g1_code), .g2(g2_code), .dlev(dlev),
     .s2d_trim(s2d_trim),
     .h1_write(h1_write), .h1_value(h1_value), .g1_write(g1_write), .g1_value(g1_value),
     .g2_write(g2_write), .g2_value(g2_value), .dlev_write(dlev_write), .dlev_value(dlev_value),
     .s2d_write(s2d_write), .s2d_value(s2d_value), .pinned(lms_pinned), .settled(lms_settled)
   );
+
+  // The slice has no pin that turns the taps off, so their codes go to 0 instead.
+  logic taps_en;
+
+  assign h1 = taps_en ? h1_code : '0;
+  assign g1 = taps_en ? g1_code : '0;
+  assign g2 = taps_en ? g2_code : '0;
 
   // sequencer
   vetra_sequencer #(.LMS_TIMEOUT(LMS_TIMEOUT)) sequencer (

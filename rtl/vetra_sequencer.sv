@@ -1,6 +1,7 @@
 // Training sequencer. Each step has its own time-out in word clocks and sets the slice's
 // enables and the far transmitter's mode; any time-out sets its sticky flag and ends in FAILED.
 // Clearing CTRL.train holds everything in MANUAL, and setting it again restarts from BIAS.
+// summer_en and s2d_en are the summers' and the S2D's own enables, so they fall with en.
 module vetra_sequencer
   import vetra_pkg::*;
 #(
@@ -242,8 +243,8 @@ module vetra_sequencer
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en        <= 1'b0;
-      summer_en <= 1'b1;
-      s2d_en    <= 1'b1;
+      summer_en <= 1'b0;
+      s2d_en    <= 1'b0;
       s2d_cal   <= 1'b0;
       taps_en   <= 1'b0;
       clk_en    <= 1'b0;
@@ -292,11 +293,13 @@ module vetra_sequencer
           level   <= {1'b0, track_level};
         end
         STEP_IDLE: begin
-          en      <= 1'b0;
-          clk_en  <= 1'b0;
-          tx_idle <= 1'b1;
-          tx_mode <= mission ? MODE_MISSION : MODE_PRBS;
-          level   <= {1'b0, track_level};
+          en        <= 1'b0;
+          summer_en <= 1'b0;
+          s2d_en    <= 1'b0;
+          clk_en    <= 1'b0;
+          tx_idle   <= 1'b1;
+          tx_mode   <= mission ? MODE_MISSION : MODE_PRBS;
+          level     <= {1'b0, track_level};
         end
         STEP_WAKE: begin
           clk_en  <= 1'b0;

@@ -147,8 +147,8 @@ def test_walls_of_a_known_bathtub_in_both_orders():
 def test_mission_controls_take_every_trained_code():
     controls = drift.mission_controls(TRAINED)
     assert controls.phase == 42 and controls.level == 20
-    assert (controls.en, controls.summer_en, controls.s2d_en, controls.s2d_cal, controls.taps_en,
-            controls.clk_en) == (1, 1, 1, 0, 1, 1)
+    assert (controls.en, controls.summer_en, controls.s2d_en, controls.s2d_cal,
+            controls.clk_en) == (1, 1, 1, 0, 1)
     with pytest.raises(drift.DriftError, match="slicer_trim_odd"):
         drift.mission_controls({k: v for k, v in TRAINED.items() if k != "slicer_trim_odd"})
     with pytest.raises(model.ModelError):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vetra import offset, stream
+from vetra import offset, slice_pins, stream
 
 CASES = Path(__file__).parent / "cases"
 RESULTS = CASES / "offset_results_two_seeds.json"
@@ -292,9 +292,9 @@ def test_deck_gives_every_instance_its_own_draws():
 # decisions for the logic
 
 def controls(**changes):
-    base = dict(phase=64, h1=6, g1=6, g2=28, fast_pole=0, slow_pole=6, level=0, s2d_trim=0,
+    base = dict(phase=64, h1=0, g1=0, g2=0, fast_pole=0, slow_pole=6, level=0, s2d_trim=0,
                 summer_offset_even=0, summer_offset_odd=0, slicer_trim_even=0, slicer_trim_error=0,
-                slicer_trim_odd=0, en=1, summer_en=1, s2d_en=1, s2d_cal=0, taps_en=0, clk_en=1)
+                slicer_trim_odd=0, en=1, summer_en=1, s2d_en=1, s2d_cal=0, clk_en=1)
     base.update(changes)
     return stream.Controls(**base)
 
@@ -305,7 +305,18 @@ def test_calibration_mode_from_the_logics_controls():
     assert offset.calibration_mode(controls(s2d_cal=1)) == "s2d"
     assert offset.calibration_mode(controls()) is None
     assert offset.calibration_mode(controls(summer_en=0, clk_en=0)) is None
-    assert offset.calibration_mode(controls(summer_en=0, taps_en=1)) is None
+    assert offset.calibration_mode(controls(h1=6, g1=6, g2=28)) is None
+    with pytest.raises(offset.MeasureError, match="taps at 0"):
+        offset.calibration_mode(controls(summer_en=0, g2=28))
+
+
+def test_calibration_mode_sees_only_what_the_slice_wires(monkeypatch):
+    # a slice whose summers and S2D share the one enable can't be put in a calibration step
+    shared = dict(slice_pins.wiring(), summer_en="en", s2d_en="en")
+    monkeypatch.setattr(slice_pins, "wiring", lambda: shared)
+    assert offset.calibration_mode(controls(summer_en=0)) is None
+    assert offset.calibration_mode(controls(s2d_en=0)) is None
+    assert offset.calibration_mode(controls(s2d_cal=1)) == "s2d"
 
 
 class StubBench:

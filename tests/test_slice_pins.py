@@ -72,7 +72,7 @@ def summer_off_values(wiring):
     controls = stream.Controls(phase=64, h1=0, g1=0, g2=0, fast_pole=0, slow_pole=0, level=0, s2d_trim=0,
                                summer_offset_even=0, summer_offset_odd=0, slicer_trim_even=0,
                                slicer_trim_error=0, slicer_trim_odd=0, en=1, summer_en=0, s2d_en=1,
-                               s2d_cal=0, taps_en=0, clk_en=1)
+                               s2d_cal=0, clk_en=1)
     lane = stream.LaneModel(flat_corner(), stream.Offsets(summer_even=7e-3), noise=False, wiring=wiring)
     lane.step(np.ones(32, dtype=np.int8), controls)
     return lane.summer_output
@@ -92,3 +92,28 @@ def test_a_wiring_without_every_cut_raises():
     del wiring["s2d_cal"]
     with pytest.raises(model.ModelError, match="wiring"):
         stream.LaneModel(flat_corner(), wiring=wiring)
+
+
+def test_the_slice_gives_each_cut_of_the_model_its_own_pin():
+    assert slice_pins.wiring() == {"en": "en", "summer_en": "summer_en", "s2d_en": "s2d_en",
+                                   "s2d_cal": "s2d_cal", "clk_en": "clk_en"}
+
+
+@pytest.mark.parametrize("deck", sorted((slice_pins.spice.ROOT / "benches" / "offset").glob("*.sp")),
+                         ids=lambda path: path.stem)
+def test_the_offset_decks_enable_each_block_from_the_slices_own_pin(deck):
+    cells = "\n".join(p.read_text() for p in sorted(slice_pins.spice.CELLS.glob("*.sp")))
+    ports = slice_pins.subcircuit_ports(cells)
+    _, instances = slice_pins.block_nets(slice_pins.SLICE.read_text(), cells)
+    checked = 0
+    for line in slice_pins._lines(deck.read_text()):
+        words = line.split()
+        name, cell = words[0].lower(), words[-1].lower()
+        if name not in instances or cell not in ports:
+            continue
+        nets = dict(zip(ports[cell], [w.lower() for w in words[1:-1]]))
+        for port in ("en", "cal"):
+            if port in nets:
+                assert nets[port] == instances[name][1][port], f"{name}.{port}"
+                checked += 1
+    assert checked >= 1

@@ -46,7 +46,7 @@ def controls(**changes):
     base = stream.Controls(phase=64, h1=0, g1=0, g2=0, fast_pole=0, slow_pole=0, level=0, s2d_trim=0,
                            summer_offset_even=0, summer_offset_odd=0, slicer_trim_even=0,
                            slicer_trim_error=0, slicer_trim_odd=0, en=1, summer_en=1, s2d_en=1,
-                           s2d_cal=0, taps_en=1, clk_en=1)
+                           s2d_cal=0, clk_en=1)
     return dataclasses.replace(base, **changes)
 
 
@@ -91,7 +91,7 @@ def test_unsent_bits_count_as_the_last_sent_level():
     corner = synthetic_corner()
     corner.pulse_v = 2 * 0.1 * np.exp(-((corner.pulse_t - 60e-12) / 60e-12) ** 2)
     corner.crosstalk = (0 * corner.pulse_v, 0 * corner.pulse_v)
-    values = run(stream.LaneModel(corner, noise=False), np.ones(256, dtype=np.int8), controls(taps_en=0), 8)[2]
+    values = run(stream.LaneModel(corner, noise=False), np.ones(256, dtype=np.int8), controls(), 8)[2]
     instants = corner.code_times[32] + np.arange(-4, model.SPAN + 4) * UI
     assert values[64:] == pytest.approx(np.sum(np.interp(instants, corner.pulse_t, corner.pulse_v)) / 2, rel=1e-3)
     assert np.ptp(values[64:]) < 1e-12
@@ -122,7 +122,7 @@ def test_held_state_agrees_with_the_whole_pattern_model(decision, signs):
 def test_noise_and_jitter_have_their_rms(monkeypatch):
     corner = synthetic_corner()
     bits = lane.patterns(2048)[0]
-    settings = controls(phase=CODES.phase + 32, taps_en=0)
+    settings = controls(phase=CODES.phase + 32)
     clean = run(stream.LaneModel(corner, noise=False), bits, settings)[2]
     monkeypatch.setattr(model, "JITTER", 0.0)
     noisy = run(stream.LaneModel(corner, seed=4), bits, settings)[2]
@@ -148,7 +148,7 @@ def share_of_ones(offsets, settings, path, count=4096):
 @pytest.mark.parametrize("path", ["even", "odd"])
 def test_slicer_offset_and_its_trim_with_the_summer_off(path):
     offsets = stream.Offsets(**{f"slicer_{path}": 5e-3})
-    off = controls(summer_en=0, taps_en=0)
+    off = controls(summer_en=0)
 
     def share(trim):
         return share_of_ones(offsets, dataclasses.replace(off, **{f"slicer_trim_{path}": trim}), path)
@@ -165,7 +165,7 @@ def test_slicer_offset_and_its_trim_with_the_summer_off(path):
 def threshold_by_level(offsets, trim):
     """Error slicer's threshold in volts, found by sweeping the level until half its bits are 1."""
     levels = np.arange(-4, 9)
-    shares = np.array([share_of_ones(offsets, controls(summer_en=0, taps_en=0, level=int(level),
+    shares = np.array([share_of_ones(offsets, controls(summer_en=0, level=int(level),
                                                        slicer_trim_error=trim), "error", 512)
                        for level in levels])
     k = int(np.nonzero(shares < 0.5)[0][0])
@@ -183,7 +183,7 @@ def test_error_slicer_offset_doubles_with_trim_plus_two_and_balances_with_minus_
 def test_s2d_offset_shows_in_cal_through_the_pad_gain_and_vref_does_not():
     corner = synthetic_corner()
     bits = np.ones(64, dtype=np.int8)
-    cal = controls(s2d_cal=1, taps_en=0)
+    cal = controls(s2d_cal=1)
     for trim, expected in ((0, 3e-3), (-1, 0.5e-3), (2, 8e-3)):
         for vref in (0.0, 20e-3):
             model_lane = stream.LaneModel(corner, stream.Offsets(vref=vref, s2d=3e-3), noise=False)
@@ -192,16 +192,16 @@ def test_s2d_offset_shows_in_cal_through_the_pad_gain_and_vref_does_not():
 
     # outside cal vref shows at the pad
     bits = lane.patterns(128)[0]
-    centred = run(stream.LaneModel(corner, noise=False), bits, controls(taps_en=0))[2]
+    centred = run(stream.LaneModel(corner, noise=False), bits, controls())[2]
     shifted = stream.LaneModel(corner, stream.Offsets(vref=20e-3), noise=False)
-    moved = run(shifted, bits, controls(taps_en=0))[2]
+    moved = run(shifted, bits, controls())[2]
     assert moved - centred == pytest.approx(corner.pad_gain * 20e-3, abs=1e-12)
 
 
 @pytest.mark.parametrize("code, below, above", [(4, 4, 5), (-4, -5, -4)])
 def test_error_bit_flips_where_the_level_crosses_the_summer_output(code, below, above):
     # summer output exactly code * 2.5 mV, between two level codes of 2.4 mV
-    summer = controls(s2d_en=0, taps_en=0, summer_offset_even=code, summer_offset_odd=-20)
+    summer = controls(s2d_en=0, summer_offset_even=code, summer_offset_odd=-20)
     bits = np.zeros(32, dtype=np.int8)
     model_lane = stream.LaneModel(synthetic_corner(), noise=False)
     _, errors, values = run(model_lane, bits, dataclasses.replace(summer, level=below))
@@ -221,7 +221,7 @@ def test_phase_code_moves_the_sampling_time_by_one_cell_step_and_clamps():
     one[0] = 1
 
     def sampling_time(phase):
-        settings = controls(phase=phase, taps_en=0)
+        settings = controls(phase=phase)
         lane_one, lane_zero = stream.LaneModel(corner, noise=False), stream.LaneModel(corner, noise=False)
         lane_one.step(one, settings)
         lane_zero.step(np.zeros(16, dtype=np.int8), settings)
@@ -249,7 +249,7 @@ def triangle_sampling(corner, arrival, phase=64):
     for bits in (one, np.zeros(16, dtype=np.int8)):
         model_lane = stream.LaneModel(corner, noise=False)
         model_lane.clock_offset = arrival
-        model_lane.step(bits, controls(phase=phase, taps_en=0))
+        model_lane.step(bits, controls(phase=phase))
         rises.append(model_lane.summer_output[1])
     return 50e-12 + 200e-12 * (rises[0] - rises[1]) / 0.2 - UI
 
@@ -285,7 +285,7 @@ def test_retune_keeps_the_channel_history_and_takes_the_new_responses():
     louder = dataclasses.replace(corner, pulse_v=1.5 * corner.pulse_v,
                                  code_times=corner.code_times + 4e-12)
     bits = lane.patterns(800)[0]
-    settings = controls(taps_en=0)
+    settings = controls()
     whole = run(stream.LaneModel(louder, noise=False), bits, settings)[2]
 
     model_lane = stream.LaneModel(corner, noise=False)
@@ -344,7 +344,7 @@ def test_wake_decides_at_random_until_the_bias_settles_then_without_error():
 @pytest.mark.parametrize("change", [
     {"phase": 128}, {"phase": -1}, {"h1": 64}, {"g2": -1}, {"fast_pole": 16}, {"slow_pole": -1},
     {"level": 64}, {"level": -65}, {"s2d_trim": 32}, {"slicer_trim_odd": -33},
-    {"summer_offset_even": 32}, {"en": 2}, {"clk_en": -1}, {"phase": 64.0}, {"taps_en": None}])
+    {"summer_offset_even": 32}, {"en": 2}, {"clk_en": -1}, {"phase": 64.0}, {"s2d_cal": None}])
 def test_codes_outside_their_range_raise(change):
     with pytest.raises(model.ModelError):
         stream.LaneModel(synthetic_corner()).step(np.zeros(8, dtype=np.int8), controls(**change))

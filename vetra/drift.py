@@ -22,7 +22,7 @@ PRBS7_PERIOD = 127
 SETTLE_BITS = 8 * PRBS7_PERIOD
 ERROR_BITS = 8192 * PRBS7_PERIOD
 CHUNK_BITS = 8 * PRBS7_PERIOD
-MISSION = {"en": 1, "summer_en": 1, "s2d_en": 1, "s2d_cal": 0, "taps_en": 1, "clk_en": 1}
+MISSION = {"en": 1, "summer_en": 1, "s2d_en": 1, "s2d_cal": 0, "clk_en": 1}
 
 # the die moves from one corner to the other while the loop runs, then stays there
 TRACK_RAMP_WORDS = 8192

@@ -436,7 +436,7 @@ class LaneDeck:
                   f"{RESET_RELEASE * 1e12 + 20:.0f}p 0)", "Rrst rst_src rst 1k",
                   "Vcal cal vss 0", "Vclken clken vss {vdd}", ""]
 
-        ports = (["rx_pad", "rck", "rckb", "vref", "iref_rx", "vdd_rx", "cal", "clken", "rst"]
+        ports = (["rx_pad", "rck", "rckb", "vref", "iref_rx", "vdd_rx", "vdd_rx", "vdd_rx", "cal", "clken", "rst"]
                  + [f"{p}{i}" for p in "exo" for i in range(4)]
                  + ["clk3g", "clk1g5", "wclk"] + code_nets(self.codes) + ["vdd_rx", "vss"])
         lines += ["* receive slice", "xrx " + " ".join(ports) + " rx_slice", ""]

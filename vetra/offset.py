@@ -17,7 +17,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from vetra import spice
+from vetra import slice_pins, spice
 
 ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "offset"
@@ -1074,16 +1074,22 @@ CAL_MODES = ("slicer", "summer", "s2d")
 
 
 def calibration_mode(controls):
-    """The calibration step that the logic's controls set up, or None outside them."""
-    if not (controls.en and controls.clk_en) or controls.taps_en or controls.level:
+    """The calibration step that the logic's outputs set up at rx_slice's pins, or None outside
+    them. The decks hold the taps at code 0, so a step that drives them otherwise fails."""
+    controls = slice_pins.apply(controls, slice_pins.wiring())
+    if not (controls.en and controls.clk_en) or controls.level:
         return None
+    mode = None
     if not controls.summer_en and not controls.s2d_cal:
-        return "slicer"
-    if controls.summer_en and not controls.s2d_en and not controls.s2d_cal:
-        return "summer"
-    if controls.summer_en and controls.s2d_en and controls.s2d_cal:
-        return "s2d"
-    return None
+        mode = "slicer"
+    elif controls.summer_en and not controls.s2d_en and not controls.s2d_cal:
+        mode = "summer"
+    elif controls.summer_en and controls.s2d_en and controls.s2d_cal:
+        mode = "s2d"
+    if mode and (controls.h1 or controls.g1 or controls.g2):
+        raise MeasureError(f"the logic drives h1 {controls.h1}, g1 {controls.g1} and g2 {controls.g2} in "
+                           f"{mode} calibration, where the bench's decks hold the taps at 0")
+    return mode
 
 
 class TransistorLane:

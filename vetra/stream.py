@@ -39,7 +39,7 @@ CONTROL_RANGES = (("phase", 0, PHASE_CODES - 1), ("h1", 0, model.CODES - 1), ("g
                   ("summer_offset_even", -32, 31), ("summer_offset_odd", -32, 31),
                   ("slicer_trim_even", -32, 31), ("slicer_trim_error", -32, 31),
                   ("slicer_trim_odd", -32, 31), ("en", 0, 1), ("summer_en", 0, 1), ("s2d_en", 0, 1),
-                  ("s2d_cal", 0, 1), ("taps_en", 0, 1), ("clk_en", 0, 1))
+                  ("s2d_cal", 0, 1), ("clk_en", 0, 1))
 
 
 @dataclass
@@ -62,7 +62,6 @@ class Controls:
     summer_en: int
     s2d_en: int
     s2d_cal: int
-    taps_en: int
     clk_en: int
 
 

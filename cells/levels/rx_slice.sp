@@ -1,14 +1,15 @@
 * rx_slice: one receive bit of VETRA (term, S2D, two summers, three slicers, slave latches, RC taps, clock buffer, dividers, 1:4 demux)
-.subckt rx_slice pad ck ckb vref iref en cal clken rst e0 e1 e2 e3 x0 x1 x2 x3 o0 o1 o2 o3 clk3g clk1g5 wclk st0 st1 st2 st3 st4 st5 eh0 eh1 eh2 eh3 eh4 eh5 ea0 ea1 ea2 ea3 ea4 ea5 eb0 eb1 eb2 eb3 eb4 eb5 eo0 eo1 eo2 eo3 eo4 eo5 oh0 oh1 oh2 oh3 oh4 oh5 oa0 oa1 oa2 oa3 oa4 oa5 ob0 ob1 ob2 ob3 ob4 ob5 oo0 oo1 oo2 oo3 oo4 oo5 et0 et1 et2 et3 et4 et5 xt0 xt1 xt2 xt3 xt4 xt5 ot0 ot1 ot2 ot3 ot4 ot5 xl0 xl1 xl2 xl3 xl4 xl5 xl6 fc0 fc1 fc2 fc3 sc0 sc1 sc2 sc3 ph0 ph1 ph2 ph3 ph4 ph5 vdd vss
+.subckt rx_slice pad ck ckb vref iref en summer_en s2d_en cal clken rst e0 e1 e2 e3 x0 x1 x2 x3 o0 o1 o2 o3 clk3g clk1g5 wclk st0 st1 st2 st3 st4 st5 eh0 eh1 eh2 eh3 eh4 eh5 ea0 ea1 ea2 ea3 ea4 ea5 eb0 eb1 eb2 eb3 eb4 eb5 eo0 eo1 eo2 eo3 eo4 eo5 oh0 oh1 oh2 oh3 oh4 oh5 oa0 oa1 oa2 oa3 oa4 oa5 ob0 ob1 ob2 ob3 ob4 ob5 oo0 oo1 oo2 oo3 oo4 oo5 et0 et1 et2 et3 et4 et5 xt0 xt1 xt2 xt3 xt4 xt5 ot0 ot1 ot2 ot3 ot4 ot5 xl0 xl1 xl2 xl3 xl4 xl5 xl6 fc0 fc1 fc2 fc3 sc0 sc1 sc2 sc3 ph0 ph1 ph2 ph3 ph4 ph5 vdd vss
 
 * bias and front end
 xbias iref ib_s2d ib_sume ib_sumo ib_rcf ib_rcs ib_sle ib_slx ib_slo ib_lae ib_lax ib_lao ib_sp1 ib_sp2 ib_sp3 ib_sp4 ib_sp5 en vdd vss bias
 xterm pad in vdd vss rx_term
-xs2d in vref s2d_p s2d_n st0 st1 st2 st3 st4 st5 cal ib_s2d en vdd vss rx_s2d
+xs2d in vref s2d_p s2d_n st0 st1 st2 st3 st4 st5 cal ib_s2d s2d_en vdd vss rx_s2d
 
 * summers: main pair, h1 from the opposite slicer, both RC taps
-xsume s2d_p s2d_n slo_p slo_n rcf_p rcf_n rcs_p rcs_n sume_p sume_n eh0 eh1 eh2 eh3 eh4 eh5 ea0 ea1 ea2 ea3 ea4 ea5 eb0 eb1 eb2 eb3 eb4 eb5 eo0 eo1 eo2 eo3 eo4 eo5 ib_sume en vdd vss rx_summer
-xsumo s2d_p s2d_n sle_p sle_n rcf_p rcf_n rcs_p rcs_n sumo_p sumo_n oh0 oh1 oh2 oh3 oh4 oh5 oa0 oa1 oa2 oa3 oa4 oa5 ob0 ob1 ob2 ob3 ob4 ob5 oo0 oo1 oo2 oo3 oo4 oo5 ib_sumo en vdd vss rx_summer
+* The summers and the S2D have enables of their own for the offset calibration steps.
+xsume s2d_p s2d_n slo_p slo_n rcf_p rcf_n rcs_p rcs_n sume_p sume_n eh0 eh1 eh2 eh3 eh4 eh5 ea0 ea1 ea2 ea3 ea4 ea5 eb0 eb1 eb2 eb3 eb4 eb5 eo0 eo1 eo2 eo3 eo4 eo5 ib_sume summer_en vdd vss rx_summer
+xsumo s2d_p s2d_n sle_p sle_n rcf_p rcf_n rcs_p rcs_n sumo_p sumo_n oh0 oh1 oh2 oh3 oh4 oh5 oa0 oa1 oa2 oa3 oa4 oa5 ob0 ob1 ob2 ob3 ob4 ob5 oo0 oo1 oo2 oo3 oo4 oo5 ib_sumo summer_en vdd vss rx_summer
 
 * slicers: even, error (signed level), odd
 xsle sume_p sume_n clk0 clk180 sle_p sle_n et0 et1 et2 et3 et4 et5 vss vss vss vss vss vss vss ib_sle en vdd vss rx_slicer
