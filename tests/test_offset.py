@@ -349,14 +349,28 @@ def test_decisions_follow_the_held_bit():
     assert data.tolist() == [0] * 8 and lane.cycles[None] == 1
 
 
-def test_s2d_calibration_needs_a_static_level():
+class LevelBench(StubBench):
+    """Tracks that follow the pad: +1 mV at the high level, -1 mV at the low one."""
+
+    def s2d_cal(self, trims, eo, oo, st, pad):
+        self.calls.append(("s2d", st, pad))
+        sign = 1 if pad == self.pad_high else -1
+        return {path: sign * 1e-3 for path in offset.PATHS}
+
+
+def test_s2d_calibration_decides_each_bit_at_its_own_pad_level():
     latch = {path: {"track_0": 0.0, "track_1": 0.0} for path in offset.PATHS}
-    bench = StubBench({"even": 1e-3, "error": 1e-3, "odd": 1e-3})
+    bench = LevelBench({})
     lane = offset.TransistorLane(bench, latch)
-    lane.step(np.zeros(8, dtype=np.uint8), controls(s2d_cal=1, s2d_trim=-5))
+    data, errors = lane.step(np.zeros(8, dtype=np.uint8), controls(s2d_cal=1, s2d_trim=-5))
     assert bench.calls == [("s2d", -5, bench.pad_low)]
-    with pytest.raises(offset.MeasureError, match="static level"):
-        lane.step(np.array([0, 1] * 4, dtype=np.uint8), controls(s2d_cal=1))
+    assert data.tolist() == [0] * 8 and errors.tolist() == [0] * 4 and lane.cycles["s2d_mixed"] == 0
+    # a byte while the transmitter turns static: each bit at its level, and the byte counted
+    bits = np.array([1, 1, 0, 1, 0, 0, 0, 0], dtype=np.uint8)
+    data, errors = lane.step(bits, controls(s2d_cal=1, s2d_trim=-5))
+    assert data.tolist() == bits.tolist() and errors.tolist() == [1, 0, 0, 0]
+    assert sorted(call[2] for call in bench.calls[1:]) == [bench.pad_low, bench.pad_high]
+    assert lane.cycles["s2d_mixed"] == 1
 
 
 def test_code_bits_are_twos_complement():

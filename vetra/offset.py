@@ -1096,13 +1096,15 @@ class TransistorLane:
     """The decisions that the logic sees in its calibration steps, from one seed's transistors: each
     slicer's DC track output at the codes that the logic has set, against its latch's own
     threshold for the bit that the latch holds. Outside the calibration steps the logic uses no
-    decision, and the bench sends zeros."""
+    decision, and the bench sends zeros. In S2D calibration each bit is decided at its own pad
+    level, without the channel's memory: the transmitter reaches its static level a word or two
+    into the step, inside the walk's settling wait, and those bytes are counted as mixed."""
 
     def __init__(self, bench, latch):
         self.bench = bench
         self.latch = latch
         self.previous = {path: 0 for path in PATHS}
-        self.cycles = {mode: 0 for mode in (*CAL_MODES, None)}
+        self.cycles = {mode: 0 for mode in (*CAL_MODES, None, "s2d_mixed")}
 
     def step(self, bits, controls):
         mode = calibration_mode(controls)
@@ -1111,21 +1113,22 @@ class TransistorLane:
             return np.zeros(8, dtype=np.uint8), np.zeros(4, dtype=np.uint8)
         trims = (controls.slicer_trim_even, controls.slicer_trim_error, controls.slicer_trim_odd)
         if mode == "slicer":
-            tracks = self.bench.slicer_cal(trims)
+            tracks = [self.bench.slicer_cal(trims)] * 8
         elif mode == "summer":
-            tracks = self.bench.summer_cal(trims, controls.summer_offset_even, controls.summer_offset_odd)
+            tracks = [self.bench.summer_cal(trims, controls.summer_offset_even, controls.summer_offset_odd)] * 8
         else:
-            levels = set(int(bit) for bit in bits)
-            if len(levels) != 1:
-                raise MeasureError("the transmitter does not hold a static level in S2D calibration")
-            pad = self.bench.pad_high if levels.pop() else self.bench.pad_low
-            tracks = self.bench.s2d_cal(trims, controls.summer_offset_even, controls.summer_offset_odd,
-                                        controls.s2d_trim, pad)
+            levels = [int(bit) for bit in bits]
+            if len(set(levels)) != 1:
+                self.cycles["s2d_mixed"] += 1
+            at_level = {level: self.bench.s2d_cal(trims, controls.summer_offset_even, controls.summer_offset_odd,
+                                                  controls.s2d_trim, self.bench.pad_high if level else self.bench.pad_low)
+                        for level in sorted(set(levels))}
+            tracks = [at_level[level] for level in levels]
         data, errors = [], []
         for position in range(8):
-            data.append(self._decide("even" if position % 2 == 0 else "odd", tracks))
+            data.append(self._decide("even" if position % 2 == 0 else "odd", tracks[position]))
             if position % 2 == 0:
-                errors.append(self._decide("error", tracks))
+                errors.append(self._decide("error", tracks[position]))
         return np.array(data, dtype=np.uint8), np.array(errors, dtype=np.uint8)
 
     def _decide(self, path, tracks):
