@@ -412,9 +412,25 @@ class Circuit:
         gets each expression's value just before edge k and at READ_DELAYS after it, and returns
         the source values for the next period, or None to end the run."""
         self._set(settings)
-        self.ng.command("delete all", check=False)
-        self.ng.command(f"stop when time > {FIRST_STOP:.6g}", check=False)
-        self._pause(f"tran 0.5p {periods * PERIOD + FIRST_STOP:.6g} 0 {CLOCKED_STEP:.6g}")
+        # the run's own operating point is tried again with the options of _analysis
+        for attempt, option in enumerate(RETRIES):
+            self.ng.command("delete all", check=False)
+            self.ng.command(f"stop when time > {FIRST_STOP:.6g}", check=False)
+            if option:
+                self.ng.command(f"option {option}")
+            try:
+                self._pause(f"tran 0.5p {periods * PERIOD + FIRST_STOP:.6g} 0 {CLOCKED_STEP:.6g}")
+                break
+            except MeasureError as error:
+                if attempt == len(RETRIES) - 1:
+                    raise
+                print(f"note: {self.title}: the clocked run's start failed ({error}); trying "
+                      f"{RETRIES[attempt + 1]}", file=sys.stderr)
+                self.retries += 1
+                self.ng.command("destroy all", check=False)
+            finally:
+                if option:
+                    self.ng.command(f"option {RESTORE}")
         half = self.ng.vector("v(vdd)")[0] / 2
         first = None
         for k in range(periods):
