@@ -286,7 +286,9 @@ took 9722, 19 603, 10 821, 13 193 and 10 493 word clocks at tt, ss_hot, ss_cold,
 ff_cold. By corner (``ph`` the clock cell's 6-bit phase code, which is the RTL's 7-bit code less
 32, ``eh``/``oh`` h1, ``ea``/``oa`` and ``eb``/``ob`` the fast and slow RC gains, ``fc``/``sc``
 their poles, ``xl`` the error-slicer level, ``st`` the S2D trim, ``eo``/``oo`` the summers'
-offsets and ``et``/``xt``/``ot`` the even, error and odd slicers' trims), in the CI run:
+offsets and ``et``/``xt``/``ot`` the even, error and odd slicers' trims), in the CI run. With the
+6-bit clock cell, the cell takes PHASE − 32 clamped to 0 to 63, and PHASE_RANGE must be written to
+32 to 95 (0x5F20) before training.
 
 .. list-table::
    :header-rows: 1
@@ -626,7 +628,8 @@ The codes of every lane in this datasheet come from the RTL (``rtl/``), which tr
 of the same corner through cocotb on Icarus (``doc/logic.rst`` describes the logic). The ``model``
 and ``lane`` benches write the model's parameters from their own block runs, run the RTL from reset
 until it reports "trained", and hand its codes to the transistor lane. The RTL calibrates the three
-slicers, the two summers and the S2D by walking each trim toward half ones, searches the phase with
+slicers, the two summers and the S2D by walking each trim toward half ones, with the summers, the
+S2D and the taps turned off at the slice's own pins as each step needs, searches the phase with
 the preset taps, aligns the word on the boundary word, adapts h1, the two RC gains and the data
 level by sign-sign LMS with the DC loop on the S2D trim, searches the phase again, refines, and
 then checks 1024 error-free words. The pole codes are not adapted: they stay at their reset values
@@ -637,9 +640,10 @@ The logic bench (``python3 -m vetra.training logic``) trains on three model para
 of ``vetra.corner_file`` in two passes (the block runs, then the wake run), which
 ``python3 -m vetra.corner_file CORNER FILE --wake-codes CODES.json`` makes in one. Their bias wake
 times come from wake runs with the least-squares codes of tt, which are the RTL's reset codes
-except for the phase (cell code 44 against 32), and each file names the codes it used. The bench's
-ten cases, run on the circuits and RTL of commit 0a10b73 outside CI (``python3 -m vetra.training
-logic``), gave the results below. The CI run's logic bench printed the same five figures.
+except for the phase (cell code 44 against 32), and each file names the codes it used. The model
+takes the slice's enables through the pins that ``rx_slice`` wires to each block. The bench's 14
+cases, run on the RTL and model of commit bda03a0 outside CI (``python3 -m vetra.training
+logic``), gave the results below.
 
 .. list-table::
    :header-rows: 1
@@ -647,15 +651,27 @@ logic``), gave the results below. The CI run's logic bench printed the same five
    * - Case
      - Result
    * - ``training_tt``, ``training_ss_hot``, ``training_ss_cold``
-     - Trained after 9722, 19 603 and 10 821 word clocks, phase codes 77, 77 and 52 (each at
+     - Trained after 14 458, 14 413 and 11 850 word clocks, phase codes 77, 79 and 51 (each at
        least 4 codes from the ends of the cell's range 32 to 95), then 1024 error-free words.
-       Model eye with the trained codes 145.6, 123.7 and 195.9 mV against 147.1, 128.3 and
-       198.6 mV with least-squares codes (99.0, 96.4 and 98.7 %, at least 90 % asked).
+       Model eye with the trained codes 147.8, 126.8 and 195.8 mV against 147.1, 128.3 and
+       198.6 mV with least-squares codes (100.5, 98.8 and 98.6 %, at least 90 % asked).
+   * - ``tracking_ss_hot_to_ss_cold``, ``tracking_ss_cold_to_ss_hot``
+     - The clock arrival moved by -30.0 and +25.7 ps: the tracked phase went from 79 to 93 and
+       from 51 to 39, the codes the drift asks, with no wrong decision and every word equal to the
+       TX's.
+   * - ``tracking_off_ss_cold_to_ss_hot``
+     - The same move with tracking off: the phase held at 51, no move counted, and 256 wrong
+       decisions from word 8064, as expected.
    * - ``tail_beyond_reach``
      - A tail 3.5 times the channel's, for which least squares asks g2 = 97: g2 pins at 63 and the
        step ends in ``lms_timeout``.
    * - ``offset_beyond_trim``
      - A 100 mV offset on the even slicer: its trim reaches -16 and the step ends in ``cal_timeout``.
+   * - ``calibration_known_offsets``
+     - Typed offsets on every stage (S2D 8 mV at the pad, summers -9 and 13 mV, slicers 21, -16 and
+       -27 mV): each walk ends within one code of the known answer (et -8, xt 6, ot 11, eo 3,
+       oo -5, st -3), and at most 2.04 mV is left at a slicer decision, against the 10 mV of the
+       configuration's own row.
    * - ``vref_error``
      - vref 20 mV off the data centre: the DC loop moves the S2D trim by 7 steps against the 8 that
        20 mV asks (2.5 mV steps), and the lane trains.
@@ -668,14 +684,14 @@ logic``), gave the results below. The CI run's logic bench printed the same five
      - From each of the 16 start offsets, with the preset codes, the bit slip locks and every
        checked word equals the TX's.
    * - ``registers``
-     - 18 of 18 reset values and 66 of 66 read-backs.
+     - 19 of 19 reset values and 68 of 68 read-backs.
    * - ``reset_unknowns``
-     - No unknown bit on the 138 outputs of ``vetra_tx`` and ``vetra_rx`` over 4096 ``clk_ser``
+     - No unknown bit on the 137 outputs of ``vetra_tx`` and ``vetra_rx`` over 4096 ``clk_ser``
        cycles from the third cycle after reset is released.
 
 To save CPU, the ``vref_error`` and ``tail_beyond_reach`` cases search the phase only within 8
 codes of the least-squares phase, and ``alignment_offsets`` within one code of it. The bench took
-154 CPU s in that run.
+216 CPU s in that run.
 
 The phase search takes, within the widest run of error-free codes, the code with the most
 cursors above +dLev. Its first version took the run's centre instead, which at ff_cold, where the
@@ -695,23 +711,25 @@ Mismatch run
 ^^^^^^^^^^^^
 
 ``make mismatch`` trains 200 lanes on the tt model (``logic/corners/tt.json``), each with its own
-stage offsets drawn from fixed seeds for 10 mV per transistor: vref 10 mV, the S2D 14.1 mV, each
-summer 14.1 mV (its gain taken as 1), and each slicer 17 mV. Every lane is calibrated and trained by
+stage offsets drawn from fixed seeds with these sigmas: vref 10 mV, the S2D 14.1 mV, each summer
+14.1 mV (its gain taken as 1), and each slicer 17 mV. These are assumed figures for 10 mV per
+transistor, not taken from transistor runs, and the slicer's own offset on transistors with 10 mV
+on every device is larger (see Offset bench). Every lane is calibrated and trained by
 the RTL from reset. It was run on the circuits and RTL of commit 0a10b73, outside CI, in two
 processes of 100 lanes (``--first 0`` and ``--first 100``) and summarised with ``--summary``.
 
-159 of the 200 lanes (79.5 %) trained. Seven ended in ``cal_timeout``, each with one slicer
-offset of 41.6 to 49.3 mV, beyond the ±40 mV of its trim, which is what a 17 mV sigma gives
-(about 2 % a slicer). The other 34 ended in ``lms_timeout`` in their first LMS step, and these
-show a fault of the logic. The DC loop moves the S2D trim in steps of 2.5 mV at the pad, 5.2 mV
-at the summer (pad gain 2.07 at tt), which is twice the level DAC's 2.4 mV step. The data-centre
-error left after the loop (up to half a step) makes the level that LMS finds in the +dLev windows
-differ from the one in the -dLev windows by up to 2 LSB. In lane 2, for example, dLev sits at 33
-to 34 in the + windows and 35 to 36 in the - windows while the S2D trim toggles between -1 and 0.
-The 64-word block means of dLev then jump by more than 1 LSB at every change of window, so dLev
-never counts as settled and the step times out after 32 768 words. Judging dLev over whole pairs
-of windows, or a finer step for the DC loop, would mend it. Neither is done in this version, and
-the fault is listed as open.
+With the assumed stage offsets, 159 of the 200 lanes (79.5 %) trained. Seven ended in
+``cal_timeout``, each with one slicer offset of 41.6 to 49.3 mV, beyond the ±40 mV of its trim,
+which is what the assumed 17 mV sigma gives (about 2 % a slicer). The other 34 ended in
+``lms_timeout`` in their first LMS step, and these show a fault of the logic. The DC loop moves the
+S2D trim in steps of 2.5 mV at the pad, 5.2 mV at the summer (pad gain 2.07 at tt), which is twice
+the level DAC's 2.4 mV step. The data-centre error left after the loop (up to half a step) makes the
+level that LMS finds in the +dLev windows differ from the one in the -dLev windows by up to 2 LSB.
+In lane 2, for example, dLev sits at 33 to 34 in the + windows and 35 to 36 in the - windows while
+the S2D trim toggles between -1 and 0. The 64-word block means of dLev then jump by more than 1 LSB
+at every change of window, so dLev never counts as settled and the step times out after 32 768
+words. Judging dLev over whole pairs of windows, or a finer step for the DC loop, would mend it.
+Neither is done in this version, and the fault is listed as open.
 
 The trained lanes' codes spread as below (cell phase code and the codes in the lane's form).
 
@@ -754,6 +772,49 @@ The trained lanes' codes spread as below (cell phase code and the codes in the l
      - -14 to 16, -15 to 16, -14 to 15
      - 0.2, -0.3, -0.1
      - 5.9, 6.5, 6.5
+
+Offset bench
+^^^^^^^^^^^^
+
+The offset bench (``python3 -m vetra.offset``) draws a threshold shift (``delvtrand``) for every
+transistor of the bias cell, the S2D, both summers, the three slicers and their latches, 10 mV
+sigma from fixed seeds 1 to 30. The RTL then calibrates each seed through cocotb on Icarus, every
+decision it sees coming from those transistors through the slice's own pins, and the bench measures
+the offset that each slicer is left with in mission on a ramp of the pad against vref (schematic).
+The bench is not yet in the sign-off configuration. Its run at tt on commit 08075c7, outside CI,
+took 2887 CPU s (96 CPU s a seed) and gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Seeds whose calibration ends (step PHASE)
+     - 8 of 30. The other 22 end in ``cal_timeout``, each with a stage whose own offset lies
+       beyond its trim's reach.
+   * - Own offset of the slicers, sigma and worst
+     - 48.5 mV, -132.4 mV (seed 28, odd)
+   * - Own offset of the summers at their output, sigma and worst
+     - 30.8 mV, -84.1 mV (seed 3, odd)
+   * - Own offset of the S2D at the pad, sigma and worst
+     - 43.2 mV, +94.4 mV (seed 9)
+   * - Least trim reach
+     - slicer 4.0 mV (seed 21, even), summer 20.0 mV at its output (seed 2, even), S2D 68.8 mV
+   * - Offset at a slicer input before trim, worst
+     - 249.5 mV (seed 28, odd)
+   * - Offset at a slicer input after trim, worst
+     - 40.2 mV over the 8 calibrated seeds (seed 24, error path), 236.7 mV over all 30
+
+The trimmed-offset row of 10 mV is far from met and stays in the pending list. With 10 mV on every
+device, whatever its size, the stages' own offsets are two to three times the sigmas that the
+mismatch run assumes, and the calibration can't reach them. The run does not show which devices carry them. One likely
+cause is the slicer's binary-weighted trim and level DACs, whose bits are single devices in weak
+or moderate inversion, where a 10 mV shift moves a current by more than a tenth (12.7 % at a gate
+of 0.35 V in the bench's own check of the kit's model); the slicer DACs' measured steps show
+non-monotonic codes in every seed. Even a calibrated seed can miss the row: seed 24 keeps 40.2 mV on
+its error path and 7.0 mV on its even path, which share the summer and the S2D, so the error
+slicer's offset moved between its calibration, with its inputs at vdd, and mission, at the summer's
+common mode.
 
 Channel
 -------
@@ -1031,10 +1092,12 @@ whose reset is released at 3.3 ns.
 
 The slicer's figures moved little with the wider latch: clock to output for 10 mV is 17.4, 21.9,
 15.1, 22.8 and 15.0 ps at the five corners (at most 22 ps at tt and 30 ps at ss_cold), and its
-memory of the held bit is within -3.5 to +1.5 mV. Its trim reaches +40/-39 mV at ±16 codes at tt
-and +35/-33 mV at ff_cold, and the error-slicer level ±150 mV at tt and ±129 mV at ff_cold. These
-slicer figures are from the slicer benches' runs during the latch revision, not from the
-``make blocks`` run above.
+memory of the held bit is within -3.5 to +1.5 mV. These figures are from the slicer benches' runs
+during the latch revision, not from the ``make blocks`` run above. A positive trim code lowers the
+threshold, as the logic's walk and the model take it, and a positive level code raises it. In
+``slicer_dac`` runs at tt and ff_cold on commit bda03a0, trim codes +16 and -16 move the sampled
+threshold to -39.2 and +39.9 mV at tt and to -33.4 and +34.0 mV at ff_cold, and level codes +63
+and -64 to +148.3 and -151.1 mV at tt and +128.2 and -129.4 mV at ff_cold.
 
 Transmitter and demux
 ^^^^^^^^^^^^^^^^^^^^^
@@ -1312,8 +1375,9 @@ What was not run
 No wire-load study (doubled ``wire_cap``) was run for this version, and the mismatch run is in its
 own section above. The transistor lane with the RC taps off was not run on this version: its
 figures are from the previous versions named with them, and so are the longer slow lanes, the
-post-cursor plot and the transistor eye plot. The block benches of ``make blocks`` were not run
-again, because no cell changed (a leaner demux was tried and rejected, see Design failures). No CI
-run was timed on 2 cores. The logic is built and its bench runs in CI. The offset, skew and idle
-benches and the logic's flow are not built. Every such row stands in the pending list that CI
-prints.
+post-cursor plot and the transistor eye plot. Of the block benches of ``make blocks``, only
+``slicer_dac`` was run again (at tt and ff_cold), after the slicer's trim changed sense; at code 0,
+where every other bench holds the trim, the cell draws the same currents on both sides as before.
+No CI run was timed on 2 cores. The logic is built and its bench runs in CI. The skew bench is
+built and in the sign-off configuration, and the offset bench is built but not yet in it. Only the
+idle bench and the flow are not built. Every such row stands in the pending list that CI prints.

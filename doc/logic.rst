@@ -59,6 +59,49 @@ side samples a register of the other clock at an edge where that register change
 is the same whether ``clk_word`` rises a delta after ``clk_ser`` (a divider flop) or in the same
 delta. Which ``clk_ser`` edge is the middle one is found from a ``clk_word`` toggle flop.
 
+The slice's three 1:4 demuxes give four bits of each path every 1.5 GHz period: ``e0`` to ``e3``
+from the even slicer, ``o0`` to ``o3`` from the odd one and ``x0`` to ``x3`` from the error
+slicer, which samples the even summer at the even slicer's instant. Within a period the bits left
+the transmitter in the order ``o3``, ``e3``, ``o2``, ``e2``, ``o1``, ``e1``, ``o0``, ``e0``,
+because each 1:2 stage takes ``q1`` half a clock before ``q0``. Error bit ``i`` must sit beside
+the even decision ``2i``, so the byte has to start on an even decision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - ``rx_data``
+     - ``e0`` of the previous period
+     - ``o3``
+     - ``e3``
+     - ``o2``
+     - ``e2``
+     - ``o1``
+     - ``e1``
+     - ``o0``
+   * - ``rx_err``
+     - ``x0`` of the previous period
+     - ``x3``
+     - ``x2``
+     - ``x1``
+     -
+     -
+     -
+     -
+
+The boundary therefore needs a one-period register for ``e0`` and ``x0``, which neither
+``rx_slice`` nor ``vetra_rx`` holds in this version. Wired in plain time order from ``o3``, the
+even positions would carry the odd slicer's bits, and LMS and the even and error walks would pair
+each error bit with the wrong decision.
+
 Decisions reach the raw word one to two words after they are made, depending on the slice's own
 latency. Every engine that judges decisions after changing a code waits ``DECISION_LATENCY``
 (4) words first, which leaves a word to spare.
@@ -221,7 +264,8 @@ PHASE_RANGE, POLES, WAKE_WAIT and TRACK take writes at any time.
      - rw (owned)
    * - 0x04
      - PHASE_RANGE
-     - [6:0] low, [14:8] high
+     - [6:0] low, [14:8] high. With the 6-bit clock cell, the cell takes PHASE − 32 clamped to 0
+       to 63, and PHASE_RANGE must be written to 32 to 95 (0x5F20) before training.
      - 0x7F00
      - rw
    * - 0x05
