@@ -791,7 +791,9 @@ Wake run stalled at the reference pin
    At ss_cold some trained codes (ph 20, eh 8, ea 8, eb 40, xl 46, and others that another
    training seed reaches) stopped the bias wake run with "timestep too small" at ``iref_1`` at
    6.4 ns, with both shunts. With a 100 ps largest step instead of 500 ps the same deck runs to
-   the end (wake 36.4 ns), so the run now tries that step third.
+   the end (wake 36.4 ns), so the run now tries that step third. After the slicer's trim changed
+   sense, the power-up run with the reset codes stalled the same way at ss_cold at 100 ps as well
+   (6.5 ns, CI run of 3a54164) and ran to the end at 50 ps, which is now the fourth try.
 
 Front-end runs carried the whole serialiser
    Each front-end block run simulated the TX slice's dividers and 1.5 and 3 GHz muxes and a

@@ -169,13 +169,13 @@ def test_a_stalled_transient_is_run_again_with_another_shunt(tmp_path, monkeypat
     assert wake.wake_s == pytest.approx(math.log(20) * 0.4e-9, rel=0.02)
 
 
-def test_a_transient_stalled_at_both_shunts_is_run_again_with_a_shorter_step(tmp_path, monkeypatch):
+def test_a_transient_stalled_at_both_shunts_is_run_again_with_shorter_steps(tmp_path, monkeypatch):
     tran = []
 
     def fake_run(deck, folder, shunts=spice.SHUNTS):
         text = deck.read_text()
         tran.append(next(line for line in text.splitlines() if line.startswith(".tran")).split()[-1])
-        if len(tran) < 3:
+        if len(tran) < 4:
             (folder / "wake.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node\n")
             raise spice.SimulationError("wake.sp: ngspice exit 1")
         write_record(folder, {name: (lambda t: exponential(t, 0.4e-9)) for name in wake_run.BLOCKS}, stop=12e-9)
@@ -184,7 +184,7 @@ def test_a_transient_stalled_at_both_shunts_is_run_again_with_a_shorter_step(tmp
     monkeypatch.setattr(spice, "prepare", lambda folder, corner=None: folder.mkdir(exist_ok=True))
     monkeypatch.setattr(spice, "run_starting", fake_run)
     wake_run.run(tmp_path / "run", VDD, CODES)
-    assert [float(step) for step in tran] == pytest.approx([500e-12, 500e-12, 100e-12])
+    assert [float(step) for step in tran] == pytest.approx([500e-12, 500e-12, 100e-12, 50e-12])
 
 
 def test_a_transient_stalled_at_every_try_fails(tmp_path, monkeypatch):

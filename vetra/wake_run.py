@@ -34,8 +34,8 @@ STOP_STEPS = (80e-9, 160e-9, 320e-9)
 OPTIONS = ".option method=gear maxord=2 trtol=1 chgtol=1e-16 rshunt=1e9 sparse gminsteps=0"
 # shunts and largest steps tried in turn when a transient stops on "timestep too small"; at
 # ss_cold some trained codes stop the run at the reference pin with both shunts at 500 ps and
-# run to the end at 100 ps
-TRANSIENT_TRIES = ((1e9, MAX_STEP), (1e8, MAX_STEP), (1e8, MAX_STEP / 5))
+# run to the end at 100 ps, and the power-up with the reset codes needs 50 ps
+TRANSIENT_TRIES = ((1e9, MAX_STEP), (1e8, MAX_STEP), (1e8, MAX_STEP / 5), (1e8, MAX_STEP / 10))
 BAND = 0.05
 # final current: mean over this share of the run's end
 FINAL_SHARE = 0.1
