@@ -40,11 +40,11 @@ Operating conditions
 Lane results
 ------------
 
-The README's results table holds the figures of the later CI run of commit 394dc01, with the LMS
-sums counted as written (see Design failures) and the cheaper front-end block runs. In that run
-every lane row was met again at every corner (PRBS7 0 errors in 136 to 144 bits, eyes 125 and
-196 mV at the slow corners, agreement within 4.0 %), while the skew bench was stopped at its time
-limit. The tables of this section were not remade from it.
+The README's results table holds the figures of the CI run of commit 1bcb2c1, with the LMS sums
+counted as written (see Design failures), the cheaper front-end block runs, the slice's own summer
+and S2D enables and the slicer trim's corrected sense. In that run every lane row was met at every
+corner (PRBS7 0 errors in 136 to 144 bits, eyes 130 and 200 mV at the slow corners, agreement
+within 4.7 %), and so was the skew row. The tables of this section were not remade from it.
 
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
 clean clone of commit 0a10b73 (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:

@@ -26,26 +26,25 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | figure | value | limit | from | run |
 |---|---|---|---|---|
 | PRBS7 errors through the transistor lane, aggressors on PRBS9 and PRBS11 | 0 of 144 bits tt, 0 of 136 bits ss_hot, 0 of 144 bits ss_cold, 0 of 144 bits ff_hot, 0 of 136 bits ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 151 mV and 0.71 UI tt, 125 mV and 0.73 UI ss_hot, 196 mV and 0.81 UI ss_cold, 94 mV and 0.95 UI ff_hot, 143 mV and 0.74 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 4.0 % tt, 6.4 % ss_hot, 5.8 % ss_cold, 6.6 % ff_hot, 4.6 % ff_cold; the fit's floor 3.7 to 6.1 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
+| Summer-output eye height and width | 147 mV and 0.70 UI tt, 130 mV and 0.79 UI ss_hot, 200 mV and 0.74 UI ss_cold, 96 mV and 0.93 UI ff_hot, 142 mV and 0.73 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 4.8 % tt, 6.3 % ss_hot, 5.2 % ss_cold, 4.5 % ff_hot, 4.6 % ff_cold; the fit's floor 3.4 to 6.3 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
 | Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold (earlier versions, PRBS7 aggressors, codes chosen again without the taps) | reported | schematic | `vetra.bench lane --rc-off`, see the datasheet |
 | Energy per bit | 0.90 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 1.4 % tt, 3.7 % ss_hot, 1.7 % ss_cold, 1.1 % ff_hot, 4.0 % ff_cold | within 20 % | model and schematic | `lane` bench |
-| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.16 UI tt, 0.21 UI ss_hot, 0.22 UI ss_cold, 0.37 UI ff_hot, 0.17 UI ff_cold; with the RC gains at zero 0.10 tt, 0.15 ss_hot, 0.15 ss_cold, 0.10 ff_hot, 0.11 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS15 | 143 mV tt, 116 mV ss_hot, 184 mV ss_cold, 90 mV ff_hot, 144 mV ff_cold; with the RC gains at zero 101 tt, 85 ss_hot, 132 ss_cold, 66 ff_hot, 103 ff_cold | reported | model | model stage of the `lane` bench |
+| Model against transistors, summer eye height | 1.2 % tt, 4.7 % ss_hot, 1.0 % ss_cold, 1.7 % ff_hot, 3.7 % ff_cold | within 20 % | model and schematic | `lane` bench |
+| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.15 UI tt, 0.26 UI ss_hot, 0.17 UI ss_cold, 0.36 UI ff_hot, 0.18 UI ff_cold; with the RC gains at zero 0.10 tt, 0.14 ss_hot, 0.13 ss_cold, 0.16 ff_hot, 0.12 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS15 | 139 mV tt, 117 mV ss_hot, 183 mV ss_cold, 91 mV ff_hot, 143 mV ff_cold; with the RC gains at zero 99 tt, 83 ss_hot, 130 ss_cold, 67 ff_hot, 102 ff_cold | reported | model | model stage of the `lane` bench |
 | Wake from idle to error-free, trained codes held | 36 word clocks at every corner (the RTL's idle and wake on the model, worst of 16 held states, 32 word clocks of it the bias wait `WAKE_WAIT`) | at most 64 | model (RTL in Icarus) | model stage of the `lane` bench |
-| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 9 ss_hot, 4 ss_cold, 1 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS7, RC gains at zero | 122 mV tt, 104 mV ss_hot, 158 mV ss_cold, 82 mV ff_hot, 127 mV ff_cold | reported | model | model stage of the `lane` bench |
-| Skew between the latch clock phases, legs 6 ps apart | 0.56 ps tt, 0.95 ps ss_hot, 0.57 ps ss_cold, 0.58 ps ff_hot, 0.37 ps ff_cold | at most 3 ps | schematic | `skew` bench (`signoff sim` at each corner on a clean clone of 4a9061f) |
-| Logic bench | 13 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
+| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 8 ss_hot, 2 ss_cold, 0 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS7, RC gains at zero | 122 mV tt, 98 mV ss_hot, 158 mV ss_cold, 83 mV ff_hot, 127 mV ff_cold | reported | model | model stage of the `lane` bench |
+| Skew between the latch clock phases, legs 6 ps apart | 0.55 ps tt, 0.95 ps ss_hot, 0.57 ps ss_cold, 0.57 ps ff_hot, 0.36 ps ff_cold | at most 3 ps | schematic | `skew` bench |
+| Logic bench | 14 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
+| Offset left at a slicer decision after calibration, typed stage offsets | 2.0 mV | at most 10 mV (the configuration's own row) | model (RTL in Icarus) | `logic` bench, case `calibration_known_offsets` |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
 
-These figures are from the `lane` and `logic` benches of the CI run on a clean clone of commit
-394dc01. That run ended in SIGNOFF FAIL (exit 1) only because the `skew` bench was stopped at
-its 10-minute limit at every corner before it printed a figure (its limit is now 60 minutes, see
-Design failures); every other row was met or stands in the pending list. The skew figures are
-from `signoff sim` runs of the bench. The RC-off lane figures are from earlier versions, as
+These figures are from the `lane`, `skew` and `logic` benches of the CI run on a clean clone of
+commit 1bcb2c1, which ended in SIGNOFF OPEN (exit 0): every row was met or stands in the pending
+list. The RC-off lane figures are from earlier versions, as
 marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
 phase and h1). The lane bench makes its own block runs, trains the RTL on the model, prints every
 model figure before its lane and runs the lane with the trained codes, and the model's figures
@@ -72,7 +71,7 @@ read the RTL; `make check` runs it first) and `make signoff`. `CORNER=ss_cold ma
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
 prints how many nanoseconds of its 15.9 it has simulated every 2 ns, so a run can be followed
-(a lane corner took 41 to 45 CPU minutes in all in the CI run of 394dc01).
+(a lane corner took 45 to 48 CPU minutes in all in the CI run of 1bcb2c1).
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 12 or later,
 Yosys with `read_slang`, Python 3.11 with the pinned packages of `requirements.txt` (cocotb 2.1.0
@@ -86,33 +85,32 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has 120 minutes on the submitting machine, which has 8 cores today and may have 2. Each bench
 makes its own block runs, so the `model` and `lane` benches both make them at every corner. The
 table gives the CPU time that each bench spent in the CI run on a clean clone of commit
-394dc01 (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
+1bcb2c1 (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
 beside the budget of the architecture plan. Benches that are not built or not in CI yet stand at
 their budget.
 
 | run (CPU minutes) | tt | ss_hot | ss_cold | ff_hot | ff_cold | total | budget |
 |---|---|---|---|---|---|---|---|
-| `make check` and the installs before it | | | | | | 2.7 | 2 |
-| `model` bench | 19.9 | 22.0 | 20.8 | 20.9 | 22.2 | 106 | 40 |
-| of which block runs | 18.3 | 19.6 | 19.0 | 18.8 | 20.5 | 96 |  |
-| of which the RTL's training | 0.6 | 1.3 | 0.7 | 0.8 | 0.7 | 4.1 |  |
-| `lane` bench | 41.9 | 42.4 | 44.3 | 41.5 | 45.1 | 215 | 125 |
-| of which block runs | 19.0 | 20.1 | 19.9 | 18.8 | 20.4 | 98 |  |
-| of which the RTL's training | 0.6 | 1.1 | 0.7 | 0.8 | 0.7 | 3.9 |  |
-| of which the lane deck | 21.2 | 20.0 | 22.7 | 20.8 | 22.9 | 108 |  |
-| `logic` bench (no corners; thirteen cases) | | | | | | 3.2 | 5 |
-| offset bench (built, not in the configuration yet) | | | | | | | 60 |
-| skew bench (stopped at its 10-minute limit in this run; 2.3 to 3.4 a corner in `signoff sim`) | | | | | | | 10 |
+| `make check` and the installs before it | | | | | | 1.8 | 2 |
+| `model` bench | 22.7 | 24.2 | 25.1 | 23.5 | 24.7 | 120 | 40 |
+| of which block runs | 21.0 | 21.2 | 23.0 | 21.1 | 22.7 | 109 |  |
+| of which the RTL's training | 0.5 | 1.6 | 0.9 | 0.9 | 0.8 | 4.8 |  |
+| `lane` bench | 45.0 | 45.8 | 47.3 | 45.1 | 48.4 | 232 | 125 |
+| of which block runs | 21.7 | 23.1 | 24.8 | 21.1 | 23.4 | 114 |  |
+| of which the RTL's training | 0.7 | 1.1 | 0.7 | 1.0 | 0.7 | 4.3 |  |
+| of which the lane deck | 21.4 | 20.6 | 20.6 | 21.8 | 23.1 | 107 |  |
+| `logic` bench (no corners; fourteen cases) | | | | | | 3.6 | 5 |
+| `skew` bench | 3.9 | 3.8 | 4.3 | 3.8 | 3.9 | 20 | 10 |
+| offset bench (built, not in the configuration yet; 96 CPU s a seed at tt outside CI, 48 for 30 seeds) | | | | | | | 60 |
 | idle bench (not built) | | | | | | | 15 |
 | flow (not built) | | | | | | | 10 |
 | faults: model and skew benches at five corners, logic, flow (not built) | | | | | | | 65 |
-| whole CI run, as `.ci/run` printed it | | | | | | 328 | 332 |
+| whole CI run, as `.ci/run` printed it | | | | | | 378 | 332 |
 
-The whole run took 80 minutes of wall time on 8 cores, of which the first 40 ran beside other
-simulations that took more than half of the machine, so it says little about CI's wall time on its
-own. The front-end block runs now hold only the TX slice's last mux and driver and one bias cell
-(952 devices over 94 UI), which took the block runs from 1747 to 1973 CPU s a corner in the CI run
-of 0a10b73 to 1096 to 1231 s here, still about four times their budget of 300 s.
+The whole run took 54 minutes of wall time on 8 cores, with nothing else running. The block runs
+cost 1261 to 1486 CPU s a corner, against 1096 to 1231 s in the CI run of 394dc01 on a partly
+shared machine, and about four to five times their budget of 300 s. At ss_cold the power-up wake
+run needed its fourth try (see Design failures), and the three stalled tries cost about 70 CPU s.
 
 ## Where things are
 
