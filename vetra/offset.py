@@ -366,25 +366,27 @@ class Circuit:
             raise MeasureError(f"{self.title}: {expression} is not a number")
         return wave
 
-    def _analysis(self, command):
-        """Run an analysis. Whether source stepping reaches an operating point depends on where
-        the last analysis left ngspice, so a failed one is tried again with gmin stepping, then
-        with other shunts on every node (10 nA a volt at most), each try noted."""
+    def _tried(self, once, what):
+        """Run once() and return what it gives. Whether source stepping reaches an operating point
+        depends on where the last analysis left ngspice, so a failed try is made again with gmin
+        stepping, then with other shunts on every node (10 nA a volt at most), each try noted."""
         for attempt, option in enumerate(RETRIES):
             if option:
                 self.ng.command(f"option {option}")
             try:
-                self.ng.command(command)
-                return
+                return once()
             except MeasureError as error:
                 if attempt == len(RETRIES) - 1:
                     raise
-                print(f"note: {self.title}: `{command[:40]}` failed ({error}); trying "
-                      f"{RETRIES[attempt + 1]}", file=sys.stderr)
+                print(f"note: {self.title}: {what} failed ({error}); trying {RETRIES[attempt + 1]}",
+                      file=sys.stderr)
                 self.retries += 1
             finally:
                 if option:
                     self.ng.command(f"option {RESTORE}")
+
+    def _analysis(self, command):
+        self._tried(lambda: self.ng.command(command), f"`{command[:40]}`")
 
     def op(self, settings, vectors):
         """One operating point; each named expression is read as a number."""
@@ -412,25 +414,13 @@ class Circuit:
         gets each expression's value just before edge k and at READ_DELAYS after it, and returns
         the source values for the next period, or None to end the run."""
         self._set(settings)
-        # the run's own operating point is tried again with the options of _analysis
-        for attempt, option in enumerate(RETRIES):
+        def start():
+            self.ng.command("destroy all", check=False)
             self.ng.command("delete all", check=False)
             self.ng.command(f"stop when time > {FIRST_STOP:.6g}", check=False)
-            if option:
-                self.ng.command(f"option {option}")
-            try:
-                self._pause(f"tran 0.5p {periods * PERIOD + FIRST_STOP:.6g} 0 {CLOCKED_STEP:.6g}")
-                break
-            except MeasureError as error:
-                if attempt == len(RETRIES) - 1:
-                    raise
-                print(f"note: {self.title}: the clocked run's start failed ({error}); trying "
-                      f"{RETRIES[attempt + 1]}", file=sys.stderr)
-                self.retries += 1
-                self.ng.command("destroy all", check=False)
-            finally:
-                if option:
-                    self.ng.command(f"option {RESTORE}")
+            self._pause(f"tran 0.5p {periods * PERIOD + FIRST_STOP:.6g} 0 {CLOCKED_STEP:.6g}")
+
+        self._tried(start, "the clocked run's start")
         half = self.ng.vector("v(vdd)")[0] / 2
         first = None
         for k in range(periods):
