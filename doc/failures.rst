@@ -851,3 +851,15 @@ Slicer trim ran against the logic's walk
    ``tail_a`` and the zero-code unit to ``tail_b``, which leaves code 0 balanced as before, and a
    transistor test (``tests/test_dac_sense.py``) checks that a trim of +8 lowers the threshold and
    a level of +8 raises it, each by 8 steps within 40 %.
+
+Offset bench stopped where the transmitter turned static
+   The bench decided every byte of S2D_CAL at one static pad level and refused a byte with both
+   levels. The transmitter reaches its static level a word or two into the step, so the first seed
+   to reach S2D_CAL at all (seed 1, once the slicer walks ended) stopped the whole run. Each bit
+   is now decided at its own pad level, inside the walk's settling wait, and such bytes are
+   counted.
+
+Offset bench's clocked run could not start at seed 5
+   At tt the clocked run's own operating point failed ("Transient op failed") for seed 5, while
+   every DC analysis of the bench already had its retries. The run's start now takes the same
+   retries, and seed 5 starts at the second (gmin stepping).
