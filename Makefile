@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: check lane lane-rc-off model channel figures blocks crossed drift logic trace mismatch lint signoff clean
+.PHONY: check lane lane-rc-off model offset channel figures blocks crossed drift logic trace mismatch lint signoff clean
 
 check: lint
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +20,10 @@ lane-rc-off:
 model:
 	$(PYTHON) -m vetra.bench model --corner $(CORNER) --out build/runs/model/$(CORNER)
 	$(PYTHON) -m vetra.plots bathtub build/runs/model/$(CORNER) doc/figures
+
+# 30 mismatch seeds calibrated by the RTL on the transistors (not in CI yet)
+offset:
+	$(PYTHON) -m vetra.offset --corner $(CORNER) --out build/runs/offset/$(CORNER)
 
 channel:
 	$(PYTHON) channel/generate.py
