@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CORNER ?= tt
+STAGE ?= slicer_even
+CLOCKED ?= Nreg_p,Nin_p,Ntrack_a,Nhold_a
 BLOCK_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: check lane lane-rc-off model offset channel figures blocks crossed drift logic trace mismatch lint signoff clean
+.PHONY: check lane lane-rc-off model offset sensitivity channel figures blocks crossed drift logic trace mismatch lint signoff clean
 
 check: lint
 	$(PYTHON) -m pytest -q tests
@@ -24,6 +26,10 @@ model:
 # 30 mismatch seeds calibrated by the RTL on the transistors (not in CI yet)
 offset:
 	$(PYTHON) -m vetra.offset --corner $(CORNER) --out build/runs/offset/$(CORNER)
+
+# each transistor's share of one stage's offset; clocked devices apply to slicers only
+sensitivity:
+	$(PYTHON) -m vetra.sensitivity --stage $(STAGE) --corner $(CORNER) $(if $(findstring slicer,$(STAGE)),--clocked $(CLOCKED))
 
 channel:
 	$(PYTHON) channel/generate.py

@@ -666,7 +666,7 @@ logic``), gave the results below.
      - A tail 3.5 times the channel's, for which least squares asks g2 = 97: g2 pins at 63 and the
        step ends in ``lms_timeout``.
    * - ``offset_beyond_trim``
-     - A 100 mV offset on the even slicer: its trim reaches -16 and the step ends in ``cal_timeout``.
+     - A 100 mV offset on the even slicer: its trim reaches -32 and the step ends in ``cal_timeout``.
    * - ``calibration_known_offsets``
      - Typed offsets on every stage (S2D 8 mV at the pad, summers -9 and 13 mV, slicers 21, -16 and
        -27 mV): each walk ends within one code of the known answer (et -8, xt 6, ot 11, eo 3,

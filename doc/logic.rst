@@ -194,7 +194,7 @@ at each ``clk_word`` edge.
    * - ``slicer_trim_even``, ``slicer_trim_error``, ``slicer_trim_odd``
      - out
      - 6
-     - Signed slicer trims, walked within -16 to +16
+     - Signed slicer trims, walked within -32 to +31
    * - ``en``, ``summer_en``, ``s2d_en``, ``s2d_cal``, ``clk_en``
      - out
      - 1
@@ -439,8 +439,8 @@ one, fewer raise it. The walk is done when the majority flips between two neighb
 keeping the code of the two whose count is nearer 128 (the later one on a tie), or when the count
 is exactly 128. A walk at the end of its range that still pushes outward fails the step. The even
 walk serves SLICER_TRIM_EVEN, SUMMER_OFFSET_EVEN and S2D_TRIM on the even bits, the odd walk the
-odd slicer and summer on the odd bits, and the error walk SLICER_TRIM_ERROR on ``rx_err``. The
-slicer range is -16 to +16, the others -32 to +31. A walk of n codes takes about 38 n words.
+odd slicer and summer on the odd bits, and the error walk SLICER_TRIM_ERROR on ``rx_err``. Every
+walk spans the whole 6-bit code, -32 to +31. A walk of n codes takes about 38 n words.
 The model that the logic bench runs takes the enables through the pins that ``rx_slice`` wires
 to each block (``vetra.slice_pins`` reads them from the netlist), so it can cut nothing that the
 slice can't. The case ``calibration_known_offsets`` puts typed offsets on every stage at tt and

@@ -43,34 +43,26 @@ module vetra_calibration
   end
 
   // even walk: slicer trim, summer offset or S2D trim, always on even bits
-  logic signed [5:0] even_start, even_low, even_high;
+  logic signed [5:0] even_start;
   logic even_write, even_done, even_fail;
 
-  always_comb begin
-    even_start = slicer ? slicer_trim_even : summer ? summer_offset_even : s2d_trim;
-    even_low   = slicer ? -6'sd16 : -6'sd32;
-    even_high  = slicer ? 6'sd16 : 6'sd31;
-  end
+  assign even_start = slicer ? slicer_trim_even : summer ? summer_offset_even : s2d_trim;
 
   vetra_trim_walk even_walk (
     .clk(clk), .rst_n(rst_n), .start(first && active), .run(active),
-    .start_code(even_start), .low(even_low), .high(even_high), .decisions(even_bits),
+    .start_code(even_start), .low(-6'sd32), .high(6'sd31), .decisions(even_bits),
     .code(even_code), .write(even_write), .done(even_done), .fail(even_fail)
   );
 
   // odd walk: slicer trim or summer offset on odd bits
-  logic signed [5:0] odd_start, odd_low, odd_high;
+  logic signed [5:0] odd_start;
   logic odd_write, odd_done, odd_fail;
 
-  always_comb begin
-    odd_start = slicer ? slicer_trim_odd : summer_offset_odd;
-    odd_low   = slicer ? -6'sd16 : -6'sd32;
-    odd_high  = slicer ? 6'sd16 : 6'sd31;
-  end
+  assign odd_start = slicer ? slicer_trim_odd : summer_offset_odd;
 
   vetra_trim_walk odd_walk (
     .clk(clk), .rst_n(rst_n), .start(first && (slicer || summer)), .run(slicer || summer),
-    .start_code(odd_start), .low(odd_low), .high(odd_high), .decisions(odd_bits),
+    .start_code(odd_start), .low(-6'sd32), .high(6'sd31), .decisions(odd_bits),
     .code(odd_code), .write(odd_write), .done(odd_done), .fail(odd_fail)
   );
 
@@ -79,7 +71,7 @@ module vetra_calibration
 
   vetra_trim_walk error_walk (
     .clk(clk), .rst_n(rst_n), .start(first && slicer), .run(slicer),
-    .start_code(slicer_trim_error), .low(-6'sd16), .high(6'sd16), .decisions(raw_error),
+    .start_code(slicer_trim_error), .low(-6'sd32), .high(6'sd31), .decisions(raw_error),
     .code(error_code), .write(error_write), .done(error_done), .fail(error_fail)
   );
 

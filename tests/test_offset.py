@@ -125,16 +125,20 @@ def test_dac_steps_refuses_garbled_tables():
 
 
 def test_quarter_dac_sums_the_steps_of_each_quarter():
-    nulls = {-16: -40.0, -15: -37.0, -14: -35.0, -12: -30.0, -8: -20.0,
-             0: 0.0, 1: 2.0, 2: 4.5, 4: 9.0, 8: 18.0, 16: 41.0}
-    values = offset.quarter_dac(nulls, "trim", [-16, -9, -1, 0, 7, 15, 16])
-    # -9 is -16 + 7 (bits 0-2 of the lowest quarter), 15 is 0 + 15 in the upper one
-    assert values == pytest.approx([-40.0, -40.0 + 3.0 + 5.0 + 10.0, -40.0 + 3.0 + 5.0 + 10.0 + 20.0,
-                                    0.0, 2.0 + 4.5 + 9.0, 2.0 + 4.5 + 9.0 + 18.0, 41.0])
-    assert offset.quarter_codes("trim", 16) == sorted(nulls)
+    nulls = {-32: -80.0, -31: -77.0, -30: -75.0, -28: -70.0, -24: -60.0,
+             -16: -40.0, -15: -37.0, -14: -35.0, -12: -30.0, -8: -20.0,
+             0: 0.0, 1: 2.0, 2: 4.5, 4: 9.0, 8: 18.0,
+             16: 41.0, 17: 43.5, 18: 46.0, 20: 51.0, 24: 61.0}
+    values = offset.quarter_dac(nulls, "trim", [-32, -25, -9, -1, 0, 15, 16, 31])
+    # -25 is -32 + 7 and -9 is -16 + 7 (bits 0-2 of their quarters), 15 is 0 + 15, 31 is 16 + 15
+    assert values == pytest.approx([-80.0, -80.0 + 3.0 + 5.0 + 10.0, -40.0 + 3.0 + 5.0 + 10.0,
+                                    -40.0 + 3.0 + 5.0 + 10.0 + 20.0, 0.0, 2.0 + 4.5 + 9.0 + 18.0,
+                                    41.0, 41.0 + 2.5 + 5.0 + 10.0 + 20.0])
+    assert offset.quarter_codes("trim", 31) == sorted(nulls)
     assert len(offset.quarter_codes("level", 63)) == 24
+    missing = {code: value for code, value in nulls.items() if code != 17}
     with pytest.raises(offset.MeasureError, match="needs code 17"):
-        offset.quarter_dac(nulls, "trim", [17])
+        offset.quarter_dac(missing, "trim", [17])
     with pytest.raises(offset.MeasureError, match="beyond its quarter"):
         offset.quarter_dac(nulls, "trim", [32])
 

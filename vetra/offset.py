@@ -36,7 +36,7 @@ SUMMER_OF = {"even": "sume", "error": "sume", "odd": "sumo"}
 SIDE_OF = {"even": "even", "error": "even", "odd": "odd"}
 
 # code ranges the logic can set, and the bus widths
-TRIM_CODES = tuple(range(-16, 17))
+TRIM_CODES = tuple(range(-32, 32))
 LEVEL_CODES = tuple(range(-63, 64))
 WIDE_CODES = tuple(range(-32, 32))
 WIDTHS = {"st": 6, "eo": 6, "oo": 6, "et": 6, "xt": 6, "ot": 6, "xl": 7}
@@ -580,7 +580,7 @@ def dac_steps(codes, values):
 # change, and with each lower bit set alone on that code; its other codes are the sums of the
 # steps measured in their own quarter. The stages' gain drifts over a DAC's range, so steps
 # measured in one quarter do not hold for the others.
-QUARTERS = {"trim": ((-16, 0, 16), 4), "level": ((-64, -32, 0, 32), 5), "s2d": ((-32, -16, 0, 16), 4)}
+QUARTERS = {"trim": ((-32, -16, 0, 16), 4), "level": ((-64, -32, 0, 32), 5), "s2d": ((-32, -16, 0, 16), 4)}
 
 
 def quarter_codes(kind, top):
@@ -725,15 +725,15 @@ class SeedBench:
     so at DC each stage is solved with its inputs held at the voltages that the stage before it
     gave, behind that stage's own load resistors."""
 
-    def __init__(self, ng, seed, header, cells, vdd, templates=None):
+    def __init__(self, ng, seed, header, cells, vdd, templates=None, draws=None, names=TEMPLATES):
         self.ng, self.seed, self.vdd = ng, seed, vdd
         self.cells = cells_of(cells)
-        self.draws = draw(seed, self.cells)
+        self.draws = draw(seed, self.cells) if draws is None else draws
         self.pad_high, self.pad_low = vdd, vdd - PAD_SWING
         self.vref = vdd - VREF_BELOW_VDD
         templates = templates or {name: (DECKS / f"{name}.sp").read_text() for name in TEMPLATES}
         self.circuits = {}
-        for name in TEMPLATES:
+        for name in names:
             title = f"offset {name} seed {seed}"
             ng.load(deck(templates[name], header, self.cells, self.draws, title), title)
             sources = {source: 20e-6 if source.startswith("iib") else vdd for source in INPUTS[name]}
@@ -981,7 +981,7 @@ class SeedBench:
         stages = {}
         for path in ("even", "odd"):
             values = dacs[f"slicer_trim_{path}"]["values"]
-            zero, top, bottom = (values[TRIM_CODES.index(c)] for c in (0, 16, -16))
+            zero, top, bottom = (values[TRIM_CODES.index(c)] for c in (0, 31, -32))
             stages[f"slicer_{path}"] = {"offset": latch[path]["input"], "reach": min(abs(top - zero), abs(bottom - zero)),
                                         "memory": latch[path]["input_1"] - latch[path]["input_0"]}
         # the error slicer's trim DAC is the even one's design; its own is not measured
@@ -1052,14 +1052,14 @@ class SeedBench:
             out = self.s2d(self.vref + placed, code)
             return {"s2d": (out["pad"] - out["vref"]) - (out["p"] - out["n"]) / gains["s2d"]}
 
-        trims = sorted(set(quarter_codes("trim", TRIM_CODES[-1])) | {15, -1})
+        trims = sorted(set(quarter_codes("trim", TRIM_CODES[-1])) | {31, -1})
         measured = measure_nulls({"slicer_trim_even": trims, "slicer_trim_odd": trims,
                                   "level": sorted(set(quarter_codes("level", LEVEL_CODES[-1])) | {-1, 63})}, slicers)
         wide = sorted(set(SUMMER_UNIT_CODES) | {31, -32})
         measured.update(measure_nulls({"summer_even": wide, "summer_odd": wide}, summers, together=True))
         measured.update(measure_nulls({"s2d": sorted(set(quarter_codes("s2d", WIDE_CODES[-1])) | {31, -1})}, s2d))
-        models = {"slicer_trim_even": (TRIM_CODES, lambda n: quarter_dac(n, "trim", TRIM_CODES), (15, -1)),
-                  "slicer_trim_odd": (TRIM_CODES, lambda n: quarter_dac(n, "trim", TRIM_CODES), (15, -1)),
+        models = {"slicer_trim_even": (TRIM_CODES, lambda n: quarter_dac(n, "trim", TRIM_CODES), (31, -1)),
+                  "slicer_trim_odd": (TRIM_CODES, lambda n: quarter_dac(n, "trim", TRIM_CODES), (31, -1)),
                   "level": (LEVEL_CODES, lambda n: quarter_dac(n, "level", LEVEL_CODES), (-1, 63)),
                   "summer_even": (WIDE_CODES, lambda n: sign_magnitude_dac(n, WIDE_CODES), (31, -32)),
                   "summer_odd": (WIDE_CODES, lambda n: sign_magnitude_dac(n, WIDE_CODES), (31, -32)),
