@@ -39,47 +39,57 @@ Nreg_n outp outn common vss nmos_lvt l=20n nfin=64  $ cross-coupled: 10 mV regen
 Rload_p vdd outp {600*res_scale}
 Rload_n vdd outn {600*res_scale}
 
-* trim bit 0: one unit to tail_a when set, else to tail_b
+* trim bits 0-3: 2^k units to tail_a when set, else to tail_b
 Ntinv0_p tbar0 t0 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv0_n tbar0 t0 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc0 tbit0 bias vss vss nmos_lvt l=20n nfin=2  $ 1x the 2.5 uA unit
 Ntset0 tail_a t0 tbit0 vss nmos_lvt l=20n nfin=1  $ steering switch: half the source, small drop at 2.5 uA
 Ntclr0 tail_b tbar0 tbit0 vss nmos_lvt l=20n nfin=1  $ steering switch: half the source, small drop at 2.5 uA
-
-* trim bit 1: 2 units to tail_a when set, else to tail_b
 Ntinv1_p tbar1 t1 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv1_n tbar1 t1 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc1 tbit1 bias vss vss nmos_lvt l=20n nfin=4  $ 2x the 2.5 uA unit
 Ntset1 tail_a t1 tbit1 vss nmos_lvt l=20n nfin=2  $ steering switch: half the source, small drop at 5 uA
 Ntclr1 tail_b tbar1 tbit1 vss nmos_lvt l=20n nfin=2  $ steering switch: half the source, small drop at 5 uA
-
-* trim bit 2: 4 units to tail_a when set, else to tail_b
 Ntinv2_p tbar2 t2 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv2_n tbar2 t2 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc2 tbit2 bias vss vss nmos_lvt l=20n nfin=8  $ 4x the 2.5 uA unit
 Ntset2 tail_a t2 tbit2 vss nmos_lvt l=20n nfin=4  $ steering switch: half the source, small drop at 10 uA
 Ntclr2 tail_b tbar2 tbit2 vss nmos_lvt l=20n nfin=4  $ steering switch: half the source, small drop at 10 uA
-
-* trim bit 3: 8 units to tail_a when set, else to tail_b
 Ntinv3_p tbar3 t3 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv3_n tbar3 t3 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntsrc3 tbit3 bias vss vss nmos_lvt l=20n nfin=16  $ 8x the 2.5 uA unit
 Ntset3 tail_a t3 tbit3 vss nmos_lvt l=20n nfin=8  $ steering switch: half the source, small drop at 20 uA
 Ntclr3 tail_b tbar3 tbit3 vss nmos_lvt l=20n nfin=8  $ steering switch: half the source, small drop at 20 uA
 
-* trim bit 4: 16 units to tail_a when set, else to tail_b
-Ntinv4_p tbar4 t4 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
-Ntinv4_n tbar4 t4 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
-Ntsrc4 tbit4 bias vss vss nmos_lvt l=20n nfin=32  $ 16x the 2.5 uA unit
-Ntset4 tail_a t4 tbit4 vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
-Ntclr4 tail_b tbar4 tbit4 vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
-
-* trim sign bit: 32 units to tail_b when set, else to tail_a
+* trim segments from the offset-binary top bits (tbar5, t4)
+* Three equal segments of 16 units replace the sign bit's 32 and bit 4's 16, so no step of the
+* code swaps more than 16 units. The step from -1 to 0, where every walk starts, swapped 63
+* single-device units and was off by up to 24 LSB in the offset bench. Segment A goes to tail_a
+* from code -16, segment B from 0 and segment C from 16. The muxes are transmission gates,
+* because the inner node of a series stack floats when both of its devices are off.
 Ntinv5_p tbar5 t5 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv5_n tbar5 t5 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
-Ntsrc5 tbit5 bias vss vss nmos_lvt l=20n nfin=64  $ 32x the 2.5 uA unit
-Ntset5 tail_b t5 tbit5 vss nmos_lvt l=20n nfin=32  $ steering switch: half the source, small drop at 80 uA
-Ntclr5 tail_a tbar5 tbit5 vss nmos_lvt l=20n nfin=32  $ steering switch: half the source, small drop at 80 uA
+Nsega_hn vdd tbar5 sega vss nmos_lvt l=20n nfin=1  $ segment A mux: vdd from code 0
+Nsega_hp vdd t5 sega vdd pmos_lvt l=20n nfin=1  $ segment A mux, PMOS half
+Nsega_ln t4 t5 sega vss nmos_lvt l=20n nfin=1  $ segment A mux: t4 below code 0
+Nsega_lp t4 tbar5 sega vdd pmos_lvt l=20n nfin=1  $ segment A mux, PMOS half
+Nsegc_hn t4 tbar5 segc vss nmos_lvt l=20n nfin=1  $ segment C mux: t4 from code 0
+Nsegc_hp t4 t5 segc vdd pmos_lvt l=20n nfin=1  $ segment C mux, PMOS half
+Nsegc_ln vss t5 segc vss nmos_lvt l=20n nfin=1  $ segment C mux: vss below code 0
+Nsegc_lp vss tbar5 segc vdd pmos_lvt l=20n nfin=1  $ segment C mux, PMOS half
+Nsegai_p segab sega vdd vdd pmos_lvt l=20n nfin=1  $ static inverter, minimum size
+Nsegai_n segab sega vss vss nmos_lvt l=20n nfin=1  $ static inverter, minimum size
+Nsegci_p segcb segc vdd vdd pmos_lvt l=20n nfin=1  $ static inverter, minimum size
+Nsegci_n segcb segc vss vss nmos_lvt l=20n nfin=1  $ static inverter, minimum size
+Ntsrca tsega bias vss vss nmos_lvt l=20n nfin=32  $ segment A: 16x the 2.5 uA unit
+Ntseta tail_a sega tsega vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
+Ntclra tail_b segab tsega vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
+Ntsrcb tsegb bias vss vss nmos_lvt l=20n nfin=32  $ segment B: 16x the 2.5 uA unit
+Ntsetb tail_a tbar5 tsegb vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
+Ntclrb tail_b t5 tsegb vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
+Ntsrcc tsegc bias vss vss nmos_lvt l=20n nfin=32  $ segment C: 16x the 2.5 uA unit
+Ntsetc tail_a segc tsegc vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
+Ntclrc tail_b segcb tsegc vss nmos_lvt l=20n nfin=16  $ steering switch: half the source, small drop at 40 uA
 
 * level bit 0: one unit to tail_b when set, else to tail_a
 Nlinv0_p lbar0 l0 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
@@ -139,8 +149,9 @@ Ntpark0 tbit0 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, car
 Ntpark1 tbit1 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
 Ntpark2 tbit2 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
 Ntpark3 tbit3 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
-Ntpark4 tbit4 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
-Ntpark5 tbit5 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntparka tsega en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntparkb tsegb en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Ntparkc tsegc en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
 Nlpark0 lbit0 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
 Nlpark1 lbit1 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
 Nlpark2 lbit2 en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
@@ -167,10 +178,14 @@ Cw_tbit2 tbit2 vss {wire_cap}
 Cw_tbar2 tbar2 vss {wire_cap}
 Cw_tbit3 tbit3 vss {wire_cap}
 Cw_tbar3 tbar3 vss {wire_cap}
-Cw_tbit4 tbit4 vss {wire_cap}
-Cw_tbar4 tbar4 vss {wire_cap}
-Cw_tbit5 tbit5 vss {wire_cap}
 Cw_tbar5 tbar5 vss {wire_cap}
+Cw_sega sega vss {wire_cap}
+Cw_segab segab vss {wire_cap}
+Cw_segc segc vss {wire_cap}
+Cw_segcb segcb vss {wire_cap}
+Cw_tsega tsega vss {wire_cap}
+Cw_tsegb tsegb vss {wire_cap}
+Cw_tsegc tsegc vss {wire_cap}
 Cw_lbit0 lbit0 vss {wire_cap}
 Cw_lbar0 lbar0 vss {wire_cap}
 Cw_lbit1 lbit1 vss {wire_cap}

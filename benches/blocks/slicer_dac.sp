@@ -223,7 +223,7 @@ foreach high 0 1
   end
   op
   let worst = 0
-  foreach node tail_a tail_b tbit0 tbit1 tbit2 tbit3 tbit4 tbit5 lbit0 lbit1 lbit2 lbit3 lbit4 lbit5 lbit6
+  foreach node tail_a tail_b tbit0 tbit1 tbit2 tbit3 tsega tsegb tsegc lbit0 lbit1 lbit2 lbit3 lbit4 lbit5 lbit6
     let drop = v(vdd) - v(xslicer.$node)
     if drop > worst
       let worst = drop
