@@ -781,8 +781,8 @@ transistor of the bias cell, the S2D, both summers, the three slicers and their 
 sigma from fixed seeds 1 to 30. The RTL then calibrates each seed through cocotb on Icarus, every
 decision it sees coming from those transistors through the slice's own pins, and the bench measures
 the offset that each slicer is left with in mission on a ramp of the pad against vref (schematic).
-The bench is not yet in the sign-off configuration. Its run at tt on commit 08075c7, outside CI,
-took 2887 CPU s (96 CPU s a seed) and gave the figures below.
+The bench is not yet in the sign-off configuration. Its run at tt on commit 4949c67, outside CI
+and beside other simulations, took 1921 CPU s (64 CPU s a seed) and gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -790,31 +790,71 @@ took 2887 CPU s (96 CPU s a seed) and gave the figures below.
    * - Figure
      - Value
    * - Seeds whose calibration ends (step PHASE)
-     - 8 of 30. The other 22 end in ``cal_timeout``, each with a stage whose own offset lies
-       beyond its trim's reach.
+     - 20 of 30. The other 10 end in ``cal_timeout``: in 8 a slicer trim and in 2 a summer's
+       offset DAC stops at the end of its range.
    * - Own offset of the slicers, sigma and worst
-     - 48.5 mV, -132.4 mV (seed 28, odd)
+     - 45.0 mV, +132.3 mV (seed 25, error)
    * - Own offset of the summers at their output, sigma and worst
-     - 30.8 mV, -84.1 mV (seed 3, odd)
+     - 30.9 mV, -84.1 mV (seed 3, odd)
    * - Own offset of the S2D at the pad, sigma and worst
      - 43.2 mV, +94.4 mV (seed 9)
    * - Least trim reach
-     - slicer 4.0 mV (seed 21, even), summer 20.0 mV at its output (seed 2, even), S2D 68.8 mV
+     - slicer 45.7 mV (seed 14, even), summer 20.0 mV at its output (seed 2, even), S2D 68.8 mV
    * - Offset at a slicer input before trim, worst
-     - 249.5 mV (seed 28, odd)
+     - 252.2 mV (seed 10, odd)
    * - Offset at a slicer input after trim, worst
-     - 40.2 mV over the 8 calibrated seeds (seed 24, error path), 236.7 mV over all 30
+     - 18.3 mV over the 20 calibrated seeds (seed 24, odd), with 6 of their 60 paths above 10 mV,
+       and 223.0 mV over all 30
+   * - Largest trim DAC step
+     - slicer 11.6 LSB (into code -16, seed 22), level 33.5 LSB (into code 0, seed 1)
 
-The trimmed-offset row of 10 mV is far from met and stays in the pending list. With 10 mV on every
-device, whatever its size, the stages' own offsets are two to three times the sigmas that the
-mismatch run assumes, and the calibration can't reach them. The run does not show which devices carry them. One likely
-cause is the slicer's binary-weighted trim and level DACs, whose bits are single devices in weak
-or moderate inversion, where a 10 mV shift moves a current by more than a tenth (12.7 % at a gate
-of 0.35 V in the bench's own check of the kit's model); the slicer DACs' measured steps show
-non-monotonic codes in every seed. Even a calibrated seed can miss the row: seed 24 keeps 40.2 mV on
-its error path and 7.0 mV on its even path, which share the summer and the S2D, so the error
-slicer's offset moved between its calibration, with its inputs at vdd, and mission, at the summer's
-common mode.
+The run before it, on commit 08075c7 with the slicer walks limited to -16 to +16 and the sign bit
+of the slicer's trim DAC a single 32-unit source, calibrated 8 of 30 seeds and left up to 40.2 mV
+on a calibrated seed. That seed's error slicer had walked across the DAC's step into code 0, which
+was off by 23.7 LSB in that run.
+
+The trimmed-offset row of 10 mV is not met and stays in the pending list. ``make sensitivity``
+(``vetra.sensitivity``) shows where the slicer's offset comes from. It shifts one transistor at a
+time by 10 mV and refers the change to the slicer's input, at DC with the slicer tracking and, for
+chosen devices, as a sampled threshold. Its run at tt on commit 4949c67 gave these shares for the
+even slicer (track gain 0.761).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Share of 10 mV
+     - How
+   * - ``Nreg_p`` (regenerative pair)
+     - -27.2 mV
+     - sampled
+   * - ``Nlsrc6`` (level sign source, 64 units)
+     - -20.3 mV
+     - DC
+   * - ``Nlsrc5`` (level bit 5, 32 units)
+     - +10.2 mV
+     - DC
+   * - ``Nin_p`` (input pair)
+     - +10.0 mV DC, -10.1 mV sampled
+     -
+   * - ``Ntsrca``, ``Ntsrcb``, ``Ntsrcc`` (trim segments), ``Nlsrc4``
+     - 5.1 mV each
+     - DC
+   * - ``Ntrack_a`` (track switch)
+     - -2.1 mV
+     - sampled
+   * - All devices at DC, root sum of squares
+     - 29.0 mV
+     -
+
+The regenerative pair's share is 2.7 times its own shift because the track gain is only 0.76 and
+the pair's loop gain (gm times the 600 ohm load) is about 2 when it takes over the tail, so the
+decision's threshold at the output is about twice the pair's own offset. The degeneration that
+gives the error slicer its ±150 mV of level keeps the track gain near the ratio of swing to level
+range, so the data slicers pay for a range that only the error slicer needs. The level DAC's
+sources and the split tails carry their mismatch straight into the threshold, and at ss_cold the
+DAC sources keep 0.105 V across them, which leaves no room for degeneration. Neither is changed in
+this version.
 
 Channel
 -------
@@ -1097,7 +1137,11 @@ during the latch revision, not from the ``make blocks`` run above. A positive tr
 threshold, as the logic's walk and the model take it, and a positive level code raises it. In
 ``slicer_dac`` runs at tt and ff_cold on commit bda03a0, trim codes +16 and -16 move the sampled
 threshold to -39.2 and +39.9 mV at tt and to -33.4 and +34.0 mV at ff_cold, and level codes +63
-and -64 to +148.3 and -151.1 mV at tt and +128.2 and -129.4 mV at ff_cold.
+and -64 to +148.3 and -151.1 mV at tt and +128.2 and -129.4 mV at ff_cold. The trim DAC's sign bit and
+bit 4 are now three segments of 16 units, and the logic walks the whole code. In ``slicer_dac``
+runs at all five corners on commit 4949c67, codes +31 and -32 move the sampled threshold to -75.2
+and +78.7 mV at tt, -76.4 and +80.0 mV at ss_hot, -74.5 and +77.7 mV at ss_cold, -74.7 and
++78.7 mV at ff_hot and -64.4 and +67.4 mV at ff_cold, with codes ±16 and the level where they were.
 
 Transmitter and demux
 ^^^^^^^^^^^^^^^^^^^^^

@@ -408,3 +408,10 @@ Faults found after these reviews by runs of the project's own benches.
      - high
      - Pins ``summer_en`` and ``s2d_en``, taps at code 0, slicer trim sense reversed.
      - ``calibration_known_offsets`` and its row, ``tests/test_dac_sense.py``.
+   * - C2
+     - With 10 mV on every transistor the slicers' own offsets (sigma 45 to 49 mV at tt) lie beyond
+       a ±40 mV trim in 22 of 30 seeds, and the trim DAC's step into code 0 is off by up to 24 LSB.
+     - high
+     - Walks over the whole 6-bit code, segmented trim DAC. Still open: the regenerative pair's
+       share (27.7 mV for 10 mV) and the level DAC's sources.
+     - Offset bench at tt (``make offset``), ``make sensitivity``.

@@ -199,6 +199,18 @@ Threshold sweeps at ss_cold
    Static threshold sweeps did not converge at ss_cold because the steering nodes floated. The DAC
    bench alone uses ``rshunt`` of 100 GOhm.
 
+Slicer trim walk stopped at the sign bit
+   With 10 mV on every transistor the slicers' own offsets have a sigma of 45 to 49 mV at tt, and
+   the logic walked each trim only from -16 to +16 (about ±40 mV), so 22 of the offset bench's 30
+   seeds ended in ``cal_timeout``. Even calibrated seeds kept up to 40 mV, because the DAC's step
+   from -1 to 0 swapped the 32-unit sign source for the 31 units of the other bits, each one
+   undegenerated source, and was off by up to 24 LSB right where every walk starts. The walks now
+   span the whole code (-32 to +31, about ±78 mV at tt and ±64 mV at ff_cold), and three 16-unit
+   segments replace the sign bit and bit 4. In the rerun at tt 20 of 30 seeds calibrate, with at
+   most 18.3 mV left. The rest is in the pending list: most of the slicer's offset comes from its
+   regenerative pair (10 mV there moves the decision by 27.7 mV) and from the level DAC's sources,
+   which the DAC's headroom (0.105 V at ss_cold) leaves no room to degenerate.
+
 Clock buffer and phase trim
 ---------------------------
 
