@@ -10,7 +10,7 @@ N4 calb cal vss vss nmos_lvt l=20n nfin=1  $ static control inverter, minimum si
 * bias diode, gated by en
 * The diode and every mirror from it carry 70 mV across a source resistor, which cuts the
 * effect of threshold mismatch on the unit currents.
-N5 ib gbias sdiode vss nmos_lvt l=20n nfin=5  $ diode: 4 uA per fin, one fin is one trim unit
+N5 ib gbias sdiode vss nmos_lvt l=20n nfin=5  $ diode: 4 uA per fin, the density of every mirror
 R4 sdiode vss {3.5k*res_scale}
 N6 ib en gbias vss nmos_lvt l=20n nfin=2  $ diode gate switch, carries no DC current
 N7 ib enb gbias vdd pmos_lvt l=20n nfin=2  $ diode gate switch, PMOS half
@@ -27,33 +27,27 @@ N12 in calb gref vdd pmos_lvt l=20n nfin=2  $ cal switch, PMOS half, settles gre
 C1 gref vss {20f*cap_scale}
 
 * input pair, degeneration and loads
-* Most of the gain is set by the load over the degeneration, so it holds within 1.2 to 1.6
-* while gm/Id moves with temperature. R1 also sets the trim step with the DAC unit.
-N13 outn in srcn vss nmos_lvt l=20n nfin=160  $ input device: 2.8 uA per fin, weak inversion for the highest gm/Id
-N14 outp gref srcp vss nmos_lvt l=20n nfin=160  $ reference device, matched to the input device
-R1 srcn srcp {750*res_scale}
-R2 vdd outp {1k*res_scale}
-R3 vdd outn {1k*res_scale}
+* The loads carry the whole pair current with no current-source bleed beside them, because a
+* bleed turns its own threshold mismatch straight into a differential current in the loads.
+* The degeneration (R1 plus R16) is then low, so 1/gm is nearly half of it and the gain moves
+* with temperature more than the resistors alone would let it.
+N13 outn in srcn vss nmos_lvt l=20n nfin=144  $ input device: 3.1 uA per fin, weak inversion; more fins leave it in triode at the pad high at ss_hot
+N14 outp gref srcp vss nmos_lvt l=20n nfin=144  $ reference device, matched to the input device
+R1 srcn tail {120*res_scale}  $ half the degeneration: gain 1.2 to 1.6, and one unit across both halves is one trim step
+R16 srcp tail {120*res_scale}  $ other half of the degeneration
+R2 vdd outp {375*res_scale}  $ 168 mV at 448 uA, the common mode the summer's main pair expects
+R3 vdd outn {375*res_scale}  $ matched to R2
 
-* fixed tails
-N15 srcn gbias sfixn vss nmos_lvt l=20n nfin=80  $ fixed tail: 320 uA, 16x the diode
-N16 srcp gbias sfixp vss nmos_lvt l=20n nfin=80  $ fixed tail: 320 uA, 16x the diode
-R5 sfixn vss {219*res_scale}
-R6 sfixp vss {219*res_scale}
+* common tail
+* One tail under the midpoint of the degeneration, so its mismatch moves only the common mode.
+N15 tail gbias stail vss nmos_lvt l=20n nfin=32  $ common tail: 128 uA, the pair current that the DAC does not carry
+R5 stail vss {546.875*res_scale}  $ 70 mV, as the diode
 
 * idle source nodes
 * With en low the tails are off and the source nodes would float between off devices,
 * so they are pulled to vdd, which also holds every DAC node through its steering switch.
 N17 srcn en vdd vdd pmos_lvt l=20n nfin=1  $ idle pull-up, off in mission mode
 N18 srcp en vdd vdd pmos_lvt l=20n nfin=1  $ idle pull-up, off in mission mode
-
-* load bleed
-N19 pbias gbias sbleed vss nmos_lvt l=20n nfin=10  $ 40 uA into the PMOS bleed diode
-R7 sbleed vss {1.75k*res_scale}
-N20 pbias pbias vdd vdd pmos_lvt l=20n nfin=32  $ bleed diode, 1.25 uA per fin, weak inversion
-N21 outp pbias vdd vdd pmos_lvt l=20n nfin=240  $ bleed: about 270 uA at vsd 0.17 V
-N22 outn pbias vdd vdd pmos_lvt l=20n nfin=240  $ bleed: about 270 uA at vsd 0.17 V
-N23 pbias en vdd vdd pmos_lvt l=20n nfin=1  $ bleed off while en is low
 
 * trim code inverters
 N24 tb0 t0 vdd vdd pmos_lvt l=20n nfin=1  $ static code inverter, minimum size
@@ -85,40 +79,42 @@ N44 segcb segc vdd vdd pmos_lvt l=20n nfin=1  $ static inverter, minimum size
 N45 segcb segc vss vss nmos_lvt l=20n nfin=1  $ static inverter, minimum size
 
 * tail DAC: 64 units steered between the two source nodes
-* One unit moved across R1 is one trim step. Bits 0..3 are binary and the two top bits
-* drive three equal segments, so no code step swaps more than 16 units. A set unit goes
-* to srcn, and the fixed unit on srcp centres code 0.
-N46 dac0 gbias sdac0 vss nmos_lvt l=20n nfin=1  $ bit 0: 1 unit
-N47 dac1 gbias sdac1 vss nmos_lvt l=20n nfin=2  $ bit 1: 2 units
-N48 dac2 gbias sdac2 vss nmos_lvt l=20n nfin=4  $ bit 2: 4 units
-N49 dac3 gbias sdac3 vss nmos_lvt l=20n nfin=8  $ bit 3: 8 units
-N50 dacsa gbias sdacsa vss nmos_lvt l=20n nfin=16  $ segment A: 16 units
-N51 dacsb gbias sdacsb vss nmos_lvt l=20n nfin=16  $ segment B: 16 units
-N52 dacsc gbias sdacsc vss nmos_lvt l=20n nfin=16  $ segment C: 16 units
-N53 dacf gbias sdacf vss nmos_lvt l=20n nfin=1  $ fixed unit, centres code 0
-R8 sdac0 vss {17.5k*res_scale}
-R9 sdac1 vss {8.75k*res_scale}
-R10 sdac2 vss {4.375k*res_scale}
-R11 sdac3 vss {2.1875k*res_scale}
-R12 sdacsa vss {1.09375k*res_scale}
-R13 sdacsb vss {1.09375k*res_scale}
-R14 sdacsc vss {1.09375k*res_scale}
-R15 sdacf vss {17.5k*res_scale}
-N54 srcn t0 dac0 vss nmos_lvt l=20n nfin=2  $ steering switch, two fins per unit
-N55 srcp tb0 dac0 vss nmos_lvt l=20n nfin=2  $ steering switch, two fins per unit
-N56 srcn t1 dac1 vss nmos_lvt l=20n nfin=4  $ steering switch, two fins per unit
-N57 srcp tb1 dac1 vss nmos_lvt l=20n nfin=4  $ steering switch, two fins per unit
-N58 srcn t2 dac2 vss nmos_lvt l=20n nfin=8  $ steering switch, two fins per unit
-N59 srcp tb2 dac2 vss nmos_lvt l=20n nfin=8  $ steering switch, two fins per unit
-N60 srcn t3 dac3 vss nmos_lvt l=20n nfin=16  $ steering switch, two fins per unit
-N61 srcp tb3 dac3 vss nmos_lvt l=20n nfin=16  $ steering switch, two fins per unit
-N62 srcn sega dacsa vss nmos_lvt l=20n nfin=32  $ steering switch, two fins per unit
-N63 srcp segab dacsa vss nmos_lvt l=20n nfin=32  $ steering switch, two fins per unit
-N64 srcn tb5 dacsb vss nmos_lvt l=20n nfin=32  $ steering switch, two fins per unit
-N65 srcp t5 dacsb vss nmos_lvt l=20n nfin=32  $ steering switch, two fins per unit
-N66 srcn segc dacsc vss nmos_lvt l=20n nfin=32  $ steering switch, two fins per unit
-N67 srcp segcb dacsc vss nmos_lvt l=20n nfin=32  $ steering switch, two fins per unit
-N68 srcp vdd dacf vss nmos_lvt l=20n nfin=2  $ fixed unit switch, always on, matches the bit 0 switch
+* One unit moved across the degeneration is one trim step. Bits 0..3 are binary and the two
+* top bits drive three equal segments, so no code step swaps more than 16 units. A set unit
+* goes to srcn, and the fixed unit on srcp centres code 0. The units carry most of the pair
+* current, because the low degeneration needs 12 uA a step. Each mirror keeps 70 mV across
+* its source resistor, so a 10 mV threshold shift moves a segment by under 4 %.
+N46 dac0 gbias sdac0 vss nmos_lvt l=20n nfin=3  $ bit 0: 1 unit of 12 uA
+N47 dac1 gbias sdac1 vss nmos_lvt l=20n nfin=6  $ bit 1: 2 units
+N48 dac2 gbias sdac2 vss nmos_lvt l=20n nfin=12  $ bit 2: 4 units
+N49 dac3 gbias sdac3 vss nmos_lvt l=20n nfin=24  $ bit 3: 8 units
+N50 dacsa gbias sdacsa vss nmos_lvt l=20n nfin=48  $ segment A: 16 units
+N51 dacsb gbias sdacsb vss nmos_lvt l=20n nfin=48  $ segment B: 16 units
+N52 dacsc gbias sdacsc vss nmos_lvt l=20n nfin=48  $ segment C: 16 units
+N53 dacf gbias sdacf vss nmos_lvt l=20n nfin=3  $ fixed unit, centres code 0
+R8 sdac0 vss {5.83333k*res_scale}
+R9 sdac1 vss {2.91667k*res_scale}
+R10 sdac2 vss {1.45833k*res_scale}
+R11 sdac3 vss {729.167*res_scale}
+R12 sdacsa vss {364.583*res_scale}
+R13 sdacsb vss {364.583*res_scale}
+R14 sdacsc vss {364.583*res_scale}
+R15 sdacf vss {5.83333k*res_scale}
+N54 srcn t0 dac0 vss nmos_lvt l=20n nfin=6  $ steering switch, two fins per 4 uA for 20 mV across it
+N55 srcp tb0 dac0 vss nmos_lvt l=20n nfin=6  $ steering switch, two fins per 4 uA for 20 mV across it
+N56 srcn t1 dac1 vss nmos_lvt l=20n nfin=12  $ steering switch, two fins per 4 uA for 20 mV across it
+N57 srcp tb1 dac1 vss nmos_lvt l=20n nfin=12  $ steering switch, two fins per 4 uA for 20 mV across it
+N58 srcn t2 dac2 vss nmos_lvt l=20n nfin=24  $ steering switch, two fins per 4 uA for 20 mV across it
+N59 srcp tb2 dac2 vss nmos_lvt l=20n nfin=24  $ steering switch, two fins per 4 uA for 20 mV across it
+N60 srcn t3 dac3 vss nmos_lvt l=20n nfin=48  $ steering switch, two fins per 4 uA for 20 mV across it
+N61 srcp tb3 dac3 vss nmos_lvt l=20n nfin=48  $ steering switch, two fins per 4 uA for 20 mV across it
+N62 srcn sega dacsa vss nmos_lvt l=20n nfin=96  $ steering switch, two fins per 4 uA for 20 mV across it
+N63 srcp segab dacsa vss nmos_lvt l=20n nfin=96  $ steering switch, two fins per 4 uA for 20 mV across it
+N64 srcn tb5 dacsb vss nmos_lvt l=20n nfin=96  $ steering switch, two fins per 4 uA for 20 mV across it
+N65 srcp t5 dacsb vss nmos_lvt l=20n nfin=96  $ steering switch, two fins per 4 uA for 20 mV across it
+N66 srcn segc dacsc vss nmos_lvt l=20n nfin=96  $ steering switch, two fins per 4 uA for 20 mV across it
+N67 srcp segcb dacsc vss nmos_lvt l=20n nfin=96  $ steering switch, two fins per 4 uA for 20 mV across it
+N68 srcp vdd dacf vss nmos_lvt l=20n nfin=6  $ fixed unit switch, always on, matches the bit 0 switch
 
 * wire loads
 Cw_enb enb vss {wire_cap}
@@ -129,11 +125,9 @@ Cw_srcn srcn vss {wire_cap}
 Cw_srcp srcp vss {wire_cap}
 Cw_outp outp vss {wire_cap}
 Cw_outn outn vss {wire_cap}
-Cw_sfixn sfixn vss {wire_cap}
-Cw_sfixp sfixp vss {wire_cap}
-Cw_pbias pbias vss {wire_cap}
+Cw_tail tail vss {wire_cap}
+Cw_stail stail vss {wire_cap}
 Cw_sdiode sdiode vss {wire_cap}
-Cw_sbleed sbleed vss {wire_cap}
 Cw_tb0 tb0 vss {wire_cap}
 Cw_tb1 tb1 vss {wire_cap}
 Cw_tb2 tb2 vss {wire_cap}
