@@ -816,6 +816,14 @@ its error path and 7.0 mV on its even path, which share the summer and the S2D, 
 slicer's offset moved between its calibration, with its inputs at vdd, and mission, at the summer's
 common mode.
 
+The S2D's part of this was found and removed after that run (see Design failures). With 10 mV on one
+of its transistors at a time, its offset at the pad added up to 41.9 mV root-sum-square at tt, most
+of it from the load bleed, and after the change to one common tail and plain resistor loads (commit
+fc7f478) it is 14.5 mV, of which 14.1 mV is the input pair. The 30-seed run was not repeated. A run
+of only the first 6 seeds at tt, outside CI, gave the S2D own offsets of -6.5 to +18.6 mV (9.8 mV
+rms) on fc7f478, against -32.0 to +73.1 mV (36 mV rms) on b7d7919. The two runs do not draw the
+same values, because the S2D's transistor count changed and the draws are taken in netlist order.
+
 Channel
 -------
 
@@ -861,6 +869,10 @@ Linearity is the largest deviation of the DC transfer from its least-squares str
 fitted output at the end of the range. The main path is swept over 1.2 times the S2D's largest
 output, with the tap codes at zero and at mid codes, and the RC pairs over the RC tap's whole output
 range at gain codes 63, 16 and 4. The common-mode spread covers eleven sets of tap and offset codes.
+The three S2D rows were measured again by ``rx_front_s2d`` at all five corners on the cells of
+commit fc7f478, which gave the S2D one common tail and plain resistor loads. ``summer_dc`` was run
+again on the same cells, and its summer figures stayed within 0.4 points of linearity and 1 % of
+gain of the rows here.
 
 .. list-table::
    :header-rows: 1
@@ -873,25 +885,25 @@ range at gain codes 63, 16 and 4. The common-mode spread covers eleven sets of t
      - ff_cold
      - Target
    * - S2D gain, differential per single-ended input
-     - 1.47
-     - 1.27
-     - 1.62
-     - 1.22
-     - 1.56
+     - 1.42
+     - 1.24
+     - 1.55
+     - 1.21
+     - 1.51
      - about 1.2 to 1.6
    * - S2D bandwidth (GHz)
-     - 14.6
-     - 15.5
-     - 12.9
-     - 18.1
-     - 15.1
+     - 36.2
+     - 37.0
+     - 33.3
+     - 41.4
+     - 37.3
      - at least 7
    * - S2D largest output over the pad's swing (mV)
-     - 99
-     - 88
-     - 111
+     - 97
+     - 87
+     - 106
      - 83
-     - 105
+     - 102
      -
    * - Summer main gain, small signal, mid codes
      - 1.35
@@ -961,7 +973,8 @@ S2D trim and calibration
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``s2d_trim`` runs every one of the 64 trim codes as an operating point in mission mode and in cal,
-finds each code's input-referred null, and then walks all codes in one transient.
+finds each code's input-referred null, and then walks all codes in one transient. The figures
+below are from its run at all five corners on the cells of commit fc7f478.
 
 .. list-table::
    :header-rows: 1
@@ -979,11 +992,11 @@ finds each code's input-referred null, and then walks all codes in one transient
      - 0
      - 0
    * - Step, mean (min to max) (mV)
-     - 2.97 (2.97 to 2.98)
-     - 3.29 (3.24 to 3.32)
-     - 3.19 (3.12 to 3.23)
-     - 2.69 (2.69 to 2.70)
-     - 2.57 (2.57 to 2.57)
+     - 2.93 (2.93 to 2.94)
+     - 3.34 (3.30 to 3.35)
+     - 3.20 (3.15 to 3.23)
+     - 2.64 (2.63 to 2.65)
+     - 2.52 (2.52 to 2.52)
    * - Steps of the wrong sign
      - 0
      - 0
@@ -991,20 +1004,20 @@ finds each code's input-referred null, and then walks all codes in one transient
      - 0
      - 0
    * - Range (mV)
-     - -95 to +92
-     - -105 to +102
+     - -94 to +91
+     - -107 to +103
      - -102 to +99
-     - -86 to +83
-     - -82 to +80
+     - -84 to +82
+     - -81 to +78
    * - Cal offset error, worst code (mV)
-     - 2.1
+     - 0.8
+     - 1.2
      - 1.3
-     - 3.4
-     - 0.6
-     - 1.4
+     - 0.04
+     - 1.1
 
-At ff_cold the trim reaches +79.6 mV, 0.4 mV short of the ±80 mV that 64 steps of 2.5 mV give,
-because the step follows the resistor spread. The S2D's current with en low is 46 µA at ss_hot,
+At ff_cold the trim reaches +78.0 mV, 2.0 mV short of the ±80 mV that 64 steps of 2.5 mV give,
+because the step follows the resistor spread. The S2D's current with en low is 44 µA at ss_hot,
 the leakage of its mirrors while its source nodes are parked at vdd.
 
 Latch, RC tap and start-up

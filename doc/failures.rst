@@ -863,3 +863,21 @@ Offset bench's clocked run could not start at seed 5
    At tt the clocked run's own operating point failed ("Transient op failed") for seed 5, while
    every DC analysis of the bench already had its retries. The run's start now takes the same
    retries, and seed 5 starts at the second (gmin stepping).
+
+S2D's own offset beyond its trim
+   In the offset bench's run at tt on commit 08075c7 the S2D's own offset had a sigma of 43.2 mV,
+   against a trim of about ±80 mV. A script outside the repository put 10 mV on one of the S2D's
+   transistors at a time in the offset bench's own front deck at tt, and gave 41.9 mV
+   root-sum-square at the pad. The load bleeds N21 and N22 (240 fins and about 270 µA each, with
+   only 0.17 V across them and no degeneration) gave 26.4 mV each, the split fixed tails (70 mV of
+   degeneration) 8.9 mV each and the input pair 10.0 mV each. The bleed is gone, the 375 Ω loads
+   carry the whole pair current, and the two fixed tails are now one tail under the midpoint of the
+   degeneration (two 120 Ω halves), so its mismatch moves only the common mode. The trim units
+   went from 4 to 12 µA to keep the step across the lower degeneration. The input pair went from
+   160 to 144 fins, because with the lower degeneration the larger pair's smaller gate voltage
+   left it near triode at the top of the pad swing at ss_hot. The same script now gives 14.5 mV
+   (the input pair 10.0 mV each, the DAC's three segments 1.7 mV each, the tail below 0.1 mV).
+   The S2D's block benches ran at all five corners on commit fc7f478 and on b7d7919 before it.
+   The gain is 1.21 to 1.55 (1.22 to 1.62 before), the trim step moved by at most 2 %, the
+   output common mode by at most 13 mV, the bandwidth went from 13 to 18 GHz to 33 to 41 GHz,
+   and the supply current fell by the bleed's 40 µA reference to 0.89 mA at tt.
