@@ -878,16 +878,16 @@ Offset bench's clocked run could not start at seed 5
 
 S2D's own offset beyond its trim
    In the offset bench's run at tt on commit 08075c7 the S2D's own offset had a sigma of 43.2 mV,
-   against a trim of about ±80 mV. A script outside the repository put 10 mV on one of the S2D's
-   transistors at a time in the offset bench's own front deck at tt, and gave 41.9 mV
-   root-sum-square at the pad. The load bleeds N21 and N22 (240 fins and about 270 µA each, with
+   against a trim of about ±80 mV. With 10 mV on one of the S2D's transistors at a time in the
+   offset bench's own front deck at tt (the method of ``make sensitivity``), its offsets added up
+   to 41.9 mV root-sum-square at the pad. The load bleeds N21 and N22 (240 fins and about 270 µA each, with
    only 0.17 V across them and no degeneration) gave 26.4 mV each, the split fixed tails (70 mV of
    degeneration) 8.9 mV each and the input pair 10.0 mV each. The bleed is gone, the 375 Ω loads
    carry the whole pair current, and the two fixed tails are now one tail under the midpoint of the
    degeneration (two 120 Ω halves), so its mismatch moves only the common mode. The trim units
    went from 4 to 12 µA to keep the step across the lower degeneration. The input pair went from
    160 to 144 fins, because with the lower degeneration the larger pair's smaller gate voltage
-   left it near triode at the top of the pad swing at ss_hot. The same script now gives 14.5 mV
+   left it near triode at the top of the pad swing at ss_hot. ``make sensitivity STAGE=s2d`` now gives 14.5 mV
    (the input pair 10.0 mV each, the DAC's three segments 1.7 mV each, the tail below 0.1 mV).
    The S2D's block benches ran at all five corners on commit fc7f478 and on b7d7919 before it.
    The gain is 1.21 to 1.55 (1.22 to 1.62 before), the trim step moved by at most 2 %, the
