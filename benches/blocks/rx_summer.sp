@@ -121,7 +121,7 @@ let x = 1000*(vd - (v(op) + v(on))/2)
 echo "cm_drop_odd_mv = $&x"
 let x = -1e6*i(vdde)
 echo "current_ua = $&x"
-let x = v(xeven.tmp)
+let x = v(xeven.tm)
 echo "tail_main_v = $&x"
 let x = v(xeven.th)
 echo "tail_h1_v = $&x"
