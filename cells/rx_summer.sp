@@ -44,19 +44,19 @@ Cpb pb vdd {40f*cap_scale}  $ dominant pole of the common-mode loop, to vdd so s
 * bleed
 * The bleed is left without source resistors. Its drain sits only vdd/4 below vdd, and 100 ohm
 * under each source took a quarter off its offset at the lane's tap codes but brought the main
-* path's deviation at ss_cold and mid codes to 4.9 %.
+* path's deviation at ss_cold and mid codes to about 4.9 %.
 Nbldp outp pb vdd vdd pmos_lvt l=20n nfin=160  $ bleed: up to 600 uA at ss_cold with pb at its lowest
 Nbldn outn pb vdd vdd pmos_lvt l=20n nfin=160  $ bleed: up to 600 uA at ss_cold with pb at its lowest
 
 * main pair, degenerated to one tail
 * One tail keeps its own threshold offset common mode, where the bleed loop takes it up. The
-* tail current crosses the degeneration, which costs the tail 51 mV of drain voltage (59 mV at
-* ss), so at ss_cold its drain sits only about 14 mV above its saturation voltage.
-Nmt tm nb vss vss nmos_lvt l=20n nfin=300  $ main tail: 600 uA
+* tail current crosses the degeneration, which costs the tail about 50 mV of drain voltage, so
+* at ss_cold its drain sits only 13 mV above its saturation voltage.
+Nmt tm nb vss vss nmos_lvt l=20n nfin=312  $ main tail: 600 uA at tt, 4 % over the mirror ratio since its drain sits low
 Nmainp outn inp tmp vss nmos_lvt l=20n nfin=96  $ 3.1 uA/fin, low vgs leaves the tail its headroom at ss_cold
 Nmainn outp inn tmn vss nmos_lvt l=20n nfin=96  $ 3.1 uA/fin, low vgs leaves the tail its headroom at ss_cold
-Rmdp tmp tm {170*res_scale}  $ half the degeneration: main gain 1.1 to 1.5 at mid codes over the corners
-Rmdn tmn tm {170*res_scale}  $ half the degeneration: main gain 1.1 to 1.5 at mid codes over the corners
+Rmdp tmp tm {160*res_scale}  $ half the degeneration: main gain 1.1 to 1.5 at mid codes, as with the split tails
+Rmdn tmn tm {160*res_scale}  $ half the degeneration: main gain 1.1 to 1.5 at mid codes, as with the split tails
 
 * h1 pair, subtracts
 Nh1p outp hp th vss nmos_lvt l=20n nfin=12  $ fully switched by 0.3 V CML, 15 uA/fin at full code
