@@ -816,6 +816,17 @@ its error path and 7.0 mV on its even path, which share the summer and the S2D, 
 slicer's offset moved between its calibration, with its inputs at vdd, and mission, at the summer's
 common mode.
 
+The summers' share came mostly from their split main tails, which commit 6548488 replaced with one
+tail (see Design failures). On the cells of commit cefe8c1, the summers' own offset at their output,
+evaluated at the bench's own operating point over the same 30 seeds, is 26.0 mV sigma and -78.3 mV
+worst (seed 3, odd), against 31.1 mV and -84.1 mV for the cells of commit b7d7919 in the same
+evaluation. The summer has one transistor fewer, so every draw after the even summer's differs from
+the earlier run. The main pair leaves about 20 mV sigma at the output at any main gain near 1.4. The
+whole bench was started again at tt with 6 seeds on commit cefe8c1. Seeds 1 to 5 ran, and only seed
+4 calibrated (step PHASE), while the others ended in ``cal_timeout`` with a slicer offset beyond its
+trim, and in seed 1 also the odd summer's (64.9 mV against a reach of 48.9 mV). Seed 6 stopped the
+run in the latch measurement (no flip found in 24 clocked tests), so that run gave no figures.
+
 Channel
 -------
 
@@ -850,7 +861,9 @@ These come from the block benches in ``benches/blocks`` (schematic). The new and
 ``rx_summer``, ``slicer_dac`` and ``clkbuf_trim``) were run at all five corners on this version's
 cells through ``vetra.blockbench``, the runner behind ``make blocks``; the whole ``make blocks`` set
 was not run again. The benches drive each block through a real source impedance with real edges
-and load it with its next stage.
+and load it with its next stage. After the summer's main tail was rebuilt (see Design failures),
+``summer_dc`` and ``rx_summer`` were run again at all five corners on commit cefe8c1, and the
+summer rows below come from that run.
 
 Front end
 ^^^^^^^^^
@@ -894,18 +907,18 @@ range at gain codes 63, 16 and 4. The common-mode spread covers eleven sets of t
      - 105
      -
    * - Summer main gain, small signal, mid codes
-     - 1.35
-     - 1.10
-     - 1.48
-     - 1.14
-     - 1.48
+     - 1.37
+     - 1.11
+     - 1.49
+     - 1.17
+     - 1.51
      - at least 1
    * - Main path deviation from a line, codes 0 and mid (%)
-     - 1.7, 2.8
+     - 1.7, 2.9
      - 1.7, 2.2
-     - 2.6, 4.3
-     - 1.5, 1.9
-     - 2.2, 3.2
+     - 2.4, 4.2
+     - 1.6, 2.0
+     - 2.3, 3.4
      - at most 5
    * - RC pair deviation at codes 63, 16, 4 (%)
      - 0.4, 1.4, 2.7
@@ -923,37 +936,37 @@ range at gain codes 63, 16 and 4. The common-mode spread covers eleven sets of t
      -
    * - Summer output common mode below vdd, min to max over codes (mV)
      - 166 to 174
-     - 154 to 167
+     - 153 to 167
      - 160 to 165
-     - 162 to 183
-     - 163 to 182
+     - 163 to 184
+     - 165 to 182
      - spread within ±20
    * - Slicer tail drain-source against saturation voltage (mV)
      - 149 / 83
      - 124 / 104
-     - 96 / 75
+     - 95 / 75
      - 217 / 99
      - 186 / 67
      - above
    * - Summer output time constant, real loads (ps)
      - 6.0
-     - 5.8
+     - 5.9
      - 6.7
      - 5.2
      - 5.5
      - at most 9
    * - Summer current (mA)
      - 1.78
-     - 1.70
-     - 1.58
-     - 2.07
-     - 1.88
+     - 1.69
+     - 1.56
+     - 2.08
+     - 1.89
      - 1.8 budget
 
 The summer's own bench (``rx_summer``), which drives its gates through bare resistors, gives output
-time constants of 10.4 to 13.5 ps, because the wider main and RC pairs load the output through
+time constants of 10.5 to 13.5 ps, because the wider main and RC pairs load the output through
 those resistors. With the real S2D, taps and slicers the figure is the one above. In that bench the
-h1 DAC reaches 60 to 75 mV at full code (target about 80 mV) and the offset DAC steps 2.6 to 2.9 mV
+h1 DAC reaches 61 to 74 mV at full code (target about 80 mV) and the offset DAC steps 2.6 to 2.9 mV
 (target 2.5 mV). The main gain at mid codes is 20 to 35 % below that at code 0, because the bleed's
 conductance grows with its current.
 

@@ -863,3 +863,26 @@ Offset bench's clocked run could not start at seed 5
    At tt the clocked run's own operating point failed ("Transient op failed") for seed 5, while
    every DC analysis of the bench already had its retries. The run's start now takes the same
    retries, and seed 5 starts at the second (gmin stepping).
+
+Summer's own offset came from its split main tails
+   The offset bench's run at tt gave each summer an own offset of 30.8 mV sigma at its output,
+   against an offset DAC of about ±80 mV. We then put 10 mV on one summer transistor at a time (tt,
+   taps and offset at code 0, main inputs at vdd as in the summer step of the calibration, commit
+   b7d7919). Each main tail gave 18.3 mV at the output, each main input device 14.2 mV and each
+   bleed device 7.9 mV, and no other device more than 0.01 mV, so 34.7 mV root-sum-square (24.1 mV
+   at the input). With two 300 µA tails and 340 Ω between the sources, a difference between the
+   tail currents could not all cross the resistor, and the rest reached the loads. One 600 µA tail
+   now feeds both sources through 160 Ω each, so its offset is common mode and the common-mode loop
+   takes it up. The same run on commit cefe8c1 gives 23.7 mV at the output (16.2 mV at the input).
+   The main pair's own 14.0 mV at the input, times the main gain of 1.46 at that point, is 20.4 mV
+   of it, so the summer's own offset at its output can't go below about 20 mV without a lower main
+   gain.
+
+   The bleed's share grows with the tap codes, because its current does. At the lane's codes (h1 8,
+   g1 10, g2 26, h1 averaged over both decisions, main inputs at the S2D's common mode), each bleed
+   device gives 16.3 mV at the output, each g2 pair device 8.9 mV and each g1 pair device 4.4 mV,
+   34.2 mV in all with the main pair. The calibration runs with the taps at code 0, so the offset
+   DAC never sees this part. The bleed's drain sits only vdd/4 below vdd, which leaves little room
+   for source resistors. With 100 Ω under each source the bleed gave a quarter less at those codes,
+   but the main path's deviation at ss_cold and mid codes rose to 4.9 % against 5 %, so the bleed
+   was left as it was.
