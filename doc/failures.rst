@@ -880,16 +880,39 @@ S2D's own offset beyond its trim
    In the offset bench's run at tt on commit 08075c7 the S2D's own offset had a sigma of 43.2 mV,
    against a trim of about ±80 mV. With 10 mV on one of the S2D's transistors at a time in the
    offset bench's own front deck at tt (the method of ``make sensitivity``), its offsets added up
-   to 41.9 mV root-sum-square at the pad. The load bleeds N21 and N22 (240 fins and about 270 µA each, with
-   only 0.17 V across them and no degeneration) gave 26.4 mV each, the split fixed tails (70 mV of
-   degeneration) 8.9 mV each and the input pair 10.0 mV each. The bleed is gone, the 375 Ω loads
-   carry the whole pair current, and the two fixed tails are now one tail under the midpoint of the
-   degeneration (two 120 Ω halves), so its mismatch moves only the common mode. The trim units
-   went from 4 to 12 µA to keep the step across the lower degeneration. The input pair went from
-   160 to 144 fins, because with the lower degeneration the larger pair's smaller gate voltage
-   left it near triode at the top of the pad swing at ss_hot. ``make sensitivity STAGE=s2d`` now gives 14.5 mV
-   (the input pair 10.0 mV each, the DAC's three segments 1.7 mV each, the tail below 0.1 mV).
-   The S2D's block benches ran at all five corners on commit fc7f478 and on b7d7919 before it.
-   The gain is 1.21 to 1.55 (1.22 to 1.62 before), the trim step moved by at most 2 %, the
-   output common mode by at most 13 mV, the bandwidth went from 13 to 18 GHz to 33 to 41 GHz,
-   and the supply current fell by the bleed's 40 µA reference to 0.89 mA at tt.
+   to 41.9 mV root-sum-square at the pad. The load bleeds N21 and N22 (240 fins and about 270 µA
+   each, with only 0.17 V across them and no degeneration) gave 26.4 mV each, the split fixed tails
+   (70 mV of degeneration) 8.9 mV each and the input pair 10.0 mV each. The bleed is gone, the 375
+   Ω loads carry the whole pair current, and the two fixed tails are now one tail under the
+   midpoint of the degeneration (two 120 Ω halves), so its mismatch moves only the common mode. The
+   trim units went from 4 to 12 µA to keep the step across the lower degeneration. The input pair
+   went from 160 to 144 fins, because with the lower degeneration the larger pair's smaller gate
+   voltage left it near triode at the top of the pad swing at ss_hot. ``make sensitivity
+   STAGE=s2d`` now gives 14.5 mV (the input pair 10.0 mV each, the DAC's three segments 1.7 mV
+   each, the tail below 0.1 mV). The S2D's block benches ran at all five corners on commit fc7f478
+   and on b7d7919 before it. The gain is 1.21 to 1.55 (1.22 to 1.62 before), the trim step moved by
+   at most 2 %, the output common mode by at most 13 mV, the bandwidth went from 13 to 18 GHz to 33
+   to 41 GHz, and the supply current fell by the bleed's 40 µA reference to 0.89 mA at tt.
+
+Summer's own offset came from its split main tails
+   The offset bench's run at tt gave each summer an own offset of 30.8 mV sigma at its output,
+   against an offset DAC of about ±80 mV. We then put 10 mV on one summer transistor at a time (tt,
+   taps and offset at code 0, main inputs at vdd as in the summer step of the calibration, commit
+   b7d7919). Each main tail gave 18.3 mV at the output, each main input device 14.2 mV and each
+   bleed device 7.9 mV, and no other device more than 0.01 mV, so 34.7 mV root-sum-square (24.1 mV
+   at the input). With two 300 µA tails and 340 Ω between the sources, a difference between the
+   tail currents could not all cross the resistor, and the rest reached the loads. One 600 µA tail
+   now feeds both sources through 160 Ω each, so its offset is common mode and the common-mode loop
+   takes it up. The same run on commit cefe8c1 gives 23.7 mV at the output (16.2 mV at the input).
+   The main pair's own 14.0 mV at the input, times the main gain of 1.46 at that point, is 20.4 mV
+   of it, so the summer's own offset at its output can't go below about 20 mV without a lower main
+   gain.
+
+   The bleed's share grows with the tap codes, because its current does. At the lane's codes (h1 8,
+   g1 10, g2 26, h1 averaged over both decisions, main inputs at the S2D's common mode), each bleed
+   device gives 16.3 mV at the output, each g2 pair device 8.9 mV and each g1 pair device 4.4 mV,
+   34.2 mV in all with the main pair. The calibration runs with the taps at code 0, so the offset
+   DAC never sees this part. The bleed's drain sits only vdd/4 below vdd, which leaves little room
+   for source resistors. With 100 Ω under each source the bleed gave a quarter less at those codes,
+   but the main path's deviation at ss_cold and mid codes rose to 4.9 % against 5 %, so the bleed
+   was left as it was.
