@@ -45,6 +45,11 @@ counted as written (see Design failures), the cheaper front-end block runs, the 
 and S2D enables and the slicer trim's corrected sense. In that run every lane row was met at every
 corner (PRBS7 0 errors in 136 to 144 bits, eyes 130 and 200 mV at the slow corners, agreement
 within 4.7 %), and so was the skew row. The tables of this section were not remade from it.
+After the S2D, summer and slicer trim changes of commit deb823c, the ``lane`` bench was run at all
+five corners outside CI (``signoff sim``), and every lane row was met again: PRBS7 0 errors in 136
+to 144 bits, eyes 127 and 194 mV at the slow corners (78 mV at ff_hot, where the S2D's gain is
+lowest), residual ISI 6.7 and 6.2 % at the slow corners, agreement within 9.4 % (ff_hot) and
+0.89 pJ/bit at tt. The README's results table holds those figures.
 
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
 clean clone of commit 0a10b73 (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
@@ -781,8 +786,8 @@ transistor of the bias cell, the S2D, both summers, the three slicers and their 
 sigma from fixed seeds 1 to 30. The RTL then calibrates each seed through cocotb on Icarus, every
 decision it sees coming from those transistors through the slice's own pins, and the bench measures
 the offset that each slicer is left with in mission on a ramp of the pad against vref (schematic).
-The bench is not yet in the sign-off configuration. Its run at tt on commit 4949c67, outside CI
-and beside other simulations, took 1921 CPU s (64 CPU s a seed) and gave the figures below.
+The bench is not yet in the sign-off configuration. Its run at tt on commit deb823c, outside CI
+and beside the five lane benches, took 1749 CPU s (58 CPU s a seed) and gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -792,26 +797,34 @@ and beside other simulations, took 1921 CPU s (64 CPU s a seed) and gave the fig
    * - Seeds whose calibration ends (step PHASE)
      - 20 of 30. The other 10 end in ``cal_timeout``: in 8 a slicer trim and in 2 a summer's
        offset DAC stops at the end of its range.
-   * - Own offset of the slicers, sigma and worst
-     - 45.0 mV, +132.3 mV (seed 25, error)
-   * - Own offset of the summers at their output, sigma and worst
-     - 30.9 mV, -84.1 mV (seed 3, odd)
-   * - Own offset of the S2D at the pad, sigma and worst
-     - 43.2 mV, +94.4 mV (seed 9)
+   * - Own offset of the slicers, rms and worst
+     - 48.2 mV, +157.4 mV (seed 27, odd)
+   * - Own offset of the summers at their output, rms and worst
+     - 24.5 mV, -63.3 mV (seed 3, odd)
+   * - Own offset of the S2D at the pad, rms and worst
+     - 12.0 mV, +24.8 mV (seed 30)
    * - Least trim reach
-     - slicer 45.7 mV (seed 14, even), summer 20.0 mV at its output (seed 2, even), S2D 68.8 mV
+     - slicer 31.8 mV (seed 30, odd), summer 27.3 mV at its output (seed 13, odd), S2D 70.5 mV
    * - Offset at a slicer input before trim, worst
-     - 252.2 mV (seed 10, odd)
+     - 177.8 mV (seed 1, odd)
    * - Offset at a slicer input after trim, worst
-     - 18.3 mV over the 20 calibrated seeds (seed 24, odd), with 6 of their 60 paths above 10 mV,
-       and 223.0 mV over all 30
+     - 14.5 mV over the 20 calibrated seeds (seed 24, odd), with 5 of their 60 paths above 10 mV,
+       and 118.3 mV over all 30
    * - Largest trim DAC step
-     - slicer 11.6 LSB (into code -16, seed 22), level 33.5 LSB (into code 0, seed 1)
+     - slicer 14.6 LSB (into code 16, seed 8), level 61.8 LSB (into code 0, seed 26), summer
+       3.2 LSB, S2D 4.4 LSB
 
-The run before it, on commit 08075c7 with the slicer walks limited to -16 to +16 and the sign bit
-of the slicer's trim DAC a single 32-unit source, calibrated 8 of 30 seeds and left up to 40.2 mV
-on a calibrated seed. That seed's error slicer had walked across the DAC's step into code 0, which
-was off by 23.7 LSB in that run.
+Three changes of this version brought the bench from 8 calibrated seeds (commit 08075c7) to 20.
+The S2D lost its load bleed and its split tails (see Design failures), and ``make sensitivity
+STAGE=s2d`` at tt now gives 14.5 mV root-sum-square at the pad, 14.1 mV of it the input pair,
+against 41.9 mV before. The summers' split main tails became one tail, which takes their share
+to the common mode, and the summers' own offset went from 30.9 to 24.5 mV rms in this bench. The
+main pair leaves about 20 mV at the output at a main gain near 1.4. The slicer walks now span the
+whole trim code, and the trim DAC's sign bit and bit 4 became three segments. In a run on commit
+4949c67, with only the slicer changed, 20 of 30 seeds calibrated as well, and the 40.2 mV that a
+calibrated seed had kept on commit 08075c7 fell to 1.9 mV, because its error slicer had walked
+across the old DAC's step into code 0, which was off by 23.7 LSB. The seeds of runs with different
+cells draw different values, because the draws are taken in netlist order.
 
 The trimmed-offset row of 10 mV is not met and stays in the pending list. ``make sensitivity``
 (``vetra.sensitivity``) shows where the slicer's offset comes from. It shifts one transistor at a
@@ -856,24 +869,9 @@ sources and the split tails carry their mismatch straight into the threshold, an
 DAC sources keep 0.105 V across them, which leaves no room for degeneration. Neither is changed in
 this version.
 
-The S2D's part of this was found and removed after that run (see Design failures). With 10 mV on one
-of its transistors at a time, its offset at the pad added up to 41.9 mV root-sum-square at tt, most
-of it from the load bleed, and after the change to one common tail and plain resistor loads (commit
-fc7f478) it is 14.5 mV, of which 14.1 mV is the input pair. The 30-seed run was not repeated. A run
-of only the first 6 seeds at tt, outside CI, gave the S2D own offsets of -6.5 to +18.6 mV (9.8 mV
-rms) on fc7f478, against -32.0 to +73.1 mV (36 mV rms) on b7d7919. The two runs do not draw the
-same values, because the S2D's transistor count changed and the draws are taken in netlist order.
-
-The summers' share came mostly from their split main tails, which commit 6548488 replaced with one
-tail (see Design failures). On the cells of commit cefe8c1, the summers' own offset at their output,
-evaluated at the bench's own operating point over the same 30 seeds, is 26.0 mV sigma and -78.3 mV
-worst (seed 3, odd), against 31.1 mV and -84.1 mV for the cells of commit b7d7919 in the same
-evaluation. The summer has one transistor fewer, so every draw after the even summer's differs from
-the earlier run. The main pair leaves about 20 mV sigma at the output at any main gain near 1.4. The
-whole bench was started again at tt with 6 seeds on commit cefe8c1. Seeds 1 to 5 ran, and only seed
-4 calibrated (step PHASE), while the others ended in ``cal_timeout`` with a slicer offset beyond its
-trim, and in seed 1 also the odd summer's (64.9 mV against a reach of 48.9 mV). Seed 6 stopped the
-run in the latch measurement (no flip found in 24 clocked tests), so that run gave no figures.
+In a 6-seed run on commit cefe8c1 (the summer change alone), the latch measurement of seed 6
+found no flip in 24 clocked tests and stopped the run. The cells of deb823c draw other values
+there, and that run did not stop.
 
 Channel
 -------

@@ -25,27 +25,29 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 
 | figure | value | limit | from | run |
 |---|---|---|---|---|
-| PRBS7 errors through the transistor lane, aggressors on PRBS9 and PRBS11 | 0 of 144 bits tt, 0 of 136 bits ss_hot, 0 of 144 bits ss_cold, 0 of 144 bits ff_hot, 0 of 136 bits ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 147 mV and 0.70 UI tt, 130 mV and 0.79 UI ss_hot, 200 mV and 0.74 UI ss_cold, 96 mV and 0.93 UI ff_hot, 142 mV and 0.73 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 4.8 % tt, 6.3 % ss_hot, 5.2 % ss_cold, 4.5 % ff_hot, 4.6 % ff_cold; the fit's floor 3.4 to 6.3 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
+| PRBS7 errors through the transistor lane, aggressors on PRBS9 and PRBS11 | 0 of 144 bits tt, 0 of 136 bits ss_hot, 0 of 144 bits ss_cold, 0 of 136 bits ff_hot, 0 of 136 bits ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
+| Summer-output eye height and width | 141 mV and 0.95 UI tt, 127 mV and 0.77 UI ss_hot, 194 mV and 0.72 UI ss_cold, 78 mV and 0.70 UI ff_hot, 131 mV and 0.84 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 5.2 % tt, 6.7 % ss_hot, 6.2 % ss_cold, 9.0 % ff_hot, 7.6 % ff_cold; the fit's floor 3.3 to 6.4 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
 | Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold (earlier versions, PRBS7 aggressors, codes chosen again without the taps) | reported | schematic | `vetra.bench lane --rc-off`, see the datasheet |
-| Energy per bit | 0.90 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 1.2 % tt, 4.7 % ss_hot, 1.0 % ss_cold, 1.7 % ff_hot, 3.7 % ff_cold | within 20 % | model and schematic | `lane` bench |
-| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.15 UI tt, 0.26 UI ss_hot, 0.17 UI ss_cold, 0.36 UI ff_hot, 0.18 UI ff_cold; with the RC gains at zero 0.10 tt, 0.14 ss_hot, 0.13 ss_cold, 0.16 ff_hot, 0.12 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS15 | 139 mV tt, 117 mV ss_hot, 183 mV ss_cold, 91 mV ff_hot, 143 mV ff_cold; with the RC gains at zero 99 tt, 83 ss_hot, 130 ss_cold, 67 ff_hot, 102 ff_cold | reported | model | model stage of the `lane` bench |
+| Energy per bit | 0.89 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
+| Model against transistors, summer eye height | 3.5 % tt, 0.05 % ss_hot, 0.7 % ss_cold, 9.4 % ff_hot, 3.0 % ff_cold | within 20 % | model and schematic | `lane` bench |
+| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.38 UI tt, 0.25 UI ss_hot, 0.17 UI ss_cold, 0.12 UI ff_hot, 0.26 UI ff_cold; with the RC gains at zero 0.32 tt, 0.15 ss_hot, 0.12 ss_cold, 0.09 ff_hot, 0.07 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS15 | 140 mV tt, 117 mV ss_hot, 176 mV ss_cold, 80 mV ff_hot, 129 mV ff_cold; with the RC gains at zero 96 tt, 85 ss_hot, 130 ss_cold, 57 ff_hot, 89 ff_cold | reported | model | model stage of the `lane` bench |
 | Wake from idle to error-free, trained codes held | 36 word clocks at every corner (the RTL's idle and wake on the model, worst of 16 held states, 32 word clocks of it the bias wait `WAKE_WAIT`) | at most 64 | model (RTL in Icarus) | model stage of the `lane` bench |
-| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 8 ss_hot, 2 ss_cold, 0 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS7, RC gains at zero | 122 mV tt, 98 mV ss_hot, 158 mV ss_cold, 83 mV ff_hot, 127 mV ff_cold | reported | model | model stage of the `lane` bench |
+| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 8 ss_hot, 1 ss_cold, 0 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS7, RC gains at zero | 120 mV tt, 103 mV ss_hot, 154 mV ss_cold, 74 mV ff_hot, 113 mV ff_cold | reported | model | model stage of the `lane` bench |
 | Skew between the latch clock phases, legs 6 ps apart | 0.55 ps tt, 0.95 ps ss_hot, 0.57 ps ss_cold, 0.57 ps ff_hot, 0.36 ps ff_cold | at most 3 ps | schematic | `skew` bench |
 | Logic bench | 14 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
 | Offset left at a slicer decision after calibration, typed stage offsets | 2.0 mV | at most 10 mV (the configuration's own row) | model (RTL in Icarus) | `logic` bench, case `calibration_known_offsets` |
+| Slicer offset after trim, 10 mV on every transistor, 30 fixed seeds at tt | 14.5 mV worst over the 20 seeds that calibrate; 10 end in `cal_timeout`, 8 of them at a slicer trim's end (before trim 177.8 mV) | at most 10 mV worst case | schematic | offset bench on commit deb823c, outside CI, not met (pending) |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
 
-These figures are from the `lane`, `skew` and `logic` benches of the CI run on a clean clone of
-commit 1bcb2c1, which ended in SIGNOFF OPEN (exit 0): every row was met or stands in the pending
-list. The RC-off lane figures are from earlier versions, as
-marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
+The lane and model figures are from `signoff sim signoff/vetra.toml lane --corner C` at each of the
+five corners on commit deb823c, in clones of their own, outside CI (every row met). The skew
+figures are from the CI run on a clean clone of commit 1bcb2c1, before the S2D, summer and slicer
+trim changes, and the logic figures from the `logic` bench on commit d6ab1e5, which carries the
+logic of this version. The RC-off lane figures are from earlier versions, as marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
 phase and h1). The lane bench makes its own block runs, trains the RTL on the model, prints every
 model figure before its lane and runs the lane with the trained codes, and the model's figures
 above come from it. The datasheet gives every figure with its caveats. Every row that is
@@ -67,7 +69,7 @@ lane with the RC taps' gains at zero, after `make lane`, and the plot of the pos
 `make figures` (channel plots), `make logic` (every case of the logic bench), `make trace` (one
 training at tt and its trace, `doc/figures/training_tt.png`), `make mismatch` (200 lanes with
 drawn offsets, trained by the RTL on the tt model, not part of CI), `make crossed` (each block's shortest bench at seven crossings of supply, temperature and passives, not part of CI, about 5100 CPU s), `make drift` (the RTL trained at one end of the temperature range, its codes held and tracked at the other, at both slow and both fast corners, model, not part of CI, about 700 CPU s), `make lint` (Icarus and Yosys
-read the RTL; `make check` runs it first), `make offset` (the offset bench at `CORNER`: 30 mismatch seeds calibrated by the RTL on the transistors, not in CI yet, about 48 CPU minutes at tt) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
+read the RTL; `make check` runs it first), `make offset` (the offset bench at `CORNER`: 30 mismatch seeds calibrated by the RTL on the transistors, not in CI yet, about 29 CPU minutes at tt), `make sensitivity` (each transistor's share of one stage's offset, `STAGE` and `CORNER`) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
 prints how many nanoseconds of its 15.9 it has simulated every 2 ns, so a run can be followed
@@ -101,7 +103,7 @@ their budget.
 | of which the lane deck | 21.4 | 20.6 | 20.6 | 21.8 | 23.1 | 107 |  |
 | `logic` bench (no corners; fourteen cases) | | | | | | 3.6 | 5 |
 | `skew` bench | 3.9 | 3.8 | 4.3 | 3.8 | 3.9 | 20 | 10 |
-| offset bench (built, not in the configuration yet; 96 CPU s a seed at tt outside CI, 48 for 30 seeds) | | | | | | | 60 |
+| offset bench (built, not in the configuration yet; 58 CPU s a seed at tt outside CI, 29 for 30 seeds) | | | | | | | 60 |
 | idle bench (not built) | | | | | | | 15 |
 | flow (not built) | | | | | | | 10 |
 | faults: model and skew benches at five corners, logic, flow (not built) | | | | | | | 65 |
@@ -111,6 +113,12 @@ The whole run took 54 minutes of wall time on 8 cores, with nothing else running
 cost 1261 to 1486 CPU s a corner, against 1096 to 1231 s in the CI run of 394dc01 on a partly
 shared machine, and about four to five times their budget of 300 s. At ss_cold the power-up wake
 run needed its fourth try (see Design failures), and the three stalled tries cost about 70 CPU s.
+
+In the lane benches of commit deb823c, run outside CI at all five corners at once beside the offset
+bench on 8 cores, the block runs cost 690 to 777 CPU s a corner and the lane deck 680 to 758 CPU s
+(3.6 to 4.0 CPU s a simulated bit, within its budget of 1000). That is about half of the CI run of
+1bcb2c1, after the S2D, summer and slicer changes of this version; which change saved the time was
+not isolated.
 
 ## Where things are
 
