@@ -40,16 +40,13 @@ Operating conditions
 Lane results
 ------------
 
-The README's results table holds the figures of the CI run of commit 1bcb2c1, with the LMS sums
-counted as written (see Design failures), the cheaper front-end block runs, the slice's own summer
-and S2D enables and the slicer trim's corrected sense. In that run every lane row was met at every
-corner (PRBS7 0 errors in 136 to 144 bits, eyes 130 and 200 mV at the slow corners, agreement
-within 4.7 %), and so was the skew row. The tables of this section were not remade from it.
-After the S2D, summer and slicer trim changes of commit deb823c, the ``lane`` bench was run at all
-five corners outside CI (``signoff sim``), and every lane row was met again: PRBS7 0 errors in 136
-to 144 bits, eyes 127 and 194 mV at the slow corners (78 mV at ff_hot, where the S2D's gain is
-lowest), residual ISI 6.7 and 6.2 % at the slow corners, agreement within 9.4 % (ff_hot) and
-0.89 pJ/bit at tt. The README's results table holds those figures.
+The README's results table holds the figures of the CI run of commit 30ef87d, after the S2D, summer
+and slicer trim changes of this version. In that run every lane row was met at every corner: PRBS7
+0 errors in 136 to 144 bits, eyes 127 and 194 mV at the slow corners (78 mV at ff_hot, down from 96
+mV before; the cause was not looked into), residual ISI 6.7 and 6.2 % at the slow corners,
+agreement within 9.4 % (ff_hot) and 0.89 pJ/bit at tt, and so was the skew row. The ``signoff sim``
+runs of the ``lane`` bench at each corner on commit deb823c, which has the same circuits, gave the
+same figures. The tables of this section were not remade from either.
 
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
 clean clone of commit 0a10b73 (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:

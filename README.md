@@ -36,18 +36,17 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | Wake from idle to error-free, trained codes held | 36 word clocks at every corner (the RTL's idle and wake on the model, worst of 16 held states, 32 word clocks of it the bias wait `WAKE_WAIT`) | at most 64 | model (RTL in Icarus) | model stage of the `lane` bench |
 | Errors at 14 Gb/s, of 131 048 bits | 0 tt, 8 ss_hot, 1 ss_cold, 0 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
 | Summer-output eye height, PRBS7, RC gains at zero | 120 mV tt, 103 mV ss_hot, 154 mV ss_cold, 74 mV ff_hot, 113 mV ff_cold | reported | model | model stage of the `lane` bench |
-| Skew between the latch clock phases, legs 6 ps apart | 0.55 ps tt, 0.95 ps ss_hot, 0.57 ps ss_cold, 0.57 ps ff_hot, 0.36 ps ff_cold | at most 3 ps | schematic | `skew` bench |
+| Skew between the latch clock phases, legs 6 ps apart | 0.55 ps tt, 0.95 ps ss_hot, 0.56 ps ss_cold, 0.57 ps ff_hot, 0.36 ps ff_cold | at most 3 ps | schematic | `skew` bench |
 | Logic bench | 14 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
 | Offset left at a slicer decision after calibration, typed stage offsets | 2.0 mV | at most 10 mV (the configuration's own row) | model (RTL in Icarus) | `logic` bench, case `calibration_known_offsets` |
 | Slicer offset after trim, 10 mV on every transistor, 30 fixed seeds at tt | 14.5 mV worst over the 20 seeds that calibrate; 10 end in `cal_timeout`, 8 of them at a slicer trim's end (before trim 177.8 mV) | at most 10 mV worst case | schematic | offset bench on commit deb823c, outside CI, not met (pending) |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
 
-The lane and model figures are from `signoff sim signoff/vetra.toml lane --corner C` at each of the
-five corners on commit deb823c, in clones of their own, outside CI (every row met). The skew
-figures are from the CI run on a clean clone of commit 1bcb2c1, before the S2D, summer and slicer
-trim changes, and the logic figures from the `logic` bench on commit d6ab1e5, which carries the
-logic of this version. The RC-off lane figures are from earlier versions, as marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
+These figures are from the `lane`, `skew` and `logic` benches of the CI run on a clean clone of
+commit 30ef87d, which ended in SIGNOFF OPEN (exit 0): every row was met or stands in the pending
+list. The lane and model figures are the same as those of `signoff sim signoff/vetra.toml lane`
+at each corner on commit deb823c, which has the same circuits and logic. The RC-off lane figures are from earlier versions, as marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
 phase and h1). The lane bench makes its own block runs, trains the RTL on the model, prints every
 model figure before its lane and runs the lane with the trained codes, and the model's figures
 above come from it. The datasheet gives every figure with its caveats. Every row that is
@@ -73,7 +72,7 @@ read the RTL; `make check` runs it first), `make offset` (the offset bench at `C
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
 prints how many nanoseconds of its 15.9 it has simulated every 2 ns, so a run can be followed
-(a lane corner took 45 to 48 CPU minutes in all in the CI run of 1bcb2c1).
+(a lane corner took 29 to 33 CPU minutes in all in the CI run of 30ef87d).
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 12 or later,
 Yosys with `read_slang`, Python 3.11 with the pinned packages of `requirements.txt` (cocotb 2.1.0
@@ -87,38 +86,36 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has 120 minutes on the submitting machine, which has 8 cores today and may have 2. Each bench
 makes its own block runs, so the `model` and `lane` benches both make them at every corner. The
 table gives the CPU time that each bench spent in the CI run on a clean clone of commit
-1bcb2c1 (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
+30ef87d (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
 beside the budget of the architecture plan. Benches that are not built or not in CI yet stand at
 their budget.
 
 | run (CPU minutes) | tt | ss_hot | ss_cold | ff_hot | ff_cold | total | budget |
 |---|---|---|---|---|---|---|---|
-| `make check` and the installs before it | | | | | | 1.8 | 2 |
-| `model` bench | 22.7 | 24.2 | 25.1 | 23.5 | 24.7 | 120 | 40 |
-| of which block runs | 21.0 | 21.2 | 23.0 | 21.1 | 22.7 | 109 |  |
-| of which the RTL's training | 0.5 | 1.6 | 0.9 | 0.9 | 0.8 | 4.8 |  |
-| `lane` bench | 45.0 | 45.8 | 47.3 | 45.1 | 48.4 | 232 | 125 |
-| of which block runs | 21.7 | 23.1 | 24.8 | 21.1 | 23.4 | 114 |  |
-| of which the RTL's training | 0.7 | 1.1 | 0.7 | 1.0 | 0.7 | 4.3 |  |
-| of which the lane deck | 21.4 | 20.6 | 20.6 | 21.8 | 23.1 | 107 |  |
-| `logic` bench (no corners; fourteen cases) | | | | | | 3.6 | 5 |
-| `skew` bench | 3.9 | 3.8 | 4.3 | 3.8 | 3.9 | 20 | 10 |
+| `make check` and the installs before it | | | | | | 1.0 | 2 |
+| `model` bench | 14.8 | 14.7 | 14.4 | 11.6 | 14.8 | 70 | 40 |
+| of which block runs | 13.9 | 13.4 | 13.6 | 10.6 | 13.7 | 65 |  |
+| of which the RTL's training | 0.3 | 0.7 | 0.3 | 0.4 | 0.4 | 2.1 |  |
+| `lane` bench | 30.5 | 30.3 | 31.4 | 29.4 | 32.5 | 154 | 125 |
+| of which block runs | 13.6 | 14.0 | 14.2 | 13.0 | 14.5 | 69 |  |
+| of which the RTL's training | 0.4 | 0.8 | 0.4 | 0.4 | 0.4 | 2.4 |  |
+| of which the lane deck | 15.8 | 14.9 | 16.2 | 15.3 | 17.1 | 79 |  |
+| `logic` bench (no corners; fourteen cases) | | | | | | 1.4 | 5 |
+| `skew` bench | 2.3 | 2.2 | 2.4 | 2.6 | 2.6 | 12 | 10 |
 | offset bench (built, not in the configuration yet; 58 CPU s a seed at tt outside CI, 29 for 30 seeds) | | | | | | | 60 |
 | idle bench (not built) | | | | | | | 15 |
 | flow (not built) | | | | | | | 10 |
 | faults: model and skew benches at five corners, logic, flow (not built) | | | | | | | 65 |
-| whole CI run, as `.ci/run` printed it | | | | | | 378 | 332 |
+| whole CI run, as `.ci/run` printed it | | | | | | 239 | 332 |
 
-The whole run took 54 minutes of wall time on 8 cores, with nothing else running. The block runs
-cost 1261 to 1486 CPU s a corner, against 1096 to 1231 s in the CI run of 394dc01 on a partly
-shared machine, and about four to five times their budget of 300 s. At ss_cold the power-up wake
-run needed its fourth try (see Design failures), and the three stalled tries cost about 70 CPU s.
-
-In the lane benches of commit deb823c, run outside CI at all five corners at once beside the offset
-bench on 8 cores, the block runs cost 690 to 777 CPU s a corner and the lane deck 680 to 758 CPU s
-(3.6 to 4.0 CPU s a simulated bit, within its budget of 1000). That is about half of the CI run of
-1bcb2c1, after the S2D, summer and slicer changes of this version; which change saved the time was
-not isolated.
+The whole run took 35 minutes of wall time on 8 cores, with nothing else running, so on 2 cores
+it would take about 120 minutes, at CI's limit. The block runs cost 634 to 870 CPU s a corner,
+about two to three times their budget of 300 s, and the lane deck 892 to 1024 CPU s
+(4.7 to 5.4 CPU s a simulated bit) against its 1000. In the CI run of 1bcb2c1, before the S2D,
+summer and slicer trim changes of this version, the same parts cost 1261 to 1486 and 1234 to
+1388 CPU s, and the whole run 378 CPU minutes. Which change saved the time was not isolated. Run
+alone or a few at a time, the same decks cost less (block runs 690 to 777 CPU s and lane decks
+680 to 758 CPU s in the lane benches of deb823c, five corners at once beside the offset bench).
 
 ## Where things are
 
