@@ -32,8 +32,8 @@ Rln top outn {2k*res_scale}  $ load: +-30 mV at 15 uA, and R of the pole
 * The switches sit at the bottom plate so their gate drive is the full vdd. They scale with
 * the range so that R_on*C stays near 10 ps per bit; a slower switch shows as a step of
 * about I*R_on at every turn of the drive, ahead of the pole.
-Cpfix outp vss {cap_scale*(21.8f+slow*89.8f)}  $ with the wiring and loads: 60 or 250 ps at code 0
-Cnfix outn vss {cap_scale*(21.8f+slow*89.8f)}  $ with the wiring and loads: 60 or 250 ps at code 0
+Cpfix outp vss {cap_scale*(21.0f+slow*87.6f)}  $ with the wiring and loads: 58 or 244 ps at code 0
+Cnfix outn vss {cap_scale*(21.0f+slow*87.6f)}  $ with the wiring and loads: 58 or 244 ps at code 0
 Cp0 outp bp0 {cap_scale*(8f+slow*49.75f)}  $ bit 0: 16 or 117 ps
 Cp1 outp bp1 {cap_scale*(16f+slow*99.5f)}  $ bit 1: 32 or 233 ps
 Cp2 outp bp2 {cap_scale*(32f+slow*199f)}  $ bit 2: 64 or 467 ps

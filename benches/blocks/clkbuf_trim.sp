@@ -17,8 +17,10 @@ vdd vdd 0 {vdd}
 vddck vddck 0 {vdd}
 
 * The -40 C models need a shunt on every node to find the operating point of the whole deck.
-* 1 GOhm, because with 100 GOhm the operating point ran into NaN at ff_cold for some codes.
-.option rshunt=1e9
+* 100 MOhm, because with 100 GOhm the operating point ran into NaN at ff_cold for some codes,
+* and with 1 GOhm it failed from code 40 up at ff_cold with slow passives. Against 1 GOhm the
+* delays moved by under 3 fs at tt, ss_cold and ff_cold.
+.option rshunt=1e8
 
 * forwarded clock legs as rx_ckrcv delivers them: 15 ps edges (10-90), no leg skew,
 * loaded by the other fifteen buffer inputs and their wire
