@@ -1073,7 +1073,10 @@ Latch, RC tap and start-up
 
 ``cml_latch`` drives a real ``cml_latch`` from a real ``rx_slicer`` with ±10 mV at its input,
 clocked by complementary 6 GHz CMOS clocks, loaded by a real ``rx_c2c`` and two ``rx_rctap`` data
-pairs. ``power_up`` ramps the supplies and the 20 µA reference over 1 ns from zero (no operating
+pairs. The RC tap's τ rows come from ``rctap_step`` at the five corners, run through
+``vetra.blockbench`` on the pole capacitors of commit 354b3f9, which took 2 to 3 % off each range's
+code 0 so that code 0 stays inside the plan's reach where the passives cross the process (see
+Crossed corners). ``power_up`` ramps the supplies and the 20 µA reference over 1 ns from zero (no operating
 point) and runs the bias, the clock receiver, the clock buffer at code 32 and the three dividers,
 whose reset is released at 3.3 ns.
 
@@ -1116,18 +1119,18 @@ whose reset is released at 3.3 ns.
      - ±28
      -
    * - RC tap τ, fast range, codes 0 to 15 (ps)
-     - 60 to 300
-     - 74 to 395
-     - 75 to 394
-     - 46 to 220
-     - 47 to 220
+     - 59 to 299
+     - 72 to 393
+     - 73 to 392
+     - 45 to 219
+     - 45 to 219
      -
    * - RC tap τ, slow range, codes 0 to 15 (ps)
-     - 251 to 1983
-     - 328 to 2624
-     - 328 to 2622
-     - 187 to 1435
-     - 187 to 1434
+     - 245 to 1977
+     - 320 to 2616
+     - 321 to 2614
+     - 182 to 1430
+     - 182 to 1430
      -
    * - Bias at 90 % after the ramp starts (ns)
      - 0.86
