@@ -916,3 +916,20 @@ Summer's own offset came from its split main tails
    for source resistors. With 100 Ω under each source the bleed gave a quarter less at those codes,
    but the main path's deviation at ss_cold and mid codes rose to 4.9 % against 5 %, so the bleed
    was left as it was.
+
+RC tap's code 0 sat on the edge of its reach
+   The plan gives each RC range a typical tau at code 0 (60 and 250 ps) that must stay reachable
+   under the 32 % spread of R times C, so 79.2 and 330 ps at most. The pole capacitors had been
+   sized to meet 60 and 250 ps at tt exactly, so with slow passives on fast transistors (``make
+   crossed``, cells of f0b0bdf) the switches' own share pushed the slow range to 332.2 ps at
+   ff_cold and 332.1 ps at ff_hot, and the fast range to 79.1 ps. The fixed capacitors of the fast
+   range lost 0.8 fF and those of the slow range 2.2 fF, so code 0 now sits at 58.9 and 245.2 ps at
+   tt, and at 77.0 and 324.3 ps at ff_cold with slow passives. Code 15 keeps 219 and 1430 ps at the
+   fast corners against 204 and 1360. Two rows of the sign-off configuration now run the RC tap's
+   bench at both fast corners with slow passives.
+
+Phase trim deck lost its operating point with slow passives
+   ``clkbuf_trim`` at ff_cold with slow passives failed its operating point from code 40 up,
+   through gmin and source stepping, with the 1 GOhm shunt on every node that the cold models
+   need. ``gminsteps=0`` did not help. With 100 MOhm every code starts, and at tt, ss_cold and
+   ff_cold the delays moved by under 3 fs against 1 GOhm.
