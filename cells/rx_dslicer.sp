@@ -1,0 +1,88 @@
+* rx_dslicer: clocked CML data latch with an undegenerated input pair and a resistor trim on its loads
+.subckt rx_dslicer inp inn clk clkb outp outn t0 t1 t2 t3 t4 t5 ib en vdd vss
+
+* enable and bias mirror
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1  $ enable inverter: static, minimum size
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1  $ enable inverter: static, minimum size
+Ncut_p ib enb bias vdd pmos_lvt l=20n nfin=8  $ ib pass gate: 20 uA at under 0.1 V
+Ncut_n ib en bias vss nmos_lvt l=20n nfin=4  $ ib pass gate, NMOS half
+Ndiode bias bias vss vss nmos_lvt l=20n nfin=16  $ mirror diode: 1.25 uA a fin
+Noff bias enb vss vss nmos_lvt l=20n nfin=1  $ holds the bias line low with en low
+Cbias bias vss {100f*cap_scale}
+
+* tail and clock steering
+Ntail tail bias vss vss nmos_lvt l=20n nfin=400  $ tail: 25x ib, 0.5 mA
+Ntrack source clkb tail vss nmos_lvt l=20n nfin=96  $ track switch: 500 uA at about 40 mV
+Nhold common clk tail vss nmos_lvt l=20n nfin=96  $ hold switch: 500 uA at about 40 mV
+
+* input pair, regenerative pair and loads
+Nin_p outn inp source vss nmos_lvt l=20n nfin=64  $ input: 4 uA a fin, low Vgs leaves the tail its headroom
+Nin_n outp inn source vss nmos_lvt l=20n nfin=64  $ input: 4 uA a fin, low Vgs leaves the tail its headroom
+Nreg_p outn outp common vss nmos_lvt l=20n nfin=64  $ cross-coupled: 10 mV regenerates to half swing in about 10 ps
+Nreg_n outp outn common vss nmos_lvt l=20n nfin=64  $ cross-coupled: 10 mV regenerates to half swing in about 10 ps
+Rload_p vdd outp {600*res_scale}  $ 0.3 V at 0.5 mA
+Rload_n vdd outn {600*res_scale}  $ 0.3 V at 0.5 mA
+
+* trim code inverters
+Ntinv0_p tbar0 t0 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv0_n tbar0 t0 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv1_p tbar1 t1 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv1_n tbar1 t1 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv2_p tbar2 t2 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv2_n tbar2 t2 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv3_p tbar3 t3 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv3_n tbar3 t3 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv4_p tbar4 t4 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv4_n tbar4 t4 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv5_p tbar5 t5 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+Ntinv5_n tbar5 t5 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
+
+* trim: sign and magnitude, resistors to vss
+* As in the summer's offset DAC, a code c >= 0 draws the bits of c from outn, and a code -m draws
+* the bits of m - 1 and the extra unit from outp. Nothing flows at code 0, and the resistors carry
+* no threshold mismatch, so the trim adds nothing to the offset and its steps stay monotonic.
+Rtn0 outn tn0 {46k*res_scale}  $ 1 unit
+Rtn1 outn tn1 {23k*res_scale}  $ 2 units
+Rtn2 outn tn2 {11.5k*res_scale}  $ 4 units
+Rtn3 outn tn3 {5.75k*res_scale}  $ 8 units
+Rtn4 outn tn4 {2.875k*res_scale}  $ 16 units
+Nswn0 tn0 t0 sinkn vss nmos_lvt l=20n nfin=2  $ bit switch: a fifteenth of its resistor
+Nswn1 tn1 t1 sinkn vss nmos_lvt l=20n nfin=4  $ bit switch: a fifteenth of its resistor
+Nswn2 tn2 t2 sinkn vss nmos_lvt l=20n nfin=8  $ bit switch: a fifteenth of its resistor
+Nswn3 tn3 t3 sinkn vss nmos_lvt l=20n nfin=16  $ bit switch: a fifteenth of its resistor
+Nswn4 tn4 t4 sinkn vss nmos_lvt l=20n nfin=32  $ bit switch: a fifteenth of its resistor
+Rtx outp tx {46k*res_scale}  $ extra unit for negative codes
+Nswx tx en sinkp vss nmos_lvt l=20n nfin=2  $ matches bit 0's switch
+Rtp0 outp tp0 {46k*res_scale}  $ 1 unit
+Rtp1 outp tp1 {23k*res_scale}  $ 2 units
+Rtp2 outp tp2 {11.5k*res_scale}  $ 4 units
+Rtp3 outp tp3 {5.75k*res_scale}  $ 8 units
+Rtp4 outp tp4 {2.875k*res_scale}  $ 16 units
+Nswp0 tp0 tbar0 sinkp vss nmos_lvt l=20n nfin=2  $ bit switch: a fifteenth of its resistor
+Nswp1 tp1 tbar1 sinkp vss nmos_lvt l=20n nfin=4  $ bit switch: a fifteenth of its resistor
+Nswp2 tp2 tbar2 sinkp vss nmos_lvt l=20n nfin=8  $ bit switch: a fifteenth of its resistor
+Nswp3 tp3 tbar3 sinkp vss nmos_lvt l=20n nfin=16  $ bit switch: a fifteenth of its resistor
+Nswp4 tp4 tbar4 sinkp vss nmos_lvt l=20n nfin=32  $ bit switch: a fifteenth of its resistor
+Nsign_n sinkn tbar5 sinkoff vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
+Nsign_p sinkp t5 sinkoff vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
+Ntrim_en sinkoff en vss vss nmos_lvt l=20n nfin=96  $ no trim current with en low
+* At code -32 every switch on sinkn is off. This one ties it to outn, where it carries nothing.
+Ntie_n sinkn tbar5 outn vdd pmos_lvt l=20n nfin=1  $ tie switch: minimum size, carries no current
+
+* parking with en low
+Npark_tail tail en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Npark_source source en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+Npark_common common en vdd vdd pmos_lvt l=20n nfin=1  $ park switch: minimum size, carries no current
+
+* wire loads
+Cw_enb enb vss {wire_cap}
+Cw_bias bias vss {wire_cap}
+Cw_tail tail vss {wire_cap}
+Cw_source source vss {wire_cap}
+Cw_common common vss {wire_cap}
+Cw_outp outp vss {wire_cap}
+Cw_outn outn vss {wire_cap}
+Cw_sinkn sinkn vss {wire_cap}
+Cw_sinkp sinkp vss {wire_cap}
+Cw_sinkoff sinkoff vss {wire_cap}
+.ends rx_dslicer
