@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 STAGE ?= slicer_even
-CLOCKED ?= Nreg_p,Nin_p,Ntrack_a,Nhold_a
+CLOCKED ?= Nreg_p,Nin_p,Ntrack,Nhold
 BLOCK_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: check lane lane-rc-off model offset sensitivity channel figures blocks crossed drift logic trace mismatch lint signoff clean

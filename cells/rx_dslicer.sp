@@ -37,35 +37,36 @@ Ntinv4_n tbar4 t4 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimu
 Ntinv5_p tbar5 t5 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv5_n tbar5 t5 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 
-* trim: sign and magnitude, resistors to vss
+* trim: sign and magnitude, resistors into the input pair's source
 * As in the summer's offset DAC, a code c >= 0 draws the bits of c from outn, and a code -m draws
 * the bits of m - 1 and the extra unit from outp. Nothing flows at code 0, and the resistors carry
 * no threshold mismatch, so the trim adds nothing to the offset and its steps stay monotonic.
-Rtn0 outn tn0 {46k*res_scale}  $ 1 unit
-Rtn1 outn tn1 {23k*res_scale}  $ 2 units
-Rtn2 outn tn2 {11.5k*res_scale}  $ 4 units
-Rtn3 outn tn3 {5.75k*res_scale}  $ 8 units
-Rtn4 outn tn4 {2.875k*res_scale}  $ 16 units
-Nswn0 tn0 t0 sinkn vss nmos_lvt l=20n nfin=2  $ bit switch: a fifteenth of its resistor
-Nswn1 tn1 t1 sinkn vss nmos_lvt l=20n nfin=4  $ bit switch: a fifteenth of its resistor
-Nswn2 tn2 t2 sinkn vss nmos_lvt l=20n nfin=8  $ bit switch: a fifteenth of its resistor
-Nswn3 tn3 t3 sinkn vss nmos_lvt l=20n nfin=16  $ bit switch: a fifteenth of its resistor
-Nswn4 tn4 t4 sinkn vss nmos_lvt l=20n nfin=32  $ bit switch: a fifteenth of its resistor
-Rtx outp tx {46k*res_scale}  $ extra unit for negative codes
+* The current returns through the track switch, so it leaves the common mode alone and stops in
+* hold. Returned to vss, it stayed on in hold and the sampled trim was 1.5 times the static one.
+Rtn0 outn tn0 {34k*res_scale}  $ 1 unit
+Rtn1 outn tn1 {17k*res_scale}  $ 2 units
+Rtn2 outn tn2 {8.5k*res_scale}  $ 4 units
+Rtn3 outn tn3 {4.25k*res_scale}  $ 8 units
+Rtn4 outn tn4 {2.125k*res_scale}  $ 16 units
+Nswn0 tn0 t0 sinkn vss nmos_lvt l=20n nfin=2  $ bit switch: scaled with its bit
+Nswn1 tn1 t1 sinkn vss nmos_lvt l=20n nfin=4  $ bit switch: scaled with its bit
+Nswn2 tn2 t2 sinkn vss nmos_lvt l=20n nfin=8  $ bit switch: scaled with its bit
+Nswn3 tn3 t3 sinkn vss nmos_lvt l=20n nfin=16  $ bit switch: scaled with its bit
+Nswn4 tn4 t4 sinkn vss nmos_lvt l=20n nfin=32  $ bit switch: scaled with its bit
+Rtx outp tx {34k*res_scale}  $ extra unit for negative codes
 Nswx tx en sinkp vss nmos_lvt l=20n nfin=2  $ matches bit 0's switch
-Rtp0 outp tp0 {46k*res_scale}  $ 1 unit
-Rtp1 outp tp1 {23k*res_scale}  $ 2 units
-Rtp2 outp tp2 {11.5k*res_scale}  $ 4 units
-Rtp3 outp tp3 {5.75k*res_scale}  $ 8 units
-Rtp4 outp tp4 {2.875k*res_scale}  $ 16 units
-Nswp0 tp0 tbar0 sinkp vss nmos_lvt l=20n nfin=2  $ bit switch: a fifteenth of its resistor
-Nswp1 tp1 tbar1 sinkp vss nmos_lvt l=20n nfin=4  $ bit switch: a fifteenth of its resistor
-Nswp2 tp2 tbar2 sinkp vss nmos_lvt l=20n nfin=8  $ bit switch: a fifteenth of its resistor
-Nswp3 tp3 tbar3 sinkp vss nmos_lvt l=20n nfin=16  $ bit switch: a fifteenth of its resistor
-Nswp4 tp4 tbar4 sinkp vss nmos_lvt l=20n nfin=32  $ bit switch: a fifteenth of its resistor
-Nsign_n sinkn tbar5 sinkoff vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
-Nsign_p sinkp t5 sinkoff vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
-Ntrim_en sinkoff en vss vss nmos_lvt l=20n nfin=96  $ no trim current with en low
+Rtp0 outp tp0 {34k*res_scale}  $ 1 unit
+Rtp1 outp tp1 {17k*res_scale}  $ 2 units
+Rtp2 outp tp2 {8.5k*res_scale}  $ 4 units
+Rtp3 outp tp3 {4.25k*res_scale}  $ 8 units
+Rtp4 outp tp4 {2.125k*res_scale}  $ 16 units
+Nswp0 tp0 tbar0 sinkp vss nmos_lvt l=20n nfin=2  $ bit switch: scaled with its bit
+Nswp1 tp1 tbar1 sinkp vss nmos_lvt l=20n nfin=4  $ bit switch: scaled with its bit
+Nswp2 tp2 tbar2 sinkp vss nmos_lvt l=20n nfin=8  $ bit switch: scaled with its bit
+Nswp3 tp3 tbar3 sinkp vss nmos_lvt l=20n nfin=16  $ bit switch: scaled with its bit
+Nswp4 tp4 tbar4 sinkp vss nmos_lvt l=20n nfin=32  $ bit switch: scaled with its bit
+Nsign_n sinkn tbar5 source vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
+Nsign_p sinkp t5 source vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
 * At code -32 every switch on sinkn is off. This one ties it to outn, where it carries nothing.
 Ntie_n sinkn tbar5 outn vdd pmos_lvt l=20n nfin=1  $ tie switch: minimum size, carries no current
 
@@ -84,5 +85,4 @@ Cw_outp outp vss {wire_cap}
 Cw_outn outn vss {wire_cap}
 Cw_sinkn sinkn vss {wire_cap}
 Cw_sinkp sinkp vss {wire_cap}
-Cw_sinkoff sinkoff vss {wire_cap}
 .ends rx_dslicer

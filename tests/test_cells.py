@@ -26,6 +26,7 @@ PORTS = {
                  + bus("h", 6) + bus("a", 6) + bus("b", 6) + bus("o", 6) + ["ib", "en"],
     "rx_rctap": ["ep", "enn", "op", "onn", "clk", "clkb", "outp", "outn"] + bus("c", 4) + ["ib", "en"],
     "rx_slicer": ["inp", "inn", "clk", "clkb", "outp", "outn"] + bus("t", 6) + bus("l", 7) + ["ib", "en"],
+    "rx_dslicer": ["inp", "inn", "clk", "clkb", "outp", "outn"] + bus("t", 6) + ["ib", "en"],
     "cml_latch": ["inp", "inn", "clk", "clkb", "outp", "outn", "ib", "en"],
     "rx_c2c": ["inp", "inn", "out"],
     "rx_demux": ["d", "ck", "ckb", "q0", "q1"],

@@ -68,7 +68,7 @@ def test_slicer_input_devices_refer_their_own_shift():
     header, netlist = spice.run_inputs("tt")
     osdi = str(spice.pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi")
     stage = sensitivity.Stage(offset.Ngspice(osdi), header, netlist, 0.7, "slicer_even")
-    assert 0.5 < stage.gain < 1.5
+    assert 1.5 < stage.gain < 3.5
     assert stage.device("Nin_p") == pytest.approx(10e-3, abs=1e-3)
     assert stage.device("Nin_n") == pytest.approx(-10e-3, abs=1e-3)
     with pytest.raises(offset.MeasureError, match="no transistor Nnone"):

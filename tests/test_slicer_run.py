@@ -92,7 +92,8 @@ def test_deck_has_one_loaded_slicer_per_amplitude(bench):
                     r" rx_rctap slow=1$", r" rx_c2c$"):
         assert len(re.findall(pattern, text, re.M)) == count, pattern
     # the largest amplitude's summer drives a data and an error slicer
-    assert len(re.findall(r" rx_slicer$", text, re.M)) == count + 2
+    assert len(re.findall(r" rx_dslicer$", text, re.M)) == count + 1
+    assert len(re.findall(r" rx_slicer$", text, re.M)) == 1
     largest = int(np.argmax(slicer_run.AMPLITUDES))
     loads = re.findall(rf"^xld[dx]_b(\d+) sum_p_b\1 sum_n_b\1 clk180_b\1 clk0_b\1 ", text, re.M)
     assert loads == [str(largest)] * 2

@@ -253,7 +253,7 @@ def test_deck_holds_offsets_and_trims_at_zero():
     for name in ("xsle", "xslx", "xslo"):
         assert bits(instance(text, name)[7:13]) == [0] * 6
     for name in ("xsle", "xslo"):
-        assert bits(instance(text, name)[13:20]) == [0] * 7
+        assert instance(text, name)[13:] == ["ib_" + name[1:], "en", "vdd_" + name[1:], "vss", "rx_dslicer"]
 
 
 def test_deck_needs_the_codes():

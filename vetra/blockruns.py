@@ -89,8 +89,10 @@ def _slicer_loads(name, out, clock, biases):
     """The data and error slicers that a summer output drives in the slice."""
     lines = []
     for which, ib in zip(("d", "x"), biases):
+        codes, cell = (_ties("t", 0, 6, True), "rx_dslicer") if which == "d" else \
+            (_ties("t", 0, 6, True) + _ties("l", 0, 7, True), "rx_slicer")
         lines += [f"xsl{which}{name} {out}_p {out}_n {clock[0]} {clock[1]} sl{which}{name}_p sl{which}{name}_n "
-                  + " ".join(_ties("t", 0, 6, True) + _ties("l", 0, 7, True)) + f" {ib} tiehi vdd vss rx_slicer",
+                  + " ".join(codes) + f" {ib} tiehi vdd vss {cell}",
                   f"Cw_sl{which}{name}_p sl{which}{name}_p vss {{wire_cap}}",
                   f"Cw_sl{which}{name}_n sl{which}{name}_n vss {{wire_cap}}"]
     return lines

@@ -240,7 +240,7 @@ BLOCKS = (
         Target("tau_slow_falls", 0, 0, source=ARCH + ": monotonic"),
         Target("amp_fast_mv", unit="mV", source="output swing, reported"),
     ), "the only deck with the taus"),
-    Block("rx_slicer", "slicer_clk2q", (
+    Block("rx_dslicer", "slicer_clk2q", (
         Target("clk2q_ps", high=30, unit="ps", source=ARCH + ": 30 ps at ss_cold, 22 ps at tt"),
         Target("clk2q_wrong_decisions", 0, 0, source=LEVELS + ": resolves 10 mV within 1 UI"),
         dataclasses.replace(CML, figure="swing_mv"),
@@ -248,6 +248,12 @@ BLOCKS = (
         Target("resolved_mv", unit="mV", source="smallest of 4 and 2 mV decided, reported"),
         Target("supply_ua", high=500, unit="uA", source=ARCH, judged=False),
     ), "clock-to-output, swing and resolution"),
+    Block("rx_slicer", "slicer_dac", (
+        Target("level_max_mv", unit="mV", source=ARCH + ": error level +-150 mV, reported"),
+        Target("level_min_mv", unit="mV", source=ARCH + ": error level +-150 mV, reported"),
+        Target("trim_max_mv", unit="mV", source="error slicer trim, reported"),
+        Target("trim_min_mv", unit="mV", source="error slicer trim, reported"),
+    ), "the error slicer's level and trim"),
     Block("cml_latch", "cml_latch", (
         Target("tail_step_pct", -10, 10, "%", "datasheet, latch: tail within 10 % over the phases"),
         dataclasses.replace(CML, figure="swing_transparent_mv"),

@@ -27,7 +27,7 @@ TEMPLATES = ("bias", "front", "summers", "slicers", "clocked", "path")
 SEEDS = tuple(range(1, 31))
 SIGMA = 10e-3
 INSTANCES = (("xbias", "bias"), ("xs2d", "rx_s2d"), ("xsume", "rx_summer"), ("xsumo", "rx_summer"),
-             ("xsle", "rx_slicer"), ("xslx", "rx_slicer"), ("xslo", "rx_slicer"),
+             ("xsle", "rx_dslicer"), ("xslx", "rx_slicer"), ("xslo", "rx_dslicer"),
              ("xlae", "cml_latch"), ("xlax", "cml_latch"), ("xlao", "cml_latch"))
 
 PATHS = ("even", "error", "odd")

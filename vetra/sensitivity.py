@@ -14,10 +14,11 @@ SHIFT = 10e-3
 PROBE = 10e-3
 
 # instance of the offset decks, its cell, and the path or side that it is read on
-STAGES = {"slicer_even": ("xsle", "rx_slicer", "even"), "slicer_error": ("xslx", "rx_slicer", "error"),
-          "slicer_odd": ("xslo", "rx_slicer", "odd"), "summer_even": ("xsume", "rx_summer", "even"),
+STAGES = {"slicer_even": ("xsle", "rx_dslicer", "even"), "slicer_error": ("xslx", "rx_slicer", "error"),
+          "slicer_odd": ("xslo", "rx_dslicer", "odd"), "summer_even": ("xsume", "rx_summer", "even"),
           "summer_odd": ("xsumo", "rx_summer", "odd"), "s2d": ("xs2d", "rx_s2d", None)}
-TEMPLATES = {"rx_slicer": ("slicers",), "rx_summer": ("front", "summers"), "rx_s2d": ("front",)}
+SLICERS = ("rx_dslicer", "rx_slicer")
+TEMPLATES = {"rx_dslicer": ("slicers",), "rx_slicer": ("slicers",), "rx_summer": ("front", "summers"), "rx_s2d": ("front",)}
 CLOCKED = ("bias", "slicers", "clocked")
 
 
@@ -86,7 +87,7 @@ class Stage:
         return {"even": pair, "error": pair, "odd": pair}
 
     def output(self, bench, difference):
-        if self.cell == "rx_slicer":
+        if self.cell in SLICERS:
             return bench.tracks(self.inputs(difference), offset.ZERO_CODES)[self.side]
         if self.cell == "rx_summer":
             p, n = self.rest
@@ -106,7 +107,7 @@ class Stage:
 
     def clocked(self, name):
         """A slicer's sampled threshold with one device shifted, less the unshifted one."""
-        if self.cell != "rx_slicer":
+        if self.cell not in SLICERS:
             raise offset.MeasureError("clocked thresholds are taken on slicers only")
         values = []
         for index in (None, self.names.index(name)):

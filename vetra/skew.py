@@ -214,10 +214,11 @@ def deck(netlist, vdd, leg_skew, stop=STOP):
 
     lines += ["* latch clock loads as the receive slice connects them"]
     common = {"en": "tiehi", "vdd": "vdd", "vss": "vss"}
-    slicers = (("sle", "sume", "clk0", "clk180", "ib5"), ("slx", "sume", "clk0", "clk180", "ib6"),
-               ("slo", "sumo", "clk180", "clk0", "ib7"))
-    for name, source, clk, clkb, ib in slicers:
-        lines.append(instance(f"x{name}", "rx_slicer", netlist,
+    slicers = (("sle", "rx_dslicer", "sume", "clk0", "clk180", "ib5"),
+               ("slx", "rx_slicer", "sume", "clk0", "clk180", "ib6"),
+               ("slo", "rx_dslicer", "sumo", "clk180", "clk0", "ib7"))
+    for name, cell, source, clk, clkb, ib in slicers:
+        lines.append(instance(f"x{name}", cell, netlist,
                               {"inp": f"{source}_p", "inn": f"{source}_n", "clk": clk, "clkb": clkb,
                                "outp": f"{name}_p", "outn": f"{name}_n", "ib": ib, **common},
                               {"t": zero, "l": zero}))

@@ -1,4 +1,4 @@
-"""Slicer timing block run: clock-to-output delay and swing of rx_slicer against its input amplitude."""
+"""Slicer timing block run: clock-to-output delay and swing of rx_dslicer against its input amplitude."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -126,7 +126,7 @@ def _bank(k, amplitude, signs, stop, vdd, bias, loaded=False):
 
     # slicer and its loads as in the slice
     lines += [f"xsl_{tag} {inp} {inn} {clk} {clkb} {slp} {sln} " + " ".join(_ties(0, 6, True))
-              + " " + " ".join(_ties(0, 7, True)) + f" {ib['slicer']} tiehi vdd vss rx_slicer",
+              + f" {ib['slicer']} tiehi vdd vss rx_dslicer",
               f"xla_{tag} {slp} {sln} {clk} {clkb} {lap} {lan} {ib['latch']} tiehi vdd vss cml_latch"]
     nets = ([f"main_p_{tag}", f"main_n_{tag}", slp, sln, f"rz_p_{tag}", f"rz_n_{tag}",
              f"rz_p_{tag}", f"rz_n_{tag}", f"sum_p_{tag}", f"sum_n_{tag}"]
@@ -143,9 +143,9 @@ def _bank(k, amplitude, signs, stop, vdd, bias, loaded=False):
         # the summer's slicers sample on the other phase, as the h1 pair's decision arrives
         for which, role in (("d", "load_data"), ("x", "load_error")):
             loads += [f"ld{which}_p_{tag}", f"ld{which}_n_{tag}"]
+            level, cell = ("", "rx_dslicer") if which == "d" else (" " + " ".join(_ties(0, 7, True)), "rx_slicer")
             lines += [f"xld{which}_{tag} sum_p_{tag} sum_n_{tag} {clkb} {clk} {loads[-2]} {loads[-1]} "
-                      + " ".join(_ties(0, 6, True)) + " " + " ".join(_ties(0, 7, True))
-                      + f" {ib[role]} tiehi vdd vss rx_slicer"]
+                      + " ".join(_ties(0, 6, True)) + level + f" {ib[role]} tiehi vdd vss {cell}"]
 
     local = [clk, clkb, inp, inn, slp, sln, lap, lan, f"sum_p_{tag}", f"sum_n_{tag}",
              f"rcf_p_{tag}", f"rcf_n_{tag}", f"rcs_p_{tag}", f"rcs_n_{tag}", f"c2c_{tag}"] + loads
@@ -156,7 +156,7 @@ def _bank(k, amplitude, signs, stop, vdd, bias, loaded=False):
 
 
 def deck(vdd, pattern=PATTERN):
-    """One bank a input amplitude: rx_slicer loaded by its slave latch and a summer's h1 pair,
+    """One bank a input amplitude: rx_dslicer loaded by its slave latch and a summer's h1 pair,
     the latch by both RC taps and a CML-to-CMOS converter.
 
     With pattern "alternate" the input flips between decisions, so that each decision is the

@@ -146,14 +146,13 @@ def deck(vdd, codes, stop=STOP, en_at=EN_AT, bias_in_idle=False, max_step=MAX_ST
                   f"{buses} ib_{name} en {supply[name]} vss rx_summer"]
     lines += [""]
 
-    no_level = " ".join(["vss"] * 7)
     lines += ["* slicers",
-              f"xsle sume_p sume_n clk0 clk180 sle_p sle_n {_bus(codes, 'et', 6, True)} {no_level} "
-              f"ib_sle en {supply['sle']} vss rx_slicer",
+              f"xsle sume_p sume_n clk0 clk180 sle_p sle_n {_bus(codes, 'et', 6, True)} "
+              f"ib_sle en {supply['sle']} vss rx_dslicer",
               f"xslx sume_p sume_n clk0 clk180 slx_p slx_n {_bus(codes, 'xt', 6, True)} "
               f"{_bus(codes, 'xl', 7, True)} ib_slx en {supply['slx']} vss rx_slicer",
-              f"xslo sumo_p sumo_n clk180 clk0 slo_p slo_n {_bus(codes, 'ot', 6, True)} {no_level} "
-              f"ib_slo en {supply['slo']} vss rx_slicer", ""]
+              f"xslo sumo_p sumo_n clk180 clk0 slo_p slo_n {_bus(codes, 'ot', 6, True)} "
+              f"ib_slo en {supply['slo']} vss rx_dslicer", ""]
 
     lines += ["* slave latches"]
     for name, source, clocks in (("lae", "sle", "clk0 clk180"), ("lax", "slx", "clk0 clk180"),

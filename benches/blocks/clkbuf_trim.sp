@@ -74,9 +74,9 @@ rsp sums sum_p 600
 rsn sumns sum_n 600
 
 * clocked loads as the receive slice connects them
-Xsle sum_p sum_n clk0 clk180 sle_p sle_n 0 0 0 0 0 0 0 0 0 0 0 0 0 ible vdd vdd 0 rx_slicer
+Xsle sum_p sum_n clk0 clk180 sle_p sle_n 0 0 0 0 0 0 ible vdd vdd 0 rx_dslicer
 Xslx sum_p sum_n clk0 clk180 slx_p slx_n 0 0 0 0 0 0 0 0 0 0 0 0 0 iblx vdd vdd 0 rx_slicer
-Xslo sum_n sum_p clk180 clk0 slo_p slo_n 0 0 0 0 0 0 0 0 0 0 0 0 0 iblo vdd vdd 0 rx_slicer
+Xslo sum_n sum_p clk180 clk0 slo_p slo_n 0 0 0 0 0 0 iblo vdd vdd 0 rx_dslicer
 Xlae sle_p sle_n clk0 clk180 lae_p lae_n ibae vdd vdd 0 cml_latch
 Xlax slx_p slx_n clk0 clk180 lax_p lax_n ibax vdd vdd 0 cml_latch
 Xlao slo_p slo_n clk180 clk0 lao_p lao_n ibao vdd vdd 0 cml_latch

@@ -45,7 +45,7 @@ Csum_p inp 0 3f
 Csum_n inn 0 3f
 
 * slicer with its trim and level at code 0, and the opposite summer's h1 pair on its outputs
-xslicer inp inn clk clkb slp sln 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_slicer en vdd 0 rx_slicer
+xslicer inp inn clk clkb slp sln 0 0 0 0 0 0 ib_slicer en vdd 0 rx_dslicer
 Nh1p h1_outn slp h1_tail 0 nmos_lvt l=20n nfin=8  $ h1 pair, as in the summer
 Nh1n h1_outp sln h1_tail 0 nmos_lvt l=20n nfin=8  $ h1 pair, as in the summer
 Nh1_tail h1_tail h1_diode 0 0 nmos_lvt l=20n nfin=20  $ h1 tail, 100 uA

@@ -92,9 +92,9 @@ Xodd ip in hp hn r1p r1n r2p r2n op on h0 h1 h2 h3 h4 h5 a0 a1 a2 a3 a4 a5 b0 b1
 * loads: data and error slicers on the even summer, data slicer on the odd one, tracking
 vck ck 0 0
 vckb ckb 0 {vdd}
-Xsle ep en_ ck ckb sep sen 0 0 0 0 0 0 0 0 0 0 0 0 0 ibs1 en vdd 0 rx_slicer
+Xsle ep en_ ck ckb sep sen 0 0 0 0 0 0 ibs1 en vdd 0 rx_dslicer
 Xslx ep en_ ck ckb sxp sxn 0 0 0 0 0 0 0 0 0 0 0 0 0 ibs2 en vdd 0 rx_slicer
-Xslo op on ck ckb sop son 0 0 0 0 0 0 0 0 0 0 0 0 0 ibs3 en vdd 0 rx_slicer
+Xslo op on ck ckb sop son 0 0 0 0 0 0 ibs3 en vdd 0 rx_dslicer
 Cwep ep 0 1f
 Cwen en_ 0 1f
 Cwop op 0 1f

@@ -1,4 +1,4 @@
-slicer_clk2q: rx_slicer clock-to-output, swing, currents, input load and resolution
+slicer_clk2q: rx_dslicer clock-to-output, swing, currents, input load and resolution
 .include header.spice
 .include cells.spice
 .param per=166.67p vin=10m rsrc=300 vcm={vdd-0.12}
@@ -46,23 +46,16 @@ vminn inn_m inn 0
 Csum_p inp 0 3f
 Csum_n inn 0 3f
 
-* trim and level codes
+* trim code
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
-vl0 l0 0 0
-vl1 l1 0 0
-vl2 l2 0 0
-vl3 l3 0 0
-vl4 l4 0 0
-vl5 l5 0 0
-vl6 l6 0 0
 
 * slicer under test
-xslicer inp inn clk clkb outp outn t0 t1 t2 t3 t4 t5 l0 l1 l2 l3 l4 l5 l6 ib_slicer en sl_vdd 0 rx_slicer
+xslicer inp inn clk clkb outp outn t0 t1 t2 t3 t4 t5 ib_slicer en sl_vdd 0 rx_dslicer
 
 * next stages: slave latch, and the opposite summer's h1 pair
 xlatch outp outn clk clkb latp latn ib_latch en vdd 0 cml_latch

@@ -1,4 +1,4 @@
-slicer_latch_chain: rx_slicer, cml_latch, rx_c2c and rx_demux on a 12 Gb/s stream
+slicer_latch_chain: rx_dslicer, cml_latch, rx_c2c and rx_demux on a 12 Gb/s stream
 .include header.spice
 .include cells.spice
 .param per=166.67p rsrc=300 vcm={vdd-0.12} phase=125p
@@ -69,7 +69,7 @@ Csum_p inp 0 3f
 Csum_n inn 0 3f
 
 * even path: slicer, slave latch, converter, 1:4 demux
-xslicer inp inn clk clkb slp sln 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_slicer en sl_vdd 0 rx_slicer
+xslicer inp inn clk clkb slp sln 0 0 0 0 0 0 ib_slicer en sl_vdd 0 rx_dslicer
 vmli_p slp latch_inp 0 ac 0
 vmli_n sln latch_inn 0 ac 0
 vmlck clk latch_clk 0

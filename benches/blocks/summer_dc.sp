@@ -111,9 +111,9 @@ Xsumo s2d_p s2d_n sle_p sle_n rcf_p rcf_n rcs_p rcs_n sumo_p sumo_n h0 h1 h2 h3 
 + b0 b1 b2 b3 b4 b5 o0 o1 o2 o3 o4 o5 ibo en vdd 0 rx_summer
 
 * slicers as in the slice, trim and level at code 0
-Xsle sume_p sume_n clk0 clk180 sep sen 0 0 0 0 0 0 0 0 0 0 0 0 0 ibl1 en vdd 0 rx_slicer
+Xsle sume_p sume_n clk0 clk180 sep sen 0 0 0 0 0 0 ibl1 en vdd 0 rx_dslicer
 Xslx sume_p sume_n clk0 clk180 sxp sxn 0 0 0 0 0 0 0 0 0 0 0 0 0 ibl2 en vdd 0 rx_slicer
-Xslo sumo_p sumo_n clk180 clk0 sop son 0 0 0 0 0 0 0 0 0 0 0 0 0 ibl3 en vdd 0 rx_slicer
+Xslo sumo_p sumo_n clk180 clk0 sop son 0 0 0 0 0 0 ibl3 en vdd 0 rx_dslicer
 
 * wire loads on the slice nets
 Cw1 s2d_p 0 {wire_cap}

@@ -72,9 +72,9 @@ iib_slo vdd ib_slo 20u
 iib_lae vdd ib_lae 20u
 iib_lax vdd ib_lax 20u
 iib_lao vdd ib_lao 20u
-xsle sume_p sume_n clk clkb sle_p sle_n et0 et1 et2 et3 et4 et5 0 0 0 0 0 0 0 ib_sle en vdd 0 rx_slicer
+xsle sume_p sume_n clk clkb sle_p sle_n et0 et1 et2 et3 et4 et5 ib_sle en vdd 0 rx_dslicer
 xslx sumx_p sumx_n clk clkb slx_p slx_n xt0 xt1 xt2 xt3 xt4 xt5 xl0 xl1 xl2 xl3 xl4 xl5 xl6 ib_slx en vdd 0 rx_slicer
-xslo sumo_p sumo_n clk clkb slo_p slo_n ot0 ot1 ot2 ot3 ot4 ot5 0 0 0 0 0 0 0 ib_slo en vdd 0 rx_slicer
+xslo sumo_p sumo_n clk clkb slo_p slo_n ot0 ot1 ot2 ot3 ot4 ot5 ib_slo en vdd 0 rx_dslicer
 
 * next stages: slave latches, and the opposite summer's h1 pair with its tail off
 xlae sle_p sle_n clk clkb lae_p lae_n ib_lae en vdd 0 cml_latch

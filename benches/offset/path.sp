@@ -82,9 +82,9 @@ xsume s2d_p s2d_n slo_p slo_n r1p r1n r2p r2n sume_p sume_n 0 0 0 0 0 0 0 0 0 0 
 + eo0 eo1 eo2 eo3 eo4 eo5 ib_sume summer_en vdd 0 rx_summer
 xsumo s2d_p s2d_n sle_p sle_n r1p r1n r2p r2n sumo_p sumo_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + oo0 oo1 oo2 oo3 oo4 oo5 ib_sumo summer_en vdd 0 rx_summer
-xsle sume_p sume_n clk clkb sle_p sle_n et0 et1 et2 et3 et4 et5 0 0 0 0 0 0 0 ib_sle en vdd 0 rx_slicer
+xsle sume_p sume_n clk clkb sle_p sle_n et0 et1 et2 et3 et4 et5 ib_sle en vdd 0 rx_dslicer
 xslx sume_p sume_n clk clkb slx_p slx_n xt0 xt1 xt2 xt3 xt4 xt5 xl0 xl1 xl2 xl3 xl4 xl5 xl6 ib_slx en vdd 0 rx_slicer
-xslo sumo_p sumo_n clk clkb slo_p slo_n ot0 ot1 ot2 ot3 ot4 ot5 0 0 0 0 0 0 0 ib_slo en vdd 0 rx_slicer
+xslo sumo_p sumo_n clk clkb slo_p slo_n ot0 ot1 ot2 ot3 ot4 ot5 ib_slo en vdd 0 rx_dslicer
 
 * wire
 Cw_in in 0 {wire_cap}

@@ -56,9 +56,9 @@ rsumo_p sumo_p_src sumo_p {625*res_scale}
 rsumo_n sumo_n_src sumo_n {625*res_scale}
 
 xbias iref ib_s2d ib_sume ib_sumo ib_rcf ib_rcs ib_sle ib_slx ib_slo ib_lae ib_lax ib_lao ib_sp1 ib_sp2 ib_sp3 ib_sp4 ib_sp5 en vdd 0 bias
-xsle sume_p sume_n clk clkb sle_p sle_n et0 et1 et2 et3 et4 et5 0 0 0 0 0 0 0 ib_sle en vdd 0 rx_slicer
+xsle sume_p sume_n clk clkb sle_p sle_n et0 et1 et2 et3 et4 et5 ib_sle en vdd 0 rx_dslicer
 xslx sumx_p sumx_n clk clkb slx_p slx_n xt0 xt1 xt2 xt3 xt4 xt5 xl0 xl1 xl2 xl3 xl4 xl5 xl6 ib_slx en vdd 0 rx_slicer
-xslo sumo_p sumo_n clk clkb slo_p slo_n ot0 ot1 ot2 ot3 ot4 ot5 0 0 0 0 0 0 0 ib_slo en vdd 0 rx_slicer
+xslo sumo_p sumo_n clk clkb slo_p slo_n ot0 ot1 ot2 ot3 ot4 ot5 ib_slo en vdd 0 rx_dslicer
 
 * wire
 Cw_sume_p sume_p 0 {wire_cap}

@@ -12,9 +12,9 @@ xsume s2d_p s2d_n slo_p slo_n rcf_p rcf_n rcs_p rcs_n sume_p sume_n eh0 eh1 eh2 
 xsumo s2d_p s2d_n sle_p sle_n rcf_p rcf_n rcs_p rcs_n sumo_p sumo_n oh0 oh1 oh2 oh3 oh4 oh5 oa0 oa1 oa2 oa3 oa4 oa5 ob0 ob1 ob2 ob3 ob4 ob5 oo0 oo1 oo2 oo3 oo4 oo5 ib_sumo summer_en vdd vss rx_summer
 
 * slicers: even, error (signed level), odd
-xsle sume_p sume_n clk0 clk180 sle_p sle_n et0 et1 et2 et3 et4 et5 vss vss vss vss vss vss vss ib_sle en vdd vss rx_slicer
+xsle sume_p sume_n clk0 clk180 sle_p sle_n et0 et1 et2 et3 et4 et5 ib_sle en vdd vss rx_dslicer
 xslx sume_p sume_n clk0 clk180 slx_p slx_n xt0 xt1 xt2 xt3 xt4 xt5 xl0 xl1 xl2 xl3 xl4 xl5 xl6 ib_slx en vdd vss rx_slicer
-xslo sumo_p sumo_n clk180 clk0 slo_p slo_n ot0 ot1 ot2 ot3 ot4 ot5 vss vss vss vss vss vss vss ib_slo en vdd vss rx_slicer
+xslo sumo_p sumo_n clk180 clk0 slo_p slo_n ot0 ot1 ot2 ot3 ot4 ot5 ib_slo en vdd vss rx_dslicer
 
 * slave latches
 xlae sle_p sle_n clk0 clk180 lae_p lae_n ib_lae en vdd vss cml_latch

@@ -1,4 +1,4 @@
-* offset bench test cells: the five cells of the path, two or three transistors each
+* offset bench test cells: the six cells of the path, two or three transistors each
 .subckt bias iref ib0 ib1 en vdd vss
 N1 ib0 gate vdd vdd pmos_lvt l=20n nfin=4  $ mirror
 N2 ib1 gate vdd vdd pmos_lvt l=20n nfin=4  $ mirror
@@ -19,6 +19,10 @@ N3 t ib vss vss nmos_lvt l=20n
 N1 outn inp a vss nmos_lvt l=20n nfin=4
 N2 outp inn a vss nmos_lvt l=20n nfin=4
 .ends rx_slicer
+.subckt rx_dslicer inp inn clk clkb outp outn ib en vdd vss
+N1 outn inp a vss nmos_lvt l=20n nfin=4
+N2 outp inn a vss nmos_lvt l=20n nfin=4
+.ends rx_dslicer
 .subckt cml_latch inp inn clk clkb outp outn ib en vdd vss
 N1 outn inp a vss nmos_lvt l=20n nfin=2
 N2 outp inn a vss nmos_lvt l=20n nfin=2
