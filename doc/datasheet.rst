@@ -1164,6 +1164,96 @@ runs at all five corners on commit 4949c67, codes +31 and -32 move the sampled t
 and +78.7 mV at tt, -76.4 and +80.0 mV at ss_hot, -74.5 and +77.7 mV at ss_cold, -74.7 and
 +78.7 mV at ff_hot and -64.4 and +67.4 mV at ff_cold, with codes ±16 and the level where they were.
 
+Data slicer
+^^^^^^^^^^^
+
+The even and odd data slicers are now ``rx_dslicer``, and only the error slicer keeps ``rx_slicer``
+with its level DAC. The data slicer has one 0.5 mA tail, an undegenerated 64-fin input pair, the
+regenerative pair and 600 Ω loads, so its track gain at DC is 2.23 at tt against 0.76 before. Its
+trim is sign and magnitude, in the summer's offset DAC's code, with binary resistors from the
+outputs into the input pair's source. No trim current flows at code 0, the resistors carry no
+threshold mismatch, and the current returns through the track switch, so it stops in hold.
+
+``slicer_clk2q`` (now on ``rx_dslicer``) and the new ``dslicer_dac`` were run at all five corners on
+commit f77d5c7 through ``vetra.spice``, outside ``make blocks``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Clock to output, 10 mV (ps)
+     - 13.2
+     - 17.7
+     - 11.7
+     - 16.7
+     - 10.7
+   * - Swing, even and odd (mV)
+     - 311, 310
+     - 313, 312
+     - 325, 324
+     - 285, 285
+     - 292, 292
+   * - Smallest input resolved (mV)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - Input capacitance, tracking (fF)
+     - 7.1
+     - 6.6
+     - 7.1
+     - 7.1
+     - 7.8
+   * - Sampled threshold at codes +31 and -32 (mV)
+     - -84.6, +87.0
+     - -71.1, +71.8
+     - -95.8, +97.9
+     - -67.5, +72.1
+     - -89.8, +105.7
+   * - Sampled step at codes ±1, and over ±16 (mV)
+     - 2.19, 2.35
+     - 2.37, 2.21
+     - 2.04, 2.42
+     - 2.43, 2.18
+     - 2.21, 2.45
+   * - Static step, average and extremes over all 64 codes (LSB)
+     - 1.95 mV, 0.96 to 1.09
+     - 1.92 mV, 0.95 to 1.07
+     - 2.02 mV, 0.91 to 1.21
+     - 1.81 mV, 0.92 to 1.08
+     - 2.02 mV, 0.87 to 1.25
+
+No static step falls at any corner, and every clock-to-output decision was right. The input
+capacitance rose from 4.9 fF at tt, because the summer now drives an undegenerated pair. The
+summers' own benches were not run again with the heavier load. The sampled trim is larger than
+the static one, by about 12 % at code ±1 and about 40 % at the ends of the code at tt, because
+the trim current keeps flowing into the source node while the track switch opens. The offset
+bench calibrates and measures the slicers' trim at DC, so its trimmed figures for the data
+slicers do not include that difference, while the logic on silicon walks on clocked decisions.
+
+``make sensitivity STAGE=slicer_even CORNER=tt CLOCKED=Nreg_p,Nin_p,Ntrack,Nhold`` on commit
+f77d5c7 gives a DC root-sum-square of 14.1 mV, all of it the input pair (10.0 mV each). Sampled,
+``Nreg_p`` gives -7.75 mV (27.2 mV before), ``Nin_p`` -9.93 mV, and the single track and hold
+switches nothing. With ``Nreg_n`` taken as equal to ``Nreg_p``, the slicer's own offset is about
+17.9 mV rms. The error slicer was not changed, and its own offset is as before.
+
+The offset bench ran on the first 6 seeds only (``--seeds 6``) at tt on commit f77d5c7, 295 CPU s
+in all. Four of the six seeds calibrated, and two ended in ``cal_timeout`` with the odd slicer's
+trim at a rail (see Design failures, the trim that followed the input common mode). The data
+slicers' own offsets over those seeds are 15.9 mV rms (12 values) with a worst of -29.7 mV, and
+the error slicer's are 28.8 mV rms with a worst of +39.2 mV. Over the calibrated seeds the worst trimmed offset is
+-11.9 mV on a data slicer (seed 5, odd) and +47.9 mV on the error slicer (seed 5), and over all six
+it is 114.4 mV. That run modelled the data
+slicers' trim as the old segmented DAC, so its DAC steps for them are not valid. The bench now
+models it as sign and magnitude, and that change has not been run. The full 30-seed run was not
+made on this version.
+
 Transmitter and demux
 ^^^^^^^^^^^^^^^^^^^^^
 

@@ -916,3 +916,27 @@ Summer's own offset came from its split main tails
    for source resistors. With 100 Ω under each source the bleed gave a quarter less at those codes,
    but the main path's deviation at ss_cold and mid codes rose to 4.9 % against 5 %, so the bleed
    was left as it was.
+
+Data slicers paid for the error slicer's level range
+   ``make sensitivity`` on commit 4949c67 put 27.2 mV of the even slicer's offset on each
+   regenerative device and 20.3 and 10.2 mV on two level DAC sources, because the degeneration
+   that gives the error slicer ±150 mV of level held the track gain at 0.76, and the data slicers
+   carried the level DAC at code 0. The data slicers became ``rx_dslicer``, with one tail, an
+   undegenerated pair (track gain 2.23) and no level DAC. The regenerative device now gives
+   7.75 mV sampled, and only the input pair shows at DC.
+
+Data slicer's trim stayed on in hold
+   The first ``rx_dslicer`` returned its trim resistors to vss. The current then flowed in hold as
+   well, and in ``dslicer_dac`` at tt the sampled threshold at codes +31 and -32 was -114.6 and
+   +118.2 mV against about ±74 mV static. The resistors now return into the input pair's source,
+   so the track switch cuts them off, and the sampled trim at the ends of the code is about 1.4
+   times the static one.
+
+Data slicer's trim followed the input common mode
+   With the trim returned into the input pair's source, its current is set by the outputs less
+   the source, and the source follows the input. The slicer calibration runs with the summers'
+   tails off, so the slicers' inputs sit at vdd and the trim is weaker there than in mission. In
+   a 6-seed offset run at tt on commit f77d5c7, two seeds ended in ``cal_timeout`` with an odd
+   slicer trim at +31 or -32 for an own offset of only +20.0 and -29.7 mV. Not fixed yet. A
+   return to vss through a switch on clkb would keep the trim off in hold without the common
+   mode, at the cost of a clkb load.

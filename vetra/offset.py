@@ -984,7 +984,7 @@ class SeedBench:
             zero, top, bottom = (values[TRIM_CODES.index(c)] for c in (0, 31, -32))
             stages[f"slicer_{path}"] = {"offset": latch[path]["input"], "reach": min(abs(top - zero), abs(bottom - zero)),
                                         "memory": latch[path]["input_1"] - latch[path]["input_0"]}
-        # the error slicer's trim DAC is the even one's design; its own is not measured
+        # the error slicer's trim DAC is not measured
         stages["slicer_error"] = {"offset": latch["error"]["input"],
                                   "memory": latch["error"]["input_1"] - latch["error"]["input_0"]}
         for side in ("even", "odd"):
@@ -1052,14 +1052,15 @@ class SeedBench:
             out = self.s2d(self.vref + placed, code)
             return {"s2d": (out["pad"] - out["vref"]) - (out["p"] - out["n"]) / gains["s2d"]}
 
-        trims = sorted(set(quarter_codes("trim", TRIM_CODES[-1])) | {31, -1})
+        # the data slicers' trim is sign and magnitude, as the summer's offset DAC
+        trims = sorted(set(SUMMER_UNIT_CODES) | {31, -32})
         measured = measure_nulls({"slicer_trim_even": trims, "slicer_trim_odd": trims,
                                   "level": sorted(set(quarter_codes("level", LEVEL_CODES[-1])) | {-1, 63})}, slicers)
         wide = sorted(set(SUMMER_UNIT_CODES) | {31, -32})
         measured.update(measure_nulls({"summer_even": wide, "summer_odd": wide}, summers, together=True))
         measured.update(measure_nulls({"s2d": sorted(set(quarter_codes("s2d", WIDE_CODES[-1])) | {31, -1})}, s2d))
-        models = {"slicer_trim_even": (TRIM_CODES, lambda n: quarter_dac(n, "trim", TRIM_CODES), (31, -1)),
-                  "slicer_trim_odd": (TRIM_CODES, lambda n: quarter_dac(n, "trim", TRIM_CODES), (31, -1)),
+        models = {"slicer_trim_even": (TRIM_CODES, lambda n: sign_magnitude_dac(n, TRIM_CODES), (31, -32)),
+                  "slicer_trim_odd": (TRIM_CODES, lambda n: sign_magnitude_dac(n, TRIM_CODES), (31, -32)),
                   "level": (LEVEL_CODES, lambda n: quarter_dac(n, "level", LEVEL_CODES), (-1, 63)),
                   "summer_even": (WIDE_CODES, lambda n: sign_magnitude_dac(n, WIDE_CODES), (31, -32)),
                   "summer_odd": (WIDE_CODES, lambda n: sign_magnitude_dac(n, WIDE_CODES), (31, -32)),
