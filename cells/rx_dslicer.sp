@@ -37,36 +37,73 @@ Ntinv4_n tbar4 t4 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimu
 Ntinv5_p tbar5 t5 vdd vdd pmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 Ntinv5_n tbar5 t5 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimum size
 
-* trim: sign and magnitude, resistors into the input pair's source
+* trim: sign and magnitude, resistors to vss through switches on clkb
 * As in the summer's offset DAC, a code c >= 0 draws the bits of c from outn, and a code -m draws
 * the bits of m - 1 and the extra unit from outp. Nothing flows at code 0, and the resistors carry
 * no threshold mismatch, so the trim adds nothing to the offset and its steps stay monotonic.
-* The current returns through the track switch, so it leaves the common mode alone and stops in
-* hold. Returned to vss, it stayed on in hold and the sampled trim was 1.5 times the static one.
-Rtn0 outn tn0 {34k*res_scale}  $ 1 unit
-Rtn1 outn tn1 {17k*res_scale}  $ 2 units
-Rtn2 outn tn2 {8.5k*res_scale}  $ 4 units
-Rtn3 outn tn3 {4.25k*res_scale}  $ 8 units
-Rtn4 outn tn4 {2.125k*res_scale}  $ 16 units
+* The current is set by the output level, not by the input common mode, which sits at vdd in
+* calibration and 0.15 to 0.18 V lower in mission. Returned into the input pair's source, the
+* trim was a quarter as strong in calibration as in mission.
+* Each resistor has its own clkb switch right below it, so the trim stops with the track switch.
+* Behind one shared switch, the current kept charging the switches' large nodes into hold, and
+* the sampled trim was up to 1.9 times the static one.
+* Every clkb switch has a 10 MOhm resistor beside it. Without it the node under it floats when
+* its bit is off and clkb is low, and the transient's operating point failed at negative codes.
+Rtn0 outn ctn0 {40k*res_scale}  $ 1 unit: about 2.6 mV at tt
+Ncktn0 ctn0 clkb tn0 vss nmos_lvt l=20n nfin=1  $ track switch: scaled with its bit
+Rleak_tn0 ctn0 tn0 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rtn1 outn ctn1 {20k*res_scale}  $ 2 units
+Ncktn1 ctn1 clkb tn1 vss nmos_lvt l=20n nfin=2  $ track switch: scaled with its bit
+Rleak_tn1 ctn1 tn1 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rtn2 outn ctn2 {10k*res_scale}  $ 4 units
+Ncktn2 ctn2 clkb tn2 vss nmos_lvt l=20n nfin=4  $ track switch: scaled with its bit
+Rleak_tn2 ctn2 tn2 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rtn3 outn ctn3 {5k*res_scale}  $ 8 units
+Ncktn3 ctn3 clkb tn3 vss nmos_lvt l=20n nfin=8  $ track switch: scaled with its bit
+Rleak_tn3 ctn3 tn3 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rtn4 outn ctn4 {2.5k*res_scale}  $ 16 units
+Ncktn4 ctn4 clkb tn4 vss nmos_lvt l=20n nfin=16  $ track switch: scaled with its bit
+Rleak_tn4 ctn4 tn4 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
 Nswn0 tn0 t0 sinkn vss nmos_lvt l=20n nfin=2  $ bit switch: scaled with its bit
 Nswn1 tn1 t1 sinkn vss nmos_lvt l=20n nfin=4  $ bit switch: scaled with its bit
 Nswn2 tn2 t2 sinkn vss nmos_lvt l=20n nfin=8  $ bit switch: scaled with its bit
 Nswn3 tn3 t3 sinkn vss nmos_lvt l=20n nfin=16  $ bit switch: scaled with its bit
 Nswn4 tn4 t4 sinkn vss nmos_lvt l=20n nfin=32  $ bit switch: scaled with its bit
-Rtx outp tx {34k*res_scale}  $ extra unit for negative codes
+Rtx outp ctx {40k*res_scale}  $ extra unit for negative codes
+Ncktx ctx clkb tx vss nmos_lvt l=20n nfin=1  $ track switch: scaled with its bit
+Rleak_tx ctx tx {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
 Nswx tx en sinkp vss nmos_lvt l=20n nfin=2  $ matches bit 0's switch
-Rtp0 outp tp0 {34k*res_scale}  $ 1 unit
-Rtp1 outp tp1 {17k*res_scale}  $ 2 units
-Rtp2 outp tp2 {8.5k*res_scale}  $ 4 units
-Rtp3 outp tp3 {4.25k*res_scale}  $ 8 units
-Rtp4 outp tp4 {2.125k*res_scale}  $ 16 units
+Rtp0 outp ctp0 {40k*res_scale}  $ 1 unit
+Ncktp0 ctp0 clkb tp0 vss nmos_lvt l=20n nfin=1  $ track switch: scaled with its bit
+Rleak_tp0 ctp0 tp0 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rtp1 outp ctp1 {20k*res_scale}  $ 2 units
+Ncktp1 ctp1 clkb tp1 vss nmos_lvt l=20n nfin=2  $ track switch: scaled with its bit
+Rleak_tp1 ctp1 tp1 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rtp2 outp ctp2 {10k*res_scale}  $ 4 units
+Ncktp2 ctp2 clkb tp2 vss nmos_lvt l=20n nfin=4  $ track switch: scaled with its bit
+Rleak_tp2 ctp2 tp2 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rtp3 outp ctp3 {5k*res_scale}  $ 8 units
+Ncktp3 ctp3 clkb tp3 vss nmos_lvt l=20n nfin=8  $ track switch: scaled with its bit
+Rleak_tp3 ctp3 tp3 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rtp4 outp ctp4 {2.5k*res_scale}  $ 16 units
+Ncktp4 ctp4 clkb tp4 vss nmos_lvt l=20n nfin=16  $ track switch: scaled with its bit
+Rleak_tp4 ctp4 tp4 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
 Nswp0 tp0 tbar0 sinkp vss nmos_lvt l=20n nfin=2  $ bit switch: scaled with its bit
 Nswp1 tp1 tbar1 sinkp vss nmos_lvt l=20n nfin=4  $ bit switch: scaled with its bit
 Nswp2 tp2 tbar2 sinkp vss nmos_lvt l=20n nfin=8  $ bit switch: scaled with its bit
 Nswp3 tp3 tbar3 sinkp vss nmos_lvt l=20n nfin=16  $ bit switch: scaled with its bit
 Nswp4 tp4 tbar4 sinkp vss nmos_lvt l=20n nfin=32  $ bit switch: scaled with its bit
-Nsign_n sinkn tbar5 source vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
-Nsign_p sinkp t5 source vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
+* sign select, off with en low whatever the code and clocks
+Nselp_a seln_m t5 vdd vdd pmos_lvt l=20n nfin=1  $ seln = en and not t5: static, minimum size
+Nselp_b seln enb seln_m vdd pmos_lvt l=20n nfin=1  $ seln = en and not t5: static, minimum size
+Nseln_a seln t5 vss vss nmos_lvt l=20n nfin=1  $ seln = en and not t5: static, minimum size
+Nseln_b seln enb vss vss nmos_lvt l=20n nfin=1  $ seln = en and not t5: static, minimum size
+Nselq_a selp_m tbar5 vdd vdd pmos_lvt l=20n nfin=1  $ selp = en and t5: static, minimum size
+Nselq_b selp enb selp_m vdd pmos_lvt l=20n nfin=1  $ selp = en and t5: static, minimum size
+Nselr_a selp tbar5 vss vss nmos_lvt l=20n nfin=1  $ selp = en and t5: static, minimum size
+Nselr_b selp enb vss vss nmos_lvt l=20n nfin=1  $ selp = en and t5: static, minimum size
+Nsign_n sinkn seln vss vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
+Nsign_p sinkp selp vss vss nmos_lvt l=20n nfin=64  $ sign switch: carries up to 32 units
 * At code -32 every switch on sinkn is off. This one ties it to outn, where it carries nothing.
 Ntie_n sinkn tbar5 outn vdd pmos_lvt l=20n nfin=1  $ tie switch: minimum size, carries no current
 
