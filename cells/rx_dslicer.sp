@@ -51,19 +51,19 @@ Ntinv5_n tbar5 t5 vss vss nmos_lvt l=20n nfin=1  $ code inverter: static, minimu
 * its bit is off and clkb is low, and the transient's operating point failed at negative codes.
 Rtn0 outn ctn0 {40k*res_scale}  $ 1 unit: about 2.6 mV at tt
 Ncktn0 ctn0 clkb tn0 vss nmos_lvt l=20n nfin=1  $ track switch: scaled with its bit
-Rleak_tn0 ctn0 tn0 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tn0 ctn0 tn0 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Rtn1 outn ctn1 {20k*res_scale}  $ 2 units
 Ncktn1 ctn1 clkb tn1 vss nmos_lvt l=20n nfin=2  $ track switch: scaled with its bit
-Rleak_tn1 ctn1 tn1 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tn1 ctn1 tn1 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Rtn2 outn ctn2 {10k*res_scale}  $ 4 units
 Ncktn2 ctn2 clkb tn2 vss nmos_lvt l=20n nfin=4  $ track switch: scaled with its bit
-Rleak_tn2 ctn2 tn2 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tn2 ctn2 tn2 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Rtn3 outn ctn3 {5k*res_scale}  $ 8 units
 Ncktn3 ctn3 clkb tn3 vss nmos_lvt l=20n nfin=8  $ track switch: scaled with its bit
-Rleak_tn3 ctn3 tn3 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tn3 ctn3 tn3 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Rtn4 outn ctn4 {2.5k*res_scale}  $ 16 units
 Ncktn4 ctn4 clkb tn4 vss nmos_lvt l=20n nfin=16  $ track switch: scaled with its bit
-Rleak_tn4 ctn4 tn4 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tn4 ctn4 tn4 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Nswn0 tn0 t0 sinkn vss nmos_lvt l=20n nfin=2  $ bit switch: scaled with its bit
 Nswn1 tn1 t1 sinkn vss nmos_lvt l=20n nfin=4  $ bit switch: scaled with its bit
 Nswn2 tn2 t2 sinkn vss nmos_lvt l=20n nfin=8  $ bit switch: scaled with its bit
@@ -71,23 +71,23 @@ Nswn3 tn3 t3 sinkn vss nmos_lvt l=20n nfin=16  $ bit switch: scaled with its bit
 Nswn4 tn4 t4 sinkn vss nmos_lvt l=20n nfin=32  $ bit switch: scaled with its bit
 Rtx outp ctx {40k*res_scale}  $ extra unit for negative codes
 Ncktx ctx clkb tx vss nmos_lvt l=20n nfin=1  $ track switch: scaled with its bit
-Rleak_tx ctx tx {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tx ctx tx {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Nswx tx en sinkp vss nmos_lvt l=20n nfin=2  $ matches bit 0's switch
 Rtp0 outp ctp0 {40k*res_scale}  $ 1 unit
 Ncktp0 ctp0 clkb tp0 vss nmos_lvt l=20n nfin=1  $ track switch: scaled with its bit
-Rleak_tp0 ctp0 tp0 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tp0 ctp0 tp0 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Rtp1 outp ctp1 {20k*res_scale}  $ 2 units
 Ncktp1 ctp1 clkb tp1 vss nmos_lvt l=20n nfin=2  $ track switch: scaled with its bit
-Rleak_tp1 ctp1 tp1 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tp1 ctp1 tp1 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Rtp2 outp ctp2 {10k*res_scale}  $ 4 units
 Ncktp2 ctp2 clkb tp2 vss nmos_lvt l=20n nfin=4  $ track switch: scaled with its bit
-Rleak_tp2 ctp2 tp2 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tp2 ctp2 tp2 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Rtp3 outp ctp3 {5k*res_scale}  $ 8 units
 Ncktp3 ctp3 clkb tp3 vss nmos_lvt l=20n nfin=8  $ track switch: scaled with its bit
-Rleak_tp3 ctp3 tp3 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tp3 ctp3 tp3 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Rtp4 outp ctp4 {2.5k*res_scale}  $ 16 units
 Ncktp4 ctp4 clkb tp4 vss nmos_lvt l=20n nfin=16  $ track switch: scaled with its bit
-Rleak_tp4 ctp4 tp4 {10meg*res_scale}  $ keeps the node between two open switches out of a floating operating point
+Rleak_tp4 ctp4 tp4 {10meg*res_scale}  $ floating-node guard: 0.4 % of a unit in hold
 Nswp0 tp0 tbar0 sinkp vss nmos_lvt l=20n nfin=2  $ bit switch: scaled with its bit
 Nswp1 tp1 tbar1 sinkp vss nmos_lvt l=20n nfin=4  $ bit switch: scaled with its bit
 Nswp2 tp2 tbar2 sinkp vss nmos_lvt l=20n nfin=8  $ bit switch: scaled with its bit

@@ -1170,15 +1170,21 @@ and +78.7 mV at tt, -76.4 and +80.0 mV at ss_hot, -74.5 and +77.7 mV at ss_cold,
 Data slicer
 ^^^^^^^^^^^
 
-The even and odd data slicers are now ``rx_dslicer``, and only the error slicer keeps ``rx_slicer``
+The even and odd data slicers are ``rx_dslicer``, and only the error slicer keeps ``rx_slicer``
 with its level DAC. The data slicer has one 0.5 mA tail, an undegenerated 64-fin input pair, the
-regenerative pair and 600 Ω loads, so its track gain at DC is 2.23 at tt against 0.76 before. Its
-trim is sign and magnitude, in the summer's offset DAC's code, with binary resistors from the
-outputs into the input pair's source. No trim current flows at code 0, the resistors carry no
-threshold mismatch, and the current returns through the track switch, so it stops in hold.
+regenerative pair and 600 Ω loads, so its track gain at DC is about 2.2 at tt. Its trim is sign and
+magnitude, in the summer's offset DAC's code, with binary resistors (40 kΩ down to 2.5 kΩ) from
+the outputs to vss. Each resistor has its own switch on clkb right below it, so the trim stops
+in hold, and its current is set by the output level and not by the input common mode. No trim
+current flows at code 0, and the resistors carry no threshold mismatch.
 
-``slicer_clk2q`` (now on ``rx_dslicer``) and the new ``dslicer_dac`` were run at all five corners on
-commit f77d5c7 through ``vetra.spice``, outside ``make blocks``.
+The calibration runs with the summers' tails off, so the slicers' inputs sit at vdd, while in
+mission they sit 0.15 to 0.18 V lower. ``dslicer_dac`` now measures the trim at both, with the
+inputs at vdd and at vdd − 0.18 V. On the previous cell, whose trim returned into the input
+pair's source, it gave about ±24 mV static at codes +31 and −32 at tt in calibration against ±93 mV in
+mission, and this one's static trim at tt is ±91 mV against ±78 mV. ``slicer_clk2q`` and ``dslicer_dac`` were run at all five corners on commit 906fdbf
+through ``vetra.spice``, outside ``make blocks``. Thresholds are at codes +31 and −32, and the
+sampled step is the mean over codes −16 to +16.
 
 .. list-table::
    :header-rows: 1
@@ -1190,72 +1196,100 @@ commit f77d5c7 through ``vetra.spice``, outside ``make blocks``.
      - ff_hot
      - ff_cold
    * - Clock to output, 10 mV (ps)
-     - 13.2
-     - 17.7
-     - 11.7
-     - 16.7
-     - 10.7
+     - 13.6
+     - 17.9
+     - 12.1
+     - 16.8
+     - 11.1
    * - Swing, even and odd (mV)
-     - 311, 310
-     - 313, 312
-     - 325, 324
-     - 285, 285
-     - 292, 292
+     - 312, 312
+     - 315, 315
+     - 326, 326
+     - 286, 286
+     - 293, 293
    * - Smallest input resolved (mV)
      - 2
      - 2
      - 2
      - 2
      - 2
-   * - Input capacitance, tracking (fF)
-     - 7.1
-     - 6.6
-     - 7.1
-     - 7.1
-     - 7.8
-   * - Sampled threshold at codes +31 and -32 (mV)
-     - -84.6, +87.0
-     - -71.1, +71.8
-     - -95.8, +97.9
-     - -67.5, +72.1
-     - -89.8, +105.7
-   * - Sampled step at codes ±1, and over ±16 (mV)
-     - 2.19, 2.35
-     - 2.37, 2.21
-     - 2.04, 2.42
-     - 2.43, 2.18
-     - 2.21, 2.45
-   * - Static step, average and extremes over all 64 codes (LSB)
-     - 1.95 mV, 0.96 to 1.09
-     - 1.92 mV, 0.95 to 1.07
-     - 2.02 mV, 0.91 to 1.21
-     - 1.81 mV, 0.92 to 1.08
-     - 2.02 mV, 0.87 to 1.25
+   * - Clock-bar charge as capacitance (fF)
+     - 6.97
+     - 6.60
+     - 6.49
+     - 7.53
+     - 7.36
+   * - Static threshold, mission (mV)
+     - -76.7, +79.0
+     - -77.3, +79.3
+     - -64.1, +65.9
+     - -95.9, +99.1
+     - -80.2, +83.1
+   * - Static threshold, calibration (mV)
+     - -89.3, +92.8
+     - -95.8, +98.9
+     - -66.9, +69.0
+     - -133.4, +139.3
+     - -87.0, +90.8
+   * - Sampled threshold, mission (mV)
+     - -86.7, +91.0
+     - -79.0, +82.2
+     - -68.3, +71.3
+     - -114.2, +121.0
+     - -112.6, +127.9
+   * - Sampled threshold, calibration (mV)
+     - -152.6, +162.4
+     - -122.4, +127.7
+     - -87.6, +91.5
+     - -264.1, +282.8
+     - -203.8, +225.4
+   * - Static step, mission and calibration (mV)
+     - 2.47, 2.89
+     - 2.49, 3.09
+     - 2.06, 2.16
+     - 3.09, 4.33
+     - 2.59, 2.82
+   * - Sampled step, mission and calibration (mV)
+     - 2.80, 3.40
+     - 2.70, 3.47
+     - 2.25, 2.41
+     - 3.56, 5.88
+     - 2.91, 3.17
+   * - Static steps over all 64 codes, mission (LSB)
+     - 0.94 to 1.15
+     - 0.88 to 1.18
+     - 0.90 to 1.17
+     - 0.96 to 1.12
+     - 0.96 to 1.09
 
-No static step falls at any corner, and every clock-to-output decision was right. The input
-capacitance rose from 4.9 fF at tt, because the summer now drives an undegenerated pair. The
-summers' own benches were not run again with the heavier load. The sampled trim is larger than
-the static one, by about 12 % at code ±1 and about 40 % at the ends of the code at tt, because
-the trim current keeps flowing into the source node while the track switch opens. The offset
-bench calibrates and measures the slicers' trim at DC, so its trimmed figures for the data
-slicers do not include that difference, while the logic on silicon walks on clocked decisions.
+No static step falls at either common mode at any corner, and every clock-to-output decision was
+right. Codes ±16 give ±41.6 mV static and -44.4 and +45.1 mV sampled in mission at tt, and ±43.8 mV
+static and -54.9 and +53.9 mV sampled in calibration. Up to code ±16, where the trims of the
+offset run below land, the static trim in calibration is within 6 % of the mission one at tt.
+Beyond that the two part, because the trim current lowers the outputs' common mode by up to
+90 mV, and with the inputs at vdd the input pair then leaves saturation. The slicer's gain at
+the threshold falls, most at ff_hot, so both thresholds grow there, the sampled one most. In
+mission the sampled trim is 1.07 to 1.15 times the static one at tt, against about 1.12 to 1.4
+times on the previous cell. The trim switches
+add about 1.2 fF to the clkb pin at tt (5.73 fF before), and clock to output at tt moved from
+13.2 to 13.6 ps.
 
-``make sensitivity STAGE=slicer_even CORNER=tt CLOCKED=Nreg_p,Nin_p,Ntrack,Nhold`` on commit
-f77d5c7 gives a DC root-sum-square of 14.1 mV, all of it the input pair (10.0 mV each). Sampled,
-``Nreg_p`` gives -7.75 mV (27.2 mV before), ``Nin_p`` -9.93 mV, and the single track and hold
-switches nothing. With ``Nreg_n`` taken as equal to ``Nreg_p``, the slicer's own offset is about
-17.9 mV rms. The error slicer was not changed, and its own offset is as before.
-
-The offset bench ran on the first 6 seeds only (``--seeds 6``) at tt on commit f77d5c7, 295 CPU s
-in all. Four of the six seeds calibrated, and two ended in ``cal_timeout`` with the odd slicer's
-trim at a rail (see Design failures, the trim that followed the input common mode). The data
-slicers' own offsets over those seeds are 15.9 mV rms (12 values) with a worst of -29.7 mV, and
-the error slicer's are 28.8 mV rms with a worst of +39.2 mV. Over the calibrated seeds the worst trimmed offset is
--11.9 mV on a data slicer (seed 5, odd) and +47.9 mV on the error slicer (seed 5), and over all six
-it is 114.4 mV. That run modelled the data
-slicers' trim as the old segmented DAC, so its DAC steps for them are not valid. The bench now
-models it as sign and magnitude, and that change has not been run. The full 30-seed run was not
-made on this version.
+The offset bench ran on the first 10 seeds (``--seeds 10 --workers 1``) at tt on commit 906fdbf,
+508 CPU s in all. Seven seeds calibrated, and seeds 3, 4 and 8 ended in ``cal_timeout``, none
+on a data slicer. Seed 3 had the odd summer at code +31 for an own offset of -63.3 mV, and
+seeds 4 and 8 had the error slicer at +31 and -32 for own offsets of +112.1 and -146.7 mV. Over
+the 10 seeds the own offsets are 13.4 mV rms with a worst of -28.1 mV on the data slicers,
+63.1 mV rms and -146.7 mV on the error slicer, 26.4 mV rms and -63.3 mV on the summers, and
+12.5 mV rms and +24.1 mV on the S2D. Over the calibrated seeds the worst trimmed offset is
+-5.6 mV on the even path, -11.4 mV on the odd path and -29.9 mV on the error path (seed 9), and
+over all ten it is -21.8, -50.2 and -59.9 mV. The largest DAC steps are 2.01 LSB on an odd data
+slicer's trim (seed 5), 2.91 LSB on a summer's offset DAC and 2.71 LSB on the S2D's trim. The
+even data slicer's trim of seed 10 came out at 7.39 LSB with a sum error of 51.6 LSB, because its
+DC nulls at codes -32 and +31 were +533 and -639 mV against about ±90 mV on the other seeds.
+The bench estimates a null linearly from the slicer's output, and near the ends of the code the
+slicer's gain with the inputs at vdd is small. Whether those two nulls are the cell's or the
+estimate's was not looked into. The error path's trimmed offset was not looked into either. The
+full 30-seed run was not made on this version.
 
 Transmitter and demux
 ^^^^^^^^^^^^^^^^^^^^^

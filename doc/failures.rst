@@ -937,6 +937,29 @@ Data slicer's trim followed the input common mode
    the source, and the source follows the input. The slicer calibration runs with the summers'
    tails off, so the slicers' inputs sit at vdd and the trim is weaker there than in mission. In
    a 6-seed offset run at tt on commit f77d5c7, two seeds ended in ``cal_timeout`` with an odd
-   slicer trim at +31 or -32 for an own offset of only +20.0 and -29.7 mV. Not fixed yet. A
-   return to vss through a switch on clkb would keep the trim off in hold without the common
-   mode, at the cost of a clkb load.
+   slicer trim at +31 or -32 for an own offset of only +20.0 and -29.7 mV. With the trim bench
+   run at both common modes, codes +31 and -32 gave about ±24 mV static with the inputs at vdd
+   and about ±93 mV at vdd − 0.18 V. The resistors now return to vss, each through its own clkb
+   switch, and on commit 906fdbf the static trim at tt is ±91 mV in calibration and ±78 mV in
+   mission. In a 10-seed offset run at tt on that commit, no data slicer's trim reached a rail.
+
+Data slicer's trim ran on into hold behind one return switch
+   The first return to vss went through one shared switch on clkb, below the sign switches. When
+   the switch opened, the trim current went on charging the large nodes of the bit and sign
+   switches into hold, and the sampled trim at codes +31 and -32 at tt was about 1.9 times the
+   static one with the inputs at vdd and 1.2 times at vdd − 0.18 V. Tried with an RVT input pair,
+   a return switch with a higher threshold changed little, and a PMOS switch on clk above each
+   side's resistors stopped the trim before the input pair, so that the sampled trim at the ends
+   fell to a fifth of the static one or less.
+   With one small clkb switch right below each resistor, the sampled trim in mission is 1.07 to
+   1.15 times the static one at tt. Those switches left floating nodes where a bit is off, and
+   the transient's operating point failed at negative codes until a 10 MΩ resistor was put
+   beside each.
+
+Data slicer's trim grows at the calibration common mode near the ends of its code
+   The trim current lowers the outputs' common mode by up to 90 mV at codes +31 and -32, and
+   with the inputs at vdd the input pair then leaves saturation and the slicer's gain falls. On
+   commit 906fdbf the static trim at those codes is 1.17 times the mission one at tt and 1.40
+   times at ff_hot, and the sampled trim 1.77 and 2.3 times. Up to code ±16 the static trim
+   agrees within 6 % at tt. An RVT input pair kept them within 5 % at the ends, but the project
+   uses LVT devices only, and its tail current fell by 12 % at the mission common mode. Not fixed.
