@@ -1167,6 +1167,130 @@ runs at all five corners on commit 4949c67, codes +31 and -32 move the sampled t
 and +78.7 mV at tt, -76.4 and +80.0 mV at ss_hot, -74.5 and +77.7 mV at ss_cold, -74.7 and
 +78.7 mV at ff_hot and -64.4 and +67.4 mV at ff_cold, with codes ±16 and the level where they were.
 
+Data slicer
+^^^^^^^^^^^
+
+The even and odd data slicers are ``rx_dslicer``, and only the error slicer keeps ``rx_slicer``
+with its level DAC. The data slicer has one 0.5 mA tail, an undegenerated 64-fin input pair, the
+regenerative pair and 600 Ω loads, so its track gain at DC is about 2.2 at tt. Its trim is sign and
+magnitude, in the summer's offset DAC's code, with binary resistors (40 kΩ down to 2.5 kΩ) from
+the outputs to vss. Each resistor has its own switch on clkb right below it, so the trim stops
+in hold, and its current is set by the output level and not by the input common mode. No trim
+current flows at code 0, and the resistors carry no threshold mismatch.
+
+The calibration runs with the summers' tails off, so the slicers' inputs sit at vdd, while in
+mission they sit 0.15 to 0.18 V lower. ``dslicer_dac`` now measures the trim at both, with the
+inputs at vdd and at vdd − 0.18 V. On the previous cell, whose trim returned into the input
+pair's source, it gave about ±24 mV static at codes +31 and −32 at tt in calibration against ±93 mV in
+mission, and this one's static trim at tt is ±91 mV against ±78 mV. ``slicer_clk2q`` and ``dslicer_dac`` were run at all five corners on commit 906fdbf
+through ``vetra.spice``, outside ``make blocks``. Thresholds are at codes +31 and −32, and the
+sampled step is the mean over codes −16 to +16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Clock to output, 10 mV (ps)
+     - 13.6
+     - 17.9
+     - 12.1
+     - 16.8
+     - 11.1
+   * - Swing, even and odd (mV)
+     - 312, 312
+     - 315, 315
+     - 326, 326
+     - 286, 286
+     - 293, 293
+   * - Smallest input resolved (mV)
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - Clock-bar charge as capacitance (fF)
+     - 6.97
+     - 6.60
+     - 6.49
+     - 7.53
+     - 7.36
+   * - Static threshold, mission (mV)
+     - -76.7, +79.0
+     - -77.3, +79.3
+     - -64.1, +65.9
+     - -95.9, +99.1
+     - -80.2, +83.1
+   * - Static threshold, calibration (mV)
+     - -89.3, +92.8
+     - -95.8, +98.9
+     - -66.9, +69.0
+     - -133.4, +139.3
+     - -87.0, +90.8
+   * - Sampled threshold, mission (mV)
+     - -86.7, +91.0
+     - -79.0, +82.2
+     - -68.3, +71.3
+     - -114.2, +121.0
+     - -112.6, +127.9
+   * - Sampled threshold, calibration (mV)
+     - -152.6, +162.4
+     - -122.4, +127.7
+     - -87.6, +91.5
+     - -264.1, +282.8
+     - -203.8, +225.4
+   * - Static step, mission and calibration (mV)
+     - 2.47, 2.89
+     - 2.49, 3.09
+     - 2.06, 2.16
+     - 3.09, 4.33
+     - 2.59, 2.82
+   * - Sampled step, mission and calibration (mV)
+     - 2.80, 3.40
+     - 2.70, 3.47
+     - 2.25, 2.41
+     - 3.56, 5.88
+     - 2.91, 3.17
+   * - Static steps over all 64 codes, mission (LSB)
+     - 0.94 to 1.15
+     - 0.88 to 1.18
+     - 0.90 to 1.17
+     - 0.96 to 1.12
+     - 0.96 to 1.09
+
+No static step falls at either common mode at any corner, and every clock-to-output decision was
+right. Codes ±16 give ±41.6 mV static and -44.4 and +45.1 mV sampled in mission at tt, and ±43.8 mV
+static and -54.9 and +53.9 mV sampled in calibration. Up to code ±16, where the trims of the
+offset run below land, the static trim in calibration is within 6 % of the mission one at tt.
+Beyond that the two part, because the trim current lowers the outputs' common mode by up to
+90 mV, and with the inputs at vdd the input pair then leaves saturation. The slicer's gain at
+the threshold falls, most at ff_hot, so both thresholds grow there, the sampled one most. In
+mission the sampled trim is 1.07 to 1.15 times the static one at tt, against about 1.12 to 1.4
+times on the previous cell. The trim switches
+add about 1.2 fF to the clkb pin at tt (5.73 fF before), and clock to output at tt moved from
+13.2 to 13.6 ps.
+
+The offset bench ran on the first 10 seeds (``--seeds 10 --workers 1``) at tt on commit 906fdbf,
+508 CPU s in all. Seven seeds calibrated, and seeds 3, 4 and 8 ended in ``cal_timeout``, none
+on a data slicer. Seed 3 had the odd summer at code +31 for an own offset of -63.3 mV, and
+seeds 4 and 8 had the error slicer at +31 and -32 for own offsets of +112.1 and -146.7 mV. Over
+the 10 seeds the own offsets are 13.4 mV rms with a worst of -28.1 mV on the data slicers,
+63.1 mV rms and -146.7 mV on the error slicer, 26.4 mV rms and -63.3 mV on the summers, and
+12.5 mV rms and +24.1 mV on the S2D. Over the calibrated seeds the worst trimmed offset is
+-5.6 mV on the even path, -11.4 mV on the odd path and -29.9 mV on the error path (seed 9), and
+over all ten it is -21.8, -50.2 and -59.9 mV. The largest DAC steps are 2.01 LSB on an odd data
+slicer's trim (seed 5), 2.91 LSB on a summer's offset DAC and 2.71 LSB on the S2D's trim. The
+even data slicer's trim of seed 10 came out at 7.39 LSB with a sum error of 51.6 LSB, because its
+DC nulls at codes -32 and +31 were +533 and -639 mV against about ±90 mV on the other seeds.
+The bench estimates a null linearly from the slicer's output, and near the ends of the code the
+slicer's gain with the inputs at vdd is small. Whether those two nulls are the cell's or the
+estimate's was not looked into. The error path's trimmed offset was not looked into either. The
+full 30-seed run was not made on this version.
+
 Transmitter and demux
 ^^^^^^^^^^^^^^^^^^^^^
 
