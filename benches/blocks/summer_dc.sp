@@ -416,9 +416,9 @@ foreach j 0 1 2 3 4 5 6 7 8 9 10
   end
   op
   let const.cms[$j] = 1000*($vd - (v(sume_p) + v(sume_n))/2)
-  let const.vdse[$j] = 1000*v(xsle.tail_a)
-  let const.vsate[$j] = 1000*@n.xsle.nbase_a[vdssat]
-  let const.marge[$j] = 1000*(v(xsle.tail_a) - @n.xsle.nbase_a[vdssat])
+  let const.vdse[$j] = 1000*v(xsle.tail)
+  let const.vsate[$j] = 1000*@n.xsle.ntail[vdssat]
+  let const.marge[$j] = 1000*(v(xsle.tail) - @n.xsle.ntail[vdssat])
   let const.margx[$j] = 1000*(v(xslx.tail_a) - @n.xslx.nbase_a[vdssat])
 end
 setplot const
@@ -426,6 +426,9 @@ if vecmin(cms) < -1e29
   echo "error: a common-mode point did not run"
 end
 if vecmin(margx) < -1e29
+  echo "error: a slicer headroom point did not run"
+end
+if vecmin(marge) < -1e29
   echo "error: a slicer headroom point did not run"
 end
 let x = vecmax(cms) - vecmin(cms)
