@@ -412,6 +412,63 @@ Faults found after these reviews by runs of the project's own benches.
      - With 10 mV on every transistor the slicers' own offsets (sigma 45 to 49 mV at tt) lie beyond
        a ±40 mV trim in 22 of 30 seeds, and the trim DAC's step into code 0 is off by up to 24 LSB.
      - high
-     - Walks over the whole 6-bit code, segmented trim DAC. Still open: the regenerative pair's
-       share (27.7 mV for 10 mV) and the level DAC's sources.
+     - Walks over the whole 6-bit code, segmented trim DAC, and the data slicers on a cell of their
+       own with an undegenerated pair and a resistor trim (17.5 mV rms). Still open: the error
+       slicer's regenerative pair share (27.7 mV for 10 mV) and its level DAC's sources.
      - Offset bench at tt (``make offset``), ``make sensitivity``.
+
+Review of the data slicer
+-------------------------
+
+The data slicers' move to a cell of their own (``rx_dslicer``, commit 02039eb) changes the plan's
+``rx_slicer`` row, so it was reviewed by a reviewer who had no part in it, reading the
+specification, the plan, the cells, the logic's walks and the measured figures, with three
+short runs of its own at ff_hot and ss_cold. It found no fault in the trim's decode (codes -32,
+-1, 0, +1 and +31), in idle, or in the clock load, which is the same on both phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 28 31
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The trim is 1.3 to 1.7 times stronger with the inputs at vdd than at the summer's common
+       mode. At ff_hot with +35 mV on one input device the walk lands on code -7, where the
+       mission threshold is -9.5 mV. The summer step takes this up on the data paths and hands
+       it to the error path, which shares the even summer.
+     - high
+     - Walk the error slicer's trim again in the summer step, at the mission common mode, or hold
+       the summers' outputs near vdd - 0.16 V in the slicer step. Not done in this version.
+     - Offset bench (``make offset``), whose error path keeps up to 29.9 mV at tt. Open in the
+       pending list.
+   * - D2
+     - The offset bench takes its calibration decisions from DC tracking outputs, while the trim
+       acts only while tracking, so the sampled trim (1.33 times the static one at ff_hot in
+       calibration) is not seen. In the case of D1 the bench reports -5.3 mV where the circuit
+       keeps -9.5 mV.
+     - medium
+     - Take the slicer step's decisions from clocked runs at the walked codes. Not done.
+     - Open in the pending list.
+   * - D3
+     - The data slicer's input (4.0 fF against 1.8 fF at ss_cold) adds to the summer's output
+       time constant, whose row came from the old loads.
+     - low
+     - None needed: ``summer_dc`` on commit 02039eb gives 5.7 to 7.3 ps against 9.
+     - ``summer_dc`` at the five corners.
+   * - D4
+     - The trim step in mission is 3.56 mV at ff_hot (6.3 to 6.7 mV in calibration near code ±8)
+       against the plan's 2.5 mV.
+     - low
+     - None in this version. The step is set by the output level over a resistor and the pair's
+       gm, so it follows the corner.
+     - ``dslicer_dac`` at both common modes. Open in the pending list.
+   * - D5
+     - Both behavioural slicers gave a positive trim code a higher threshold, the opposite of the
+       transistor cells, so a walk on them would run to a rail.
+     - low
+     - Sign turned in both stand-ins.
+     - Not simulated; no signed-off bench uses the stand-ins.
