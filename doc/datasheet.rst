@@ -1549,37 +1549,53 @@ the specification's ranges allow: slow transistors cold with fast passives (ss, 
 high supply at both ends of temperature (ss, 0.735 V, 1.15), slow transistors hot with fast
 passives (ss, 0.665 V, 125 °C, 0.85) and fast transistors with slow passives at both ends (ff,
 0.735 V, 1.15). Each deck judges the targets of the plan's budget column and the design review.
-The run below is ``python3 -m vetra.crossed --out build/runs/crossed/run1`` on the cells of commit
-01298b6 (84 ngspice runs, 5129 CPU s).
+The run below is three ``python3 -m vetra.crossed`` runs side by side, one for each group of
+crossings, on the cells of commit 02039eb (91 ngspice runs, 3176 CPU s). A run on the cells of
+f0b0bdf, before the data slicer cell and the RC tap's new pole capacitors, gave the same misses
+apart from the RC tap's, which were mended (below).
 
 .. list-table::
    :header-rows: 1
 
    * - Block (deck)
      - Result at the crossings
-   * - bias, clkdiv2, tx_mux2, tx_mux2hr, tx_driver, rx_ckrcv, rx_c2c, rx_demux
+   * - bias, clkdiv2, tx_mux2, tx_mux2hr, tx_driver, rx_ckrcv, rx_rctap, rx_c2c, rx_demux
      - every target met at all seven
-   * - cml_latch (cml_latch), rx_slicer (slicer_clk2q)
-     - the swing leaves 0.3 V within 15 % at five crossings (178 to 248 mV with fast passives on
-       slow transistors, 347 to 377 mV with slow passives or the high supply), because the tails
-       mirror a fixed reference while the loads follow the resistors; the slicer's clock-to-output
-       is 30.06 ps against 30 at ss_hot with fast passives; no decision was wrong
+   * - rx_dslicer (slicer_clk2q), cml_latch (cml_latch)
+     - the swing leaves 0.3 V within 15 % at five crossings (176 to 247 mV with fast passives on
+       slow transistors, 346 to 375 mV with slow passives or the high supply), because the tails
+       mirror a fixed reference while the loads follow the resistors; the data slicer's
+       clock-to-output at 10 mV is 10.5 to 23.6 ps (ss_hot with fast passives the slowest), and no
+       decision was wrong
+   * - rx_slicer (slicer_dac, reported)
+     - the error slicer's level reaches only ±102 to ±108 mV with fast passives on slow transistors
+       and ±133 mV at ff_hot at 0.665 V, against ±150 mV; its trim reaches at least ±52 mV
    * - rx_s2d (rx_front_s2d)
-     - the trim reaches -77.3 and +74.9 mV against about ±80 mV with fast passives; with slow
-       passives at ff_hot the input device leaves saturation over the top 40 % of the pad swing
+     - the trim reaches -76.5 and +74.1 mV with fast passives at ss_cold against -80 and +77.5 mV;
+       the gain is 1.106 at ss_hot with fast passives and 1.683 at ff_cold with slow passives,
+       against 1.14 to 1.68
    * - rx_summer (summer_dc)
      - the RC pairs deviate by 5.1 and 6.1 % at gain code 4 (ss at 0.735 V cold, ff cold with slow
-       passives) against 5 %; the ff_hot crossing with slow passives stops on the S2D's range
-   * - rx_rctap (rctap_step)
-     - the slow tau at code 0 is 332 ps against 330 with slow passives at ff; the deck's
-       operating point failed at two crossings (it ran with a lower shunt by hand)
+       passives) against 5 %; at ff_hot with slow passives the S2D's output reaches only 1.06
+       times its largest when the pad is driven to twice its swing, and the bench stops on its
+       range check of 1.2 times
    * - rx_clkbuf (clkbuf_trim)
-     - the 6-bit trim is short of one UI plus 8 codes at three fast crossings, as at the locked
-       fast corners; two codes failed their operating point at ff_cold with slow passives
+     - the 6-bit trim is short of one UI plus 8 codes at the three fast crossings, as at the locked
+       fast corners
 
-Every miss stands in the pending list under ``crossed.``. No lane ran at a crossing, and the
-slicer's DACs, the S2D's sweep and calibration, the summer's tap DACs and the power-up were not
-run there.
+Two misses of the earlier run were mended. The slow RC range's code 0 lay at 332 ps with slow
+passives at both fast corners, against 330, and the fast range's at 79.1 ps against 79.2, so the
+fixed pole capacitors lost 2 to 3 % (see Design failures). Two rows of the sign-off configuration
+now run ``rctap_step`` at ff_hot and ff_cold with the passives turned to 1.15 (``python3 -m
+vetra.crossed --bench rctap_step --passives crossed``), where code 0 gives 324 and 77 ps. The phase
+trim deck failed its operating point at ff_cold with slow passives, and its shunt went from 1 GOhm
+to 100 MOhm.
+
+Every other miss stands in the pending list under ``crossed.``. The swings are the largest of
+them. A bias whose current follows vdd over a resistor would hold them, but it would take up to
+17 % of every tail's current away at the locked slow corners, so every CML stage would need its
+checks again there, and it was not tried. No lane ran at a crossing, and the S2D's sweep and
+calibration, the summer's tap DACs and the power-up were not run there.
 
 What was not run
 ----------------

@@ -67,7 +67,7 @@ lane with the RC taps' gains at zero, after `make lane`, and the plot of the pos
 `doc/figures/lane_tail_tt.png`), `make blocks` (every block bench at every corner), `make channel` (regenerates the channel netlist),
 `make figures` (channel plots), `make logic` (every case of the logic bench), `make trace` (one
 training at tt and its trace, `doc/figures/training_tt.png`), `make mismatch` (200 lanes with
-drawn offsets, trained by the RTL on the tt model, not part of CI), `make crossed` (each block's shortest bench at seven crossings of supply, temperature and passives, not part of CI, about 5100 CPU s), `make drift` (the RTL trained at one end of the temperature range, its codes held and tracked at the other, at both slow and both fast corners, model, not part of CI, about 700 CPU s), `make lint` (Icarus and Yosys
+drawn offsets, trained by the RTL on the tt model, not part of CI), `make crossed` (each block's shortest bench at seven crossings of supply, temperature and passives, not part of CI, about 3200 CPU s), `make drift` (the RTL trained at one end of the temperature range, its codes held and tracked at the other, at both slow and both fast corners, model, not part of CI, about 700 CPU s), `make lint` (Icarus and Yosys
 read the RTL; `make check` runs it first), `make offset` (the offset bench at `CORNER`: 30 mismatch seeds calibrated by the RTL on the transistors, not in CI yet, about 29 CPU minutes at tt), `make sensitivity` (each transistor's share of one stage's offset, `STAGE` and `CORNER`) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
