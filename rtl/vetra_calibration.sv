@@ -66,11 +66,35 @@ module vetra_calibration
     .code(odd_code), .write(odd_write), .done(odd_done), .fail(odd_fail)
   );
 
-  // error walk: error-slicer trim on the error bits
+  // error walk: error-slicer trim on the error bits, in the slicer step and once more at the
+  // end of the summer step
+  // The slicer step sees the error slicer with its inputs at vdd, where its trim and its own
+  // threshold differ from mission, and the summer step moves the even summer for the even data
+  // slicer alone. The second walk starts from the first one's code once both summer walks are
+  // done, so the error path is trimmed at the summers' mission common mode.
   logic error_write, error_done, error_fail;
+  logic error_pending, error_again, error_start;
+
+  assign error_start = (first && slicer) || (summer && error_pending && even_done && odd_done);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      error_pending <= 1'b0;
+      error_again   <= 1'b0;
+    end else if (first && summer) begin
+      error_pending <= 1'b1;
+      error_again   <= 1'b0;
+    end else if (!summer) begin
+      error_pending <= 1'b0;
+      error_again   <= 1'b0;
+    end else if (error_start) begin
+      error_pending <= 1'b0;
+      error_again   <= 1'b1;
+    end
+  end
 
   vetra_trim_walk error_walk (
-    .clk(clk), .rst_n(rst_n), .start(first && slicer), .run(slicer),
+    .clk(clk), .rst_n(rst_n), .start(error_start), .run(slicer || error_again),
     .start_code(slicer_trim_error), .low(-6'sd32), .high(6'sd31), .decisions(raw_error),
     .code(error_code), .write(error_write), .done(error_done), .fail(error_fail)
   );
@@ -78,16 +102,16 @@ module vetra_calibration
   // Done and fail are read from the second word of a step, once every walk has started.
   assign slicer_trim_even_write   = slicer && even_write;
   assign slicer_trim_odd_write    = slicer && odd_write;
-  assign slicer_trim_error_write  = slicer && error_write;
+  assign slicer_trim_error_write  = (slicer || error_again) && error_write;
   assign summer_offset_even_write = summer && even_write;
   assign summer_offset_odd_write  = summer && odd_write;
   assign s2d_trim_write           = s2d && even_write;
 
   assign done = !first && (slicer ? even_done && odd_done && error_done
-                         : summer ? even_done && odd_done
+                         : summer ? even_done && odd_done && error_again && error_done
                          : s2d && even_done);
   assign fail = !first && (slicer ? even_fail || odd_fail || error_fail
-                         : summer ? even_fail || odd_fail
+                         : summer ? even_fail || odd_fail || (error_again && error_fail)
                          : s2d && even_fail);
 
 endmodule
