@@ -356,7 +356,7 @@ TRAINED with PRBS7.
    * - SUMMER_CAL
      - 2
      - ``s2d_en`` = 0, taps at code 0, level 0
-     - both walks done
+     - both summer walks done, then the error walk again
      - 4096, cal_timeout
    * - S2D_CAL
      - 3
@@ -431,7 +431,10 @@ transmitter holds a static 0. The taps would feed decisions back through the h1 
 ``vetra_rx`` drives h1, g1 and g2 to 0 in BIAS and in the three calibration steps, while the
 registers keep their codes. Note that a slicer is trimmed with its inputs at vdd, 0.15 to 0.18 V
 above the summer's output common mode in mission, so what is left in mission is the offset
-bench's figure, not the walk's.
+bench's figure, not the walk's. The data paths get this back in SUMMER_CAL, whose walks null each
+summer against its own data slicer at the mission common mode. The error slicer shares the even
+summer, so once both summer walks are done the error walk runs once more in SUMMER_CAL, from the
+code that SLICER_CAL left, and the step ends when it is done too.
 
 Each walk starts at its register's code (clamped to its range) and counts the ones among 256
 decisions (32 words) after a settling wait of five words. More ones than half lower the code by
@@ -439,7 +442,8 @@ one, fewer raise it. The walk is done when the majority flips between two neighb
 keeping the code of the two whose count is nearer 128 (the later one on a tie), or when the count
 is exactly 128. A walk at the end of its range that still pushes outward fails the step. The even
 walk serves SLICER_TRIM_EVEN, SUMMER_OFFSET_EVEN and S2D_TRIM on the even bits, the odd walk the
-odd slicer and summer on the odd bits, and the error walk SLICER_TRIM_ERROR on ``rx_err``. Every
+odd slicer and summer on the odd bits, and the error walk SLICER_TRIM_ERROR on ``rx_err`` in both
+SLICER_CAL and SUMMER_CAL. Every
 walk spans the whole 6-bit code, -32 to +31. A walk of n codes takes about 38 n words.
 The model that the logic bench runs takes the enables through the pins that ``rx_slice`` wires
 to each block (``vetra.slice_pins`` reads them from the netlist), so it can cut nothing that the
