@@ -40,13 +40,16 @@ Operating conditions
 Lane results
 ------------
 
-The README's results table holds the figures of the CI run of commit 30ef87d, after the S2D, summer
-and slicer trim changes of this version. In that run every lane row was met at every corner: PRBS7
-0 errors in 136 to 144 bits, eyes 127 and 194 mV at the slow corners (78 mV at ff_hot, down from 96
-mV before; the cause was not looked into), residual ISI 6.7 and 6.2 % at the slow corners,
-agreement within 9.4 % (ff_hot) and 0.89 pJ/bit at tt, and so was the skew row. The ``signoff sim``
-runs of the ``lane`` bench at each corner on commit deb823c, which has the same circuits, gave the
-same figures. The tables of this section were not remade from either.
+The README's results table holds the figures of the CI run of commit ffaf6ee, the first with the
+data slicer cell (``rx_dslicer``). In that run every lane row was met at every corner: PRBS7 0
+errors in 136 to 144 bits, eyes 130 and 196 mV at the slow corners (80 mV at ff_hot), residual ISI
+6.5 and 6.1 % at the slow corners, agreement within 5.4 % (ff_hot), 0.89 pJ/bit at tt, timing
+margin 0.15 UI or more (ff_hot) and skew within 1.02 ps. The slicer's sensitivity within the h1
+budget is 4 mV at every corner but ff_cold (7.5 mV), against 8 to 16 mV on the old slicer. The
+``signoff sim`` runs of the ``lane`` bench at each corner on commit 9e4062d, whose data slicer
+trim still returned into the input pair's source, gave eyes within 6 mV of these. The CI run of
+30ef87d, before the data slicer cell, had given eyes of 127 and 194 mV at the slow corners and
+78 mV at ff_hot. The tables of this section were not remade from any of these runs.
 
 The figures below come from the ``lane`` bench of the ``signoff run`` that ``.ci/run`` made on a
 clean clone of commit 0a10b73 (schematic, pre-layout). That run ended in SIGNOFF OPEN with exit 0:
@@ -783,9 +786,10 @@ transistor of the bias cell, the S2D, both summers, the three slicers and their 
 sigma from fixed seeds 1 to 30. The RTL then calibrates each seed through cocotb on Icarus, every
 decision it sees coming from those transistors through the slice's own pins, and the bench measures
 the offset that each slicer is left with in mission on a ramp of the pad against vref (schematic).
-The bench is not yet in the sign-off configuration. Its run at tt on commit 02039eb, outside CI
-and beside the crossed-corner runs, took 1484 CPU s (49 CPU s a seed on two workers) and gave the
-figures below. The data slicers there are the new ``rx_dslicer`` (see Data slicer).
+The bench is not yet in the sign-off configuration. Its run at tt on commit 60dace8, outside CI,
+took 1984 CPU s (66 CPU s a seed on two workers, beside the CI run of ffaf6ee) and gave the
+figures below. The data slicers there are the new ``rx_dslicer`` (see Data slicer), and the
+logic walks the error slicer's trim a second time at the end of the summer step.
 
 .. list-table::
    :header-rows: 1
@@ -793,9 +797,9 @@ figures below. The data slicers there are the new ``rx_dslicer`` (see Data slice
    * - Figure
      - Value
    * - Seeds whose calibration ends (step PHASE)
-     - 25 of 30. The other 5 end in ``cal_timeout``: in seeds 4, 8 and 14 the error slicer's trim
-       and in seeds 3 and 13 the odd summer's offset DAC stops at the end of its range. No data
-       slicer's trim reached a rail.
+     - 24 of 30. The other 6 end in ``cal_timeout``: in seeds 4, 8, 14 and 17 the error slicer's
+       trim and in seeds 3 and 13 the odd summer's offset DAC stops at the end of its range. No
+       data slicer's trim reached a rail.
    * - Own offset of the data slicers, rms and worst
      - 17.5 mV (even 14.5, odd 20.1), -66.8 mV (odd)
    * - Own offset of the error slicer, rms and worst
@@ -808,9 +812,9 @@ figures below. The data slicers there are the new ``rx_dslicer`` (see Data slice
      - slicer 50.4 mV (seed 9, even), summer 27.3 mV at its output (seed 13, odd), S2D 70.5 mV
    * - Offset at a slicer input before trim, worst
      - 132.3 mV (seed 8, error)
-   * - Offset at a slicer input after trim, worst over the 25 calibrated seeds
-     - even 14.3 mV (seed 17), odd 15.1 mV (seed 22), error 29.9 mV (seed 9), with 11 of their 75
-       paths above 10 mV; 59.9 mV over all 30
+   * - Offset at a slicer input after trim, worst over the 24 calibrated seeds
+     - even 8.5 mV (seed 24), odd 15.1 mV (seed 22), error 9.7 mV (seed 5), with 4 of their 72
+       paths above 10 mV, all odd; 59.9 mV over all 30
    * - Largest trim DAC step
      - odd data slicer 2.01 LSB, summer 3.20 LSB, S2D 4.38 LSB, level 40.4 LSB (into code 0); the
        even data slicer's figure of 76.1 LSB (seed 30) comes from DC nulls near the ends of the
@@ -818,12 +822,15 @@ figures below. The data slicers there are the new ``rx_dslicer`` (see Data slice
        small, and was not looked into
 
 The error slicer is now the bench's largest miss. It keeps the degenerated ``rx_slicer`` with the
-level DAC, and its own offset is three times the data slicers'. It fails three seeds at its
-trim's ends, and on the calibrated seeds its path keeps up to 29.9 mV, because it is trimmed with
-its inputs at vdd and decides at the summer's common mode, and because the summer step, which
-walks the even summer on the even data slicer, hands the data slicer's own calibration error to
-the error path (see Design review). The data paths keep up to 15.1 mV. The summer's offset DAC
-fails two seeds, as on the earlier cells.
+level DAC, and its own offset is three times the data slicers'. It fails four seeds at its trim's
+ends. The same cells with the error walk in the slicer step alone (commit 02039eb) calibrated 25
+seeds, but the error path kept up to 29.9 mV on them, because the error slicer was trimmed with
+its inputs at vdd and decides at the summer's common mode, and the summer step, which walks the
+even summer on the even data slicer, handed the data slicer's calibration error to the error path
+(see Design review, D1). With the second walk the error path keeps at most 9.7 mV, and seed 17,
+whose error slicer needs more than code +31 at the mission common mode, now ends in
+``cal_timeout`` instead of keeping its error. The odd path keeps up to 15.1 mV, which was not
+looked into. The summer's offset DAC fails two seeds, as on the earlier cells.
 
 The run on commit deb823c, before the data slicers had a cell of their own, gave 20 calibrated
 seeds of 30 and a slicer own offset of 48.2 mV rms over all three slicers.

@@ -441,10 +441,11 @@ short runs of its own at ff_hot and ss_cold. It found no fault in the trim's dec
        mission threshold is -9.5 mV. The summer step takes this up on the data paths and hands
        it to the error path, which shares the even summer.
      - high
-     - Walk the error slicer's trim again in the summer step, at the mission common mode, or hold
-       the summers' outputs near vdd - 0.16 V in the slicer step. Not done in this version.
-     - Offset bench (``make offset``), whose error path keeps up to 29.9 mV at tt. Open in the
-       pending list.
+     - The error slicer's trim is walked again at the end of the summer step, at the mission
+       common mode (commit 60dace8). The data paths keep their share in the summer DACs, whose
+       walks run at the mission common mode.
+     - Offset bench (``make offset``) at tt: the error path's worst over the calibrated seeds fell
+       from 29.9 to 9.7 mV. Not run at ff_hot, where the case was found.
    * - D2
      - The offset bench takes its calibration decisions from DC tracking outputs, while the trim
        acts only while tracking, so the sampled trim (1.33 times the static one at ff_hot in

@@ -26,27 +26,27 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | figure | value | limit | from | run |
 |---|---|---|---|---|
 | PRBS7 errors through the transistor lane, aggressors on PRBS9 and PRBS11 | 0 of 144 bits tt, 0 of 136 bits ss_hot, 0 of 144 bits ss_cold, 0 of 136 bits ff_hot, 0 of 136 bits ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 141 mV and 0.95 UI tt, 127 mV and 0.77 UI ss_hot, 194 mV and 0.72 UI ss_cold, 78 mV and 0.70 UI ff_hot, 131 mV and 0.84 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 5.2 % tt, 6.7 % ss_hot, 6.2 % ss_cold, 9.0 % ff_hot, 7.6 % ff_cold; the fit's floor 3.3 to 6.4 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
+| Summer-output eye height and width | 140 mV and 0.92 UI tt, 130 mV and 0.73 UI ss_hot, 196 mV and 0.71 UI ss_cold, 80 mV and 0.73 UI ff_hot, 134 mV and 0.85 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 5.5 % tt, 6.5 % ss_hot, 6.1 % ss_cold, 6.3 % ff_hot, 4.9 % ff_cold; the fit's floor 3.6 to 6.8 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
 | Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold (earlier versions, PRBS7 aggressors, codes chosen again without the taps) | reported | schematic | `vetra.bench lane --rc-off`, see the datasheet |
 | Energy per bit | 0.89 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 3.5 % tt, 0.05 % ss_hot, 0.7 % ss_cold, 9.4 % ff_hot, 3.0 % ff_cold | within 20 % | model and schematic | `lane` bench |
-| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.38 UI tt, 0.25 UI ss_hot, 0.17 UI ss_cold, 0.12 UI ff_hot, 0.26 UI ff_cold; with the RC gains at zero 0.32 tt, 0.15 ss_hot, 0.12 ss_cold, 0.09 ff_hot, 0.07 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS15 | 140 mV tt, 117 mV ss_hot, 176 mV ss_cold, 80 mV ff_hot, 129 mV ff_cold; with the RC gains at zero 96 tt, 85 ss_hot, 130 ss_cold, 57 ff_hot, 89 ff_cold | reported | model | model stage of the `lane` bench |
+| Model against transistors, summer eye height | 4.6 % tt, 1.6 % ss_hot, 1.5 % ss_cold, 5.4 % ff_hot, 0.2 % ff_cold | within 20 % | model and schematic | `lane` bench |
+| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.38 UI tt, 0.23 UI ss_hot, 0.19 UI ss_cold, 0.15 UI ff_hot, 0.26 UI ff_cold; with the RC gains at zero 0.31 tt, 0.18 ss_hot, 0.12 ss_cold, 0.05 ff_hot, 0.07 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS15 | 136 mV tt, 116 mV ss_hot, 176 mV ss_cold, 80 mV ff_hot, 127 mV ff_cold; with the RC gains at zero 91 tt, 84 ss_hot, 126 ss_cold, 54 ff_hot, 85 ff_cold | reported | model | model stage of the `lane` bench |
 | Wake from idle to error-free, trained codes held | 36 word clocks at every corner (the RTL's idle and wake on the model, worst of 16 held states, 32 word clocks of it the bias wait `WAKE_WAIT`) | at most 64 | model (RTL in Icarus) | model stage of the `lane` bench |
-| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 8 ss_hot, 1 ss_cold, 0 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS7, RC gains at zero | 120 mV tt, 103 mV ss_hot, 154 mV ss_cold, 74 mV ff_hot, 113 mV ff_cold | reported | model | model stage of the `lane` bench |
-| Skew between the latch clock phases, legs 6 ps apart | 0.55 ps tt, 0.95 ps ss_hot, 0.56 ps ss_cold, 0.57 ps ff_hot, 0.36 ps ff_cold | at most 3 ps | schematic | `skew` bench |
+| Errors at 14 Gb/s, of 131 048 bits | 0 tt, 12 ss_hot, 0 ss_cold, 0 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS7, RC gains at zero | 121 mV tt, 103 mV ss_hot, 157 mV ss_cold, 69 mV ff_hot, 114 mV ff_cold | reported | model | model stage of the `lane` bench |
+| Skew between the latch clock phases, legs 6 ps apart | 0.51 ps tt, 1.02 ps ss_hot, 0.54 ps ss_cold, 0.56 ps ff_hot, 0.40 ps ff_cold | at most 3 ps | schematic | `skew` bench |
 | Logic bench | 14 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
 | Offset left at a slicer decision after calibration, typed stage offsets | 2.0 mV | at most 10 mV (the configuration's own row) | model (RTL in Icarus) | `logic` bench, case `calibration_known_offsets` |
-| Slicer offset after trim, 10 mV on every transistor, 30 fixed seeds at tt | 14.5 mV worst over the 20 seeds that calibrate; 10 end in `cal_timeout`, 8 of them at a slicer trim's end (before trim 177.8 mV) | at most 10 mV worst case | schematic | offset bench on commit deb823c, outside CI, not met (pending) |
+| Slicer offset after trim, 10 mV on every transistor, 30 fixed seeds at tt | 15.1 mV worst over the 24 seeds that calibrate (error path 9.7 mV, even 8.5 mV); 6 end in `cal_timeout`, 4 of them at the error slicer's trim end (before trim 132.3 mV) | at most 10 mV worst case | schematic | offset bench on commit 60dace8, outside CI, not met (pending) |
 | Channel loss at 6 GHz | 7.24 dB | 7.0 to 7.5 dB | channel model | `lane` and `model` benches, tt |
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
 
 These figures are from the `lane`, `skew` and `logic` benches of the CI run on a clean clone of
-commit 30ef87d, which ended in SIGNOFF OPEN (exit 0): every row was met or stands in the pending
-list. The lane and model figures are the same as those of `signoff sim signoff/vetra.toml lane`
-at each corner on commit deb823c, which has the same circuits and logic. The RC-off lane figures are from earlier versions, as marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
+commit ffaf6ee, which ended in SIGNOFF OPEN (exit 0): every row was met or stands in the pending
+list. Its circuits are those of this version. The logic's second error walk in the summer step came
+after that run (commit 60dace8). The RC-off lane figures are from earlier versions, as marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
 phase and h1). The lane bench makes its own block runs, trains the RTL on the model, prints every
 model figure before its lane and runs the lane with the trained codes, and the model's figures
 above come from it. The datasheet gives every figure with its caveats. Every row that is
@@ -86,36 +86,38 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has 120 minutes on the submitting machine, which has 8 cores today and may have 2. Each bench
 makes its own block runs, so the `model` and `lane` benches both make them at every corner. The
 table gives the CPU time that each bench spent in the CI run on a clean clone of commit
-30ef87d (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
+ffaf6ee (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
 beside the budget of the architecture plan. Benches that are not built or not in CI yet stand at
 their budget.
 
 | run (CPU minutes) | tt | ss_hot | ss_cold | ff_hot | ff_cold | total | budget |
 |---|---|---|---|---|---|---|---|
-| `make check` and the installs before it | | | | | | 1.0 | 2 |
-| `model` bench | 14.8 | 14.7 | 14.4 | 11.6 | 14.8 | 70 | 40 |
-| of which block runs | 13.9 | 13.4 | 13.6 | 10.6 | 13.7 | 65 |  |
-| of which the RTL's training | 0.3 | 0.7 | 0.3 | 0.4 | 0.4 | 2.1 |  |
-| `lane` bench | 30.5 | 30.3 | 31.4 | 29.4 | 32.5 | 154 | 125 |
-| of which block runs | 13.6 | 14.0 | 14.2 | 13.0 | 14.5 | 69 |  |
-| of which the RTL's training | 0.4 | 0.8 | 0.4 | 0.4 | 0.4 | 2.4 |  |
-| of which the lane deck | 15.8 | 14.9 | 16.2 | 15.3 | 17.1 | 79 |  |
-| `logic` bench (no corners; fourteen cases) | | | | | | 1.4 | 5 |
-| `skew` bench | 2.3 | 2.2 | 2.4 | 2.6 | 2.6 | 12 | 10 |
-| offset bench (built, not in the configuration yet; 58 CPU s a seed at tt outside CI, 29 for 30 seeds) | | | | | | | 60 |
+| `make check` and the installs before it | | | | | | 1.1 | 2 |
+| `model` bench | 11.7 | 13.9 | 12.5 | 13.2 | 14.9 | 66 | 40 |
+| of which block runs | 10.8 | 12.8 | 11.5 | 12.2 | 13.7 | 61 |  |
+| of which the RTL's training | 0.3 | 0.5 | 0.5 | 0.5 | 0.4 | 2.2 |  |
+| `lane` bench | 26.0 | 27.7 | 26.8 | 26.2 | 28.5 | 135 | 125 |
+| of which block runs | 10.8 | 13.1 | 11.7 | 11.4 | 11.9 | 59 |  |
+| of which the RTL's training | 0.3 | 0.5 | 0.4 | 0.4 | 0.3 | 1.9 |  |
+| of which the lane deck | 14.3 | 13.6 | 14.2 | 13.9 | 15.7 | 72 |  |
+| `logic` bench (no corners; fourteen cases) | | | | | | 1.7 | 5 |
+| `skew` bench | 1.8 | 1.8 | 2.0 | 1.8 | 1.9 | 9.3 | 10 |
+| `rctap_crossed` bench (ff_hot and ff_cold only, passives turned to 1.15) | | | | 2.6 | 2.7 | 5.4 | |
+| offset bench (built, not in the configuration yet; 49 to 66 CPU s a seed at tt outside CI, 25 to 33 for 30 seeds) | | | | | | | 60 |
 | idle bench (not built) | | | | | | | 15 |
 | flow (not built) | | | | | | | 10 |
 | faults: model and skew benches at five corners, logic, flow (not built) | | | | | | | 65 |
-| whole CI run, as `.ci/run` printed it | | | | | | 239 | 332 |
+| whole CI run, as `.ci/run` printed it | | | | | | 219 | 332 |
 
-The whole run took 35 minutes of wall time on 8 cores, with nothing else running, so on 2 cores
-it would take about 120 minutes, at CI's limit. The block runs cost 634 to 870 CPU s a corner,
-about two to three times their budget of 300 s, and the lane deck 892 to 1024 CPU s
-(4.7 to 5.4 CPU s a simulated bit) against its 1000. In the CI run of 1bcb2c1, before the S2D,
-summer and slicer trim changes of this version, the same parts cost 1261 to 1486 and 1234 to
-1388 CPU s, and the whole run 378 CPU minutes. Which change saved the time was not isolated. Run
-alone or a few at a time, the same decks cost less (block runs 690 to 777 CPU s and lane decks
-680 to 758 CPU s in the lane benches of deb823c, five corners at once beside the offset bench).
+The whole run took 34 minutes of wall time on 8 cores, with a 30-seed offset bench run on two
+more processes beside it for most of that time, so on 2 cores it would take about 110 minutes,
+near CI's limit. The block runs cost 647 to 825 CPU s a corner, two to three times their budget of
+300 s, and the lane deck 813 to 944 CPU s (4.3 to 4.9 CPU s a simulated bit) against its 1000.
+The data slicer cell has 61 devices against the old slicer's 112, and in the CI run of 30ef87d,
+before it, the lane deck cost 892 to 1024 CPU s and the whole run 239 CPU minutes. The skew bench
+(109 to 119 CPU s a corner) is now within its 2 CPU minutes. Run alone or a few at a time, the same
+decks cost less: the lane benches of 9e4062d, three and then two corners at once beside other
+work, spent 591 to 675 CPU s on their block runs and printed 3.4 CPU s a simulated bit at ff_hot.
 
 ## Where things are
 
