@@ -14,9 +14,9 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 ```
  TX slice (cells/levels/tx_slice.sp)                       package                RX slice (cells/levels/rx_slice.sp)
  d[7:0] 1.5 GHz                                                                      vref (average of the clock legs)
-  -> tx_mux2 x4 -> tx_mux2 x2 -> tx_mux2hr -> tx_driver ==== stripline 25 mm ==== rx_term -> rx_s2d -+-> rx_summer E -> rx_slicer E -+-> cml_latch -> rx_c2c -> rx_demux 1:4
+  -> tx_mux2 x4 -> tx_mux2 x2 -> tx_mux2hr -> tx_driver ==== stripline 25 mm ==== rx_term -> rx_s2d -+-> rx_summer E -> rx_dslicer E +-> cml_latch -> rx_c2c -> rx_demux 1:4
       1.5 GHz        3 GHz         6 GHz      6 mA, pad     + 2 aggressors       pad       trim    |     ^  ^  ^      rx_slicer X -|-> cml_latch -> rx_c2c -> rx_demux 1:4
-  clkdiv2 <- clkdiv2 <- 6 GHz TX clock                                                              +-> rx_summer O -> rx_slicer O -+-> cml_latch -> rx_c2c -> rx_demux 1:4
+  clkdiv2 <- clkdiv2 <- 6 GHz TX clock                                                              +-> rx_summer O -> rx_dslicer O +-> cml_latch -> rx_c2c -> rx_demux 1:4
   6 GHz -> tx_driver ==== clock pair ==== rx_ckrcv -> rx_clkbuf (phase trim) -> clk0, clk180 ; cku -> clkdiv2 x3 -> 3, 1.5 GHz, 750 MHz
   h1: slicer E -> summer O, slicer O -> summer E.  rx_rctap fast and slow: clocked 2:1 of the even and odd decisions, into both summers.
 ```
@@ -68,7 +68,7 @@ lane with the RC taps' gains at zero, after `make lane`, and the plot of the pos
 `make figures` (channel plots), `make logic` (every case of the logic bench), `make trace` (one
 training at tt and its trace, `doc/figures/training_tt.png`), `make mismatch` (200 lanes with
 drawn offsets, trained by the RTL on the tt model, not part of CI), `make crossed` (each block's shortest bench at seven crossings of supply, temperature and passives, not part of CI, about 3200 CPU s), `make drift` (the RTL trained at one end of the temperature range, its codes held and tracked at the other, at both slow and both fast corners, model, not part of CI, about 700 CPU s), `make lint` (Icarus and Yosys
-read the RTL; `make check` runs it first), `make offset` (the offset bench at `CORNER`: 30 mismatch seeds calibrated by the RTL on the transistors, not in CI yet, about 29 CPU minutes at tt), `make sensitivity` (each transistor's share of one stage's offset, `STAGE` and `CORNER`) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
+read the RTL; `make check` runs it first), `make offset` (the offset bench at `CORNER`: 30 mismatch seeds calibrated by the RTL on the transistors, not in CI yet, 25 to 33 CPU minutes at tt), `make sensitivity` (each transistor's share of one stage's offset, `STAGE` and `CORNER`) and `make signoff`. `CORNER=ss_cold make lane` runs another corner.
 
 Both benches print each ngspice run's start, end and CPU seconds as it happens, and the lane
 prints how many nanoseconds of its 15.9 it has simulated every 2 ns, so a run can be followed
