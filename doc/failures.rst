@@ -980,3 +980,21 @@ Phase trim deck lost its operating point with slow passives
    through gmin and source stepping, with the 1 GOhm shunt on every node that the cold models
    need. ``gminsteps=0`` did not help. With 100 MOhm every code starts, and at tt, ss_cold and
    ff_cold the delays moved by under 3 fs against 1 GOhm.
+
+Error path kept the data slicers' calibration error
+   The data slicer's trim is stronger with its inputs at vdd, where the slicer step walks it, than
+   at the summer's common mode in mission. The summer step then walks each summer's offset DAC on
+   its own data slicer at the mission common mode, which takes that error back on the data
+   paths. The error slicer shares the even summer, so the even summer's correction moved the
+   error path too, and on the cells of 02039eb the error path kept up to 29.9 mV over the
+   calibrated seeds of the offset bench at tt. The error walk now runs once more at the end of the
+   summer step, from the code that the slicer step left, and the error path keeps at most 9.7 mV
+   (commit 60dace8). Seed 17, whose error slicer needs more than code +31 in mission, now ends in
+   ``cal_timeout`` instead of keeping its error.
+
+Summer bench read a node that the data slicer no longer has
+   After the data slicers became ``rx_dslicer``, ``summer_dc`` still read the even slicer's
+   headroom on ``tail_a`` and ``nbase_a``, which only ``rx_slicer`` has. The measure failed
+   silently at its default of -1e30 and every crossing reported the summer as failed. The bench
+   now reads the single tail and stops with an error when that measure did not run, as it
+   already did for the error slicer.
