@@ -994,7 +994,7 @@ Error path kept the data slicers' calibration error
 
 Summer bench read a node that the data slicer no longer has
    After the data slicers became ``rx_dslicer``, ``summer_dc`` still read the even slicer's
-   headroom on ``tail_a`` and ``nbase_a``, which only ``rx_slicer`` has. The measure failed
-   silently at its default of -1e30 and every crossing reported the summer as failed. The bench
+   headroom on ``tail_a`` and ``nbase_a``, which only ``rx_slicer`` has. The measure kept
+   its default of -1e30, and every crossing reported the summer as failed. The bench
    now reads the single tail and stops with an error when that measure did not run, as it
    already did for the error slicer.
