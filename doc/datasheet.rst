@@ -1585,7 +1585,9 @@ apart from the RC tap's, which were mended (below).
      - the RC pairs deviate by 5.1 and 6.1 % at gain code 4 (ss at 0.735 V cold, ff cold with slow
        passives) against 5 %; at ff_hot with slow passives the S2D's output reaches only 1.06
        times its largest when the pad is driven to twice its swing, and the bench stops on its
-       range check of 1.2 times
+       range check of 1.2 times; the even data slicer's tail headroom was not read in this run,
+       because the bench still looked for the old slicer's node (mended after it, not run again
+       at the crossings)
    * - rx_clkbuf (clkbuf_trim)
      - the 6-bit trim is short of one UI plus 8 codes at the three fast crossings, as at the locked
        fast corners
