@@ -26,16 +26,16 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | figure | value | limit | from | run |
 |---|---|---|---|---|
 | PRBS7 errors through the transistor lane, aggressors on PRBS9 and PRBS11 | 0 of 144 bits tt, 0 of 136 bits ss_hot, 0 of 144 bits ss_cold, 0 of 136 bits ff_hot, 0 of 136 bits ff_cold | 0 of at least 127 bits at every corner | schematic | `lane` bench |
-| Summer-output eye height and width | 140 mV and 0.92 UI tt, 130 mV and 0.73 UI ss_hot, 196 mV and 0.71 UI ss_cold, 80 mV and 0.73 UI ff_hot, 134 mV and 0.85 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
-| Residual post-cursors 2 to 16, per cursor | 5.5 % tt, 6.5 % ss_hot, 6.1 % ss_cold, 6.3 % ff_hot, 4.9 % ff_cold; the fit's floor 3.6 to 6.8 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
+| Summer-output eye height and width | 139 mV and 0.65 UI tt, 131 mV and 0.78 UI ss_hot, 199 mV and 0.73 UI ss_cold, 76 mV and 0.73 UI ff_hot, 131 mV and 0.85 UI ff_cold | 40 mV and 0.3 UI at the slow corners | schematic | `lane` bench |
+| Residual post-cursors 2 to 16, per cursor | 5.9 % tt, 6.9 % ss_hot, 6.4 % ss_cold, 9.1 % ff_hot, 7.5 % ff_cold; the fit's floor 2.9 to 9.4 %, so not evidence yet | at most 10 % at the slow corners | schematic | `lane` bench |
 | Same, RC taps off | 31.4 % tt, 33.0 % ss_hot, 35.1 % ss_cold (earlier versions, PRBS7 aggressors, codes chosen again without the taps) | reported | schematic | `vetra.bench lane --rc-off`, see the datasheet |
-| Energy per bit | 0.89 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
-| Model against transistors, summer eye height | 4.6 % tt, 1.6 % ss_hot, 1.5 % ss_cold, 5.4 % ff_hot, 0.2 % ff_cold | within 20 % | model and schematic | `lane` bench |
-| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.38 UI tt, 0.23 UI ss_hot, 0.19 UI ss_cold, 0.15 UI ff_hot, 0.26 UI ff_cold; with the RC gains at zero 0.31 tt, 0.18 ss_hot, 0.12 ss_cold, 0.05 ff_hot, 0.07 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS15 | 136 mV tt, 116 mV ss_hot, 176 mV ss_cold, 80 mV ff_hot, 127 mV ff_cold; with the RC gains at zero 91 tt, 84 ss_hot, 126 ss_cold, 54 ff_hot, 85 ff_cold | reported | model | model stage of the `lane` bench |
+| Energy per bit | 0.90 pJ tt | at most 2.4 pJ at tt | schematic | `lane` bench |
+| Model against transistors, summer eye height | 1.2 % tt, 4.8 % ss_hot, 2.1 % ss_cold, 13.5 % ff_hot, 2.8 % ff_cold | within 20 % | model and schematic | `lane` bench |
+| Timing margin at 1e-12, 1 mV rms and 1 ps rms, PRBS15 | 0.11 UI tt (trained phase 78, against 62 and 0.38 UI in the CI run of ffaf6ee), 0.28 UI ss_hot, 0.21 UI ss_cold, 0.14 UI ff_hot, 0.26 UI ff_cold; with the RC gains at zero 0.06 tt, 0.15 ss_hot, 0.15 ss_cold, 0.05 ff_hot, 0.07 ff_cold | at least 0.1 UI | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS15 | 130 mV tt, 115 mV ss_hot, 178 mV ss_cold, 79 mV ff_hot, 127 mV ff_cold; with the RC gains at zero 93 tt, 82 ss_hot, 127 ss_cold, 50 ff_hot, 85 ff_cold | reported | model | model stage of the `lane` bench |
 | Wake from idle to error-free, trained codes held | 36 word clocks at every corner (the RTL's idle and wake on the model, worst of 16 held states, 32 word clocks of it the bias wait `WAKE_WAIT`) | at most 64 | model (RTL in Icarus) | model stage of the `lane` bench |
 | Errors at 14 Gb/s, of 131 048 bits | 0 tt, 12 ss_hot, 0 ss_cold, 0 ff_hot, 0 ff_cold (least-squares codes, as the RTL trains at 12 Gb/s only) | stretch, 0 | model | model stage of the `lane` bench |
-| Summer-output eye height, PRBS7, RC gains at zero | 121 mV tt, 103 mV ss_hot, 157 mV ss_cold, 69 mV ff_hot, 114 mV ff_cold | reported | model | model stage of the `lane` bench |
+| Summer-output eye height, PRBS7, RC gains at zero | 116 mV tt, 100 mV ss_hot, 157 mV ss_cold, 71 mV ff_hot, 114 mV ff_cold | reported | model | model stage of the `lane` bench |
 | Skew between the latch clock phases, legs 6 ps apart | 0.51 ps tt, 1.02 ps ss_hot, 0.54 ps ss_cold, 0.56 ps ff_hot, 0.40 ps ff_cold | at most 3 ps | schematic | `skew` bench |
 | Logic bench | 14 cases run, 0 failures, 0 unknown outputs, `lms_timeout` flagged 1, `cal_timeout` flagged 1 | at least 6 cases, 0 failures, 0 unknown outputs, each time-out flagged at least once | model (RTL in Icarus) | `logic` bench |
 | Offset left at a slicer decision after calibration, typed stage offsets | 2.0 mV | at most 10 mV (the configuration's own row) | model (RTL in Icarus) | `logic` bench, case `calibration_known_offsets` |
@@ -44,9 +44,11 @@ thin resistive trace leaves. Every block of the lane is a hand-written transisto
 | Channel post-cursors 2 to 16, per cursor | 37.7 % | at least 30 % | channel model | `lane` and `model` benches, tt |
 
 These figures are from the `lane`, `skew` and `logic` benches of the CI run on a clean clone of
-commit ffaf6ee, which ended in SIGNOFF OPEN (exit 0): every row was met or stands in the pending
-list. Its circuits are those of this version. The logic's second error walk in the summer step came
-after that run (commit 60dace8). The RC-off lane figures are from earlier versions, as marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
+commit 88e5cd3, which ended in SIGNOFF OPEN (exit 0): every row was met or stands in the pending
+list. Later commits change documents only. The CI run of ffaf6ee, before the logic's second error
+walk in the summer step, had the same circuits. Its lane at tt trained to phase 62 with 0.38 UI of
+timing margin, while the run of 88e5cd3 trained to phase 78 with 0.11 UI, which is the training's
+known scatter between two phases (see the pending list). The RC-off lane figures are from earlier versions, as marked. The model's RC-off rows keep the trained codes and set only the two RC gains to 0 (same
 phase and h1). The lane bench makes its own block runs, trains the RTL on the model, prints every
 model figure before its lane and runs the lane with the trained codes, and the model's figures
 above come from it. The datasheet gives every figure with its caveats. Every row that is
@@ -86,38 +88,39 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has 120 minutes on the submitting machine, which has 8 cores today and may have 2. Each bench
 makes its own block runs, so the `model` and `lane` benches both make them at every corner. The
 table gives the CPU time that each bench spent in the CI run on a clean clone of commit
-ffaf6ee (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
+88e5cd3 (ngspice's and Icarus's own time from the children's rusage, with the Python around it),
 beside the budget of the architecture plan. Benches that are not built or not in CI yet stand at
 their budget.
 
 | run (CPU minutes) | tt | ss_hot | ss_cold | ff_hot | ff_cold | total | budget |
 |---|---|---|---|---|---|---|---|
-| `make check` and the installs before it | | | | | | 1.1 | 2 |
-| `model` bench | 11.7 | 13.9 | 12.5 | 13.2 | 14.9 | 66 | 40 |
-| of which block runs | 10.8 | 12.8 | 11.5 | 12.2 | 13.7 | 61 |  |
-| of which the RTL's training | 0.3 | 0.5 | 0.5 | 0.5 | 0.4 | 2.2 |  |
-| `lane` bench | 26.0 | 27.7 | 26.8 | 26.2 | 28.5 | 135 | 125 |
-| of which block runs | 10.8 | 13.1 | 11.7 | 11.4 | 11.9 | 59 |  |
+| `make check` and the installs before it | | | | | | 1.5 | 2 |
+| `model` bench | 13.8 | 15.6 | 14.4 | 14.4 | 13.0 | 71 | 40 |
+| of which block runs | 12.9 | 14.5 | 13.3 | 13.4 | 12.1 | 66 |  |
 | of which the RTL's training | 0.3 | 0.5 | 0.4 | 0.4 | 0.3 | 1.9 |  |
-| of which the lane deck | 14.3 | 13.6 | 14.2 | 13.9 | 15.7 | 72 |  |
-| `logic` bench (no corners; fourteen cases) | | | | | | 1.7 | 5 |
-| `skew` bench | 1.8 | 1.8 | 2.0 | 1.8 | 1.9 | 9.3 | 10 |
-| `rctap_crossed` bench (ff_hot and ff_cold only, passives turned to 1.15) | | | | 2.6 | 2.7 | 5.4 | |
+| `lane` bench | 28.6 | 29.8 | 29.6 | 30.2 | 30.9 | 149 | 125 |
+| of which block runs | 14.6 | 16.1 | 15.2 | 15.8 | 15.8 | 78 |  |
+| of which the RTL's training | 0.3 | 0.5 | 0.4 | 0.4 | 0.3 | 1.9 |  |
+| of which the lane deck | 13.1 | 12.6 | 13.5 | 13.4 | 14.1 | 67 |  |
+| `logic` bench (no corners; fourteen cases) | | | | | | 1.9 | 5 |
+| `skew` bench | 2.8 | 2.7 | 3.0 | 2.3 | 2.4 | 13 | 10 |
+| `rctap_crossed` bench (ff_hot and ff_cold only, passives turned to 1.15) | | | | 2.2 | 2.0 | 4.2 | |
 | offset bench (built, not in the configuration yet; 49 to 66 CPU s a seed at tt outside CI, 25 to 33 for 30 seeds) | | | | | | | 60 |
 | idle bench (not built) | | | | | | | 15 |
 | flow (not built) | | | | | | | 10 |
 | faults: model and skew benches at five corners, logic, flow (not built) | | | | | | | 65 |
-| whole CI run, as `.ci/run` printed it | | | | | | 219 | 332 |
+| whole CI run, as `.ci/run` printed it | | | | | | 241 | 332 |
 
-The whole run took 34 minutes of wall time on 8 cores, with a 30-seed offset bench run on two
-more processes beside it for most of that time, so on 2 cores it would take about 110 minutes,
-near CI's limit. The block runs cost 647 to 825 CPU s a corner, two to three times their budget of
-300 s, and the lane deck 813 to 944 CPU s (4.3 to 4.9 CPU s a simulated bit) against its 1000.
-The data slicer cell has 61 devices against the old slicer's 112, and in the CI run of 30ef87d,
-before it, the lane deck cost 892 to 1024 CPU s and the whole run 239 CPU minutes. The skew bench
-(109 to 119 CPU s a corner) is now within its 2 CPU minutes. Run alone or a few at a time, the same
-decks cost less: the lane benches of 9e4062d, three and then two corners at once beside other
-work, spent 591 to 675 CPU s on their block runs and printed 3.4 CPU s a simulated bit at ff_hot.
+The whole run took 33 minutes of wall time on 8 cores with nothing else running, so on 2 cores
+it would take about 120 minutes, at CI's limit. The same parts cost less or more with how many
+runs share the machine: the block runs cost 726 to 965 CPU s a corner here and 647 to 825 in the
+CI run of ffaf6ee (same circuits, 219 CPU minutes in all), against a budget of 300 s, the lane deck
+754 to 845 CPU s (4.0 to 4.4 CPU s a simulated bit) here and 813 to 944 there against its 1000,
+and the skew bench 139 to 182 CPU s here and 109 to 119 there against 120. The data slicer cell has
+61 devices against the old slicer's 112, and in the CI run of 30ef87d, before it, the lane deck
+cost 892 to 1024 CPU s and the whole run 239 CPU minutes. Run alone or a few at a time, the same
+decks cost less: the lane benches of 9e4062d, three and then two corners at once beside other work,
+spent 591 to 675 CPU s on their block runs and printed 3.4 CPU s a simulated bit at ff_hot.
 
 ## Where things are
 
