@@ -47,11 +47,11 @@ at ff_hot), residual ISI 6.9 and 6.4 % at the slow corners, agreement within 13.
 pJ/bit at tt, timing margin 0.11 UI or more (tt the least) and skew within 1.02 ps. The slicer's
 sensitivity within the h1 budget is 4 mV at every corner but ff_cold (7.5 mV), against 8 to 16 mV
 on the old slicer. The CI run of ffaf6ee, with the same circuits and the error walk in the slicer
-step only, gave eyes within 4 mV of these, but its tt lane trained to phase 62 with 0.38 UI of
+step only, gave eyes within 5 mV of these, but its tt lane trained to phase 62 with 0.38 UI of
 timing margin where this one trained to phase 78 with 0.11 UI, the training's scatter that the
 pending list keeps. The ``signoff sim`` runs of the ``lane`` bench at each corner on commit
 9e4062d, whose data slicer trim still returned into the input pair's source, gave eyes within
-6 mV of these. The CI run of 30ef87d, before the data slicer cell, had given eyes of 127 and
+4 mV of these. The CI run of 30ef87d, before the data slicer cell, had given eyes of 127 and
 194 mV at the slow corners and 78 mV at ff_hot. The tables of this section were not remade from
 any of these runs.
 
