@@ -1590,8 +1590,9 @@ apart from the RC tap's, which were mended (below).
        passives) against 5 %; at ff_hot with slow passives the S2D's output reaches only 1.06
        times its largest when the pad is driven to twice its swing, and the bench stops on its
        range check of 1.2 times; the even data slicer's tail headroom was not read in this run,
-       because the bench still looked for the old slicer's node (mended after it, not run again
-       at the crossings)
+       because the bench still looked for the old slicer's node, and ``summer_dc`` alone at the
+       seven crossings on commit 3626e06 gives at least 35 mV above saturation (ss_hot with
+       fast passives), with the same misses
    * - rx_clkbuf (clkbuf_trim)
      - the 6-bit trim is short of one UI plus 8 codes at the three fast crossings, as at the locked
        fast corners
