@@ -66,12 +66,10 @@ module vetra_calibration
     .code(odd_code), .write(odd_write), .done(odd_done), .fail(odd_fail)
   );
 
-  // error walk: error-slicer trim on the error bits, in the slicer step and once more at the
-  // end of the summer step
-  // The slicer step sees the error slicer with its inputs at vdd, where its trim and its own
-  // threshold differ from mission, and the summer step moves the even summer for the even data
-  // slicer alone. The second walk starts from the first one's code once both summer walks are
-  // done, so the error path is trimmed at the summers' mission common mode.
+  // error walk: error-slicer trim on the error bits, in the slicer step and again in the summer step
+  // The summer walks move the even summer for the even data slicer alone, and the slicer step
+  // trims at vdd rather than the mission common mode. So the error walk runs once more, from its
+  // first code, after both summer walks are done.
   logic error_write, error_done, error_fail;
   logic error_pending, error_again, error_start;
 
