@@ -998,3 +998,11 @@ Summer bench read a node that the data slicer no longer has
    its default of -1e30, and every crossing reported the summer as failed. The bench
    now reads the single tail and stops with an error when that measure did not run, as it
    already did for the error slicer.
+
+Data slicer's trim nets carried no wire load
+   ``rx_dslicer`` went into the lane with a wire capacitor on its core nets only, so 32 nets of
+   its trim (code inverters, sign select, the resistors' switch nodes) had none, and the cell test
+   only looked for one ``wire_cap`` anywhere in a cell. Every inner net now carries one, and the
+   test checks each inner net of every cell. ``slicer_clk2q`` at ss_hot then gave 18.6 ps at
+   10 mV (17.9 ps in the cell's own run on 906fdbf) with every decision right. The CI run of
+   88e5cd3 and the offset, crossed and summer runs of this version were made without those loads.
