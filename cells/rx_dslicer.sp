@@ -122,36 +122,4 @@ Cw_outp outp vss {wire_cap}
 Cw_outn outn vss {wire_cap}
 Cw_sinkn sinkn vss {wire_cap}
 Cw_sinkp sinkp vss {wire_cap}
-Cw_tbar0 tbar0 vss {wire_cap}
-Cw_tbar1 tbar1 vss {wire_cap}
-Cw_tbar2 tbar2 vss {wire_cap}
-Cw_tbar3 tbar3 vss {wire_cap}
-Cw_tbar4 tbar4 vss {wire_cap}
-Cw_tbar5 tbar5 vss {wire_cap}
-Cw_seln_m seln_m vss {wire_cap}
-Cw_seln seln vss {wire_cap}
-Cw_selp_m selp_m vss {wire_cap}
-Cw_selp selp vss {wire_cap}
-Cw_ctn0 ctn0 vss {wire_cap}
-Cw_ctn1 ctn1 vss {wire_cap}
-Cw_ctn2 ctn2 vss {wire_cap}
-Cw_ctn3 ctn3 vss {wire_cap}
-Cw_ctn4 ctn4 vss {wire_cap}
-Cw_tn0 tn0 vss {wire_cap}
-Cw_tn1 tn1 vss {wire_cap}
-Cw_tn2 tn2 vss {wire_cap}
-Cw_tn3 tn3 vss {wire_cap}
-Cw_tn4 tn4 vss {wire_cap}
-Cw_ctx ctx vss {wire_cap}
-Cw_tx tx vss {wire_cap}
-Cw_ctp0 ctp0 vss {wire_cap}
-Cw_ctp1 ctp1 vss {wire_cap}
-Cw_ctp2 ctp2 vss {wire_cap}
-Cw_ctp3 ctp3 vss {wire_cap}
-Cw_ctp4 ctp4 vss {wire_cap}
-Cw_tp0 tp0 vss {wire_cap}
-Cw_tp1 tp1 vss {wire_cap}
-Cw_tp2 tp2 vss {wire_cap}
-Cw_tp3 tp3 vss {wire_cap}
-Cw_tp4 tp4 vss {wire_cap}
 .ends rx_dslicer

@@ -999,10 +999,12 @@ Summer bench read a node that the data slicer no longer has
    now reads the single tail and stops with an error when that measure did not run, as it
    already did for the error slicer.
 
-Data slicer's trim nets carried no wire load
+Data slicer's trim nets carry no wire load
    ``rx_dslicer`` went into the lane with a wire capacitor on its core nets only, so 32 nets of
-   its trim (code inverters, sign select, the resistors' switch nodes) had none, and the cell test
-   only looked for one ``wire_cap`` anywhere in a cell. Every inner net now carries one, and the
-   test checks each inner net of every cell. ``slicer_clk2q`` at ss_hot then gave 18.6 ps at
-   10 mV (17.9 ps in the cell's own run on 906fdbf) with every decision right. The CI run of
-   88e5cd3 and the offset, crossed and summer runs of this version were made without those loads.
+   its trim (code inverters, sign select, the resistors' switch nodes) have none, and the cell test
+   only looks for one ``wire_cap`` anywhere in a cell. With a capacitor on every one of them
+   (commit cc09a66), ``slicer_clk2q`` at ss_hot gave 18.6 ps at 10 mV with every decision right,
+   but in the CI run of that commit the wake block run at ff_hot stopped with "timestep too
+   small" on the bias reference node at 3.28 ns, so the change was taken back. Not mended. The
+   figures of this version were all made without those loads.
+
